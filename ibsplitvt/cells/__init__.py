@@ -1,0 +1,20 @@
+"""Library cells"""
+
+from . import nand2
+
+# Library cells by name: (generator, keyword arguments)
+CELLS = {
+    "sg1_nand2_1": (nand2.draw, {"style": "sg1"}),
+    "sg2_nand2_1": (nand2.draw, {"style": "sg2"}),
+}
+
+
+def source(name):
+    """The generator module of a cell, relative to the project's root."""
+    module = CELLS[name][0].__module__
+    return module.replace(".", "/") + ".py"
+
+
+def draw(name):
+    generator, arguments = CELLS[name]
+    return generator(name, **arguments)

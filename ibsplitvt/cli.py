@@ -1,0 +1,89 @@
+"""ibsplitvt command line"""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import cells, views
+from .template import FitError
+
+CHECKS = "drc,abutment,lvs,pex,lef,original"
+CONFIG = "signoff/ibsplitvt.toml"
+KITS = ("sky130A",)
+
+
+class UsageError(Exception):
+    """A bad argument or a missing tool, found before anything is written."""
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="ibsplitvt")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="draw cells and write their views under build/")
+    build.add_argument("cells", nargs="*")
+    build.add_argument("--all", action="store_true", help="every library cell")
+    build.add_argument("--layout", action="store_true", help="write the layout only, no extraction")
+    build.add_argument("--kit", default=os.environ.get("PDK", "sky130A"))
+    check = commands.add_parser("check", help="signoff's drawn checks of the library")
+    check.add_argument("cells", nargs="*")
+    check.add_argument("--all", action="store_true")
+    commands.add_parser("views", help="copy built LEF into lef/")
+    return parser.parse_args(argv)
+
+
+def select(args):
+    if args.all and args.cells:
+        raise UsageError("give cell names or --all, not both")
+    names = list(cells.CELLS) if args.all else args.cells
+    if not names:
+        raise UsageError(f"no cell named; give --all or some of: {', '.join(cells.CELLS)}")
+    unknown = [name for name in names if name not in cells.CELLS]
+    if unknown:
+        raise UsageError(f"unknown cell {unknown[0]!r}; accepted: {', '.join(cells.CELLS)}")
+    return names
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        raise UsageError(f"{tool} is not on PATH")
+
+
+def kit_root(kit):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise UsageError("PDK_ROOT is not set")
+    if kit not in KITS:
+        raise UsageError(f"unknown kit {kit!r}; accepted: {', '.join(KITS)}")
+    rcfile = views.magicrc(root, kit)
+    if not rcfile.is_file():
+        raise UsageError(f"kit {kit!r} has no {rcfile}")
+    return root
+
+
+def main(argv=None):
+    args = parse(sys.argv[1:] if argv is None else argv)
+    try:
+        if args.command == "views":
+            for name in views.copy_views("build", "."):
+                print(f"ibsplitvt: copied build/lef/{name} to lef/")
+            return 0
+        names = select(args)
+        if args.command == "check":
+            need("signoff")
+            return subprocess.run(["signoff", "run", CONFIG, "--only", CHECKS]).returncode
+        root = kit_root(args.kit)
+        need("magic")
+        if not args.layout:
+            need("signoff")
+        views.build(names, Path("build"), root, args.kit, extract=not args.layout, config=CONFIG)
+        return 0
+    except (UsageError, FitError, views.BuildError) as error:
+        print(f"ibsplitvt: {error}", file=sys.stderr)
+        return 2 if isinstance(error, UsageError) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
