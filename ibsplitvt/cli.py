@@ -52,11 +52,11 @@ def need(tool):
 
 
 def kit_root(kit):
+    if kit not in KITS:
+        raise UsageError(f"unknown kit {kit!r}; accepted: {', '.join(KITS)}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise UsageError("PDK_ROOT is not set")
-    if kit not in KITS:
-        raise UsageError(f"unknown kit {kit!r}; accepted: {', '.join(KITS)}")
     rcfile = views.magicrc(root, kit)
     if not rcfile.is_file():
         raise UsageError(f"kit {kit!r} has no {rcfile}")

@@ -101,8 +101,8 @@ class RowPlan:
             raise FitError(f"pfet flavour {self.pfet!r} is not one of std, hvt")
         for kind, width in (("nfet", self.n_width), ("pfet", self.p_width)):
             if width < MIN_WIDTH - 1e-9:
-                raise FitError(f"{kind} width {width} um is under the {MIN_WIDTH} um floor "
-                               f"(nfet_01v8_lvt has no model below it)")
+                raise FitError(f"{kind} width {width} um is under the {MIN_WIDTH} um floor of "
+                               f"every device (the least width with an nfet_01v8_lvt model)")
             units(width)
         self.n_lo = N_LO_LVT if self.nfet == "lvt" else N_LO_STD
         n_room = NWELL_LO - NDIFF_TO_NWELL - self.n_lo

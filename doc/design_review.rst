@@ -1,0 +1,255 @@
+======================
+Design review findings
+======================
+
+This document is the project's record of the findings of the plan's design
+review. Each finding is listed with its failing case, its fix and the test,
+fault or run that covers it. The fixes are part of the architecture, and no
+requirement was eased to make them. The Status column gives the state of the
+repository once the double-height template, the NAND2 family and the cells
+sg1_nand2_1 and sg2_nand2_1 are built. A cover that is not built yet has a
+``release:`` row in signoff/pending, which CI prints on each run, so you can
+see at any time which findings are still open.
+
+Findings R1 to R10
+==================
+
+The plan was examined in one round for failures in ordinary operation, at
+limits, errors and mode changes, and against the budgets. Fifteen faults were
+reported, and ten remain once those found twice are merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 28 28 21 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - high
+     - ``make test`` wrote LEF and Liberty into lef/ and lib/, so the rebuilt
+       check compared each fresh file with itself. A pin moved in the
+       generator passed CI although lef/ was not committed again.
+     - Commands write only under build/. ``make views`` copies the views into
+       the committed folders, and ``[[rebuilt]]`` compares the committed copies
+       with build/. See the architecture, section Views and files.
+     - The ``[[fault]]`` that moves one pin of sg1_nand2_1 in the generator,
+       built with ``ibsplitvt build --layout sg1_nand2_1``, with
+       fails = "rebuilt".
+     - Exists. The Liberty and Verilog entries of ``[[rebuilt]]`` come with
+       characterisation.
+   * - R2
+     - high
+     - Both SG2 LVS faults were built through ``ibsplitvt build``, which ends
+       in ``signoff extract``. That command exits 1 on a mismatch, and signoff
+       counts a failed fault build as no catch, so CI failed on a correct
+       design. A layout patch from an LVT nfet to a standard nfet also broke
+       lvtn.3a inside the shared-diffusion stack, so LVS was not the only
+       failing check.
+     - ``ibsplitvt build --layout`` writes the layout without extraction and
+       serves as the fault build. The lvt-to-standard fault patches the CDL
+       and has no build.
+     - Two ``[[fault]]`` entries with fails = "lvs". One swaps the Y_F and Y_R
+       labels in the generator and is built with
+       ``ibsplitvt build --layout sg2_nand2_1``. The other changes one
+       nfet_01v8_lvt to nfet_01v8 in the CDL of sg2_nand2_1. Both must pass
+       signoff's faults check.
+     - Exists
+   * - R3
+     - high
+     - The budget gave 40 min on 8 cores and assumed twice that on 2 cores.
+       The parallel stages slow by four instead, which comes to 77 to 90 min
+       against the 60 min limit.
+     - The budget is set in core-minutes for 2 cores, 36 min in all. Each
+       transient carries both edges and stops once the output settles, and CI
+       runs one P/N point per style. See the architecture, section Build, CI
+       and budgets.
+     - The stage times that ``make test`` prints, and a CI run under
+       ``taskset -c 0,1`` whose times go in the closing note of each issue
+       that adds a stage.
+     - Exists
+   * - R4
+     - high
+     - At ngspice's default gmin of 1e-12 the leakage figures were solver
+       current. The kit nand2_1 states read 3.36, 3.46 and 11.9 pW against
+       0.062, 0.225 and 5.46 pW at 1e-15. The spread between states fell from
+       about 90 times to 3.5 times, and the least-leakage state was picked on
+       an artefact.
+     - Every leakage figure is taken at gmin = 1e-15. The nand2_1 states are
+       compared with the kit's Liberty, which gives 0.017 to 4.4 pW.
+     - The gmin convergence test, in which 1e-16 moves no state by more than
+       2%, and the nand2_1 leakage hand check.
+     - Not built yet, listed in signoff/pending
+   * - R5
+     - medium
+     - The ring study checked the period against the Liberty of a cell of
+       another size, because no ring stage has Liberty. It checked the chain
+       leakage against 31 times one state, but in an inverting chain 16 stages
+       sit in one state and 15 in the other. Either product is off by 2 to 12
+       times.
+     - The period is checked against the delays of the same stage cell in a
+       separate five-stage chain. The chain leakage is checked against
+       16 L(a) + 15 L(b), with each state taken from a separate operating point.
+     - The cross-check tests of the ring study.
+     - Not built yet, listed in signoff/pending
+   * - R6
+     - high
+     - In gdi_f1_1 with G low and P falling, the pfet leaves the node at a
+       degraded low. With the kit's HVT pfet the node sits at 0.75 V at ss,
+       above the 0.72 V switching point of a minimum inverter. Y is then wrong,
+       and the fault that swaps G and P is masked.
+     - A low-Vt GDI pfet, a first inverter with a high switching point and an
+       nfet half-keeper. The margin must be at least 0.2 V at every corner.
+       Case 3 of the second review below changes how the margin is measured.
+     - The spec row on benches/gdi_levels.sp, and signoff's logic check at ss.
+     - Not built yet, listed in signoff/pending
+   * - R7
+     - high
+     - Magic grows HVTP and LVTN only 0.18 um around each gate. An HVT pfet
+       0.415 um from the edge leaves a 0.235 um HVTP gap to a kit neighbour,
+       against 0.38 um for hvtp.2. Two LVT gates 0.36 um from facing edges
+       leave LVTN 0.36 um apart, which breaks lvtn.2. PSDM stops short in the
+       same way and breaks psdm.1.
+     - HVTP, NSDM and PSDM run across the whole cell as mask-hint bands, as in
+       the kit's cells. LVTN keeps a computed distance from the left and right
+       edges. See the architecture, section Implants and device bands.
+     - Signoff abutment against kit cells, the kit's tap cell and flipped
+       library cells. The DRC of the routed block adds to it once the block
+       is built.
+     - Exists, and abutment passes on both cells. The routed block is not
+       built yet, listed in signoff/pending.
+   * - R8
+     - medium
+     - The rule that the largest input is within 10% of nand2_1 fails for SG2.
+       A_F alone is 0.94 fF and A_R alone 1.20 fF against 2.06 fF, because the
+       1.68 um of gate width is the sum of the pair. sg1_nand2_2 is 104% over
+       nand2_1.
+     - For an SG2 cell a logical input is the pair. A _2 cell is compared
+       with the kit's _2 cell. A cell that the 0.42 um floor alone puts over
+       10% gives the figure and the reason in its datasheet.
+     - The pin capacitance table of each datasheet.
+     - Not built yet, listed in signoff/pending
+   * - R9
+     - medium
+     - At 2.52 um per input the ring's nfet at P/N 0.6 and 0.7 is too wide for
+       one finger of 0.73 um and too narrow for two of 0.42 um. The lvt, alt,
+       sg1 and sg2 styles could not be drawn at those points.
+     - 5.04 um per input, with fingers of 0.42 to 0.73 um at every P/N from
+       0.5 to 2.0. Case 5 of the second review below breaks this rule for the
+       LVT nfets, and it must be reworked with the ring study.
+     - The ring sizing unit test over the whole sweep.
+     - Not built yet, listed in signoff/pending
+   * - R10
+     - medium
+     - The hd bands leave 0.60 um between nfet and pfet, but an LVT nfet and
+       an HVT pfet in one row need 0.74 um (lvtn.9). Every fast-fall half
+       drawn in those bands failed DRC by 0.14 um.
+     - The template computes a fast-fall band with the pfet's lower edge at
+       the larger of 1.485 um and the nfet's upper edge plus 0.74 um. It
+       refuses a device that does not fit and names the rule.
+     - The template test, which refuses a fast-fall gap 5 nm short of 0.74 um,
+       a 0.41 um device and a 0.74 um nfet finger. Signoff drc on both cells.
+     - Exists
+
+Second review of the plan
+=========================
+
+A second set of cases was found by reading the plan, and none of them was
+simulated. Cases 1 to 4 set rules for issues that are not built yet, and each
+has a ``release:`` row in signoff/pending until its issue lands. Case 5 is
+fixed in the template.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40 26
+
+   * - No.
+     - Case
+     - Disposition
+     - Covered by
+   * - 1
+     - The SG2 Liberty has no arc from the later member of a pair. When X_R
+       lags X_F, STA could report a path shorter than the real one.
+     - Rule for the characterisation issue. Liberty carries both rise and fall
+       arcs from both members of each pair, in place of the single arc per
+       member in the architecture, section Characterisation. Not built yet,
+       listed in signoff/pending.
+     - The edge-order bench, run with skewed pairs.
+   * - 2
+     - Nothing checked the logic of the CRC netlist after the swap step.
+     - Rule for the block issue. ``ibsplitvt block`` runs the CRC testbench
+       (init, half words and random messages) on the final routed netlist of
+       the library build with the cells' Verilog models, and fails on a
+       mismatch. Not built yet, listed in signoff/pending.
+     - The CRC testbench inside ``ibsplitvt block crc16``.
+   * - 3
+     - The gdi_levels margin would be measured after the half-keeper has
+       restored the node, so the bench could pass a cell that fails to
+       switch.
+     - Rule for the gdi_f1_1 issue. The bench disconnects the half-keeper in
+       its copy of the extracted netlist, measures the degraded low there and
+       requires 0.2 V from that level. The complete cell gives the
+       static-current figure. Not built yet, listed in signoff/pending.
+     - benches/gdi_levels.sp and its spec row.
+   * - 4
+     - Keeping only the slowest side state in each table makes hold analysis
+       optimistic. The two X-rise paths of ptl_xor2_1 and the S arc of
+       tgmux2_1 are examples.
+     - Rule for the characterisation issue. Each sensitising state gets a
+       separate timing group with its ``when`` condition, so STA uses the
+       fastest state for hold and the slowest for setup. The block report
+       gives hold as well as setup. Not built yet, listed in signoff/pending.
+     - The Liberty timing groups and the hold report of the block.
+   * - 5
+     - LVTN of vertically flipped neighbours across the VGND rail. With LVT
+       nfets at 0.235 um and LVTN grown 0.18 um, two flipped copies put LVTN
+       0.11 um apart, against 0.38 um for lvtn.2.
+     - Fixed in the template. An LVT nfet band starts at 0.37 um, so LVTN
+       keeps 0.19 um from the top and bottom edges. The side effects are
+       described below.
+     - Signoff abutment, with every pair and flip and rows that share rails,
+       and the template test of the LVT band. Both exist.
+
+Consequences of the LVT nfet band
+---------------------------------
+
+Moving the LVT nfet band up to 0.37 um lowers the widest LVT nfet finger from
+0.73 um to 0.595 um, because the finger must still end 0.34 um short of the
+N-well. That leaves the ring study's sizing rule from R9 (5.04 um per input,
+fingers of 0.42 to 0.73 um) with no legal split for the LVT nfets near
+P/N = 1.1. There each row's nfet comes to about 1.2 um, which is more than two
+fingers of 0.595 um and less than three of 0.42 um. The rule must be reworked
+when the ring study is built, and signoff/pending lists it.
+
+The cells also grew wider, which was found when they were drawn. An LVT gate
+must keep 0.44 um from each cell edge. LVTN must stay 0.19 um from the edge to
+clear a flipped copy of the cell. Because LVTN reaches y = 0.97 um, it must
+also stay 0.38 um, measured diagonally, from the corner of a kit neighbour's
+HVTP band at y = 1.25 um, and that distance sets the limit. The LVT nfet stack
+of a NAND2 (two 0.15 um gates at the 0.21 um poly spacing, with 0.44 um on
+each side) then needs 1.39 um and no longer fits in the 1.38 um width of the
+kit's nand2_1. The table gives the resulting areas against the target of 2.1
+times nand2_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 40
+
+   * - Cell
+     - Width
+     - Sites
+     - Area against nand2_1
+   * - sg1_nand2_1
+     - 1.84 um
+     - 4
+     - 2.67 times
+   * - sg2_nand2_1
+     - 2.30 um
+     - 5
+     - 3.33 times
+
+Both cells miss the area target, and each has a ``release:`` row in
+signoff/pending with its figure.
