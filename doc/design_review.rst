@@ -251,5 +251,5 @@ times nand2_1.
      - 5
      - 3.33 times
 
-Both cells miss the area target, and each has a ``release:`` row in
-signoff/pending with its figure.
+Both cells miss the area target. signoff's goals check computes each ratio on
+every run, and signoff/pending holds both with their figures.
