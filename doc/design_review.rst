@@ -232,7 +232,8 @@ HVTP band at y = 1.25 um, and that distance sets the limit. The LVT nfet stack
 of a NAND2 (two 0.15 um gates at the 0.21 um poly spacing, with 0.44 um on
 each side) then needs 1.39 um and no longer fits in the 1.38 um width of the
 kit's nand2_1. The table gives the resulting areas against the target of 2.1
-times nand2_1.
+times nand2_1, as the goals check of ``signoff run signoff/ibsplitvt.toml``
+computed them in ``bash .ci/run`` on a clean clone of commit 72a22ff.
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells, template
-from .mag import units
 
 MAGIC_SCRIPT = Path(__file__).parent / "magic" / "views.tcl"
 SITE_LEF = "ibsplitvt_site.lef"

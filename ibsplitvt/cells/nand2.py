@@ -24,10 +24,6 @@ def draw(name, style, n_width=0.42, p_width=0.42):
     return _joined(name, plans)
 
 
-def _vt(kind, plan):
-    return plan.nfet if kind == "n" else plan.pfet
-
-
 def _contact_mid(lo, hi):
     return snap_up((lo + hi) / 2 - CONTACT / 2)
 

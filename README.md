@@ -39,7 +39,7 @@ Every device is at least 0.42 um wide, the least width at which nfet_01v8_lvt ha
 |---|---|
 | `ibsplitvt build CELL...` or `--all` | writes build/mag/CELL.mag, has Magic write build/gds/CELL.gds and build/lef/CELL.lef, then runs `signoff extract` for build/extracted/CELL.spice |
 | `ibsplitvt build --layout CELL...` | the same without the extraction |
-| `ibsplitvt check --all` | `signoff run signoff/ibsplitvt.toml --only drc,abutment,lvs,pex,lef,original`, with its output and exit status |
+| `ibsplitvt check --all` | `signoff run signoff/ibsplitvt.toml --only drc,abutment,lvs,pex,lef,original`, with its output and exit status; with cell names it refuses unknown ones, and signoff still judges the whole library |
 | `make views` | copies build/lef/ into lef/, for committing |
 
 Every command writes only under build/. After you change a generator, run `ibsplitvt build --all` and `make views`, and commit lef/. Otherwise signoff's rebuilt check fails.
