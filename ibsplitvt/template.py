@@ -45,7 +45,6 @@ LVT_TO_STD_SD = 0.415       # lvtn.3b
 HVTP_TO_STD_GATE = 0.18     # hvtp.4
 GATE_LENGTH = 0.15
 POLY_SPACE = 0.21           # poly.2
-POLY_TO_DIFF = 0.075        # poly.4
 POLY_ENDCAP = 0.13          # poly.8
 CONTACT_TO_GATE = 0.055     # licon.11
 DIFF_ENCLOSE = 0.04         # licon.5
@@ -59,8 +58,6 @@ RAIL_LI_BAND = (2.465, 2.975)   # a kit neighbour's li1 VPWR rail ends at the ce
 
 DEVICE_TYPES = {("n", "std"): "nmos", ("n", "lvt"): "nmoslvt",
                 ("p", "std"): "pmos", ("p", "hvt"): "pmoshvt"}
-MODELS = {("n", "std"): "sky130_fd_pr__nfet_01v8", ("n", "lvt"): "sky130_fd_pr__nfet_01v8_lvt",
-          ("p", "std"): "sky130_fd_pr__pfet_01v8", ("p", "hvt"): "sky130_fd_pr__pfet_01v8_hvt"}
 
 
 class FitError(ValueError):
@@ -180,13 +177,13 @@ class Cell:
         y1, y2 = self.span(row, lo, hi)
         self.npc.append((x1, y1, x2, y2))
 
-    def port(self, name, kind):
+    def port(self, name):
         if name not in self.ports:
             self.ports.append(name)
         return self.ports.index(name) + 1
 
     def pin(self, name, kind, layer, x1, y1, x2, y2, abutment=False):
-        self.layout.label(layer, Rect.um(x1, y1, x2, y2), name, self.port(name, kind), kind,
+        self.layout.label(layer, Rect.um(x1, y1, x2, y2), name, self.port(name), kind,
                           abutment)
 
     # Frame
@@ -224,7 +221,6 @@ class Cell:
 
     def finish(self):
         w = self.width
-        bottom, top = self.rows
         nsdm = [(0, -NSDM_BELOW, w, NSDM_TOP), (0, HEIGHT - NSDM_TOP, w, HEIGHT + NSDM_BELOW)]
         psdm = [(0, PSDM_LO, w, HEIGHT - PSDM_LO)]
         hvtp = []
@@ -267,16 +263,20 @@ class Strip:
     """A diffusion strip of one row, as columns from left to right.
 
     Each column is (x_centre, kind, net): kind "c" is a contact to the net, "g" a gate
-    driven by the net, "s" shared diffusion without a contact."""
+    driven by the net, "s" shared diffusion without a contact. The row's plan gives the
+    band and the flavour."""
     kind: str
-    vt: str
     row: int
     columns: list
 
     def draw(self, cell):
         plan = cell.rows[self.row]
-        lo, width = (plan.n_lo, plan.n_width) if self.kind == "n" else (plan.p_lo, plan.p_width)
+        if self.kind == "n":
+            lo, width, self.vt = plan.n_lo, plan.n_width, plan.nfet
+        else:
+            lo, width, self.vt = plan.p_lo, plan.p_width, plan.pfet
         hi = round(lo + width, 3)
+        c_lo = round(lo + (width - CONTACT) / 2, 3)
         if self.columns[0][1] != "c" or self.columns[-1][1] != "c":
             raise FitError("a strip must start and end with a contact")
         device = DEVICE_TYPES[(self.kind, self.vt)]
@@ -291,7 +291,6 @@ class Strip:
         previous = None
         for x, kind, net in self.columns:
             if kind == "c":
-                c_lo = round(lo + (width - CONTACT) / 2, 3)
                 cell.rect(contact, x - CONTACT / 2, x + CONTACT / 2, self.row, c_lo, c_lo + CONTACT)
                 cell.rect("locali", x - CONTACT / 2, x + CONTACT / 2, self.row,
                           c_lo - LI_ENCLOSE, c_lo + CONTACT + LI_ENCLOSE)
@@ -324,13 +323,13 @@ class Strip:
                 rule = "lvtn.2 and lvtn.9" if self.vt == "lvt" else "hvtp.4"
                 raise FitError(f"{self.vt} gate at x = {x} um is {near:.3f} um from the cell edge, "
                                f"under {keepout} um ({rule})")
-        self.lo, self.hi = lo, hi
+        self.lo, self.hi, self.c_lo = lo, hi, c_lo
         self.contacts, self.gates = contacts, gates
         return self
 
     def contact_li(self, cell, net):
         """The li1 pads of this strip's contacts to net, in cell coordinates."""
-        c_lo = round(self.lo + (self.hi - self.lo - CONTACT) / 2, 3)
+        c_lo = self.c_lo
         pads = []
         for x, name in self.contacts:
             if name == net:

@@ -128,7 +128,7 @@ def test_hvtp_band_all_hvt():
 
 def test_gate_to_contact_spacing():
     cell = strip_cell()
-    Strip("n", "std", 0, [(0.68, "c", "VGND"), (0.895, "g", "A"), (1.11, "c", "Y")]).draw(cell)
+    Strip("n", 0, [(0.68, "c", "VGND"), (0.895, "g", "A"), (1.11, "c", "Y")]).draw(cell)
 
 
 @pytest.mark.parametrize("columns", [
@@ -137,7 +137,7 @@ def test_gate_to_contact_spacing():
 ])
 def test_gate_too_close_to_contact(columns):
     with pytest.raises(FitError, match="under 0.055 um"):
-        Strip("n", "std", 0, columns).draw(strip_cell())
+        Strip("n", 0, columns).draw(strip_cell())
 
 
 # Strip LVT keep-out
@@ -145,7 +145,7 @@ def test_gate_too_close_to_contact(columns):
 @pytest.mark.parametrize("gate_x", [0.515, 1.325])
 def test_lvt_gate_at_keepout(gate_x):
     columns = [(gate_x - 0.215, "c", "VGND"), (gate_x, "g", "A"), (gate_x + 0.215, "c", "Y")]
-    strip = Strip("n", "lvt", 0, columns).draw(strip_cell(nfet="lvt"))
+    strip = Strip("n", 0, columns).draw(strip_cell(nfet="lvt"))
     assert strip.gates == [(gate_x, "A")]
 
 
@@ -153,7 +153,7 @@ def test_lvt_gate_at_keepout(gate_x):
 def test_lvt_gate_inside_keepout(gate_x):
     columns = [(gate_x - 0.215, "c", "VGND"), (gate_x, "g", "A"), (gate_x + 0.215, "c", "Y")]
     with pytest.raises(FitError, match="lvtn"):
-        Strip("n", "lvt", 0, columns).draw(strip_cell(nfet="lvt"))
+        Strip("n", 0, columns).draw(strip_cell(nfet="lvt"))
 
 
 # Library cells

@@ -67,9 +67,9 @@ def _joined(name, plans):
 
     strips = []
     for row, plan in enumerate(plans):
-        n = Strip("n", plan.nfet, row, [(c0, "c", "VGND"), (g_a, "g", "A"), (c1, "s", None),
+        n = Strip("n", row, [(c0, "c", "VGND"), (g_a, "g", "A"), (c1, "s", None),
                                          (g_b, "g", "B"), (c2, "c", "Y")]).draw(cell)
-        p = Strip("p", plan.pfet, row, [(c0, "c", "VPWR"), (g_a, "g", "A"), (c1, "c", "Y"),
+        p = Strip("p", row, [(c0, "c", "VPWR"), (g_a, "g", "A"), (c1, "c", "Y"),
                                          (g_b, "g", "B"), (c2, "c", "VPWR")]).draw(cell)
         strips.append((n, p))
 
@@ -131,11 +131,11 @@ def _split(name, plans):
     for row, plan in enumerate(plans):
         left, right = ("VGND", "Y_F") if row == 0 else ("Y_R", "VGND")
         out = "Y_F" if row == 0 else "Y_R"
-        n = Strip("n", plan.nfet, row, [(n_left, "c", left), (g_ar, "g", "A_R"),
+        n = Strip("n", row, [(n_left, "c", left), (g_ar, "g", "A_R"),
                                          (g_br, "g", "B_R"), (n_right, "c", right)]).draw(cell)
-        pa = Strip("p", plan.pfet, row, [(p1[0], "c", "VPWR"), (p1[1], "g", "A_F"),
+        pa = Strip("p", row, [(p1[0], "c", "VPWR"), (p1[1], "g", "A_F"),
                                           (p1[2], "c", out)]).draw(cell)
-        pb = Strip("p", plan.pfet, row, [(p2[0], "c", out), (p2[1], "g", "B_F"),
+        pb = Strip("p", row, [(p2[0], "c", out), (p2[1], "g", "B_F"),
                                           (p2[2], "c", "VPWR")]).draw(cell)
         strips.append((n, pa, pb))
 
