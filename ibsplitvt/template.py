@@ -45,6 +45,7 @@ LVT_TO_STD_SD = 0.415       # lvtn.3b
 HVTP_TO_STD_GATE = 0.18     # hvtp.4
 GATE_LENGTH = 0.15
 POLY_SPACE = 0.21           # poly.2
+POLY_TO_DIFF = 0.075        # poly.4
 POLY_ENDCAP = 0.13          # poly.8
 CONTACT_TO_GATE = 0.055     # licon.11
 DIFF_ENCLOSE = 0.04         # licon.5

@@ -1,7 +1,8 @@
 """NAND2 family: hvt, lvt, sg1 and sg2"""
 
 from ..template import (CONTACT, GATE_LENGTH, HEIGHT, LI_ENCLOSE, NPC_ENCLOSE, NPC_HI, NPC_LO,
-                        POLY_ENDCAP, POLYCONT_TO_DIFF, Cell, FitError, RowPlan, Strip, snap_up)
+                        POLY_ENDCAP, POLY_SPACE, POLY_TO_DIFF, POLYCONT_TO_DIFF, Cell, FitError,
+                        RowPlan, Strip, snap_up)
 
 STYLES = ("hvt", "lvt", "sg1", "sg2")
 
@@ -161,9 +162,10 @@ def _split(name, plans):
     cell.add("poly", p2[1] - half, b_f_lo - LI_ENCLOSE, p2[1] + half, f_hi)
 
     # A_R pad beside the bottom nfet strip, joined through the bottom gap
-    a_r = _side_pad(cell, 0, bottom, 0.155, (0.105, 0.375), g_ar, f_lo)
+    a_r = _side_pad(cell, 0, 0.155, (0.105, 0.375), g_ar)
+
     # B_R pad beside the top nfet strip, joined through the top gap
-    b_r = _side_pad(cell, 1, top, 1.935, (1.885, 2.155), g_br, f_lo)
+    b_r = _side_pad(cell, 1, 1.935, (1.885, 2.155), g_br)
 
     # VGND contacts to the rails
     for row, (n, _, _) in enumerate(strips):
@@ -172,8 +174,8 @@ def _split(name, plans):
             cell.add("locali", x1, min(y1, rail), x2, max(y2, rail))
 
     # VPWR strips through the rail
-    for index, x in ((0, p1[0]), (2, p2[2])):
-        pads = [r for row in (0, 1) for r in strips[row][1 + index // 2].contact_li(cell, "VPWR")]
+    for x, side in ((p1[0], 1), (p2[2], 2)):
+        pads = [r for row in (0, 1) for r in strips[row][side].contact_li(cell, "VPWR")]
         cell.add("locali", x - CONTACT / 2, min(r[1] for r in pads), x + CONTACT / 2,
                  max(r[3] for r in pads))
         cell.vpwr_tap(x)
@@ -205,10 +207,11 @@ def _split(name, plans):
     return cell.finish()
 
 
-def _side_pad(cell, row, plan, x1, pad, gate_x, f_lo):
+def _side_pad(cell, row, x1, pad, gate_x):
     """A poly contact beside a row's nfet strip, tied to its gate line by a jog in the gap.
 
     The jog keeps poly.2 from the end of the _F line above the gap, so it sits low."""
+    plan = cell.rows[row]
     c_lo = _contact_mid(plan.n_lo, plan.n_hi)
     pin = _polycont(cell, row, x1, c_lo, pad)
 
@@ -216,9 +219,11 @@ def _side_pad(cell, row, plan, x1, pad, gate_x, f_lo):
     edge = 0 if pad[0] < gate_x else cell.width
     near = x1 + CONTACT + NPC_ENCLOSE if edge == 0 else x1 - NPC_ENCLOSE
     cell.npc_band(row, min(edge, near), max(edge, near), c_lo - NPC_ENCLOSE, NPC_LO)
-    jog_lo = plan.n_hi + 0.11
+
+    # Jog as low as poly.4 allows
+    jog_lo = plan.n_hi + POLY_TO_DIFF
     jog_hi = jog_lo + GATE_LENGTH
-    limit = (plan.p_lo - POLY_ENDCAP) - 0.21
+    limit = (plan.p_lo - POLY_ENDCAP) - POLY_SPACE
     if jog_hi > limit + 1e-9:
         raise FitError(f"gate jog at y = {jog_hi:.3f} um is within poly.2 of the _F line end")
     lo_x = min(pad[0], gate_x)
