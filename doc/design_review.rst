@@ -254,3 +254,30 @@ computed them in ``bash .ci/run`` on a clean clone of commit 72a22ff.
 
 Both cells miss the area target. signoff's goals check computes each ratio on
 every run, and signoff/pending holds both with their figures.
+
+Found while drawing the first cells
+===================================
+
+Two more hazards of the template showed up in signoff's drc and abutment checks
+on the first drawing, and the template now guards against both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failing case
+     - Fix
+   * - NPC, which Magic grows 0.1 um around each poly contact, stopped short of
+       the cell edge and broke npc.2 (0.27 um) against the NPC band that the
+       kit's cells draw across their whole width (y = 0.975 to 1.345 um in a
+       row).
+     - Poly contacts between the nfet and pfet bands sit in the kit's NPC band,
+       which the generator writes from edge to edge as a mask hint. A poly
+       contact beside an nfet strip has its NPC carried out to the cell edge
+       and up into that band.
+   * - The kit's cells carry an li1 VPWR rail that ends at the cell edge, so
+       li1 of ours within 0.17 um of the edge near y = 2.72 um broke li.3
+       against the tap cell and every kit neighbour.
+     - The template refuses li1 within 0.17 um of a side edge between
+       y = 2.465 and 2.975 um, and the VGND spine of sg1_nand2_1 sits at
+       x = 0.26 um.
