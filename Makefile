@@ -4,6 +4,9 @@ PYTHON ?= python3
 STAGE := scripts/stage
 CONFIG := signoff/ibsplitvt.toml
 TOOLS := magic netgen klayout ngspice signoff
+PYTEST := $(PYTHON) -m pytest tests
+BUILD := $(PYTHON) -m ibsplitvt build --all
+SIGNOFF := signoff run $(CONFIG)
 
 .PHONY: all install build views check test tools pytest signoff clean
 
@@ -16,7 +19,7 @@ tools:
 	scripts/need_tools $(TOOLS)
 
 build: tools
-	$(STAGE) build $(PYTHON) -m ibsplitvt build --all
+	$(STAGE) build $(BUILD)
 
 views:
 	$(PYTHON) -m ibsplitvt views
@@ -25,17 +28,17 @@ check:
 	$(PYTHON) -m ibsplitvt check --all
 
 pytest:
-	$(STAGE) pytest $(PYTHON) -m pytest tests
+	$(STAGE) pytest $(PYTEST)
 
 signoff:
-	$(STAGE) signoff signoff run $(CONFIG)
+	$(STAGE) signoff $(SIGNOFF)
 
 # Every stage runs and the open items are printed even when a stage fails
 test: install tools
 	@status=0; \
-	$(STAGE) pytest $(PYTHON) -m pytest tests || status=1; \
-	$(STAGE) build $(PYTHON) -m ibsplitvt build --all || status=1; \
-	$(STAGE) signoff signoff run $(CONFIG) || status=1; \
+	$(STAGE) pytest $(PYTEST) || status=1; \
+	$(STAGE) build $(BUILD) || status=1; \
+	$(STAGE) signoff $(SIGNOFF) || status=1; \
 	echo "== open items (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status

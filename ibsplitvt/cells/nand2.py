@@ -67,11 +67,11 @@ def _joined(name, plans):
     cell.frame(spine)
 
     strips = []
-    for row, plan in enumerate(plans):
+    for row in (0, 1):
         n = Strip("n", row, [(c0, "c", "VGND"), (g_a, "g", "A"), (c1, "s", None),
-                                         (g_b, "g", "B"), (c2, "c", "Y")]).draw(cell)
+                             (g_b, "g", "B"), (c2, "c", "Y")]).draw(cell)
         p = Strip("p", row, [(c0, "c", "VPWR"), (g_a, "g", "A"), (c1, "c", "Y"),
-                                         (g_b, "g", "B"), (c2, "c", "VPWR")]).draw(cell)
+                             (g_b, "g", "B"), (c2, "c", "VPWR")]).draw(cell)
         strips.append((n, p))
 
     # Gate lines from the bottom nfet to the top nfet
@@ -129,15 +129,15 @@ def _split(name, plans):
 
     bottom, top = plans
     strips = []
-    for row, plan in enumerate(plans):
+    for row in (0, 1):
         left, right = ("VGND", "Y_F") if row == 0 else ("Y_R", "VGND")
         out = "Y_F" if row == 0 else "Y_R"
         n = Strip("n", row, [(n_left, "c", left), (g_ar, "g", "A_R"),
-                                         (g_br, "g", "B_R"), (n_right, "c", right)]).draw(cell)
+                             (g_br, "g", "B_R"), (n_right, "c", right)]).draw(cell)
         pa = Strip("p", row, [(p1[0], "c", "VPWR"), (p1[1], "g", "A_F"),
-                                          (p1[2], "c", out)]).draw(cell)
+                              (p1[2], "c", out)]).draw(cell)
         pb = Strip("p", row, [(p2[0], "c", out), (p2[1], "g", "B_F"),
-                                          (p2[2], "c", "VPWR")]).draw(cell)
+                              (p2[2], "c", "VPWR")]).draw(cell)
         strips.append((n, pa, pb))
 
     # _R lines from the bottom nfet to the top nfet
