@@ -4,13 +4,15 @@ PYTHON ?= python3
 STAGE := scripts/stage
 CONFIG := signoff/ibsplitvt.toml
 TOOLS := magic netgen klayout ngspice signoff
-PYTEST := $(PYTHON) -m pytest tests
+PYTEST := $(PYTHON) -m pytest tests --ignore=tests/built
+BUILT := $(PYTHON) -m pytest tests/built
 BUILD := $(PYTHON) -m ibsplitvt build --all
+CHAR := $(PYTHON) -m ibsplitvt char --all --corner tt --corner ss
 SIGNOFF := signoff run $(CONFIG)
 
-.PHONY: all install build views check test tools pytest signoff clean
+.PHONY: all install build char views check test tools pytest built signoff clean
 
-all: install build
+all: install build char
 
 install:
 	$(STAGE) install $(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
@@ -21,6 +23,9 @@ tools:
 build: tools
 	$(STAGE) build $(BUILD)
 
+char: build
+	$(STAGE) char $(CHAR)
+
 views:
 	$(PYTHON) -m ibsplitvt views
 
@@ -30,6 +35,10 @@ check:
 pytest:
 	$(STAGE) pytest $(PYTEST)
 
+# Checks of the characterised figures against hand calculations
+built:
+	$(STAGE) built $(BUILT)
+
 signoff:
 	$(STAGE) signoff $(SIGNOFF)
 
@@ -38,6 +47,8 @@ test: install tools
 	@status=0; \
 	$(STAGE) pytest $(PYTEST) || status=1; \
 	$(STAGE) build $(BUILD) || status=1; \
+	$(STAGE) char $(CHAR) || status=1; \
+	$(STAGE) built $(BUILT) || status=1; \
 	$(STAGE) signoff $(SIGNOFF) || status=1; \
 	echo "== open items (signoff/pending)"; \
 	cat signoff/pending; \

@@ -7,9 +7,10 @@ review. Each finding is listed with its failing case, its fix and the test,
 fault or run that covers it. The fixes are part of the architecture, and no
 requirement was eased to make them. The Status column gives the state of the
 repository once the double-height template, the NAND2 family and the cells
-sg1_nand2_1 and sg2_nand2_1 are built. A cover that is not built yet has a
-``release:`` row in signoff/pending, which CI prints on each run, so you can
-see at any time which findings are still open.
+sg1_nand2_1 and sg2_nand2_1 are built and characterised at tt and ss. A
+cover that is not built yet has a ``release:`` row in signoff/pending, which
+CI prints on each run, so you can see at any time which findings are still
+open.
 
 Findings R1 to R10
 ==================
@@ -39,8 +40,8 @@ reported, and ten remain once those found twice are merged.
      - The ``[[fault]]`` that moves one pin of sg1_nand2_1 in the generator,
        built with ``ibsplitvt build --layout sg1_nand2_1``, with
        fails = "rebuilt".
-     - Exists. The Liberty and Verilog entries of ``[[rebuilt]]`` come with
-       characterisation.
+     - Exists, with ``[[rebuilt]]`` entries for LEF, for the Liberty of both
+       corners and for the Verilog models.
    * - R2
      - high
      - Both SG2 LVS faults were built through ``ibsplitvt build``, which ends
@@ -82,7 +83,11 @@ reported, and ten remain once those found twice are merged.
        compared with the kit's Liberty, which gives 0.017 to 4.4 pW.
      - The gmin convergence test, in which 1e-16 moves no state by more than
        2%, and the nand2_1 leakage hand check.
-     - Not built yet, listed in signoff/pending
+     - Exists in tests/built. Every state of nand2_1 lies within a factor of
+       2 of the kit's Liberty, which gives 0.030 to 7.94 pW on this
+       machine's tt file. The gmin test is a listed miss, because 1e-16
+       moves the least-leakage state by 3% to 15%, and signoff/pending
+       holds it.
    * - R5
      - medium
      - The ring study checked the period against the Liberty of a cell of
@@ -131,7 +136,8 @@ reported, and ten remain once those found twice are merged.
        with the kit's _2 cell. A cell that the 0.42 um floor alone puts over
        10% gives the figure and the reason in its datasheet.
      - The pin capacitance table of each datasheet.
-     - Not built yet, listed in signoff/pending
+     - Exists in doc/cells/. Both cells are over 10% at the floor, and
+       signoff/pending holds the figures.
    * - R9
      - medium
      - At 2.52 um per input the ring's nfet at P/N 0.6 and 0.7 is too wide for
@@ -175,8 +181,9 @@ fixed in the template.
        lags X_F, STA could report a path shorter than the real one.
      - Rule for the characterisation issue. Liberty carries both rise and fall
        arcs from both members of each pair, in place of the single arc per
-       member in the architecture, section Characterisation. Not built yet,
-       listed in signoff/pending.
+       member in the architecture, section Characterisation. The Liberty of
+       sg2_nand2_1 carries them. The confirmation with skewed pairs is
+       listed in signoff/pending until the edge-order bench makes it.
      - The edge-order bench, run with skewed pairs.
    * - 2
      - Nothing checked the logic of the CRC netlist after the swap step.
@@ -201,7 +208,9 @@ fixed in the template.
      - Rule for the characterisation issue. Each sensitising state gets a
        separate timing group with its ``when`` condition, so STA uses the
        fastest state for hold and the slowest for setup. The block report
-       gives hold as well as setup. Not built yet, listed in signoff/pending.
+       gives hold as well as setup. The characteriser writes one group for
+       each sensitising state (NAND2 inputs have one). The hold report waits
+       for the block, listed in signoff/pending.
      - The Liberty timing groups and the hold report of the block.
    * - 5
      - LVTN of vertically flipped neighbours across the VGND rail. With LVT

@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 from . import cells, views
+from .char import run as charrun
+from .char import views as charviews
 from .template import FitError
 
 CHECKS = "drc,abutment,lvs,pex,lef,original"
@@ -30,7 +32,15 @@ def parse(argv):
     check = commands.add_parser("check", help="signoff's drawn checks of the library")
     check.add_argument("cells", nargs="*")
     check.add_argument("--all", action="store_true")
-    commands.add_parser("views", help="copy built LEF into lef/")
+    char = commands.add_parser("char", help="characterise cells and write Liberty, Verilog "
+                                            "and datasheets under build/")
+    char.add_argument("cells", nargs="*")
+    char.add_argument("--all", action="store_true", help="every library cell")
+    char.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
+                      help="a corner of the specification; give it once for each corner")
+    char.add_argument("--kit", default=os.environ.get("PDK", "sky130A"))
+    commands.add_parser("views", help="copy built LEF, Liberty, Verilog and datasheets "
+                                      "into the committed folders")
     return parser.parse_args(argv)
 
 
@@ -63,14 +73,31 @@ def kit_root(kit):
     return root
 
 
+def characterise(names, args):
+    known = charrun.corners()
+    chosen = args.corners or []
+    if not chosen:
+        raise UsageError(f"no corner named; give --corner once for each of: {', '.join(known)}")
+    unknown = [name for name in chosen if name not in known]
+    if unknown:
+        raise UsageError(f"unknown corner {unknown[0]!r}; accepted: {', '.join(known)}")
+    root = kit_root(args.kit)
+    for tool in ("ngspice", "signoff"):
+        need(tool)
+    charviews.build(names, list(dict.fromkeys(chosen)), Path("build"), root, args.kit, CONFIG)
+    return 0
+
+
 def main(argv=None):
     args = parse(sys.argv[1:] if argv is None else argv)
     try:
         if args.command == "views":
-            for name in views.copy_views("build", "."):
-                print(f"ibsplitvt: copied build/lef/{name} to lef/")
+            for source, target in views.copy_views("build", "."):
+                print(f"ibsplitvt: copied {source} to {target}")
             return 0
         names = select(args)
+        if args.command == "char":
+            return characterise(names, args)
         if args.command == "check":
             need("signoff")
             return subprocess.run(["signoff", "run", CONFIG, "--only", CHECKS]).returncode
@@ -80,7 +107,8 @@ def main(argv=None):
             need("signoff")
         views.build(names, Path("build"), root, args.kit, extract=not args.layout, config=CONFIG)
         return 0
-    except (UsageError, FitError, views.BuildError) as error:
+    except (UsageError, FitError, views.BuildError, charrun.CharError,
+            charviews.LibertyError) as error:
         print(f"ibsplitvt: {error}", file=sys.stderr)
         return 2 if isinstance(error, UsageError) else 1
 

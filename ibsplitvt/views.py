@@ -81,13 +81,21 @@ def build(names, build_dir, pdk_root, kit, extract=True, config="signoff/ibsplit
             raise BuildError(f"signoff extract exited {result.returncode}")
 
 
+# Built views and the committed folders they are copied into
+COMMITTED = (("lef/*.lef", "lef"), ("lib/*/*.lib", "lib/{corner}"), ("verilog/*.v", "cells"),
+             ("doc/cells/*.rst", "doc/cells"))
+
+
 def copy_views(build_dir, root):
-    """Copy the built LEF into lef/, for committing."""
+    """Copy the built LEF, Liberty, Verilog and datasheets into the committed folders."""
     build_dir, root = Path(build_dir), Path(root)
     copied = []
-    for source in sorted((build_dir / "lef").glob("*.lef")):
-        shutil.copyfile(source, root / "lef" / source.name)
-        copied.append(source.name)
-    if not copied:
+    for pattern, target in COMMITTED:
+        for source in sorted(build_dir.glob(pattern)):
+            folder = root / target.format(corner=source.parent.name)
+            folder.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(source, folder / source.name)
+            copied.append((str(source), str(folder / source.name)))
+    if not any(target.endswith(".lef") for _, target in copied):
         raise BuildError("no LEF under build/lef; run ibsplitvt build --all first")
     return copied

@@ -1,0 +1,1 @@
+sg1_nand2_1

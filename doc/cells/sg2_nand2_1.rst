@@ -1,0 +1,1 @@
+sg2_nand2_1

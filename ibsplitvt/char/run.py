@@ -1,0 +1,323 @@
+"""Characterisation runs"""
+
+import json
+import os
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import deck, measured
+from .deck import Point, Session
+from .logic import CELLS
+
+LIMITS = "signoff/ibsplitvt.limits.toml"
+MODELS = "libs.tech/combined/sky130.lib.spice"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+RETRIES = 3
+
+
+class CharError(RuntimeError):
+    """A characterisation run that failed; the message names the cell, corner and point."""
+
+
+def corners(limits=LIMITS):
+    """Corners of the specification by name."""
+    path = Path(limits)
+    if not path.is_file():
+        raise CharError(f"{path} is missing")
+    try:
+        with path.open("rb") as handle:
+            table = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path} can't be read: {error}") from None
+    found = {}
+    for corner in table.get("corner", []):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in corner]
+        if missing:
+            raise CharError(f"{path}: a corner has no {missing[0]}")
+        found[corner["name"]] = corner
+    if not found:
+        raise CharError(f"{path} names no corner")
+    return found
+
+
+def workers():
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def tag(state):
+    return "".join(str(value) for value in state)
+
+
+def first_side(cell, group):
+    """The first sensitising state of a group over all outputs."""
+    for output in cell.outputs:
+        for index, side, _ in cell.arcs(output):
+            if index == group:
+                return side
+    raise CharError(f"{cell.name}: group {cell.label(cell.groups[group])} has no arc")
+
+
+def sides(cell, group):
+    """Every sensitising state of a group, over all outputs, in a fixed order."""
+    found = []
+    for output in cell.outputs:
+        for index, side, _ in cell.arcs(output):
+            if index == group and side not in found:
+                found.append(side)
+    return found
+
+
+def static_points(cell):
+    return [Point(f"c{group}", group, first_side(cell, group), deck.DATASHEET_SLEW, 0,
+                  open_outputs=True) for group in range(len(cell.groups))]
+
+
+def table_points(cell, capacitance):
+    """Every table point of every group and side state, then the datasheet points."""
+    points = []
+    loads = deck.loads(cell.max_capacitance)
+    for group in range(len(cell.groups)):
+        for side in sides(cell, group):
+            for i, slew in enumerate(deck.SLEWS):
+                for j, load in enumerate(loads):
+                    points.append(Point(f"t{group}_{tag(side)}_{i}_{j}", group, side, slew, load))
+        side = first_side(cell, group)
+        own = group_capacitance(cell, group, capacitance)
+        for name, load in datasheet_loads(own):
+            points.append(Point(f"d{group}_{name}", group, side, deck.DATASHEET_SLEW, load))
+    return points
+
+
+def datasheet_loads(own):
+    named = [(f"{round(load * 1000)}fF", load) for load in deck.DATASHEET_LOADS]
+    return named + [("fo4", round(4 * own, 6))]
+
+
+def group_capacitance(cell, group, capacitance):
+    """Capacitance of a logical input: the sum over its pins of the mean of rise and fall."""
+    return sum((capacitance[pin]["rise"] + capacitance[pin]["fall"]) / 2
+               for pin in cell.groups[group])
+
+
+def run_ngspice(session, folder, netlist_text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck.write(session, netlist_text))
+    result_file = folder / "measured.txt"
+    if result_file.exists():
+        result_file.unlink()
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with (folder / "ngspice.log").open("w") as log:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL).returncode
+    where = f"{session.cell.name} at {session.corner['name']}"
+    if status != 0:
+        raise CharError(f"{where}: ngspice exited {status} (see {folder / 'ngspice.log'})")
+    if not result_file.is_file():
+        raise CharError(f"{where}: ngspice wrote no measurements (see {folder / 'ngspice.log'})")
+    try:
+        return measured.parse(result_file.read_text(), where)
+    except measured.MeasureError as error:
+        raise CharError(f"{error} (see {folder / 'ngspice.log'})") from None
+
+
+def unsettled(cell, point, values, vdd):
+    """Outputs of a point that had not settled at the end of either half."""
+    high_side = point.side[:point.group] + (1,) + point.side[point.group + 1:]
+    late = []
+    for output in cell.outputs:
+        key = output.lower()
+        after, before = cell.value(output, high_side), cell.value(output, point.side)
+        if not (measured.settled(values[f"v1_{key}"], after, vdd)
+                and measured.settled(values[f"v2_{key}"], before, vdd)):
+            late.append(output)
+    return late
+
+
+def simulate(session, folder, netlist_text):
+    """Run a session, and run again with a doubled window every point that didn't settle."""
+    points, leakage = run_ngspice(session, folder, netlist_text)
+    vdd = session.corner["vdd"]
+    pending = list(session.points)
+    for attempt in range(RETRIES + 1):
+        late = [point for point in pending
+                if unsettled(session.cell, point, points[point.key], vdd)]
+        if not late:
+            return points, leakage
+        if attempt == RETRIES:
+            point = late[0]
+            raise CharError(f"{session.cell.name} at {session.corner['name']}, point "
+                            f"{point.key}: output had not settled after {RETRIES} longer "
+                            f"windows")
+        for point in late:
+            point.stretch *= 2
+        again = Session(session.cell, session.corner, session.netlist, session.models, late)
+        redone, _ = run_ngspice(again, folder / f"retry{attempt + 1}", netlist_text)
+        points.update(redone)
+        pending = late
+    return points, leakage
+
+
+def figure(values, name, where):
+    """One measurement of a point, or a CharError naming it."""
+    if name not in values:
+        raise CharError(f"{where}: {name} is missing")
+    return values[name]
+
+
+def capacitances(cell, points, vdd):
+    found = {}
+    for group, pins in enumerate(cell.groups):
+        where = f"{cell.name}, point c{group}"
+        values = figure(points, f"c{group}", cell.name)
+        for pin in pins:
+            name = deck.source(pin)
+            found[pin] = {"rise": -figure(values, f"q1_{name}", where) / vdd * 1e12,
+                          "fall": figure(values, f"q2_{name}", where) / vdd * 1e12}
+            for edge, value in found[pin].items():
+                if value <= 0:
+                    raise CharError(f"{cell.name}: {pin} {edge} capacitance is {value} pF")
+    return found
+
+
+def leakages(cell, leakage):
+    """Leakage of every state in nW at each gmin: {gmin: {state tag: nW}}."""
+    table = {}
+    for gmin in deck.GMINS:
+        table[f"{gmin:.0e}"] = {}
+        for state in cell.states():
+            key = (tag(state), gmin)
+            if key not in leakage:
+                raise CharError(f"{cell.name}: leakage of state {tag(state)} at gmin "
+                                f"{gmin:.0e} is missing")
+            table[f"{gmin:.0e}"][tag(state)] = leakage[key] * 1e9
+    return table
+
+
+def edges(cell, point, values, corner, leak_nw):
+    """Per output: {'rise'|'fall': {delay, slew, energy}} in ns and pJ."""
+    vdd = corner["vdd"]
+    _, _, second, stop = point.times(corner["process"])
+    high_side = point.side[:point.group] + (1,) + point.side[point.group + 1:]
+    halves = {"1": (high_side, 0, second), "2": (point.side, second, stop)}
+    switching = {half: [] for half in halves}
+    rising = {half: [] for half in halves}
+    for output in cell.outputs:
+        before, after = cell.value(output, point.side), cell.value(output, high_side)
+        if before == after:
+            continue
+        for half in halves:
+            switching[half].append(output)
+            if (after if half == "1" else before) == 1:
+                rising[half].append(output)
+
+    found = {output: {} for output in switching["1"]}
+    where = f"{cell.name} at {corner['name']}, point {point.key}"
+    for half, (final, start, end) in halves.items():
+        charge = (figure(values, f"q{half}_vvpwr", where)
+                  + figure(values, f"q{half}_vvpb", where))
+        energy = -vdd * charge - leak_nw[tag(final)] * 1e-9 * (end - start)
+        energy -= len(rising[half]) * point.load * 1e-12 * vdd ** 2
+        share = energy / max(1, len(switching[half]))
+        for output in switching[half]:
+            edge = "rise" if output in rising[half] else "fall"
+            key = output.lower()
+            found[output][edge] = {"delay": figure(values, f"d{half}_{key}", where) * 1e9,
+                                   "slew": figure(values, f"s{half}_{key}", where) * 1e9,
+                                   "energy": share * 1e12}
+    return found
+
+
+def sources(names, build, pdk_root, kit):
+    """The model file and each cell's extracted netlist, or a CharError naming what is missing."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "")
+    models = Path(pdk_root) / kit / MODELS
+    if not models.is_file():
+        raise CharError(f"model file {models} is missing")
+    netlists = {}
+    for name in names:
+        path = Path(build) / "extracted" / f"{name}.spice"
+        if not path.is_file():
+            raise CharError(f"{path} is missing; run ibsplitvt build or signoff extract first")
+        netlists[name] = (path.resolve(), path.read_text())
+    return models, netlists
+
+
+def characterise(names, corner_names, build="build", pdk_root=None, kit="sky130A",
+                 limits=LIMITS, report=print, jobs=None):
+    """Characterise cells at corners; writes build/char/CORNER/CELL.json and returns the paths."""
+    build = Path(build)
+    table = corners(limits)
+    models, netlists = sources(names, build, pdk_root, kit)
+
+    def one(job):
+        name, corner_name = job
+        started = time.monotonic()
+        cell, corner = CELLS[name].check(), table[corner_name]
+        folder = build / "char" / "run" / name / corner_name
+        netlist, text = netlists[name]
+        vdd = corner["vdd"]
+
+        static = Session(cell, corner, str(netlist), str(models), static_points(cell), True)
+        points, leakage = simulate(static, folder / "static", text)
+        capacitance = capacitances(cell, points, vdd)
+        leak = leakages(cell, leakage)
+
+        tables = Session(cell, corner, str(netlist), str(models), table_points(cell, capacitance))
+        points, _ = simulate(tables, folder / "tables", text)
+
+        result = assemble(cell, corner, capacitance, leak, tables.points, points)
+        path = build / "char" / corner_name / f"{name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(result, indent=1) + "\n")
+        report(f"ibsplitvt: characterised {name} at {corner_name} "
+               f"({len(tables.points) + len(static.points)} transients, "
+               f"{time.monotonic() - started:.0f} s)")
+        return path
+
+    jobs_list = [(name, corner) for name in names for corner in corner_names]
+    with ThreadPoolExecutor(jobs or workers()) as pool:
+        return list(pool.map(one, jobs_list))
+
+
+def assemble(cell, corner, capacitance, leak, points, values):
+    vdd = corner["vdd"]
+    fine = leak[f"{deck.GMINS[0]:.0e}"]
+    result = {"cell": cell.name, "corner": corner["name"], "process": corner["process"],
+              "vdd": vdd, "temp": corner["temp"], "slews": list(deck.SLEWS),
+              "loads": list(deck.loads(cell.max_capacitance)),
+              "max_capacitance": cell.max_capacitance, "capacitance": capacitance,
+              "leakage": leak, "arcs": [], "datasheet": []}
+    loads = deck.loads(cell.max_capacitance)
+    for output in cell.outputs:
+        for group, side, sense in cell.arcs(output):
+            tables = {edge: {kind: [[None] * len(loads) for _ in deck.SLEWS]
+                             for kind in ("delay", "slew", "energy")}
+                      for edge in ("rise", "fall")}
+            for i in range(len(deck.SLEWS)):
+                for j in range(len(loads)):
+                    point = next(p for p in points
+                                 if p.key == f"t{group}_{tag(side)}_{i}_{j}")
+                    found = edges(cell, point, values[point.key], corner, fine)[output]
+                    for edge, figures in found.items():
+                        for kind, value in figures.items():
+                            tables[edge][kind][i][j] = value
+            result["arcs"].append({"output": output, "group": group,
+                                   "pins": list(cell.groups[group]), "side": list(side),
+                                   "when": cell.when(side, skip=group), "sense": sense,
+                                   "tables": tables})
+    for point in points:
+        if point.key.startswith("d"):
+            found = edges(cell, point, values[point.key], corner, fine)
+            result["datasheet"].append({"group": point.group,
+                                        "pins": list(cell.groups[point.group]),
+                                        "name": point.key.split("_", 1)[1], "slew": point.slew,
+                                        "load": point.load, "outputs": found})
+    return result

@@ -1,0 +1,109 @@
+"""Liberty, Verilog and datasheet views"""
+
+import json
+import re
+import subprocess
+from pathlib import Path
+
+from . import datasheet, liberty, run, verilog
+from .libread import LibertyError
+from .logic import CELLS, REFERENCE
+
+__all__ = ["build", "LibertyError"]
+
+
+KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+
+
+def area(lef, macro=None):
+    """Width times height of a MACRO in a LEF file (the only one, or the one named), um2."""
+    if not lef.is_file():
+        raise run.CharError(f"{lef} is missing; run ibsplitvt build first")
+    text = lef.read_text()
+    if macro is not None:
+        found = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$",
+                          text, re.M | re.S)
+        if not found:
+            raise run.CharError(f"{lef} has no MACRO {macro}")
+        text = found.group(1)
+    sizes = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    if len(sizes) != 1:
+        raise run.CharError(f"{lef} has {len(sizes)} SIZE statements, not one")
+    width, height = (float(value) for value in sizes[0])
+    return round(width * height, 4)
+
+
+def commit():
+    """The commit the views are made from, marked when the work tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no commit (not a git checkout)"
+    return f"{head} with uncommitted changes" if dirty else head
+
+
+def extract(names, config, report):
+    command = ["signoff", "extract", config, *names]
+    report("ibsplitvt: " + " ".join(command))
+    status = subprocess.run(command, stdin=subprocess.DEVNULL).returncode
+    if status != 0:
+        raise run.CharError(f"signoff extract exited {status}")
+
+
+def build(names, corners, build_dir, pdk_root, kit, config, report=print):
+    build_dir = Path(build_dir)
+
+    # Refuse a missing model file or netlist before signoff writes anything
+    run.sources(names, build_dir, pdk_root, kit)
+    references = sorted({REFERENCE[name] for name in names})
+    extract(references, config, report)
+    run.characterise(names + references, corners, build_dir, pdk_root, kit, report=report)
+    write_views(names, corners, build_dir, pdk_root, kit, report)
+
+
+def write_views(names, corners, build_dir, pdk_root, kit, report=print):
+    """Liberty, Verilog and datasheets from the results under build/char/."""
+    build_dir = Path(build_dir)
+
+    def result(name, corner):
+        path = build_dir / "char" / corner / f"{name}.json"
+        if not path.is_file():
+            raise run.CharError(f"{path} is missing; characterise {name} at {corner} first")
+        return json.loads(path.read_text())
+
+    made = commit()
+    command = "ibsplitvt char " + " ".join(names) + "".join(f" --corner {c}" for c in corners)
+    for name in names:
+        cell_area = area(build_dir / "lef" / f"{name}.lef")
+        libraries = {}
+        for corner in corners:
+            text = liberty.write(result(name, corner), cell_area,
+                                 f"build/extracted/{name}.spice at {corner}")
+            path = build_dir / "lib" / corner / f"{name}.lib"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+            libraries[corner] = path
+            report(f"ibsplitvt: wrote {path}")
+
+        if "tt" in libraries:
+            path = build_dir / "verilog" / f"{name}.v"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(verilog.model(libraries["tt"].read_text(), f"lib/tt/{name}.lib"))
+            report(f"ibsplitvt: wrote {path}")
+        else:
+            report(f"ibsplitvt: no tt corner, so build/verilog/{name}.v is not written")
+
+        reference = REFERENCE[name]
+        text = datasheet.write(
+            CELLS[name], {corner: result(name, corner) for corner in corners},
+            CELLS[reference], {corner: result(reference, corner) for corner in corners},
+            area=cell_area,
+            reference_area=area(Path(pdk_root) / kit / KIT_LEF, reference), schematic=Path("cells") / f"{name}.cdl",
+            command=command, commit=made)
+        path = build_dir / "doc" / "cells" / f"{name}.rst"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        report(f"ibsplitvt: wrote {path}")

@@ -1,0 +1,272 @@
+"""ngspice decks for characterisation"""
+
+import re
+
+import pytest
+
+from ibsplitvt.char import deck, measured
+from ibsplitvt.char.deck import Point, Session
+from ibsplitvt.char.logic import CELLS
+
+SG1, SG2 = CELLS["sg1_nand2_1"], CELLS["sg2_nand2_1"]
+TT = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25}
+SS = {"name": "ss", "process": "ss", "vdd": 1.6, "temp": 100}
+
+NETLISTS = {
+    "sg1_nand2_1": "* extracted\n.subckt sg1_nand2_1 A B VGND VNB VPB VPWR Y\n.ends\n",
+    "sg2_nand2_1": ".SUBCKT sg2_nand2_1 A_F A_R B_F B_R VGND VNB VPB VPWR Y_F Y_R\n.ENDS\n",
+}
+
+
+def session(cell, corner, points, leakage=False):
+    return Session(cell, corner, "/run/sg.spice", "/pdk/sky130.lib.spice", points, leakage)
+
+
+def measures(lines):
+    """meas statements by name."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words[:2] == ["meas", "tran"]:
+            found[words[2]] = " ".join(words[3:])
+    return found
+
+
+def echoed(text, value="1e-12"):
+    """The measured.txt that a deck would write, with every measurement set to value."""
+    lines = re.findall(r'^echo "(.*)" >> measured.txt$', text, re.M)
+    return "\n".join(re.sub(r"\$&\w+", value, line) for line in lines) + "\n"
+
+
+# Table index
+
+def test_slew_index():
+    assert len(deck.SLEWS) == 7
+    assert deck.SLEWS[0] == 0.01
+    assert deck.SLEWS[-1] == 1.5
+    for low, high in zip(deck.SLEWS, deck.SLEWS[1:]):
+        assert high / low == pytest.approx(150 ** (1 / 6), rel=1e-5)
+
+
+@pytest.mark.parametrize("max_capacitance", [0.1666, 0.07, 0.123456789, 0.0006])
+def test_load_index(max_capacitance):
+    loads = deck.loads(max_capacitance)
+    assert len(loads) == 7
+    assert loads[0] == 0.0005
+    assert loads[-1] == max_capacitance
+    ratio = (max_capacitance / 0.0005) ** (1 / 6)
+    for low, high in zip(loads, loads[1:]):
+        assert low < high
+        assert high / low == pytest.approx(ratio, rel=1e-6)
+
+
+def test_datasheet_points():
+    assert deck.DATASHEET_SLEW == 0.05
+    assert deck.DATASHEET_LOADS == (0.001, 0.005, 0.02)
+    assert deck.GMINS == (1e-15, 1e-16)
+
+
+# Settling window
+
+def test_window_tt():
+    settle = 6 * 30e3 * (0.01e-12 + 3e-15)
+    assert deck.window(0.05, 0.01, "tt") == pytest.approx(2 * 0.05e-9 / 0.6 + settle)
+
+
+def test_window_ss_doubles_settle():
+    settle = 6 * 60e3 * (0.01e-12 + 3e-15)
+    assert deck.window(0.05, 0.01, "ss") == pytest.approx(2 * 0.05e-9 / 0.6 + settle)
+
+
+def test_window_unknown_process_takes_ss():
+    assert deck.window(0.05, 0.01, "ff") == deck.window(0.05, 0.01, "ss")
+
+
+def test_window_stretch():
+    assert deck.window(1.5, 0.1666, "tt", 4) == pytest.approx(4 * deck.window(1.5, 0.1666, "tt"))
+
+
+def test_window_floor(monkeypatch):
+    # Drop the self load so that the 0.3 ns floor is reached at the fastest point
+    monkeypatch.setattr(deck, "SELF_LOAD", 0)
+    assert deck.window(0.01, 0, "tt") == 0.3e-9
+    assert deck.window(0.01, 0, "tt", 2) == 0.6e-9
+
+
+def test_point_times():
+    ramp, wide, second, stop = Point("t0_01_2_3", 0, (0, 1), 0.05, 0.01).times("tt")
+    assert ramp == pytest.approx(0.05e-9 / 0.6)
+    assert wide == pytest.approx(deck.window(0.05, 0.01, "tt"))
+    assert second == pytest.approx(0.1e-9 + ramp + wide)
+    assert stop == pytest.approx(second + ramp + wide)
+
+
+def test_open_outputs_ignore_load():
+    open_point = Point("c0", 0, (0, 1), 0.05, 0.02, open_outputs=True)
+    assert open_point.times("tt")[1] == pytest.approx(deck.window(0.05, 0, "tt"))
+
+
+# Netlist ports
+
+def test_ports_in_netlist_order():
+    assert deck.ports(NETLISTS["sg1_nand2_1"], "sg1_nand2_1") == \
+        ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert deck.ports(NETLISTS["sg2_nand2_1"], "sg2_nand2_1")[-2:] == ["Y_F", "Y_R"]
+
+
+@pytest.mark.parametrize("name", ["sg1_nand2", "SG1_NAND2_1", "sg2_nand2_1"])
+def test_ports_missing_subckt(name):
+    with pytest.raises(ValueError, match=f"no .subckt {name}"):
+        deck.ports(NETLISTS["sg1_nand2_1"], name)
+
+
+# Deck header
+
+def test_header():
+    lines = deck.header(session(SG1, SS, []), ["Y", "B", "A", "VPWR", "VPB", "VNB", "VGND"])
+    assert lines[0] == "* ibsplitvt char: sg1_nand2_1 at ss"
+    assert lines[1] == '.lib "/pdk/sky130.lib.spice" ss'
+    assert lines[2] == '.include "/run/sg.spice"'
+    assert ".temp 100" in lines
+    assert "vvpwr VPWR 0 1.6" in lines and "vvpb VPB 0 1.6" in lines
+    assert "vvgnd VGND 0 0" in lines and "vvnb VNB 0 0" in lines
+    assert "xdut Y B A VPWR VPB VNB VGND sg1_nand2_1" in lines
+    assert "cl_y Y 0 {cload}" in lines
+    assert ("va A 0 PWL(0 {lo_a} {t1} {lo_a} {t1+tr} {hi_a} {t2} {hi_a} {t2+tr} {lo_a})"
+            in lines)
+
+
+def test_header_sg2_sources_and_loads():
+    lines = deck.header(session(SG2, TT, []), deck.ports(NETLISTS["sg2_nand2_1"], "sg2_nand2_1"))
+    sources = [line.split()[0] for line in lines if "PWL" in line]
+    assert sources == ["va_f", "va_r", "vb_f", "vb_r"]
+    assert "cl_y_f Y_F 0 {cload}" in lines and "cl_y_r Y_R 0 {cload}" in lines
+
+
+# One transient
+
+def test_point_levels_at_ss():
+    lines = deck.point_lines(session(SG1, SS, []), Point("t0_01_2_3", 0, (0, 1), 0.05, 0.01))
+    for expected in ("alterparam lo_a = 0.0", "alterparam hi_a = 1.6",
+                     "alterparam lo_b = 1.6", "alterparam hi_b = 1.6",
+                     "alterparam slew = 5.000000e-11", "alterparam cload = 1.000000e-14"):
+        assert expected in lines
+    assert lines.index("reset") < next(i for i, line in enumerate(lines)
+                                       if line.startswith("tran 1e-12 "))
+
+
+def test_point_edges_at_ss():
+    point = Point("t0_01_2_3", 0, (0, 1), 0.05, 0.01)
+    found = measures(deck.point_lines(session(SG1, SS, []), point))
+    second = point.times("ss")[2]
+
+    # Check that A rising makes Y fall in the first half and the reverse in the second
+    assert found["d1_y"] == ("trig v(A) val=0.8 rise=1 td=0.000000e+00 "
+                             "targ v(Y) val=0.8 fall=1 td=0.000000e+00")
+    assert found["d2_y"] == (f"trig v(A) val=0.8 fall=1 td={second:.6e} "
+                             f"targ v(Y) val=0.8 rise=1 td={second:.6e}")
+
+    # Check the 80% to 20% fall and the 20% to 80% rise
+    high, low = 0.8 * 1.6, 0.2 * 1.6
+    assert found["s1_y"] == (f"trig v(Y) val={high} fall=1 td=0.000000e+00 "
+                             f"targ v(Y) val={low} fall=1 td=0.000000e+00")
+    assert found["s2_y"].startswith(f"trig v(Y) val={low} rise=1 td={second:.6e} "
+                                    f"targ v(Y) val={high} rise=1")
+
+    # Check the charge windows and the settling probes
+    assert found["q1_vvpwr"] == f"integ i(vvpwr) from=0.000000e+00 to={second:.6e}"
+    assert found["q2_va"].startswith(f"integ i(va) from={second:.6e} ")
+    assert "q1_vb" not in found
+    assert found["v1_y"] == f"find v(Y) at={second:.6e}"
+
+
+def test_point_echo_lists_every_measurement():
+    lines = deck.point_lines(session(SG1, TT, []), Point("t1_10_0_6", 1, (1, 0), 1.5, 0.1666))
+    echo = next(line for line in lines if line.startswith("echo"))
+    names = re.findall(r" (\w+)=\$&(\w+)", echo)
+    assert all(name == other for name, other in names)
+    assert [name for name, _ in names] == list(measures(lines))
+    assert echo.startswith('echo "point t1_10_0_6 ')
+    assert lines[-1] == "destroy all"
+
+
+def test_sg2_pair_switches_together():
+    lines = deck.point_lines(session(SG2, TT, []), Point("t0_01_0_0", 0, (0, 1), 0.01, 0.0005))
+    found = measures(lines)
+    for pin in ("a_f", "a_r"):
+        assert f"alterparam lo_{pin} = 0.0" in lines and f"alterparam hi_{pin} = 1.8" in lines
+    for pin in ("b_f", "b_r"):
+        assert f"alterparam lo_{pin} = 1.8" in lines and f"alterparam hi_{pin} = 1.8" in lines
+    assert {"q1_va_f", "q1_va_r", "q2_va_f", "q2_va_r"} <= set(found)
+    assert found["d1_y_f"].startswith("trig v(A_F) val=0.9 rise=1")
+    assert found["d1_y_r"].startswith("trig v(A_F) val=0.9 rise=1")
+    assert "targ v(Y_R) val=0.9 fall=1" in found["d1_y_r"]
+
+
+def test_open_outputs_measure_no_edges():
+    point = Point("c1", 1, (1, 0), 0.05, 0, open_outputs=True)
+    found = measures(deck.point_lines(session(SG1, TT, []), point))
+    assert sorted(found) == ["q1_vb", "q1_vvpb", "q1_vvpwr", "q2_vb", "q2_vvpb", "q2_vvpwr",
+                             "v1_y", "v2_y"]
+
+
+# Leakage states
+
+def test_leakage_lines():
+    lines = deck.leakage_lines(session(SG1, TT, []))
+    echoes = [line for line in lines if line.startswith("echo")]
+    assert [line.split()[2:4] for line in echoes] == \
+        [[tag, gmin] for gmin in ("1e-15", "1e-16") for tag in ("00", "01", "10", "11")]
+
+    # Check that gmin is set after the reset, and the op after both
+    first = lines.index("reset")
+    assert lines[first + 1:first + 3] == ["option gmin=1e-15", "op"]
+
+    # Check that a high input's own source is counted
+    sums = [line for line in lines if line.startswith("let leak")]
+    assert sums[0] == "let leak = -(1.8*i(vvpwr) + 1.8*i(vvpb))"
+    assert sums[3] == "let leak = -(1.8*i(vvpwr) + 1.8*i(vvpb) + 1.8*i(va) + 1.8*i(vb))"
+
+
+def test_leakage_states_of_sg2():
+    lines = deck.leakage_lines(session(SG2, SS, []))
+    echoes = [line.split()[2] for line in lines if line.startswith("echo")]
+    assert echoes == ["00", "01", "10", "11"] * 2
+    assert "alterparam lo_a_r = 1.6" in lines and "alterparam hi_b_f = 1.6" in lines
+
+
+# Whole deck
+
+def test_write_starts_with_title_and_ends():
+    points = [Point("c0", 0, (0, 1), 0.05, 0, open_outputs=True)]
+    text = deck.write(session(SG1, TT, points, leakage=True), NETLISTS["sg1_nand2_1"])
+    lines = text.splitlines()
+    assert lines[0] == "* ibsplitvt char: sg1_nand2_1 at tt"
+    assert lines[-4:] == ['echo "done" >> measured.txt', "quit", ".endc", ".end"]
+    assert text.count(".control") == 1
+    assert text.count('echo "leakage ') == 8
+
+
+def test_write_without_leakage():
+    points = [Point("t0_01_0_0", 0, (0, 1), 0.01, 0.0005)]
+    text = deck.write(session(SG1, TT, points), NETLISTS["sg1_nand2_1"])
+    assert "leakage" not in text and "gmin" not in text
+
+
+def test_write_unknown_cell():
+    with pytest.raises(ValueError, match="sg2_nand2_1"):
+        deck.write(session(SG2, TT, []), NETLISTS["sg1_nand2_1"])
+
+
+def test_deck_reads_back():
+    points = [Point("c0", 0, (0, 1), 0.05, 0, open_outputs=True),
+              Point("t1_10_6_6", 1, (1, 0), 1.5, 0.07),
+              Point("d0_fo4", 0, (0, 1), 0.05, 0.012)]
+    text = deck.write(session(SG2, TT, points, leakage=True), NETLISTS["sg2_nand2_1"])
+
+    # Fill in every measurement and read the file back
+    found, leakage = measured.parse(echoed(text), "sg2_nand2_1 at tt")
+    assert list(found) == ["c0", "t1_10_6_6", "d0_fo4"]
+    assert "d2_y_r" in found["t1_10_6_6"] and "d2_y_r" not in found["c0"]
+    assert sorted(leakage) == sorted((tag, gmin) for tag in ("00", "01", "10", "11")
+                                     for gmin in (1e-15, 1e-16))

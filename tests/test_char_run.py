@@ -1,0 +1,404 @@
+"""Characterisation runs, without ngspice"""
+
+from pathlib import Path
+
+import pytest
+
+from ibsplitvt.char import deck, run
+from ibsplitvt.char.deck import Point
+from ibsplitvt.char.logic import CELLS, Cell
+from ibsplitvt.char.run import CharError
+
+SG1, SG2 = CELLS["sg1_nand2_1"], CELLS["sg2_nand2_1"]
+XOR2 = Cell("xor2_test", (("A",), ("B",)), {"X": "A^B"})
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ibsplitvt.limits.toml"
+
+TT = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25}
+SS = {"name": "ss", "process": "ss", "vdd": 1.6, "temp": 100}
+NO_LEAK = {"00": 0.0, "01": 0.0, "10": 0.0, "11": 0.0}
+
+
+def capacitance_of(cell, value=0.003):
+    return {pin: {"rise": value, "fall": value} for pin in cell.inputs}
+
+
+def table_values(point, cell):
+    """Measurements of a table point whose figures tell group, slew and load apart."""
+    group, _, i, j = point.key[1:].split("_") if point.key.startswith("t") else (0, 0, 0, 0)
+    code = 100 * int(group) + 10 * int(i) + int(j) + 1
+    values = {"q1_vvpwr": -code * 1e-15, "q1_vvpb": 0.0, "q2_vvpwr": -2 * code * 1e-15,
+              "q2_vvpb": 0.0}
+    for output in cell.outputs:
+        key = output.lower()
+        values.update({f"d1_{key}": code * 1e-12, f"s1_{key}": 2 * code * 1e-12,
+                       f"d2_{key}": 3 * code * 1e-12, f"s2_{key}": 4 * code * 1e-12})
+    return values
+
+
+# Sensitising states
+
+def test_first_side():
+    assert run.first_side(SG1, 0) == (0, 1)
+    assert run.first_side(SG1, 1) == (1, 0)
+    assert run.first_side(SG2, 0) == (0, 1)
+    assert run.first_side(XOR2, 1) == (0, 0)
+
+
+def test_first_side_of_a_dead_group():
+    cell = Cell("dead_test", (("A",), ("B",)), {"Y": "!A"})
+    with pytest.raises(CharError, match="dead_test: group B has no arc"):
+        run.first_side(cell, 1)
+
+
+def test_sides():
+    assert run.sides(SG1, 0) == [(0, 1)]
+    assert run.sides(SG1, 1) == [(1, 0)]
+    assert run.sides(XOR2, 0) == [(0, 0), (0, 1)]
+    assert run.sides(XOR2, 1) == [(0, 0), (1, 0)]
+
+
+def test_sides_once_over_both_outputs():
+    assert run.sides(SG2, 0) == [(0, 1)]
+    assert run.sides(SG2, 1) == [(1, 0)]
+
+
+# Table points
+
+@pytest.mark.parametrize("cell, count", [(SG1, 2 * 49 + 8), (SG2, 2 * 49 + 8),
+                                         (XOR2, 4 * 49 + 8)])
+def test_table_point_count(cell, count):
+    points = run.table_points(cell, capacitance_of(cell))
+    assert len(points) == count
+    assert len({point.key for point in points}) == count
+
+
+@pytest.mark.parametrize("cell", [SG1, SG2])
+def test_table_index_limits(cell):
+    points = [point for point in run.table_points(cell, capacitance_of(cell))
+              if point.key.startswith("t")]
+    slews = sorted({point.slew for point in points})
+    loads = sorted({point.load for point in points})
+    assert len(slews) == 7 and slews[0] == 0.01 and slews[-1] == 1.5
+    assert len(loads) == 7 and loads[0] == 0.0005 and loads[-1] == cell.max_capacitance
+
+
+def test_table_point_keys():
+    points = {point.key: point for point in run.table_points(SG1, capacitance_of(SG1))}
+    loads = deck.loads(0.1666)
+    for i in range(7):
+        for j in range(7):
+            point = points[f"t0_01_{i}_{j}"]
+            assert (point.group, point.side, point.slew, point.load) == \
+                (0, (0, 1), deck.SLEWS[i], loads[j])
+            assert points[f"t1_10_{i}_{j}"].side == (1, 0)
+    assert not any(point.open_outputs or point.stretch != 1 for point in points.values())
+
+
+def test_table_points_per_side():
+    keys = {point.key for point in run.table_points(XOR2, capacitance_of(XOR2))}
+    assert {"t0_00_6_6", "t0_01_6_6", "t1_00_0_0", "t1_10_0_0"} <= keys
+    assert "t1_01_0_0" not in keys
+
+
+def test_datasheet_points():
+    capacitance = {"A": {"rise": 0.0029, "fall": 0.0031}, "B": {"rise": 0.0028, "fall": 0.0030}}
+    points = [point for point in run.table_points(SG1, capacitance) if point.key.startswith("d")]
+    assert [(point.key, point.load) for point in points] == [
+        ("d0_1fF", 0.001), ("d0_5fF", 0.005), ("d0_20fF", 0.02), ("d0_fo4", 0.012),
+        ("d1_1fF", 0.001), ("d1_5fF", 0.005), ("d1_20fF", 0.02), ("d1_fo4", 0.0116)]
+    assert all(point.slew == 0.05 for point in points)
+    assert [point.side for point in points] == [(0, 1)] * 4 + [(1, 0)] * 4
+
+
+def test_datasheet_point_takes_first_side():
+    points = run.table_points(XOR2, capacitance_of(XOR2))
+    assert next(point for point in points if point.key == "d0_5fF").side == (0, 0)
+
+
+def test_datasheet_loads():
+    assert run.datasheet_loads(0.00297) == [("1fF", 0.001), ("5fF", 0.005), ("20fF", 0.02),
+                                            ("fo4", 0.01188)]
+    assert run.datasheet_loads(0.0012345678)[-1] == ("fo4", 0.004938)
+
+
+def test_group_capacitance_of_a_pair():
+    capacitance = {"A_F": {"rise": 0.001, "fall": 0.003}, "A_R": {"rise": 0.0005, "fall": 0.0015},
+                   "B_F": {"rise": 0.01, "fall": 0.01}, "B_R": {"rise": 0.02, "fall": 0.02}}
+    assert run.group_capacitance(SG2, 0, capacitance) == pytest.approx(0.003)
+    assert run.group_capacitance(SG2, 1, capacitance) == pytest.approx(0.03)
+
+
+def test_group_capacitance_of_one_pin():
+    capacitance = {"A": {"rise": 0.0029, "fall": 0.0031}, "B": {"rise": 0.0, "fall": 0.0}}
+    assert run.group_capacitance(SG1, 0, capacitance) == pytest.approx(0.003)
+
+
+# Settling
+
+SETTLE_POINT = Point("t0_01_0_0", 0, (0, 1), 0.01, 0.0005)
+
+
+@pytest.mark.parametrize("vdd", [1.8, 1.6])
+@pytest.mark.parametrize("v1, v2, late", [
+    (0.0099, 0.9901, []),
+    (-0.0099, 1.0099, []),
+    (0.0101, 0.9901, ["Y"]),
+    (0.0099, 0.9899, ["Y"]),
+    (0.9901, 0.0099, ["Y"]),
+])
+def test_unsettled_limit(vdd, v1, v2, late):
+    # Expect Y low after the first half and high after the second
+    values = {"v1_y": v1 * vdd, "v2_y": v2 * vdd}
+    assert run.unsettled(SG1, SETTLE_POINT, values, vdd) == late
+
+
+def test_unsettled_names_the_late_output():
+    values = {"v1_y_f": 0.0, "v2_y_f": 1.8, "v1_y_r": 0.0, "v2_y_r": 1.7}
+    assert run.unsettled(SG2, SETTLE_POINT, values, 1.8) == ["Y_R"]
+
+
+def test_unsettled_quiet_output():
+    cell = Cell("nand_buffer_test", (("A",), ("B",)), {"Y": "!(A&B)", "Z": "B"})
+
+    # Expect Z to hold high while A toggles with B high
+    values = {"v1_y": 0.0, "v2_y": 1.8, "v1_z": 1.8, "v2_z": 1.8}
+    assert run.unsettled(cell, SETTLE_POINT, values, 1.8) == []
+    values["v1_z"] = 1.7
+    assert run.unsettled(cell, SETTLE_POINT, values, 1.8) == ["Z"]
+
+
+# Pin capacitance
+
+def test_capacitances():
+    points = {"c0": {"q1_va": -3.6e-15, "q2_va": 4.5e-15},
+              "c1": {"q1_vb": -5.4e-15, "q2_vb": 1.8e-15}}
+    found = run.capacitances(SG1, points, 1.8)
+    assert found["A"] == pytest.approx({"rise": 0.002, "fall": 0.0025})
+    assert found["B"] == pytest.approx({"rise": 0.003, "fall": 0.001})
+
+
+def test_capacitances_of_a_pair():
+    points = {"c0": {"q1_va_f": -1.6e-15, "q2_va_f": 1.6e-15, "q1_va_r": -3.2e-15,
+                     "q2_va_r": 3.2e-15},
+              "c1": {"q1_vb_f": -1.6e-15, "q2_vb_f": 1.6e-15, "q1_vb_r": -1.6e-15,
+                     "q2_vb_r": 1.6e-15}}
+    found = run.capacitances(SG2, points, 1.6)
+    assert found["A_F"]["rise"] == pytest.approx(0.001)
+    assert found["A_R"]["fall"] == pytest.approx(0.002)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("q1_va", 1e-16, "A rise"), ("q1_va", 0.0, "A rise"), ("q2_vb", -1e-16, "B fall"),
+])
+def test_capacitances_not_positive(name, value, message):
+    points = {"c0": {"q1_va": -3.6e-15, "q2_va": 4.5e-15},
+              "c1": {"q1_vb": -5.4e-15, "q2_vb": 1.8e-15}}
+    points["c0" if name.endswith("a") else "c1"][name] = value
+    with pytest.raises(CharError, match=message):
+        run.capacitances(SG1, points, 1.8)
+
+
+def test_capacitances_missing_point():
+    with pytest.raises(CharError, match="c1"):
+        run.capacitances(SG1, {"c0": {"q1_va": -3.6e-15, "q2_va": 4.5e-15}}, 1.8)
+
+
+# Leakage
+
+def measured_leakage(cell):
+    return {(run.tag(state), gmin): (index + 1) * 1e-12 * (2 if gmin == 1e-16 else 1)
+            for index, state in enumerate(cell.states()) for gmin in deck.GMINS}
+
+
+def test_leakages_in_nw():
+    table = run.leakages(SG1, measured_leakage(SG1))
+    assert list(table) == ["1e-15", "1e-16"]
+    assert table["1e-15"] == pytest.approx({"00": 0.001, "01": 0.002, "10": 0.003, "11": 0.004})
+    assert table["1e-16"]["11"] == pytest.approx(0.008)
+
+
+def test_leakages_missing_state():
+    leakage = measured_leakage(SG2)
+    del leakage[("10", 1e-16)]
+    with pytest.raises(CharError, match="state 10 at gmin 1e-16 is missing"):
+        run.leakages(SG2, leakage)
+
+
+# Edges and energy
+
+def test_edges_single_output():
+    point = Point("t0_01_3_4", 0, (0, 1), 0.05, 0.01)
+    values = {"q1_vvpwr": -10e-15, "q1_vvpb": -1e-15, "q2_vvpwr": -20e-15, "q2_vvpb": 0.0,
+              "d1_y": 20e-12, "s1_y": 30e-12, "d2_y": 40e-12, "s2_y": 50e-12}
+    found = run.edges(SG1, point, values, TT, NO_LEAK)
+
+    # Check the falling edge: supply charge times vdd, nothing taken for the load
+    assert found["Y"]["fall"] == pytest.approx({"delay": 0.02, "slew": 0.03, "energy": 0.0198})
+
+    # Check the rising edge: less C*VDD^2 of the 10 fF load
+    assert found["Y"]["rise"] == pytest.approx({"delay": 0.04, "slew": 0.05,
+                                                "energy": 0.036 - 0.0324})
+
+
+def test_edges_subtract_leakage_of_the_final_state():
+    point = Point("t0_01_0_0", 0, (0, 1), 0.05, 0.0)
+    values = {"q1_vvpwr": 0.0, "q1_vvpb": 0.0, "q2_vvpwr": 0.0, "q2_vvpb": 0.0,
+              "d1_y": 1e-11, "s1_y": 1e-11, "d2_y": 1e-11, "s2_y": 1e-11}
+    leak = {"00": 1.0, "01": 2.0, "10": 3.0, "11": 5.0}
+    _, _, second, stop = point.times("ss")
+    found = run.edges(SG1, point, values, SS, leak)
+
+    # Check that the first half ends with A and B high, the second with A low
+    assert found["Y"]["fall"]["energy"] == pytest.approx(-5.0e-9 * second * 1e12)
+    assert found["Y"]["rise"]["energy"] == pytest.approx(-2.0e-9 * (stop - second) * 1e12)
+
+
+def test_edges_split_between_pair_outputs():
+    point = Point("t1_10_2_2", 1, (1, 0), 0.05, 0.01)
+    values = {"q1_vvpwr": -40e-15, "q1_vvpb": 0.0, "q2_vvpwr": -60e-15, "q2_vvpb": 0.0,
+              "d1_y_f": 10e-12, "s1_y_f": 11e-12, "d2_y_f": 12e-12, "s2_y_f": 13e-12,
+              "d1_y_r": 20e-12, "s1_y_r": 21e-12, "d2_y_r": 22e-12, "s2_y_r": 23e-12}
+    found = run.edges(SG2, point, values, TT, NO_LEAK)
+
+    # Check that each output takes half, with both loads' C*VDD^2 taken on the rise
+    assert found["Y_F"]["fall"]["energy"] == pytest.approx(0.036)
+    assert found["Y_R"]["fall"]["energy"] == pytest.approx(0.036)
+    assert found["Y_F"]["rise"]["energy"] == pytest.approx((0.108 - 2 * 0.0324) / 2)
+    assert found["Y_R"]["rise"]["energy"] == pytest.approx((0.108 - 2 * 0.0324) / 2)
+
+    # Check that delays stay with their own output
+    assert found["Y_F"]["fall"]["delay"] == pytest.approx(0.010)
+    assert found["Y_R"]["rise"]["slew"] == pytest.approx(0.023)
+
+
+def test_edges_split_between_rise_and_fall():
+    cell = Cell("buffer_inverter_test", (("A",),), {"Y": "!A", "X": "A"})
+    point = Point("t0_0_0_0", 0, (0,), 0.05, 0.01)
+    values = {"q1_vvpwr": -30e-15, "q1_vvpb": 0.0, "q2_vvpwr": -30e-15, "q2_vvpb": 0.0,
+              "d1_y": 1e-11, "s1_y": 1e-11, "d2_y": 1e-11, "s2_y": 1e-11,
+              "d1_x": 1e-11, "s1_x": 1e-11, "d2_x": 1e-11, "s2_x": 1e-11}
+    found = run.edges(cell, point, values, TT, {"0": 0.0, "1": 0.0})
+
+    # Check that only the rising output's load is taken, then the rest is shared
+    share = (0.054 - 0.0324) / 2
+    assert found["X"]["rise"]["energy"] == pytest.approx(share)
+    assert found["Y"]["fall"]["energy"] == pytest.approx(share)
+    assert found["Y"]["rise"]["energy"] == pytest.approx(share)
+    assert found["X"]["fall"]["energy"] == pytest.approx(share)
+
+
+def test_edges_missing_measurement():
+    point = Point("t0_01_0_0", 0, (0, 1), 0.05, 0.01)
+    with pytest.raises(CharError, match="d1_y"):
+        run.edges(SG1, point, {"q1_vvpwr": 0.0, "q1_vvpb": 0.0}, TT, NO_LEAK)
+
+
+# Result assembly
+
+def assembled(cell, corner=TT):
+    capacitance = capacitance_of(cell)
+    points = run.table_points(cell, capacitance)
+    values = {point.key: table_values(point, cell) for point in points}
+    leak = {"1e-15": {run.tag(state): 0.0 for state in cell.states()},
+            "1e-16": {run.tag(state): 1.0 for state in cell.states()}}
+    return run.assemble(cell, corner, capacitance, leak, points, values), values
+
+
+def test_assemble_header():
+    result, _ = assembled(SG2, SS)
+    assert {key: result[key] for key in ("cell", "corner", "process", "vdd", "temp")} == \
+        {"cell": "sg2_nand2_1", "corner": "ss", "process": "ss", "vdd": 1.6, "temp": 100}
+    assert result["slews"] == list(deck.SLEWS)
+    assert result["loads"] == list(deck.loads(0.07))
+    assert result["max_capacitance"] == 0.07
+    assert result["capacitance"] == capacitance_of(SG2)
+    assert result["leakage"]["1e-16"]["11"] == 1.0
+
+
+def test_assemble_sg1_arcs():
+    result, _ = assembled(SG1)
+    arcs = [(arc["output"], arc["group"], arc["pins"], arc["side"], arc["when"], arc["sense"])
+            for arc in result["arcs"]]
+    assert arcs == [("Y", 0, ["A"], [0, 1], "B", "negative_unate"),
+                    ("Y", 1, ["B"], [1, 0], "A", "negative_unate")]
+
+
+def test_assemble_tables_in_place():
+    result, values = assembled(SG1)
+    for arc in result["arcs"]:
+        side = run.tag(tuple(arc["side"]))
+        tables = arc["tables"]
+        for i in range(7):
+            for j in range(7):
+                figures = values[f"t{arc['group']}_{side}_{i}_{j}"]
+
+                # Take Y's fall from the first half, where the input rises
+                assert tables["fall"]["delay"][i][j] == pytest.approx(figures["d1_y"] * 1e9)
+                assert tables["fall"]["slew"][i][j] == pytest.approx(figures["s1_y"] * 1e9)
+                assert tables["rise"]["delay"][i][j] == pytest.approx(figures["d2_y"] * 1e9)
+                assert tables["rise"]["slew"][i][j] == pytest.approx(figures["s2_y"] * 1e9)
+                assert tables["fall"]["energy"][i][j] == \
+                    pytest.approx(-1.8 * figures["q1_vvpwr"] * 1e12)
+
+
+def test_assemble_tables_per_side():
+    result, values = assembled(XOR2)
+    assert [(arc["group"], arc["side"], arc["when"], arc["sense"]) for arc in result["arcs"]] == [
+        (0, [0, 0], "!B", "positive_unate"), (0, [0, 1], "B", "negative_unate"),
+        (1, [0, 0], "!A", "positive_unate"), (1, [1, 0], "A", "negative_unate")]
+
+    # Check that X rises first with B low and falls first with B high
+    low, high = result["arcs"][0]["tables"], result["arcs"][1]["tables"]
+    assert low["rise"]["delay"][2][5] == pytest.approx(values["t0_00_2_5"]["d1_x"] * 1e9)
+    assert high["fall"]["delay"][2][5] == pytest.approx(values["t0_01_2_5"]["d1_x"] * 1e9)
+
+
+def test_assemble_sg2_both_outputs():
+    result, values = assembled(SG2)
+    assert [(arc["output"], arc["pins"]) for arc in result["arcs"]] == [
+        ("Y_F", ["A_F", "A_R"]), ("Y_F", ["B_F", "B_R"]),
+        ("Y_R", ["A_F", "A_R"]), ("Y_R", ["B_F", "B_R"])]
+    y_r = result["arcs"][3]["tables"]
+    assert y_r["rise"]["slew"][4][1] == pytest.approx(values["t1_10_4_1"]["s2_y_r"] * 1e9)
+
+
+def test_assemble_datasheet():
+    result, _ = assembled(SG1)
+    rows = [(row["group"], row["pins"], row["name"], row["slew"], row["load"])
+            for row in result["datasheet"]]
+    assert rows == [(0, ["A"], "1fF", 0.05, 0.001), (0, ["A"], "5fF", 0.05, 0.005),
+                    (0, ["A"], "20fF", 0.05, 0.02), (0, ["A"], "fo4", 0.05, 0.012),
+                    (1, ["B"], "1fF", 0.05, 0.001), (1, ["B"], "5fF", 0.05, 0.005),
+                    (1, ["B"], "20fF", 0.05, 0.02), (1, ["B"], "fo4", 0.05, 0.012)]
+    assert set(result["datasheet"][0]["outputs"]["Y"]) == {"rise", "fall"}
+
+
+# Corners
+
+def test_corners_of_the_specification():
+    found = run.corners(LIMITS)
+    assert list(found) == ["tt", "ss"]
+    assert {key: found["tt"][key] for key in ("process", "vdd", "temp")} == \
+        {"process": "tt", "vdd": 1.8, "temp": 25}
+    assert {key: found["ss"][key] for key in ("process", "vdd", "temp")} == \
+        {"process": "ss", "vdd": 1.6, "temp": 100}
+
+
+def test_corners_missing_file(tmp_path):
+    with pytest.raises(CharError, match="limits.toml is missing"):
+        run.corners(tmp_path / "limits.toml")
+
+
+def test_corners_default_path_from_elsewhere(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(CharError, match="signoff/ibsplitvt.limits.toml is missing"):
+        run.corners()
+
+
+@pytest.mark.parametrize("text", ['kind = "cells"\n', 'corner = []\n',
+                                  '[[spec]]\nname = "tt"\n'])
+def test_corners_none_named(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(CharError, match="names no corner"):
+        run.corners(limits)

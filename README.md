@@ -7,8 +7,8 @@ ibsplitvt is a standard-cell library for the SkyWater SKY130 process. Its split-
 You need the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice and `signoff` on your PATH, and Python 3.11. On a fresh machine, two commands are all you run:
 
 ```
-make          # installs the package and builds every cell under build/
-make test     # the test command: pytest, a rebuild from source, signoff run, the open items
+make          # installs the package, then builds and characterises every cell under build/
+make test     # the test command: pytest, a rebuild and characterisation from source, the checks of the figures, signoff run, the open items
 ```
 
 `make test` prints the time of each stage and ends with the list of open items in signoff/pending.
@@ -21,8 +21,8 @@ make test     # the test command: pytest, a rebuild from source, signoff run, th
 
 | Cell | Function | Size (um) | Status |
 |---|---|---|---|
-| sg1_nand2_1 | Y = !(A & B), all-LVT half and all-HVT half, outputs joined | 1.84 x 5.44 | drawn; DRC, abutment, LVS, extraction, LEF and originality pass |
-| sg2_nand2_1 | Y_F = Y_R = !(A & B), fast-fall half (Y_F) and fast-rise half (Y_R) | 2.30 x 5.44 | drawn; DRC, abutment, LVS, extraction, LEF and originality pass |
+| sg1_nand2_1 | Y = !(A & B), all-LVT half and all-HVT half, outputs joined | 1.84 x 5.44 | drawn and characterised at tt and ss; every signoff check but routed passes |
+| sg2_nand2_1 | Y_F = Y_R = !(A & B), fast-fall half (Y_F) and fast-rise half (Y_R) | 2.30 x 5.44 | drawn and characterised at tt and ss; every signoff check but routed passes |
 
 The two Vt flavours map onto the kit's devices as below.
 
@@ -31,7 +31,15 @@ The two Vt flavours map onto the kit's devices as below.
 | high-Vt (HVT) | sky130_fd_pr__nfet_01v8 | sky130_fd_pr__pfet_01v8_hvt |
 | low-Vt (LVT) | sky130_fd_pr__nfet_01v8_lvt | sky130_fd_pr__pfet_01v8 |
 
-Every device is at least 0.42 um wide, the least width at which nfet_01v8_lvt has a model. Characterisation, Liberty, Verilog models and the CRC-16 block are not built yet. signoff/pending lists each of them with its reason.
+Every device is at least 0.42 um wide, the least width at which nfet_01v8_lvt has a model. Each cell's datasheet in doc/cells/ gives its area, pin capacitance, delay, slew, energy and leakage beside sky130_fd_sc_hd__nand2_1, measured the same way at both corners. The CRC-16 block is not built yet, and signoff/pending lists it and every other open item with its reason.
+
+## Timing models
+
+The Liberty files in lib/tt/ and lib/ss/ hold one whole library for each cell and corner (for example `sg1_nand2_1__tt`), so that you can read every file of a corner at once. The corners are those of the specification: tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C). Tables are 7 by 7, over input slews of 0.01 to 1.5 ns and loads of 0.5 fF to the output's max_capacitance, with 50% delay and 20% to 80% slew thresholds behind a straight ramp. Leakage is given for every input state at gmin = 1e-15.
+
+The members of an SG2 pair (A_F with A_R) carry the same value and are characterised switching together. Each output of an SG2 cell has a rising and a falling arc from both members of every pair, so that STA waits for the later member when a real driver lets the pair drift apart. Drive both members from one net, or from the two outputs of an SG2 cell.
+
+cells/CELL.v is the Verilog model of each cell. Its specify delays are the tt table entries nearest 50 ps and 5 fF. Add `USE_POWER_PINS` to see the supply ports.
 
 ## Commands
 
@@ -39,18 +47,21 @@ Every device is at least 0.42 um wide, the least width at which nfet_01v8_lvt ha
 |---|---|
 | `ibsplitvt build CELL...` or `--all` | writes build/mag/CELL.mag, has Magic write build/gds/CELL.gds and build/lef/CELL.lef, then runs `signoff extract` for build/extracted/CELL.spice |
 | `ibsplitvt build --layout CELL...` | the same without the extraction |
+| `ibsplitvt char CELL... --corner tt --corner ss` or `--all` | characterises each cell and its kit cell on build/extracted/, one ngspice session for each cell, corner and stage, spread over every core, and writes build/char/CORNER/CELL.json, build/lib/CORNER/CELL.lib, build/verilog/CELL.v and build/doc/cells/CELL.rst |
 | `ibsplitvt check --all` | `signoff run signoff/ibsplitvt.toml --only drc,abutment,lvs,pex,lef,original`, with its output and exit status; with cell names it refuses unknown ones, and signoff still judges the whole library |
-| `make views` | copies build/lef/ into lef/, for committing |
+| `make views` | copies build/lef/, build/lib/, build/verilog/ and build/doc/cells/ into lef/, lib/, cells/ and doc/cells/, for committing |
+| `make built` | the checks of the characterised figures against hand calculations and the kit's Liberty (tests/built/) |
 
-Every command writes only under build/. After you change a generator, run `ibsplitvt build --all` and `make views`, and commit lef/. Otherwise signoff's rebuilt check fails.
+Every command writes only under build/. After you change a generator, a schematic or the characteriser, run `ibsplitvt build --all`, `ibsplitvt char --all --corner tt --corner ss` and `make views`, and commit the views. Otherwise signoff's rebuilt check fails.
 
 ## Layout
 
 | Path | Holds |
 |---|---|
-| ibsplitvt/ | the package: mag.py (the .mag writer), template.py (the double-height template), cells/ (one module per family), magic/ (Magic batch scripts) |
-| cells/ | the hand-written CDL of each cell |
-| lef/ | committed LEF of each cell and of the site `ibsplitvt_dbl` |
+| ibsplitvt/ | the package: mag.py (the .mag writer), template.py (the double-height template), cells/ (one module per family), magic/ (Magic batch scripts), char/ (the characteriser and the Liberty, Verilog and datasheet writers) |
+| cells/ | the hand-written CDL and the generated Verilog model of each cell |
+| lef/, lib/ | committed LEF of each cell and of the site `ibsplitvt_dbl`, and Liberty of each cell at tt and ss |
+| benches/ | ngspice decks that signoff runs as benches (edge_order.sp) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, with cases/, fixtures/ and faults/ (patches that signoff plants in a copy) |
-| doc/ | the design review table |
+| tests/ | pytest tests, with built/ (checks of the characterised figures), cases/, fixtures/ and faults/ (patches that signoff plants in a copy) |
+| doc/ | the design review table and the datasheets (doc/cells/) |
