@@ -290,3 +290,45 @@ on the first drawing, and the template now guards against both.
      - The template refuses li1 within 0.17 um of a side edge between
        y = 2.465 and 2.975 um, and the VGND spine of sg1_nand2_1 sits at
        x = 0.26 um.
+
+Found while characterising the first cells
+==========================================
+
+Characterising sg1_nand2_1, sg2_nand2_1 and sky130_fd_sc_hd__nand2_1 with
+``ibsplitvt char --all --corner tt --corner ss`` showed the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failing case
+     - Disposition
+   * - ngspice restores the deck's options on ``reset``, so an ``option
+       gmin=1e-15`` given before it left every leakage state at the default
+       gmin of 1e-12. nand2_1's least state read 3.33 pW in place of 0.021 pW.
+     - The deck sets gmin after each ``reset``, and signoff's own runs take
+       gmin = 1e-15 from ``[spice]`` in signoff/ibsplitvt.toml. The checks in
+       tests/built compare nand2_1's four states with the kit's Liberty.
+   * - gmin = 1e-15 still moves the least-leakage state at tt. A gmin of
+       1e-15 across 1.8 V carries 1.8 fA, and 1e-16 moves that state by 2.9% in
+       sg1_nand2_1, 3.0% in sg2_nand2_1 and 15% in nand2_1 (0.021 against
+       0.018 pW). Every state at ss and every larger state moves by less than
+       2%.
+     - Kept at 1e-15, as the architecture sets it. The gmin test in
+       tests/built lists the three cases as misses, and signoff/pending holds
+       them.
+   * - sg1_nand2_1's A drives the nfet next to VGND, where nand2_1 has B, so
+       A rises 1.18 times slower than nand2_1's A at 5 fF and 50 ps. Its B,
+       which sits where nand2_1's A does, rises in 1.04 times the time.
+     - Listed with the sg1 delay target in signoff/pending. Swapping the
+       inputs of the stack is a change to the layout and the schematic, for a
+       later issue.
+   * - A settling window sized for the weakest device at every load made the
+       largest loads at ss run 60 ns an edge at a 1 ps step.
+     - Each cell's drive is measured first by a probe at its largest load, and
+       the window is two ramps plus six of the output's time constants. A
+       point whose output has not settled to 1% of the rail, or whose
+       transient stopped early, runs again with a window twice as long, at
+       most three times. The energy of a rising edge takes off the charge
+       that the load really took by the end of the window, so that the
+       window's length does not move the internal energy.

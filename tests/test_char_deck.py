@@ -270,3 +270,8 @@ def test_deck_reads_back():
     assert "d2_y_r" in found["t1_10_6_6"] and "d2_y_r" not in found["c0"]
     assert sorted(leakage) == sorted((tag, gmin) for tag in ("00", "01", "10", "11")
                                      for gmin in (1e-15, 1e-16))
+
+
+def test_window_measured_drive():
+    settle = 6 * 5e3 * (0.01e-12 + 3e-15)
+    assert deck.window(0.05, 0.01, "ss", ohms=5e3) == pytest.approx(2 * 0.05e-9 / 0.6 + settle)

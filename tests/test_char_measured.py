@@ -184,3 +184,20 @@ def test_converged_nonpositive(value):
 def test_converged_nan_at_finer_gmin():
     with pytest.raises(MeasureError):
         converged({"00": 1e-12}, {"00": math.nan})
+
+
+# Empty fields kept for a second run
+
+def test_missing_reads_as_none():
+    points, _ = parse("point t0 a=1.5 b=\ndone", "here", missing=True)
+    assert points == {"t0": {"a": 1.5, "b": None}}
+
+
+def test_missing_still_refuses_a_garbled_field():
+    with pytest.raises(MeasureError, match="not a number"):
+        parse("point t0 a=1.5x b=\ndone", "here", missing=True)
+
+
+def test_missing_still_refuses_an_empty_leakage():
+    with pytest.raises(MeasureError, match="leakage 00"):
+        parse("leakage 00 1e-15 leak=\ndone", "here", missing=True)

@@ -32,6 +32,16 @@ def table_values(point, cell):
         key = output.lower()
         values.update({f"d1_{key}": code * 1e-12, f"s1_{key}": 2 * code * 1e-12,
                        f"d2_{key}": 3 * code * 1e-12, f"s2_{key}": 4 * code * 1e-12})
+    return rails(cell, point, values)
+
+
+def rails(cell, point, values, vdd=1.8):
+    """The values with every output settled at its rail at the end of each half."""
+    high_side = point.side[:point.group] + (1,) + point.side[point.group + 1:]
+    for output in cell.outputs:
+        key = output.lower()
+        values.setdefault(f"v1_{key}", cell.value(output, high_side) * vdd)
+        values.setdefault(f"v2_{key}", cell.value(output, point.side) * vdd)
     return values
 
 
@@ -230,7 +240,7 @@ def test_edges_single_output():
     point = Point("t0_01_3_4", 0, (0, 1), 0.05, 0.01)
     values = {"q1_vvpwr": -10e-15, "q1_vvpb": -1e-15, "q2_vvpwr": -20e-15, "q2_vvpb": 0.0,
               "d1_y": 20e-12, "s1_y": 30e-12, "d2_y": 40e-12, "s2_y": 50e-12}
-    found = run.edges(SG1, point, values, TT, NO_LEAK)
+    found = run.edges(SG1, point, rails(SG1, point, values), TT, NO_LEAK)
 
     # Check the falling edge: supply charge times vdd, nothing taken for the load
     assert found["Y"]["fall"] == pytest.approx({"delay": 0.02, "slew": 0.03, "energy": 0.0198})
@@ -246,7 +256,7 @@ def test_edges_subtract_leakage_of_the_final_state():
               "d1_y": 1e-11, "s1_y": 1e-11, "d2_y": 1e-11, "s2_y": 1e-11}
     leak = {"00": 1.0, "01": 2.0, "10": 3.0, "11": 5.0}
     _, _, second, stop = point.times("ss")
-    found = run.edges(SG1, point, values, SS, leak)
+    found = run.edges(SG1, point, rails(SG1, point, values, 1.6), SS, leak)
 
     # Check that the first half ends with A and B high, the second with A low
     assert found["Y"]["fall"]["energy"] == pytest.approx(-5.0e-9 * second * 1e12)
@@ -258,7 +268,7 @@ def test_edges_split_between_pair_outputs():
     values = {"q1_vvpwr": -40e-15, "q1_vvpb": 0.0, "q2_vvpwr": -60e-15, "q2_vvpb": 0.0,
               "d1_y_f": 10e-12, "s1_y_f": 11e-12, "d2_y_f": 12e-12, "s2_y_f": 13e-12,
               "d1_y_r": 20e-12, "s1_y_r": 21e-12, "d2_y_r": 22e-12, "s2_y_r": 23e-12}
-    found = run.edges(SG2, point, values, TT, NO_LEAK)
+    found = run.edges(SG2, point, rails(SG2, point, values), TT, NO_LEAK)
 
     # Check that each output takes half, with both loads' C*VDD^2 taken on the rise
     assert found["Y_F"]["fall"]["energy"] == pytest.approx(0.036)
@@ -277,7 +287,7 @@ def test_edges_split_between_rise_and_fall():
     values = {"q1_vvpwr": -30e-15, "q1_vvpb": 0.0, "q2_vvpwr": -30e-15, "q2_vvpb": 0.0,
               "d1_y": 1e-11, "s1_y": 1e-11, "d2_y": 1e-11, "s2_y": 1e-11,
               "d1_x": 1e-11, "s1_x": 1e-11, "d2_x": 1e-11, "s2_x": 1e-11}
-    found = run.edges(cell, point, values, TT, {"0": 0.0, "1": 0.0})
+    found = run.edges(cell, point, rails(cell, point, values), TT, {"0": 0.0, "1": 0.0})
 
     # Check that only the rising output's load is taken, then the rest is shared
     share = (0.054 - 0.0324) / 2
@@ -285,6 +295,27 @@ def test_edges_split_between_rise_and_fall():
     assert found["Y"]["fall"]["energy"] == pytest.approx(share)
     assert found["Y"]["rise"]["energy"] == pytest.approx(share)
     assert found["X"]["fall"]["energy"] == pytest.approx(share)
+
+
+def test_edges_take_the_charge_the_load_took():
+    point = Point("t0_01_3_4", 0, (0, 1), 0.05, 0.01)
+    values = {"q1_vvpwr": 0.0, "q1_vvpb": 0.0, "q2_vvpwr": -20e-15, "q2_vvpb": 0.0,
+              "d1_y": 20e-12, "s1_y": 30e-12, "d2_y": 40e-12, "s2_y": 50e-12,
+              "v1_y": 0.018, "v2_y": 1.782}
+
+    # Check that a rise from 1% to 99% of the rail takes 10 fF times vdd times 1.764 V
+    found = run.edges(SG1, point, values, TT, NO_LEAK)
+    assert found["Y"]["rise"]["energy"] == pytest.approx(0.036 - 0.01 * 1.8 * 1.764)
+
+
+def test_edges_missing_level():
+    point = Point("t0_01_3_4", 0, (0, 1), 0.05, 0.01)
+    values = rails(SG1, point, {"q1_vvpwr": 0.0, "q1_vvpb": 0.0, "q2_vvpwr": 0.0,
+                                "q2_vvpb": 0.0, "d1_y": 1e-11, "s1_y": 1e-11, "d2_y": 1e-11,
+                                "s2_y": 1e-11})
+    del values["v2_y"]
+    with pytest.raises(CharError, match="point t0_01_3_4: v2_y is missing"):
+        run.edges(SG1, point, values, TT, NO_LEAK)
 
 
 def test_edges_missing_measurement():
@@ -402,3 +433,116 @@ def test_corners_none_named(tmp_path, text):
     limits.write_text(text)
     with pytest.raises(CharError, match="names no corner"):
         run.corners(limits)
+
+
+# Drive probes
+
+def probes(first, second):
+    """Probe measurements of sg1_nand2_1 with the given slowest output slews, s."""
+    return {"p0": {"s1_y": 1e-12, "s2_y": first, "d2_y": 9e-9},
+            "p1": {"s1_y": second, "s2_y": 2e-12, "d1_y": 9e-9}}
+
+
+def test_static_points_probe_the_largest_load():
+    points = {point.key: point for point in run.static_points(SG1)}
+    assert sorted(points) == ["c0", "c1", "p0", "p1"]
+    assert points["p0"].load == SG1.max_capacitance
+    assert points["p1"].side == (1, 0)
+    assert not points["p0"].open_outputs and points["c0"].open_outputs
+
+
+@pytest.mark.parametrize("first, second", [(1.0e-9, 0.5e-9), (0.5e-9, 1.0e-9)])
+def test_drive_takes_the_slowest_slew(first, second):
+    ohms = run.drive(SG1, probes(first, second))
+    tau = 1.0e-9 / 1.3862944
+    assert ohms == pytest.approx(tau / (SG1.max_capacitance * 1e-12 + deck.SELF_LOAD), rel=1e-6)
+
+
+def test_drive_ignores_delays():
+    # A delay longer than any slew must not set the window
+    assert run.drive(SG1, probes(1e-9, 1e-9)) < 9e-9 / 1.38 / (SG1.max_capacitance * 1e-12)
+
+
+def test_drive_missing_probe():
+    with pytest.raises(CharError, match="p1"):
+        run.drive(SG1, {"p0": {"s2_y": 1e-9}})
+
+
+def test_drive_without_a_slew():
+    with pytest.raises(CharError, match="no output slew"):
+        run.drive(SG1, {"p0": {"d1_y": 1e-9}, "p1": {"d2_y": 1e-9}})
+
+
+def test_table_points_take_the_drive():
+    points = run.table_points(SG1, capacitance_of(SG1), ohms=5e3)
+    assert {point.ohms for point in points} == {5e3}
+    wide = points[-1].times("ss")[1]
+    assert wide == pytest.approx(deck.window(points[-1].slew, points[-1].load, "ss", 1, 5e3))
+
+
+# Second runs
+
+def settled_values(cell, point, vdd=1.8):
+    """Measurements of a point whose outputs settled at their rails."""
+    high_side = point.side[:point.group] + (1,) + point.side[point.group + 1:]
+    values = {}
+    for output in cell.outputs:
+        key = output.lower()
+        values[f"v1_{key}"] = cell.value(output, high_side) * vdd
+        values[f"v2_{key}"] = cell.value(output, point.side) * vdd
+        values[f"d1_{key}"] = 1e-11
+    return values
+
+
+def session_of(points):
+    return run.Session(SG1, TT, "netlist", "models", points)
+
+
+def test_empty_measurement_runs_again(monkeypatch, tmp_path):
+    points = [Point("t0_01_0_0", 0, (0, 1), 0.01, 0.0005),
+              Point("t0_01_0_1", 0, (0, 1), 0.01, 0.001)]
+    runs = []
+
+    def fake(session, folder, text):
+        runs.append([(point.key, point.stretch) for point in session.points])
+        found = {point.key: settled_values(SG1, point) for point in session.points}
+        if len(runs) == 1:
+            found["t0_01_0_1"]["d1_y"] = None
+        return found, {}
+
+    monkeypatch.setattr(run, "run_ngspice", fake)
+    session = session_of(points)
+    found, _ = run.simulate(session, tmp_path, "")
+    assert runs == [[("t0_01_0_0", 1), ("t0_01_0_1", 1)], [("t0_01_0_1", 2)]]
+    assert found["t0_01_0_1"]["d1_y"] == 1e-11
+    assert session.retried == 1
+
+
+def test_empty_measurement_fails_after_the_last_run(monkeypatch, tmp_path):
+    points = [Point("t0_01_0_1", 0, (0, 1), 0.01, 0.001)]
+
+    def fake(session, folder, text):
+        found = {point.key: settled_values(SG1, point) for point in session.points}
+        found["t0_01_0_1"]["d1_y"] = None
+        return found, {}
+
+    monkeypatch.setattr(run, "run_ngspice", fake)
+    with pytest.raises(CharError, match=r"sg1_nand2_1 at tt, point t0_01_0_1: d1_y was not "
+                                        r"measured after 3 runs"):
+        run.simulate(session_of(points), tmp_path, "")
+
+
+def test_unsettled_output_fails_after_the_last_run(monkeypatch, tmp_path):
+    points = [Point("t0_01_0_1", 0, (0, 1), 0.01, 0.001)]
+    stretches = []
+
+    def fake(session, folder, text):
+        stretches.extend(point.stretch for point in session.points)
+        found = {point.key: settled_values(SG1, point) for point in session.points}
+        found["t0_01_0_1"]["v2_y"] = 0.98 * 1.8
+        return found, {}
+
+    monkeypatch.setattr(run, "run_ngspice", fake)
+    with pytest.raises(CharError, match="had not settled after 3 longer windows"):
+        run.simulate(session_of(points), tmp_path, "")
+    assert stretches == [1, 2, 4, 8]

@@ -9,11 +9,11 @@ NAND2 in the bottom row and an all-HVT NAND2 in the top row drive the one output
 together.
 
 Every figure below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1 --corner tt
---corner ss`` at commit d884328, on the netlist that ``signoff extract`` writes, with the
-kit's combined models (libs.tech/combined/sky130.lib.spice). The kit cell
-sky130_fd_sc_hd__nand2_1 was characterised by the same command. Its inputs stand beside
-the cell's inputs of the same names. The corners are tt (tt models, 1.80 V, 25 C) and ss
-(ss models, 1.60 V, 100 C).
+--corner ss`` at commit 9f97cf3 with uncommitted changes, on the netlist that ``signoff
+extract`` writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice).
+The kit cell sky130_fd_sc_hd__nand2_1 was characterised by the same command. Its inputs
+stand beside the cell's inputs of the same names. The corners are tt (tt models, 1.80 V,
+25 C) and ss (ss models, 1.60 V, 100 C).
 
 Threshold mapping
 =================
@@ -193,10 +193,10 @@ architecture's target is at most 1.3 times the kit cell's (ibsplitvt architectur
 ======  =====  =========  ========  =====
 Corner  Input  Cell (fJ)  Kit (fJ)  Ratio
 ======  =====  =========  ========  =====
-tt      A      12.28      7.61      1.61
-tt      B      8.89       10.28     0.87
-ss      A      10.16      6.50      1.56
-ss      B      7.57       8.58      0.88
+tt      A      12.20      7.61      1.60
+tt      B      8.89       10.21     0.87
+ss      A      10.04      6.50      1.54
+ss      B      7.57       8.48      0.89
 ======  =====  =========  ========  =====
 
 Leakage

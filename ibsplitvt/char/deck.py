@@ -15,11 +15,13 @@ START = 0.1e-9
 STEP = 1e-12
 GMINS = (1e-15, 1e-16)
 
-# Settling window after each edge: two ramps plus six time constants of a weak drive.
-# The resistance is that of a 0.42 um HVT pfet at tt, doubled at ss and 1.6 V.
+# Settling window after each edge: two ramps plus six time constants of the output.
+# Until a probe has measured the cell's own drive, the resistance is that of a 0.42 um
+# HVT pfet at tt, doubled at ss and 1.6 V.
 DRIVE_OHMS = {"tt": 30e3, "ss": 60e3}
 SELF_LOAD = 3e-15
 LEAST_WINDOW = 0.3e-9
+TIME_CONSTANTS = 6
 
 
 def loads(max_capacitance):
@@ -30,9 +32,11 @@ def loads(max_capacitance):
     return tuple(round(value, 10) for value in values)
 
 
-def window(slew_ns, load_pf, process, stretch=1):
+def window(slew_ns, load_pf, process, stretch=1, ohms=None):
     ramp = slew_ns * 1e-9 / 0.6
-    settle = 6 * DRIVE_OHMS.get(process, DRIVE_OHMS["ss"]) * (load_pf * 1e-12 + SELF_LOAD)
+    if ohms is None:
+        ohms = DRIVE_OHMS.get(process, DRIVE_OHMS["ss"])
+    settle = TIME_CONSTANTS * ohms * (load_pf * 1e-12 + SELF_LOAD)
     return stretch * max(LEAST_WINDOW, 2 * ramp + settle)
 
 
@@ -46,10 +50,12 @@ class Point:
     load: float
     stretch: int = 1
     open_outputs: bool = False
+    ohms: float = None
 
     def times(self, process):
         ramp = self.slew * 1e-9 / 0.6
-        wide = window(self.slew, 0 if self.open_outputs else self.load, process, self.stretch)
+        wide = window(self.slew, 0 if self.open_outputs else self.load, process, self.stretch,
+                      self.ohms)
         second = START + ramp + wide
         return ramp, wide, second, second + ramp + wide
 
@@ -63,6 +69,7 @@ class Session:
     models: str
     points: list = field(default_factory=list)
     leakage: bool = False
+    retried: int = 0
 
 
 def ports(netlist_text, cell):

@@ -17,11 +17,13 @@ def number(text, where):
     return value
 
 
-def parse(text, where):
+def parse(text, where, missing=False):
     """Points and leakage states from a measured.txt.
 
     Returns ({point key: {name: value}}, {(state tag, gmin): watts}). Every line must
-    read, every field must hold a number, and the file must end with 'done'."""
+    read, and the file must end with 'done'. Every field must hold a number, except that
+    with missing=True a point's field that ngspice left empty reads as None, so that the
+    caller can run the point again."""
     points, leakage = {}, {}
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     if not lines or lines[-1] != "done":
@@ -35,11 +37,14 @@ def parse(text, where):
             values = {}
             for item in fields:
                 name, _, text_value = item.partition("=")
-                if not text_value:
-                    raise MeasureError(f"{where}, point {key}: {name} was not measured")
                 if name in values:
                     raise MeasureError(f"{where}, point {key}: {name} appears twice")
-                values[name] = number(text_value, f"{where}, point {key}, {name}")
+                if not text_value and missing:
+                    values[name] = None
+                elif not text_value:
+                    raise MeasureError(f"{where}, point {key}: {name} was not measured")
+                else:
+                    values[name] = number(text_value, f"{where}, point {key}, {name}")
             if key in points:
                 raise MeasureError(f"{where}: point {key} appears twice")
             points[key] = values

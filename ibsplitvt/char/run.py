@@ -1,6 +1,7 @@
 """Characterisation runs"""
 
 import json
+import math
 import os
 import subprocess
 import time
@@ -74,11 +75,30 @@ def sides(cell, group):
 
 
 def static_points(cell):
-    return [Point(f"c{group}", group, first_side(cell, group), deck.DATASHEET_SLEW, 0,
-                  open_outputs=True) for group in range(len(cell.groups))]
+    """Pin capacitance with the outputs open, and a drive probe at the largest load."""
+    points = [Point(f"c{group}", group, first_side(cell, group), deck.DATASHEET_SLEW, 0,
+                    open_outputs=True) for group in range(len(cell.groups))]
+    points += [Point(f"p{group}", group, first_side(cell, group), deck.DATASHEET_SLEW,
+                     cell.max_capacitance) for group in range(len(cell.groups))]
+    return points
 
 
-def table_points(cell, capacitance):
+def drive(cell, points):
+    """Output resistance in ohms from the probes: the slowest 20-80 slew at the largest load
+    over ln 4, per farad of load and self load."""
+    slowest = 0.0
+    for group in range(len(cell.groups)):
+        key = f"p{group}"
+        values = figure(points, key, cell.name)
+        for name, value in values.items():
+            if name[0] == "s" and name[1] in "12":
+                slowest = max(slowest, value)
+    if slowest <= 0:
+        raise CharError(f"{cell.name}: the drive probes measured no output slew")
+    return slowest / math.log(4) / (cell.max_capacitance * 1e-12 + deck.SELF_LOAD)
+
+
+def table_points(cell, capacitance, ohms=None):
     """Every table point of every group and side state, then the datasheet points."""
     points = []
     loads = deck.loads(cell.max_capacitance)
@@ -86,11 +106,13 @@ def table_points(cell, capacitance):
         for side in sides(cell, group):
             for i, slew in enumerate(deck.SLEWS):
                 for j, load in enumerate(loads):
-                    points.append(Point(f"t{group}_{tag(side)}_{i}_{j}", group, side, slew, load))
+                    points.append(Point(f"t{group}_{tag(side)}_{i}_{j}", group, side, slew, load,
+                                        ohms=ohms))
         side = first_side(cell, group)
         own = group_capacitance(cell, group, capacitance)
         for name, load in datasheet_loads(own):
-            points.append(Point(f"d{group}_{name}", group, side, deck.DATASHEET_SLEW, load))
+            points.append(Point(f"d{group}_{name}", group, side, deck.DATASHEET_SLEW, load,
+                                ohms=ohms))
     return points
 
 
@@ -123,7 +145,7 @@ def run_ngspice(session, folder, netlist_text):
     if not result_file.is_file():
         raise CharError(f"{where}: ngspice wrote no measurements (see {folder / 'ngspice.log'})")
     try:
-        return measured.parse(result_file.read_text(), where)
+        return measured.parse(result_file.read_text(), where, missing=True)
     except measured.MeasureError as error:
         raise CharError(f"{error} (see {folder / 'ngspice.log'})") from None
 
@@ -135,27 +157,42 @@ def unsettled(cell, point, values, vdd):
     for output in cell.outputs:
         key = output.lower()
         after, before = cell.value(output, high_side), cell.value(output, point.side)
-        if not (measured.settled(values[f"v1_{key}"], after, vdd)
-                and measured.settled(values[f"v2_{key}"], before, vdd)):
+        first, last = values[f"v1_{key}"], values[f"v2_{key}"]
+        if (first is None or last is None or not measured.settled(first, after, vdd)
+                or not measured.settled(last, before, vdd)):
             late.append(output)
     return late
 
 
+def unmeasured(values):
+    """Names of a point's measurements that ngspice left empty."""
+    return sorted(name for name, value in values.items() if value is None)
+
+
 def simulate(session, folder, netlist_text):
-    """Run a session, and run again with a doubled window every point that didn't settle."""
+    """Run a session, and run again with a doubled window every point that didn't settle.
+
+    A point with an empty measurement runs again too, because ngspice can stop a transient
+    at a breakpoint with 'timestep too small' and pass with another window."""
     points, leakage = run_ngspice(session, folder, netlist_text)
     vdd = session.corner["vdd"]
     pending = list(session.points)
     for attempt in range(RETRIES + 1):
         late = [point for point in pending
-                if unsettled(session.cell, point, points[point.key], vdd)]
+                if unmeasured(points[point.key])
+                or unsettled(session.cell, point, points[point.key], vdd)]
         if not late:
             return points, leakage
         if attempt == RETRIES:
             point = late[0]
-            raise CharError(f"{session.cell.name} at {session.corner['name']}, point "
-                            f"{point.key}: output had not settled after {RETRIES} longer "
-                            f"windows")
+            where = f"{session.cell.name} at {session.corner['name']}, point {point.key}"
+            empty = unmeasured(points[point.key])
+            if empty:
+                raise CharError(f"{where}: {empty[0]} was not measured after {RETRIES} runs "
+                                f"with longer windows (see {folder})")
+            raise CharError(f"{where}: output had not settled after {RETRIES} longer "
+                            f"windows (see {folder})")
+        session.retried += len(late)
         for point in late:
             point.stretch *= 2
         again = Session(session.cell, session.corner, session.netlist, session.models, late)
@@ -202,7 +239,10 @@ def leakages(cell, leakage):
 
 
 def edges(cell, point, values, corner, leak_nw):
-    """Per output: {'rise'|'fall': {delay, slew, energy}} in ns and pJ."""
+    """Per output: {'rise'|'fall': {delay, slew, energy}} in ns and pJ.
+
+    Energy is the supply charge times VDD, less leakage and less what the supply gave the
+    load on a rising edge, shared equally between the outputs that switch together."""
     vdd = corner["vdd"]
     _, _, second, stop = point.times(corner["process"])
     high_side = point.side[:point.group] + (1,) + point.side[point.group + 1:]
@@ -224,7 +264,14 @@ def edges(cell, point, values, corner, leak_nw):
         charge = (figure(values, f"q{half}_vvpwr", where)
                   + figure(values, f"q{half}_vvpb", where))
         energy = -vdd * charge - leak_nw[tag(final)] * 1e-9 * (end - start)
-        energy -= len(rising[half]) * point.load * 1e-12 * vdd ** 2
+
+        # Take off the charge that the load really took, so that the last percent of a
+        # slow edge, still in flight when the window ends, is not counted as internal energy
+        for output in rising[half]:
+            key = output.lower()
+            low = 0.0 if half == "1" else figure(values, f"v1_{key}", where)
+            high = figure(values, f"v{half}_{key}", where)
+            energy -= point.load * 1e-12 * vdd * (high - low)
         share = energy / max(1, len(switching[half]))
         for output in switching[half]:
             edge = "rise" if output in rising[half] else "fall"
@@ -270,7 +317,9 @@ def characterise(names, corner_names, build="build", pdk_root=None, kit="sky130A
         capacitance = capacitances(cell, points, vdd)
         leak = leakages(cell, leakage)
 
-        tables = Session(cell, corner, str(netlist), str(models), table_points(cell, capacitance))
+        ohms = drive(cell, points)
+        tables = Session(cell, corner, str(netlist), str(models),
+                         table_points(cell, capacitance, ohms))
         points, _ = simulate(tables, folder / "tables", text)
 
         result = assemble(cell, corner, capacitance, leak, tables.points, points)
@@ -279,6 +328,7 @@ def characterise(names, corner_names, build="build", pdk_root=None, kit="sky130A
         path.write_text(json.dumps(result, indent=1) + "\n")
         report(f"ibsplitvt: characterised {name} at {corner_name} "
                f"({len(tables.points) + len(static.points)} transients, "
+               f"{tables.retried + static.retried} run again with a longer window, "
                f"{time.monotonic() - started:.0f} s)")
         return path
 

@@ -169,7 +169,7 @@ library ("sg1_nand2_1__ss") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.048785, 0.0585052, 0.0831531, 0.146353, 0.311106, 0.743851, 1.88278", \
+                    values("0.048785, 0.0585052, 0.0831531, 0.146353, 0.311105, 0.743851, 1.88278", \
                         "0.0533255, 0.0632084, 0.088289, 0.152059, 0.317218, 0.750177, 1.88919", \
                         "0.0658215, 0.0755754, 0.100738, 0.165076, 0.330912, 0.764287, 1.9035", \
                         "0.0972317, 0.107164, 0.131818, 0.196075, 0.362564, 0.796639, 1.93624", \
@@ -216,24 +216,24 @@ library ("sg1_nand2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.009788025, 0.009814502, 0.009859518, 0.009918222, 0.009990467, 0.01004206, 0.01010087", \
-                        "0.009653352, 0.009693677, 0.009763255, 0.009855531, 0.009935692, 0.01001217, 0.01007258", \
-                        "0.009483827, 0.009532617, 0.009625402, 0.009751942, 0.009879839, 0.00997358, 0.01005002", \
-                        "0.009346407, 0.009385131, 0.009469781, 0.009614576, 0.009788402, 0.009927121, 0.01002434", \
-                        "0.009338493, 0.00935574, 0.009399349, 0.009498349, 0.009668675, 0.009850177, 0.009985804", \
-                        "0.009593335, 0.00958313, 0.009567649, 0.009564793, 0.009622967, 0.00976881, 0.009930059", \
-                        "0.01046656, 0.01041717, 0.0103147, 0.01014649, 0.009960686, 0.009867828, 0.009920405");
+                    values("0.009644286, 0.009662157, 0.009713963, 0.00979126, 0.009863984, 0.009931754, 0.009982933", \
+                        "0.009515727, 0.009556581, 0.009627795, 0.009718871, 0.009813942, 0.009892764, 0.009952892", \
+                        "0.009372639, 0.009419911, 0.009508083, 0.009630608, 0.009756574, 0.009855456, 0.009934186", \
+                        "0.009269828, 0.009302752, 0.009377226, 0.009511769, 0.009676425, 0.009813125, 0.009912656", \
+                        "0.009293396, 0.009305039, 0.009337342, 0.009419548, 0.009572817, 0.009744726, 0.009878732", \
+                        "0.009569843, 0.009555759, 0.009531752, 0.009512856, 0.009549978, 0.009677716, 0.009829727", \
+                        "0.01045546, 0.01040398, 0.01029637, 0.01011714, 0.009912588, 0.009797713, 0.009830649");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.000536868, 0.0005553637, 0.0005785485, 0.0005971508, 0.0006075498, 0.0006127677, 0.0006144281", \
-                        "0.0004465003, 0.0004810888, 0.00052844, 0.0005700887, 0.0005954062, 0.0006075952, 0.0006121084", \
-                        "0.0002989716, 0.0003526993, 0.0004349433, 0.0005175216, 0.0005709751, 0.0005974617, 0.0006080816", \
-                        "0.0001307092, 0.0001858609, 0.0002883178, 0.0004176017, 0.0005194935, 0.000575049, 0.0005990495", \
-                        "2.503631e-05, 6.11368e-05, 0.0001408705, 0.0002784647, 0.0004293582, 0.0005314305, 0.000580887", \
-                        "9.80232e-05, 0.0001047525, 0.0001291182, 0.0001997348, 0.0003331035, 0.0004700877, 0.0005530963", \
-                        "0.0006918954, 0.0006448299, 0.0005644789, 0.0004748508, 0.0004376691, 0.0004868341, 0.0005562795");
+                    values("0.0005368561, 0.0005553501, 0.0005785281, 0.0005971134, 0.0006074701, 0.0006125643, 0.0006139234", \
+                        "0.0004464922, 0.0004810768, 0.0005284196, 0.0005700417, 0.0005953216, 0.0006073982, 0.0006116021", \
+                        "0.0002989603, 0.0003526858, 0.0004349245, 0.0005174842, 0.0005708953, 0.00059726, 0.0006075758", \
+                        "0.0001306995, 0.000185849, 0.0002882989, 0.0004175658, 0.0005194137, 0.0005748504, 0.0005985454", \
+                        "2.502501e-05, 6.112327e-05, 0.0001408516, 0.0002784305, 0.0004292784, 0.0005312335, 0.0005803829", \
+                        "9.80151e-05, 0.000104739, 0.0001290993, 0.0001996974, 0.0003330237, 0.0004698892, 0.000552589", \
+                        "0.000691885, 0.0006448175, 0.0005644585, 0.000474815, 0.0004375861, 0.0004866372, 0.0005557722");
                 }
             }
             internal_power () {
@@ -241,24 +241,24 @@ library ("sg1_nand2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.007190108, 0.007273671, 0.007381037, 0.007469495, 0.007529129, 0.007544467, 0.007553395", \
-                        "0.006972813, 0.007080286, 0.007246951, 0.007415589, 0.007514381, 0.007568762, 0.007590493", \
-                        "0.006729304, 0.006824307, 0.007007471, 0.007246737, 0.007440477, 0.00754142, 0.007590335", \
-                        "0.006567802, 0.006622129, 0.00675076, 0.006990002, 0.007271126, 0.007464521, 0.007561455", \
-                        "0.006568511, 0.006583183, 0.006629971, 0.006762266, 0.007024418, 0.007307579, 0.007487723", \
-                        "0.006847995, 0.006824688, 0.006789696, 0.006773075, 0.00685807, 0.007098215, 0.007355202", \
-                        "0.007771722, 0.007693399, 0.007548566, 0.007338544, 0.007129559, 0.007067659, 0.007220737");
+                    values("0.007190166, 0.007273401, 0.007380707, 0.007478818, 0.007530172, 0.007553779, 0.007552518", \
+                        "0.006972774, 0.007080234, 0.007246798, 0.007410273, 0.007518209, 0.007569172, 0.007584863", \
+                        "0.006727238, 0.006824287, 0.007007754, 0.007246648, 0.007438447, 0.007542555, 0.007588514", \
+                        "0.006566916, 0.006621269, 0.006749918, 0.006990761, 0.00727117, 0.007464424, 0.007560588", \
+                        "0.006568527, 0.006583187, 0.006629839, 0.006762321, 0.00702407, 0.007307484, 0.007488276", \
+                        "0.006847992, 0.006824673, 0.006789723, 0.006772997, 0.006858037, 0.007096937, 0.007355572", \
+                        "0.007771718, 0.007693458, 0.007548651, 0.007338655, 0.007129469, 0.007066437, 0.007219964");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.0005263864, 0.0005580213, 0.0005967757, 0.0006266132, 0.0006428298, 0.0006502669, 0.0006528823", \
-                        "0.0003994075, 0.000453916, 0.0005271632, 0.0005904471, 0.000626723, 0.0006436032, 0.0006499906", \
-                        "0.000213954, 0.0002858545, 0.0004008009, 0.00051756, 0.0005928535, 0.0006296601, 0.0006444563", \
-                        "2.973643e-05, 9.519531e-05, 0.0002223386, 0.0003905169, 0.0005261447, 0.000600489, 0.0006327167", \
-                        "-2.963089e-05, 4.727985e-07, 7.887046e-05, 0.0002343719, 0.0004185774, 0.0005471009, 0.0006102486", \
-                        "0.0002196936, 0.0001991845, 0.000179363, 0.000207322, 0.0003299851, 0.0004816013, 0.0005789459", \
-                        "0.001196146, 0.001104155, 0.000936093, 0.0007168518, 0.0005570771, 0.0005427557, 0.0005958923");
+                    values("0.0005263729, 0.0005580061, 0.0005967569, 0.0006265758, 0.0006427501, 0.0006500651, 0.0006523762", \
+                        "0.0003993978, 0.000453904, 0.0005271428, 0.0005904097, 0.0006266416, 0.0006434046, 0.0006494869", \
+                        "0.0002139443, 0.0002858426, 0.0004007805, 0.0005175226, 0.0005927721, 0.0006294616, 0.0006439502", \
+                        "2.972513e-05, 9.518179e-05, 0.0002223197, 0.0003904794, 0.0005260649, 0.000600292, 0.0006322094", \
+                        "-2.964219e-05, 4.608729e-07, 7.885003e-05, 0.0002343361, 0.0004184976, 0.0005469039, 0.0006097445", \
+                        "0.0002196823, 0.000199171, 0.0001793441, 0.0002072878, 0.0003299053, 0.0004814044, 0.0005784402", \
+                        "0.001196134, 0.001104143, 0.0009360745, 0.0007168167, 0.0005569973, 0.0005425572, 0.0005953866");
                 }
             }
         }

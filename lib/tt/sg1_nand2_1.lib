@@ -216,24 +216,24 @@ library ("sg1_nand2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.01217891, 0.01222549, 0.012309, 0.01240446, 0.01249115, 0.01256286, 0.01262196", \
-                        "0.01193741, 0.01200251, 0.01212187, 0.01227732, 0.01241769, 0.01252534, 0.01260064", \
-                        "0.01173241, 0.01178614, 0.01190226, 0.01209123, 0.01230129, 0.012464, 0.01256629", \
-                        "0.01169959, 0.01172287, 0.01178156, 0.01191653, 0.01214122, 0.01236502, 0.01251762", \
-                        "0.01203785, 0.01201984, 0.0119903, 0.01197923, 0.01205864, 0.01225142, 0.01244736", \
-                        "0.01324607, 0.01316991, 0.01301309, 0.01275891, 0.01248375, 0.01235782, 0.01242784", \
-                        "0.01660106, 0.01643289, 0.01607121, 0.01542306, 0.01450111, 0.01354578, 0.0129228");
+                    values("0.01210902, 0.01214063, 0.01220077, 0.01231254, 0.01239212, 0.01246932, 0.0125452", \
+                        "0.01186406, 0.01191282, 0.0120236, 0.01218482, 0.01232186, 0.01242906, 0.01251199", \
+                        "0.0116636, 0.01171324, 0.0118226, 0.01200737, 0.01221143, 0.01237051, 0.01247852", \
+                        "0.01165834, 0.01167474, 0.0117255, 0.01184923, 0.01206202, 0.01227959, 0.01243267", \
+                        "0.01201519, 0.01199327, 0.01195718, 0.01193217, 0.01199615, 0.01217453, 0.01236449", \
+                        "0.01323516, 0.01315679, 0.0129954, 0.01273134, 0.0124408, 0.01229748, 0.01235657", \
+                        "0.01659623, 0.01642677, 0.01606276, 0.01540899, 0.01447608, 0.01350303, 0.01286415");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.0004011638, 0.000438731, 0.0004864138, 0.0005250503, 0.0005464418, 0.0005567158, 0.0005605293", \
-                        "0.0002400891, 0.0003035457, 0.0003937733, 0.0004752336, 0.0005238555, 0.0005469437, 0.0005565226", \
-                        "2.751007e-05, 0.0001035378, 0.0002326815, 0.0003759285, 0.000475791, 0.0005267163, 0.0005485064", \
-                        "-0.0001278269, -7.182957e-05, 4.518391e-05, 0.0002231853, 0.0003880476, 0.0004866891, 0.0005320826", \
-                        "-2.69221e-05, -1.937717e-05, 1.59037e-05, 0.0001214173, 0.0002902, 0.0004323529, 0.0005087586", \
-                        "0.0008484469, 0.0007637258, 0.0006216526, 0.0004734059, 0.0004223978, 0.0004722557, 0.0005264601", \
-                        "0.003896367, 0.003653839, 0.003173562, 0.002443547, 0.001679359, 0.001148684, 0.0008675062");
+                    values("0.0004011599, 0.0004387241, 0.0004863572, 0.000525007, 0.0005463911, 0.0005565953, 0.0005602314", \
+                        "0.0002400839, 0.0003035393, 0.0003937617, 0.0004752119, 0.0005238102, 0.0005468304, 0.0005562319", \
+                        "2.750438e-05, 0.0001035289, 0.0002326699, 0.0003759068, 0.0004757458, 0.0005266011, 0.0005482138", \
+                        "-0.0001278344, -7.183485e-05, 4.517052e-05, 0.0002231654, 0.0003880006, 0.0004865757, 0.0005317901", \
+                        "-2.692959e-05, -1.938426e-05, 1.589392e-05, 0.0001213956, 0.000290153, 0.0004322395, 0.0005084679", \
+                        "0.0008484419, 0.0007637185, 0.0006216411, 0.000473386, 0.0004223507, 0.0004721423, 0.0005261694", \
+                        "0.003896363, 0.003653836, 0.003173551, 0.002443527, 0.001679314, 0.001148571, 0.0008672153");
                 }
             }
             internal_power () {
@@ -241,24 +241,24 @@ library ("sg1_nand2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.00877387, 0.008932733, 0.009173874, 0.009393995, 0.009527098, 0.00958955, 0.009615981", \
-                        "0.00842678, 0.008574409, 0.008849318, 0.009188247, 0.009440723, 0.009578762, 0.009635793", \
-                        "0.008188469, 0.00827581, 0.008479025, 0.008837598, 0.009225789, 0.009481414, 0.009601447", \
-                        "0.008175002, 0.008200435, 0.008278269, 0.008493324, 0.008889086, 0.009278041, 0.009511382", \
-                        "0.008555904, 0.008523346, 0.008475445, 0.008465554, 0.008621522, 0.008988069, 0.009340339", \
-                        "0.00982684, 0.009715636, 0.009511259, 0.009216157, 0.008937606, 0.008900051, 0.009151621", \
-                        "0.0133267, 0.01306542, 0.01257852, 0.01183723, 0.01088181, 0.009947652, 0.009439551");
+                    values("0.008773341, 0.008934968, 0.009175801, 0.009406077, 0.009526475, 0.009589468, 0.009625902", \
+                        "0.008426757, 0.008574411, 0.008849287, 0.009193807, 0.00944026, 0.00957248, 0.009635891", \
+                        "0.008188469, 0.008275809, 0.008479032, 0.008839885, 0.009225563, 0.009478364, 0.009598871", \
+                        "0.008176162, 0.008199379, 0.008278272, 0.00849441, 0.008889014, 0.009279905, 0.009509771", \
+                        "0.008555902, 0.008522876, 0.008475987, 0.008465164, 0.008621531, 0.008988197, 0.009340238", \
+                        "0.009826841, 0.009715428, 0.009511272, 0.009215991, 0.008937614, 0.008899902, 0.009150528", \
+                        "0.0133267, 0.01306517, 0.01257852, 0.01183723, 0.01088175, 0.009947602, 0.009439684");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.000366818, 0.0004240754, 0.000497572, 0.0005565809, 0.0005885438, 0.0006032962, 0.0006088395", \
-                        "0.0001658427, 0.0002498247, 0.0003737879, 0.0004889244, 0.0005579241, 0.0005902697, 0.0006035746", \
-                        "-6.359873e-05, 2.50938e-05, 0.0001829151, 0.0003656469, 0.0004970976, 0.0005644335, 0.0005933048", \
-                        "-0.0001783007, -0.000126825, -5.500494e-06, 0.0001965111, 0.0003948822, 0.0005169543, 0.0005737238", \
-                        "9.69935e-05, 7.340923e-05, 6.36217e-05, 0.0001340587, 0.0003017056, 0.0004597597, 0.0005482074", \
-                        "0.001345207, 0.001206762, 0.0009659179, 0.0006868034, 0.0005283944, 0.0005318429, 0.0005756595", \
-                        "0.004965833, 0.004666505, 0.004068053, 0.003136149, 0.002121586, 0.001381799, 0.0009876883");
+                    values("0.0003668159, 0.0004240685, 0.0004981112, 0.000556453, 0.0005884913, 0.0006031757, 0.0006085416", \
+                        "0.0001658375, 0.0002498201, 0.0003737781, 0.0004889045, 0.0005578788, 0.0005901564, 0.0006032821", \
+                        "-6.360442e-05, 2.508672e-05, 0.0001829071, 0.0003656252, 0.0004970524, 0.0005643201, 0.0005930122", \
+                        "-0.0001783082, -0.0001268339, -5.512079e-06, 0.0001964894, 0.0003948352, 0.0005168409, 0.0005734331", \
+                        "9.698781e-05, 7.340214e-05, 6.361192e-05, 0.0001340388, 0.0003016586, 0.0004596463, 0.0005479167", \
+                        "0.001345204, 0.001206754, 0.0009659069, 0.0006867817, 0.0005283473, 0.0005317295, 0.000575367", \
+                        "0.004965829, 0.004666485, 0.004068041, 0.003136142, 0.002121539, 0.001381685, 0.0009873956");
                 }
             }
         }

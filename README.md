@@ -21,8 +21,8 @@ make test     # the test command: pytest, a rebuild and characterisation from so
 
 | Cell | Function | Size (um) | Status |
 |---|---|---|---|
-| sg1_nand2_1 | Y = !(A & B), all-LVT half and all-HVT half, outputs joined | 1.84 x 5.44 | drawn and characterised at tt and ss; every signoff check but routed passes |
-| sg2_nand2_1 | Y_F = Y_R = !(A & B), fast-fall half (Y_F) and fast-rise half (Y_R) | 2.30 x 5.44 | drawn and characterised at tt and ss; every signoff check but routed passes |
+| sg1_nand2_1 | Y = !(A & B), all-LVT half and all-HVT half, outputs joined | 1.84 x 5.44 | drawn and characterised at tt and ss; misses the area goal, and is not routed in a block yet |
+| sg2_nand2_1 | Y_F = Y_R = !(A & B), fast-fall half (Y_F) and fast-rise half (Y_R) | 2.30 x 5.44 | drawn and characterised at tt and ss; misses the area goal, and is not routed in a block yet |
 
 The two Vt flavours map onto the kit's devices as below.
 
