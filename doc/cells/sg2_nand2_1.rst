@@ -10,11 +10,11 @@ fast-rise NAND2 in the top row drives Y_R. A_F and B_F gate every pfet, and A_R 
 gate every nfet.
 
 Every figure below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1 --corner tt
---corner ss`` at commit 9f97cf3 with uncommitted changes, on the netlist that ``signoff
-extract`` writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice).
-The kit cell sky130_fd_sc_hd__nand2_1 was characterised by the same command. Its inputs A
-and B stand beside A_F/A_R and B_F/B_R, in that order. The corners are tt (tt models, 1.80
-V, 25 C) and ss (ss models, 1.60 V, 100 C).
+--corner ss`` at commit e2255b7, on the netlist that ``signoff extract`` writes, with the
+kit's combined models (libs.tech/combined/sky130.lib.spice). The kit cell
+sky130_fd_sc_hd__nand2_1 was characterised by the same command. Its inputs A and B stand
+beside A_F/A_R and B_F/B_R, in that order. The corners are tt (tt models, 1.80 V, 25 C)
+and ss (ss models, 1.60 V, 100 C).
 
 Threshold mapping
 =================
