@@ -10,6 +10,7 @@ from pathlib import Path
 from . import cells, views
 from .char import run as charrun
 from .char import views as charviews
+from .char.libread import LibertyError
 from .template import FitError
 
 CHECKS = "drc,abutment,lvs,pex,lef,original"
@@ -108,7 +109,7 @@ def main(argv=None):
         views.build(names, Path("build"), root, args.kit, extract=not args.layout, config=CONFIG)
         return 0
     except (UsageError, FitError, views.BuildError, charrun.CharError,
-            charviews.LibertyError) as error:
+            LibertyError) as error:
         print(f"ibsplitvt: {error}", file=sys.stderr)
         return 2 if isinstance(error, UsageError) else 1
 

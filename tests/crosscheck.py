@@ -6,6 +6,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ibsplitvt.char.deck import statements
+
 ROOT = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "build" / "char"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -175,12 +177,10 @@ def read_netlist(path, cell):
     path = Path(path)
     if not path.is_file():
         raise ResultError(f"{path} is missing; run ibsplitvt build first")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
+    try:
+        lines = statements(path.read_text())
+    except ValueError as error:
+        raise ResultError(f"{path}: {error}") from None
 
     devices, capacitors, inside, ended = [], [], False, False
     for line in lines:

@@ -4,6 +4,9 @@ import math
 import textwrap
 from pathlib import Path
 
+from .deck import statements
+from .liberty import capacitance
+from .logic import tag as state_tag
 from .measured import MeasureError, extremes
 from .run import CharError
 
@@ -121,10 +124,6 @@ def times(value):
     return f"{value:.2f}"
 
 
-def state_tag(state):
-    return "".join(str(value) for value in state)
-
-
 def state_name(cell, state):
     return ", ".join(f"{cell.label(group)} = {value}" for group, value in zip(cell.groups, state))
 
@@ -136,8 +135,8 @@ def corner_name(name, result):
 def pin_capacitance(result, pin, where):
     """Mean of rise and fall capacitance of one pin, pF."""
     figures = need(need(result, "capacitance", where), pin, f"{where} capacitance")
-    return sum(number(need(figures, edge, f"{where} capacitance {pin}"),
-                      f"{where} capacitance {pin} {edge}") for edge in EDGES) / 2
+    return capacitance({edge: number(need(figures, edge, f"{where} capacitance {pin}"),
+                                     f"{where} capacitance {pin} {edge}") for edge in EDGES})
 
 
 def group_capacitance(cell, result, group, where):
@@ -195,20 +194,14 @@ def devices(cell, schematic):
     if not path.is_file():
         raise DatasheetError(f"schematic {schematic} is missing")
 
-    # Join continuation lines
-    statements = []
-    for line in path.read_text().splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
+    try:
+        lines = statements(path.read_text())
+    except ValueError as error:
+        raise DatasheetError(f"{schematic}: {error}") from None
 
     # Read the one subcircuit
     found, inside = [], False
-    for statement in statements:
+    for statement in lines:
         words = statement.split()
         keyword = words[0].upper()
         if keyword == ".SUBCKT":
@@ -236,7 +229,8 @@ def devices(cell, schematic):
 # Text
 
 def paragraph(text):
-    return textwrap.fill(text, 90, break_on_hyphens=False, break_long_words=False).splitlines() + [""]
+    text = textwrap.fill(text, 90, break_on_hyphens=False, break_long_words=False)
+    return text.splitlines() + [""]
 
 
 def heading(text, mark="="):
@@ -396,14 +390,15 @@ def energy_section(cell, reference, results, reference_results):
     lines += paragraph(
         "The switching energy of an input is the energy of one rising and one falling edge, "
         f"summed over the outputs, at 5 fF and {SLEW * 1000:g} ps. As in the Liberty tables it "
-        "is the supply charge times VDD, less leakage and less the load's CV^2 on the edge "
-        "that charges the load. The architecture's target is at most "
+        "is the supply charge times VDD, less leakage and less the charge that the load "
+        "took, times VDD, on the edge that charges it. The architecture's target is at most "
         f"{ENERGY_TARGET} times the kit cell's ({citation('Sizing and comparison')}).")
     rows = []
     for corner, result in results.items():
         kit = reference_results[corner]
         for group, pins in enumerate(cell.groups):
-            value = input_energy(cell, point(cell, result, group, "5fF", f"{cell.name} at {corner}"))
+            value = input_energy(cell, point(cell, result, group, "5fF",
+                                             f"{cell.name} at {corner}"))
             base = input_energy(reference, point(reference, kit, group, "5fF",
                                                  f"{reference.name} at {corner}"))
             share = ratio(value, base, f"{cell.name} at {corner} energy of {cell.label(pins)}")

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+from .logic import tag
+
 # Index 1 of every table: input slew (20% to 80%), ns
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
 LEAST_LOAD = 0.0005
@@ -52,6 +54,11 @@ class Point:
     open_outputs: bool = False
     ohms: float = None
 
+    @property
+    def raised(self):
+        """The side state with the switching group high."""
+        return self.side[:self.group] + (1,) + self.side[self.group + 1:]
+
     def times(self, process):
         ramp = self.slew * 1e-9 / 0.6
         wide = window(self.slew, 0 if self.open_outputs else self.load, process, self.stretch,
@@ -72,9 +79,25 @@ class Session:
     retried: int = 0
 
 
+def statements(text):
+    """SPICE statements with continuation lines joined and comments and blank lines dropped."""
+    joined = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise ValueError("a continuation line with nothing to continue")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
 def ports(netlist_text, cell):
-    """Port order of a cell's .subckt line in an extracted netlist."""
-    for line in netlist_text.splitlines():
+    """Port order of a cell's .subckt statement in an extracted netlist."""
+    for line in statements(netlist_text):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
             return words[2:]
@@ -135,7 +158,7 @@ def point_lines(session, point):
     lines += levels(session, values)
     lines += ["reset", f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}"]
 
-    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    middle, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     names = []
 
     def meas(name, text):
@@ -143,28 +166,27 @@ def point_lines(session, point):
         names.append(name)
 
     # Supply charge and input charge in each half
-    for tag, start, end in (("1", 0, second), ("2", second, stop)):
+    for half, start, end in (("1", 0, second), ("2", second, stop)):
         for supply in ("vvpwr", "vvpb"):
-            meas(f"q{tag}_{supply}", f"integ i({supply}) from={start:.6e} to={end:.6e}")
+            meas(f"q{half}_{supply}", f"integ i({supply}) from={start:.6e} to={end:.6e}")
         for pin in group:
-            meas(f"q{tag}_{source(pin)}", f"integ i({source(pin)}) from={start:.6e} to={end:.6e}")
+            meas(f"q{half}_{source(pin)}", f"integ i({source(pin)}) from={start:.6e} to={end:.6e}")
 
     # Output edges: delay from the trigger's 50%, 20-80 slew, and the level it settles at
-    high_side = point.side[:point.group] + (1,) + point.side[point.group + 1:]
     for output in cell.outputs:
         key = output.lower()
-        before, after = cell.value(output, point.side), cell.value(output, high_side)
+        before, after = cell.value(output, point.side), cell.value(output, point.raised)
         meas(f"v1_{key}", f"find v({output}) at={second:.6e}")
         meas(f"v2_{key}", f"find v({output}) at={stop - 2 * STEP:.6e}")
         if before == after or point.open_outputs:
             continue
-        for tag, edge_in, start in (("1", "rise", 0), ("2", "fall", second)):
-            out_rises = (after if tag == "1" else before) == 1
+        for half, edge_in, start in (("1", "rise", 0), ("2", "fall", second)):
+            out_rises = (after if half == "1" else before) == 1
             edge = "rise" if out_rises else "fall"
             first, last = (low, high) if out_rises else (high, low)
-            meas(f"d{tag}_{key}", f"trig v({trigger}) val={half} {edge_in}=1 td={start:.6e} "
-                                  f"targ v({output}) val={half} {edge}=1 td={start:.6e}")
-            meas(f"s{tag}_{key}", f"trig v({output}) val={first} {edge}=1 td={start:.6e} "
+            meas(f"d{half}_{key}", f"trig v({trigger}) val={middle} {edge_in}=1 td={start:.6e} "
+                                   f"targ v({output}) val={middle} {edge}=1 td={start:.6e}")
+            meas(f"s{half}_{key}", f"trig v({output}) val={first} {edge}=1 td={start:.6e} "
                                   f"targ v({output}) val={last} {edge}=1 td={start:.6e}")
 
     fields = " ".join(f"{name}=$&{name}" for name in names)
@@ -187,8 +209,7 @@ def leakage_lines(session):
             terms += [f"{value * vdd}*i({source(pin)})" for pin, value in
                       cell.pins(state).items() if value]
             lines.append(f"let leak = -({' + '.join(terms)})")
-            tag = "".join(str(value) for value in state)
-            lines += [f"echo \"leakage {tag} {gmin:.0e} leak=$&leak\" >> measured.txt",
+            lines += [f"echo \"leakage {tag(state)} {gmin:.0e} leak=$&leak\" >> measured.txt",
                       "destroy all"]
     return lines
 

@@ -1,9 +1,14 @@
 """Liberty writer"""
 
-from .logic import CELLS
+from .logic import CELLS, tag
 
 POWER = (("VGND", "primary_ground", 0), ("VNB", "pwell", 0),
          ("VPB", "nwell", 1), ("VPWR", "primary_power", 1))
+
+
+def capacitance(entry):
+    """A pin's capacitance: the mean of its rise and fall figures."""
+    return (entry["rise"] + entry["fall"]) / 2
 
 
 def number(value):
@@ -95,10 +100,9 @@ def cell_lines(cell, result, area):
              f"        area : {number(area)};",
              f"        cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};"]
     for state in cell.states():
-        tag = "".join(str(value) for value in state)
         lines += ["        leakage_power () {",
                   f"            when : \"{cell.when(state)}\";",
-                  f"            value : {number(leakage[tag])};",
+                  f"            value : {number(leakage[tag(state)])};",
                   "        }"]
     for pin, kind, _ in POWER:
         lines += [f"        pg_pin (\"{pin}\") {{",
@@ -111,12 +115,12 @@ def cell_lines(cell, result, area):
         lines.append("        }")
 
     for pin in cell.inputs:
-        capacitance = result["capacitance"][pin]
+        entry = result["capacitance"][pin]
         lines += [f"        pin (\"{pin}\") {{",
                   "            direction : input;",
-                  f"            capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2)};",
-                  f"            rise_capacitance : {number(capacitance['rise'])};",
-                  f"            fall_capacitance : {number(capacitance['fall'])};",
+                  f"            capacitance : {number(capacitance(entry))};",
+                  f"            rise_capacitance : {number(entry['rise'])};",
+                  f"            fall_capacitance : {number(entry['fall'])};",
                   "            max_transition : 1.5;",
                   "            related_power_pin : \"VPWR\";",
                   "            related_ground_pin : \"VGND\";",

@@ -11,6 +11,11 @@ class LogicError(ValueError):
     """A function that can't be read, or a cell description that doesn't hold together."""
 
 
+def tag(state):
+    """A state as one digit per input group, in group order ("01")."""
+    return "".join(str(value) for value in state)
+
+
 def tokens(text):
     position, found = 0, []
     text = text.rstrip()

@@ -11,7 +11,8 @@ from pathlib import Path
 
 from . import deck, measured
 from .deck import Point, Session
-from .logic import CELLS
+from .liberty import capacitance as pin_capacitance
+from .logic import CELLS, tag
 
 LIMITS = "signoff/ibsplitvt.limits.toml"
 MODELS = "libs.tech/combined/sky130.lib.spice"
@@ -51,17 +52,12 @@ def workers():
         return max(1, os.cpu_count() or 1)
 
 
-def tag(state):
-    return "".join(str(value) for value in state)
-
-
 def first_side(cell, group):
     """The first sensitising state of a group over all outputs."""
-    for output in cell.outputs:
-        for index, side, _ in cell.arcs(output):
-            if index == group:
-                return side
-    raise CharError(f"{cell.name}: group {cell.label(cell.groups[group])} has no arc")
+    found = sides(cell, group)
+    if not found:
+        raise CharError(f"{cell.name}: group {cell.label(cell.groups[group])} has no arc")
+    return found[0]
 
 
 def sides(cell, group):
@@ -123,8 +119,7 @@ def datasheet_loads(own):
 
 def group_capacitance(cell, group, capacitance):
     """Capacitance of a logical input: the sum over its pins of the mean of rise and fall."""
-    return sum((capacitance[pin]["rise"] + capacitance[pin]["fall"]) / 2
-               for pin in cell.groups[group])
+    return sum(pin_capacitance(capacitance[pin]) for pin in cell.groups[group])
 
 
 def run_ngspice(session, folder, netlist_text):
@@ -152,11 +147,10 @@ def run_ngspice(session, folder, netlist_text):
 
 def unsettled(cell, point, values, vdd):
     """Outputs of a point that had not settled at the end of either half."""
-    high_side = point.side[:point.group] + (1,) + point.side[point.group + 1:]
     late = []
     for output in cell.outputs:
         key = output.lower()
-        after, before = cell.value(output, high_side), cell.value(output, point.side)
+        after, before = cell.value(output, point.raised), cell.value(output, point.side)
         first, last = values[f"v1_{key}"], values[f"v2_{key}"]
         if (first is None or last is None or not measured.settled(first, after, vdd)
                 or not measured.settled(last, before, vdd)):
@@ -245,12 +239,11 @@ def edges(cell, point, values, corner, leak_nw):
     load on a rising edge, shared equally between the outputs that switch together."""
     vdd = corner["vdd"]
     _, _, second, stop = point.times(corner["process"])
-    high_side = point.side[:point.group] + (1,) + point.side[point.group + 1:]
-    halves = {"1": (high_side, 0, second), "2": (point.side, second, stop)}
+    halves = {"1": (point.raised, 0, second), "2": (point.side, second, stop)}
     switching = {half: [] for half in halves}
     rising = {half: [] for half in halves}
     for output in cell.outputs:
-        before, after = cell.value(output, point.side), cell.value(output, high_side)
+        before, after = cell.value(output, point.side), cell.value(output, point.raised)
         if before == after:
             continue
         for half in halves:
@@ -345,16 +338,15 @@ def assemble(cell, corner, capacitance, leak, points, values):
               "loads": list(deck.loads(cell.max_capacitance)),
               "max_capacitance": cell.max_capacitance, "capacitance": capacitance,
               "leakage": leak, "arcs": [], "datasheet": []}
-    loads = deck.loads(cell.max_capacitance)
+    by_key = {point.key: point for point in points}
     for output in cell.outputs:
         for group, side, sense in cell.arcs(output):
-            tables = {edge: {kind: [[None] * len(loads) for _ in deck.SLEWS]
+            tables = {edge: {kind: [[None] * len(result["loads"]) for _ in deck.SLEWS]
                              for kind in ("delay", "slew", "energy")}
                       for edge in ("rise", "fall")}
             for i in range(len(deck.SLEWS)):
-                for j in range(len(loads)):
-                    point = next(p for p in points
-                                 if p.key == f"t{group}_{tag(side)}_{i}_{j}")
+                for j in range(len(result["loads"])):
+                    point = by_key[f"t{group}_{tag(side)}_{i}_{j}"]
                     found = edges(cell, point, values[point.key], corner, fine)[output]
                     for edge, figures in found.items():
                         for kind, value in figures.items():

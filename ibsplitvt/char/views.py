@@ -6,11 +6,7 @@ import subprocess
 from pathlib import Path
 
 from . import datasheet, liberty, run, verilog
-from .libread import LibertyError
 from .logic import CELLS, REFERENCE
-
-__all__ = ["build", "LibertyError"]
-
 
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
@@ -100,9 +96,8 @@ def write_views(names, corners, build_dir, pdk_root, kit, report=print):
         text = datasheet.write(
             CELLS[name], {corner: result(name, corner) for corner in corners},
             CELLS[reference], {corner: result(reference, corner) for corner in corners},
-            area=cell_area,
-            reference_area=area(Path(pdk_root) / kit / KIT_LEF, reference), schematic=Path("cells") / f"{name}.cdl",
-            command=command, commit=made)
+            area=cell_area, reference_area=area(Path(pdk_root) / kit / KIT_LEF, reference),
+            schematic=Path("cells") / f"{name}.cdl", command=command, commit=made)
         path = build_dir / "doc" / "cells" / f"{name}.rst"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
