@@ -10,7 +10,7 @@ fast-rise NAND2 in the top row drives Y_R. A_F and B_F gate every pfet, and A_R 
 gate every nfet.
 
 Every figure below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1 --corner tt
---corner ss`` at commit e2255b7, on the netlist that ``signoff extract`` writes, with the
+--corner ss`` at commit 45673c3, on the netlist that ``signoff extract`` writes, with the
 kit's combined models (libs.tech/combined/sky130.lib.spice). The kit cell
 sky130_fd_sc_hd__nand2_1 was characterised by the same command. Its inputs A and B stand
 beside A_F/A_R and B_F/B_R, in that order. The corners are tt (tt models, 1.80 V, 25 C)
@@ -200,9 +200,9 @@ Switching energy
 
 The switching energy of an input is the energy of one rising and one falling edge, summed
 over the outputs, at 5 fF and 50 ps. As in the Liberty tables it is the supply charge
-times VDD, less leakage and less the load's CV^2 on the edge that charges the load. The
-architecture's target is at most 1.3 times the kit cell's (ibsplitvt architecture, section
-"Sizing and comparison").
+times VDD, less leakage and less the charge that the load took, times VDD, on the edge
+that charges it. The architecture's target is at most 1.3 times the kit cell's (ibsplitvt
+architecture, section "Sizing and comparison").
 
 ======  =======  =========  ========  =====
 Corner  Input    Cell (fJ)  Kit (fJ)  Ratio
