@@ -1,12 +1,13 @@
 """Library cells"""
 
-from . import nand2, ptl
+from . import nand2, ptl, tgmux
 
 # Library cells by name: (generator, keyword arguments)
 CELLS = {
     "sg1_nand2_1": (nand2.draw, {"style": "sg1"}),
     "sg2_nand2_1": (nand2.draw, {"style": "sg2"}),
     "ptl_xor2_1": (ptl.draw, {}),
+    "tgmux2_1": (tgmux.draw, {}),
 }
 
 
