@@ -1,6 +1,6 @@
 """Transmission-gate family: two-input mux"""
 
-from ..template import CONTACT, HEIGHT, POLY_ENDCAP, Cell, RowPlan, Strip
+from ..template import CONTACT, HEIGHT, POLY_ENDCAP, Cell, FitError, RowPlan, Strip
 from .drawing import Drawing
 
 PITCH = 0.215
@@ -188,16 +188,12 @@ class _Layout(Drawing):
         self.pin("X", "output", *self.x_pin)
 
     def pin(self, name, kind, column_x, y_mid):
-        """An li1 pin on the contact's square, stretched over the nearest track where it
-        misses one."""
+        """An li1 pin on the contact's square, which must hold an hd routing track each way."""
         half = CONTACT / 2
-        box = []
         for centre, (origin, pitch) in ((column_x, TRACK_X), (y_mid, TRACK_Y)):
             track = on_grid(centre, origin, pitch)
-            low, high = centre - half, centre + half
-            if not low <= track <= high:
-                low, high = min(low, track - half), max(high, track + half)
-            box.append((round(low, 3), round(high, 3)))
-        (x1, x2), (y1, y2) = box
-        self.li(x1, y1, x2, y2)
-        self.cell.pin(name, kind, "locali", x1, y1, x2, y2)
+            if abs(track - centre) > half + 1e-9:
+                raise FitError(f"pin {name} at {centre} um is {abs(track - centre):.3f} um "
+                               f"from the track at {track} um, over {half} um")
+        self.cell.pin(name, kind, "locali", column_x - half, y_mid - half, column_x + half,
+                      y_mid + half)
