@@ -7,7 +7,9 @@ PITCH = 0.215
 ORIGIN = 0.15
 SITES = 9
 A0_SHIFT = 0.11               # A0's inverter sits nearer the others than a whole column
-WIDTH = 0.42
+N_WIDTH = 0.42
+P_INPUT = 0.63                 # input inverters, for the slower edge from A0 and S
+P_GATE = 0.42                  # transmission gates and output stage
 
 # hd routing grid (um): li1 and metal1 tracks
 TRACK_X = (0.23, 0.46)
@@ -15,7 +17,7 @@ TRACK_Y = (0.17, 0.34)
 
 # Heights in the cell (um) of tracks that are not set by a row's bands
 RAIL_MCON = {"both": 2.72, "bottom": 2.595, "top": 2.845}   # VPWR strap mcons under the rail
-SN_CONTACT = 2.30              # contact on the SN line, between the rows
+SN_CONTACT = 2.45              # contact on the SN line, between the rows
 M_TRACK = 3.25                 # M along metal1 above the rail, to the output stage
 A0N_TRACK = 4.28               # A0N along metal1 in the top gap
 A1N_TRACK = 4.86               # A1N along metal1 over the top nfets
@@ -31,7 +33,7 @@ def a0(column):
 
 def draw(name):
     """Draw tgmux2_1: X = S ? A1 : A0."""
-    plans = [RowPlan("std", "hvt", WIDTH, WIDTH), RowPlan("lvt", "hvt", WIDTH, WIDTH)]
+    plans = [RowPlan("std", "hvt", N_WIDTH, P_INPUT), RowPlan("lvt", "hvt", N_WIDTH, P_GATE)]
     cell = Cell(name, SITES, *plans)
     cell.frame(None)
     _Layout(cell).build()
