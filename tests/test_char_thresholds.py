@@ -100,7 +100,14 @@ def test_flip_changes_only_the_named_devices(group):
     for index in changed:
         old, new = before[index].split(), after[index].split()
         assert new[5] == thresholds.OTHER[old[5]]
-        assert old[:5] + old[6:] == new[:5] + new[6:]
+        assert old[:5] == new[:5]
+        width = [word for word in new[6:] if word.startswith("w=")]
+        if new[5] == LVT["pfet"]:
+            assert width == ["w=0.42"]
+        else:
+            assert width == [word for word in old[6:] if word.startswith("w=")]
+        assert [word for word in old[6:] if not word.startswith("w=")] == \
+            [word for word in new[6:] if not word.startswith("w=")]
     assert flipped.endswith("\n") == text.endswith("\n")
 
 
@@ -124,6 +131,13 @@ def test_flip_lvt_pfet_back_to_hvt():
     assert thresholds.flip(lvt, ["XMPO0"]) == text
 
 
+def test_wide_hvt_pfet_becomes_one_lvt_finger():
+    lvt = thresholds.flip(cdl_text(), ["XMPA0"])
+    line = next(line for line in lvt.splitlines() if line.startswith("XMPA0"))
+    assert line.split()[5] == LVT["pfet"]
+    assert "w=0.42" in line
+
+
 def test_every_group_flips_away_from_its_drawn_flavour():
     text = cdl_text()
     for name, (group, variant) in thresholds.variants(text).items():
@@ -135,8 +149,8 @@ def test_every_group_flips_away_from_its_drawn_flavour():
 
 @pytest.mark.parametrize("edit, names, message", [
     (None, ["XMNX"], "no device XMNX"),
-    (("XMPA0 A0N A0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42",
-      "XMPA0 A0N A0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84"), ["XMPA0"],
+    (("XMPA0 A0N A0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63",
+      "XMPA0 A0N A0 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84"), ["XMPA0"],
      "XMPA0 is 0.84 um wide"),
     (("sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nXMPA0", "sky130_fd_pr__nfet_g5v0d10v5 w=0.42 "
       "l=0.15\nXMPA0"), ["XMNA0"], "no other threshold"),
@@ -160,7 +174,10 @@ def test_schematic_of_tgmux2_1():
     devices = [line for line in netlist.splitlines() if line.startswith("XM")]
     assert len(devices) == 14
     for line in devices:
-        assert line.endswith("ad=0.1113 as=0.1113 pd=1.37 ps=1.37"), line
+        if "w=0.63" in line:
+            assert line.endswith("ad=0.16695 as=0.16695 pd=1.79 ps=1.79"), line
+        else:
+            assert line.endswith("ad=0.1113 as=0.1113 pd=1.37 ps=1.37"), line
     wiring = [line.split() for line in netlist.splitlines() if line.startswith("Cw")]
     assert [(words[1], words[2], float(words[3])) for words in wiring] == [
         (net, "0", 0.5e-15) for net in internal]

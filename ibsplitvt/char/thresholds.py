@@ -164,12 +164,16 @@ def flip(text, names, where=str(CDL)):
             raise StudyError(f"{where}: {name} is a {model}, which has no other threshold")
         other = OTHER[model]
         width = sizes(words, where)["w"]
-        if other == LVT["pfet"] and abs(width - LVT_PFET_FINGER) > 1e-9:
+        if model == LVT["pfet"] and abs(width - LVT_PFET_FINGER) > 1e-9:
             raise StudyError(f"{where}: {name} is {width} um wide, and a pfet_01v8 is drawn "
                              f"only as {LVT_PFET_FINGER} um fingers")
         line = lines[offset + index]
-        lines[offset + index] = re.sub(rf"(?<=\s){re.escape(model)}(?=\s|$)", other, line,
-                                       count=1)
+        line = re.sub(rf"(?<=\s){re.escape(model)}(?=\s|$)", other, line, count=1)
+
+        # A wider HVT pfet becomes one LVT finger, the nearest drawable device
+        if other == LVT["pfet"] and abs(width - LVT_PFET_FINGER) > 1e-9:
+            line = re.sub(r"(?<=\s)w=\S+", f"w={LVT_PFET_FINGER}", line, count=1, flags=re.I)
+        lines[offset + index] = line
     return "".join(lines)
 
 
