@@ -190,6 +190,24 @@ def test_point_echo_lists_every_measurement():
     assert lines[-1] == "destroy all"
 
 
+@pytest.mark.parametrize("side, a0, a1, edges", [((0, 1, 0), 0.0, 1.8, ("rise", "fall")),
+                                                 ((1, 0, 0), 1.8, 0.0, ("fall", "rise"))])
+def test_mux_select_holds_its_state(side, a0, a1, edges):
+    mux = CELLS["tgmux2_1"]
+    lines = deck.point_lines(session(mux, TT, []), Point("t2_x_0_0", 2, side, 0.05, 0.005))
+    found = measures(lines)
+    for pin, level in (("a0", a0), ("a1", a1)):
+        assert f"alterparam lo_{pin} = {level}" in lines
+        assert f"alterparam hi_{pin} = {level}" in lines
+    assert "alterparam lo_s = 0.0" in lines and "alterparam hi_s = 1.8" in lines
+
+    # Check that X follows S's rise with the edge of the state, then the other edge
+    assert found["d1_x"].startswith(f"trig v(S) val=0.9 rise=1 td=0.000000e+00 "
+                                    f"targ v(X) val=0.9 {edges[0]}=1")
+    assert found["d2_x"].startswith("trig v(S) val=0.9 fall=1")
+    assert f"targ v(X) val=0.9 {edges[1]}=1" in found["d2_x"]
+
+
 def test_sg2_pair_switches_together():
     lines = deck.point_lines(session(SG2, TT, []), Point("t0_01_0_0", 0, (0, 1), 0.01, 0.0005))
     found = measures(lines)

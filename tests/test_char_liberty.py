@@ -9,6 +9,7 @@ from ibsplitvt.char.libread import LibertyError
 from ibsplitvt.char.logic import CELLS, Cell
 
 SG1, SG2 = CELLS["sg1_nand2_1"], CELLS["sg2_nand2_1"]
+MUX = CELLS["tgmux2_1"]
 XOR2 = Cell("xor2_test", (("A",), ("B",)), {"X": "A^B"})
 SMALL = (Path(__file__).parent / "cases" / "nand2_small.lib").read_text()
 
@@ -210,6 +211,40 @@ def test_when_on_each_sensitising_state(xor2):
         ["!B", "B", "!A", "A"]
 
 
+def mux_result():
+    """tgmux2_1 made by hand, with leakage in each of its eight states."""
+    result = hand_result(MUX)
+    for gmin in ("1e-15", "1e-16"):
+        result["leakage"][gmin] = {f"{k:03b}": 0.001 * (k + 1) for k in range(8)}
+    return result
+
+
+def test_mux_has_one_timing_group_per_state():
+    result = mux_result()
+    pin = written(result).one("cell", "tgmux2_1").one("pin", "X")
+    found = [(timing.attribute("related_pin"), timing.attribute("when"),
+              timing.attribute("timing_sense")) for timing in pin.find("timing")]
+    assert found == [("A0", "!A1&!S", "positive_unate"), ("A0", "A1&!S", "positive_unate"),
+                     ("A1", "!A0&S", "positive_unate"), ("A1", "A0&S", "positive_unate"),
+                     ("S", "!A0&A1", "positive_unate"), ("S", "A0&!A1", "negative_unate")]
+    assert pin.attribute("function") == "(A0&!S) | (A1&S)"
+    assert float(pin.attribute("max_capacitance")) == 0.173
+
+    # Check that each group carries its own state's tables
+    for timing, arc in zip(pin.find("timing"), result["arcs"]):
+        assert lookups(timing)["cell_rise"][2] == arc["tables"]["rise"]["delay"]
+        assert lookups(timing)["cell_fall"][2] == arc["tables"]["fall"]["delay"]
+
+
+def test_mux_leakage_in_all_eight_states():
+    cell = written(mux_result()).one("cell", "tgmux2_1")
+    found = {group.attribute("when"): float(group.attribute("value"))
+             for group in cell.find("leakage_power")}
+    assert len(found) == 8
+    assert found["!A0&!A1&!S"] == 0.001 and found["A0&!A1&S"] == 0.006
+    assert found["A0&A1&S"] == 0.008
+
+
 # Output max_transition
 
 def slew_result(first, last):
@@ -409,3 +444,14 @@ def test_verilog_garbled(old, new, message):
     assert old in SMALL
     with pytest.raises(LibertyError, match=message):
         verilog.model(SMALL.replace(old, new, 1), "garbled.lib")
+
+
+def test_verilog_mux_specify_lines():
+    text = verilog.model(liberty.write(mux_result(), AREA, "here"), "here")
+    lines = text.splitlines()
+    specify = [line.strip().split(" = ")[0] for line in lines if "=>" in line]
+    assert specify == ["if (!A1&!S) (A0 => X)", "if (A1&!S) (A0 => X)",
+                       "if (!A0&S) (A1 => X)", "if (A0&S) (A1 => X)",
+                       "if (!A0&A1) (S => X)", "if (A0&!A1) (S => X)"]
+    assert "    assign X = (A0&!S) | (A1&S);" in lines
+    assert "    input A0;" in lines and "    input A1;" in lines and "    input S;" in lines

@@ -2,9 +2,11 @@
 
 import pytest
 
-from ibsplitvt.char.logic import CELLS, NAND2_KIT, REFERENCE, Cell, LogicError, evaluate
+from ibsplitvt.char.logic import (CELLS, MUX2_KIT, NAND2_KIT, REFERENCE, Cell, LogicError,
+                                  evaluate)
 
 SG1, SG2 = CELLS["sg1_nand2_1"], CELLS["sg2_nand2_1"]
+MUX, MUX_KIT = CELLS["tgmux2_1"], CELLS[MUX2_KIT]
 XOR2 = Cell("xor2_test", (("A",), ("B",)), {"X": "A^B"})
 
 
@@ -148,3 +150,41 @@ def test_check_garbled_output():
 def test_check_unknown_pin_in_output():
     with pytest.raises(LogicError, match="'C'"):
         Cell("bad", (("A",), ("B",)), {"Y": "A&C"}).check()
+
+
+# Transmission-gate mux
+
+@pytest.mark.parametrize("cell", [MUX, MUX_KIT])
+def test_mux_reads_the_kit_function(cell):
+    assert cell.outputs == {"X": "(A0&!S) | (A1&S)"}
+    expected = [a1 if s else a0 for a0, a1, s in cell.states()]
+    print(f"{cell.name}: X over states {[cell.value('X', state) for state in cell.states()]}")
+    assert [cell.value("X", state) for state in cell.states()] == expected
+
+
+def test_mux_compares_with_mux2_1():
+    assert REFERENCE["tgmux2_1"] == MUX2_KIT
+    assert MUX_KIT.reference and not MUX.reference
+    assert MUX.groups == MUX_KIT.groups == (("A0",), ("A1",), ("S",))
+
+
+def test_mux_max_capacitance_is_the_kit_tt_figure():
+    assert MUX.max_capacitance == MUX_KIT.max_capacitance == 0.1730
+
+
+def test_mux_has_two_states_per_input():
+    found = [(index, side, sense, MUX.when(side, skip=index)) for index, side, sense in
+             MUX.arcs("X")]
+    assert found == [(0, (0, 0, 0), "positive_unate", "!A1&!S"),
+                     (0, (0, 1, 0), "positive_unate", "A1&!S"),
+                     (1, (0, 0, 1), "positive_unate", "!A0&S"),
+                     (1, (1, 0, 1), "positive_unate", "A0&S"),
+                     (2, (0, 1, 0), "positive_unate", "!A0&A1"),
+                     (2, (1, 0, 0), "negative_unate", "A0&!A1")]
+
+
+def test_mux_when_holds_only_in_its_state():
+    for state in MUX.states():
+        holds = [other for other in MUX.states()
+                 if evaluate(MUX.when(state), MUX.pins(other))]
+        assert holds == [state]

@@ -10,6 +10,7 @@ from ibsplitvt.char.logic import CELLS, Cell
 from ibsplitvt.char.run import CharError
 
 SG1, SG2 = CELLS["sg1_nand2_1"], CELLS["sg2_nand2_1"]
+MUX = CELLS["tgmux2_1"]
 XOR2 = Cell("xor2_test", (("A",), ("B",)), {"X": "A^B"})
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ibsplitvt.limits.toml"
 
@@ -67,6 +68,11 @@ def test_sides():
     assert run.sides(XOR2, 1) == [(0, 0), (1, 0)]
 
 
+def test_mux_sides():
+    assert [run.sides(MUX, group) for group in range(3)] == [
+        [(0, 0, 0), (0, 1, 0)], [(0, 0, 1), (1, 0, 1)], [(0, 1, 0), (1, 0, 0)]]
+
+
 def test_sides_once_over_both_outputs():
     assert run.sides(SG2, 0) == [(0, 1)]
     assert run.sides(SG2, 1) == [(1, 0)]
@@ -75,7 +81,7 @@ def test_sides_once_over_both_outputs():
 # Table points
 
 @pytest.mark.parametrize("cell, count", [(SG1, 2 * 49 + 8), (SG2, 2 * 49 + 8),
-                                         (XOR2, 4 * 49 + 16)])
+                                         (XOR2, 4 * 49 + 16), (MUX, 6 * 49 + 24)])
 def test_table_point_count(cell, count):
     points = run.table_points(cell, capacitance_of(cell))
     assert len(points) == count
@@ -125,6 +131,24 @@ def test_datasheet_points_take_every_side():
     sides = [point.side for point in points if point.key.startswith("d0_") and
              point.key.endswith("_5fF")]
     assert sides == [(0, 0), (0, 1)]
+
+
+def test_mux_datasheet_points_of_s():
+    capacitance = capacitance_of(MUX)
+    capacitance["S"] = {"rise": 0.0021, "fall": 0.0023}
+    points = [point for point in run.table_points(MUX, capacitance)
+              if point.key.startswith("d2_")]
+    assert [(point.key, point.side) for point in points if point.key.endswith("_5fF")] == [
+        ("d2_010_5fF", (0, 1, 0)), ("d2_100_5fF", (1, 0, 0))]
+    assert [point.load for point in points if point.key.endswith("_fo4")] == [0.0088, 0.0088]
+
+
+def test_mux_static_points():
+    points = run.static_points(MUX)
+    assert [(point.key, point.side) for point in points] == [
+        ("c0", (0, 0, 0)), ("c1", (0, 0, 1)), ("c2", (0, 1, 0)),
+        ("p0", (0, 0, 0)), ("p1", (0, 0, 1)), ("p2", (0, 1, 0))]
+    assert all(point.load == 0.1730 for point in points[3:])
 
 
 def test_datasheet_loads():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ibsplitvt.char import datasheet
+from ibsplitvt.char import datasheet, thresholds
 from ibsplitvt.char.datasheet import DatasheetError
 from ibsplitvt.char.logic import CELLS, NAND2_KIT
 
@@ -241,8 +241,8 @@ def test_sg1_targets_at_tt():
 
     for edge, limit in (("Fall", 0.85), ("Rise", 1.0)):
         share = delay(own, edge.lower()) / delay(kit, edge.lower())
-        row = next(row for row in rows(text, edge) if row[0] == f"{edge} delay")
-        assert row[3] == datasheet.times(share)
+        row = next(row for row in rows(text, edge) if row[0] == f"{edge} delay from A")
+        assert row[3] == datasheet.close(share)
         assert row[-1] == ("met" if share <= limit else "missed")
 
 
@@ -257,7 +257,7 @@ def test_datasheet_renders_without_warnings():
 
 # Cells with more than one sensitising state
 
-def xor_result(name, delays):
+def xor_result(name, delays, leakage=None):
     """A result whose 5fF points of input A give the rise delay of each side state."""
     items = []
     for side, delay in delays:
@@ -266,7 +266,8 @@ def xor_result(name, delays):
                        for edge in ("rise", "fall")}
             items.append({"group": 0, "pins": ["A"], "side": list(side), "name": load_name,
                           "slew": 0.05, "load": load, "outputs": {"X": figures}})
-    return {"datasheet": items}
+    states = leakage or {"00": 0.001, "01": 0.002, "10": 0.003, "11": 0.004}
+    return {"datasheet": items, "leakage": {"1e-15": states}}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -276,7 +277,7 @@ def test_target_takes_the_slower_state_in_either_order(order):
     lines = datasheet.target_section(CELLS["ptl_xor2_1"], CELLS["sky130_fd_sc_hd__xor2_1"],
                                      {"tt": own}, {"tt": kit})
     table = "\n".join(lines)
-    assert "150.0" in table and "200.0" in table and "0.75" in table
+    assert "150.0" in table and "200.0" in table and "0.750" in table
 
 
 def test_state_label_names_the_other_inputs():
@@ -288,3 +289,347 @@ def test_point_of_a_missing_state_fails():
     own = xor_result("ptl_xor2_1", [((0, 0), 0.100)])
     with pytest.raises(DatasheetError, match="0 datasheet points"):
         datasheet.point(CELLS["ptl_xor2_1"], own, 0, "5fF", "case", side=(0, 1))
+
+
+# Transmission-gate mux targets
+
+MUX, MUX_KIT = CELLS["tgmux2_1"], CELLS["sky130_fd_sc_hd__mux2_1"]
+MUX_SIDES = {0: ((0, 0, 0), (0, 1, 0)), 1: ((0, 0, 1), (1, 0, 1)), 2: ((0, 1, 0), (1, 0, 0))}
+MUX_LEAKAGE = {f"{k:03b}": 0.001 * (k + 1) for k in range(8)}
+
+
+def mux_result(delays, leakage=None):
+    """Datasheet points of a three-input cell, with delays {(group, side): (rise, fall)} and
+    0.1 ns wherever delays gives none."""
+    items = []
+    for group, states in MUX_SIDES.items():
+        for side in states:
+            rise, fall = delays.get((group, side), (0.1, 0.1))
+            for name, load in (("1fF", 0.001), ("5fF", 0.005), ("20fF", 0.02), ("fo4", 0.008)):
+                outputs = {"X": {"rise": {"delay": rise, "slew": 0.05, "energy": 0.01},
+                                 "fall": {"delay": fall, "slew": 0.05, "energy": 0.01}}}
+                items.append({"group": group, "pins": list(MUX.groups[group]),
+                              "side": list(side), "name": name, "slew": 0.05, "load": load,
+                              "outputs": outputs})
+    return {"datasheet": items, "leakage": {"1e-15": dict(leakage or MUX_LEAKAGE)}}
+
+
+def mux_targets(own, kit):
+    lines = datasheet.target_section(MUX, MUX_KIT, {"tt": own}, {"tt": kit})
+    print("\n".join(lines))
+    return "\n".join(lines)
+
+
+def target_row(text, title):
+    return next(row for row in rows(text, title.split()[0]) if row[0] == title)
+
+
+OWN = {(0, (0, 0, 0)): (0.100, 0.120), (0, (0, 1, 0)): (0.110, 0.090),
+       (2, (0, 1, 0)): (0.127, 0.165), (2, (1, 0, 0)): (0.139, 0.186)}
+KIT = {(0, (0, 0, 0)): (0.250, 0.240), (0, (0, 1, 0)): (0.260, 0.300),
+       (2, (0, 1, 0)): (0.337, 0.310), (2, (1, 0, 0)): (0.320, 0.300)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mux_targets_take_the_slower_state_and_edge(order):
+    own = mux_result(dict(list(OWN.items())[::order]))
+    kit = mux_result(dict(list(KIT.items())[::order]))
+    text = mux_targets(own, kit)
+    assert target_row(text, "Slower delay from A0")[1:4] == ["120.0 ps", "300.0 ps", "0.400"]
+    assert target_row(text, "Slower delay from S")[1:4] == ["186.0 ps", "337.0 ps", "0.552"]
+    assert "A1 = 0, S = 0" in text and "A0 = 1, A1 = 0" in text
+    assert target_row(text, "Slower delay from S")[4] == "at most 0.55"
+
+
+@pytest.mark.parametrize("share, shown, verdict", [(0.5499, "0.550", "met"),
+                                                   (0.5501, "0.550", "missed"),
+                                                   (0.552, "0.552", "missed")])
+def test_mux_delay_limit(share, shown, verdict):
+    own = mux_result({(2, (1, 0, 0)): (0.2 * share, 0.01)})
+    kit = mux_result({(2, (1, 0, 0)): (0.2, 0.01)})
+    row = target_row(mux_targets(own, kit), "Slower delay from S")
+    assert row[3:] == [shown, "at most 0.55", verdict]
+
+
+@pytest.mark.parametrize("share, verdict", [(4.99, "met"), (5.01, "missed")])
+def test_mux_leakage_limit(share, verdict):
+    own = mux_result({}, {**MUX_LEAKAGE, "011": 0.01 * share})
+    kit = mux_result({}, {**MUX_LEAKAGE, "101": 0.01})
+    text = mux_targets(own, kit)
+    row = target_row(text, "Worst-state leakage")
+    assert row[1:3] == [f"{datasheet.pw(0.01 * share)} pW", "10.0 pW"]
+    assert row[-1] == verdict
+    assert "A0 = 0, A1 = 1, S = 1" in text and "A0 = 1, A1 = 0, S = 1" in text
+
+
+def test_mux_leakage_target_of_a_missing_state_fails():
+    own = mux_result({})
+    del own["leakage"]["1e-15"]["110"]
+    with pytest.raises(DatasheetError, match="no '110'"):
+        mux_targets(own, mux_result({}))
+
+
+def test_mux_target_of_a_missing_state_fails():
+    own = mux_result({})
+    own["datasheet"] = [item for item in own["datasheet"]
+                        if (item["group"], tuple(item["side"])) != (2, (1, 0, 0))
+                        or item["name"] != "5fF"]
+    with pytest.raises(DatasheetError, match="0 datasheet points for S at 5fF"):
+        mux_targets(own, mux_result({}))
+
+
+# Slowest state and edge
+
+def points_of(delays):
+    """5fF points of one input, one a state: [(rise, fall)]."""
+    return [{"side": [index], "outputs": {"X": {"rise": {"delay": rise},
+                                                "fall": {"delay": fall}}}}
+            for index, (rise, fall) in enumerate(delays)]
+
+
+@pytest.mark.parametrize("delays, side, edge", [
+    ([(0.10, 0.20), (0.15, 0.12)], [0], "fall"),
+    ([(0.15, 0.12), (0.10, 0.20)], [1], "fall"),
+    ([(0.20, 0.10), (0.12, 0.15)], [0], "rise"),
+    ([(0.12, 0.15), (0.20, 0.10)], [1], "rise"),
+])
+def test_slowest_in_every_order(delays, side, edge):
+    item, picked, value = datasheet.slowest(MUX, points_of(delays))
+    assert (item["side"], picked, value) == (side, edge, 0.20)
+
+
+@pytest.mark.parametrize("edges, side, value", [(("rise",), [1], 0.15), (("fall",), [0], 0.20)])
+def test_slowest_on_one_edge(edges, side, value):
+    item, edge, found = datasheet.slowest(MUX, points_of([(0.10, 0.20), (0.15, 0.12)]), edges)
+    assert (item["side"], edge, found) == (side, edges[0], value)
+
+
+def test_slowest_of_no_point_fails():
+    with pytest.raises(DatasheetError, match="no datasheet points"):
+        datasheet.slowest(MUX, [])
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda items: items[1]["outputs"]["X"].pop("fall"), "no fall delay"),
+    (lambda items: items[1]["outputs"].pop("X"), "no rise delay"),
+    (lambda items: items[0]["outputs"]["X"]["rise"].update(delay="0.3"), "not a number"),
+    (lambda items: items[0]["outputs"]["X"]["rise"].update(delay=math.nan), "not a number"),
+    (lambda items: items[0]["outputs"]["X"]["rise"].update(delay=None), "not a number"),
+], ids=["edge", "output", "text", "nan", "none"])
+def test_slowest_refuses_garbled_input(damage, message):
+    items = points_of([(0.10, 0.20), (0.15, 0.12)])
+    damage(items)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.slowest(MUX, items)
+
+
+def test_slowest_refuses_an_unknown_edge():
+    with pytest.raises(DatasheetError, match="'slower' is no output edge"):
+        datasheet.slowest(MUX, points_of([(0.1, 0.2)]), ("slower",))
+
+
+def test_target_on_an_unknown_input_fails(monkeypatch):
+    monkeypatch.setitem(datasheet.TARGETS, "tgmux2_1", (("B", "slower", 0.55),))
+    with pytest.raises(DatasheetError, match="no input B; its inputs are A0, A1, S"):
+        mux_targets(mux_result({}), mux_result({}))
+
+
+def test_target_on_an_unknown_edge_fails(monkeypatch):
+    monkeypatch.setitem(datasheet.TARGETS, "tgmux2_1", (("S", "later", 0.55),))
+    with pytest.raises(DatasheetError, match="'later'"):
+        mux_targets(mux_result({}), mux_result({}))
+
+
+# Capacitance reasons
+
+def test_capacitance_miss_without_a_reason_fails(monkeypatch):
+    monkeypatch.delitem(datasheet.CAPACITANCE_REASONS, "sg1_nand2_1")
+    with pytest.raises(DatasheetError, match="A at tt .* miss the capacitance rule"):
+        render("sg1_nand2_1", area=10.0096)
+
+
+def test_capacitance_miss_gives_its_reason():
+    text = " ".join(render("sg1_nand2_1", area=10.0096).split())
+    assert "These inputs are over the rule" in text
+    assert "The 0.42 um device floor and the double-height wiring put them there" in text
+
+
+# Threshold choices
+
+MUX_SCHEMATIC = Path("cells") / "tgmux2_1.cdl"
+INVERTERS = ("XMNA0", "XMPA0", "XMNA1", "XMPA1", "XMNS", "XMPS")
+GATES = ("XMT0N", "XMT0P", "XMT1N", "XMT1P")
+OUTPUT = ("XMNO0", "XMNO1", "XMPO0", "XMPO1")
+
+
+def study(**changes):
+    """A made-up study of tgmux2_1's three device groups, pW."""
+    groups = {"inverters": thresholds.Group("input inverters", INVERTERS, "made up", None),
+              "gates": thresholds.Group("transmission gates", GATES, "made up", 4.0),
+              "output": thresholds.Group("output inverter", OUTPUT, "made up", 5.0)}
+    groups.update({key: value for key, value in changes.items() if key in groups})
+    return thresholds.Study("a made-up study", changes.get("drawn", 6.0), tuple(groups.values()))
+
+
+def choices(monkeypatch, entry):
+    monkeypatch.setitem(thresholds.STUDIES, "tgmux2_1", entry)
+    return datasheet.choice_section(MUX, MUX_SCHEMATIC)
+
+
+def test_choice_table(monkeypatch):
+    text = "\n".join(choices(monkeypatch, study()))
+    print(text)
+    assert rows(text, "input")[0][1:5] == [" ".join(INVERTERS), "HVT nfets, HVT pfets",
+                                           "6.00", "0"]
+    assert rows(text, "transmission")[0][1:5] == [" ".join(GATES), "LVT nfets, HVT pfets",
+                                                  "4.00", "2.00"]
+    assert rows(text, "output")[0][1:5] == [" ".join(OUTPUT), "LVT nfets, HVT pfets",
+                                            "5.00", "1.00"]
+    assert "a made-up study" in " ".join(text.split())
+
+
+def test_mux_without_a_study_fails(monkeypatch):
+    monkeypatch.delitem(thresholds.STUDIES, "tgmux2_1", raising=False)
+    with pytest.raises(DatasheetError, match="tgmux2_1 has no threshold study"):
+        datasheet.check(MUX, {"tt": {}}, MUX_KIT, {"tt": {}})
+
+
+def test_cell_without_a_required_study_has_no_table():
+    assert "sg1_nand2_1" not in thresholds.REQUIRED
+    assert datasheet.choice_section(CELLS["sg1_nand2_1"], Path("cells/sg1_nand2_1.cdl")) == []
+
+
+@pytest.mark.parametrize("entry, message", [
+    (study(gates=thresholds.Group("gates", GATES[:3], "made up", 4.0)), "XMT1P .* in no group"),
+    (study(gates=thresholds.Group("gates", GATES + ("XMNO0",), "made up", 4.0)),
+     "XMNO0 is in two groups"),
+    (study(gates=thresholds.Group("gates", GATES + ("XMX",), "made up", 4.0)),
+     "XMX is not a device"),
+    (study(gates=thresholds.Group("gates", GATES, "made up", None)), "no figure with them"),
+    (study(inverters=thresholds.Group("inverters", INVERTERS, "made up", 6.0)),
+     "already in HVT devices"),
+    (study(gates=thresholds.Group("gates", GATES, "", 4.0)), "no devices or no reason"),
+    (study(gates=thresholds.Group("gates", GATES, "made up", "4.0")), "not a number"),
+    (study(gates=thresholds.Group("gates", GATES, "made up", 0.0)), "is 0.0 pW"),
+    (study(drawn=math.nan), "not a number"),
+    (study(drawn=-1.0), "is -1.0 pW"),
+], ids=["unlisted", "twice", "unknown", "lvt-without-figure", "hvt-with-figure", "reason",
+        "text", "zero", "nan", "negative"])
+def test_garbled_study_fails(monkeypatch, entry, message):
+    with pytest.raises(DatasheetError, match=message):
+        choices(monkeypatch, entry)
+
+
+def test_group_of_mixed_thresholds_fails(monkeypatch):
+    mixed = study(inverters=thresholds.Group("inverters", INVERTERS + ("XMNO0",), "made up",
+                                             None),
+                  output=thresholds.Group("output", OUTPUT[1:], "made up", 5.0))
+    with pytest.raises(DatasheetError, match="mixes HVT and LVT nfets"):
+        choices(monkeypatch, mixed)
+
+
+# Transmission-gate mux datasheet
+
+MUX_REASON = "The stand-in netlist of these cases has no wiring on its pins."
+
+
+def render_mux(monkeypatch, reason=MUX_REASON, entry=None):
+    monkeypatch.setitem(thresholds.STUDIES, "tgmux2_1", entry or study())
+    if reason:
+        monkeypatch.setitem(datasheet.CAPACITANCE_REASONS, "tgmux2_1", reason)
+    return datasheet.write(MUX, {"tt": result("tgmux2_1")}, MUX_KIT,
+                           {"tt": result(MUX_KIT.name)}, area=12.512, reference_area=11.2608,
+                           schematic=MUX_SCHEMATIC, command="ibsplitvt char tgmux2_1 --corner tt",
+                           commit="0000000")
+
+
+def test_mux_datasheet_gives_every_state(monkeypatch):
+    text = render_mux(monkeypatch)
+    sides = {"A0": ("A1 = 0, S = 0", "A1 = 1, S = 0"), "A1": ("A0 = 0, S = 1", "A0 = 1, S = 1"),
+             "S": ("A0 = 0, A1 = 1", "A0 = 1, A1 = 0")}
+    for pin, states in sides.items():
+        for state in states:
+            found = [row for row in rows(text, pin) if row[0] == f"{pin} ({state})"]
+            loads = [row[1].split(" (")[0] for row in found]
+            print(f"{pin} ({state}): {len(found)} rows")
+
+            # Check delay and slew rows at the three loads and fo4, both edges, and energy
+            assert loads.count("1 fF") == loads.count("5 fF") == loads.count("20 fF") == 4
+            assert loads.count("fo4") == 4 and len(found) == 16
+            energy = [row for row in rows(text, "tt") if row[1] == f"{pin} ({state})"]
+            assert len(energy) == 1 and len(energy[0]) == 5
+    leakage = [row for row in rows(text, "tt") if len(row) == 7]
+    assert [tuple(row[1:4]) for row in leakage] == [tuple(f"{k:03b}") for k in range(8)]
+    capacitance = [row for row in rows(text, "tt") if len(row) == 6 and row[1] == row[3]]
+    assert [row[1] for row in capacitance] == ["A0", "A1", "S"]
+
+
+def test_mux_datasheet_renders_without_warnings(monkeypatch):
+    core = pytest.importorskip("docutils.core")
+    core.publish_doctree(render_mux(monkeypatch), settings_overrides={"halt_level": 2,
+                                                                       "report_level": 2})
+
+
+def test_mux_datasheet_without_a_capacitance_reason_fails(monkeypatch):
+    monkeypatch.delitem(datasheet.CAPACITANCE_REASONS, "tgmux2_1", raising=False)
+    with pytest.raises(DatasheetError, match="A0 at tt .* miss the capacitance rule"):
+        render_mux(monkeypatch, reason=None)
+
+
+def test_mux_datasheet_within_the_rule_needs_no_reason(monkeypatch):
+    monkeypatch.delitem(datasheet.CAPACITANCE_REASONS, "tgmux2_1", raising=False)
+    monkeypatch.setitem(thresholds.STUDIES, "tgmux2_1", study())
+    kit = result(MUX_KIT.name)
+    own = result("tgmux2_1")
+    own["capacitance"] = copy.deepcopy(kit["capacitance"])
+    text = datasheet.write(MUX, {"tt": own}, MUX_KIT, {"tt": kit}, area=12.512,
+                           reference_area=11.2608, schematic=MUX_SCHEMATIC,
+                           command="ibsplitvt char tgmux2_1 --corner tt", commit="0000000")
+    assert "Every input is within the rule at every corner." in " ".join(text.split())
+
+
+def test_mux_datasheet_without_a_study_fails(monkeypatch):
+    monkeypatch.delitem(thresholds.STUDIES, "tgmux2_1", raising=False)
+    monkeypatch.setitem(datasheet.CAPACITANCE_REASONS, "tgmux2_1", MUX_REASON)
+    with pytest.raises(DatasheetError, match="tgmux2_1 has no threshold study"):
+        datasheet.write(MUX, {"tt": result("tgmux2_1")}, MUX_KIT, {"tt": result(MUX_KIT.name)},
+                        area=12.512, reference_area=11.2608, schematic=MUX_SCHEMATIC,
+                        command="ibsplitvt char tgmux2_1 --corner tt", commit="0000000")
+
+
+def test_mux_datasheet_targets_from_the_cases(monkeypatch):
+    text = render_mux(monkeypatch)
+    own, kit = result("tgmux2_1"), result(MUX_KIT.name)
+
+    def slowest_delay(data, group):
+        return max(item["outputs"]["X"][edge]["delay"] for item in data["datasheet"]
+                   if item["group"] == group and item["name"] == "5fF"
+                   for edge in ("rise", "fall"))
+
+    for pin, group in (("A0", 0), ("S", 2)):
+        share = slowest_delay(own, group) / slowest_delay(kit, group)
+        row = target_row(text, f"Slower delay from {pin}")
+        print(f"{pin}: {row}")
+        assert row[3] == datasheet.close(share)
+        assert row[-1] == ("met" if share <= 0.55 else "missed")
+
+
+def test_char_without_a_study_stops_before_it_runs(monkeypatch, tmp_path):
+    from ibsplitvt.char import views
+
+    models = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    models.parent.mkdir(parents=True)
+    models.write_text("* made up\n")
+    netlist = tmp_path / "build" / "extracted" / "tgmux2_1.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* made up\n")
+    monkeypatch.delitem(thresholds.STUDIES, "tgmux2_1", raising=False)
+
+    def ran(*args, **kwargs):
+        raise AssertionError("the char stage went on to run")
+
+    monkeypatch.setattr(views, "extract", ran)
+    monkeypatch.setattr(views.run, "characterise", ran)
+    with pytest.raises(DatasheetError, match="tgmux2_1 has no threshold study"):
+        views.build(["tgmux2_1"], ["tt"], tmp_path / "build", tmp_path / "pdk", "sky130A",
+                    "signoff/ibsplitvt.toml")

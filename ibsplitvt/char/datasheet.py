@@ -4,6 +4,7 @@ import math
 import textwrap
 from pathlib import Path
 
+from . import thresholds
 from .deck import statements
 from .liberty import capacitance
 from .logic import tag as state_tag
@@ -23,6 +24,7 @@ GMIN = "1e-15"
 CAPACITANCE_RULE = 1.10
 AREA_TARGET = 2.1
 ENERGY_TARGET = 1.3
+LEAKAGE_TARGET = 5.0
 
 THRESHOLDS = (("high-Vt (HVT)", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"),
               ("low-Vt (LVT)", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"))
@@ -46,10 +48,21 @@ DESCRIPTIONS = {
         "buffered B, and the XNOR node beside it, and cross-coupled HVT keepers pull "
         "whichever node is high to VPWR. A split-Vt inverter (LVT nfet, HVT pfet) restores X "
         "from the XNOR node."),
+    "tgmux2_1": (
+        "tgmux2_1 is a two-input multiplexer (``X = S ? A1 : A0``) built from transmission "
+        "gates. Inverters of the kit's HVT pair make A0N, A1N and SN, so that every input pin "
+        "drives gates only. Two transmission gates, each an LVT nfet beside an HVT pfet, pass "
+        "A0N to the node M while S is low and A1N while S is high. An output inverter of two "
+        "LVT nfets and two HVT pfets restores X from M."),
 }
 
-# Why an input misses the capacitance rule, where the floor is not the reason
+FLOOR = ("The 0.42 um device floor and the double-height wiring put them there "
+         f"({ARCHITECTURE}, section \"What the floor costs\").")
+
+# Why an input misses the capacitance rule; a cell that misses it without a reason is refused
 CAPACITANCE_REASONS = {
+    "sg1_nand2_1": FLOOR,
+    "sg2_nand2_1": FLOOR,
     "ptl_xor2_1": (
         "A drives its inverter and two pass-device gates, and its lines run through both rows "
         "and along metal1 to reach them. B drives only its own inverter, whose devices are at "
@@ -57,12 +70,16 @@ CAPACITANCE_REASONS = {
         "add area and energy and would not speed the arc from A, which sets the target."),
 }
 
-# Delay targets at tt, first input, 5 fF and 50 ps: (output edge, largest ratio)
+# Delay targets at tt, 5 fF and 50 ps: (input, output edge or "slower", largest ratio)
 TARGETS = {
-    "sg1_nand2_1": (("fall", 0.85), ("rise", 1.0)),
-    "sg2_nand2_1": (("fall", 1.0), ("rise", 1.0)),
-    "ptl_xor2_1": (("fall", 0.7), ("rise", 0.7)),
+    "sg1_nand2_1": (("A", "fall", 0.85), ("A", "rise", 1.0)),
+    "sg2_nand2_1": (("A_F/A_R", "fall", 1.0), ("A_F/A_R", "rise", 1.0)),
+    "ptl_xor2_1": (("A", "fall", 0.7), ("A", "rise", 0.7)),
+    "tgmux2_1": (("A0", "slower", 0.55), ("S", "slower", 0.55)),
 }
+
+# Pass-transistor cells, whose worst-state leakage at tt is held against the kit cell's
+LEAKAGE_TARGETS = ("ptl_xor2_1", "tgmux2_1")
 
 
 class DatasheetError(CharError):
@@ -99,6 +116,25 @@ def slower(figures):
     for name, value in figures.items():
         number(value, f"output {name}")
     return max(figures.items(), key=lambda item: item[1])
+
+
+def slowest(cell, items, edges=EDGES):
+    """The greatest delay over datasheet points and output edges, taking the slower output of
+    each: (point, edge, value)."""
+    if not items:
+        raise DatasheetError(f"{cell.name}: no datasheet points to pick the slowest from")
+    found = []
+    for item in items:
+        for edge in edges:
+            if edge not in EDGES:
+                raise DatasheetError(f"{cell.name}: {edge!r} is no output edge")
+            try:
+                delays = figure(cell, item, edge, "delay")
+            except (KeyError, TypeError):
+                raise DatasheetError(f"{cell.name}: a datasheet point has no {edge} "
+                                     "delay") from None
+            found.append((item, edge, slower(delays)[1]))
+    return max(found, key=lambda entry: entry[2])
 
 
 def least_and_worst(states):
@@ -139,6 +175,11 @@ def pw(nw):
 
 def times(value):
     return f"{value:.2f}"
+
+
+def close(value):
+    """A ratio beside its limit, with the digit that tells a near miss from a pass."""
+    return f"{value:.3f}"
 
 
 def state_name(cell, state):
@@ -379,12 +420,11 @@ def capacitance_section(cell, reference, results, reference_results):
         text += f"These inputs are over the rule: {', '.join(over)}. "
     if under:
         text += f"These inputs are under it: {', '.join(under)}. "
-    if cell.name in CAPACITANCE_REASONS:
-        text += CAPACITANCE_REASONS[cell.name]
-    else:
-        text += (f"The 0.42 um device floor and the double-height wiring put them there "
-                 f"({citation('What the floor costs')}).")
-    return lines + paragraph(text)
+    if cell.name not in CAPACITANCE_REASONS:
+        raise DatasheetError(f"{cell.name}: {', '.join(over + under)} miss the capacitance "
+                             "rule, and CAPACITANCE_REASONS in ibsplitvt/char/datasheet.py "
+                             "gives no reason")
+    return lines + paragraph(text + CAPACITANCE_REASONS[cell.name])
 
 
 def load_label(own, theirs, name, where):
@@ -498,37 +538,181 @@ def leakage_section(cell, reference, results, reference_results):
                           "Least (pW)"], ends)
 
 
+def input_index(cell, name):
+    """Index of the input group whose label is name."""
+    labels = [cell.label(group) for group in cell.groups]
+    if name not in labels:
+        raise DatasheetError(f"{cell.name} has no input {name}; its inputs are "
+                             f"{', '.join(labels)}")
+    return labels.index(name)
+
+
+def case(cell, group, item, edge, several):
+    """The output edge of a picked point, with its side state where the input has more than one."""
+    output = "the slower output" if len(cell.outputs) > 1 else next(iter(cell.outputs))
+    text = f"{output} {'rising' if edge == 'rise' else 'falling'}"
+    if several:
+        text += f" with {side_label(cell, group, item['side'])}"
+    return text
+
+
+def delay_target(cell, reference, result, kit, name, edge, limit):
+    """One delay target: (table row, case row or None)."""
+    if edge not in (*EDGES, "slower"):
+        raise DatasheetError(f"{cell.name}: a target names the edge {edge!r}")
+    group = input_index(cell, name)
+    where, kit_where = f"{cell.name} at tt", f"{reference.name} at tt"
+    states = sides(cell, result, group, where)
+    kit_states = sides(reference, kit, group, kit_where)
+    own = [point(cell, result, group, "5fF", where, side) for side in states]
+    theirs = [point(reference, kit, group, "5fF", kit_where, side) for side in kit_states]
+
+    edges = EDGES if edge == "slower" else (edge,)
+    own_item, own_edge, value = slowest(cell, own, edges)
+    kit_item, kit_edge, base = slowest(reference, theirs, edges)
+    share = ratio(value, base, f"{where} delay target from {name}")
+
+    if edge == "slower":
+        title = f"Slower delay from {name}"
+    elif len(cell.outputs) > 1:
+        title = f"Slower-output {edge} delay from {name}"
+    else:
+        title = f"{edge.capitalize()} delay from {name}"
+    row = [title, f"{ps(value)} ps", f"{ps(base)} ps", close(share), f"at most {times(limit)}",
+           "met" if share <= limit else "missed"]
+    if len(edges) == 1 and len(states) == 1 and len(kit_states) == 1:
+        return row, None
+    return row, [title, case(cell, group, own_item, own_edge, len(states) > 1),
+                 case(reference, group, kit_item, kit_edge, len(kit_states) > 1)]
+
+
+def leakage_target(cell, reference, result, kit):
+    own = leakage(cell, result, f"{cell.name} at tt")
+    theirs = leakage(reference, kit, f"{reference.name} at tt")
+    _, (own_state, value) = least_and_worst(own)
+    _, (kit_state, base) = least_and_worst(theirs)
+    share = ratio(value, base, f"{cell.name} at tt worst-state leakage")
+    row = ["Worst-state leakage", f"{pw(value)} pW", f"{pw(base)} pW", close(share),
+           f"at most {times(LEAKAGE_TARGET)}", "met" if share <= LEAKAGE_TARGET else "missed"]
+    states = [state_name(subject, tuple(int(digit) for digit in tag))
+              for subject, tag in ((cell, own_state), (reference, kit_state))]
+    return row, ["Worst-state leakage", *states]
+
+
 def target_section(cell, reference, results, reference_results):
-    if cell.name not in TARGETS:
+    delays = TARGETS.get(cell.name, ())
+    held = cell.name in LEAKAGE_TARGETS
+    if not delays and not held:
         return []
-    several = len(cell.outputs) > 1
     lines = heading("Targets")
     if "tt" not in results:
-        return lines + paragraph("The delay targets are set at tt, which these results do not "
+        return lines + paragraph("The targets are set at tt, which these results do not "
                                  "include.")
-    lines += paragraph(
-        f"The architecture sets the delay targets at tt, from "
-        f"{cell.label(cell.groups[0])} at 5 fF and {SLEW * 1000:g} ps, against "
-        f"{reference.name} from {reference.label(reference.groups[0])} "
-        f"({citation('Sizing and comparison')}). Where the other inputs have more than one "
-        f"sensitising state, each cell's slower state is taken, as STA takes it for setup.")
-    states = sides(cell, results["tt"], 0, f"{cell.name} at tt")
-    kit_states = sides(reference, reference_results["tt"], 0, f"{reference.name} at tt")
-    own = [point(cell, results["tt"], 0, "5fF", f"{cell.name} at tt", side) for side in states]
-    theirs = [point(reference, reference_results["tt"], 0, "5fF", f"{reference.name} at tt", side)
-              for side in kit_states]
+
+    # Describe the figures
+    result, kit = results["tt"], reference_results["tt"]
+    text = f"The architecture sets the targets at tt ({citation('Sizing and comparison')})."
+    if delays:
+        inputs = list(dict.fromkeys(name for name, _, _ in delays))
+        kit_inputs = [reference.label(reference.groups[input_index(cell, name)])
+                      for name in inputs]
+        text += (f" Delays are taken from {' and from '.join(inputs)} at 5 fF and "
+                 f"{SLEW * 1000:g} ps, against {reference.name} from "
+                 f"{' and from '.join(kit_inputs)}. Where an input has more than one "
+                 "sensitising state, each cell's slower state is taken, as STA takes it for "
+                 "setup.")
+        if any(edge == "slower" for _, edge, _ in delays):
+            text += " A target on the slower delay also takes each cell's slower output edge."
+    if held:
+        text += (" Leakage is each cell's worst state, because this is a pass-transistor "
+                 "cell.")
+    lines += paragraph(text)
+
+    # Compare with the limits
+    rows, cases = [], []
+    for name, edge, limit in delays:
+        row, picked = delay_target(cell, reference, result, kit, name, edge, limit)
+        rows.append(row)
+        if picked:
+            cases.append(picked)
+    if held:
+        row, picked = leakage_target(cell, reference, result, kit)
+        rows.append(row)
+        cases.append(picked)
+    lines += table(["Figure", "Cell", "Kit", "Ratio", "Target", "Result"], rows)
+    if not cases:
+        return lines
+    lines += paragraph("Each figure above was taken in the case below.")
+    return lines + table(["Figure", cell.name, reference.name], cases)
+
+
+def choice_section(cell, schematic):
+    study = thresholds.STUDIES.get(cell.name)
+    if study is None:
+        return []
+    where = f"{cell.name} threshold study"
+    drawn = number(study.drawn_pw, f"{where}, worst state as drawn")
+    if drawn <= 0:
+        raise DatasheetError(f"{where}: the worst state as drawn is {drawn!r} pW")
+
+    # Check the groups against the schematic
+    found = {entry[0]: entry for entry in devices(cell, schematic)}
+    named = [name for group in study.groups for name in group.devices]
+    for name in named:
+        if name not in found:
+            raise DatasheetError(f"{where}: {name} is not a device of {schematic}")
+        if named.count(name) > 1:
+            raise DatasheetError(f"{where}: {name} is in two groups")
+    for name in found:
+        if name not in named:
+            raise DatasheetError(f"{where}: {name} of {schematic} is in no group")
+
     rows = []
-    for edge, limit in TARGETS[cell.name]:
-        value = max(slower(figure(cell, item, edge, "delay"))[1] for item in own)
-        base = max(slower(figure(reference, item, edge, "delay"))[1] for item in theirs)
-        share = ratio(value, base, f"{cell.name} at tt delay target")
-        kind = f"slower-output {edge} delay" if several else f"{edge} delay"
-        rows.append([kind[0].upper() + kind[1:], ps(value), ps(base), times(share),
-                     f"at most {times(limit)}", "met" if share <= limit else "missed"])
-    return lines + table(["Figure", "Cell (ps)", "Kit (ps)", "Ratio", "Target", "Result"], rows)
+    for group in study.groups:
+        here = f"{where}, group {group.name!r}"
+        if not group.devices or not group.reason:
+            raise DatasheetError(f"{here} has no devices or no reason")
+        choice = {}
+        for name in group.devices:
+            model = found[name][5]
+            kind = "nfet" if "nfet" in model else "pfet" if "pfet" in model else None
+            if kind is None or model not in VT:
+                raise DatasheetError(f"{here}: {name} is a {model}, which has no threshold")
+            if choice.setdefault(kind, VT[model]) != VT[model]:
+                raise DatasheetError(f"{here} mixes HVT and LVT {kind}s")
+        stated = ", ".join(f"{vt} {kind}s" for kind, vt in sorted(choice.items()))
+        if set(choice.values()) == {"HVT"}:
+            if group.hvt_pw is not None:
+                raise DatasheetError(f"{here} is already in HVT devices, so it takes no figure")
+            rows.append([group.name, " ".join(group.devices), stated, pw(drawn / 1000), "0",
+                         group.reason])
+            continue
+        if group.hvt_pw is None:
+            raise DatasheetError(f"{here} has LVT devices and no figure with them in HVT")
+        other = number(group.hvt_pw, f"{here}, worst state in HVT")
+        if other <= 0:
+            raise DatasheetError(f"{here}: the worst state in HVT is {other!r} pW")
+        rows.append([group.name, " ".join(group.devices), stated, pw(other / 1000),
+                     pw((drawn - other) / 1000), group.reason])
+
+    lines = heading("Threshold choices")
+    lines += paragraph(
+        f"Each device group below has its own threshold. As drawn, the cell leaks "
+        f"{pw(drawn / 1000)} pW in its worst state at tt. For each group the table gives the "
+        "worst state with that group's devices moved to the kit's HVT pair, and the difference, "
+        f"which is what the group's choice costs in leakage. These figures come from a "
+        f"schematic study ({study.source}), not from the extracted netlist.")
+    return lines + table(["Group", "Devices", "Threshold", "HVT (pW)", "Cost (pW)", "Reason"],
+                         rows)
 
 
 # Datasheet
+
+def need_study(cell):
+    if cell.name in thresholds.REQUIRED and cell.name not in thresholds.STUDIES:
+        raise DatasheetError(f"{cell.name} has no threshold study for its datasheet; add it to "
+                             "STUDIES in ibsplitvt/char/thresholds.py")
+
 
 def check(cell, results, reference, reference_results):
     """Refuse results that lack a corner, or that belong to another cell or corner."""
@@ -539,6 +723,7 @@ def check(cell, results, reference, reference_results):
                              f"{len(reference.groups)}")
     if cell.name not in DESCRIPTIONS:
         raise DatasheetError(f"{cell.name} has no description for its datasheet")
+    need_study(cell)
     for corner in results:
         if corner not in reference_results:
             raise DatasheetError(f"{reference.name} has no results at {corner}")
@@ -582,6 +767,7 @@ def write(cell, results, reference, reference_results, area, reference_area, sch
     # Add the sections
     lines += mapping_section()
     lines += schematic_section(cell, schematic)
+    lines += choice_section(cell, schematic)
     lines += area_section(cell, reference, area, reference_area)
     lines += capacitance_section(cell, reference, results, reference_results)
     lines += timing_section(cell, reference, results, reference_results)

@@ -156,6 +156,11 @@ class Cell:
 
 NAND2_KIT = "sky130_fd_sc_hd__nand2_1"
 XOR2_KIT = "sky130_fd_sc_hd__xor2_1"
+MUX2_KIT = "sky130_fd_sc_hd__mux2_1"
+
+# Function as the kit's Liberty writes it
+MUX2 = "(A0&!S) | (A1&S)"
+MUX2_GROUPS = (("A0",), ("A1",), ("S",))
 
 CELLS = {
     "sg1_nand2_1": Cell("sg1_nand2_1", (("A",), ("B",)), {"Y": "!(A&B)"}),
@@ -166,7 +171,12 @@ CELLS = {
     NAND2_KIT: Cell(NAND2_KIT, (("A",), ("B",)), {"Y": "!(A&B)"}, reference=True),
     XOR2_KIT: Cell(XOR2_KIT, (("A",), ("B",)), {"X": "A^B"}, max_capacitance=0.0769,
                    reference=True),
+
+    # max_capacitance of X in the kit's tt Liberty of mux2_1 (0.173045 pF)
+    "tgmux2_1": Cell("tgmux2_1", MUX2_GROUPS, {"X": MUX2}, max_capacitance=0.1730),
+    MUX2_KIT: Cell(MUX2_KIT, MUX2_GROUPS, {"X": MUX2}, max_capacitance=0.1730, reference=True),
 }
 
 # Kit cell that each library cell is compared with
-REFERENCE = {"sg1_nand2_1": NAND2_KIT, "sg2_nand2_1": NAND2_KIT, "ptl_xor2_1": XOR2_KIT}
+REFERENCE = {"sg1_nand2_1": NAND2_KIT, "sg2_nand2_1": NAND2_KIT, "ptl_xor2_1": XOR2_KIT,
+             "tgmux2_1": MUX2_KIT}

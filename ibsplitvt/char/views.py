@@ -52,8 +52,10 @@ def extract(names, config, report):
 def build(names, corners, build_dir, pdk_root, kit, config, report=print):
     build_dir = Path(build_dir)
 
-    # Refuse a missing model file or netlist before signoff writes anything
+    # Refuse a missing model file, netlist or threshold study before signoff writes anything
     run.sources(names, build_dir, pdk_root, kit)
+    for name in names:
+        datasheet.need_study(CELLS[name])
     references = sorted({REFERENCE[name] for name in names})
     extract(references, config, report)
     run.characterise(names + references, corners, build_dir, pdk_root, kit, report=report)
