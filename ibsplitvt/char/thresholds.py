@@ -61,6 +61,24 @@ GROUPS = {
 AS_DRAWN = "as_drawn"
 KIT_ROW = "mux2_1"
 
+# Cells whose datasheet states the threshold of each device group
+REQUIRED = (CELL,)
+
+# Why each group has its threshold, beside the figures of the study
+REASONS = {
+    "input_n": "They only leak, because neither slower edge waits for A0N or A1N to fall.",
+    "input_p": "A0N rising sets the slower edge from A0. The 0.63 um HVT pfet is faster than "
+               "the one 0.42 um LVT finger that an LVT pfet may be, and leaks less.",
+    "select_n": "It only leaks.",
+    "select_p": "The one 0.42 um LVT finger is no faster than the 0.63 um HVT pfet, and leaks "
+                "more.",
+    "gate_n": "They pass M on both slower edges, at no cost in the worst state.",
+    "gate_p": "They only leak, because the LVT nfets already carry the slower edges.",
+    "output_n": "They pull X down on the slower edge from A0, at no cost in the worst state.",
+    "output_p": "They speed only the slower edge from S, which meets its target without them, "
+                "at close to three times the worst state.",
+}
+
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
@@ -289,6 +307,36 @@ def sources(pdk_root, kit="sky130A"):
     return models, spice
 
 
+def read_table(path=TABLE):
+    """The rows of a written study, keyed by variant, with numbers as floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} is missing; run {COMMAND}")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    if not lines or lines[0].split(",") != list(COLUMNS):
+        raise StudyError(f"{path} has no header row of the study's columns")
+    found = {}
+    for line in lines[1:]:
+        values = line.split(",")
+        if len(values) != len(COLUMNS):
+            raise StudyError(f"{path}: can't read {line!r}")
+        row = dict(zip(COLUMNS, values))
+        for column in COLUMNS:
+            if column in TEXT_COLUMNS or not row[column]:
+                row[column] = row[column] or None
+                continue
+            try:
+                row[column] = float(row[column])
+            except ValueError:
+                raise StudyError(f"{path}: {column} of {row['variant']} is {row[column]!r}, "
+                                 f"not a number") from None
+        found[row["variant"]] = row
+    missing = [name for name in (AS_DRAWN, *GROUPS, KIT_ROW) if name not in found]
+    if missing:
+        raise StudyError(f"{path} has no row {missing[0]}")
+    return found
+
+
 def ratio(value, base):
     return value / base if base else None
 
@@ -327,6 +375,7 @@ COLUMNS = ("variant", "devices", "drawn", "a0_ps", "a0_ratio", "s_ps", "s_ratio"
            "worst_state", "least_pw", "least_state", "worst_ratio", "lvt_a0_gain",
            "lvt_s_gain", "lvt_leak_cost", "a0_vs_mux2_1", "s_vs_mux2_1", "worst_vs_mux2_1")
 DIGITS = {"a0_ps": 1, "s_ps": 1, "worst_pw": 2, "least_pw": 3}
+TEXT_COLUMNS = ("variant", "devices", "drawn", "worst_state", "least_state")
 
 
 def cell_text(column, value):

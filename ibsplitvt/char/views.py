@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import datasheet, liberty, run, verilog
+from . import datasheet, liberty, run, thresholds, verilog
 from .logic import CELLS, REFERENCE
 
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -57,7 +57,30 @@ def build(names, corners, build_dir, pdk_root, kit, config, report=print):
     references = sorted({REFERENCE[name] for name in names})
     extract(references, config, report)
     run.characterise(names + references, corners, build_dir, pdk_root, kit, report=report)
+
+    # Run each threshold study again, so that the datasheet follows the schematic
+    for name in names:
+        if name in thresholds.REQUIRED:
+            try:
+                thresholds.study(pdk_root, run.workers(), table_path=study_table(build_dir, name),
+                                 folder=build_dir / "study" / "run", report=report)
+            except thresholds.StudyError as error:
+                raise run.CharError(f"threshold study of {name}: {error}") from None
     write_views(names, corners, build_dir, pdk_root, kit, report)
+
+
+def study_table(build_dir, name):
+    return Path(build_dir) / "study" / f"{name}_thresholds.csv"
+
+
+def study(build_dir, name):
+    """The rows of a cell's threshold study, or None for a cell that has none."""
+    if name not in thresholds.REQUIRED:
+        return None
+    try:
+        return thresholds.read_table(study_table(build_dir, name))
+    except thresholds.StudyError as error:
+        raise run.CharError(f"threshold study of {name}: {error}") from None
 
 
 def write_views(names, corners, build_dir, pdk_root, kit, report=print):
@@ -97,7 +120,8 @@ def write_views(names, corners, build_dir, pdk_root, kit, report=print):
             CELLS[name], {corner: result(name, corner) for corner in corners},
             CELLS[reference], {corner: result(reference, corner) for corner in corners},
             area=cell_area, reference_area=area(Path(pdk_root) / kit / KIT_LEF, reference),
-            schematic=Path("cells") / f"{name}.cdl", command=command, commit=made)
+            schematic=Path("cells") / f"{name}.cdl", command=command, commit=made,
+            study=study(build_dir, name))
         path = build_dir / "doc" / "cells" / f"{name}.rst"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
