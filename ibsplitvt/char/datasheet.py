@@ -68,6 +68,12 @@ CAPACITANCE_REASONS = {
         "and along metal1 to reach them. B drives only its own inverter, whose devices are at "
         "the widths that the row shares with the other inverters. Widening B's inverter would "
         "add area and energy and would not speed the arc from A, which sets the target."),
+    "tgmux2_1": (
+        "A1 has the same inverter as A0, so that both data inputs load their drivers alike, "
+        "while mux2_1's own A1 is about 0.4 fF above its A0. S drives 1.89 um of gate, more than "
+        "the 1.68 um of mux2_1's S, but through shorter wiring and without the Miller charge of "
+        "mux2_1's stacked devices. Widening the S inverter or the gates to reach the figure "
+        "would add energy, and the slower edge from S already meets its target."),
 }
 
 # Delay targets at tt, 5 fF and 50 ps: (input, output edge or "slower", largest ratio)
