@@ -522,3 +522,34 @@ Drawing, extracting and characterising ptl_xor2_1 with ``ibsplitvt build`` and
        XNOR pass pair in the generator and the schematic together, so the node
        that feeds the restoring inverter carries A ^ B. LVS passes, X computes
        XNOR, and signoff's logic check fails.
+
+Found while drawing tgmux2_1
+============================
+
+Drawing and extracting tgmux2_1 with ``ibsplitvt build`` and reading its first
+characterisation showed the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - The two transmission gates share one S line and one SN line, so the
+       nfets see A1N and A0N on either side of M and the pfets see A0N and
+       A1N. The two nets must cross over the gates, and M must cross both of
+       them to reach the output stage.
+     - M runs in li1 through the top gap and then along metal1 above the
+       middle rail. A0N reaches the pfet side in li1 and the nfet side along
+       metal1 in the top gap, and A1N the other way round along metal1 over the
+       top nfets. LVS and the abutment check pass.
+   * - A poly contact on the S or SN line inside the top row sits 0.215 um from
+       the li1 of a neighbouring contact column, under li.3, as in ptl_xor2_1.
+     - The S line runs on through the bottom row as the gate of S's inverter,
+       and S has its pad in the bottom gap. The SN line ends between the rows,
+       where its contact is 0.31 um clear of the bottom pfets.
+   * - A row has one nfet flavour. The transmission gates and the output stage
+       set the slower edge and take LVT nfets, and the input inverters only
+       leak when their nfets are LVT.
+     - The input inverters have a row of their own with standard nfets, and
+       the gates and the output stage share the LVT row. The cell is 9 sites
+       wide, 2.0 times mux2_1's area, inside the area goal.
+

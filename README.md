@@ -24,6 +24,7 @@ make test     # the test command: pytest, a rebuild and characterisation from so
 | sg1_nand2_1 | Y = !(A & B), all-LVT half and all-HVT half, outputs joined | 1.84 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block; misses the area goal |
 | sg2_nand2_1 | Y_F = Y_R = !(A & B), fast-fall half (Y_F) and fast-rise half (Y_R) | 2.30 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block as an XOR island; misses the area goal |
 | ptl_xor2_1 | X = A ^ B, complementary LVT pass devices with HVT keepers and a split-Vt restoring inverter | 6.44 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block; misses the area goal and its delay, leakage, energy and pin capacitance targets |
+| tgmux2_1 | X = S ? A1 : A0, input inverters, two transmission gates with LVT nfets, and an output inverter with LVT nfets | 4.14 x 5.44 | drawn and characterised at tt and ss |
 
 The two Vt flavours map onto the kit's devices as below.
 
@@ -32,11 +33,13 @@ The two Vt flavours map onto the kit's devices as below.
 | high-Vt (HVT) | sky130_fd_pr__nfet_01v8 | sky130_fd_pr__pfet_01v8_hvt |
 | low-Vt (LVT) | sky130_fd_pr__nfet_01v8_lvt | sky130_fd_pr__pfet_01v8 |
 
-Every device is at least 0.42 um wide, the least width at which nfet_01v8_lvt has a model. Each cell's datasheet in doc/cells/ gives its area, pin capacitance, delay, slew, energy and leakage beside its kit cell (sky130_fd_sc_hd__nand2_1 or xor2_1), measured the same way at both corners. doc/block.rst compares the CRC-16 block built with and without library cells. signoff/pending lists every open item with its reason.
+Every device is at least 0.42 um wide, the least width at which nfet_01v8_lvt has a model. Each cell's datasheet in doc/cells/ gives its area, pin capacitance, delay, slew, energy and leakage beside its kit cell (sky130_fd_sc_hd__nand2_1, xor2_1 or mux2_1), measured the same way at both corners. doc/block.rst compares the CRC-16 block built with and without library cells. signoff/pending lists every open item with its reason.
 
 ## Timing models
 
 The Liberty files in lib/tt/ and lib/ss/ hold one whole library for each cell and corner (for example `sg1_nand2_1__tt`), so that you can read every file of a corner at once. The corners are those of the specification: tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C). Tables are 7 by 7, over input slews of 0.01 to 1.5 ns and loads of 0.5 fF to the output's max_capacitance, with 50% delay and 20% to 80% slew thresholds behind a straight ramp. Leakage is given for every input state at gmin = 1e-15.
+
+An arc whose delay depends on the other inputs has one timing group for each sensitising state, with its `when` condition. tgmux2_1's arc from S, for example, is slower with A0 = 1 and A1 = 0 than the other way round, because the device that S switches directly then passes its weak level until S_N follows. STA that knows no state takes the slower group.
 
 The members of an SG2 pair (A_F with A_R) carry the same value and are characterised switching together. Each output of an SG2 cell has a rising and a falling arc from both members of every pair, so that STA waits for the later member when a real driver lets the pair drift apart. Drive both members from one net, or from the two outputs of an SG2 cell.
 
@@ -67,6 +70,7 @@ doc/block.rst gives the CRC-16 block built both ways, with the worst paths at tt
 | `ibsplitvt char CELL... --corner tt --corner ss` or `--all` | characterises each cell and its kit cell on build/extracted/, one ngspice session for each cell, corner and stage, spread over every core, and writes build/char/CORNER/CELL.json, build/lib/CORNER/CELL.lib, build/verilog/CELL.v and build/doc/cells/CELL.rst |
 | `ibsplitvt check --all` | `signoff run signoff/ibsplitvt.toml --only drc,abutment,lvs,pex,lef,original`, with its output and exit status; with cell names it refuses unknown ones, and signoff still judges the whole library |
 | `ibsplitvt block crc16` | builds the CRC-16 block twice with OpenROAD-flow-scripts on sky130hd, all-kit and with library cells swapped onto its paths, under build/block/crc16/; runs the CRC testbench on the routed netlist of the library build, and writes build/doc/block.rst |
+| `python3 -m ibsplitvt.char.thresholds` | the threshold study of tgmux2_1: each device group turned to the other threshold on the schematic, with the slower edges from A0 and S and the worst leakage state at tt, in build/study/tgmux2_1_thresholds.csv; `ibsplitvt char` runs it for the datasheet |
 | `make views` | copies build/lef/, build/lib/, build/verilog/, build/doc/cells/ and build/doc/block.rst into lef/, lib/, cells/, doc/cells/ and doc/, for committing |
 | `make built` | the checks of the characterised figures against hand calculations and the kit's Liberty (tests/built/) |
 
