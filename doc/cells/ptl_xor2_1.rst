@@ -11,11 +11,11 @@ beside it, and cross-coupled HVT keepers pull whichever node is high to VPWR. A 
 inverter (LVT nfet, HVT pfet) restores X from the XNOR node.
 
 Every figure below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1 ptl_xor2_1
---corner tt --corner ss`` at commit ee9b6b2, on the netlist that ``signoff extract``
-writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice). The kit cell
-sky130_fd_sc_hd__xor2_1 was characterised by the same command. Its inputs stand beside the
-cell's inputs of the same names. The corners are tt (tt models, 1.80 V, 25 C) and ss (ss
-models, 1.60 V, 100 C).
+tgmux2_1 --corner tt --corner ss`` at commit 7b95b84, on the netlist that ``signoff
+extract`` writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice).
+The kit cell sky130_fd_sc_hd__xor2_1 was characterised by the same command. Its inputs
+stand beside the cell's inputs of the same names. The corners are tt (tt models, 1.80 V,
+25 C) and ss (ss models, 1.60 V, 100 C).
 
 Threshold mapping
 =================
@@ -318,14 +318,26 @@ ss      sky130_fd_sc_hd__xor2_1  A = 1, B = 0  17.3        A = 1, B = 1  11.2
 Targets
 =======
 
-The architecture sets the delay targets at tt, from A at 5 fF and 50 ps, against
-sky130_fd_sc_hd__xor2_1 from A (ibsplitvt architecture, section "Sizing and comparison").
-Where the other inputs have more than one sensitising state, each cell's slower state is
-taken, as STA takes it for setup.
+The architecture sets the targets at tt (ibsplitvt architecture, section "Sizing and
+comparison"). Delays are taken from A at 5 fF and 50 ps, against sky130_fd_sc_hd__xor2_1
+from A. Where an input has more than one sensitising state, each cell's slower state is
+taken, as STA takes it for setup. Leakage is each cell's worst state, because this is a
+pass-transistor cell.
 
-==========  =========  ========  =====  ============  ======
-Figure      Cell (ps)  Kit (ps)  Ratio  Target        Result
-==========  =========  ========  =====  ============  ======
-Fall delay  157.1      173.5     0.91   at most 0.70  missed
-Rise delay  164.9      182.7     0.90   at most 0.70  missed
-==========  =========  ========  =====  ============  ======
+===================  ========  ========  =====  ============  ======
+Figure               Cell      Kit       Ratio  Target        Result
+===================  ========  ========  =====  ============  ======
+Fall delay from A    157.1 ps  173.5 ps  0.905  at most 0.70  missed
+Rise delay from A    164.9 ps  182.7 ps  0.903  at most 0.70  missed
+Worst-state leakage  24.1 pW   3.13 pW   7.700  at most 5.00  missed
+===================  ========  ========  =====  ============  ======
+
+Each figure above was taken in the case below.
+
+===================  ====================  =======================
+Figure               ptl_xor2_1            sky130_fd_sc_hd__xor2_1
+===================  ====================  =======================
+Fall delay from A    X falling with B = 0  X falling with B = 0
+Rise delay from A    X rising with B = 1   X rising with B = 1
+Worst-state leakage  A = 1, B = 1          A = 0, B = 0
+===================  ====================  =======================

@@ -9,11 +9,11 @@ NAND2 in the bottom row and an all-HVT NAND2 in the top row drive the one output
 together.
 
 Every figure below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1 ptl_xor2_1
---corner tt --corner ss`` at commit ee9b6b2, on the netlist that ``signoff extract``
-writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice). The kit cell
-sky130_fd_sc_hd__nand2_1 was characterised by the same command. Its inputs stand beside
-the cell's inputs of the same names. The corners are tt (tt models, 1.80 V, 25 C) and ss
-(ss models, 1.60 V, 100 C).
+tgmux2_1 --corner tt --corner ss`` at commit 7b95b84, on the netlist that ``signoff
+extract`` writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice).
+The kit cell sky130_fd_sc_hd__nand2_1 was characterised by the same command. Its inputs
+stand beside the cell's inputs of the same names. The corners are tt (tt models, 1.80 V,
+25 C) and ss (ss models, 1.60 V, 100 C).
 
 Threshold mapping
 =================
@@ -232,14 +232,14 @@ ss      sky130_fd_sc_hd__nand2_1  A = 1, B = 0  6.84        A = 1, B = 1  3.15
 Targets
 =======
 
-The architecture sets the delay targets at tt, from A at 5 fF and 50 ps, against
-sky130_fd_sc_hd__nand2_1 from A (ibsplitvt architecture, section "Sizing and comparison").
-Where the other inputs have more than one sensitising state, each cell's slower state is
+The architecture sets the targets at tt (ibsplitvt architecture, section "Sizing and
+comparison"). Delays are taken from A at 5 fF and 50 ps, against sky130_fd_sc_hd__nand2_1
+from A. Where an input has more than one sensitising state, each cell's slower state is
 taken, as STA takes it for setup.
 
-==========  =========  ========  =====  ============  ======
-Figure      Cell (ps)  Kit (ps)  Ratio  Target        Result
-==========  =========  ========  =====  ============  ======
-Fall delay  51.1       60.5      0.84   at most 0.85  met
-Rise delay  95.1       80.5      1.18   at most 1.00  missed
-==========  =========  ========  =====  ============  ======
+=================  =======  =======  =====  ============  ======
+Figure             Cell     Kit      Ratio  Target        Result
+=================  =======  =======  =====  ============  ======
+Fall delay from A  51.1 ps  60.5 ps  0.844  at most 0.85  met
+Rise delay from A  95.1 ps  80.5 ps  1.181  at most 1.00  missed
+=================  =======  =======  =====  ============  ======

@@ -10,11 +10,11 @@ fast-rise NAND2 in the top row drives Y_R. A_F and B_F gate every pfet, and A_R 
 gate every nfet.
 
 Every figure below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1 ptl_xor2_1
---corner tt --corner ss`` at commit ee9b6b2, on the netlist that ``signoff extract``
-writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice). The kit cell
-sky130_fd_sc_hd__nand2_1 was characterised by the same command. Its inputs A and B stand
-beside A_F/A_R and B_F/B_R, in that order. The corners are tt (tt models, 1.80 V, 25 C)
-and ss (ss models, 1.60 V, 100 C).
+tgmux2_1 --corner tt --corner ss`` at commit 7b95b84, on the netlist that ``signoff
+extract`` writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice).
+The kit cell sky130_fd_sc_hd__nand2_1 was characterised by the same command. Its inputs A
+and B stand beside A_F/A_R and B_F/B_R, in that order. The corners are tt (tt models, 1.80
+V, 25 C) and ss (ss models, 1.60 V, 100 C).
 
 Threshold mapping
 =================
@@ -246,14 +246,14 @@ ss      sky130_fd_sc_hd__nand2_1  A = 1, B = 0              6.84        A = 1, B
 Targets
 =======
 
-The architecture sets the delay targets at tt, from A_F/A_R at 5 fF and 50 ps, against
-sky130_fd_sc_hd__nand2_1 from A (ibsplitvt architecture, section "Sizing and comparison").
-Where the other inputs have more than one sensitising state, each cell's slower state is
-taken, as STA takes it for setup.
+The architecture sets the targets at tt (ibsplitvt architecture, section "Sizing and
+comparison"). Delays are taken from A_F/A_R at 5 fF and 50 ps, against
+sky130_fd_sc_hd__nand2_1 from A. Where an input has more than one sensitising state, each
+cell's slower state is taken, as STA takes it for setup.
 
-========================  =========  ========  =====  ============  ======
-Figure                    Cell (ps)  Kit (ps)  Ratio  Target        Result
-========================  =========  ========  =====  ============  ======
-Slower-output fall delay  78.7       60.5      1.30   at most 1.00  missed
-Slower-output rise delay  154.5      80.5      1.92   at most 1.00  missed
-========================  =========  ========  =====  ============  ======
+=====================================  ========  =======  =====  ============  ======
+Figure                                 Cell      Kit      Ratio  Target        Result
+=====================================  ========  =======  =====  ============  ======
+Slower-output fall delay from A_F/A_R  78.7 ps   60.5 ps  1.301  at most 1.00  missed
+Slower-output rise delay from A_F/A_R  154.5 ps  80.5 ps  1.918  at most 1.00  missed
+=====================================  ========  =======  =====  ============  ======
