@@ -14,8 +14,10 @@ CDL = ROOT / "cells" / "tgmux2_1.cdl"
 VDD = 1.8
 AGREEMENT = 0.05
 
-# Junctions of an unshared 0.42 um terminal, as Magic extracts them in sg1_nand2_1
-JUNCTIONS = "ad=0.1113 as=0.1113 pd=1.37 ps=1.37"
+# Junctions of an unshared terminal, as Magic extracts them (0.42 um in sg1_nand2_1, and
+# 0.63 um in ptl_xor2_1)
+JUNCTIONS = {"w=0.42": "ad=0.1113 as=0.1113 pd=1.37 ps=1.37",
+             "w=0.63": "ad=0.16695 as=0.16695 pd=1.79 ps=1.79"}
 
 DECK = """* tgmux2_1 A0 to X at tt, A1 {a1}, S low
 .lib "{lib}" tt
@@ -42,8 +44,9 @@ def own_netlist():
     for line in CDL.read_text().splitlines():
         words = line.split()
         if words and words[0].startswith("XM"):
-            assert words[6:] == ["w=0.42", "l=0.15"], f"{words[0]} is not 0.42 by 0.15 um"
-            line = f"{line} {JUNCTIONS}"
+            assert words[6:7] in ([key] for key in JUNCTIONS) and words[7:] == ["l=0.15"], (
+                f"{words[0]} is not 0.42 or 0.63 by 0.15 um")
+            line = f"{line} {JUNCTIONS[words[6]]}"
         if words and words[0].upper() == ".ENDS":
             lines += [f"Cw_{net} {net} 0 0.5f" for net in ("A0N", "A1N", "SN", "M")]
         lines.append(line)

@@ -20,35 +20,45 @@ SLEW, LOAD = 0.05, 0.005
 FASTER, SLOWER = (0, 1), (1, 0)
 MARGIN = 0.03
 
-# Hand estimate, t = ln 2 (R_data + R_pass) C_M + ln 2 R_out C_X with R = 3 VDD / (4 Ion).
-# Ion at W = 0.42 um and tt is from the architecture's threshold mapping (uA/um), and the gate
-# capacitance of the output inverter is Cox W L with Cox of 8.32e-3 F/m^2 (nfets) and
-# 8.16e-3 F/m^2 (pfets). Each diffusion on M or X is taken as 0.25 fF, about the zero-bias
-# junction of a 0.42 um device, and the extracted wiring of M and X is added.
+# Hand estimates, each stage ln 2 R C with R = 3 VDD / (4 Ion). Ion at tt is from the
+# architecture's threshold mapping (uA/um) at each device's drawn width. The gate
+# capacitance is Cox W L with Cox of 8.32e-3 F/m^2 (nfets) and 8.16e-3 F/m^2 (pfets). Each
+# diffusion on a node is taken as 0.25 fF, about the zero-bias junction of a 0.42 um device,
+# and the extracted wiring of the node is added.
 VDD = 1.8
-ION = {"nfet_01v8": 441e-6 * 0.42, "nfet_01v8_lvt": 514e-6 * 0.42,
-       "pfet_01v8_hvt": 132e-6 * 0.42}
-GATE = 2 * 8.32e-3 * 0.42e-12 * 0.15 + 2 * 8.16e-3 * 0.42e-12 * 0.15
+ION = {"input_n": 441e-6 * 0.42, "input_p": 132e-6 * 0.63, "gate_n": 514e-6 * 0.42,
+       "gate_p": 132e-6 * 0.42, "output_n": 2 * 514e-6 * 0.42, "output_p": 2 * 132e-6 * 0.42}
+COX = {"n": 8.32e-3, "p": 8.16e-3}
+GATE = {kind: COX[kind] * 0.42e-12 * 0.15 for kind in COX}
 JUNCTION = 0.25e-15
-ESTIMATE_RATIO = (1.0, 2.0)
+ESTIMATE_RATIO = (0.8, 1.8)
 
-# Devices that conduct in the faster state: M through A1's inverter nfet and T1's nfet as S
-# rises, through A0's inverter pfet and T0's pfet as S falls, then X through the output pair
-PATHS = {"rise": ("nfet_01v8", "nfet_01v8_lvt", 2 * ION["pfet_01v8_hvt"]),
-         "fall": ("pfet_01v8_hvt", "pfet_01v8_hvt", 2 * ION["nfet_01v8_lvt"])}
+# Stages of each state's delay from S. In the faster state the device that S switches
+# passes its strong level, so M moves through a data inverter and one pass device. In the
+# slower state M waits for S's inverter, then moves through the data inverter and the
+# other pass device: one inverter plus one transmission gate into the output inverter's gate.
+STAGES = {
+    (FASTER, "rise"): (("input_n", "gate_n"), "output_p"),
+    (FASTER, "fall"): (("input_p", "gate_p"), "output_n"),
+    (SLOWER, "rise"): (("input_p", "gate_p"), "output_n"),
+    (SLOWER, "fall"): (("input_n", "gate_n"), "output_p"),
+}
+SELECT_INVERTER = {"rise": 441e-6 * 0.42, "fall": 132e-6 * 0.63}
 
 
 def resistance(current):
     return 0.75 * VDD / current
 
 
-def estimate(s_edge, nodes):
-    """Hand estimate of the faster state's delay from one edge of S, ns."""
-    data, passing, output = PATHS[s_edge]
-    c_m, c_x = nodes
-    first = math.log(2) * (resistance(ION[data]) + resistance(ION[passing])) * c_m
-    second = math.log(2) * resistance(output) * c_x
-    return (first + second) * 1e9
+def estimate(state, s_edge, nodes):
+    """Hand estimate of the delay from one edge of S in one state, ns."""
+    passing, output = STAGES[(state, s_edge)]
+    c_sn, c_m, c_x = nodes
+    total = math.log(2) * sum(resistance(ION[name]) for name in passing) * c_m
+    total += math.log(2) * resistance(ION[output]) * c_x
+    if state == SLOWER:
+        total += math.log(2) * resistance(SELECT_INVERTER[s_edge]) * c_sn
+    return total * 1e9
 
 
 def node_loads():
@@ -62,10 +72,18 @@ def node_loads():
     node = gates.pop()
     on_node = sum((device.drain == node) + (device.source == node) for device in devices)
     assert on_node == 4, f"{node} touches {on_node} diffusions, not the 4 of two gates"
-    c_m = GATE + on_node * JUNCTION + wiring(capacitors, node)
+    c_m = 2 * GATE["n"] + 2 * GATE["p"] + on_node * JUNCTION + wiring(capacitors, node)
     c_x = LOAD * 1e-12 + 4 * JUNCTION + wiring(capacitors, "X")
-    print(f"{CELL}: M is {node}, {c_m * 1e15:.2f} fF; X carries {c_x * 1e15:.2f} fF")
-    return c_m, c_x
+
+    # SN: the S inverter's drains and one gate of each transmission gate
+    select = [device for device in devices if device.gate == "S" and
+              {device.drain, device.source} & {"VGND", "VPWR"}]
+    assert len(select) == 2, f"S drives {len(select)} devices with a supply terminal, not 2"
+    inverted = ({select[0].drain, select[0].source} - {"VGND", "VPWR"}).pop()
+    c_sn = GATE["n"] + GATE["p"] + 2 * JUNCTION + wiring(capacitors, inverted)
+    print(f"{CELL}: M is {node}, {c_m * 1e15:.2f} fF; SN is {inverted}, {c_sn * 1e15:.2f} fF; "
+          f"X carries {c_x * 1e15:.2f} fF")
+    return c_sn, c_m, c_x
 
 
 def output_edge(state, s_edge):
@@ -147,20 +165,23 @@ def measured_delays():
 def problems(delays, nodes, source):
     """Every way the two states' delays disagree with the circuit, as text."""
     found = []
-    for s_edge in ("rise", "fall"):
-        faster, slower = delays[FASTER][s_edge], delays[SLOWER][s_edge]
-        guess = estimate(s_edge, nodes)
-        print(f"{source}, S {s_edge}s: {faster * 1e3:.1f} ps with {when(FASTER)}, "
-              f"{slower * 1e3:.1f} ps with {when(SLOWER)}, hand estimate {guess * 1e3:.1f} ps")
-        if slower < faster * (1 + MARGIN):
-            found.append(f"{source}: as S {s_edge}s, {when(SLOWER)} gives {slower * 1e3:.1f} ps, "
-                         f"not at least {MARGIN:.0%} over {faster * 1e3:.1f} ps with "
-                         f"{when(FASTER)}")
-        low, high = ESTIMATE_RATIO
-        if not low <= faster / guess <= high:
-            found.append(f"{source}: as S {s_edge}s, {when(FASTER)} gives {faster * 1e3:.1f} ps, "
-                         f"{faster / guess:.2f} times the hand estimate of {guess * 1e3:.1f} ps, "
-                         f"outside {low:g} to {high:g}")
+    low, high = ESTIMATE_RATIO
+    for state in (FASTER, SLOWER):
+        for s_edge in ("rise", "fall"):
+            value, guess = delays[state][s_edge], estimate(state, s_edge, nodes)
+            print(f"{source}, S {s_edge}s with {when(state)}: {value * 1e3:.1f} ps, "
+                  f"hand estimate {guess * 1e3:.1f} ps")
+            if not low <= value / guess <= high:
+                found.append(f"{source}: as S {s_edge}s, {when(state)} gives "
+                             f"{value * 1e3:.1f} ps, {value / guess:.2f} times the hand "
+                             f"estimate of {guess * 1e3:.1f} ps, outside {low:g} to {high:g}")
+
+    # The slower state's slower edge, which STA takes, against the faster state's
+    faster, slower = max(delays[FASTER].values()), max(delays[SLOWER].values())
+    if slower < faster * (1 + MARGIN):
+        found.append(f"{source}: the slower edge from S is {slower * 1e3:.1f} ps with "
+                     f"{when(SLOWER)}, not at least {MARGIN:.0%} over {faster * 1e3:.1f} ps "
+                     f"with {when(FASTER)}")
     return found
 
 
