@@ -189,7 +189,7 @@ def test_compile_error(tmp_path):
 
 def test_netlist_without_cell_models_does_not_compile(tmp_path):
     netlist = tmp_path / "sg1.v"
-    netlist.write_text(RTL.read_text().replace("module crc16", "module crc16_core") + """
+    netlist.write_text(RTL.read_text().replace("module crc16 (", "module crc16_core (") + """
 module crc16 (input clk, input rst_n, input init, input valid, input half,
               input [15:0] data, output [15:0] crc);
     wire unused;
@@ -229,7 +229,9 @@ def synthesise(tmp_path, name, script):
     liberty = Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY
     assert liberty.is_file(), f"{liberty} is missing"
     netlist = tmp_path / f"{name}.v"
-    commands = (f"read_verilog {RTL}; synth -top crc16; dfflibmap -liberty {liberty}; "
+    # Flatten the kept select too, as the routed netlist is flat
+    commands = (f"read_verilog {RTL}; setattr -mod -unset keep_hierarchy; "
+                f"synth -top crc16 -flatten; dfflibmap -liberty {liberty}; "
                 + script.format(liberty=liberty, map=NAND_MAP)
                 + f"; opt_clean; write_verilog -noattr {netlist}")
     print(f"yosys: {name}", flush=True)

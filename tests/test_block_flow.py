@@ -1,5 +1,6 @@
 """Block flow set-up and swap record checks"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -65,6 +66,29 @@ def netlist(*kept):
     return "\n".join(f"  {cell} u{index} (.A(a));" for index, cell in enumerate(kept))
 
 
+def test_mux_candidates_wait_for_tgmux2_1(monkeypatch):
+    assert flow.candidates("tgmux2_1", flow.MUX2) == " ".join(flow.MUX2)
+    monkeypatch.delitem(cells.CELLS, "tgmux2_1")
+    assert flow.candidates("tgmux2_1", flow.MUX2) == ""
+
+
+def test_flow_synthesis_of_crc16_leaves_mux2_candidates(tmp_path):
+    variables = flow.environment()
+    build = flow.Build("kit", tmp_path / "kit", False)
+    build.work.mkdir()
+
+    # Synthesis reads no GDS, so the test needs no built layout
+    views = dict(flow.library_views(ROOT, gds=False), gds=[])
+    (build.work / "config.mk").write_text(flow.config_text(ROOT / "block" / "crc16", views))
+    print(f"synthesising crc16 in {build.work}")
+    flow.make(build, "synth", 1, variables)
+    synthesised = (build.results / "1_2_yosys.v").read_text()
+    masters = re.findall(r"^\s*(\w+)\s+\S+\s*\(", synthesised, re.M)
+    muxes = [name for name in masters if name in flow.MUX2]
+    print(f"mux2 cells after synthesis: {len(muxes)}")
+    assert muxes
+
+
 def test_swapped_netlist_with_every_library_cell_passes():
     flow.check_swapped(record(*cells.CELLS), netlist(*cells.CELLS))
 
@@ -87,6 +111,12 @@ def test_removed_lists_kept_instances_missing_from_the_final_netlist():
     final = "  sg1_nand2_1 u0 (.A(a));\n"
     assert flow.removed(kept, final) == ["u1"]
     assert flow.removed(kept, final + "  sg2_nand2_1 u1 (.A(a));\n") == []
+
+
+def test_removed_reads_escaped_names():
+    kept = {"kept": [{"instance": "load/_05_", "cell": "tgmux2_1"}]}
+    assert flow.removed(kept, " tgmux2_1 \\load/_05_  (.A0(a),\n") == []
+    assert flow.removed(kept, " tgmux2_1 \\load/_06_  (.A0(a),\n") == ["load/_05_"]
 
 
 def test_unreadable_record_fails(tmp_path):

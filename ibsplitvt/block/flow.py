@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -23,6 +24,7 @@ KIT_LIBS = {
 }
 NAND2 = ("sky130_fd_sc_hd__nand2_1",)
 XOR2 = ("sky130_fd_sc_hd__xor2_1",)
+MUX2 = ("sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__mux2_2", "sky130_fd_sc_hd__mux2_4")
 BUILDS = ("kit", "lib")
 TOOLS = ("make", "yosys", "openroad", "klayout", "iverilog", "vvp")
 VARIABLES = ("FLOW_HOME", "PDK_ROOT")
@@ -142,6 +144,12 @@ def corner_libs(views, pdk_root):
             for corner in KIT_LIBS}
 
 
+def candidates(cell, masters):
+    """Kit masters that the swap step tries as cell; none while cell is not in the library,
+    whose LEF and Liberty the step would lack."""
+    return " ".join(masters) if cell in cells.CELLS else ""
+
+
 def swap(build, views, pdk_root):
     """Run the swap step on 1_synth.odb and put its netlist back in its place."""
     swapped = build.work / "swap"
@@ -151,6 +159,7 @@ def swap(build, views, pdk_root):
                     IBS_SDC=str(build.results / "1_synth.sdc"),
                     IBS_NAND2_MASTERS=" ".join(NAND2),
                     IBS_XOR2_MASTERS=" ".join(XOR2),
+                    IBS_MUX2_MASTERS=candidates("tgmux2_1", MUX2),
                     IBS_OUT_ODB=str(swapped / "1_synth.odb"),
                     IBS_OUT_VERILOG=str(swapped / "1_synth_swapped.v"),
                     IBS_RECORD=str(swapped / "swap.json"),
@@ -230,9 +239,10 @@ def flow(build, design_dir, views, variables, cores):
 
 
 def removed(record, final_netlist):
-    """Kept library instances that the flow took out of the final netlist."""
+    """Kept library instances that the flow took out of the final netlist. A name from a
+    kept submodule (load/_05_) is written as an escaped identifier."""
     return [item["instance"] for item in record["kept"]
-            if f" {item['instance']} (" not in final_netlist]
+            if not re.search(rf"\s\\?{re.escape(item['instance'])}\s+\(", final_netlist)]
 
 
 def run_both(root, work, variables, jobs=None):

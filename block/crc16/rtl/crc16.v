@@ -27,14 +27,37 @@ module crc16 (
 
     wire [15:0] next_word = fold(crc, data, 16);
     wire [15:0] next_byte = fold(crc, data, 8);
+    wire [15:0] loaded;
+
+    // Keep the load-or-hold select in a module of its own. Flattened, synthesis merges it
+    // into the CRC logic and leaves no mux2 cell for tgmux2_1.
+    crc16_mux2 load (
+        .select(valid),
+        .low(crc),
+        .high(half ? next_byte : next_word),
+        .result(loaded)
+    );
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             crc <= 16'hFFFF;
         else if (init)
             crc <= 16'hFFFF;
-        else if (valid)
-            crc <= half ? next_byte : next_word;
+        else
+            crc <= loaded;
     end
+
+endmodule
+
+// 16-bit two-way select
+(* keep_hierarchy *)
+module crc16_mux2 (
+    input  wire        select,
+    input  wire [15:0] low,
+    input  wire [15:0] high,
+    output wire [15:0] result
+);
+
+    assign result = select ? high : low;
 
 endmodule
