@@ -35,7 +35,12 @@ def results(kit, lib):
                         "cell": "sg1_nand2_1", "kind": "swap",
                         "before": {"tt": path(2.0, 1.0), "ss": path(4.0, 0.1)},
                         "after": {"tt": path(2.1, 0.9), "ss": path(4.2, -0.1)},
-                        "outcome": "reverted", "note": "slower in either pin order"}],
+                        "outcome": "reverted", "note": "slower in either pin order"},
+                       {"instance": "u9", "master": "sky130_fd_sc_hd__mux2_2",
+                        "cell": "tgmux2_1", "kind": "swap",
+                        "before": {"tt": path(2.0, 1.0), "ss": path(4.0, 0.1)},
+                        "after": {"tt": path(1.9, 1.1), "ss": path(3.9, 0.2)},
+                        "outcome": "kept", "note": ""}],
         "kept": [{"instance": "u8", "cell": "sg1_nand2_1"}],
         "pathcheck": {"arcs": [], "reported_ns": 0.5, "table_ns": 0.5, "difference": 0.0,
                       "tolerance": 0.01}}
@@ -63,6 +68,15 @@ def test_report_names_its_run_and_every_candidate():
     assert "``ibsplitvt block crc16`` at commit abc1234" in text
     assert "u7" in text and "2000.0 > 2100.0" in text and "4000.0 > 4200.0" in text
     assert "reverted" in text
+    mux = next(line for line in text.splitlines() if line.startswith("u9 "))
+    print(mux)
+    assert mux.split()[:4] == ["u9", "mux2_2", "tgmux2_1", "swap"]
+    assert "2000.0 > 1900.0" in mux and "4000.0 > 3900.0" in mux and "kept" in mux
+
+
+def test_report_names_every_mux2_drive_that_the_swap_step_tries():
+    text = " ".join(document.write(results((3.0, 5.0), (2.4, 5.5)), "cmd", "abc1234", FIGURES))
+    assert "Each mux2 (sky130_fd_sc_hd__mux2_1, mux2_2 and mux2_4) is then tried as tgmux2_1" in text
 
 
 def test_constraints_are_read_from_the_block_sdc():

@@ -36,6 +36,13 @@ def instances(netlist):
     return {name: cell for cell, name in re.findall(r"^\s*(\w+)\s+(\S+)\s*\(", netlist, re.M)}
 
 
+def connections(netlist, instance):
+    """Pin to net map of one instance."""
+    found = re.search(rf"^\s*\w+\s+{instance}\s*\((.*?)\);", netlist, re.M | re.S)
+    assert found, f"no instance {instance}"
+    return dict(re.findall(r"\.(\w+)\(([^)]*)\)", found.group(1)))
+
+
 def test_swap_keeps_library_cells_on_the_right_instances(tmp_path):
     build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
     record = flow.swap(build, views, os.environ["PDK_ROOT"])
@@ -53,6 +60,15 @@ def test_swap_keeps_library_cells_on_the_right_instances(tmp_path):
     xors = [name for name in ("x_first", "x_second") if name in cells]
     assert len(xors) == 1, "exactly one xor2_1 becomes an island"
     assert record["pathcheck"]["arcs"]
+
+    # Only the mux2 is a mux candidate, and it keeps its own pin order
+    muxes = [item for item in record["candidates"] if item["cell"] == "tgmux2_1"]
+    print("mux candidates:", [(item["instance"], item["kind"], item["outcome"]) for item in muxes])
+    assert {item["instance"] for item in muxes} == {"m_select"}
+    assert not any("exchanged" in item["note"] for item in muxes)
+    assert cells["m_select"] == "tgmux2_1" and kept["m_select"] == "tgmux2_1"
+    assert cells["m_inverting"] == "sky130_fd_sc_hd__mux2i_1"
+    assert connections(swapped, "m_select") == {"A0": "x1", "A1": "q2", "S": "q4", "X": "m1"}
 
 
 def equivalent(gold, gate, views):
@@ -83,6 +99,40 @@ def test_equivalence_proof_fails_on_a_changed_netlist(tmp_path):
                    "n_long takes q4 for q3, so it must not prove equal to small.v")
     proved, _ = equivalent(CASES / "small.v", wrong, flow.library_views(ROOT, gds=False))
     assert not proved
+
+
+def test_proof_fails_on_a_mux_with_its_data_inputs_exchanged(tmp_path):
+    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
+    flow.swap(build, views, os.environ["PDK_ROOT"])
+    swapped = build.work / "swap" / "1_synth_swapped.v"
+    pins = connections(swapped.read_text(), "m_select")
+    exchanged = mutant(swapped, tmp_path / "exchanged.v",
+                       [(f".A0({pins['A0']})", f".A0({pins['A1']})", 1),
+                        (f".A1({pins['A1']})", f".A1({pins['A0']})", 1)],
+                       "m_select takes A0 and A1 exchanged, which inverts its select")
+    proved, _ = equivalent(CASES / "small.v", exchanged, views)
+    assert not proved
+
+
+@pytest.mark.parametrize("master", [name for name in flow.MUX2 if not name.endswith("_1")])
+def test_every_mux2_drive_is_a_candidate(tmp_path, master):
+    drive = mutant(CASES / "small.v", tmp_path / "drive.v",
+                   [("sky130_fd_sc_hd__mux2_1 m_select", f"{master} m_select", 1)],
+                   f"m_select as {master}, which the swap step must also try")
+    build, views = database(tmp_path / "build", drive, "small", CASES / "loose.sdc")
+    record = flow.swap(build, views, os.environ["PDK_ROOT"])
+    tried = [item for item in record["candidates"] if item["cell"] == "tgmux2_1"]
+    assert {item["master"] for item in tried} == {master}
+
+
+def test_swap_fails_without_a_mux_for_tgmux2_1(tmp_path):
+    no_mux = mutant(CASES / "small.v", tmp_path / "no_mux.v",
+                    [("sky130_fd_sc_hd__mux2_1 m_select (.A0(x1), .A1(q2), .S(q4), .X(m1))",
+                      "sky130_fd_sc_hd__mux2i_1 m_select (.A0(x1), .A1(q2), .S(q4), .Y(m1))", 1)],
+                    "no mux2, so no tgmux2_1 can be placed")
+    build, views = database(tmp_path / "build", no_mux, "small", CASES / "loose.sdc")
+    with pytest.raises(flow.FlowError, match="placed no tgmux2_1"):
+        flow.swap(build, views, os.environ["PDK_ROOT"])
 
 
 def test_swap_fails_without_an_xor_for_the_island(tmp_path):

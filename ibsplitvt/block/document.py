@@ -3,6 +3,7 @@
 import re
 
 from ..char.datasheet import heading, paragraph, table
+from . import flow
 
 CORNERS = (("tt", "tt models, 1.80 V, 25 C"), ("ss", "ss models, 1.60 V, 100 C"))
 BUILD_LABELS = (("kit", "all-kit"), ("lib", "library"))
@@ -59,6 +60,12 @@ def critical_path(path):
             continue
         seen.append(label)
     return " > ".join(seen)
+
+
+def kit_names(masters):
+    """Kit cell names as a sentence lists them, with the kit prefix written once."""
+    names = [masters[0]] + [name.replace("sky130_fd_sc_hd__", "") for name in masters[1:]]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def before_after(item, corner):
@@ -148,6 +155,10 @@ def write(results, command, commit, sdc):
                    path_rows(results, "hold"))
 
     lines += heading("Swap step")
+    muxes = flow.candidates("tgmux2_1", flow.MUX2).split()
+    mux_sentence = (
+        f"Each mux2 ({kit_names(muxes)}) is then tried as tgmux2_1 in its own pin order "
+        "only, because exchanging A0 and A1 would invert the select. " if muxes else "")
     lines += paragraph(
         "The swap step reads the synthesised netlist with the Liberty of both corners, "
         "without parasitics, and first keeps a report of the worst tt paths "
@@ -157,11 +168,17 @@ def write(results, command, commit, sdc):
         "XOR with the worst tt slack (sky130_fd_sc_hd__xor2_1) becomes an island of four "
         "sg2_nand2_1, with kit nets driving both members of each input pair, and either "
         "output member driving the kit net. Each remaining xor2_1 is then tried as "
-        "ptl_xor2_1 in the same way as the NAND2s. A swap is kept only where the worst "
+        "ptl_xor2_1 in the same way as the NAND2s. " + mux_sentence +
+        "A swap is kept only where the worst "
         "setup path at tt and at ss gets no slower. A library cell that no swap keeps is "
         "placed once, at the candidate with the most slack where its own path keeps "
         "positive slack, and the island is placed before the XOR swaps so that an xor2_1 "
         "is left for it. Kept instances are marked dont_touch.")
+    if muxes:
+        lines += paragraph(
+            "The RTL keeps the half-word select (next_crc) and both its inputs as signals "
+            "of their own, because synthesis would otherwise fold the select into the CRC "
+            "logic and leave no mux2 for tgmux2_1.")
     lines += paragraph("The columns give the worst path delay (ps) of the whole block before "
                        "and after each candidate.")
     lines += table(["Instance", "Kit cell", "Library cell", "Kind", "tt before > after",

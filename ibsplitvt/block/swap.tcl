@@ -93,18 +93,25 @@ proc exchange_pins {instance first second} {
     $term_b connect $net_a
 }
 
-# Try one library cell in place of each candidate, worst tt slack first. The library cell's
-# inputs differ in speed, so each swap is tried in its own pin order and then exchanged.
-proc swap_all {masters cell first second} {
+# Try one library cell in place of each candidate, worst tt slack first. A cell whose inputs
+# differ in speed is tried in its own pin order and then with the two given pins exchanged.
+# A mux is given no pins, because exchanging A0 and A1 would invert S.
+proc swap_all {masters cell {exchange {}}} {
+    set orders [list {} ""]
+    set slower "slower in its own pin order"
+    if {[llength $exchange]} {
+        lappend orders $exchange "[join $exchange " and "] exchanged"
+        set slower "slower in either pin order"
+    }
     foreach candidate [by_slack $masters] {
         lassign $candidate slack instance master
         set before [measure]
         replace_cell $instance $cell
         set done 0
-        foreach {order note} [list 0 "" 1 "$first and $second exchanged"] {
-            if {$order} { exchange_pins $instance $first $second }
+        foreach {pins note} $orders {
+            if {[llength $pins]} { exchange_pins $instance {*}$pins }
             set after [measure]
-            if {$order == 0} { set first_after $after }
+            if {![llength $pins]} { set first_after $after }
             if {[no_slower $before $after]} {
                 record $instance $master $cell swap $before $after kept $note
                 lappend ::kept $instance
@@ -113,14 +120,14 @@ proc swap_all {masters cell first second} {
             }
         }
         if {!$done} {
-            exchange_pins $instance $first $second
+            if {[llength $exchange]} { exchange_pins $instance {*}$exchange }
             replace_cell $instance $master
-            record $instance $master $cell swap $before $first_after reverted "slower in either pin order"
+            record $instance $master $cell swap $before $first_after reverted $slower
         }
     }
 }
 
-swap_all $::env(IBS_NAND2_MASTERS) sg1_nand2_1 A B
+swap_all $::env(IBS_NAND2_MASTERS) sg1_nand2_1 {A B}
 
 # Kit nets drive both members of a pair
 proc pair {instance pin net} {
@@ -294,9 +301,11 @@ proc undo_island {xor master} {
 # Place the island before the XOR swaps take every xor2_1
 place_once $::env(IBS_XOR2_MASTERS) sg2_nand2_1 attempt_island undo_island
 
-swap_all $::env(IBS_XOR2_MASTERS) ptl_xor2_1 A B
+swap_all $::env(IBS_XOR2_MASTERS) ptl_xor2_1 {A B}
+swap_all $::env(IBS_MUX2_MASTERS) tgmux2_1
 place_once $::env(IBS_NAND2_MASTERS) sg1_nand2_1 {attempt_swap sg1_nand2_1} undo_swap
 place_once $::env(IBS_XOR2_MASTERS) ptl_xor2_1 {attempt_swap ptl_xor2_1} undo_swap
+place_once $::env(IBS_MUX2_MASTERS) tgmux2_1 {attempt_swap tgmux2_1} undo_swap
 
 
 # Keep the flow's repair away from library instances
