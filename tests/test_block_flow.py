@@ -114,9 +114,9 @@ def test_removed_lists_kept_instances_missing_from_the_final_netlist():
 
 
 def test_removed_reads_escaped_names():
-    kept = {"kept": [{"instance": "load/_05_", "cell": "tgmux2_1"}]}
-    assert flow.removed(kept, " tgmux2_1 \\load/_05_  (.A0(a),\n") == []
-    assert flow.removed(kept, " tgmux2_1 \\load/_06_  (.A0(a),\n") == ["load/_05_"]
+    kept = {"kept": [{"instance": "select10/_0_", "cell": "tgmux2_1"}]}
+    assert flow.removed(kept, " tgmux2_1 \\select10/_0_  (.A0(a),\n") == []
+    assert flow.removed(kept, " tgmux2_1 \\select10/_1_  (.A0(a),\n") == ["select10/_0_"]
 
 
 def test_unreadable_record_fails(tmp_path):

@@ -176,9 +176,10 @@ def write(results, command, commit, sdc):
         "is left for it. Kept instances are marked dont_touch.")
     if muxes:
         lines += paragraph(
-            "The RTL keeps the half-word select (next_crc) and both its inputs as signals "
-            "of their own, because synthesis would otherwise fold the select into the CRC "
-            "logic and leave no mux2 for tgmux2_1.")
+            "The RTL keeps the half-word select of bit 10 in a module of its own "
+            "(crc16_mux2, instance select10), because synthesis would otherwise fold every "
+            "select into the CRC logic and leave no mux2 for tgmux2_1. Its cell is named "
+            "after the instance (select10/...).")
     lines += paragraph("The columns give the worst path delay (ps) of the whole block before "
                        "and after each candidate.")
     lines += table(["Instance", "Kit cell", "Library cell", "Kind", "tt before > after",

@@ -240,7 +240,7 @@ def flow(build, design_dir, views, variables, cores):
 
 def removed(record, final_netlist):
     """Kept library instances that the flow took out of the final netlist. A name from a
-    kept submodule (load/_05_) is written as an escaped identifier."""
+    kept submodule (select10/_0_) is written as an escaped identifier."""
     return [item["instance"] for item in record["kept"]
             if not re.search(rf"\s\\?{re.escape(item['instance'])}\s+\(", final_netlist)]
 

@@ -27,15 +27,17 @@ module crc16 (
 
     wire [15:0] next_word = fold(crc, data, 16);
     wire [15:0] next_byte = fold(crc, data, 8);
-    wire [15:0] loaded;
+    wire [15:0] next_crc = half ? next_byte : next_word;
+    wire        next_bit10;
 
-    // Keep the load-or-hold select in a module of its own. Flattened, synthesis merges it
-    // into the CRC logic and leaves no mux2 cell for tgmux2_1.
-    crc16_mux2 load (
-        .select(valid),
-        .low(crc),
-        .high(half ? next_byte : next_word),
-        .result(loaded)
+    // Keep the half-word select of bit 10 in a module of its own. Flattened, synthesis folds
+    // every select into the CRC logic and leaves no mux2 cell for tgmux2_1. Bit 10 is the
+    // one with the most setup slack at ss, where the block has the least.
+    crc16_mux2 select10 (
+        .select(half),
+        .low(next_word[10]),
+        .high(next_byte[10]),
+        .result(next_bit10)
     );
 
     always @(posedge clk or negedge rst_n) begin
@@ -43,19 +45,19 @@ module crc16 (
             crc <= 16'hFFFF;
         else if (init)
             crc <= 16'hFFFF;
-        else
-            crc <= loaded;
+        else if (valid)
+            crc <= {next_crc[15:11], next_bit10, next_crc[9:0]};
     end
 
 endmodule
 
-// 16-bit two-way select
+// Two-way select
 (* keep_hierarchy *)
 module crc16_mux2 (
-    input  wire        select,
-    input  wire [15:0] low,
-    input  wire [15:0] high,
-    output wire [15:0] result
+    input  wire select,
+    input  wire low,
+    input  wire high,
+    output wire result
 );
 
     assign result = select ? high : low;
