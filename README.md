@@ -61,6 +61,8 @@ The two PDN hooks are needed. pdngen reads each row's orientation as the polarit
 
 doc/block.rst gives the CRC-16 block built both ways, with the worst paths at tt and ss, hold, area and the swap step's record.
 
+The swap step can only place a library cell where synthesis left a kit cell of the same function. Synthesis folds a 2:1 select into the logic around it, so the CRC-16 RTL keeps bit 10's half-word select in a module of its own (`crc16_mux2`, marked `keep_hierarchy`), which leaves one mux2 for tgmux2_1. A `keep` attribute on the select's wire is not enough, because ABC then builds the logic a second time beside the kept net and leaves the kept cells without a load. Do the same in your own RTL where a function has no instance after synthesis. The cells of such a module are named with the instance as a prefix (`select10/...`), which the Verilog netlist writes as an escaped identifier.
+
 ## Commands
 
 | Command | Does |
