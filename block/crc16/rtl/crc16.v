@@ -27,6 +27,18 @@ module crc16 (
 
     wire [15:0] next_word = fold(crc, data, 16);
     wire [15:0] next_byte = fold(crc, data, 8);
+    wire [15:0] next_crc = half ? next_byte : next_word;
+    wire        next_bit10;
+
+    // Keep the half-word select of bit 10 in a module of its own. Flattened, synthesis folds
+    // every select into the CRC logic and leaves no mux2 cell for tgmux2_1. Bit 10 is the
+    // one with the most setup slack at ss, where the block has the least.
+    crc16_mux2 select10 (
+        .select(half),
+        .low(next_word[10]),
+        .high(next_byte[10]),
+        .result(next_bit10)
+    );
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -34,7 +46,20 @@ module crc16 (
         else if (init)
             crc <= 16'hFFFF;
         else if (valid)
-            crc <= half ? next_byte : next_word;
+            crc <= {next_crc[15:11], next_bit10, next_crc[9:0]};
     end
+
+endmodule
+
+// Two-way select
+(* keep_hierarchy *)
+module crc16_mux2 (
+    input  wire select,
+    input  wire low,
+    input  wire high,
+    output wire result
+);
+
+    assign result = select ? high : low;
 
 endmodule
