@@ -11,7 +11,7 @@ with the same RTL, constraints and flow settings. The all-kit build uses sky130_
 cells only. The library build also runs the swap step, which puts library cells in place
 of kit cells where the worst setup path at tt and at ss gets no slower.
 
-Every figure below was made by ``ibsplitvt block crc16`` at commit ee9b6b2. Timing is from
+Every figure below was made by ``ibsplitvt block crc16`` at commit 4f95091. Timing is from
 OpenSTA on the routed database with the parasitics that the flow extracted (6_final.spef,
 read at both corners), with propagated clocks. The corners are tt (tt models, 1.80 V, 25
 C) and ss (ss models, 1.60 V, 100 C), each with the kit's Liberty of that corner and the
@@ -32,24 +32,24 @@ data   input      16     the next word, first byte in [15:8]
 crc    output     16     the current CRC
 =====  =========  =====  ======================================================
 
-The constraints are in block/crc16/constraint.sdc: a 5.0 ns clock with 0.1 ns of
-uncertainty, 1.0 ns of input and output delay against the clock, inputs driven by
+The constraints are in block/crc16/constraint.sdc: a 5 ns clock with 0.1 ns of
+uncertainty, 1 ns of input and 1 ns of output delay against the clock, inputs driven by
 sky130_fd_sc_hd__buf_2 and 5 fF on each output.
 
 Setup
 =====
 
 Path delay is the data arrival time at the endpoint of the worst setup path, counted from
-the launching clock edge. It includes the 1.0 ns input delay where the path starts at an
+the launching clock edge. It includes the 1 ns input delay where the path starts at an
 input.
 
 =======  ======  ===============  ==========  ========  =====================
 Build    Corner  Path delay (ps)  Slack (ps)  Start     End
 =======  ======  ===============  ==========  ========  =====================
-all-kit  tt      3189.3           1923.6      data[12]  crc[12]$_DFFE_PN1P_/D
-all-kit  ss      5164.9           100.6       data[12]  crc[12]$_DFFE_PN1P_/D
-library  tt      3100.0           1973.6      data[8]   crc[12]$_DFFE_PN1P_/D
-library  ss      5042.0           146.5       data[15]  crc[12]$_DFFE_PN1P_/D
+all-kit  tt      3271.1           1853.8      data[12]  crc[12]$_DFFE_PN1P_/D
+all-kit  ss      5243.0           41.7        data[12]  crc[12]$_DFFE_PN1P_/D
+library  tt      3377.6           1701.0      data[12]  crc[12]$_DFFE_PN1P_/D
+library  ss      5445.8           -248.4      data[12]  crc[12]$_DFFE_PN1P_/D
 =======  ======  ===============  ==========  ========  =====================
 
 The ratio below is the library build's worst path delay over the all-kit build's, so a
@@ -58,32 +58,32 @@ figure under 1 means that the library build is faster.
 ======  ============  ============  =================
 Corner  All-kit (ps)  Library (ps)  Library / all-kit
 ======  ============  ============  =================
-tt      3189.3        3100.0        0.972
-ss      5164.9        5042.0        0.976
+tt      3271.1        3377.6        1.033
+ss      5243.0        5445.8        1.039
 ======  ============  ============  =================
 
 Critical path of the all-kit build at tt: input4 (sky130_fd_sc_hd__clkdlybuf4s50_1) >
-_150_ (sky130_fd_sc_hd__xnor2_2) > _153_ (sky130_fd_sc_hd__xnor3_2) > _154_
-(sky130_fd_sc_hd__xnor2_4) > _195_ (sky130_fd_sc_hd__xor3_2) > _242_
-(sky130_fd_sc_hd__mux2i_1) > _244_ (sky130_fd_sc_hd__a211oi_2) > crc[12]$_DFFE_PN1P_
+_135_ (sky130_fd_sc_hd__xnor2_2) > _138_ (sky130_fd_sc_hd__xnor3_2) > _139_
+(sky130_fd_sc_hd__xor2_2) > _181_ (sky130_fd_sc_hd__xnor3_2) > _228_
+(sky130_fd_sc_hd__mux2i_1) > _230_ (sky130_fd_sc_hd__a211oi_2) > crc[12]$_DFFE_PN1P_
 (sky130_fd_sc_hd__dfstp_1).
 
 Critical path of the all-kit build at ss: input4 (sky130_fd_sc_hd__clkdlybuf4s50_1) >
-_150_ (sky130_fd_sc_hd__xnor2_2) > _153_ (sky130_fd_sc_hd__xnor3_2) > _154_
-(sky130_fd_sc_hd__xnor2_4) > _195_ (sky130_fd_sc_hd__xor3_2) > _242_
-(sky130_fd_sc_hd__mux2i_1) > _244_ (sky130_fd_sc_hd__a211oi_2) > crc[12]$_DFFE_PN1P_
+_135_ (sky130_fd_sc_hd__xnor2_2) > _138_ (sky130_fd_sc_hd__xnor3_2) > _139_
+(sky130_fd_sc_hd__xor2_2) > _181_ (sky130_fd_sc_hd__xnor3_2) > _228_
+(sky130_fd_sc_hd__mux2i_1) > _230_ (sky130_fd_sc_hd__a211oi_2) > crc[12]$_DFFE_PN1P_
 (sky130_fd_sc_hd__dfstp_1).
 
-Critical path of the library build at tt: input8 (sky130_fd_sc_hd__clkdlybuf4s50_1) >
-_151_ (sky130_fd_sc_hd__xnor2_2) > _153_ (sky130_fd_sc_hd__xnor3_2) > _154_
-(sky130_fd_sc_hd__xnor2_4) > _195_ (sky130_fd_sc_hd__xor3_2) > _242_
-(sky130_fd_sc_hd__mux2i_1) > _244_ (sky130_fd_sc_hd__a211oi_2) > crc[12]$_DFFE_PN1P_
+Critical path of the library build at tt: input3 (sky130_fd_sc_hd__clkdlybuf4s50_1) >
+_135_ (sky130_fd_sc_hd__xnor2_2) > _138_ (sky130_fd_sc_hd__xnor3_2) > _139_
+(sky130_fd_sc_hd__xor2_2) > _181_ (sky130_fd_sc_hd__xnor3_2) > _228_
+(sky130_fd_sc_hd__mux2i_1) > _230_ (sky130_fd_sc_hd__a211oi_2) > crc[12]$_DFFE_PN1P_
 (sky130_fd_sc_hd__dfstp_1).
 
 Critical path of the library build at ss: input3 (sky130_fd_sc_hd__clkdlybuf4s50_1) >
-_152_ (sky130_fd_sc_hd__xnor3_1) > _153_ (sky130_fd_sc_hd__xnor3_2) > _154_
-(sky130_fd_sc_hd__xnor2_4) > _195_ (sky130_fd_sc_hd__xor3_2) > _242_
-(sky130_fd_sc_hd__mux2i_1) > _244_ (sky130_fd_sc_hd__a211oi_2) > crc[12]$_DFFE_PN1P_
+_135_ (sky130_fd_sc_hd__xnor2_2) > _138_ (sky130_fd_sc_hd__xnor3_2) > _139_
+(sky130_fd_sc_hd__xor2_2) > _181_ (sky130_fd_sc_hd__xnor3_2) > _228_
+(sky130_fd_sc_hd__mux2i_1) > _230_ (sky130_fd_sc_hd__a211oi_2) > crc[12]$_DFFE_PN1P_
 (sky130_fd_sc_hd__dfstp_1).
 
 Hold
@@ -95,10 +95,10 @@ clocks. The fast corner is not characterised yet, so hold at a fast corner is no
 =======  ======  ============  ==========  =====================  =====================
 Build    Corner  Arrival (ps)  Slack (ps)  Start                  End
 =======  ======  ============  ==========  =====================  =====================
-all-kit  tt      879.2         497.0       crc[10]$_DFFE_PN1P_/Q  crc[10]$_DFFE_PN1P_/D
-all-kit  ss      1686.4        1067.1      crc[0]$_DFFE_PN1P_/Q   crc[0]$_DFFE_PN1P_/D
-library  tt      821.1         484.0       crc[2]$_DFFE_PN1P_/Q   crc[2]$_DFFE_PN1P_/D
-library  ss      1575.7        1038.6      crc[2]$_DFFE_PN1P_/Q   crc[2]$_DFFE_PN1P_/D
+all-kit  tt      864.6         486.4       crc[3]$_DFFE_PN1P_/Q   crc[3]$_DFFE_PN1P_/D
+all-kit  ss      1665.5        1047.5      crc[3]$_DFFE_PN1P_/Q   crc[3]$_DFFE_PN1P_/D
+library  tt      829.0         484.4       crc[11]$_DFFE_PN1P_/Q  crc[11]$_DFFE_PN1P_/D
+library  ss      1594.4        1045.7      crc[11]$_DFFE_PN1P_/Q  crc[11]$_DFFE_PN1P_/D
 =======  ======  ============  ==========  =====================  =====================
 
 Swap step
@@ -111,46 +111,48 @@ becomes sg1_nand2_1, tried once, in order of the worst tt slack through it, in i
 order and then with A and B exchanged. The XOR with the worst tt slack
 (sky130_fd_sc_hd__xor2_1) becomes an island of four sg2_nand2_1, with kit nets driving
 both members of each input pair, and either output member driving the kit net. Each
-remaining xor2_1 is then tried as ptl_xor2_1 in the same way as the NAND2s. A swap is kept
-only where the worst setup path at tt and at ss gets no slower. A library cell that no
-swap keeps is placed once, at the candidate with the most slack where its own path keeps
+remaining xor2_1 is then tried as ptl_xor2_1 in the same way as the NAND2s. Each mux2
+(sky130_fd_sc_hd__mux2_1, mux2_2 and mux2_4) is then tried as tgmux2_1 in its own pin
+order only, because exchanging A0 and A1 would invert the select. A swap is kept only
+where the worst setup path at tt and at ss gets no slower. A library cell that no swap
+keeps is placed once, at the candidate with the most slack where its own path keeps
 positive slack, and the island is placed before the XOR swaps so that an xor2_1 is left
 for it. Kept instances are marked dont_touch.
+
+The RTL keeps the half-word select of bit 10 in a module of its own (crc16_mux2, instance
+select10), because synthesis would otherwise fold every select into the CRC logic and
+leave no mux2 for tgmux2_1. Its cell is named after the instance (select10/...).
 
 The columns give the worst path delay (ps) of the whole block before and after each
 candidate.
 
-========  ========  ============  =========  =================  =================  ========  ================================================
-Instance  Kit cell  Library cell  Kind       tt before > after  ss before > after  Outcome   Note
-========  ========  ============  =========  =================  =================  ========  ================================================
-_241_     nand2_1   sg1_nand2_1   swap       2586.4 > 2586.4    4377.9 > 4378.1    reverted  slower in either pin order
-_191_     nand2_1   sg1_nand2_1   swap       2586.4 > 2586.4    4377.9 > 4377.9    kept      -
-_246_     nand2_1   sg1_nand2_1   swap       2586.4 > 2586.4    4377.9 > 4377.9    kept      -
-_142_     nand2_1   sg1_nand2_1   swap       2586.4 > 2586.4    4377.9 > 4377.9    kept      -
-_183_     nand2_1   sg1_nand2_1   swap       2586.4 > 2586.4    4377.9 > 4377.9    kept      -
-_189_     xor2_1    sg2_nand2_1   island     2586.4 > 2653.1    4377.9 > 4377.9    reverted  slower with either output member
-_178_     xor2_1    sg2_nand2_1   placement  2586.4 > 2586.4    4377.9 > 4377.9    kept      placed once with positive slack, output from Y_R
-_189_     xor2_1    ptl_xor2_1    swap       2586.4 > 2586.4    4377.9 > 4377.9    kept      -
-_173_     xor2_1    ptl_xor2_1    swap       2586.4 > 2586.4    4377.9 > 4377.9    kept      -
-_132_     xor2_1    ptl_xor2_1    swap       2586.4 > 2586.4    4377.9 > 4377.9    kept      -
-_220_     xor2_1    ptl_xor2_1    swap       2586.4 > 2586.4    4377.9 > 4377.9    kept      -
-_169_     xor2_1    ptl_xor2_1    swap       2586.4 > 2586.4    4377.9 > 4377.9    kept      -
-_133_     xor2_1    ptl_xor2_1    swap       2586.4 > 2586.4    4377.9 > 4377.9    kept      -
-_157_     xor2_1    ptl_xor2_1    swap       2586.4 > 2583.0    4377.9 > 4377.9    kept      -
-_155_     xor2_1    ptl_xor2_1    swap       2583.0 > 2580.0    4377.9 > 4370.9    kept      -
-_184_     xor2_1    ptl_xor2_1    swap       2580.0 > 2580.0    4370.9 > 4370.9    kept      -
-_140_     xor2_1    ptl_xor2_1    swap       2580.0 > 2580.0    4370.9 > 4370.9    kept      -
-_180_     xor2_1    ptl_xor2_1    swap       2580.0 > 2580.0    4370.9 > 4370.9    kept      -
-_221_     xor2_1    ptl_xor2_1    swap       2580.0 > 2580.0    4370.9 > 4370.9    kept      -
-_227_     xor2_1    ptl_xor2_1    swap       2580.0 > 2580.0    4370.9 > 4370.9    kept      -
-========  ========  ============  =========  =================  =================  ========  ================================================
+============  ========  ============  ======  =================  =================  ========  ==========================
+Instance      Kit cell  Library cell  Kind    tt before > after  ss before > after  Outcome   Note
+============  ========  ============  ======  =================  =================  ========  ==========================
+_227_         nand2_1   sg1_nand2_1   swap    2698.2 > 2698.2    4338.4 > 4338.5    reverted  slower in either pin order
+_177_         nand2_1   sg1_nand2_1   swap    2698.2 > 2698.2    4338.4 > 4338.4    kept      -
+_167_         nand2_1   sg1_nand2_1   swap    2698.2 > 2698.2    4338.4 > 4338.4    kept      -
+_175_         xor2_1    sg2_nand2_1   island  2698.2 > 2698.2    4338.4 > 4338.4    kept      output from Y_R
+_157_         xor2_1    ptl_xor2_1    swap    2698.2 > 2698.2    4338.4 > 4338.4    kept      -
+_142_         xor2_1    ptl_xor2_1    swap    2698.2 > 2681.9    4338.4 > 4320.2    kept      -
+_206_         xor2_1    ptl_xor2_1    swap    2681.9 > 2681.9    4320.2 > 4320.2    kept      -
+_120_         xor2_1    ptl_xor2_1    swap    2681.9 > 2681.9    4320.2 > 4320.2    kept      -
+_153_         xor2_1    ptl_xor2_1    swap    2681.9 > 2681.9    4320.2 > 4320.2    kept      -
+_168_         xor2_1    ptl_xor2_1    swap    2681.9 > 2681.9    4320.2 > 4320.2    kept      -
+_134_         xor2_1    ptl_xor2_1    swap    2681.9 > 2681.9    4320.2 > 4320.2    kept      A and B exchanged
+_147_         xor2_1    ptl_xor2_1    swap    2681.9 > 2665.0    4320.2 > 4309.4    kept      A and B exchanged
+_213_         xor2_1    ptl_xor2_1    swap    2665.0 > 2665.0    4309.4 > 4309.4    kept      -
+_207_         xor2_1    ptl_xor2_1    swap    2665.0 > 2665.0    4309.4 > 4309.4    kept      -
+_162_         xor2_1    ptl_xor2_1    swap    2665.0 > 2665.0    4309.4 > 4309.4    kept      -
+select10/_0_  mux2_4    tgmux2_1      swap    2665.0 > 2665.0    4309.4 > 4309.4    kept      -
+============  ========  ============  ======  =================  =================  ========  ==========================
 
-Library instances kept: _191_ (sg1_nand2_1), _246_ (sg1_nand2_1), _142_ (sg1_nand2_1),
-_183_ (sg1_nand2_1), sg2_178_n1 (sg2_nand2_1), sg2_178_n2 (sg2_nand2_1), sg2_178_n3
-(sg2_nand2_1), sg2_178_x (sg2_nand2_1), _189_ (ptl_xor2_1), _173_ (ptl_xor2_1), _132_
-(ptl_xor2_1), _220_ (ptl_xor2_1), _169_ (ptl_xor2_1), _133_ (ptl_xor2_1), _157_
-(ptl_xor2_1), _155_ (ptl_xor2_1), _184_ (ptl_xor2_1), _140_ (ptl_xor2_1), _180_
-(ptl_xor2_1), _221_ (ptl_xor2_1), _227_ (ptl_xor2_1).
+Library instances kept: _177_ (sg1_nand2_1), _167_ (sg1_nand2_1), sg2_175_n1
+(sg2_nand2_1), sg2_175_n2 (sg2_nand2_1), sg2_175_n3 (sg2_nand2_1), sg2_175_x
+(sg2_nand2_1), _157_ (ptl_xor2_1), _142_ (ptl_xor2_1), _206_ (ptl_xor2_1), _120_
+(ptl_xor2_1), _153_ (ptl_xor2_1), _168_ (ptl_xor2_1), _134_ (ptl_xor2_1), _147_
+(ptl_xor2_1), _213_ (ptl_xor2_1), _207_ (ptl_xor2_1), _162_ (ptl_xor2_1), select10/_0_
+(tgmux2_1).
 
 The flow removed none of them. Every kept instance is in the routed netlist.
 
@@ -164,8 +166,8 @@ each cell's LEF size and count by ibsplitvt/block/area.py, and the two agree wit
 =======  ===============  ===============  ==============
 Build    Cell area (um2)  Core area (um2)  Die area (um2)
 =======  ===============  ===============  ==============
-all-kit  1784.2           3153.0           3669.9
-library  2160.8           4144.0           4721.8
+all-kit  1779.2           3128.0           3611.4
+library  2120.8           4028.9           4515.8
 =======  ===============  ===============  ==============
 
 Liberty cross-check
@@ -180,16 +182,16 @@ fit). The sums are compared below.
 ========  ===========  =======  ======  ===============  =========  ============  ============
 Instance  Cell         Arc      Output  Input slew (ps)  Load (fF)  OpenSTA (ps)  Liberty (ps)
 ========  ===========  =======  ======  ===============  =========  ============  ============
-_140_     ptl_xor2_1   B to X   fall    34.8             8.81       201.4         201.4
-_149_     xnor2_1      A to Y   rise    51.5             17.48      367.2         367.2
-_190_     xnor2_1      B to Y   fall    416.2            6.13       147.0         146.9
-_191_     sg1_nand2_1  B to Y   rise    102.3            1.69       79.6          79.6
-_192_     o21ai_0      B1 to Y  fall    61.7             1.60       65.2          65.1
-_194_     o21ai_0      A2 to Y  rise    70.0             2.49       141.3         141.3
+_122_     xnor2_1      B to Y   rise    28.3             11.30      248.8         248.8
+_134_     ptl_xor2_1   A to X   rise    290.9            16.30      269.7         269.7
+_176_     xnor2_1      B to Y   rise    150.7            6.13       158.5         158.5
+_177_     sg1_nand2_1  B to Y   fall    186.0            1.98       51.6          51.6
+_178_     o21ai_1      B1 to Y  rise    59.6             2.62       73.0          73.0
+_180_     o21ai_1      A2 to Y  fall    100.2            2.23       62.2          62.2
 ========  ===========  =======  ======  ===============  =========  ============  ============
 
-The cell delays sum to 1001.6 ps in OpenSTA and 1001.6 ps from the tables, a difference of
--0.00% against a limit of 1%.
+The cell delays sum to 863.7 ps in OpenSTA and 863.7 ps from the tables, a difference of
++0.00% against a limit of 1%.
 
 Gate-level simulation
 =====================
@@ -202,18 +204,18 @@ block`` fails on any mismatch.
 Stage times
 ===========
 
-Wall-clock seconds of each stage, with both builds running side by side on 6 cores.
+Wall-clock seconds of each stage, with both builds running side by side on 4 cores.
 
 =========  ===========  ===========
 Stage      All-kit (s)  Library (s)
 =========  ===========  ===========
-synth      10           9
-swap       -            4
-floorplan  13           13
-place      16           16
-cts        17           11
-route      69           73
-finish     20           19
-report     2            2
+synth      13           13
+swap       -            5
+floorplan  16           16
+place      20           21
+cts        21           14
+route      145          95
+finish     19           20
+report     3            2
 gatesim    -            3
 =========  ===========  ===========

@@ -552,4 +552,20 @@ characterisation showed the cases below.
      - The input inverters have a row of their own with standard nfets, and
        the gates and the output stage share the LVT row. The cell is 9 sites
        wide, 2.0 times mux2_1's area, inside the area goal.
+   * - Synthesis folds every half-word select of the CRC-16 RTL into the
+       logic around it and leaves no mux2 for tgmux2_1. A ``keep`` attribute
+       on the select's wire makes ABC build the logic a second time and leaves
+       the kept cells without a load.
+     - The RTL keeps bit 10's select in a module of its own, marked
+       ``keep_hierarchy``, which synthesises to one mux2_4. The swap step
+       tries it as tgmux2_1 and keeps it.
+   * - After that change, ``ibsplitvt block crc16`` at commit 4f95091 gave
+       the library build a worst setup path at ss of 5,445.8 ps, 248.4 ps
+       over the 5 ns clock, against a slack of 41.7 ps in the all-kit build.
+       The path runs from data[12] to crc[12] in both builds and holds no
+       library cell.
+     - Listed in signoff/pending. The swap step judges each swap before
+       placement, and the flow repairs timing at tt only, so placement alone
+       moves the ss figure by a few hundred ps. Keeping bit 11 instead gave
+       a slack of -62.7 ps. No constraint was eased.
 
