@@ -566,6 +566,5 @@ characterisation showed the cases below.
        library cell.
      - Listed in signoff/pending. The swap step judges each swap before
        placement, and the flow repairs timing at tt only, so placement alone
-       moves the ss figure by a few hundred ps. Keeping bit 11 instead gave
-       a slack of -62.7 ps. No constraint was eased.
+       moves the ss figure by a few hundred ps. No constraint was eased.
 
