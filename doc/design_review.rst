@@ -552,6 +552,15 @@ characterisation showed the cases below.
      - The input inverters have a row of their own with standard nfets, and
        the gates and the output stage share the LVT row. The cell is 9 sites
        wide, 2.0 times mux2_1's area, inside the area goal.
+   * - With 0.42 um pfets in the input inverters, the first extracted
+       characterisation gave A0 1.43 fF against mux2_1's 1.80 fF, under the
+       capacitance rule, and a slower edge from A0 of 0.65 times mux2_1's.
+       A0N rising through the input pfet set that edge.
+     - The input inverters' pfets are 0.63 um HVT devices. A0 is then within
+       the rule, and both slower edges meet the 0.55 target against mux2_1's
+       slower state. The threshold study (``python3 -m
+       ibsplitvt.char.thresholds``) shows the one LVT finger of the same
+       input capacitance to be slower and to leak three times as much.
    * - Synthesis folds every half-word select of the CRC-16 RTL into the
        logic around it and leaves no mux2 for tgmux2_1. A ``keep`` attribute
        on the select's wire makes ABC build the logic a second time and leaves
