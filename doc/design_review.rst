@@ -552,9 +552,10 @@ characterisation showed the cases below.
      - The input inverters have a row of their own with standard nfets, and
        the gates and the output stage share the LVT row. The cell is 9 sites
        wide, 2.0 times mux2_1's area, inside the area goal.
-   * - With 0.42 um pfets in the input inverters, the first extracted
-       characterisation gave A0 1.43 fF against mux2_1's 1.80 fF, under the
-       capacitance rule, and a slower edge from A0 of 0.65 times mux2_1's.
+   * - With 0.42 um pfets in the input inverters (the layout of commit
+       9139469), ``ibsplitvt char`` in a working copy gave A0 1.43 fF against
+       mux2_1's 1.80 fF, under the capacitance rule, and a slower edge from
+       A0 of 202.7 ps, 0.65 times mux2_1's 311.9 ps.
        A0N rising through the input pfet set that edge.
      - The input inverters' pfets are 0.63 um HVT devices. A0 is then within
        the rule, and both slower edges meet the 0.55 target against mux2_1's
