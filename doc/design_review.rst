@@ -577,4 +577,11 @@ characterisation showed the cases below.
      - Listed in signoff/pending. The swap step judges each swap before
        placement, and the flow repairs timing at tt only, so placement alone
        moves the ss figure by a few hundred ps. No constraint was eased.
+   * - With tgmux2_1 and mux2_1 added, the char stage of ``bash .ci/run``
+       under ``taskset -c 0,1`` took 1,829 s at commit 42eb335, and the whole
+       run 2,334 s, inside the specification's 60 minutes. Each of the two
+       cells takes 324 transients a corner, because every input of a mux has
+       two sensitising states, and its ss run alone took 570 s.
+     - A finding for the next design review, with the row of the char budget
+       in signoff/pending. No work was dropped from CI.
 
