@@ -1,6 +1,6 @@
 """Library cells"""
 
-from . import nand2, ptl, tgmux
+from . import gdi, nand2, ptl, tgmux
 
 # Library cells by name: (generator, keyword arguments)
 CELLS = {
@@ -8,6 +8,7 @@ CELLS = {
     "sg2_nand2_1": (nand2.draw, {"style": "sg2"}),
     "ptl_xor2_1": (ptl.draw, {}),
     "tgmux2_1": (tgmux.draw, {}),
+    "gdi_f1_1": (gdi.draw, {}),
 }
 
 
