@@ -585,3 +585,32 @@ characterisation showed the cases below.
      - A finding for the next design review, with the row of the char budget
        in signoff/pending. No work was dropped from CI.
 
+Found while drawing gdi_f1_1
+============================
+
+Drawing and extracting gdi_f1_1 with ``ibsplitvt build`` showed the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - The first drawn version had the architecture's first inverter (two
+       stacked nfets, later three) and four GDI pfet fingers. Its extracted
+       node carries more charge than the 0.5 fF of the schematic estimate, so
+       it falls more slowly, and a deck of our own on that netlist (not
+       committed) left under 5 mV over the 0.2 V limit at ss with three
+       stacked nfets.
+     - The first inverter has four stacked nfets under four 0.42 um LVT pfet
+       fingers, which raises its switching point, and the GDI pfet has five
+       fingers, which pulls the node lower. The cell is 9 sites wide. G drives
+       2.52 um of gate, and its datasheet says why it is over the
+       capacitance rule.
+   * - G's contact on the bar that joins the five G lines sat between two
+       lines 0.43 um apart, and the notches beside its pad broke poly.2.
+     - The contact stands on the far side of the bar from the pfets, so that
+       the lines end in the bar and no notch opens.
+   * - Every pfet of the cell is an LVT pfet, because the GDI pfet and the
+       first inverter need them and a row has one pfet flavour. Their off
+       current sets the leakage of every state.
+     - Listed with the measured figures in signoff/pending.
+
