@@ -1,0 +1,403 @@
+"""GDI degraded low"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# Import the package from this tree, so that a fault copy reads its own sources
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ibsplitvt.char.deck import statements  # noqa: E402
+
+CELL = "gdi_f1_1"
+SPICEINIT = "set num_threads=1\n"
+TIMEOUT_S = 600
+
+# P's falling edge: 50 ps from 80% to 20%, after the node has settled high
+SLEW_S = 50e-12
+EDGE_S = 0.5e-9
+
+# Samples after P crosses 50%
+SAMPLE_S = 1e-9
+STATIC_S = 10e-9
+LOAD_F = 5e-15
+
+# Largest difference between the operating point and the settled transient
+SAME_STATE_V = 0.01
+
+# Least node level before P falls, as a fraction of VDD
+RISEN = 0.9
+
+# Top-level nets of the cell's pins
+PINS = {"g": "g", "p": "p", "vgnd": "vgnd", "vnb": "vgnd", "vpb": "vpwr", "vpwr": "vpwr", "y": "y"}
+
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+VALUE = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")
+
+
+class BenchError(Exception):
+    """A netlist, run or reading that gives no figure."""
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    model: str
+    index: int
+
+    @property
+    def kind(self):
+        return "nfet" if "nfet" in self.model else "pfet"
+
+    def joins(self, net):
+        return net in (self.drain, self.source)
+
+    def other(self, net):
+        """The diffusion net across the device from net."""
+        return self.source if self.drain == net else self.drain
+
+
+@dataclass
+class Cell:
+    lines: list
+    start: int
+    end: int
+    ports: list
+    devices: list
+
+
+def read_cell(text, cell=CELL):
+    """The statements of a netlist, with the cell's ports and devices."""
+    try:
+        lines = statements(text)
+    except ValueError as error:
+        raise BenchError(f"the netlist is garbled: {error}") from None
+
+    # Find the cell
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
+              and line.split()[1] == cell]
+    if len(starts) != 1:
+        raise BenchError(f"the netlist holds {len(starts)} .subckt {cell}, not one")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if lines[index].split()[0].lower() == ".ends"]
+    if not ends:
+        raise BenchError(f".subckt {cell} has no .ends")
+    end = ends[0]
+
+    # Read every statement of its body
+    devices = []
+    for index in range(start + 1, end):
+        words = lines[index].split()
+        letter = words[0][0].upper()
+        if letter == "X" and len(words) >= 6 and re.match(r"sky130_fd_pr__[np]fet_", words[5]) \
+                and all("=" in word for word in words[6:]):
+            drain, gate, source = (word.lower() for word in words[1:4])
+            devices.append(Device(words[0], drain, gate, source, words[5], index))
+        elif letter in "CR" and len(words) >= 4 and VALUE.match(words[3]):
+            continue
+        else:
+            raise BenchError(f"can't read this line of {cell}: {lines[index]!r}")
+    return Cell(lines, start, end, lines[start].split()[2:], devices)
+
+
+def one(found, what):
+    if len(found) != 1:
+        listed = ", ".join(sorted(found)) or "none"
+        raise BenchError(f"{len(found)} nets are {what}, not one ({listed})")
+    return next(iter(found))
+
+
+def structure(cell):
+    """The GDI node, the first inverter's output and the half-keeper of the cell."""
+    nfets = [device for device in cell.devices if device.kind == "nfet"]
+    pfets = [device for device in cell.devices if device.kind == "pfet"]
+
+    # Find the node between the GDI nfet and pfets
+    below = {device.other("vgnd") for device in nfets if device.gate == "g" and device.joins("vgnd")}
+    above = {device.other("p") for device in pfets if device.gate == "g" and device.joins("p")}
+    node = one(below & above, "driven by both the GDI nfet (G, VGND) and the GDI pfets (G, P)")
+
+    # Find the first inverter's output
+    nb = one({device.other("vpwr") for device in pfets if device.gate == node and device.joins("vpwr")},
+             f"pulled up to VPWR by pfets gated by the node {node}")
+
+    # Find the keeper, in either terminal order
+    keepers = [device for device in nfets
+               if device.gate == nb and {device.drain, device.source} == {node, "vgnd"}]
+    if len(keepers) != 1:
+        raise BenchError(f"{len(keepers)} nfets gated by {nb} join the node {node} to VGND, "
+                         f"so the half-keeper is not exactly one device")
+    return node, nb, keepers[0]
+
+
+def probed(cell, name, node, nb, cut=None):
+    """The cell as a .subckt of another name, with the node and NB added to its ports."""
+    lines = list(cell.lines[cell.start:cell.end + 1])
+    ports = " ".join(cell.ports + [node, nb])
+    lines[0] = f".subckt {name} {ports}"
+    lines[-1] = f".ends {name}"
+    if cut is not None:
+        del lines[cut.index - cell.start]
+    return "\n".join(lines) + "\n"
+
+
+def instance(cell, name, node, nb):
+    """An instance line with every pin on its top-level net."""
+    nets = []
+    for port in cell.ports:
+        if port.lower() not in PINS:
+            raise BenchError(f"{CELL} has a port {port} that the bench does not drive")
+        nets.append(PINS[port.lower()])
+    return f"Xdut {' '.join(nets)} node nb {name}"
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    folder: Path
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def corner_from_environment():
+    name = environment("SIGNOFF_CORNER")
+    text = environment("SIGNOFF_VDD")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a number") from None
+    header = Path(environment("SIGNOFF_HEADER"))
+    if not header.is_file():
+        raise BenchError(f"no header {header}")
+    return Corner(name, vdd, header, Path(environment("SIGNOFF_DIR")))
+
+
+def stimulus(vdd):
+    ramp = SLEW_S / 0.6
+    return f"PWL(0 {vdd} {EDGE_S:.6g} {vdd} {EDGE_S + ramp:.6g} 0)"
+
+
+def switch_deck(corner, netlist, line):
+    # Drive the node from an ideal source, which overrides the GDI pair and the keeper, so
+    # nothing needs cutting and the first inverter keeps its extracted devices and load
+    vdd = corner.vdd
+    return f"""* {CELL} first inverter switching point at {corner.name}, written by benches/gdi_levels.py
+.include "{corner.header}"
+.include "{netlist}"
+Vpwr vpwr 0 {vdd}
+Vgnd vgnd 0 0
+Vg g 0 0
+Vp p 0 0
+Vnode node 0 0
+{line}
+Cload y 0 {LOAD_F:g}
+.control
+dc Vnode 0 {vdd} 0.5m
+meas dc switch_v find v(node) when v(nb)={vdd / 2} fall=1
+.endc
+.end
+"""
+
+
+def cut_deck(corner, netlist, line):
+    vdd = corner.vdd
+    return f"""* {CELL} node with the keeper cut at {corner.name}, written by benches/gdi_levels.py
+.include "{corner.header}"
+.include "{netlist}"
+Vpwr vpwr 0 {vdd}
+Vgnd vgnd 0 0
+Vg g 0 0
+Vp p 0 {stimulus(vdd)}
+{line}
+Cload y 0 {LOAD_F:g}
+.control
+tran 1p {EDGE_S + SAMPLE_S + 1e-9:.6g} 0 5p
+meas tran p_fall_s when v(p)={vdd / 2} fall=1
+let sample_s = p_fall_s + {SAMPLE_S:g}
+meas tran node_cut_v find v(node) at=$&sample_s
+meas tran node_high_v find v(node) at={EDGE_S:g}
+.endc
+.end
+"""
+
+
+def complete_deck(corner, netlist, line):
+    vdd = corner.vdd
+    return f"""* {CELL} node level with its keeper at {corner.name}, written by benches/gdi_levels.py
+.include "{corner.header}"
+.include "{netlist}"
+Vpwr vpwr 0 {vdd}
+Vgnd vgnd 0 0
+Vg g 0 0
+Vp p 0 {stimulus(vdd)}
+{line}
+Cload y 0 {LOAD_F:g}
+.control
+tran 1p {EDGE_S + STATIC_S + 1e-9:.6g} 0 5p
+meas tran p_fall_s when v(p)={vdd / 2} fall=1
+let static_s = p_fall_s + {STATIC_S:g}
+meas tran node_low_v find v(node) at=$&static_s
+meas tran nb_high_v find v(nb) at=$&static_s
+.endc
+.end
+"""
+
+
+def static_deck(corner, netlist, line):
+    # Read the static current from an operating point, because the transient's supply
+    # current at 10 ns carries nA of integration error against a few pA of leakage
+    vdd = corner.vdd
+    return f"""* {CELL} static current with G and P low at {corner.name}, written by benches/gdi_levels.py
+.include "{corner.header}"
+.include "{netlist}"
+Vpwr vpwr 0 {vdd}
+Vgnd vgnd 0 0
+Vg g 0 0
+Vp p 0 0
+{line}
+Cload y 0 {LOAD_F:g}
+.control
+op
+let op_node_v = v(node)
+let op_nb_v = v(nb)
+let op_supply_a = i(vpwr)
+print op_node_v op_nb_v op_supply_a
+.endc
+.end
+"""
+
+
+def readings(text, names, where):
+    """The named 'name = number' values of an ngspice log."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match and match[1].lower() in names:
+            found.setdefault(match[1].lower(), set()).add(match[2])
+    values = {}
+    for name in names:
+        texts = found.get(name)
+        if not texts:
+            raise BenchError(f"{where}: ngspice printed no {name}")
+        if len(texts) > 1:
+            raise BenchError(f"{where}: {name} was printed with {len(texts)} different values")
+        text = texts.pop()
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"{where}: {name} is {text!r}, not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: {name} is {text}")
+        values[name] = value
+    return values
+
+
+def simulate(folder, name, deck, names):
+    """Run one deck in its own folder, and read the named values."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=TIMEOUT_S, stdin=subprocess.DEVNULL,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode} (see {log})")
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.match(r"\s*error", line, re.I)]
+    if errors:
+        raise BenchError(f"{name}: ngspice reported {errors[0].strip()!r} (see {log})")
+    return readings(result.stdout, names, f"{name} (see {log})")
+
+
+def run(corner, netlist_path):
+    """Every figure of the bench at one corner."""
+    path = Path(netlist_path)
+    if not path.is_file():
+        raise BenchError(f"no netlist {path}")
+    cell = read_cell(path.read_text())
+    node, nb, keeper = structure(cell)
+    print(f"gdi_levels: {corner.name}, node {node}, first inverter output {nb}, cutting keeper "
+          f"{keeper.name} ({keeper.drain} {keeper.gate} {keeper.source})", file=sys.stderr)
+
+    # Write the complete and the keeperless copies
+    folder = corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    complete = folder / f"{CELL}_probed.spice"
+    keeperless = folder / f"{CELL}_keeperless.spice"
+    complete.write_text(f"* Written by benches/gdi_levels.py from {path}\n"
+                        + probed(cell, f"{CELL}_probed", node, nb))
+    keeperless.write_text(f"* Written by benches/gdi_levels.py from {path}, keeper {keeper.name} cut\n"
+                          + probed(cell, f"{CELL}_keeperless", node, nb, keeper))
+
+    # Simulate the three states
+    switch = simulate(folder, "switch", switch_deck(corner, complete,
+                                                    instance(cell, f"{CELL}_probed", node, nb)),
+                      ["switch_v"])
+    cut = simulate(folder, "cut", cut_deck(corner, keeperless,
+                                           instance(cell, f"{CELL}_keeperless", node, nb)),
+                   ["p_fall_s", "node_cut_v", "node_high_v"])
+    if cut["node_high_v"] < RISEN * corner.vdd:
+        raise BenchError(f"the node is at {cut['node_high_v']:.4g} V before P falls, so it never "
+                         f"rose and its low says nothing")
+    held = simulate(folder, "complete", complete_deck(corner, complete,
+                                                      instance(cell, f"{CELL}_probed", node, nb)),
+                    ["p_fall_s", "node_low_v", "nb_high_v"])
+    static = simulate(folder, "static", static_deck(corner, complete,
+                                                    instance(cell, f"{CELL}_probed", node, nb)),
+                      ["op_node_v", "op_nb_v", "op_supply_a"])
+
+    # Check that the operating point is the state that the transient reached
+    for level, settled in (("node", "node_low_v"), ("nb", "nb_high_v")):
+        if abs(static[f"op_{level}_v"] - held[settled]) > SAME_STATE_V:
+            raise BenchError(f"the operating point puts {level} at {static[f'op_{level}_v']:.4g} V, "
+                             f"and the transient {STATIC_S * 1e9:g} ns after P falls at "
+                             f"{held[settled]:.4g} V")
+
+    return {
+        "low_margin_v": switch["switch_v"] - cut["node_cut_v"],
+        "switch_v": switch["switch_v"],
+        "node_cut_v": cut["node_cut_v"],
+        "node_high_v": cut["node_high_v"],
+        "p_fall_ns": cut["p_fall_s"] * 1e9,
+        "sample_ns": (cut["p_fall_s"] + SAMPLE_S) * 1e9,
+        "node_low_v": held["node_low_v"],
+        "static_current_pa": -static["op_supply_a"] * 1e12,
+    }
+
+
+def main():
+    try:
+        corner = corner_from_environment()
+        figures = run(corner, environment("SIGNOFF_NETLIST"))
+    except BenchError as error:
+        print(f"gdi_levels: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
