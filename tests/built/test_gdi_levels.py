@@ -1,0 +1,175 @@
+"""gdi_f1_1 switching point and held low"""
+
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = ROOT / "benches" / "gdi_levels.py"
+NETLIST = ROOT / "build" / "extracted" / "gdi_f1_1.spice"
+CORNERS = {"tt": (1.8, 25), "ss": (1.6, 100)}
+
+loaded = importlib.util.spec_from_file_location("gdi_levels", SCRIPT)
+bench = importlib.util.module_from_spec(loaded)
+loaded.loader.exec_module(bench)
+
+# Saturation currents at |Vgs| = |Vds| = 1.8 V of one 0.42 um by 0.15 um device at tt and 25 C,
+# as in the architecture's threshold mapping (an ngspice operating point on the kit's models
+# gives 185.4 uA for nfet_01v8 and 75.9 uA for pfet_01v8)
+FINGER_UM = 0.42
+ION_N = 185e-6
+ION_P = 76e-6
+
+# Thresholds of the same devices at tt and 25 C, as ngspice reports them (@m...[vth]) from the
+# kit's BSIM4 models at |Vgs| = 1.8 V and |Vds| = 0.9 V, where the inverter's output sits
+VTN = 0.784
+VTP = 0.706
+
+# A doubled width of either device moves the switching point by 45 to 66 mV at tt, and the
+# square law leaves out the body effect in the stack (9 mV at four stacked nfets)
+WINDOW_V = 0.02
+HELD_LOW_V = 0.1
+
+FIGURE = re.compile(r"^([a-z_]\w*) = (\S+)$")
+
+
+def header(folder, corner):
+    """A header with the kit's section for the corner written out, because ngspice takes
+    several seconds to read the same section through .lib."""
+    vdd, temp = CORNERS[corner]
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    text = (models / "sky130.lib.spice").read_text()
+    match = re.search(rf"^\.lib {corner}\n(.*?)^\.endl {corner}$", text, re.M | re.S)
+    assert match, f"sky130.lib.spice has no section {corner}"
+    section = re.sub(r"^\.include (\S+)", lambda line: f'.include "{models / line[1]}"', match[1],
+                     flags=re.M)
+    path = folder / f"header_{corner}.spice"
+    path.write_text(f"* Written by tests/built/test_gdi_levels.py for {corner}\n{section}"
+                    f".option gmin=1e-15\n.temp {temp}\n.param vdd={vdd}\n")
+    return path
+
+
+def environment(folder, corner):
+    vdd, temp = CORNERS[corner]
+    return {"SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": corner, "SIGNOFF_VDD": str(vdd),
+            "SIGNOFF_TEMP": str(temp), "SIGNOFF_HEADER": str(header(folder, corner)),
+            "SIGNOFF_NETLIST": str(NETLIST), "SIGNOFF_DIR": str(folder / corner)}
+
+
+def run_bench(folder, corner):
+    """The figures that the bench prints at one corner."""
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, cwd=ROOT,
+                            env={**os.environ, **environment(folder, corner), "OMP_NUM_THREADS": "1"})
+    print(result.stderr.strip())
+    assert result.returncode == 0, f"gdi_levels failed at {corner}:\n{result.stderr}"
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"gdi_levels printed {line!r} at {corner}"
+        figures[match[1]] = float(match[2])
+    print(f"{corner}: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
+    return figures
+
+
+@pytest.fixture(scope="module")
+def cell():
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run ibsplitvt build --all")
+    return bench.read_cell(NETLIST.read_text())
+
+
+@pytest.fixture(scope="module")
+def figures(cell, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gdi_levels")
+    return {corner: run_bench(folder, corner) for corner in CORNERS}
+
+
+def width(cell, device):
+    words = [word for word in cell.lines[device.index].split() if word.startswith("w=")]
+    assert len(words) == 1, f"{device.name} has no single w="
+    return float(words[0][2:])
+
+
+def first_inverter(cell):
+    """The nfets of the first inverter's stack, from NB down to VGND, and its pfets."""
+    node, nb, _ = bench.structure(cell)
+    nfets = [device for device in cell.devices if device.kind == "nfet" and device.gate == node]
+    chain, net = [], nb
+    while net != "vgnd":
+        step = [device for device in nfets if device.joins(net) and device not in chain]
+        assert len(step) == 1, f"the first inverter's nfets are not one series chain at {net}"
+        chain.append(step[0])
+        net = step[0].other(net)
+    assert len(chain) == len(nfets), "the first inverter has nfets off its stack"
+    pfets = [device for device in cell.devices if device.kind == "pfet" and device.gate == node
+             and {device.drain, device.source} == {nb, "vpwr"}]
+    return chain, pfets
+
+
+def estimate(cell, vdd=1.8):
+    """Switching point from the square law, I = Ion (Vov / (VDD - Vt))^2 for each device.
+
+    The stack is one device of its fingers' series width and the pfets one of their summed
+    width, so kn (Vin - VTN) ^ 2 = kp (VDD - Vin - VTP) ^ 2 gives
+    Vin = (sqrt(kp) (VDD - VTP) + sqrt(kn) VTN) / (sqrt(kn) + sqrt(kp))."""
+    chain, pfets = first_inverter(cell)
+    series = 1 / sum(FINGER_UM / width(cell, device) for device in chain)
+    parallel = sum(width(cell, device) / FINGER_UM for device in pfets)
+    kn = ION_N * series / (vdd - VTN) ** 2
+    kp = ION_P * parallel / (vdd - VTP) ** 2
+    print(f"stack of {len(chain)} nfets ({series:.3f} of one finger), {len(pfets)} pfets "
+          f"({parallel:.2f} fingers): kn {kn * 1e6:.1f} uA/V^2, kp {kp * 1e6:.1f} uA/V^2")
+    return (math.sqrt(kp) * (vdd - VTP) + math.sqrt(kn) * VTN) / (math.sqrt(kn) + math.sqrt(kp))
+
+
+def widened(cell, devices):
+    """The cell's netlist with the given devices at twice their width."""
+    lines = list(cell.lines)
+    for device in devices:
+        lines[device.index] = re.sub(r"\bw=(\S+)", lambda match: f"w={2 * float(match[1]):g}",
+                                     lines[device.index])
+    return bench.read_cell("\n".join(lines) + "\n")
+
+
+def switching_point(folder, cell, name):
+    """The bench's switching point of a netlist at tt."""
+    node, nb, _ = bench.structure(cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{name}.spice"
+    netlist.write_text(f"* Written by tests/built/test_gdi_levels.py\n"
+                       + bench.probed(cell, "gdi_f1_1_probed", node, nb))
+    corner = bench.Corner("tt", 1.8, header(folder, "tt"), folder)
+    deck = bench.switch_deck(corner, netlist, bench.instance(cell, "gdi_f1_1_probed", node, nb))
+    return bench.simulate(folder, name, deck, ["switch_v"])["switch_v"]
+
+
+def test_switching_point_matches_the_square_law(cell, figures):
+    expected = estimate(cell)
+    measured = figures["tt"]["switch_v"]
+    print(f"tt switching point: bench {measured:.4f} V, hand estimate {expected:.4f} V")
+    assert abs(measured - expected) <= WINDOW_V
+
+
+def test_window_catches_a_doubled_current(cell, tmp_path):
+    expected = estimate(cell)
+    chain, pfets = first_inverter(cell)
+    for name, devices in (("pfets", pfets), ("stack", chain)):
+        moved = switching_point(tmp_path / name, widened(cell, devices), name)
+        print(f"tt switching point with the {name} doubled: {moved:.4f} V, "
+              f"{(moved - expected) * 1e3:+.1f} mV from the estimate")
+        assert abs(moved - expected) > WINDOW_V
+
+
+def test_complete_cell_holds_the_node_low_at_ss(figures):
+    ss = figures["ss"]
+    print(f"ss: node {ss['node_high_v']:.3f} V before P falls, {ss['node_cut_v']:.3f} V 1 ns after "
+          f"with the keeper cut, {ss['node_low_v']:.2e} V 10 ns after with it, "
+          f"{ss['static_current_pa']:.1f} pA from VPWR")
+    assert ss["node_high_v"] > 0.9 * CORNERS["ss"][0]
+    assert ss["node_low_v"] < HELD_LOW_V

@@ -1,0 +1,265 @@
+"""GDI degraded-low bench"""
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "gdi_levels.py"
+loaded = importlib.util.spec_from_file_location("gdi_levels", SCRIPT)
+bench = importlib.util.module_from_spec(loaded)
+loaded.loader.exec_module(bench)
+
+STANDIN = Path(__file__).resolve().parent / "cases" / "gdi" / "gdi_f1_1_standin.spice"
+NODE = "a_454_50#"
+NB = "a_112_302#"
+KEEPER = "X11 a_454_50# a_112_302# VGND VNB"
+SWAPPED = "X11 VGND a_112_302# a_454_50# VNB"
+OUTPUT = "X6 Y a_112_302# VGND VNB"
+
+
+@pytest.fixture
+def netlist():
+    return STANDIN.read_text()
+
+
+def keeper_of(text):
+    return bench.structure(bench.read_cell(text))
+
+
+def test_finds_node_inverter_output_and_keeper(netlist):
+    node, nb, keeper = keeper_of(netlist)
+    print(f"node {node}, first inverter output {nb}, keeper {keeper.name}")
+    assert (node, nb, keeper.name) == (NODE, NB, "X11")
+
+
+def test_keeper_matches_with_drain_and_source_swapped(netlist):
+    assert KEEPER in netlist
+    _, _, keeper = keeper_of(netlist.replace(KEEPER, SWAPPED))
+    assert keeper.name == "X11"
+
+
+def test_no_keeper_fails(netlist):
+    moved = netlist.replace(KEEPER, "X11 a_454_50# a_112_302# VPWR VNB")
+    with pytest.raises(bench.BenchError, match="0 nfets gated by"):
+        keeper_of(moved)
+
+
+def test_keeper_of_another_gate_is_no_keeper(netlist):
+    with pytest.raises(bench.BenchError, match="0 nfets gated by"):
+        keeper_of(netlist.replace(KEEPER, "X11 a_454_50# G VGND VNB"))
+
+
+def test_two_keepers_fail(netlist):
+    doubled = netlist.replace(".ends", f"{SWAPPED.replace('X11', 'X19')} sky130_fd_pr__nfet_01v8 "
+                                       "w=0.42 l=0.15\n.ends")
+    with pytest.raises(bench.BenchError, match="2 nfets gated by"):
+        keeper_of(doubled)
+
+
+def test_node_without_gdi_nfet_fails(netlist):
+    broken = netlist.replace("X8 VGND G a_454_50#", "X8 VGND G a_1_1#")
+    with pytest.raises(bench.BenchError, match="0 nets are driven by both"):
+        keeper_of(broken)
+
+
+def test_node_is_found_in_any_case(netlist):
+    node, _, keeper = keeper_of(netlist.replace("a_454_50#", "N"))
+    assert node == "n" and keeper.name == "X11"
+
+
+def test_cut_copy_lacks_only_the_keeper(netlist):
+    cell = bench.read_cell(netlist)
+    node, nb, keeper = bench.structure(cell)
+    complete = bench.probed(cell, "gdi_f1_1_probed", node, nb)
+    keeperless = bench.probed(cell, "gdi_f1_1_keeperless", node, nb, keeper)
+    assert complete.splitlines()[0] == f".subckt gdi_f1_1_probed G P VGND VNB VPB VPWR Y {NODE} {NB}"
+    assert keeperless.splitlines()[-1] == ".ends gdi_f1_1_keeperless"
+    assert set(complete.splitlines()[1:-1]) - set(keeperless.splitlines()[1:-1]) \
+        == {keeper.name + " " + KEEPER.split(" ", 1)[1] + " sky130_fd_pr__nfet_01v8 ad=0.1113 "
+            "pd=1.37 as=0.1113 ps=1.37 w=0.42 l=0.15"}
+    assert len(keeperless.splitlines()) == len(complete.splitlines()) - 1
+
+
+def test_keeper_on_a_continuation_line_is_cut_whole(netlist):
+    split = netlist.replace(KEEPER, KEEPER + "\n+")
+    cell = bench.read_cell(split)
+    node, nb, keeper = bench.structure(cell)
+    keeperless = bench.probed(cell, "gdi_f1_1_keeperless", node, nb, keeper)
+    assert "X11 " not in keeperless and "\n+" not in keeperless
+
+
+def test_instance_puts_pins_on_their_nets(netlist):
+    cell = bench.read_cell(netlist)
+    line = bench.instance(cell, "gdi_f1_1_probed", NODE, NB)
+    assert line == "Xdut g p vgnd vgnd vpwr vpwr y node nb gdi_f1_1_probed"
+
+
+def test_unknown_port_fails(netlist):
+    cell = bench.read_cell(netlist.replace("VPWR Y\n", "VPWR Y EXTRA\n", 1))
+    with pytest.raises(bench.BenchError, match="port EXTRA"):
+        bench.instance(cell, "gdi_f1_1_probed", NODE, NB)
+
+
+@pytest.mark.parametrize("garbled", [
+    "X5 a_83_315# a_454_50#",
+    "X5 a_83_315# a_454_50# a_112_302# VNB sky130_fd_pr__nfet_01v8 w=0.42 l",
+    "X5 a_83_315# a_454_50# a_112_302# VNB some_subcircuit w=0.42 l=0.15",
+    "Cw9 a_454_50# VGND two",
+    "M5 a_83_315# a_454_50# a_112_302# VNB nmos",
+])
+def test_garbled_line_fails(netlist, garbled):
+    lines = netlist.splitlines()
+    lines.insert(3, garbled)
+    with pytest.raises(bench.BenchError, match="can't read this line"):
+        bench.read_cell("\n".join(lines))
+
+
+def test_stray_continuation_fails():
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.read_cell("+ w=0.42\n.subckt gdi_f1_1 G P VGND VNB VPB VPWR Y\n.ends\n")
+
+
+def test_missing_cell_fails(netlist):
+    with pytest.raises(bench.BenchError, match="0 .subckt gdi_f1_1"):
+        bench.read_cell(netlist.replace("gdi_f1_1", "gdi_f1_2"))
+
+
+def test_cell_without_ends_fails(netlist):
+    with pytest.raises(bench.BenchError, match="no .ends"):
+        bench.read_cell(netlist.replace(".ends gdi_f1_1", ""))
+
+
+def signoff_environment(tmp_path, netlist=None):
+    header = tmp_path / "header.spice"
+    header.write_text("* made up for a test\n")
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_DIR": str(tmp_path / "run")}
+    if netlist is not None:
+        environment["SIGNOFF_NETLIST"] = str(netlist)
+    return environment
+
+
+def run_script(environment):
+    clean = {name: value for name, value in os.environ.items()
+             if not name.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                          env={**clean, **environment})
+
+
+def test_missing_netlist_variable_fails(tmp_path):
+    result = run_script(signoff_environment(tmp_path))
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "SIGNOFF_NETLIST is not set" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_netlist_file_fails(tmp_path):
+    result = run_script(signoff_environment(tmp_path, tmp_path / "absent.spice"))
+    print(result.stderr)
+    assert result.returncode != 0 and "no netlist" in result.stderr
+
+
+def test_garbled_netlist_fails_before_any_run(tmp_path, netlist):
+    garbled = tmp_path / "cells.spice"
+    garbled.write_text(netlist.replace(KEEPER, "X11 a_454_50#"))
+    result = run_script(signoff_environment(tmp_path, garbled))
+    print(result.stderr)
+    assert result.returncode != 0 and "can't read this line" in result.stderr
+
+
+def test_garbled_vdd_fails(tmp_path):
+    environment = signoff_environment(tmp_path, STANDIN)
+    environment["SIGNOFF_VDD"] = "1.8V"
+    result = run_script(environment)
+    assert result.returncode != 0 and "SIGNOFF_VDD" in result.stderr
+
+
+LOG = """Circuit: * gdi_f1_1 node with the keeper cut at tt
+p_fall_s            =  5.416665e-10
+node_cut_v          =  7.570890e-01
+"""
+
+
+def test_reads_measurements():
+    values = bench.readings(LOG, ["p_fall_s", "node_cut_v"], "cut")
+    assert values == {"p_fall_s": pytest.approx(5.416665e-10), "node_cut_v": pytest.approx(0.757089)}
+
+
+def test_missing_measurement_fails():
+    with pytest.raises(bench.BenchError, match="printed no node_high_v"):
+        bench.readings(LOG, ["p_fall_s", "node_high_v"], "cut")
+
+
+@pytest.mark.parametrize("value", ["failed", "nan", "inf", "7.57e-01V"])
+def test_garbled_measurement_fails(value):
+    with pytest.raises(bench.BenchError, match="node_cut_v"):
+        bench.readings(LOG.replace("7.570890e-01", value), ["node_cut_v"], "cut")
+
+
+def test_measurement_printed_twice_differently_fails():
+    with pytest.raises(bench.BenchError, match="2 different values"):
+        bench.readings(LOG + "node_cut_v = 0.5\n", ["node_cut_v"], "cut")
+
+
+def completed(stdout, code=0, stderr=""):
+    return subprocess.CompletedProcess(["ngspice"], code, stdout, stderr)
+
+
+def test_ngspice_missing_fails(tmp_path, monkeypatch):
+    def absent(*args, **kwargs):
+        raise FileNotFoundError("ngspice")
+    monkeypatch.setattr(bench.subprocess, "run", absent)
+    with pytest.raises(bench.BenchError, match="not on the PATH"):
+        bench.simulate(tmp_path, "cut", "* deck\n.end\n", ["node_cut_v"])
+
+
+def test_ngspice_timeout_fails(tmp_path, monkeypatch):
+    def late(*args, **kwargs):
+        raise subprocess.TimeoutExpired("ngspice", bench.TIMEOUT_S)
+    monkeypatch.setattr(bench.subprocess, "run", late)
+    with pytest.raises(bench.BenchError, match="ran past"):
+        bench.simulate(tmp_path, "cut", "* deck\n.end\n", ["node_cut_v"])
+
+
+def test_ngspice_exit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: completed(LOG, 1))
+    with pytest.raises(bench.BenchError, match="exited 1"):
+        bench.simulate(tmp_path, "cut", "* deck\n.end\n", ["node_cut_v"])
+
+
+def test_ngspice_error_line_fails(tmp_path, monkeypatch):
+    text = LOG + "Error: measure  node_high_v  :  out of interval\n"
+    monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: completed(text))
+    with pytest.raises(bench.BenchError, match="reported 'Error: measure"):
+        bench.simulate(tmp_path, "cut", "* deck\n.end\n", ["node_cut_v"])
+
+
+def test_simulate_writes_one_thread_spiceinit(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: completed(LOG))
+    values = bench.simulate(tmp_path, "cut", "* deck\n.end\n", ["node_cut_v"])
+    assert values == {"node_cut_v": pytest.approx(0.757089)}
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
+    assert (tmp_path / "cut.log").read_text() == LOG
+
+
+def test_stimulus_has_a_50_ps_slew():
+    words = bench.stimulus(1.8).strip("PWL()").split()
+    ramp = float(words[4]) - float(words[2])
+    assert ramp * 0.6 == pytest.approx(50e-12)
+    assert words[1] == words[3] == "1.8" and words[5] == "0"
+
+
+def test_decks_sample_one_ns_after_p_and_ten_ns_for_the_static_state(tmp_path):
+    corner = bench.Corner("tt", 1.8, tmp_path / "header.spice", tmp_path)
+    cut = bench.cut_deck(corner, tmp_path / "keeperless.spice", "Xdut")
+    held = bench.complete_deck(corner, tmp_path / "probed.spice", "Xdut")
+    assert "let sample_s = p_fall_s + 1e-09" in cut and "when v(p)=0.9 fall=1" in cut
+    assert "let static_s = p_fall_s + 1e-08" in held
+    for deck in (cut, held, bench.switch_deck(corner, tmp_path / "p.spice", "Xdut"),
+                 bench.static_deck(corner, tmp_path / "p.spice", "Xdut")):
+        assert deck.startswith("* gdi_f1_1 ") and deck.rstrip().endswith(".end")
