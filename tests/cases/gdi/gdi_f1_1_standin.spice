@@ -1,4 +1,4 @@
-* Generated from the gdi_f1_1 schematic as a stand-in for its extraction: devices renumbered and shuffled, drain and source swapped at random, internal nets renamed, ad/as/pd/ps of an unshared diffusion, 2 fF from the GDI node and 0.5 fF from the first inverter's output to VGND
+* Generated from the gdi_f1_1 schematic (five GDI pfets, four stacked nfets in the first inverter) as a stand-in for its extraction: devices renumbered and shuffled, drain and source swapped at random, internal nets renamed, ad/as/pd/ps of an unshared diffusion, 2 fF from the GDI node and 0.5 fF from the first inverter's output to VGND
 .subckt gdi_f1_1 G P VGND VNB VPB VPWR Y
 X0 a_112_302# a_454_50# VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.1113 pd=1.37 as=0.1113 ps=1.37 w=0.42 l=0.15
 X1 P G a_454_50# VPB sky130_fd_pr__pfet_01v8 ad=0.1113 pd=1.37 as=0.1113 ps=1.37 w=0.42 l=0.15
