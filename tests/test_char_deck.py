@@ -293,3 +293,13 @@ def test_deck_reads_back():
 def test_window_measured_drive():
     settle = 6 * 5e3 * (0.01e-12 + 3e-15)
     assert deck.window(0.05, 0.01, "ss", ohms=5e3) == pytest.approx(2 * 0.05e-9 / 0.6 + settle)
+
+
+@pytest.mark.parametrize("key, side, g_level", [("c1_00", (0, 0), 0.0), ("c1_10", (1, 0), 1.8)])
+def test_gdi_p_capacitance_holds_g(key, side, g_level):
+    gdi = CELLS["gdi_f1_1"]
+    lines = deck.point_lines(session(gdi, TT, []), Point(key, 1, side, 0.05, 0, open_outputs=True))
+    found = measures(lines)
+    assert f"alterparam lo_g = {g_level}" in lines and f"alterparam hi_g = {g_level}" in lines
+    assert "alterparam lo_p = 0.0" in lines and "alterparam hi_p = 1.8" in lines
+    assert "q1_vp" in found and "q2_vp" in found and "d1_y" not in found

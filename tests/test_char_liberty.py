@@ -10,6 +10,7 @@ from ibsplitvt.char.logic import CELLS, Cell
 
 SG1, SG2 = CELLS["sg1_nand2_1"], CELLS["sg2_nand2_1"]
 MUX = CELLS["tgmux2_1"]
+GDI = CELLS["gdi_f1_1"]
 XOR2 = Cell("xor2_test", (("A",), ("B",)), {"X": "A^B"})
 SMALL = (Path(__file__).parent / "cases" / "nand2_small.lib").read_text()
 
@@ -455,3 +456,19 @@ def test_verilog_mux_specify_lines():
                        "if (!A0&A1) (S => X)", "if (A0&!A1) (S => X)"]
     assert "    assign X = (A0&!S) | (A1&S);" in lines
     assert "    input A0;" in lines and "    input A1;" in lines and "    input S;" in lines
+
+
+def test_gdi_p_capacitance_of_its_worst_state():
+    result = hand_result(GDI)
+    result["capacitance"]["P"] = {"rise": 0.0286, "fall": 0.0070, "side": [0, 0],
+                                  "states": {"00": {"rise": 0.0286, "fall": 0.0070},
+                                             "10": {"rise": 0.0012, "fall": 0.0012}}}
+    cell = written(result).one("cell", "gdi_f1_1")
+    pin = cell.one("pin", "P")
+    print(f"P: {pin.attribute('capacitance')} pF")
+    assert float(pin.attribute("capacitance")) == pytest.approx(0.0178)
+    assert float(pin.attribute("rise_capacitance")) == 0.0286
+    assert float(pin.attribute("fall_capacitance")) == 0.007
+    output = cell.one("pin", "Y")
+    assert output.attribute("function") == "!G&P"
+    assert float(output.attribute("max_capacitance")) == 0.1694

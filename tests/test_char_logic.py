@@ -2,8 +2,8 @@
 
 import pytest
 
-from ibsplitvt.char.logic import (CELLS, MUX2_KIT, NAND2_KIT, REFERENCE, Cell, LogicError,
-                                  evaluate)
+from ibsplitvt.char.logic import (AND2B_KIT, CELLS, MUX2_KIT, NAND2_KIT, REFERENCE,
+                                  SAME_FUNCTION, Cell, LogicError, evaluate, kits)
 
 SG1, SG2 = CELLS["sg1_nand2_1"], CELLS["sg2_nand2_1"]
 MUX, MUX_KIT = CELLS["tgmux2_1"], CELLS[MUX2_KIT]
@@ -188,3 +188,38 @@ def test_mux_when_holds_only_in_its_state():
         holds = [other for other in MUX.states()
                  if evaluate(MUX.when(state), MUX.pins(other))]
         assert holds == [state]
+
+
+# GDI cell and its two kit cells
+
+GDI, AND2B = CELLS["gdi_f1_1"], CELLS[AND2B_KIT]
+
+
+def test_gdi_reads_its_function():
+    print(f"gdi_f1_1: Y over states {[GDI.value('Y', state) for state in GDI.states()]}")
+    assert [GDI.value("Y", state) for state in GDI.states()] == [0, 1, 0, 0]
+    assert [AND2B.value("X", state) for state in AND2B.states()] == [0, 1, 0, 0]
+    assert AND2B.outputs == {"X": "(!A_N&B)"}
+
+
+def test_gdi_compares_with_nand2_1_and_and2b_1():
+    assert REFERENCE["gdi_f1_1"] == NAND2_KIT
+    assert SAME_FUNCTION["gdi_f1_1"] == AND2B_KIT
+    assert kits("gdi_f1_1") == [NAND2_KIT, AND2B_KIT]
+    assert kits("tgmux2_1") == [MUX2_KIT]
+    assert AND2B.reference and not GDI.reference
+    assert GDI.groups == (("G",), ("P",)) and AND2B.groups == (("A_N",), ("B",))
+
+
+def test_gdi_max_capacitance_is_and2b_1_tt_figure():
+    assert GDI.max_capacitance == AND2B.max_capacitance == 0.1694
+
+
+def test_gdi_arcs():
+    assert GDI.arcs("Y") == [(0, (0, 1), "negative_unate"), (1, (0, 0), "positive_unate")]
+    assert GDI.diffusion == ("P",) and AND2B.diffusion == ()
+
+
+def test_diffusion_pin_must_be_an_input():
+    with pytest.raises(LogicError, match="diffusion pin C is no input"):
+        Cell("bad", (("A",), ("B",)), {"Y": "A&B"}, diffusion=("C",)).check()

@@ -11,6 +11,7 @@ from ibsplitvt.char.run import CharError
 
 SG1, SG2 = CELLS["sg1_nand2_1"], CELLS["sg2_nand2_1"]
 MUX = CELLS["tgmux2_1"]
+GDI = CELLS["gdi_f1_1"]
 XOR2 = Cell("xor2_test", (("A",), ("B",)), {"X": "A^B"})
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ibsplitvt.limits.toml"
 
@@ -232,6 +233,68 @@ def test_capacitances_not_positive(name, value, message):
     points["c0" if name.endswith("a") else "c1"][name] = value
     with pytest.raises(CharError, match=message):
         run.capacitances(SG1, points, 1.8)
+
+
+# Diffusion pin capacitance
+
+def test_gdi_capacitance_sides():
+    assert run.capacitance_sides(GDI, 0) == [(0, 1)]
+    assert run.capacitance_sides(GDI, 1) == [(0, 0), (1, 0)]
+
+
+def test_gdi_static_points_take_p_in_both_states_of_g():
+    points = run.static_points(GDI)
+    assert [(point.key, point.side, point.open_outputs) for point in points] == [
+        ("c0", (0, 1), True), ("c1_00", (0, 0), True), ("c1_10", (1, 0), True),
+        ("p0", (0, 1), False), ("p1", (0, 0), False)]
+
+
+def gdi_points(low, high):
+    """Charges of P's two states: G low gives low fC, G high gives high fC, on both edges."""
+    return {"c0": {"q1_vg": -5.4e-15, "q2_vg": 5.4e-15},
+            "c1_00": {"q1_vp": -low * 1e-15, "q2_vp": low * 1e-15},
+            "c1_10": {"q1_vp": -high * 1e-15, "q2_vp": high * 1e-15}}
+
+
+@pytest.mark.parametrize("low, high, side", [(36.0, 1.8, [0, 0]), (1.8, 36.0, [1, 0])])
+def test_gdi_p_takes_the_greater_state(low, high, side):
+    found = run.capacitances(GDI, gdi_points(low, high), 1.8)
+    print(f"P with G low {low} fC, G high {high} fC: {found['P']}")
+    assert found["P"]["side"] == side
+    assert found["P"]["rise"] == pytest.approx(max(low, high) / 1.8 * 1e-3)
+    assert found["P"]["states"]["00"]["fall"] == pytest.approx(low / 1.8 * 1e-3)
+    assert found["P"]["states"]["10"]["fall"] == pytest.approx(high / 1.8 * 1e-3)
+    assert found["G"] == pytest.approx({"rise": 0.003, "fall": 0.003})
+
+
+def test_gdi_p_state_missing_fails():
+    points = gdi_points(36.0, 1.8)
+    del points["c1_10"]
+    with pytest.raises(CharError, match="c1_10 is missing"):
+        run.capacitances(GDI, points, 1.8)
+
+
+@pytest.mark.parametrize("states, state", [
+    ({"00": {"rise": 0.020, "fall": 0.007}, "10": {"rise": 0.001, "fall": 0.001}}, "00"),
+    ({"10": {"rise": 0.001, "fall": 0.001}, "00": {"rise": 0.020, "fall": 0.007}}, "00"),
+    ({"00": {"rise": 0.001, "fall": 0.002}, "10": {"rise": 0.002, "fall": 0.0015}}, "10"),
+    ({"10": {"rise": 0.002, "fall": 0.0015}, "00": {"rise": 0.001, "fall": 0.002}}, "10"),
+])
+def test_worst_state_in_both_orders(states, state):
+    assert run.worst_state(states, "case")[0] == state
+
+
+@pytest.mark.parametrize("states, message", [
+    ({}, "no states"),
+    ({"00": {"rise": 0.001}}, "no fall figure"),
+    ({"00": {"rise": "0.001", "fall": 0.001}}, "no rise figure"),
+    ({"00": {"rise": float("nan"), "fall": 0.001}}, "no rise figure"),
+    ({"00": {"rise": True, "fall": 0.001}}, "no rise figure"),
+    ({"00": None}, "no rise and fall"),
+])
+def test_worst_state_refuses_garbled_input(states, message):
+    with pytest.raises(CharError, match=message):
+        run.worst_state(states, "case")
 
 
 def test_capacitances_missing_point():

@@ -90,12 +90,14 @@ class Cell:
     """A combinational cell: input groups that switch together, and output functions.
 
     A group of more than one pin is an SG2 pair, whose members always carry the same
-    value."""
+    value. A diffusion pin feeds device sources rather than gates, so its capacitance is
+    measured in every state of the other inputs."""
     name: str
     groups: tuple
     outputs: dict = field(hash=False)
     max_capacitance: float = 0.1666
     reference: bool = False
+    diffusion: tuple = ()
 
     @property
     def inputs(self):
@@ -147,6 +149,9 @@ class Cell:
         for output in self.outputs:
             for state in self.states():
                 self.value(output, state)
+        for pin in self.diffusion:
+            if pin not in pins:
+                raise LogicError(f"{self.name}: diffusion pin {pin} is no input")
         reached = {index for output in self.outputs for index, _, _ in self.arcs(output)}
         for index, group in enumerate(self.groups):
             if index not in reached:
@@ -157,6 +162,7 @@ class Cell:
 NAND2_KIT = "sky130_fd_sc_hd__nand2_1"
 XOR2_KIT = "sky130_fd_sc_hd__xor2_1"
 MUX2_KIT = "sky130_fd_sc_hd__mux2_1"
+AND2B_KIT = "sky130_fd_sc_hd__and2b_1"
 
 # Function as the kit's Liberty writes it
 MUX2 = "(A0&!S) | (A1&S)"
@@ -175,8 +181,23 @@ CELLS = {
     # max_capacitance of X in the kit's tt Liberty of mux2_1 (0.173045 pF)
     "tgmux2_1": Cell("tgmux2_1", MUX2_GROUPS, {"X": MUX2}, max_capacitance=0.1730),
     MUX2_KIT: Cell(MUX2_KIT, MUX2_GROUPS, {"X": MUX2}, max_capacitance=0.1730, reference=True),
+
+    # max_capacitance of X in the kit's tt Liberty of and2b_1 (0.169383 pF), the cell that
+    # gdi_f1_1 takes the place of in a block
+    "gdi_f1_1": Cell("gdi_f1_1", (("G",), ("P",)), {"Y": "!G&P"}, max_capacitance=0.1694,
+                     diffusion=("P",)),
+    AND2B_KIT: Cell(AND2B_KIT, (("A_N",), ("B",)), {"X": "(!A_N&B)"}, max_capacitance=0.1694,
+                    reference=True),
 }
 
-# Kit cell that each library cell is compared with
+# Kit cell that each library cell is sized against
 REFERENCE = {"sg1_nand2_1": NAND2_KIT, "sg2_nand2_1": NAND2_KIT, "ptl_xor2_1": XOR2_KIT,
-             "tgmux2_1": MUX2_KIT}
+             "tgmux2_1": MUX2_KIT, "gdi_f1_1": NAND2_KIT}
+
+# Kit cell of the same function, where the reference has another
+SAME_FUNCTION = {"gdi_f1_1": AND2B_KIT}
+
+
+def kits(name):
+    """Every kit cell that a library cell is compared with, its reference first."""
+    return [REFERENCE[name], *([SAME_FUNCTION[name]] if name in SAME_FUNCTION else [])]

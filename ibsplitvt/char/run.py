@@ -70,10 +70,25 @@ def sides(cell, group):
     return found
 
 
+def capacitance_sides(cell, group):
+    """States of the other inputs in which a group's capacitance is measured: the first
+    sensitising state, or every state for a group with a diffusion pin."""
+    if not any(pin in cell.diffusion for pin in cell.groups[group]):
+        return [first_side(cell, group)]
+    return [state for state in cell.states() if not state[group]]
+
+
+def capacitance_key(cell, group, side):
+    if any(pin in cell.diffusion for pin in cell.groups[group]):
+        return f"c{group}_{tag(side)}"
+    return f"c{group}"
+
+
 def static_points(cell):
     """Pin capacitance with the outputs open, and a drive probe at the largest load."""
-    points = [Point(f"c{group}", group, first_side(cell, group), deck.DATASHEET_SLEW, 0,
-                    open_outputs=True) for group in range(len(cell.groups))]
+    points = [Point(capacitance_key(cell, group, side), group, side, deck.DATASHEET_SLEW, 0,
+                    open_outputs=True)
+              for group in range(len(cell.groups)) for side in capacitance_sides(cell, group)]
     points += [Point(f"p{group}", group, first_side(cell, group), deck.DATASHEET_SLEW,
                      cell.max_capacitance) for group in range(len(cell.groups))]
     return points
@@ -204,18 +219,48 @@ def figure(values, name, where):
     return values[name]
 
 
+def worst_state(states, where):
+    """The state whose capacitance (mean of rise and fall) is the greater, of
+    {state tag: {"rise": pF, "fall": pF}}: (tag, entry)."""
+    if not states:
+        raise CharError(f"{where}: no states to pick the worst capacitance from")
+    for name, entry in states.items():
+        if not isinstance(entry, dict):
+            raise CharError(f"{where}: state {name} has no rise and fall figures")
+        for edge in ("rise", "fall"):
+            value = entry.get(edge)
+            if (isinstance(value, bool) or not isinstance(value, (int, float))
+                    or not math.isfinite(value)):
+                raise CharError(f"{where}: state {name} has no {edge} figure: {value!r}")
+    return max(states.items(), key=lambda item: pin_capacitance(item[1]))
+
+
 def capacitances(cell, points, vdd):
+    """Capacitance of every pin, {pin: {"rise", "fall"}} in pF. A diffusion pin gives the
+    figures of its worst state, and also names that state ("side") and keeps every state's
+    figures ("states")."""
     found = {}
     for group, pins in enumerate(cell.groups):
-        where = f"{cell.name}, point c{group}"
-        values = figure(points, f"c{group}", cell.name)
+        measured = {}
+        for side in capacitance_sides(cell, group):
+            key = capacitance_key(cell, group, side)
+            where = f"{cell.name}, point {key}"
+            values = figure(points, key, cell.name)
+            for pin in pins:
+                name = deck.source(pin)
+                entry = {"rise": -figure(values, f"q1_{name}", where) / vdd * 1e12,
+                         "fall": figure(values, f"q2_{name}", where) / vdd * 1e12}
+                for edge, value in entry.items():
+                    if value <= 0:
+                        raise CharError(f"{cell.name}: {pin} {edge} capacitance is {value} pF")
+                measured.setdefault(pin, {})[tag(side)] = entry
         for pin in pins:
-            name = deck.source(pin)
-            found[pin] = {"rise": -figure(values, f"q1_{name}", where) / vdd * 1e12,
-                          "fall": figure(values, f"q2_{name}", where) / vdd * 1e12}
-            for edge, value in found[pin].items():
-                if value <= 0:
-                    raise CharError(f"{cell.name}: {pin} {edge} capacitance is {value} pF")
+            if pin not in cell.diffusion:
+                found[pin] = measured[pin][tag(first_side(cell, group))]
+                continue
+            state, entry = worst_state(measured[pin], f"{cell.name} {pin}")
+            found[pin] = {**entry, "side": [int(digit) for digit in state],
+                          "states": measured[pin]}
     return found
 
 
