@@ -274,8 +274,8 @@ def xor_result(name, delays, leakage=None):
 def test_target_takes_the_slower_state_in_either_order(order):
     own = xor_result("ptl_xor2_1", [((0, 0), 0.100), ((0, 1), 0.150)][::order])
     kit = xor_result("sky130_fd_sc_hd__xor2_1", [((0, 0), 0.200), ((0, 1), 0.180)][::order])
-    lines = datasheet.target_section(CELLS["ptl_xor2_1"], CELLS["sky130_fd_sc_hd__xor2_1"],
-                                     {"tt": own}, {"tt": kit})
+    kits = [datasheet.Kit(CELLS["sky130_fd_sc_hd__xor2_1"], {"tt": kit}, 8.7584)]
+    lines = datasheet.target_section(CELLS["ptl_xor2_1"], kits, {"tt": own})
     table = "\n".join(lines)
     assert "150.0" in table and "200.0" in table and "0.750" in table
 
@@ -315,7 +315,8 @@ def mux_result(delays, leakage=None):
 
 
 def mux_targets(own, kit):
-    lines = datasheet.target_section(MUX, MUX_KIT, {"tt": own}, {"tt": kit})
+    lines = datasheet.target_section(MUX, [datasheet.Kit(MUX_KIT, {"tt": kit}, 11.2608)],
+                                     {"tt": own})
     print("\n".join(lines))
     return "\n".join(lines)
 
@@ -639,3 +640,177 @@ def test_views_without_a_study_table_fail(tmp_path):
     with pytest.raises(run.CharError, match="tgmux2_1_thresholds.csv is missing"):
         views.study(tmp_path / "build", "tgmux2_1")
     assert views.study(tmp_path / "build", "sg1_nand2_1") is None
+
+
+# GDI cell beside two kit cells
+
+GDI, AND2B = CELLS["gdi_f1_1"], CELLS["sky130_fd_sc_hd__and2b_1"]
+GDI_SCHEMATIC = CASES / "gdi_f1_1.cdl"
+GDI_LEVELS = {"tt": {"margin": 0.251, "current": 0.0488, "netlist": "layout"}}
+
+
+def render_gdi(own=None, and2b=None, levels=GDI_LEVELS):
+    return datasheet.write(GDI, {"tt": own or result("gdi_f1_1")}, CELLS[NAND2_KIT],
+                           {"tt": result(NAND2_KIT)}, area=22.5216, reference_area=KIT_AREA,
+                           schematic=GDI_SCHEMATIC, command="ibsplitvt char gdi_f1_1 --corner tt",
+                           commit="0000000",
+                           others=[(AND2B, {"tt": and2b or result(AND2B.name)}, 7.5072)],
+                           levels=levels)
+
+
+def test_gdi_datasheet_places_both_kit_cells():
+    text = render_gdi()
+    flat = " ".join(text.split())
+    print(text)
+    assert "sky130_fd_sc_hd__nand2_1's A and B stand beside G and P" in flat
+    assert "It has another function (``Y = !(A&B)``)" in flat
+    assert "sky130_fd_sc_hd__and2b_1's A_N and B stand beside G and P" in flat
+    assert "It has the same function (``X = (!A_N&B)``)" in flat
+    assert "five LVT pfet fingers" in flat and "four stacked nfets" in flat
+    assert "G drives 2.52 um of gate" in flat
+    pins = [row for row in rows(text, "tt") if row[1] in ("G", "P (G = 0)")]
+    assert pins[0] == ["tt", "G", "3.01", "A", "2.48", "1.21", "A_N", "1.81", "1.67"]
+    assert pins[1][:3] == ["tt", "P (G = 0)", "17.82"]
+    assert "17.82 fF with G = 0 against 1.18 fF with G = 1 at tt" in flat
+    assert "They set no delay target for gdi_f1_1." in flat
+
+
+def test_gdi_datasheet_says_p_is_a_diffusion_input():
+    flat = " ".join(render_gdi().split())
+    assert "Diffusion input =============== P is a diffusion input." in flat
+    assert "Drive P from a strong cell and keep its net short" in flat
+    assert "The charge that P takes from its driver is not in this figure" in flat
+
+
+def test_gdi_leakage_target_against_both_kit_cells():
+    text = render_gdi()
+    own = max(result("gdi_f1_1")["leakage"]["1e-15"].values())
+    for kit in (NAND2_KIT, AND2B.name):
+        base = max(result(kit)["leakage"]["1e-15"].values())
+        label = kit.removeprefix("sky130_fd_sc_hd__")
+        row = [line for line in text.splitlines()
+               if line.startswith(f"Worst-state leakage against {label}  ")][0].split("  ")
+        row = [cell.strip() for cell in row if cell.strip()]
+        print(row)
+        assert row[3] == datasheet.close(own / base)
+        assert row[-1] == ("met" if own / base <= 5 else "missed")
+
+
+@pytest.mark.parametrize("margin, verdict", [(0.1999, "missed"), (0.2, "met")])
+def test_gdi_margin_limit(margin, verdict):
+    text = render_gdi(levels={"tt": {"margin": margin, "current": 0.05, "netlist": "layout"}})
+    found = [line.split() for line in text.splitlines() if line.startswith("tt  ")
+             and line.split()[1] == f"{margin:.3f}"]
+    assert found == [["tt", f"{margin:.3f}", verdict, "0.05"]]
+
+
+@pytest.mark.parametrize("levels, message", [
+    (None, "gdi_f1_1 has no node levels"),
+    ({}, "node levels has no 'tt'"),
+    ({"tt": {"current": 0.05, "netlist": "layout"}}, "has no 'margin'"),
+    ({"tt": {"margin": "0.25", "current": 0.05, "netlist": "layout"}}, "not a number"),
+])
+def test_gdi_without_levels_fails(levels, message):
+    with pytest.raises(DatasheetError, match=message):
+        render_gdi(levels=levels)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda entry: entry.pop("states"), "no 'states'"),
+    (lambda entry: entry["states"].pop("10"), "not taken in every state"),
+    (lambda entry: entry.update(side=[1, 0]), "not the greater"),
+    (lambda entry: entry.update(side=[1, 1]), "was not measured"),
+    (lambda entry: entry["states"]["10"].update(fall=None), "not a number"),
+])
+def test_gdi_garbled_diffusion_states_fail(damage, message):
+    own = result("gdi_f1_1")
+    damage(own["capacitance"]["P"])
+    with pytest.raises(DatasheetError, match=message):
+        render_gdi(own=own)
+
+
+def test_gdi_gate_within_the_rule_gives_no_gate_reason():
+    own = result("gdi_f1_1")
+    own["capacitance"]["G"] = copy.deepcopy(result(NAND2_KIT)["capacitance"]["A"])
+    flat = " ".join(render_gdi(own=own).split())
+    assert "These inputs are over the rule: P at tt" in flat
+    assert "G drives the GDI nfet" not in flat
+    assert "P is a diffusion input, and the rule is written for gates." in flat
+
+
+def test_gdi_miss_without_its_own_reason_fails(monkeypatch):
+    monkeypatch.setitem(datasheet.CAPACITANCE_REASONS, "gdi_f1_1",
+                        {"G": datasheet.gdi_gate_reason})
+    with pytest.raises(DatasheetError, match=r"P at tt \(17.82 fF.* miss the capacitance rule"):
+        render_gdi()
+
+
+def test_gdi_kit_cell_without_the_corner_fails():
+    with pytest.raises(DatasheetError, match="sky130_fd_sc_hd__and2b_1 has no results at tt"):
+        datasheet.write(GDI, {"tt": result("gdi_f1_1")}, CELLS[NAND2_KIT],
+                        {"tt": result(NAND2_KIT)}, area=22.5, reference_area=KIT_AREA,
+                        schematic=GDI_SCHEMATIC, command="c", commit="0",
+                        others=[(AND2B, {}, 7.5072)], levels=GDI_LEVELS)
+
+
+def test_gdi_datasheet_renders_without_warnings():
+    core = pytest.importorskip("docutils.core")
+    core.publish_doctree(render_gdi(), settings_overrides={"halt_level": 2, "report_level": 2})
+
+
+def test_same_function():
+    assert datasheet.same_function(GDI, AND2B)
+    assert not datasheet.same_function(GDI, CELLS[NAND2_KIT])
+    assert not datasheet.same_function(MUX, CELLS[NAND2_KIT])
+
+
+def test_char_extracts_both_kit_cells_and_measures_the_levels(monkeypatch, tmp_path):
+    from ibsplitvt.char import views
+
+    calls = []
+    monkeypatch.setattr(views.run, "sources", lambda *args: None)
+    monkeypatch.setattr(views, "extract", lambda names, *args: calls.append(("extract", names)))
+    monkeypatch.setattr(views.run, "characterise",
+                        lambda names, *args, **kwargs: calls.append(("char", names)))
+    monkeypatch.setattr(views.levels, "measure",
+                        lambda names, corners, *args: calls.append(("levels", names, corners)))
+    monkeypatch.setattr(views, "write_views", lambda names, *args: calls.append(("views", names)))
+    views.build(["gdi_f1_1"], ["tt", "ss"], tmp_path / "build", tmp_path / "pdk", "sky130A",
+                "signoff/ibsplitvt.toml")
+    print(calls)
+    assert calls == [("extract", [AND2B.name, NAND2_KIT]),
+                     ("char", ["gdi_f1_1", AND2B.name, NAND2_KIT]),
+                     ("levels", ["gdi_f1_1"], ["tt", "ss"]), ("views", ["gdi_f1_1"])]
+
+
+def test_views_without_levels_fail(tmp_path):
+    from ibsplitvt.char import levels, run
+
+    with pytest.raises(run.CharError, match="values.csv is missing"):
+        levels.read(levels.table(tmp_path / "build"), "gdi_f1_1", ["tt"])
+
+
+def test_gdi_energy_with_the_driver_of_p():
+    text = render_gdi()
+    own, kit = result("gdi_f1_1"), result(AND2B.name)
+
+    def energy(data, cell, pin, state):
+        item = [entry for entry in data["datasheet"]
+                if entry["group"] == 1 and entry["name"] == "5fF"][0]
+        entry = data["capacitance"][pin]
+        rise = entry["states"][state]["rise"] if state else entry["rise"]
+        return datasheet.input_energy(cell, item) + rise * data["vdd"] ** 2
+
+    value, base = energy(own, GDI, "P", "00"), energy(kit, AND2B, "B", None)
+    row = [line.split() for line in text.splitlines()
+           if line.split()[:2] == ["tt", "P"] and len(line.split()) == 7][-1]
+    print(row)
+    assert row[2] == datasheet.fj(value) and row[5] == datasheet.fj(base)
+    assert row[6] == datasheet.times(value / base)
+
+
+def test_gdi_energy_of_p_without_its_state_fails():
+    own = result("gdi_f1_1")
+    del own["capacitance"]["P"]["states"]["00"]["rise"]
+    with pytest.raises(DatasheetError, match="capacitance P states 00 has no 'rise'|no 'rise'"):
+        render_gdi(own=own)

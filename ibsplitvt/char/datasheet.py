@@ -1,13 +1,15 @@
 """Cell datasheets"""
 
+import itertools
 import math
 import textwrap
 from pathlib import Path
+from typing import NamedTuple
 
 from . import thresholds
 from .deck import statements
 from .liberty import capacitance
-from .logic import tag as state_tag
+from .logic import evaluate, tag as state_tag
 from .measured import MeasureError, extremes
 from .run import CharError
 
@@ -31,6 +33,50 @@ THRESHOLDS = (("high-Vt (HVT)", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_0
 VT = {model: name.split()[-1].strip("()")
       for name, nfet, pfet in THRESHOLDS for model in (nfet, pfet)}
 
+
+def gdi_description(cell, schematic):
+    """gdi_f1_1's design, with its device counts read from the schematic."""
+    found = devices(cell, schematic)
+    gdi = [entry for entry in found if entry[2] == "G"]
+    node = {terminal for entry in gdi for terminal in (entry[1], entry[3])} - {"G", "P", "VGND"}
+    if len(node) != 1:
+        raise DatasheetError(f"{schematic}: the devices gated by G don't share one node")
+    node = node.pop()
+    first = [entry for entry in found if entry[2] == node]
+    pfets = [entry for entry in gdi if "pfet" in entry[5]]
+    stack = [entry for entry in first if "nfet" in entry[5]]
+    fingers = [entry for entry in first if "pfet" in entry[5]]
+    if not pfets or not stack or not fingers:
+        raise DatasheetError(f"{schematic}: can't find the GDI pfets and the first inverter")
+    gate = sum(entry[6] for entry in gdi)
+    widths = sorted({f"{entry[6]:.2f}" for entry in pfets + fingers})
+    return (
+        "gdi_f1_1 is an AND with one inverted input (``Y = !G & P``), built as a modified "
+        "gate-diffusion-input (GDI) F1 cell. G gates an nfet with its source on VGND and "
+        f"{words(len(pfets))} LVT pfet fingers with their sources on P, and every body is tied "
+        f"to its rail. While G is high the nfet pulls the node {node} to VGND, and while G is "
+        f"low the pfets pass P to {node}. A pfet passes a low only down to a degraded level "
+        "near its threshold, so the first inverter has a high switching point, with "
+        f"{words(len(stack))} stacked nfets against {words(len(fingers))} LVT pfet fingers. "
+        f"An nfet half-keeper, gated by the first inverter's output, then pulls {node} the rest "
+        "of the way to VGND, and a second inverter drives Y. G drives "
+        f"{gate:.2f} um of gate, and every GDI and first-inverter pfet finger is "
+        f"{' or '.join(widths)} um wide.")
+
+
+def gdi_gate_reason(cell, schematic):
+    gate = sum(entry[6] for entry in devices(cell, schematic) if entry[2] == "G")
+    return (f"G drives the GDI nfet and every GDI pfet finger, {gate:.2f} um of gate against "
+            "the 1.65 um of nand2_1's A. The pfet width is set by the degraded-low margin of "
+            f"at least {LOW_MARGIN} V and by P pulling the node high against the half-keeper at "
+            "every corner, so G can't be lighter.")
+
+
+def words(count):
+    names = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight")
+    return names[count] if count < len(names) else str(count)
+
+
 DESCRIPTIONS = {
     "sg1_nand2_1": (
         "sg1_nand2_1 is a two-input NAND (``Y = !(A & B)``) built as an SG1 split gate. "
@@ -48,6 +94,7 @@ DESCRIPTIONS = {
         "buffered B, and the XNOR node beside it, and cross-coupled HVT keepers pull "
         "whichever node is high to VPWR. A split-Vt inverter (LVT nfet, HVT pfet) restores X "
         "from the XNOR node."),
+    "gdi_f1_1": gdi_description,
     "tgmux2_1": (
         "tgmux2_1 is a two-input multiplexer (``X = S ? A1 : A0``) built from transmission "
         "gates. Inverters of the kit's HVT pair make A0N, A1N and SN, so that every input pin "
@@ -74,6 +121,14 @@ CAPACITANCE_REASONS = {
         "the 1.68 um of mux2_1's S, but through shorter wiring and without the Miller charge of "
         "mux2_1's stacked devices. Widening the S inverter or the gates to reach the figure "
         "would add energy, and the slower edge from S already meets its target."),
+    "gdi_f1_1": {
+        "G": gdi_gate_reason,
+        "P": ("P is a diffusion input, and the rule is written for gates. With G low its "
+              "driver charges the node and the first inverter's gates through the GDI pfets, "
+              "and on its rising edge it also carries the current that the half-keeper sinks "
+              "until the first inverter switches, which is most of the rising figure. "
+              "nand2_1's B drives two gates only."),
+    },
 }
 
 # Delay targets at tt, 5 fF and 50 ps: (input, output edge or "slower", largest ratio)
@@ -85,7 +140,32 @@ TARGETS = {
 }
 
 # Pass-transistor cells, whose worst-state leakage at tt is held against the kit cell's
-LEAKAGE_TARGETS = ("ptl_xor2_1", "tgmux2_1")
+LEAKAGE_TARGETS = ("ptl_xor2_1", "tgmux2_1", "gdi_f1_1")
+
+# What a user of a diffusion input must know
+DIFFUSION = {
+    "gdi_f1_1": (
+        "P is a diffusion input. It feeds the sources of the GDI pfets, so while G is low "
+        "the driver of P charges the node and the first inverter's gates through them, and "
+        "pulls the node up against the half-keeper. The arcs from P are characterised behind "
+        "the same ideal ramp as every other pin. A weak driver on P sees the node's charge and "
+        "the keeper's pull, and its edge slows, so the delay from P in a real block is longer "
+        "than the Liberty table gives at the same input slew. Drive P from a strong cell and "
+        "keep its net short, or re-time the path with the driver and gdi_f1_1 simulated "
+        "together."),
+}
+
+# Cells whose datasheet gives the node levels of a bench, and the least margin
+LEVELS = {"gdi_f1_1": "gdi_levels"}
+LOW_MARGIN = 0.2
+KIT_PREFIX = "sky130_fd_sc_hd__"
+
+
+class Kit(NamedTuple):
+    """A kit cell that the datasheet places the cell beside."""
+    cell: object
+    results: dict
+    area: float
 
 
 class DatasheetError(CharError):
@@ -356,6 +436,74 @@ def matching(cell, reference):
             "order.")
 
 
+def short(name):
+    return name.removeprefix(KIT_PREFIX)
+
+
+def same_function(cell, kit):
+    """True when the kit cell's outputs follow the cell's over every input state, with the
+    inputs matched in group order."""
+    if len(cell.groups) != len(kit.groups) or len(cell.outputs) != len(kit.outputs):
+        return False
+    for state in itertools.product((0, 1), repeat=len(cell.groups)):
+        own = [evaluate(function, cell.pins(state)) for function in cell.outputs.values()]
+        theirs = [evaluate(function, kit.pins(state)) for function in kit.outputs.values()]
+        if own != theirs:
+            return False
+    return True
+
+
+def beside(cell, kit, first):
+    """How one of several kit cells stands beside the cell."""
+    own = [cell.label(group) for group in cell.groups]
+    theirs = [kit.label(group) for group in kit.groups]
+    function = " = ".join([*kit.outputs, next(iter(kit.outputs.values()))])
+    text = (f"{kit.name}'s {' and '.join(theirs)} stand beside {' and '.join(own)}, in that "
+            "order. ")
+    if same_function(cell, kit):
+        text += f"It has the same function (``{function}``)"
+    else:
+        text += (f"It has another function (``{function}``), so its figures are a reference "
+                 "for size and drive only")
+    if first:
+        text += f", and it is the kit cell that the architecture sizes {cell.name} against."
+    else:
+        text += "."
+    return text
+
+
+def diffusion_section(cell):
+    if not cell.diffusion:
+        return []
+    return heading("Diffusion input") + paragraph(DIFFUSION[cell.name])
+
+
+def levels_section(cell, results, levels):
+    if cell.name not in LEVELS:
+        return []
+    lines = heading("Node levels")
+    bench = LEVELS[cell.name]
+    rows, kinds = [], set()
+    for corner in results:
+        figures = need(levels, corner, f"{cell.name} node levels")
+        where = f"{cell.name} node levels at {corner}"
+        margin = number(need(figures, "margin", where), f"{where} margin")
+        current = number(need(figures, "current", where), f"{where} current")
+        kinds.add(need(figures, "netlist", where))
+        rows.append([corner, f"{margin:.3f}", "met" if margin >= LOW_MARGIN else "missed",
+                     f"{current:.3g}"])
+    lines += paragraph(
+        "With G low and P falling, the GDI pfets pull the node down only to a degraded low "
+        "near their threshold, raised further by their bodies on VPWR. The bench "
+        f"benches/{bench}.sp cuts the half-keeper, samples the node 1 ns after P crosses 50%, "
+        "and gives the margin between the first inverter's switching point and that level, "
+        f"which must be at least {LOW_MARGIN} V at every corner "
+        f"({citation('Sizing and comparison')}). It also gives the static supply current of "
+        "the complete cell in that state after 10 ns. ``ibsplitvt char`` runs the bench again "
+        f"with ``signoff sim`` on the {' and '.join(sorted(kinds))} netlist.")
+    return lines + table(["Corner", "Margin (V)", "Result", "Static current (nA)"], rows)
+
+
 def mapping_section():
     lines = heading("Threshold mapping")
     lines += paragraph("SKY130 has no high-Vt nfet, so the two thresholds of the split-gate "
@@ -375,16 +523,63 @@ def schematic_section(cell, schematic):
                          rows)
 
 
-def area_section(cell, reference, area, reference_area):
-    share = ratio(area, reference_area, "area")
+def area_section(cell, kits, area):
     lines = heading("Area")
-    return lines + paragraph(
-        f"{cell.name} covers {area:.2f} um2 and {reference.name} {reference_area:.2f} um2, "
-        f"a ratio of {times(share)}. The architecture's target is at most {AREA_TARGET} times "
-        f"({citation('Sizing and comparison')}).")
+    if len(kits) == 1:
+        share = ratio(area, kits[0].area, "area")
+        text = (f"{cell.name} covers {area:.2f} um2 and {kits[0].cell.name} "
+                f"{kits[0].area:.2f} um2, a ratio of {times(share)}.")
+    else:
+        text = f"{cell.name} covers {area:.2f} um2."
+        for kit in kits:
+            share = ratio(area, kit.area, f"area against {kit.cell.name}")
+            text += f" {kit.cell.name} covers {kit.area:.2f} um2, a ratio of {times(share)}."
+    text += (f" The architecture's target is at most {AREA_TARGET} times "
+             f"({citation('Sizing and comparison')}).")
+    return lines + paragraph(text)
 
 
-def capacitance_section(cell, reference, results, reference_results):
+def kit_columns(kits, unit=""):
+    """Column titles of the kit figures and ratios, generic for one kit."""
+    if len(kits) == 1:
+        return [f"Kit{unit}", "Ratio"]
+    return [title for kit in kits for title in (f"{short(kit.cell.name)}{unit}", "Ratio")]
+
+
+def capacitance_label(cell, result, group, where):
+    """A pin's label, with the state it was taken in for a diffusion pin."""
+    pins = cell.groups[group]
+    label = " + ".join(pins) if len(pins) > 1 else pins[0]
+    if len(pins) == 1 and pins[0] in cell.diffusion:
+        side = need(need(need(result, "capacitance", where), pins[0], f"{where} capacitance"),
+                    "side", f"{where} capacitance {pins[0]}")
+        label += f" ({side_label(cell, group, side)})"
+    return label
+
+
+def diffusion_states(cell, result, pin, where):
+    """Every measured state of a diffusion pin: {side tuple: pF}, and the reported side."""
+    entry = need(need(result, "capacitance", where), pin, f"{where} capacitance")
+    states = need(entry, "states", f"{where} capacitance {pin}")
+    if not isinstance(states, dict) or len(states) < 2:
+        raise DatasheetError(f"{where} capacitance {pin} was not taken in every state")
+    found = {}
+    for name, figures in states.items():
+        here = f"{where} capacitance {pin} in state {name}"
+        found[tuple(int(digit) for digit in name)] = capacitance(
+            {edge: number(need(figures, edge, here), f"{here} {edge}") for edge in EDGES})
+    side = tuple(need(entry, "side", f"{where} capacitance {pin}"))
+    if side not in found:
+        raise DatasheetError(f"{where} capacitance {pin} names state {side}, which was not "
+                             "measured")
+    if max(found.values()) > found[side]:
+        raise DatasheetError(f"{where} capacitance {pin} reports state {side}, which is not "
+                             "the greater")
+    return found, side
+
+
+def capacitance_section(cell, kits, results, schematic):
+    reference = kits[0].cell
     pairs = any(len(group) > 1 for group in cell.groups)
     lines = heading("Pin capacitance")
     text = ("Pin capacitance is charge over swing, the mean of the rising and the falling "
@@ -394,60 +589,129 @@ def capacitance_section(cell, reference, results, reference_results):
                  "which is what a net that drives both members sees. The ratio is taken on the "
                  "pair. ")
     text += (f"The architecture's rule is that each logical input is within "
-             f"{round((CAPACITANCE_RULE - 1) * 100)}% of the kit cell's pin.")
+             f"{round((CAPACITANCE_RULE - 1) * 100)}% of the kit cell's pin")
+    text += "." if len(kits) == 1 else f", against {reference.name}."
     lines += paragraph(text)
 
     rows, over, under = [], [], []
     for corner, result in results.items():
-        kit = reference_results[corner]
-        where, kit_where = f"{cell.name} at {corner}", f"{reference.name} at {corner}"
+        where = f"{cell.name} at {corner}"
         for group, pins in enumerate(cell.groups):
-            kit_label = reference.label(reference.groups[group])
-            base = group_capacitance(reference, kit, group, kit_where)
             if len(pins) > 1:
                 for pin in pins:
-                    rows.append([corner, pin, ff(pin_capacitance(result, pin, where)), "", "", ""])
+                    rows.append([corner, pin, ff(pin_capacitance(result, pin, where))]
+                                + [""] * (3 * len(kits)))
             value = group_capacitance(cell, result, group, where)
-            share = ratio(value, base, f"{where} capacitance of {cell.label(pins)}")
-            label = " + ".join(pins) if len(pins) > 1 else pins[0]
-            rows.append([corner, label, ff(value), kit_label, ff(base), times(share)])
-            entry = (f"{cell.label(pins)} at {corner} ({ff(value)} fF, {times(share)} "
-                     f"times {kit_label})")
-            if share > CAPACITANCE_RULE:
-                over.append(entry)
-            elif share < 2 - CAPACITANCE_RULE:
-                under.append(entry)
-    lines += table(["Corner", "Pin", "Cell (fF)", "Kit pin", "Kit (fF)", "Ratio"], rows)
+            row = [corner, capacitance_label(cell, result, group, where), ff(value)]
+            for index, kit in enumerate(kits):
+                kit_label = kit.cell.label(kit.cell.groups[group])
+                base = group_capacitance(kit.cell, kit.results[corner], group,
+                                         f"{kit.cell.name} at {corner}")
+                share = ratio(value, base, f"{where} capacitance of {cell.label(pins)}")
+                row += [kit_label, ff(base), times(share)]
+                if index:
+                    continue
+                entry = (f"{cell.label(pins)} at {corner} ({ff(value)} fF, {times(share)} "
+                         f"times {kit_label})")
+                if share > CAPACITANCE_RULE:
+                    over.append((cell.label(pins), entry))
+                elif share < 2 - CAPACITANCE_RULE:
+                    under.append((cell.label(pins), entry))
+            rows.append(row)
+    header = ["Corner", "Pin", "Cell (fF)"]
+    if len(kits) == 1:
+        header += ["Kit pin", "Kit (fF)", "Ratio"]
+    else:
+        for kit in kits:
+            header += [f"{short(kit.cell.name)} pin", "(fF)", "Ratio"]
+    lines += table(header, rows)
+    lines += diffusion_capacitance(cell, results)
 
     if not over and not under:
         return lines + paragraph("Every input is within the rule at every corner.")
     text = ""
     if over:
-        text += f"These inputs are over the rule: {', '.join(over)}. "
+        text += f"These inputs are over the rule: {', '.join(entry for _, entry in over)}. "
     if under:
-        text += f"These inputs are under it: {', '.join(under)}. "
-    if cell.name not in CAPACITANCE_REASONS:
-        raise DatasheetError(f"{cell.name}: {', '.join(over + under)} miss the capacitance "
-                             "rule, and CAPACITANCE_REASONS in ibsplitvt/char/datasheet.py "
-                             "gives no reason")
-    return lines + paragraph(text + CAPACITANCE_REASONS[cell.name])
+        text += f"These inputs are under it: {', '.join(entry for _, entry in under)}. "
+    return lines + paragraph(text + capacitance_reason(cell, schematic, over + under))
 
 
-def load_label(own, theirs, name, where):
+def capacitance_reason(cell, schematic, misses):
+    """The written reason for the inputs that miss the rule, of [(input, entry)]: one for the
+    cell, or one for each input that misses it."""
+    reason = CAPACITANCE_REASONS.get(cell.name)
+    labels = list(dict.fromkeys(label for label, _ in misses))
+    if isinstance(reason, dict):
+        unexplained = [entry for label, entry in misses if label not in reason]
+        if not unexplained:
+            return " ".join(reason[label](cell, schematic) if callable(reason[label])
+                            else reason[label] for label in labels)
+    elif reason:
+        return reason
+    else:
+        unexplained = [entry for _, entry in misses]
+    raise DatasheetError(f"{cell.name}: {', '.join(unexplained)} miss the capacitance rule, "
+                         "and CAPACITANCE_REASONS in ibsplitvt/char/datasheet.py gives no reason")
+
+
+def diffusion_capacitance(cell, results):
+    """The figures of a diffusion pin in each state, and which one is reported."""
+    lines = []
+    for group, pins in enumerate(cell.groups):
+        for pin in pins:
+            if pin not in cell.diffusion:
+                continue
+            parts = []
+            for corner, result in results.items():
+                found, side = diffusion_states(cell, result, pin, f"{cell.name} at {corner}")
+                others = [f"{ff(value)} fF with {side_label(cell, group, state)}"
+                          for state, value in found.items() if state != side]
+                parts.append(f"{ff(found[side])} fF with {side_label(cell, group, side)} "
+                             f"against {' and '.join(others)} at {corner}")
+            lines += paragraph(
+                f"{pin} is a diffusion input, so its capacitance depends on the other inputs. "
+                f"It was measured in each of their states, and the table and the Liberty give "
+                f"the greater: {'; '.join(parts)}.")
+    return lines
+
+
+def load_label(own, kits, name, where):
+    """The load of a row; the fo4 load differs between the cells."""
     if name == "fo4":
-        return f"fo4 ({ff(own['load'])} fF, kit {ff(theirs['load'])} fF)"
-    if abs(own["load"] - theirs["load"]) > 1e-12:
-        raise DatasheetError(f"{where}: the {name} point has a different load in the kit cell")
+        if len(kits) == 1:
+            return f"fo4 ({ff(own['load'])} fF, kit {ff(kits[0][1]['load'])} fF)"
+        loads = ", ".join(f"{short(kit.name)} {ff(item['load'])} fF" for kit, item in kits)
+        return f"fo4 ({ff(own['load'])} fF, {loads})"
+    for kit, item in kits:
+        if abs(own["load"] - item["load"]) > 1e-12:
+            raise DatasheetError(f"{where}: the {name} point has a different load in "
+                                 f"{kit.name}")
     return f"{own['load'] * 1000:g} fF"
 
 
-def timing_section(cell, reference, results, reference_results):
+def kit_point(cell, kit, corner, group, name, side, states):
+    """The kit cell's datasheet point beside one of the cell's."""
+    return point(kit.cell, kit.results[corner], group, name, f"{kit.cell.name} at {corner}",
+                 side if len(states) > 1 else None)
+
+
+def timing_section(cell, kits, results):
     several = len(cell.outputs) > 1
     lines = heading("Delay and output slew")
+    loads = "both fo4 loads" if len(kits) == 1 else "every fo4 load"
     text = (f"The tables give delay and output slew at {SLEW * 1000:g} ps input slew and loads "
             "of 1, 5 and 20 fF, and at equal fan-out (fo4), where each cell drives four times "
-            "its own input capacitance. The Load column gives both fo4 loads. Edges are those "
+            f"its own input capacitance. The Load column gives {loads}. Edges are those "
             "of the output, and the ratio is this cell's figure over the kit cell's.")
+
+    # Name a kit cell of another function where the cell has one of its own beside it
+    if len(kits) > 1:
+        for kit in kits:
+            if not same_function(cell, kit.cell):
+                text += (f" {kit.cell.name} has another function, so each row sets its "
+                         "output edge beside the same output edge of that cell, whichever "
+                         "input edge causes it.")
     if several:
         text += (" These tables assume that the members of a pair switch together, as the "
                  "Liberty does. For each edge the Slower column gives the later of the "
@@ -457,7 +721,6 @@ def timing_section(cell, reference, results, reference_results):
 
     columns = {"delay": ("Delay", "Slower"), "slew": ("Output slew", "Larger")}
     for corner, result in results.items():
-        kit = reference_results[corner]
         where = f"{cell.name} at {corner}"
         lines += heading(corner_name(corner, result), "-")
         for kind, (title, pick) in columns.items():
@@ -472,34 +735,41 @@ def timing_section(cell, reference, results, reference_results):
                         label += f" ({side_label(cell, group, side)})"
                     for name in LOADS:
                         own = point(cell, result, group, name, where, side)
-                        theirs = point(reference, kit, group, name,
-                                       f"{reference.name} at {corner}",
-                                       side if len(states) > 1 else None)
+                        theirs = [(kit.cell, kit_point(cell, kit, corner, group, name, side,
+                                                       states)) for kit in kits]
                         load = load_label(own, theirs, name, where)
                         for edge in EDGES:
                             figures = figure(cell, own, edge, kind)
                             _, value = slower(figures)
-                            _, base = slower(figure(reference, theirs, edge, kind))
-                            share = ratio(value, base, f"{where} {kind} at {name}")
                             row = [label, load, edge]
                             row += [ps(figures[output]) for output in cell.outputs]
                             row += [ps(value)] if several else []
-                            rows.append(row + [ps(base), times(share)])
-            lines += table(header + ["Kit", "Ratio"], rows, f"{title} at {corner} (ps)")
+                            for kit, item in theirs:
+                                _, base = slower(figure(kit, item, edge, kind))
+                                share = ratio(value, base, f"{where} {kind} at {name}")
+                                row += [ps(base), times(share)]
+                            rows.append(row)
+            lines += table(header + kit_columns(kits), rows, f"{title} at {corner} (ps)")
     return lines
 
 
-def energy_section(cell, reference, results, reference_results):
+def energy_section(cell, kits, results):
     lines = heading("Switching energy")
-    lines += paragraph(
-        "The switching energy of an input is the energy of one rising and one falling edge, "
-        f"summed over the outputs, at 5 fF and {SLEW * 1000:g} ps. As in the Liberty tables it "
-        "is the supply charge times VDD, less leakage and less the charge that the load "
-        "took, times VDD, on the edge that charges it. The architecture's target is at most "
-        f"{ENERGY_TARGET} times the kit cell's ({citation('Sizing and comparison')}).")
+    whose = "the kit cell's" if len(kits) == 1 else "each kit cell's"
+    text = ("The switching energy of an input is the energy of one rising and one falling edge, "
+            f"summed over the outputs, at 5 fF and {SLEW * 1000:g} ps. As in the Liberty tables it "
+            "is the supply charge times VDD, less leakage and less the charge that the load "
+            "took, times VDD, on the edge that charges it. The architecture's target is at most "
+            f"{ENERGY_TARGET} times {whose} ({citation('Sizing and comparison')}).")
+    if cell.diffusion:
+        text += (f" The charge that {' and '.join(cell.diffusion)} takes from its driver is "
+                 "not in this figure, because it comes from the driver's supply. It is in the "
+                 "pin capacitance, which the driver's own tables charge. The second table adds "
+                 "it to each cell's figure as the rise capacitance times VDD squared, with the "
+                 "kit cells' pins counted the same way.")
+    lines += paragraph(text)
     rows = []
     for corner, result in results.items():
-        kit = reference_results[corner]
         for group, pins in enumerate(cell.groups):
             states = sides(cell, result, group, f"{cell.name} at {corner}")
             for side in states:
@@ -508,36 +778,87 @@ def energy_section(cell, reference, results, reference_results):
                     label += f" ({side_label(cell, group, side)})"
                 value = input_energy(cell, point(cell, result, group, "5fF",
                                                  f"{cell.name} at {corner}", side))
-                base = input_energy(reference, point(reference, kit, group, "5fF",
-                                                     f"{reference.name} at {corner}",
-                                                     side if len(states) > 1 else None))
-                share = ratio(value, base, f"{cell.name} at {corner} energy of {label}")
-                rows.append([corner, label, fj(value), fj(base), times(share)])
-    return lines + table(["Corner", "Input", "Cell (fJ)", "Kit (fJ)", "Ratio"], rows)
+                row = [corner, label, fj(value)]
+                for kit in kits:
+                    base = input_energy(kit.cell, kit_point(cell, kit, corner, group, "5fF",
+                                                            side, states))
+                    share = ratio(value, base, f"{cell.name} at {corner} energy of {label}")
+                    row += [fj(base), times(share)]
+                rows.append(row)
+    lines += table(["Corner", "Input", "Cell (fJ)", *kit_columns(kits, " (fJ)")], rows)
+    return lines + driver_energy(cell, kits, results)
 
 
-def leakage_section(cell, reference, results, reference_results):
+def rising_charge_energy(cell, result, group, side, where):
+    """Energy that a driver's supply gives a pin on its rising edge (rise capacitance times
+    VDD squared) in the state of a datasheet point, pJ; a diffusion pin's state is its own."""
+    vdd = number(need(result, "vdd", where), f"{where} vdd")
+    total = 0.0
+    for pin in cell.groups[group]:
+        entry = need(need(result, "capacitance", where), pin, f"{where} capacitance")
+        if pin in cell.diffusion:
+            states = need(entry, "states", f"{where} capacitance {pin}")
+            entry = need(states, state_tag(side), f"{where} capacitance {pin} states")
+        rise = number(need(entry, "rise", f"{where} capacitance {pin}"),
+                      f"{where} capacitance {pin} rise")
+        total += rise * vdd ** 2
+    return total
+
+
+def driver_energy(cell, kits, results):
+    """The switching energy of each diffusion input with the energy its driver gives it."""
+    groups = [group for group, pins in enumerate(cell.groups)
+              if any(pin in cell.diffusion for pin in pins)]
+    if not groups:
+        return []
+    rows = []
+    for corner, result in results.items():
+        where = f"{cell.name} at {corner}"
+        for group in groups:
+            states = sides(cell, result, group, where)
+            for side in states:
+                item = point(cell, result, group, "5fF", where, side)
+                value = (input_energy(cell, item)
+                         + rising_charge_energy(cell, result, group, side, where))
+                row = [corner, cell.label(cell.groups[group]), fj(value)]
+                for kit in kits:
+                    here = f"{kit.cell.name} at {corner}"
+                    theirs = kit_point(cell, kit, corner, group, "5fF", side, states)
+                    base = (input_energy(kit.cell, theirs)
+                            + rising_charge_energy(kit.cell, kit.results[corner], group,
+                                                   theirs.get("side"), here))
+                    row += [fj(base), times(ratio(value, base, f"{where} driver energy"))]
+                rows.append(row)
+    return table(["Corner", "Input", "Cell with driver (fJ)", *kit_columns(kits, " (fJ)")], rows)
+
+
+def leakage_section(cell, kits, results):
     lines = heading("Leakage")
+    names = " and of ".join(kit.cell.name for kit in kits)
     lines += paragraph(
         f"Leakage is the DC operating point in every input state at gmin = {GMIN}. Each "
-        f"state stands beside the state of {reference.name} with the same logical inputs.")
+        f"state stands beside the state of {names} with the same logical inputs.")
     rows, ends = [], []
     for corner, result in results.items():
         own = leakage(cell, result, f"{cell.name} at {corner}")
-        theirs = leakage(reference, reference_results[corner], f"{reference.name} at {corner}")
+        theirs = [leakage(kit.cell, kit.results[corner], f"{kit.cell.name} at {corner}")
+                  for kit in kits]
         for state in cell.states():
             tag = state_tag(state)
-            share = ratio(own[tag], theirs[tag], f"{cell.name} at {corner} leakage {tag}")
-            rows.append([corner, *(str(value) for value in state), pw(own[tag]), pw(theirs[tag]),
-                         times(share)])
-        for subject, states in ((cell, own), (reference, theirs)):
+            row = [corner, *(str(value) for value in state), pw(own[tag])]
+            for kit, states in zip(kits, theirs):
+                share = ratio(own[tag], states[tag],
+                              f"{cell.name} at {corner} leakage {tag} against {kit.cell.name}")
+                row += [pw(states[tag]), times(share)]
+            rows.append(row)
+        for subject, states in ((cell, own), *zip((kit.cell for kit in kits), theirs)):
             (least, least_value), (worst, worst_value) = least_and_worst(states)
             ends.append([corner, subject.name,
                          state_name(subject, tuple(int(digit) for digit in worst)), pw(worst_value),
                          state_name(subject, tuple(int(digit) for digit in least)),
                          pw(least_value)])
-    header = ["Corner", *(cell.label(group) for group in cell.groups), "Cell (pW)", "Kit (pW)",
-              "Ratio"]
+    header = ["Corner", *(cell.label(group) for group in cell.groups), "Cell (pW)",
+              *kit_columns(kits, " (pW)")]
     lines += table(header, rows)
     lines += paragraph("The worst and the least state of each cell are these.")
     return lines + table(["Corner", "Cell", "Worst state", "Worst (pW)", "Least state",
@@ -605,7 +926,8 @@ def leakage_target(cell, reference, result, kit):
     return row, ["Worst-state leakage", *states]
 
 
-def target_section(cell, reference, results, reference_results):
+def target_section(cell, kits, results):
+    reference = kits[0].cell
     delays = TARGETS.get(cell.name, ())
     held = cell.name in LEAKAGE_TARGETS
     if not delays and not held:
@@ -616,7 +938,7 @@ def target_section(cell, reference, results, reference_results):
                                  "include.")
 
     # Describe the figures
-    result, kit = results["tt"], reference_results["tt"]
+    result, kit = results["tt"], kits[0].results["tt"]
     text = f"The architecture sets the targets at tt ({citation('Sizing and comparison')})."
     if delays:
         inputs = list(dict.fromkeys(name for name, _, _ in delays))
@@ -629,9 +951,13 @@ def target_section(cell, reference, results, reference_results):
                  "setup.")
         if any(edge == "slower" for _, edge, _ in delays):
             text += " A target on the slower delay also takes each cell's slower output edge."
+    else:
+        text += f" They set no delay target for {cell.name}."
     if held:
         text += (" Leakage is each cell's worst state, because this is a pass-transistor "
                  "cell.")
+        if len(kits) > 1:
+            text += f" It is held against {' and against '.join(k.cell.name for k in kits)}."
     lines += paragraph(text)
 
     # Compare with the limits
@@ -642,14 +968,18 @@ def target_section(cell, reference, results, reference_results):
         if picked:
             cases.append(picked)
     if held:
-        row, picked = leakage_target(cell, reference, result, kit)
-        rows.append(row)
-        cases.append(picked)
+        for other in kits:
+            row, picked = leakage_target(cell, other.cell, result, other.results["tt"])
+            if len(kits) > 1:
+                row[0] = picked[0] = f"Worst-state leakage against {short(other.cell.name)}"
+            rows.append(row)
+            cases.append(picked)
     lines += table(["Figure", "Cell", "Kit", "Ratio", "Target", "Result"], rows)
     if not cases:
         return lines
     lines += paragraph("Each figure above was taken in the case below.")
-    return lines + table(["Figure", cell.name, reference.name], cases)
+    return lines + table(["Figure", cell.name, reference.name if len(kits) == 1 else "Kit"],
+                         cases)
 
 
 def choice_section(cell, schematic, study=None):
@@ -717,63 +1047,86 @@ def choice_section(cell, schematic, study=None):
 
 # Datasheet
 
-def check(cell, results, reference, reference_results):
+def check(cell, results, kits):
     """Refuse results that lack a corner, or that belong to another cell or corner."""
     if not results:
         raise DatasheetError(f"{cell.name}: no corner was characterised")
-    if len(cell.groups) != len(reference.groups):
-        raise DatasheetError(f"{cell.name} has {len(cell.groups)} inputs and {reference.name} "
-                             f"{len(reference.groups)}")
     if cell.name not in DESCRIPTIONS:
         raise DatasheetError(f"{cell.name} has no description for its datasheet")
-    for corner in results:
-        if corner not in reference_results:
-            raise DatasheetError(f"{reference.name} has no results at {corner}")
-    for corner in reference_results:
-        if corner not in results:
-            raise DatasheetError(f"{cell.name} has no results at {corner}")
+    if cell.diffusion and cell.name not in DIFFUSION:
+        raise DatasheetError(f"{cell.name} has a diffusion input and no note on it for its "
+                             "datasheet")
+    for kit in kits:
+        reference, reference_results = kit.cell, kit.results
+        if len(cell.groups) != len(reference.groups):
+            raise DatasheetError(f"{cell.name} has {len(cell.groups)} inputs and "
+                                 f"{reference.name} {len(reference.groups)}")
+        for corner in results:
+            if corner not in reference_results:
+                raise DatasheetError(f"{reference.name} has no results at {corner}")
+        for corner in reference_results:
+            if corner not in results:
+                raise DatasheetError(f"{cell.name} has no results at {corner}")
 
-    for corner in results:
-        pair = ((cell, results[corner]), (reference, reference_results[corner]))
-        for subject, result in pair:
-            where = f"{subject.name} at {corner}"
-            if need(result, "cell", where) != subject.name:
-                raise DatasheetError(f"{where}: the results are of {result['cell']}")
-            if need(result, "corner", where) != corner:
-                raise DatasheetError(f"{where}: the results are at {result['corner']}")
-            for key in ("process", "vdd", "temp"):
-                need(result, key, where)
-        own, theirs = results[corner], reference_results[corner]
-        if any(own[key] != theirs[key] for key in ("process", "vdd", "temp")):
-            raise DatasheetError(f"{cell.name} and {reference.name} differ in conditions "
-                                 f"at {corner}")
+        for corner in results:
+            pair = ((cell, results[corner]), (reference, reference_results[corner]))
+            for subject, result in pair:
+                where = f"{subject.name} at {corner}"
+                if need(result, "cell", where) != subject.name:
+                    raise DatasheetError(f"{where}: the results are of {result['cell']}")
+                if need(result, "corner", where) != corner:
+                    raise DatasheetError(f"{where}: the results are at {result['corner']}")
+                for key in ("process", "vdd", "temp"):
+                    need(result, key, where)
+            own, theirs = results[corner], reference_results[corner]
+            if any(own[key] != theirs[key] for key in ("process", "vdd", "temp")):
+                raise DatasheetError(f"{cell.name} and {reference.name} differ in conditions "
+                                     f"at {corner}")
 
 
 def write(cell, results, reference, reference_results, area, reference_area, schematic,
-          command, commit, study=None):
-    check(cell, results, reference, reference_results)
+          command, commit, study=None, others=(), levels=None):
+    """A cell's datasheet beside its reference kit cell and any others, given as
+    (cell, results by corner, area); levels are the node levels of a cell in LEVELS."""
+    kits = [Kit(reference, reference_results, reference_area),
+            *(Kit(*other) for other in others)]
+    check(cell, results, kits)
     number(area, f"{cell.name} area")
-    number(reference_area, f"{reference.name} area")
+    for kit in kits:
+        number(kit.area, f"{kit.cell.name} area")
+    if cell.name in LEVELS and levels is None:
+        raise DatasheetError(f"{cell.name} has no node levels for its datasheet; they come "
+                             "from the gdi_levels bench")
 
     # Write the title, design and provenance
     lines = [HEADER, "", "=" * len(cell.name), cell.name, "=" * len(cell.name), ""]
-    lines += paragraph(DESCRIPTIONS[cell.name])
+    description = DESCRIPTIONS[cell.name]
+    lines += paragraph(description(cell, schematic) if callable(description) else description)
     corners = " and ".join(corner_name(corner, result) for corner, result in results.items())
-    lines += paragraph(
-        f"Every figure below was made by ``{command}`` at commit {commit}, on the netlist "
-        "that ``signoff extract`` writes, with the kit's combined models "
-        "(libs.tech/combined/sky130.lib.spice). The kit cell "
-        f"{reference.name} was characterised by the same command. {matching(cell, reference)} "
-        f"The {'corners are' if len(results) > 1 else 'corner is'} {corners}.")
+    text = (f"Every figure below was made by ``{command}`` at commit {commit}, on the netlist "
+            "that ``signoff extract`` writes, with the kit's combined models "
+            "(libs.tech/combined/sky130.lib.spice). ")
+    if len(kits) == 1:
+        text += (f"The kit cell {reference.name} was characterised by the same command. "
+                 f"{matching(cell, reference)} ")
+    else:
+        text += (f"The kit cells {' and '.join(kit.cell.name for kit in kits)} were "
+                 "characterised by the same command. ")
+        text += " ".join(beside(cell, kit.cell, index == 0) for index, kit in enumerate(kits))
+        text += " "
+    text += f"The {'corners are' if len(results) > 1 else 'corner is'} {corners}."
+    lines += paragraph(text)
 
     # Add the sections
     lines += mapping_section()
     lines += schematic_section(cell, schematic)
     lines += choice_section(cell, schematic, study)
-    lines += area_section(cell, reference, area, reference_area)
-    lines += capacitance_section(cell, reference, results, reference_results)
-    lines += timing_section(cell, reference, results, reference_results)
-    lines += energy_section(cell, reference, results, reference_results)
-    lines += leakage_section(cell, reference, results, reference_results)
-    lines += target_section(cell, reference, results, reference_results)
+    lines += diffusion_section(cell)
+    lines += levels_section(cell, results, levels)
+    lines += area_section(cell, kits, area)
+    lines += capacitance_section(cell, kits, results, schematic)
+    lines += timing_section(cell, kits, results)
+    lines += energy_section(cell, kits, results)
+    lines += leakage_section(cell, kits, results)
+    lines += target_section(cell, kits, results)
     return "\n".join(lines).rstrip() + "\n"

@@ -5,8 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import datasheet, liberty, run, thresholds, verilog
-from .logic import CELLS, REFERENCE
+from . import datasheet, levels, liberty, run, thresholds, verilog
+from .logic import CELLS, kits
 
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
@@ -54,7 +54,7 @@ def build(names, corners, build_dir, pdk_root, kit, config, report=print):
 
     # Refuse a missing model file or netlist before signoff writes anything
     run.sources(names, build_dir, pdk_root, kit)
-    references = sorted({REFERENCE[name] for name in names})
+    references = sorted({other for name in names for other in kits(name)})
     extract(references, config, report)
     run.characterise(names + references, corners, build_dir, pdk_root, kit, report=report)
 
@@ -66,6 +66,9 @@ def build(names, corners, build_dir, pdk_root, kit, config, report=print):
                                  folder=build_dir / "study" / "run", report=report)
             except thresholds.StudyError as error:
                 raise run.CharError(f"threshold study of {name}: {error}") from None
+
+    # Measure the node levels again with signoff sim, for the same reason
+    levels.measure(names, corners, config, build_dir, report)
     write_views(names, corners, build_dir, pdk_root, kit, report)
 
 
@@ -115,13 +118,20 @@ def write_views(names, corners, build_dir, pdk_root, kit, report=print):
         else:
             report(f"ibsplitvt: no tt corner, so build/verilog/{name}.v is not written")
 
-        reference = REFERENCE[name]
+        kit_lef = Path(pdk_root) / kit / KIT_LEF
+        reference, *others = kits(name)
+        node = None
+        if name in levels.ROWS:
+            node = levels.read(levels.table(build_dir), name, corners)
         text = datasheet.write(
             CELLS[name], {corner: result(name, corner) for corner in corners},
             CELLS[reference], {corner: result(reference, corner) for corner in corners},
-            area=cell_area, reference_area=area(Path(pdk_root) / kit / KIT_LEF, reference),
+            area=cell_area, reference_area=area(kit_lef, reference),
             schematic=Path("cells") / f"{name}.cdl", command=command, commit=made,
-            study=study(build_dir, name))
+            study=study(build_dir, name),
+            others=[(CELLS[other], {corner: result(other, corner) for corner in corners},
+                     area(kit_lef, other)) for other in others],
+            levels=node)
         path = build_dir / "doc" / "cells" / f"{name}.rst"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

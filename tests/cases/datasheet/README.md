@@ -17,3 +17,13 @@ not read them. Every other figure is unchanged.
 
 The tests in tests/test_datasheet.py damage copies of them in memory to check that a
 missing corner, key or number is refused.
+
+gdi_f1_1.tt.json and sky130_fd_sc_hd__and2b_1.tt.json were written by the characteriser
+(`ibsplitvt.char.run.characterise`) at commit 80b0949 with the gdi_f1_1 and and2b_1 entries
+of ibsplitvt/char/logic.py added, before gdi_f1_1 had a layout. The and2b_1 netlist is the
+one that `signoff extract signoff/ibsplitvt.toml sky130_fd_sc_hd__and2b_1` writes. The
+gdi_f1_1 netlist is a stand-in made from gdi_f1_1.cdl here (a draft of cells/gdi_f1_1.cdl),
+with ad = as = 0.265 um times W and pd = ps = 2 (W + 0.265 um) on every device, 2 fF on N,
+1.5 fF on NB and 1 fF on each of I1 and I2. It has no wiring on its pins. Its P entry under
+`capacitance` names the state it reports (`side`) and keeps both states of G (`states`).
+The tests use it with the nand2_1 case above, which is of an older run.
