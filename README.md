@@ -25,6 +25,7 @@ make test     # the test command: pytest, a rebuild and characterisation from so
 | sg2_nand2_1 | Y_F = Y_R = !(A & B), fast-fall half (Y_F) and fast-rise half (Y_R) | 2.30 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block as an XOR island; misses the area goal |
 | ptl_xor2_1 | X = A ^ B, complementary LVT pass devices with HVT keepers and a split-Vt restoring inverter | 6.44 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block; misses the area goal and its delay, leakage, energy and pin capacitance targets |
 | tgmux2_1 | X = S ? A1 : A0, input inverters, two transmission gates with LVT nfets, and an output inverter with LVT nfets | 4.14 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block; meets its delay, leakage, energy and area targets against mux2_1's slower state, and A1 and S are under the pin capacitance rule, with the reason in its datasheet |
+| gdi_f1_1 | Y = !G & P, modified GDI F1 gate (nfet to VGND, LVT pfet to P), a first inverter with a high switching point, an nfet half-keeper and a second inverter | 4.14 x 5.44 | drawn and characterised at tt and ss; its degraded low holds the 0.2 V margin at both corners (gdi_levels bench); misses the area goal and its leakage target, and G and P are over the pin capacitance rule, with the reasons in its datasheet |
 
 The two Vt flavours map onto the kit's devices as below.
 
@@ -33,13 +34,15 @@ The two Vt flavours map onto the kit's devices as below.
 | high-Vt (HVT) | sky130_fd_pr__nfet_01v8 | sky130_fd_pr__pfet_01v8_hvt |
 | low-Vt (LVT) | sky130_fd_pr__nfet_01v8_lvt | sky130_fd_pr__pfet_01v8 |
 
-Every device is at least 0.42 um wide, the least width at which nfet_01v8_lvt has a model. Each cell's datasheet in doc/cells/ gives its area, pin capacitance, delay, slew, energy and leakage beside its kit cell (sky130_fd_sc_hd__nand2_1, xor2_1 or mux2_1), measured the same way at both corners. doc/block.rst compares the CRC-16 block built with and without library cells. signoff/pending lists every open item with its reason.
+Every device is at least 0.42 um wide, the least width at which nfet_01v8_lvt has a model. Each cell's datasheet in doc/cells/ gives its area, pin capacitance, delay, slew, energy and leakage beside its kit cell (sky130_fd_sc_hd__nand2_1, xor2_1 or mux2_1, and for gdi_f1_1 also and2b_1, the kit cell of its function), measured the same way at both corners. doc/block.rst compares the CRC-16 block built with and without library cells. signoff/pending lists every open item with its reason.
 
 ## Timing models
 
 The Liberty files in lib/tt/ and lib/ss/ hold one whole library for each cell and corner (for example `sg1_nand2_1__tt`), so that you can read every file of a corner at once. The corners are those of the specification: tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C). Tables are 7 by 7, over input slews of 0.01 to 1.5 ns and loads of 0.5 fF to the output's max_capacitance, with 50% delay and 20% to 80% slew thresholds behind a straight ramp. Leakage is given for every input state at gmin = 1e-15.
 
 An arc whose delay depends on the other inputs has one timing group for each sensitising state, with its `when` condition. tgmux2_1's arc from S, for example, is slower with A0 = 1 and A1 = 0 than the other way round, because the device that S switches directly then passes its weak level until S_N follows. STA that knows no state takes the slower group.
+
+gdi_f1_1's P is a diffusion input: it feeds the sources of the GDI pfets, so with G low its driver charges the GDI node and the first inverter's gates, against the half-keeper. Its arcs are characterised behind the same ideal ramp as every other pin, and its capacitance is given in that worst state. Drive P from a strong cell over a short net.
 
 The members of an SG2 pair (A_F with A_R) carry the same value and are characterised switching together. Each output of an SG2 cell has a rising and a falling arc from both members of every pair, so that STA waits for the later member when a real driver lets the pair drift apart. Drive both members from one net, or from the two outputs of an SG2 cell.
 
@@ -86,7 +89,7 @@ Every command writes only under build/. After you change a generator, a schemati
 | block/crc16/ | the CRC-16 RTL (rtl/), testbench (tb/), constraints (constraint.sdc) and flow configuration (config.mk) |
 | cells/ | the hand-written CDL and the generated Verilog model of each cell |
 | lef/, lib/ | committed LEF of each cell and of the site `ibsplitvt_dbl`, and Liberty of each cell in lib/tt/ and lib/ss/ |
-| benches/ | ngspice decks that signoff runs as benches, and their post-processing scripts (edge_order.sp, edge_order_post.py) |
+| benches/ | ngspice decks that signoff runs as benches, their post-processing scripts (edge_order.sp, edge_order_post.py), and the command bench gdi_levels.py, which cuts gdi_f1_1's half-keeper from the extracted netlist and measures the degraded low |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, with built/ (checks of the characterised figures), cases/ (small inputs for the unit tests), fixtures/ (reference data taken from the kit and a CRC catalogue) and faults/ (patches that signoff plants in a copy) |
 | doc/ | the design review table (design_review.rst), the block report (block.rst) and the datasheets (cells/) |
