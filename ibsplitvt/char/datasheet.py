@@ -495,7 +495,7 @@ def levels_section(cell, results, levels):
     lines += paragraph(
         "With G low and P falling, the GDI pfets pull the node down only to a degraded low "
         "near their threshold, raised further by their bodies on VPWR. The bench "
-        f"benches/{bench}.sp cuts the half-keeper, samples the node 1 ns after P crosses 50%, "
+        f"benches/{bench}.py cuts the half-keeper, samples the node 1 ns after P crosses 50%, "
         "and gives the margin between the first inverter's switching point and that level, "
         f"which must be at least {LOW_MARGIN} V at every corner "
         f"({citation('Sizing and comparison')}). It also gives the static supply current of "
