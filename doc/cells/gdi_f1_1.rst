@@ -15,7 +15,7 @@ VGND, and a second inverter drives Y. G drives 2.52 um of gate, and every GDI an
 first-inverter pfet finger is 0.42 um wide.
 
 Every figure below was made by ``ibsplitvt char gdi_f1_1 --corner tt --corner ss`` at
-commit 9130bd0, on the netlist that ``signoff extract`` writes, with the kit's combined
+commit 8b153dc, on the netlist that ``signoff extract`` writes, with the kit's combined
 models (libs.tech/combined/sky130.lib.spice). The kit cells sky130_fd_sc_hd__nand2_1 and
 sky130_fd_sc_hd__and2b_1 were characterised by the same command.
 sky130_fd_sc_hd__nand2_1's A and B stand beside G and P, in that order. It has another
@@ -82,7 +82,7 @@ Node levels
 ===========
 
 With G low and P falling, the GDI pfets pull the node down only to a degraded low near
-their threshold, raised further by their bodies on VPWR. The bench benches/gdi_levels.sp
+their threshold, raised further by their bodies on VPWR. The bench benches/gdi_levels.py
 cuts the half-keeper, samples the node 1 ns after P crosses 50%, and gives the margin
 between the first inverter's switching point and that level, which must be at least 0.2 V
 at every corner (ibsplitvt architecture, section "Sizing and comparison"). It also gives
