@@ -8,18 +8,41 @@ from pathlib import Path
 
 import pytest
 
+from ibsplitvt import cells
 from ibsplitvt.block import flow
 from mutants import mutant
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "swap"
+STAND_INS = {"lef": "made_up_gdi_f1_1.lef", "tt": "made_up_gdi_f1_1_tt.lib",
+             "ss": "made_up_gdi_f1_1_ss.lib", "verilog": "made_up_gdi_f1_1.v"}
 
 
-def database(tmp_path, netlist, top, sdc):
+def models():
+    """Verilog models of the library cells."""
+    return [ROOT / "cells" / f"{name}.v" for name in cells.CELLS]
+
+
+@pytest.fixture
+def with_gdi(monkeypatch):
+    """Library views and models with gdi_f1_1, from made-up stand-ins while the drawn
+    cell's own views are not in the library yet."""
+    if "gdi_f1_1" in cells.CELLS:
+        return flow.library_views(ROOT, gds=False), models()
+    print("gdi_f1_1 is not in the library yet, so its made-up stand-ins are used")
+    views = flow.library_views(ROOT, gds=False)
+    verilog = models() + [CASES / STAND_INS["verilog"]]
+    for kind in ("lef", "tt", "ss"):
+        views[kind].append(CASES / STAND_INS[kind])
+    monkeypatch.setitem(cells.CELLS, "gdi_f1_1", (None, {}))
+    return views, verilog
+
+
+def database(tmp_path, netlist, top, sdc, views=None):
     """A Build whose 1_synth.odb and .sdc hold the given netlist and clock."""
     build = flow.Build("lib", tmp_path / "lib", True)
     build.results.mkdir(parents=True)
-    views = flow.library_views(ROOT, gds=False)
+    views = views or flow.library_views(ROOT, gds=False)
     env = dict(os.environ, IBS_LEFS=" ".join(str(path) for path in views["lef"]),
                IBS_NETLIST=str(netlist), IBS_TOP=top,
                IBS_OUT_ODB=str(build.results / "1_synth.odb"))
@@ -71,10 +94,12 @@ def test_swap_keeps_library_cells_on_the_right_instances(tmp_path):
     assert connections(swapped, "m_select") == {"A0": "x1", "A1": "q2", "S": "q4", "X": "m1"}
 
 
-def equivalent(gold, gate, views):
-    """Yosys proof that two netlists of module small match, register by register."""
-    libraries = [flow.kit_lib(os.environ["PDK_ROOT"], "tt")] + views["tt"]
-    reads = " ".join(f"read_liberty -ignore_miss_func {path};" for path in libraries)
+def equivalent(gold, gate, verilog=None):
+    """Yosys proof that two netlists of module small match, register by register, with the
+    kit's Liberty and the library cells' Verilog models."""
+    kit = flow.kit_lib(os.environ["PDK_ROOT"], "tt")
+    reads = f"read_liberty -ignore_miss_func {kit}; " + " ".join(
+        f"read_verilog {path};" for path in verilog or models())
     script = (f"{reads} read_verilog {gold}; rename small gold; "
               f"read_verilog {gate}; rename small gate; "
               "flatten; opt_clean; async2sync; equiv_make gold gate equiv; "
@@ -89,7 +114,7 @@ def test_swap_keeps_the_function(tmp_path):
     build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
     flow.swap(build, views, os.environ["PDK_ROOT"])
     swapped = build.work / "swap" / "1_synth_swapped.v"
-    proved, log = equivalent(CASES / "small.v", swapped, views)
+    proved, log = equivalent(CASES / "small.v", swapped)
     assert proved, log
 
 
@@ -97,7 +122,7 @@ def test_equivalence_proof_fails_on_a_changed_netlist(tmp_path):
     wrong = mutant(CASES / "small.v", tmp_path / "small_wrong.v",
                    [("nand2_1 n_long (.A(x2), .B(q3)", "nand2_1 n_long (.A(x2), .B(q4)", 1)],
                    "n_long takes q4 for q3, so it must not prove equal to small.v")
-    proved, _ = equivalent(CASES / "small.v", wrong, flow.library_views(ROOT, gds=False))
+    proved, _ = equivalent(CASES / "small.v", wrong)
     assert not proved
 
 
@@ -110,7 +135,7 @@ def test_proof_fails_on_a_mux_with_its_data_inputs_exchanged(tmp_path):
                        [(f".A0({pins['A0']})", f".A0({pins['A1']})", 1),
                         (f".A1({pins['A1']})", f".A1({pins['A0']})", 1)],
                        "m_select takes A0 and A1 exchanged, which inverts its select")
-    proved, _ = equivalent(CASES / "small.v", exchanged, views)
+    proved, _ = equivalent(CASES / "small.v", exchanged)
     assert not proved
 
 
@@ -147,4 +172,90 @@ def test_swap_fails_without_an_xor_for_the_island(tmp_path):
 def test_swap_fails_where_no_path_keeps_positive_slack(tmp_path):
     build, views = database(tmp_path, CASES / "small.v", "small", CASES / "tight.sdc")
     with pytest.raises(flow.FlowError, match="placed no"):
+        flow.swap(build, views, os.environ["PDK_ROOT"])
+
+
+def test_swap_moves_nets_of_and_not_cells_to_gdi_f1_1_by_pin_name(tmp_path, with_gdi):
+    views, _ = with_gdi
+    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc", views)
+    record = flow.swap(build, views, os.environ["PDK_ROOT"])
+    swapped = (build.work / "swap" / "1_synth_swapped.v").read_text()
+    cells_now = instances(swapped)
+
+    # Both cells of !A & B are tried, once each, in their own pin order
+    tried = [item for item in record["candidates"] if item["cell"] == "gdi_f1_1"]
+    print("gdi_f1_1 candidates:", [(item["instance"], item["master"], item["outcome"])
+                                   for item in tried])
+    swaps = [item["instance"] for item in tried if item["kind"] == "swap"]
+    assert sorted(swaps) == ["g_and", "g_nor"]
+    assert not any("exchanged" in item["note"] for item in tried)
+    maps = {item["instance"]: item["pins"] for item in tried}
+    assert maps["g_and"] == {"A_N": "G", "B": "P", "X": "Y"}
+    assert maps["g_nor"] == {"A": "G", "B_N": "P", "Y": "Y"}
+
+    # Kept instances carry their nets on the mapped pins
+    kept = {item["instance"]: item["cell"] for item in record["kept"]}
+    assert kept.get("g_and") == "gdi_f1_1" and cells_now["g_and"] == "gdi_f1_1"
+    assert connections(swapped, "g_and") == {"G": "q0", "P": "q3", "Y": "g1"}
+    expected = ({"G": "q1", "P": "x2", "Y": "g2"} if kept.get("g_nor")
+                else {"A": "q1", "B_N": "x2", "Y": "g2"})
+    assert connections(swapped, "g_nor") == expected
+
+
+def test_gdi_swap_keeps_the_function(tmp_path, with_gdi):
+    views, verilog = with_gdi
+    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc", views)
+    flow.swap(build, views, os.environ["PDK_ROOT"])
+    swapped = build.work / "swap" / "1_synth_swapped.v"
+    assert "gdi_f1_1 g_and" in swapped.read_text()
+    proved, log = equivalent(CASES / "small.v", swapped, verilog)
+    assert proved, log
+
+
+def test_proof_fails_on_gdi_f1_1_with_g_and_p_exchanged(tmp_path, with_gdi):
+    views, verilog = with_gdi
+    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc", views)
+    flow.swap(build, views, os.environ["PDK_ROOT"])
+    swapped = build.work / "swap" / "1_synth_swapped.v"
+    pins = connections(swapped.read_text(), "g_and")
+    exchanged = mutant(swapped, tmp_path / "exchanged.v",
+                       [(f".G({pins['G']})", f".G({pins['P']})", 1),
+                        (f".P({pins['P']})", f".P({pins['G']})", 1)],
+                       "g_and takes G and P exchanged, which gives !B & A_N's net")
+    proved, _ = equivalent(CASES / "small.v", exchanged, verilog)
+    assert not proved
+
+
+@pytest.mark.parametrize("master", [name for name in flow.GDI_PINS if not name.endswith("_1")])
+def test_every_drive_of_and_not_cells_is_a_candidate(tmp_path, with_gdi, master):
+    views, _ = with_gdi
+    instance, kit = ("g_and", "and2b_1") if "and2b" in master else ("g_nor", "nor2b_1")
+    drive = mutant(CASES / "small.v", tmp_path / "drive.v",
+                   [(f"sky130_fd_sc_hd__{kit} {instance}", f"{master} {instance}", 1)],
+                   f"{instance} as {master}, which the swap step must also try")
+    build, views = database(tmp_path / "build", drive, "small", CASES / "loose.sdc", views)
+    record = flow.swap(build, views, os.environ["PDK_ROOT"])
+    tried = [item for item in record["candidates"]
+             if item["instance"] == instance and item["kind"] == "swap"]
+    assert [(item["master"], item["cell"]) for item in tried] == [(master, "gdi_f1_1")]
+
+
+def test_swap_fails_without_a_cell_for_gdi_f1_1(tmp_path, with_gdi):
+    views, _ = with_gdi
+    no_gdi = mutant(CASES / "small.v", tmp_path / "no_gdi.v",
+                    [("sky130_fd_sc_hd__and2b_1 g_and (.A_N(q0), .B(q3), .X(g1))",
+                      "sky130_fd_sc_hd__and2_1 g_and (.A(q0), .B(q3), .X(g1))", 1),
+                     ("sky130_fd_sc_hd__nor2b_1 g_nor (.A(q1), .B_N(x2), .Y(g2))",
+                      "sky130_fd_sc_hd__nor2_1 g_nor (.A(q1), .B(x2), .Y(g2))", 1)],
+                    "no cell of !A & B, so no gdi_f1_1 can be placed")
+    build, views = database(tmp_path / "build", no_gdi, "small", CASES / "loose.sdc", views)
+    with pytest.raises(flow.FlowError, match="placed no gdi_f1_1"):
+        flow.swap(build, views, os.environ["PDK_ROOT"])
+
+
+def test_pin_map_that_misses_a_pin_fails(tmp_path, with_gdi, monkeypatch):
+    views, _ = with_gdi
+    monkeypatch.setattr(flow, "GDI_PINS", {"sky130_fd_sc_hd__and2b_1": (("A_N", "G"), ("B", "P"))})
+    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc", views)
+    with pytest.raises(flow.FlowError, match="does not fit sky130_fd_sc_hd__and2b_1"):
         flow.swap(build, views, os.environ["PDK_ROOT"])

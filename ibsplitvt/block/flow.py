@@ -25,6 +25,15 @@ KIT_LIBS = {
 NAND2 = ("sky130_fd_sc_hd__nand2_1",)
 XOR2 = ("sky130_fd_sc_hd__xor2_1",)
 MUX2 = ("sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__mux2_2", "sky130_fd_sc_hd__mux2_4")
+
+# Kit cells of !A & B and the gdi_f1_1 pin that takes each kit pin's net. The nor2b cells
+# are candidates beside the and2b ones because ABC maps the block's !A & B terms to nor2b.
+GDI_PINS = {
+    **{f"sky130_fd_sc_hd__and2b_{drive}": (("A_N", "G"), ("B", "P"), ("X", "Y"))
+       for drive in (1, 2, 4)},
+    **{f"sky130_fd_sc_hd__nor2b_{drive}": (("A", "G"), ("B_N", "P"), ("Y", "Y"))
+       for drive in (1, 2, 4)},
+}
 BUILDS = ("kit", "lib")
 TOOLS = ("make", "yosys", "openroad", "klayout", "iverilog", "vvp")
 VARIABLES = ("FLOW_HOME", "PDK_ROOT")
@@ -150,6 +159,14 @@ def candidates(cell, masters):
     return " ".join(masters) if cell in cells.CELLS else ""
 
 
+def pin_maps(cell, maps):
+    """Kit masters and their pin maps as a Tcl dict, empty while cell is not in the library."""
+    if cell not in cells.CELLS:
+        return ""
+    return " ".join(f"{master} {{{' '.join(' '.join(pair) for pair in pairs)}}}"
+                    for master, pairs in maps.items())
+
+
 def swap(build, views, pdk_root):
     """Run the swap step on 1_synth.odb and put its netlist back in its place."""
     swapped = build.work / "swap"
@@ -160,6 +177,7 @@ def swap(build, views, pdk_root):
                     IBS_NAND2_MASTERS=" ".join(NAND2),
                     IBS_XOR2_MASTERS=" ".join(XOR2),
                     IBS_MUX2_MASTERS=candidates("tgmux2_1", MUX2),
+                    IBS_GDI_PINS=pin_maps("gdi_f1_1", GDI_PINS),
                     IBS_OUT_ODB=str(swapped / "1_synth.odb"),
                     IBS_OUT_VERILOG=str(swapped / "1_synth_swapped.v"),
                     IBS_RECORD=str(swapped / "swap.json"),

@@ -12,6 +12,12 @@ set block [ord::get_db_block]
 set records {}
 set kept {}
 
+# Pin maps of kit masters whose library cell names its pins otherwise
+set pin_maps [dict create]
+foreach {master map} $::env(IBS_GDI_PINS) {
+    dict set pin_maps [list $master gdi_f1_1] $map
+}
+
 # Worst paths of the synthesised netlist at tt, before any swap
 report_checks -corner tt -path_delay max -group_path_count 10 -endpoint_path_count 1 \
     -format end > $::env(IBS_WORST_REPORT)
@@ -48,11 +54,18 @@ proc corner_json {figures} {
 }
 
 proc record {instance master cell kind before after outcome note} {
+    set pins {}
+    if {[dict exists $::pin_maps [list $master $cell]]} {
+        foreach {kit library} [dict get $::pin_maps [list $master $cell]] {
+            lappend pins $kit [json::write string $library]
+        }
+    }
     lappend ::records [json::write object \
         instance [json::write string $instance] \
         master [json::write string $master] \
         cell [json::write string $cell] \
         kind [json::write string $kind] \
+        pins [json::write object {*}$pins] \
         before [corner_json $before] \
         after [corner_json $after] \
         outcome [json::write string $outcome] \
@@ -80,6 +93,62 @@ proc by_slack {masters} {
     return [lsort -real -index 0 [lsort -index 1 $found]]
 }
 
+proc signal_pins {master} {
+    set pins {}
+    foreach mterm [$master getMTerms] {
+        if {[$mterm getSigType] eq "SIGNAL"} { lappend pins [$mterm getName] }
+    }
+    return [lsort $pins]
+}
+
+# Put cell in place of an instance. replace_cell keeps pin names, so an instance whose pins
+# are named otherwise is made again under its own name and in its own module, each net
+# moving to the pin that the map gives.
+proc remaster {instance cell} {
+    set inst [$::block findInst $instance]
+    set master [$inst getMaster]
+    set name [$master getName]
+    if {[dict exists $::pin_maps [list $name $cell]]} {
+        set map [dict get $::pin_maps [list $name $cell]]
+    } elseif {[dict exists $::pin_maps [list $cell $name]]} {
+        set map {}
+        foreach {kit library} [dict get $::pin_maps [list $cell $name]] {
+            lappend map $library $kit
+        }
+    } else {
+        replace_cell $instance $cell
+        return
+    }
+
+    # Check the map against both masters
+    set target [[ord::get_db] findMaster $cell]
+    if {$target eq "NULL"} {
+        error "no $cell in the database for $instance"
+    }
+    if {[signal_pins $master] ne [lsort [dict keys $map]]
+            || [signal_pins $target] ne [lsort [dict values $map]]} {
+        error "pin map {$map} does not fit $name ([signal_pins $master]) and $cell\
+            ([signal_pins $target]) at $instance"
+    }
+
+    # Move every net to the new instance
+    set nets {}
+    foreach term [$inst getITerms] {
+        set net [$term getNet]
+        if {[[$term getMTerm] getSigType] eq "SIGNAL" && $net ne "NULL"} {
+            lappend nets [dict get $map [[$term getMTerm] getName]] $net
+            $term disconnect
+        }
+    }
+    set module [$inst getModule]
+    odb::dbInst_destroy $inst
+    set inst [odb::dbInst_create $::block $target $instance]
+    if {$module ne "NULL" && $module ne [$::block getTopModule]} { $module addInst $inst }
+    foreach {pin net} $nets {
+        [$inst findITerm $pin] connect $net
+    }
+}
+
 # Exchange the nets on two input pins of one instance
 proc exchange_pins {instance first second} {
     set inst [$::block findInst $instance]
@@ -95,7 +164,8 @@ proc exchange_pins {instance first second} {
 
 # Try one library cell in place of each candidate, worst tt slack first. A cell whose inputs
 # differ in speed is tried in its own pin order and then with the two given pins exchanged.
-# A mux is given no pins, because exchanging A0 and A1 would invert S.
+# A mux is given no pins, because exchanging A0 and A1 would invert S, and neither is
+# gdi_f1_1, whose G and P are not interchangeable.
 proc swap_all {masters cell {exchange {}}} {
     set orders [list {} ""]
     set slower "slower in its own pin order"
@@ -106,7 +176,7 @@ proc swap_all {masters cell {exchange {}}} {
     foreach candidate [by_slack $masters] {
         lassign $candidate slack instance master
         set before [measure]
-        replace_cell $instance $cell
+        remaster $instance $cell
         set done 0
         foreach {pins note} $orders {
             if {[llength $pins]} { exchange_pins $instance {*}$pins }
@@ -121,7 +191,7 @@ proc swap_all {masters cell {exchange {}}} {
         }
         if {!$done} {
             if {[llength $exchange]} { exchange_pins $instance {*}$exchange }
-            replace_cell $instance $master
+            remaster $instance $master
             record $instance $master $cell swap $before $first_after reverted $slower
         }
     }
@@ -280,12 +350,12 @@ proc place_once {masters cell attempt undo} {
 
 proc attempt_swap {cell instance master} {
     set before [measure]
-    replace_cell $instance $cell
+    remaster $instance $cell
     return [list $before [measure] [list $instance] ""]
 }
 
 proc undo_swap {instance master} {
-    replace_cell $instance $master
+    remaster $instance $master
 }
 
 proc attempt_island {xor master} {
@@ -303,9 +373,11 @@ place_once $::env(IBS_XOR2_MASTERS) sg2_nand2_1 attempt_island undo_island
 
 swap_all $::env(IBS_XOR2_MASTERS) ptl_xor2_1 {A B}
 swap_all $::env(IBS_MUX2_MASTERS) tgmux2_1
+swap_all [dict keys $::env(IBS_GDI_PINS)] gdi_f1_1
 place_once $::env(IBS_NAND2_MASTERS) sg1_nand2_1 {attempt_swap sg1_nand2_1} undo_swap
 place_once $::env(IBS_XOR2_MASTERS) ptl_xor2_1 {attempt_swap ptl_xor2_1} undo_swap
 place_once $::env(IBS_MUX2_MASTERS) tgmux2_1 {attempt_swap tgmux2_1} undo_swap
+place_once [dict keys $::env(IBS_GDI_PINS)] gdi_f1_1 {attempt_swap gdi_f1_1} undo_swap
 
 
 # Keep the flow's repair away from library instances
