@@ -72,7 +72,17 @@ def test_mux_candidates_wait_for_tgmux2_1(monkeypatch):
     assert flow.candidates("tgmux2_1", flow.MUX2) == ""
 
 
-def test_flow_synthesis_of_crc16_leaves_mux2_candidates(tmp_path):
+def test_gdi_candidates_wait_for_gdi_f1_1(monkeypatch):
+    monkeypatch.delitem(cells.CELLS, "gdi_f1_1", raising=False)
+    assert flow.pin_maps("gdi_f1_1", flow.GDI_PINS) == ""
+    monkeypatch.setitem(cells.CELLS, "gdi_f1_1", (None, {}))
+    maps = flow.pin_maps("gdi_f1_1", flow.GDI_PINS)
+    print(maps)
+    assert "sky130_fd_sc_hd__and2b_1 {A_N G B P X Y}" in maps
+    assert "sky130_fd_sc_hd__nor2b_4 {A G B_N P Y Y}" in maps
+
+
+def test_flow_synthesis_of_crc16_leaves_mux2_and_gdi_candidates(tmp_path):
     variables = flow.environment()
     build = flow.Build("kit", tmp_path / "kit", False)
     build.work.mkdir()
@@ -87,6 +97,13 @@ def test_flow_synthesis_of_crc16_leaves_mux2_candidates(tmp_path):
     muxes = [name for name in masters if name in flow.MUX2]
     print(f"mux2 cells after synthesis: {len(muxes)}")
     assert muxes
+
+    # The kept fold enable leaves a candidate for gdi_f1_1
+    gate = re.search(r"^module crc16_gate\b(.*?)^endmodule", synthesised, re.M | re.S)
+    assert gate, "no module crc16_gate in the synthesised netlist"
+    enable = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", gate.group(1), re.M)
+    print(f"fold enable after synthesis: {enable}")
+    assert len(enable) == 1 and enable[0] in flow.GDI_PINS
 
 
 def test_swapped_netlist_with_every_library_cell_passes():

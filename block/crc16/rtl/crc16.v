@@ -29,6 +29,7 @@ module crc16 (
     wire [15:0] next_byte = fold(crc, data, 8);
     wire [15:0] next_crc = half ? next_byte : next_word;
     wire        next_bit10;
+    wire        fold_now;
 
     // Keep the half-word select of bit 10 in a module of its own. Flattened, synthesis folds
     // every select into the CRC logic and leaves no mux2 cell for tgmux2_1. Bit 10 is the
@@ -40,12 +41,21 @@ module crc16 (
         .result(next_bit10)
     );
 
+    // Keep valid without init, the fold enable, in a module of its own, so that gdi_f1_1
+    // has a !A & B candidate off the critical path (about 1.8 ns of setup slack at ss).
+    // Flattened, synthesis merges it into the registers' enable logic.
+    crc16_gate fold_enable (
+        .inhibit(init),
+        .enable(valid),
+        .result(fold_now)
+    );
+
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             crc <= 16'hFFFF;
         else if (init)
             crc <= 16'hFFFF;
-        else if (valid)
+        else if (fold_now)
             crc <= {next_crc[15:11], next_bit10, next_crc[9:0]};
     end
 
@@ -61,5 +71,17 @@ module crc16_mux2 (
 );
 
     assign result = select ? high : low;
+
+endmodule
+
+// Enable with an inhibit
+(* keep_hierarchy *)
+module crc16_gate (
+    input  wire inhibit,
+    input  wire enable,
+    output wire result
+);
+
+    assign result = enable & !inhibit;
 
 endmodule
