@@ -2,6 +2,7 @@
 
 import re
 
+from .. import cells
 from ..char.datasheet import heading, paragraph, table
 from . import flow
 
@@ -72,11 +73,35 @@ def before_after(item, corner):
     return f"{ps(item['before'][corner]['arrival_ns'])} > {ps(item['after'][corner]['arrival_ns'])}"
 
 
+def pin_text(pairs):
+    """A pin map as a sentence gives it, kit pin first."""
+    moves = [f"{kit} to {library}" for kit, library in pairs]
+    return moves[0] if len(moves) == 1 else ", ".join(moves[:-1]) + " and " + moves[-1]
+
+
 def candidate_rows(record):
-    return [[item["instance"], item["master"].replace("sky130_fd_sc_hd__", ""), item["cell"],
-             item["kind"], *(before_after(item, corner) for corner, _ in CORNERS),
-             item["outcome"], item["note"] or "-"]
-            for item in record["candidates"]]
+    rows = []
+    for item in record["candidates"]:
+        pins = pin_text(item["pins"].items()) if item.get("pins") else ""
+        note = ", ".join(part for part in (pins, item["note"]) if part)
+        rows.append([item["instance"], item["master"].replace("sky130_fd_sc_hd__", ""),
+                     item["cell"], item["kind"],
+                     *(before_after(item, corner) for corner, _ in CORNERS),
+                     item["outcome"], note or "-"])
+    return rows
+
+
+def gdi_sentence(maps):
+    """The gdi_f1_1 candidates and the pin map of each kit cell."""
+    families = {}
+    for master, pairs in maps.items():
+        family = re.sub(r"_\d+$", "", master.replace("sky130_fd_sc_hd__", ""))
+        families.setdefault(family, pairs)
+    clauses = [f"{pin_text(pairs)} from {'an' if family[0] in 'aeiou' else 'a'} {family}"
+               for family, pairs in families.items()]
+    return (f"Each kit cell of !A & B ({kit_names(list(maps))}) is then tried as gdi_f1_1 "
+            "in one pin order only, because G and P are not interchangeable. Its nets move "
+            "to the pins of gdi_f1_1 by name, " + ", and ".join(clauses) + ". ")
 
 
 def arc_rows(check):
@@ -159,6 +184,8 @@ def write(results, command, commit, sdc):
     mux_sentence = (
         f"Each mux2 ({kit_names(muxes)}) is then tried as tgmux2_1 in its own pin order "
         "only, because exchanging A0 and A1 would invert the select. " if muxes else "")
+    gdi = "gdi_f1_1" in cells.CELLS
+    gdi_text = gdi_sentence(flow.GDI_PINS) if gdi else ""
     lines += paragraph(
         "The swap step reads the synthesised netlist with the Liberty of both corners, "
         "without parasitics, and first keeps a report of the worst tt paths "
@@ -168,7 +195,7 @@ def write(results, command, commit, sdc):
         "XOR with the worst tt slack (sky130_fd_sc_hd__xor2_1) becomes an island of four "
         "sg2_nand2_1, with kit nets driving both members of each input pair, and either "
         "output member driving the kit net. Each remaining xor2_1 is then tried as "
-        "ptl_xor2_1 in the same way as the NAND2s. " + mux_sentence +
+        "ptl_xor2_1 in the same way as the NAND2s. " + mux_sentence + gdi_text +
         "A swap is kept only where the worst "
         "setup path at tt and at ss gets no slower. A library cell that no swap keeps is "
         "placed once, at the candidate with the most slack where its own path keeps "
@@ -180,6 +207,14 @@ def write(results, command, commit, sdc):
             "(crc16_mux2, instance select10), because synthesis would otherwise fold every "
             "select into the CRC logic and leave no mux2 for tgmux2_1. Its cell is named "
             "after the instance (select10/...).")
+    enable = next((item for item in swap["candidates"]
+                   if item["instance"].startswith("fold_enable/")), None)
+    if gdi and enable:
+        lines += paragraph(
+            "The RTL also keeps valid without init, the fold enable, in a module of its own "
+            "(crc16_gate, instance fold_enable), so that gdi_f1_1 has a candidate off the "
+            "critical path. Synthesis maps it to "
+            f"{enable['master'].replace('sky130_fd_sc_hd__', '')}.")
     lines += paragraph("The columns give the worst path delay (ps) of the whole block before "
                        "and after each candidate.")
     lines += table(["Instance", "Kit cell", "Library cell", "Kind", "tt before > after",
