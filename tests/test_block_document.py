@@ -102,7 +102,7 @@ def test_missing_or_doubled_constraint_fails():
 
 def with_gdi_candidate(figures):
     figures["lib"]["swap"]["candidates"].append(
-        {"instance": "fold_enable/_0_", "master": "sky130_fd_sc_hd__nor2b_4", "cell": "gdi_f1_1",
+        {"instance": "mask3/_0_", "master": "sky130_fd_sc_hd__nor2b_4", "cell": "gdi_f1_1",
          "kind": "swap", "pins": {"A": "G", "B_N": "P", "Y": "Y"},
          "before": {"tt": path(2.0, 1.0), "ss": path(4.0, 0.1)},
          "after": {"tt": path(2.0, 1.0), "ss": path(4.1, 0.0)},
@@ -114,9 +114,9 @@ def test_report_names_gdi_candidates_with_their_pin_maps(monkeypatch):
     monkeypatch.setitem(cells.CELLS, "gdi_f1_1", (None, {}))
     figures = with_gdi_candidate(results((3.0, 5.0), (2.4, 5.5)))
     text = "\n".join(document.write(figures, "cmd", "abc1234", FIGURES))
-    row = next(line for line in text.splitlines() if line.startswith("fold_enable/_0_ "))
+    row = next(line for line in text.splitlines() if line.startswith("mask3/_0_ "))
     print(row)
-    assert row.split()[:4] == ["fold_enable/_0_", "nor2b_4", "gdi_f1_1", "swap"]
+    assert row.split()[:4] == ["mask3/_0_", "nor2b_4", "gdi_f1_1", "swap"]
     assert "4000.0 > 4100.0" in row and "A to G, B_N to P and Y to Y" in row
     joined = " ".join(text.split())
     assert ("(sky130_fd_sc_hd__and2b_1, and2b_2, and2b_4, nor2b_1, nor2b_2 and nor2b_4) is "

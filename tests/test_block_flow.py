@@ -98,12 +98,12 @@ def test_flow_synthesis_of_crc16_leaves_mux2_and_gdi_candidates(tmp_path):
     print(f"mux2 cells after synthesis: {len(muxes)}")
     assert muxes
 
-    # The kept fold enable leaves a candidate for gdi_f1_1
-    gate = re.search(r"^module crc16_gate\b(.*?)^endmodule", synthesised, re.M | re.S)
-    assert gate, "no module crc16_gate in the synthesised netlist"
-    enable = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", gate.group(1), re.M)
-    print(f"fold enable after synthesis: {enable}")
-    assert len(enable) == 1 and enable[0] in flow.GDI_PINS
+    # The kept mask of data bit 3 leaves a candidate for gdi_f1_1
+    mask = re.search(r"^module crc16_mask\b(.*?)^endmodule", synthesised, re.M | re.S)
+    assert mask, "no module crc16_mask in the synthesised netlist"
+    kept = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", mask.group(1), re.M)
+    print(f"mask of data bit 3 after synthesis: {kept}")
+    assert len(kept) == 1 and kept[0] in flow.GDI_PINS
 
 
 def test_swapped_netlist_with_every_library_cell_passes():

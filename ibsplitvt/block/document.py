@@ -207,14 +207,15 @@ def write(results, command, commit, sdc):
             "(crc16_mux2, instance select10), because synthesis would otherwise fold every "
             "select into the CRC logic and leave no mux2 for tgmux2_1. Its cell is named "
             "after the instance (select10/...).")
-    enable = next((item for item in swap["candidates"]
-                   if item["instance"].startswith("fold_enable/")), None)
-    if gdi and enable:
+    mask = next((item for item in swap["candidates"] if item["instance"].startswith("mask3/")),
+                None)
+    if gdi and mask:
         lines += paragraph(
-            "The RTL also keeps valid without init, the fold enable, in a module of its own "
-            "(crc16_gate, instance fold_enable), so that gdi_f1_1 has a candidate off the "
-            "critical path. Synthesis maps it to "
-            f"{enable['master'].replace('sky130_fd_sc_hd__', '')}.")
+            "The RTL also keeps bit 3 of the data, masked while half is asserted, in a module "
+            "of its own (crc16_mask, instance mask3), so that gdi_f1_1 has a candidate off "
+            "the critical path. The mask leaves the CRC unchanged, because the low byte is "
+            "not used while half is asserted. Synthesis maps it to "
+            f"{mask['master'].replace('sky130_fd_sc_hd__', '')}.")
     lines += paragraph("The columns give the worst path delay (ps) of the whole block before "
                        "and after each candidate.")
     lines += table(["Instance", "Kit cell", "Library cell", "Kind", "tt before > after",

@@ -25,11 +25,22 @@ module crc16 (
         end
     endfunction
 
-    wire [15:0] next_word = fold(crc, data, 16);
+    wire        data_bit3;
+
+    // Keep bit 3 of the data, masked while half is asserted, in a module of its own, so
+    // that gdi_f1_1 has a !A & B candidate off the critical path. The mask leaves the CRC
+    // unchanged, because the low byte reaches it only through next_word, which is not
+    // selected while half is asserted.
+    crc16_mask mask3 (
+        .mask(half),
+        .value(data[3]),
+        .result(data_bit3)
+    );
+
+    wire [15:0] next_word = fold(crc, {data[15:4], data_bit3, data[2:0]}, 16);
     wire [15:0] next_byte = fold(crc, data, 8);
     wire [15:0] next_crc = half ? next_byte : next_word;
     wire        next_bit10;
-    wire        fold_now;
 
     // Keep the half-word select of bit 10 in a module of its own. Flattened, synthesis folds
     // every select into the CRC logic and leaves no mux2 cell for tgmux2_1. Bit 10 is the
@@ -41,21 +52,12 @@ module crc16 (
         .result(next_bit10)
     );
 
-    // Keep valid without init, the fold enable, in a module of its own, so that gdi_f1_1
-    // has a !A & B candidate off the critical path (about 1.8 ns of setup slack at ss).
-    // Flattened, synthesis merges it into the registers' enable logic.
-    crc16_gate fold_enable (
-        .inhibit(init),
-        .enable(valid),
-        .result(fold_now)
-    );
-
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             crc <= 16'hFFFF;
         else if (init)
             crc <= 16'hFFFF;
-        else if (fold_now)
+        else if (valid)
             crc <= {next_crc[15:11], next_bit10, next_crc[9:0]};
     end
 
@@ -74,14 +76,14 @@ module crc16_mux2 (
 
 endmodule
 
-// Enable with an inhibit
+// One bit, forced low by a mask
 (* keep_hierarchy *)
-module crc16_gate (
-    input  wire inhibit,
-    input  wire enable,
+module crc16_mask (
+    input  wire mask,
+    input  wire value,
     output wire result
 );
 
-    assign result = enable & !inhibit;
+    assign result = value & !mask;
 
 endmodule

@@ -63,7 +63,7 @@ doc/block.rst gives the CRC-16 block built both ways, with the worst paths at tt
 
 The swap step can only place a library cell where synthesis left a kit cell of the same function. Synthesis folds a 2:1 select into the logic around it, so the CRC-16 RTL keeps bit 10's half-word select in a module of its own (`crc16_mux2`, marked `keep_hierarchy`), which leaves one mux2 for tgmux2_1. A `keep` attribute on the select's wire is not enough, because ABC then builds the logic a second time beside the kept net and leaves the kept cells without a load. Do the same in your own RTL where a function has no instance after synthesis. The cells of such a module are named with the instance as a prefix (`select10/...`), which the Verilog netlist writes as an escaped identifier.
 
-The fold enable (valid without init) is kept in the same way (`crc16_gate`, instance `fold_enable`) as a candidate for gdi_f1_1 off the critical path. ABC maps it to a nor2b rather than an and2b, so the swap step tries both kit cells of !A & B. Their pins are named otherwise than gdi_f1_1's, and the swap step moves each net by name (A_N to G, B to P and X to Y from an and2b, A to G, B_N to P and Y to Y from a nor2b). G and P are not exchanged, because the function is not symmetric in them.
+Bit 3 of the data, masked while half is asserted, is kept in the same way (`crc16_mask`, instance `mask3`) as a candidate for gdi_f1_1 off the critical path. The mask leaves the CRC unchanged, because the low byte is not used while half is asserted. A term on the registers' enable (valid without init) is not suitable, because it adds a gate to the path from init to every register, and that path became the worst one of the routed library build at ss. ABC maps it to a nor2b rather than an and2b, so the swap step tries both kit cells of !A & B. Their pins are named otherwise than gdi_f1_1's, and the swap step moves each net by name (A_N to G, B to P and X to Y from an and2b, A to G, B_N to P and Y to Y from a nor2b). G and P are not exchanged, because the function is not symmetric in them.
 
 ## Commands
 
