@@ -25,7 +25,19 @@ module crc16 (
         end
     endfunction
 
-    wire [15:0] next_word = fold(crc, data, 16);
+    wire        data_bit3;
+
+    // Keep bit 3 of the data, masked while half is asserted, in a module of its own, so
+    // that gdi_f1_1 has a !A & B candidate off the critical path. The mask leaves the CRC
+    // unchanged, because the low byte reaches it only through next_word, which is not
+    // selected while half is asserted.
+    crc16_mask mask3 (
+        .mask(half),
+        .value(data[3]),
+        .result(data_bit3)
+    );
+
+    wire [15:0] next_word = fold(crc, {data[15:4], data_bit3, data[2:0]}, 16);
     wire [15:0] next_byte = fold(crc, data, 8);
     wire [15:0] next_crc = half ? next_byte : next_word;
     wire        next_bit10;
@@ -61,5 +73,17 @@ module crc16_mux2 (
 );
 
     assign result = select ? high : low;
+
+endmodule
+
+// One bit, forced low by a mask
+(* keep_hierarchy *)
+module crc16_mask (
+    input  wire mask,
+    input  wire value,
+    output wire result
+);
+
+    assign result = value & !mask;
 
 endmodule
