@@ -11,7 +11,7 @@ with the same RTL, constraints and flow settings. The all-kit build uses sky130_
 cells only. The library build also runs the swap step, which puts library cells in place
 of kit cells where the worst setup path at tt and at ss gets no slower.
 
-Every figure below was made by ``ibsplitvt block crc16`` at commit 4f95091. Timing is from
+Every figure below was made by ``ibsplitvt block crc16`` at commit 7f73b0f. Timing is from
 OpenSTA on the routed database with the parasitics that the flow extracted (6_final.spef,
 read at both corners), with propagated clocks. The corners are tt (tt models, 1.80 V, 25
 C) and ss (ss models, 1.60 V, 100 C), each with the kit's Liberty of that corner and the
@@ -46,10 +46,10 @@ input.
 =======  ======  ===============  ==========  ========  =====================
 Build    Corner  Path delay (ps)  Slack (ps)  Start     End
 =======  ======  ===============  ==========  ========  =====================
-all-kit  tt      3271.1           1853.8      data[12]  crc[12]$_DFFE_PN1P_/D
-all-kit  ss      5243.0           41.7        data[12]  crc[12]$_DFFE_PN1P_/D
-library  tt      3377.6           1701.0      data[12]  crc[12]$_DFFE_PN1P_/D
-library  ss      5445.8           -248.4      data[12]  crc[12]$_DFFE_PN1P_/D
+all-kit  tt      3284.4           1829.6      data[12]  crc[12]$_DFFE_PN1P_/D
+all-kit  ss      5266.2           0.9         data[12]  crc[12]$_DFFE_PN1P_/D
+library  tt      3370.4           1713.1      data[13]  crc[6]$_DFFE_PN1P_/D
+library  ss      5336.0           -132.6      data[13]  crc[6]$_DFFE_PN1P_/D
 =======  ======  ===============  ==========  ========  =====================
 
 The ratio below is the library build's worst path delay over the all-kit build's, so a
@@ -58,8 +58,8 @@ figure under 1 means that the library build is faster.
 ======  ============  ============  =================
 Corner  All-kit (ps)  Library (ps)  Library / all-kit
 ======  ============  ============  =================
-tt      3271.1        3377.6        1.033
-ss      5243.0        5445.8        1.039
+tt      3284.4        3370.4        1.026
+ss      5266.2        5336.0        1.013
 ======  ============  ============  =================
 
 Critical path of the all-kit build at tt: input4 (sky130_fd_sc_hd__clkdlybuf4s50_1) >
@@ -74,17 +74,17 @@ _135_ (sky130_fd_sc_hd__xnor2_2) > _138_ (sky130_fd_sc_hd__xnor3_2) > _139_
 (sky130_fd_sc_hd__mux2i_1) > _230_ (sky130_fd_sc_hd__a211oi_2) > crc[12]$_DFFE_PN1P_
 (sky130_fd_sc_hd__dfstp_1).
 
-Critical path of the library build at tt: input3 (sky130_fd_sc_hd__clkdlybuf4s50_1) >
-_135_ (sky130_fd_sc_hd__xnor2_2) > _138_ (sky130_fd_sc_hd__xnor3_2) > _139_
-(sky130_fd_sc_hd__xor2_2) > _181_ (sky130_fd_sc_hd__xnor3_2) > _228_
-(sky130_fd_sc_hd__mux2i_1) > _230_ (sky130_fd_sc_hd__a211oi_2) > crc[12]$_DFFE_PN1P_
-(sky130_fd_sc_hd__dfstp_1).
+Critical path of the library build at tt: input4 (sky130_fd_sc_hd__clkdlybuf4s50_1) >
+_117_ (sky130_fd_sc_hd__xnor2_2) > _124_ (sky130_fd_sc_hd__xnor3_1) > _174_
+(sky130_fd_sc_hd__xnor3_1) > sg2_175_n1 (sg2_nand2_1) > sg2_175_n3 (sg2_nand2_1) >
+sg2_175_x (sg2_nand2_1) > _178_ (sky130_fd_sc_hd__o21ai_1) > _180_
+(sky130_fd_sc_hd__o21ai_1) > crc[6]$_DFFE_PN1P_ (sky130_fd_sc_hd__dfstp_1).
 
-Critical path of the library build at ss: input3 (sky130_fd_sc_hd__clkdlybuf4s50_1) >
-_135_ (sky130_fd_sc_hd__xnor2_2) > _138_ (sky130_fd_sc_hd__xnor3_2) > _139_
-(sky130_fd_sc_hd__xor2_2) > _181_ (sky130_fd_sc_hd__xnor3_2) > _228_
-(sky130_fd_sc_hd__mux2i_1) > _230_ (sky130_fd_sc_hd__a211oi_2) > crc[12]$_DFFE_PN1P_
-(sky130_fd_sc_hd__dfstp_1).
+Critical path of the library build at ss: input4 (sky130_fd_sc_hd__clkdlybuf4s50_1) >
+_117_ (sky130_fd_sc_hd__xnor2_2) > _124_ (sky130_fd_sc_hd__xnor3_1) > _174_
+(sky130_fd_sc_hd__xnor3_1) > sg2_175_n1 (sg2_nand2_1) > sg2_175_n3 (sg2_nand2_1) >
+sg2_175_x (sg2_nand2_1) > _178_ (sky130_fd_sc_hd__o21ai_1) > _180_
+(sky130_fd_sc_hd__o21ai_1) > crc[6]$_DFFE_PN1P_ (sky130_fd_sc_hd__dfstp_1).
 
 Hold
 ====
@@ -92,14 +92,14 @@ Hold
 Hold is reported on the routed database, after clock-tree synthesis, with propagated
 clocks. The fast corner is not characterised yet, so hold at a fast corner is not checked.
 
-=======  ======  ============  ==========  =====================  =====================
-Build    Corner  Arrival (ps)  Slack (ps)  Start                  End
-=======  ======  ============  ==========  =====================  =====================
-all-kit  tt      864.6         486.4       crc[3]$_DFFE_PN1P_/Q   crc[3]$_DFFE_PN1P_/D
-all-kit  ss      1665.5        1047.5      crc[3]$_DFFE_PN1P_/Q   crc[3]$_DFFE_PN1P_/D
-library  tt      829.0         484.4       crc[11]$_DFFE_PN1P_/Q  crc[11]$_DFFE_PN1P_/D
-library  ss      1594.4        1045.7      crc[11]$_DFFE_PN1P_/Q  crc[11]$_DFFE_PN1P_/D
-=======  ======  ============  ==========  =====================  =====================
+=======  ======  ============  ==========  ====================  ====================
+Build    Corner  Arrival (ps)  Slack (ps)  Start                 End
+=======  ======  ============  ==========  ====================  ====================
+all-kit  tt      867.4         482.6       crc[2]$_DFFE_PN1P_/Q  crc[2]$_DFFE_PN1P_/D
+all-kit  ss      1669.1        1040.7      crc[2]$_DFFE_PN1P_/Q  crc[2]$_DFFE_PN1P_/D
+library  tt      832.9         487.6       crc[3]$_DFFE_PN1P_/Q  crc[3]$_DFFE_PN1P_/D
+library  ss      1600.9        1050.9      crc[2]$_DFFE_PN1P_/Q  crc[2]$_DFFE_PN1P_/D
+=======  ======  ============  ==========  ====================  ====================
 
 Swap step
 =========
@@ -113,22 +113,31 @@ order and then with A and B exchanged. The XOR with the worst tt slack
 both members of each input pair, and either output member driving the kit net. Each
 remaining xor2_1 is then tried as ptl_xor2_1 in the same way as the NAND2s. Each mux2
 (sky130_fd_sc_hd__mux2_1, mux2_2 and mux2_4) is then tried as tgmux2_1 in its own pin
-order only, because exchanging A0 and A1 would invert the select. A swap is kept only
-where the worst setup path at tt and at ss gets no slower. A library cell that no swap
-keeps is placed once, at the candidate with the most slack where its own path keeps
-positive slack, and the island is placed before the XOR swaps so that an xor2_1 is left
-for it. Kept instances are marked dont_touch.
+order only, because exchanging A0 and A1 would invert the select. Each kit cell of !A & B
+(sky130_fd_sc_hd__and2b_1, and2b_2, and2b_4, nor2b_1, nor2b_2 and nor2b_4) is then tried
+as gdi_f1_1 in one pin order only, because G and P are not interchangeable. Its nets move
+to the pins of gdi_f1_1 by name, A_N to G, B to P and X to Y from an and2b, and A to G,
+B_N to P and Y to Y from a nor2b. A swap is kept only where the worst setup path at tt and
+at ss gets no slower. A library cell that no swap keeps is placed once, at the candidate
+with the most slack where its own path keeps positive slack, and the island is placed
+before the XOR swaps so that an xor2_1 is left for it. Kept instances are marked
+dont_touch.
 
 The RTL keeps the half-word select of bit 10 in a module of its own (crc16_mux2, instance
 select10), because synthesis would otherwise fold every select into the CRC logic and
 leave no mux2 for tgmux2_1. Its cell is named after the instance (select10/...).
 
+The RTL also keeps bit 3 of the data, masked while half is asserted, in a module of its
+own (crc16_mask, instance mask3), so that gdi_f1_1 has a candidate off the critical path.
+The mask leaves the CRC unchanged, because the low byte is not used while half is
+asserted. Synthesis maps it to nor2b_4.
+
 The columns give the worst path delay (ps) of the whole block before and after each
 candidate.
 
-============  ========  ============  ======  =================  =================  ========  ==========================
+============  ========  ============  ======  =================  =================  ========  ===========================
 Instance      Kit cell  Library cell  Kind    tt before > after  ss before > after  Outcome   Note
-============  ========  ============  ======  =================  =================  ========  ==========================
+============  ========  ============  ======  =================  =================  ========  ===========================
 _227_         nand2_1   sg1_nand2_1   swap    2698.2 > 2698.2    4338.4 > 4338.5    reverted  slower in either pin order
 _177_         nand2_1   sg1_nand2_1   swap    2698.2 > 2698.2    4338.4 > 4338.4    kept      -
 _167_         nand2_1   sg1_nand2_1   swap    2698.2 > 2698.2    4338.4 > 4338.4    kept      -
@@ -145,14 +154,16 @@ _213_         xor2_1    ptl_xor2_1    swap    2665.0 > 2665.0    4309.4 > 4309.4
 _207_         xor2_1    ptl_xor2_1    swap    2665.0 > 2665.0    4309.4 > 4309.4    kept      -
 _162_         xor2_1    ptl_xor2_1    swap    2665.0 > 2665.0    4309.4 > 4309.4    kept      -
 select10/_0_  mux2_4    tgmux2_1      swap    2665.0 > 2665.0    4309.4 > 4309.4    kept      -
-============  ========  ============  ======  =================  =================  ========  ==========================
+mask3/_0_     nor2b_4   gdi_f1_1      swap    2665.0 > 2665.0    4309.4 > 4309.4    kept      A to G, B_N to P and Y to Y
+_128_         nor2b_1   gdi_f1_1      swap    2665.0 > 2665.0    4309.4 > 4309.4    kept      A to G, B_N to P and Y to Y
+============  ========  ============  ======  =================  =================  ========  ===========================
 
 Library instances kept: _177_ (sg1_nand2_1), _167_ (sg1_nand2_1), sg2_175_n1
 (sg2_nand2_1), sg2_175_n2 (sg2_nand2_1), sg2_175_n3 (sg2_nand2_1), sg2_175_x
 (sg2_nand2_1), _157_ (ptl_xor2_1), _142_ (ptl_xor2_1), _206_ (ptl_xor2_1), _120_
 (ptl_xor2_1), _153_ (ptl_xor2_1), _168_ (ptl_xor2_1), _134_ (ptl_xor2_1), _147_
 (ptl_xor2_1), _213_ (ptl_xor2_1), _207_ (ptl_xor2_1), _162_ (ptl_xor2_1), select10/_0_
-(tgmux2_1).
+(tgmux2_1), mask3/_0_ (gdi_f1_1), _128_ (gdi_f1_1).
 
 The flow removed none of them. Every kept instance is in the routed netlist.
 
@@ -166,8 +177,8 @@ each cell's LEF size and count by ibsplitvt/block/area.py, and the two agree wit
 =======  ===============  ===============  ==============
 Build    Cell area (um2)  Core area (um2)  Die area (um2)
 =======  ===============  ===============  ==============
-all-kit  1779.2           3128.0           3611.4
-library  2120.8           4028.9           4515.8
+all-kit  1793.0           3153.0           3647.0
+library  2159.6           4086.4           4615.8
 =======  ===============  ===============  ==============
 
 Liberty cross-check
@@ -204,18 +215,18 @@ block`` fails on any mismatch.
 Stage times
 ===========
 
-Wall-clock seconds of each stage, with both builds running side by side on 4 cores.
+Wall-clock seconds of each stage, with both builds running side by side on 8 cores.
 
 =========  ===========  ===========
 Stage      All-kit (s)  Library (s)
 =========  ===========  ===========
-synth      13           13
-swap       -            5
-floorplan  16           16
-place      20           21
-cts        21           14
-route      145          95
-finish     19           20
-report     3            2
+synth      10           10
+swap       -            4
+floorplan  12           12
+place      16           17
+cts        19           12
+route      60           66
+finish     18           19
+report     2            2
 gatesim    -            3
 =========  ===========  ===========

@@ -613,4 +613,14 @@ Drawing and extracting gdi_f1_1 with ``ibsplitvt build`` showed the cases below.
        first inverter need them and a row has one pfet flavour. Their off
        current sets the leakage of every state.
      - Listed with the measured figures in signoff/pending.
+   * - Synthesis of the CRC-16 RTL leaves no and2b. The fold enable kept in
+       a module of its own became an and2b candidate, but after routing it
+       put init on the library build's worst ss path.
+     - The RTL keeps data bit 3 masked while half is asserted in a module of
+       its own, which leaves the CRC unchanged and synthesises to a nor2b_4.
+       The swap step maps a nor2b's pins to gdi_f1_1 by name (A to G, B_N to
+       P). ``ibsplitvt block crc16`` at commit 7f73b0f kept it and one more
+       nor2b_1, so all five central cells are in the routed block. The
+       library build's ss setup path is then 132.6 ps over the clock, against
+       a slack of 0.9 ps in the all-kit build, with no library cell on it.
 

@@ -25,7 +25,7 @@ make test     # the test command: pytest, a rebuild and characterisation from so
 | sg2_nand2_1 | Y_F = Y_R = !(A & B), fast-fall half (Y_F) and fast-rise half (Y_R) | 2.30 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block as an XOR island; misses the area goal |
 | ptl_xor2_1 | X = A ^ B, complementary LVT pass devices with HVT keepers and a split-Vt restoring inverter | 6.44 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block; misses the area goal and its delay, leakage, energy and pin capacitance targets |
 | tgmux2_1 | X = S ? A1 : A0, input inverters, two transmission gates with LVT nfets, and an output inverter with LVT nfets | 4.14 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block; meets its delay, leakage, energy and area targets against mux2_1's slower state, and A1 and S are under the pin capacitance rule, with the reason in its datasheet |
-| gdi_f1_1 | Y = !G & P, modified GDI F1 gate (nfet to VGND, LVT pfet to P), a first inverter with a high switching point, an nfet half-keeper and a second inverter | 4.14 x 5.44 | drawn and characterised at tt and ss; its degraded low holds the 0.2 V margin at both corners (gdi_levels bench); misses the area goal and its leakage target, and G and P are over the pin capacitance rule, with the reasons in its datasheet |
+| gdi_f1_1 | Y = !G & P, modified GDI F1 gate (nfet to VGND, LVT pfet to P), a first inverter with a high switching point, an nfet half-keeper and a second inverter | 4.14 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block; its degraded low holds the 0.2 V margin at both corners (gdi_levels bench); misses the area goal and its leakage target, and G and P are over the pin capacitance rule, with the reasons in its datasheet |
 
 The two Vt flavours map onto the kit's devices as below.
 
