@@ -609,6 +609,15 @@ Drawing and extracting gdi_f1_1 with ``ibsplitvt build`` showed the cases below.
        lines 0.43 um apart, and the notches beside its pad broke poly.2.
      - The contact stands on the far side of the bar from the pfets, so that
        the lines end in the bar and no notch opens.
+   * - The high switching point costs speed. At tt, 5 fF and 50 ps
+       (``ibsplitvt char gdi_f1_1``), Y rises 380.3 ps after G falls and
+       403.7 ps after P rises, against 220.3 ps and 138.3 ps for and2b_1,
+       because the node must rise against the half-keeper and NB then falls
+       through four stacked nfets.
+     - The architecture sets no delay target for gdi_f1_1, and its datasheet
+       gives the figures beside both kit cells. The swap step keeps it only
+       where the worst path gets no slower, which in the CRC-16 block is off
+       the critical path.
    * - Every pfet of the cell is an LVT pfet, because the GDI pfet and the
        first inverter need them and a row has one pfet flavour. Their off
        current sets the leakage of every state.
