@@ -14,8 +14,6 @@ from mutants import mutant
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "swap"
-STAND_INS = {"lef": "made_up_gdi_f1_1.lef", "tt": "made_up_gdi_f1_1_tt.lib",
-             "ss": "made_up_gdi_f1_1_ss.lib", "verilog": "made_up_gdi_f1_1.v"}
 
 
 def models():
@@ -23,26 +21,11 @@ def models():
     return [ROOT / "cells" / f"{name}.v" for name in cells.CELLS]
 
 
-@pytest.fixture
-def with_gdi(monkeypatch):
-    """Library views and models with gdi_f1_1, from made-up stand-ins while the drawn
-    cell's own views are not in the library yet."""
-    if "gdi_f1_1" in cells.CELLS:
-        return flow.library_views(ROOT, gds=False), models()
-    print("gdi_f1_1 is not in the library yet, so its made-up stand-ins are used")
-    views = flow.library_views(ROOT, gds=False)
-    verilog = models() + [CASES / STAND_INS["verilog"]]
-    for kind in ("lef", "tt", "ss"):
-        views[kind].append(CASES / STAND_INS[kind])
-    monkeypatch.setitem(cells.CELLS, "gdi_f1_1", (None, {}))
-    return views, verilog
-
-
-def database(tmp_path, netlist, top, sdc, views=None):
+def database(tmp_path, netlist, top, sdc):
     """A Build whose 1_synth.odb and .sdc hold the given netlist and clock."""
     build = flow.Build("lib", tmp_path / "lib", True)
     build.results.mkdir(parents=True)
-    views = views or flow.library_views(ROOT, gds=False)
+    views = flow.library_views(ROOT, gds=False)
     env = dict(os.environ, IBS_LEFS=" ".join(str(path) for path in views["lef"]),
                IBS_NETLIST=str(netlist), IBS_TOP=top,
                IBS_OUT_ODB=str(build.results / "1_synth.odb"))
@@ -94,12 +77,12 @@ def test_swap_keeps_library_cells_on_the_right_instances(tmp_path):
     assert connections(swapped, "m_select") == {"A0": "x1", "A1": "q2", "S": "q4", "X": "m1"}
 
 
-def equivalent(gold, gate, verilog=None):
+def equivalent(gold, gate):
     """Yosys proof that two netlists of module small match, register by register, with the
     kit's Liberty and the library cells' Verilog models."""
     kit = flow.kit_lib(os.environ["PDK_ROOT"], "tt")
     reads = f"read_liberty -ignore_miss_func {kit}; " + " ".join(
-        f"read_verilog {path};" for path in verilog or models())
+        f"read_verilog {path};" for path in models())
     script = (f"{reads} read_verilog {gold}; rename small gold; "
               f"read_verilog {gate}; rename small gate; "
               "flatten; opt_clean; async2sync; equiv_make gold gate equiv; "
@@ -175,9 +158,8 @@ def test_swap_fails_where_no_path_keeps_positive_slack(tmp_path):
         flow.swap(build, views, os.environ["PDK_ROOT"])
 
 
-def test_swap_moves_nets_of_and_not_cells_to_gdi_f1_1_by_pin_name(tmp_path, with_gdi):
-    views, _ = with_gdi
-    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc", views)
+def test_swap_moves_nets_of_and_not_cells_to_gdi_f1_1_by_pin_name(tmp_path):
+    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
     record = flow.swap(build, views, os.environ["PDK_ROOT"])
     swapped = (build.work / "swap" / "1_synth_swapped.v").read_text()
     cells_now = instances(swapped)
@@ -202,60 +184,55 @@ def test_swap_moves_nets_of_and_not_cells_to_gdi_f1_1_by_pin_name(tmp_path, with
     assert connections(swapped, "g_nor") == expected
 
 
-def test_gdi_swap_keeps_the_function(tmp_path, with_gdi):
-    views, verilog = with_gdi
-    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc", views)
+def test_gdi_swap_keeps_the_function(tmp_path):
+    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
     flow.swap(build, views, os.environ["PDK_ROOT"])
     swapped = build.work / "swap" / "1_synth_swapped.v"
     assert "gdi_f1_1 g_and" in swapped.read_text()
-    proved, log = equivalent(CASES / "small.v", swapped, verilog)
+    proved, log = equivalent(CASES / "small.v", swapped)
     assert proved, log
 
 
-def test_proof_fails_on_gdi_f1_1_with_g_and_p_exchanged(tmp_path, with_gdi):
-    views, verilog = with_gdi
-    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc", views)
+def test_proof_fails_on_gdi_f1_1_with_g_and_p_exchanged(tmp_path):
+    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
     flow.swap(build, views, os.environ["PDK_ROOT"])
     swapped = build.work / "swap" / "1_synth_swapped.v"
     pins = connections(swapped.read_text(), "g_and")
     exchanged = mutant(swapped, tmp_path / "exchanged.v",
                        [(f".G({pins['G']})", f".G({pins['P']})", 1),
                         (f".P({pins['P']})", f".P({pins['G']})", 1)],
-                       "g_and takes G and P exchanged, which gives !B & A_N's net")
-    proved, _ = equivalent(CASES / "small.v", exchanged, verilog)
+                       "g_and takes G and P exchanged, so it gives !q3 & q0 for !q0 & q3")
+    proved, _ = equivalent(CASES / "small.v", exchanged)
     assert not proved
 
 
 @pytest.mark.parametrize("master", [name for name in flow.GDI_PINS if not name.endswith("_1")])
-def test_every_drive_of_and_not_cells_is_a_candidate(tmp_path, with_gdi, master):
-    views, _ = with_gdi
+def test_every_drive_of_and_not_cells_is_a_candidate(tmp_path, master):
     instance, kit = ("g_and", "and2b_1") if "and2b" in master else ("g_nor", "nor2b_1")
     drive = mutant(CASES / "small.v", tmp_path / "drive.v",
                    [(f"sky130_fd_sc_hd__{kit} {instance}", f"{master} {instance}", 1)],
                    f"{instance} as {master}, which the swap step must also try")
-    build, views = database(tmp_path / "build", drive, "small", CASES / "loose.sdc", views)
+    build, views = database(tmp_path / "build", drive, "small", CASES / "loose.sdc")
     record = flow.swap(build, views, os.environ["PDK_ROOT"])
     tried = [item for item in record["candidates"]
              if item["instance"] == instance and item["kind"] == "swap"]
     assert [(item["master"], item["cell"]) for item in tried] == [(master, "gdi_f1_1")]
 
 
-def test_swap_fails_without_a_cell_for_gdi_f1_1(tmp_path, with_gdi):
-    views, _ = with_gdi
+def test_swap_fails_without_a_cell_for_gdi_f1_1(tmp_path):
     no_gdi = mutant(CASES / "small.v", tmp_path / "no_gdi.v",
                     [("sky130_fd_sc_hd__and2b_1 g_and (.A_N(q0), .B(q3), .X(g1))",
                       "sky130_fd_sc_hd__and2_1 g_and (.A(q0), .B(q3), .X(g1))", 1),
                      ("sky130_fd_sc_hd__nor2b_1 g_nor (.A(q1), .B_N(x2), .Y(g2))",
                       "sky130_fd_sc_hd__nor2_1 g_nor (.A(q1), .B(x2), .Y(g2))", 1)],
                     "no cell of !A & B, so no gdi_f1_1 can be placed")
-    build, views = database(tmp_path / "build", no_gdi, "small", CASES / "loose.sdc", views)
+    build, views = database(tmp_path / "build", no_gdi, "small", CASES / "loose.sdc")
     with pytest.raises(flow.FlowError, match="placed no gdi_f1_1"):
         flow.swap(build, views, os.environ["PDK_ROOT"])
 
 
-def test_pin_map_that_misses_a_pin_fails(tmp_path, with_gdi, monkeypatch):
-    views, _ = with_gdi
+def test_pin_map_that_misses_a_pin_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "GDI_PINS", {"sky130_fd_sc_hd__and2b_1": (("A_N", "G"), ("B", "P"))})
-    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc", views)
+    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
     with pytest.raises(flow.FlowError, match="does not fit sky130_fd_sc_hd__and2b_1"):
         flow.swap(build, views, os.environ["PDK_ROOT"])
