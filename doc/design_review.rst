@@ -631,5 +631,8 @@ Drawing and extracting gdi_f1_1 with ``ibsplitvt build`` showed the cases below.
        P). ``ibsplitvt block crc16`` at commit 7f73b0f kept it and one more
        nor2b_1, so all five central cells are in the routed block. The
        library build's ss setup path is then 132.6 ps over the clock, against
-       a slack of 0.9 ps in the all-kit build, with no library cell on it.
+       a slack of 0.9 ps in the all-kit build. After routing that path runs
+       through the SG2 island, three sg2_nand2_1 in a row, which the swap step
+       had kept because the worst path before placement got no slower. The
+       row stays in signoff/pending.
 
