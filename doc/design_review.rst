@@ -584,6 +584,10 @@ characterisation showed the cases below.
        two sensitising states, and its ss run alone took 570 s.
      - A finding for the next design review, with the row of the char budget
        in signoff/pending. No work was dropped from CI.
+   * - With gdi_f1_1 and its second kit cell, and2b_1, the char stage took
+       1,944 s under ``taskset -c 0,1`` at commit 224ffb9, and the whole run
+       2,411 s.
+     - The same finding. gdi_f1_1 and and2b_1 add 612 s of single-core runs.
 
 Found while drawing gdi_f1_1
 ============================
