@@ -1,6 +1,5 @@
 """GDI degraded low"""
 
-import math
 import os
 import re
 import subprocess
@@ -12,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ibsplitvt.char.deck import statements  # noqa: E402
+from ibsplitvt.char.measured import MeasureError, number  # noqa: E402
 
 CELL = "gdi_f1_1"
 SPICEINIT = "set num_threads=1\n"
@@ -192,94 +192,61 @@ def stimulus(vdd):
     return f"PWL(0 {vdd} {EDGE_S:.6g} {vdd} {EDGE_S + ramp:.6g} 0)"
 
 
+def deck(corner, netlist, line, title, p_source, control, node_source=""):
+    """One deck around the probed cell: supplies, G low, P from p_source, 5 fF on Y."""
+    vdd = corner.vdd
+    return f"""* {CELL} {title} at {corner.name}, written by benches/gdi_levels.py
+.include "{corner.header}"
+.include "{netlist}"
+Vpwr vpwr 0 {vdd}
+Vgnd vgnd 0 0
+Vg g 0 0
+Vp p 0 {p_source}
+{node_source}{line}
+Cload y 0 {LOAD_F:g}
+.control
+{control}
+.endc
+.end
+"""
+
+
 def switch_deck(corner, netlist, line):
     # Drive the node from an ideal source, which overrides the GDI pair and the keeper, so
     # nothing needs cutting and the first inverter keeps its extracted devices and load
     vdd = corner.vdd
-    return f"""* {CELL} first inverter switching point at {corner.name}, written by benches/gdi_levels.py
-.include "{corner.header}"
-.include "{netlist}"
-Vpwr vpwr 0 {vdd}
-Vgnd vgnd 0 0
-Vg g 0 0
-Vp p 0 0
-Vnode node 0 0
-{line}
-Cload y 0 {LOAD_F:g}
-.control
-dc Vnode 0 {vdd} 0.5m
-meas dc switch_v find v(node) when v(nb)={vdd / 2} fall=1
-.endc
-.end
-"""
+    return deck(corner, netlist, line, "first inverter switching point", "0",
+                f"dc Vnode 0 {vdd} 0.5m\n"
+                f"meas dc switch_v find v(node) when v(nb)={vdd / 2} fall=1",
+                node_source="Vnode node 0 0\n")
 
 
 def cut_deck(corner, netlist, line):
     vdd = corner.vdd
-    return f"""* {CELL} node with the keeper cut at {corner.name}, written by benches/gdi_levels.py
-.include "{corner.header}"
-.include "{netlist}"
-Vpwr vpwr 0 {vdd}
-Vgnd vgnd 0 0
-Vg g 0 0
-Vp p 0 {stimulus(vdd)}
-{line}
-Cload y 0 {LOAD_F:g}
-.control
-tran 1p {EDGE_S + SAMPLE_S + 1e-9:.6g} 0 5p
-meas tran p_fall_s when v(p)={vdd / 2} fall=1
-let sample_s = p_fall_s + {SAMPLE_S:g}
-meas tran node_cut_v find v(node) at=$&sample_s
-meas tran node_high_v find v(node) at={EDGE_S:g}
-.endc
-.end
-"""
+    return deck(corner, netlist, line, "node with the keeper cut", stimulus(vdd),
+                f"tran 1p {EDGE_S + SAMPLE_S + 1e-9:.6g} 0 5p\n"
+                f"meas tran p_fall_s when v(p)={vdd / 2} fall=1\n"
+                f"let sample_s = p_fall_s + {SAMPLE_S:g}\n"
+                f"meas tran node_cut_v find v(node) at=$&sample_s\n"
+                f"meas tran node_high_v find v(node) at={EDGE_S:g}")
 
 
 def complete_deck(corner, netlist, line):
     vdd = corner.vdd
-    return f"""* {CELL} node level with its keeper at {corner.name}, written by benches/gdi_levels.py
-.include "{corner.header}"
-.include "{netlist}"
-Vpwr vpwr 0 {vdd}
-Vgnd vgnd 0 0
-Vg g 0 0
-Vp p 0 {stimulus(vdd)}
-{line}
-Cload y 0 {LOAD_F:g}
-.control
-tran 1p {EDGE_S + STATIC_S + 1e-9:.6g} 0 5p
-meas tran p_fall_s when v(p)={vdd / 2} fall=1
-let static_s = p_fall_s + {STATIC_S:g}
-meas tran node_low_v find v(node) at=$&static_s
-meas tran nb_high_v find v(nb) at=$&static_s
-.endc
-.end
-"""
+    return deck(corner, netlist, line, "node level with its keeper", stimulus(vdd),
+                f"tran 1p {EDGE_S + STATIC_S + 1e-9:.6g} 0 5p\n"
+                f"meas tran p_fall_s when v(p)={vdd / 2} fall=1\n"
+                f"let static_s = p_fall_s + {STATIC_S:g}\n"
+                f"meas tran node_low_v find v(node) at=$&static_s\n"
+                f"meas tran nb_high_v find v(nb) at=$&static_s")
 
 
 def static_deck(corner, netlist, line):
     # Read the static current from an operating point, because the transient's supply
     # current at 10 ns carries nA of integration error against a few pA of leakage
-    vdd = corner.vdd
-    return f"""* {CELL} static current with G and P low at {corner.name}, written by benches/gdi_levels.py
-.include "{corner.header}"
-.include "{netlist}"
-Vpwr vpwr 0 {vdd}
-Vgnd vgnd 0 0
-Vg g 0 0
-Vp p 0 0
-{line}
-Cload y 0 {LOAD_F:g}
-.control
-op
-let op_node_v = v(node)
-let op_nb_v = v(nb)
-let op_supply_a = i(vpwr)
-print op_node_v op_nb_v op_supply_a
-.endc
-.end
-"""
+    return deck(corner, netlist, line, "static current with G and P low", "0",
+                "op\nlet op_node_v = v(node)\nlet op_nb_v = v(nb)\n"
+                "let op_supply_a = i(vpwr)\nprint op_node_v op_nb_v op_supply_a")
 
 
 def readings(text, names, where):
@@ -296,14 +263,10 @@ def readings(text, names, where):
             raise BenchError(f"{where}: ngspice printed no {name}")
         if len(texts) > 1:
             raise BenchError(f"{where}: {name} was printed with {len(texts)} different values")
-        text = texts.pop()
         try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"{where}: {name} is {text!r}, not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{where}: {name} is {text}")
-        values[name] = value
+            values[name] = number(texts.pop(), f"{where}: {name}")
+        except MeasureError as error:
+            raise BenchError(str(error)) from None
     return values
 
 

@@ -4,7 +4,6 @@ from pathlib import Path
 
 import pytest
 
-from ibsplitvt import cells
 from ibsplitvt.block import document
 
 SDC = Path(__file__).resolve().parents[1] / "block" / "crc16" / "constraint.sdc"
@@ -110,8 +109,7 @@ def with_gdi_candidate(figures):
     return figures
 
 
-def test_report_names_gdi_candidates_with_their_pin_maps(monkeypatch):
-    monkeypatch.setitem(cells.CELLS, "gdi_f1_1", (None, {}))
+def test_report_names_gdi_candidates_with_their_pin_maps():
     figures = with_gdi_candidate(results((3.0, 5.0), (2.4, 5.5)))
     text = "\n".join(document.write(figures, "cmd", "abc1234", FIGURES))
     row = next(line for line in text.splitlines() if line.startswith("mask3/_0_ "))
@@ -123,9 +121,3 @@ def test_report_names_gdi_candidates_with_their_pin_maps(monkeypatch):
             "then tried as gdi_f1_1") in joined
     assert "A_N to G, B to P and X to Y from an and2b" in joined
     assert "Synthesis maps it to nor2b_4." in joined
-
-
-def test_report_leaves_gdi_out_while_it_is_not_in_the_library(monkeypatch):
-    monkeypatch.delitem(cells.CELLS, "gdi_f1_1", raising=False)
-    text = " ".join(document.write(results((3.0, 5.0), (2.4, 5.5)), "cmd", "abc1234", FIGURES))
-    assert "gdi_f1_1" not in text

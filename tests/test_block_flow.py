@@ -66,17 +66,8 @@ def netlist(*kept):
     return "\n".join(f"  {cell} u{index} (.A(a));" for index, cell in enumerate(kept))
 
 
-def test_mux_candidates_wait_for_tgmux2_1(monkeypatch):
-    assert flow.candidates("tgmux2_1", flow.MUX2) == " ".join(flow.MUX2)
-    monkeypatch.delitem(cells.CELLS, "tgmux2_1")
-    assert flow.candidates("tgmux2_1", flow.MUX2) == ""
-
-
-def test_gdi_candidates_wait_for_gdi_f1_1(monkeypatch):
-    monkeypatch.delitem(cells.CELLS, "gdi_f1_1", raising=False)
-    assert flow.pin_maps("gdi_f1_1", flow.GDI_PINS) == ""
-    monkeypatch.setitem(cells.CELLS, "gdi_f1_1", (None, {}))
-    maps = flow.pin_maps("gdi_f1_1", flow.GDI_PINS)
+def test_gdi_pin_maps_as_a_tcl_dict():
+    maps = flow.pin_maps(flow.GDI_PINS)
     print(maps)
     assert "sky130_fd_sc_hd__and2b_1 {A_N G B P X Y}" in maps
     assert "sky130_fd_sc_hd__nor2b_4 {A G B_N P Y Y}" in maps

@@ -49,10 +49,18 @@ def connections(netlist, instance):
     return dict(re.findall(r"\.(\w+)\(([^)]*)\)", found.group(1)))
 
 
-def test_swap_keeps_library_cells_on_the_right_instances(tmp_path):
-    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
+@pytest.fixture(scope="module")
+def loose(tmp_path_factory):
+    """The swap step once on small.v under the loose clock: (record, swapped netlist path)."""
+    build, views = database(tmp_path_factory.mktemp("loose"), CASES / "small.v", "small",
+                            CASES / "loose.sdc")
     record = flow.swap(build, views, os.environ["PDK_ROOT"])
-    swapped = (build.work / "swap" / "1_synth_swapped.v").read_text()
+    return record, build.work / "swap" / "1_synth_swapped.v"
+
+
+def test_swap_keeps_library_cells_on_the_right_instances(loose):
+    record, path = loose
+    swapped = path.read_text()
     cells = instances(swapped)
 
     # Only nand2_1 instances are NAND2 candidates, and only xor2_1 ones become islands
@@ -93,10 +101,9 @@ def equivalent(gold, gate):
     return result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
 
 
-def test_swap_keeps_the_function(tmp_path):
-    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
-    flow.swap(build, views, os.environ["PDK_ROOT"])
-    swapped = build.work / "swap" / "1_synth_swapped.v"
+def test_swap_keeps_the_function(loose):
+    _, swapped = loose
+    assert "gdi_f1_1 g_and" in swapped.read_text()
     proved, log = equivalent(CASES / "small.v", swapped)
     assert proved, log
 
@@ -109,15 +116,18 @@ def test_equivalence_proof_fails_on_a_changed_netlist(tmp_path):
     assert not proved
 
 
-def test_proof_fails_on_a_mux_with_its_data_inputs_exchanged(tmp_path):
-    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
-    flow.swap(build, views, os.environ["PDK_ROOT"])
-    swapped = build.work / "swap" / "1_synth_swapped.v"
-    pins = connections(swapped.read_text(), "m_select")
+@pytest.mark.parametrize("instance, first, second, reason", [
+    ("m_select", "A0", "A1", "m_select takes A0 and A1 exchanged, which inverts its select"),
+    ("g_and", "G", "P", "g_and takes G and P exchanged, so it gives !q3 & q0 for !q0 & q3"),
+])
+def test_proof_fails_with_data_inputs_exchanged(loose, tmp_path, instance, first, second,
+                                                reason):
+    _, swapped = loose
+    pins = connections(swapped.read_text(), instance)
     exchanged = mutant(swapped, tmp_path / "exchanged.v",
-                       [(f".A0({pins['A0']})", f".A0({pins['A1']})", 1),
-                        (f".A1({pins['A1']})", f".A1({pins['A0']})", 1)],
-                       "m_select takes A0 and A1 exchanged, which inverts its select")
+                       [(f".{first}({pins[first]})", f".{first}({pins[second]})", 1),
+                        (f".{second}({pins[second]})", f".{second}({pins[first]})", 1)],
+                       reason)
     proved, _ = equivalent(CASES / "small.v", exchanged)
     assert not proved
 
@@ -158,10 +168,9 @@ def test_swap_fails_where_no_path_keeps_positive_slack(tmp_path):
         flow.swap(build, views, os.environ["PDK_ROOT"])
 
 
-def test_swap_moves_nets_of_and_not_cells_to_gdi_f1_1_by_pin_name(tmp_path):
-    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
-    record = flow.swap(build, views, os.environ["PDK_ROOT"])
-    swapped = (build.work / "swap" / "1_synth_swapped.v").read_text()
+def test_swap_moves_nets_of_and_not_cells_to_gdi_f1_1_by_pin_name(loose):
+    record, path = loose
+    swapped = path.read_text()
     cells_now = instances(swapped)
 
     # Both cells of !A & B are tried, once each, in their own pin order
@@ -182,28 +191,6 @@ def test_swap_moves_nets_of_and_not_cells_to_gdi_f1_1_by_pin_name(tmp_path):
     expected = ({"G": "q1", "P": "x2", "Y": "g2"} if kept.get("g_nor")
                 else {"A": "q1", "B_N": "x2", "Y": "g2"})
     assert connections(swapped, "g_nor") == expected
-
-
-def test_gdi_swap_keeps_the_function(tmp_path):
-    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
-    flow.swap(build, views, os.environ["PDK_ROOT"])
-    swapped = build.work / "swap" / "1_synth_swapped.v"
-    assert "gdi_f1_1 g_and" in swapped.read_text()
-    proved, log = equivalent(CASES / "small.v", swapped)
-    assert proved, log
-
-
-def test_proof_fails_on_gdi_f1_1_with_g_and_p_exchanged(tmp_path):
-    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
-    flow.swap(build, views, os.environ["PDK_ROOT"])
-    swapped = build.work / "swap" / "1_synth_swapped.v"
-    pins = connections(swapped.read_text(), "g_and")
-    exchanged = mutant(swapped, tmp_path / "exchanged.v",
-                       [(f".G({pins['G']})", f".G({pins['P']})", 1),
-                        (f".P({pins['P']})", f".P({pins['G']})", 1)],
-                       "g_and takes G and P exchanged, so it gives !q3 & q0 for !q0 & q3")
-    proved, _ = equivalent(CASES / "small.v", exchanged)
-    assert not proved
 
 
 @pytest.mark.parametrize("master", [name for name in flow.GDI_PINS if not name.endswith("_1")])

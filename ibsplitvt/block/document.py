@@ -2,7 +2,6 @@
 
 import re
 
-from .. import cells
 from ..char.datasheet import heading, paragraph, table
 from . import flow
 
@@ -180,12 +179,10 @@ def write(results, command, commit, sdc):
                    path_rows(results, "hold"))
 
     lines += heading("Swap step")
-    muxes = flow.candidates("tgmux2_1", flow.MUX2).split()
     mux_sentence = (
-        f"Each mux2 ({kit_names(muxes)}) is then tried as tgmux2_1 in its own pin order "
-        "only, because exchanging A0 and A1 would invert the select. " if muxes else "")
-    gdi = "gdi_f1_1" in cells.CELLS
-    gdi_text = gdi_sentence(flow.GDI_PINS) if gdi else ""
+        f"Each mux2 ({kit_names(flow.MUX2)}) is then tried as tgmux2_1 in its own pin order "
+        "only, because exchanging A0 and A1 would invert the select. ")
+    gdi_text = gdi_sentence(flow.GDI_PINS)
     lines += paragraph(
         "The swap step reads the synthesised netlist with the Liberty of both corners, "
         "without parasitics, and first keeps a report of the worst tt paths "
@@ -201,15 +198,14 @@ def write(results, command, commit, sdc):
         "placed once, at the candidate with the most slack where its own path keeps "
         "positive slack, and the island is placed before the XOR swaps so that an xor2_1 "
         "is left for it. Kept instances are marked dont_touch.")
-    if muxes:
-        lines += paragraph(
-            "The RTL keeps the half-word select of bit 10 in a module of its own "
-            "(crc16_mux2, instance select10), because synthesis would otherwise fold every "
-            "select into the CRC logic and leave no mux2 for tgmux2_1. Its cell is named "
-            "after the instance (select10/...).")
+    lines += paragraph(
+        "The RTL keeps the half-word select of bit 10 in a module of its own "
+        "(crc16_mux2, instance select10), because synthesis would otherwise fold every "
+        "select into the CRC logic and leave no mux2 for tgmux2_1. Its cell is named "
+        "after the instance (select10/...).")
     mask = next((item for item in swap["candidates"] if item["instance"].startswith("mask3/")),
                 None)
-    if gdi and mask:
+    if mask:
         lines += paragraph(
             "The RTL also keeps bit 3 of the data, masked while half is asserted, in a module "
             "of its own (crc16_mask, instance mask3), so that gdi_f1_1 has a candidate off "

@@ -153,16 +153,8 @@ def corner_libs(views, pdk_root):
             for corner in KIT_LIBS}
 
 
-def candidates(cell, masters):
-    """Kit masters that the swap step tries as cell; none while cell is not in the library,
-    whose LEF and Liberty the step would lack."""
-    return " ".join(masters) if cell in cells.CELLS else ""
-
-
-def pin_maps(cell, maps):
-    """Kit masters and their pin maps as a Tcl dict, empty while cell is not in the library."""
-    if cell not in cells.CELLS:
-        return ""
+def pin_maps(maps):
+    """Kit masters and their pin maps as a Tcl dict."""
     return " ".join(f"{master} {{{' '.join(' '.join(pair) for pair in pairs)}}}"
                     for master, pairs in maps.items())
 
@@ -176,8 +168,8 @@ def swap(build, views, pdk_root):
                     IBS_SDC=str(build.results / "1_synth.sdc"),
                     IBS_NAND2_MASTERS=" ".join(NAND2),
                     IBS_XOR2_MASTERS=" ".join(XOR2),
-                    IBS_MUX2_MASTERS=candidates("tgmux2_1", MUX2),
-                    IBS_GDI_PINS=pin_maps("gdi_f1_1", GDI_PINS),
+                    IBS_MUX2_MASTERS=" ".join(MUX2),
+                    IBS_GDI_PINS=pin_maps(GDI_PINS),
                     IBS_OUT_ODB=str(swapped / "1_synth.odb"),
                     IBS_OUT_VERILOG=str(swapped / "1_synth_swapped.v"),
                     IBS_RECORD=str(swapped / "swap.json"),

@@ -1,12 +1,21 @@
 """Drawing helpers in cell coordinates for hand-placed cells"""
 
-from ..template import CONTACT, GATE_LENGTH, LI_ENCLOSE, NPC_ENCLOSE, NPC_HI, NPC_LO
+from ..template import CONTACT, GATE_LENGTH, LI_ENCLOSE, NPC_ENCLOSE, NPC_HI, NPC_LO, FitError
 
 # Poly around a contact, and metal1 around an mcon
 POLY_PAD = 0.135
 POLY_PAD_LONG = 0.165
 MET1_HALF = 0.115
 MET1_HALF_LONG = 0.145
+
+# hd routing grid (um): li1 and metal1 tracks as (origin, pitch)
+TRACK_X = (0.23, 0.46)
+TRACK_Y = (0.17, 0.34)
+
+
+def on_grid(centre, origin, pitch):
+    """The routing track nearest to a coordinate."""
+    return round(origin + pitch * round((centre - origin) / pitch), 3)
 
 
 class Drawing:
@@ -95,3 +104,16 @@ class Drawing:
     def gap_contact(self, row):
         """Centre of a poly contact in a row's gap, in the kit's NPC band."""
         return self.cell.y(row, NPC_LO + NPC_ENCLOSE + CONTACT / 2)
+
+    # Pins
+    def pin(self, name, kind, column_x, y_mid):
+        """An li1 pin on a contact's square, which must hold an hd routing track each way."""
+        half = CONTACT / 2
+        for centre, (origin, pitch) in ((column_x, TRACK_X), (y_mid, TRACK_Y)):
+            track = on_grid(centre, origin, pitch)
+            if abs(track - centre) > half + 1e-9:
+                raise FitError(f"pin {name} at {centre} um is {abs(track - centre):.3f} um "
+                               f"from the track at {track} um, over {half} um")
+        self.cell.pin(name, kind, "locali", column_x - half, y_mid - half, column_x + half,
+                      y_mid + half)
+

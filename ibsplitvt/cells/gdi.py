@@ -1,16 +1,12 @@
 """GDI family: modified GDI F1 gate with half-keeper"""
 
-from ..template import CONTACT, HEIGHT, POLY_ENDCAP, Cell, FitError, RowPlan, Strip
-from .drawing import Drawing
+from ..template import CONTACT, HEIGHT, POLY_ENDCAP, Cell, RowPlan, Strip
+from .drawing import TRACK_Y, Drawing, on_grid
 
 PITCH = 0.215
 ORIGIN = 0.33
 SITES = 9
 WIDTH = 0.42
-
-# hd routing grid (um): li1 and metal1 tracks
-TRACK_X = (0.23, 0.46)
-TRACK_Y = (0.17, 0.34)
 
 # Heights in the cell (um) of tracks that are not set by a row's bands
 RAIL_MCON = 2.595              # VPWR strap mcons of the bottom row, under the rail
@@ -30,10 +26,6 @@ def draw(name):
     _Layout(cell).build()
     return cell.finish()
 
-
-def on_grid(centre, origin, pitch):
-    """The routing track nearest to a coordinate."""
-    return round(origin + pitch * round((centre - origin) / pitch), 3)
 
 
 class _Layout(Drawing):
@@ -160,19 +152,13 @@ class _Layout(Drawing):
         self.p_pin = (x(8), P_TRACK)
 
     def pins(self):
-        self.pin("G", "input", *self.g_pin)
-        self.pin("P", "input", *self.p_pin)
+        self.covered_pin("G", "input", *self.g_pin)
+        self.covered_pin("P", "input", *self.p_pin)
         self.cell.power_pins()
-        self.pin("Y", "output", *self.y_pin)
+        self.covered_pin("Y", "output", *self.y_pin)
 
-    def pin(self, name, kind, column_x, y_mid):
-        """An li1 pin on the contact's square, which must hold an hd routing track each way."""
+    def covered_pin(self, name, kind, column_x, y_mid):
+        """A pin with its own li1 square, because G's stands beside its contact on the track."""
         half = CONTACT / 2
-        for centre, (origin, pitch) in ((column_x, TRACK_X), (y_mid, TRACK_Y)):
-            track = on_grid(centre, origin, pitch)
-            if abs(track - centre) > half + 1e-9:
-                raise FitError(f"pin {name} at {centre} um is {abs(track - centre):.3f} um "
-                               f"from the track at {track} um, over {half} um")
         self.li(column_x - half, y_mid - half, column_x + half, y_mid + half)
-        self.cell.pin(name, kind, "locali", column_x - half, y_mid - half, column_x + half,
-                      y_mid + half)
+        self.pin(name, kind, column_x, y_mid)

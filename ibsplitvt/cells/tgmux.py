@@ -1,6 +1,6 @@
 """Transmission-gate family: two-input mux"""
 
-from ..template import CONTACT, HEIGHT, POLY_ENDCAP, Cell, FitError, RowPlan, Strip
+from ..template import CONTACT, HEIGHT, POLY_ENDCAP, Cell, RowPlan, Strip
 from .drawing import Drawing
 
 PITCH = 0.215
@@ -10,10 +10,6 @@ A0_SHIFT = 0.11               # A0's inverter sits nearer the others than a whol
 N_WIDTH = 0.42
 P_INPUT = 0.63                 # input inverters, for the slower edge from A0 and S
 P_GATE = 0.42                  # transmission gates and output stage
-
-# hd routing grid (um): li1 and metal1 tracks
-TRACK_X = (0.23, 0.46)
-TRACK_Y = (0.17, 0.34)
 
 # Heights in the cell (um) of tracks that are not set by a row's bands
 RAIL_MCON = {"both": 2.72, "bottom": 2.595, "top": 2.845}   # VPWR strap mcons under the rail
@@ -39,10 +35,6 @@ def draw(name):
     _Layout(cell).build()
     return cell.finish()
 
-
-def on_grid(centre, origin, pitch):
-    """The routing track nearest to a coordinate."""
-    return round(origin + pitch * round((centre - origin) / pitch), 3)
 
 
 class _Layout(Drawing):
@@ -188,14 +180,3 @@ class _Layout(Drawing):
             self.pin(name, "input", column_x, y_mid)
         cell.power_pins()
         self.pin("X", "output", *self.x_pin)
-
-    def pin(self, name, kind, column_x, y_mid):
-        """An li1 pin on the contact's square, which must hold an hd routing track each way."""
-        half = CONTACT / 2
-        for centre, (origin, pitch) in ((column_x, TRACK_X), (y_mid, TRACK_Y)):
-            track = on_grid(centre, origin, pitch)
-            if abs(track - centre) > half + 1e-9:
-                raise FitError(f"pin {name} at {centre} um is {abs(track - centre):.3f} um "
-                               f"from the track at {track} um, over {half} um")
-        self.cell.pin(name, kind, "locali", column_x - half, y_mid - half, column_x + half,
-                      y_mid + half)

@@ -1,10 +1,10 @@
 """GDI node levels for the datasheet"""
 
 import csv
-import math
 import subprocess
 from pathlib import Path
 
+from . import measured
 from .run import CharError
 
 # Bench that each cell's figures come from, and the specification rows that carry them
@@ -71,11 +71,9 @@ def read(path, name, corners, netlist="layout"):
             raise CharError(f"{path}: {row} is in {unit!r}; accepted: "
                             f"{', '.join(UNITS[figure])}")
         try:
-            value = float(text)
-        except ValueError:
-            raise CharError(f"{path}: {row} at {where} is {text!r}, not a number") from None
-        if not math.isfinite(value):
-            raise CharError(f"{path}: {row} at {where} is {text!r}, not a number")
+            value = measured.number(text, f"{path}: {row} at {where}")
+        except measured.MeasureError as error:
+            raise CharError(str(error)) from None
         found[(where, figure)] = value * UNITS[figure][unit]
 
     # Refuse a corner without both figures

@@ -70,18 +70,20 @@ def sides(cell, group):
     return found
 
 
+def diffusion_group(cell, group):
+    return any(pin in cell.diffusion for pin in cell.groups[group])
+
+
 def capacitance_sides(cell, group):
     """States of the other inputs in which a group's capacitance is measured: the first
     sensitising state, or every state for a group with a diffusion pin."""
-    if not any(pin in cell.diffusion for pin in cell.groups[group]):
+    if not diffusion_group(cell, group):
         return [first_side(cell, group)]
     return [state for state in cell.states() if not state[group]]
 
 
 def capacitance_key(cell, group, side):
-    if any(pin in cell.diffusion for pin in cell.groups[group]):
-        return f"c{group}_{tag(side)}"
-    return f"c{group}"
+    return f"c{group}_{tag(side)}" if diffusion_group(cell, group) else f"c{group}"
 
 
 def static_points(cell):
