@@ -5,18 +5,22 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from . import cells, views
+from .char import jobs as charjobs
 from .char import run as charrun
 from .char import views as charviews
 from .block import command as blockcommand
+from .block import flow as blockflow
 from .block.flow import FlowError
 from .char.libread import LibertyError
 from .template import FitError
 
 CHECKS = "drc,abutment,lvs,pex,lef,original"
 CONFIG = "signoff/ibsplitvt.toml"
+BUILD = "build"
 KITS = ("sky130A",)
 
 
@@ -42,6 +46,10 @@ def parse(argv):
     char.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
                       help="a corner of the specification; give it once for each corner")
     char.add_argument("--kit", default=os.environ.get("PDK", "sky130A"))
+    char.add_argument("--reference", action="store_true",
+                      help="characterise the kit cells that the library is compared with")
+    char.add_argument("--jobs", type=int, default=None,
+                      help="ngspice runs at a time (default: every core)")
     commands.add_parser("views", help="copy built LEF, Liberty, Verilog and datasheets "
                                       "into the committed folders")
     block = commands.add_parser("block", help="route a block twice, all-kit and with library "
@@ -81,6 +89,32 @@ def kit_root(kit):
     return root
 
 
+def jobs(value):
+    if value is not None and value < 1:
+        raise UsageError(f"--jobs must be at least 1, not {value}")
+    return value or charrun.workers()
+
+
+def project_root():
+    """Refuse a command run outside the project's root, where it would write a build/ folder."""
+    if not Path(CONFIG).is_file():
+        raise UsageError(f"run ibsplitvt from the project's root, the folder that holds {CONFIG}; "
+                         f"{Path.cwd()} has none")
+
+
+def writable(folder):
+    """Refuse a build folder that can't be written, leaving nothing behind."""
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise UsageError(f"{folder} is not a folder, so nothing can be written under it")
+    probe = folder if folder.is_dir() else folder.resolve().parent
+    try:
+        with tempfile.TemporaryFile(dir=probe):
+            pass
+    except OSError as error:
+        raise UsageError(f"{folder} can't be written: {error.strerror}") from None
+
+
 def characterise(names, args):
     known = charrun.corners()
     chosen = args.corners or []
@@ -92,38 +126,76 @@ def characterise(names, args):
     root = kit_root(args.kit)
     for tool in ("ngspice", "signoff"):
         need(tool)
-    charviews.build(names, list(dict.fromkeys(chosen)), Path("build"), root, args.kit, CONFIG)
+    count = jobs(args.jobs)
+    writable(BUILD)
+    corners = list(dict.fromkeys(chosen))
+    if args.reference:
+        charviews.build_reference(corners, Path(BUILD), root, args.kit, CONFIG, workers=count)
+    else:
+        charviews.build(names, corners, Path(BUILD), root, args.kit, CONFIG, workers=count)
+    return 0
+
+
+def block(args):
+    if args.design not in blockcommand.DESIGNS:
+        raise UsageError(f"unknown block {args.design!r}; accepted: "
+                         f"{', '.join(blockcommand.DESIGNS)}")
+    count = jobs(args.jobs)
+    try:
+        blockflow.environment()
+    except FlowError as error:
+        raise UsageError(str(error)) from None
+    blockflow.readable(blockflow.library_views(Path("."), gds=False))
+    writable(BUILD)
+    blockcommand.run(args.design, ".", BUILD, count)
+    return 0
+
+
+def run(args):
+    if args.command == "views":
+        for source, target in views.copy_views(BUILD, "."):
+            print(f"ibsplitvt: copied {source} to {target}")
+        return 0
+    if args.command == "block":
+        return block(args)
+    if args.command == "char" and args.reference:
+        if args.cells or args.all:
+            raise UsageError("--reference characterises the kit cells; give no cell names "
+                             "and no --all with it")
+        return characterise([], args)
+    names = select(args)
+    if args.command == "char":
+        return characterise(names, args)
+    if args.command == "check":
+        need("signoff")
+        return subprocess.run(["signoff", "run", CONFIG, "--only", CHECKS]).returncode
+    root = kit_root(args.kit)
+    need("magic")
+    if not args.layout:
+        need("signoff")
+    writable(BUILD)
+    views.build(names, Path(BUILD), root, args.kit, extract=not args.layout, config=CONFIG)
     return 0
 
 
 def main(argv=None):
     args = parse(sys.argv[1:] if argv is None else argv)
     try:
-        if args.command == "views":
-            for source, target in views.copy_views("build", "."):
-                print(f"ibsplitvt: copied {source} to {target}")
-            return 0
-        if args.command == "block":
-            if args.jobs is not None and args.jobs < 1:
-                raise UsageError("--jobs must be at least 1")
-            blockcommand.run(args.design, ".", "build", args.jobs or charrun.workers())
-            return 0
-        names = select(args)
-        if args.command == "char":
-            return characterise(names, args)
-        if args.command == "check":
-            need("signoff")
-            return subprocess.run(["signoff", "run", CONFIG, "--only", CHECKS]).returncode
-        root = kit_root(args.kit)
-        need("magic")
-        if not args.layout:
-            need("signoff")
-        views.build(names, Path("build"), root, args.kit, extract=not args.layout, config=CONFIG)
-        return 0
+        project_root()
+        return run(args)
     except (UsageError, FitError, views.BuildError, charrun.CharError,
             LibertyError, FlowError) as error:
         print(f"ibsplitvt: {error}", file=sys.stderr)
         return 2 if isinstance(error, UsageError) else 1
+    except charjobs.Interrupted as error:
+        print(f"ibsplitvt: {error}", file=sys.stderr)
+        return 130
+    except KeyboardInterrupt:
+        print("ibsplitvt: interrupted", file=sys.stderr)
+        return 130
+    except OSError as error:
+        print(f"ibsplitvt: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

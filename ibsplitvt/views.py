@@ -88,9 +88,11 @@ def build(names, build_dir, pdk_root, kit, extract=True, config="signoff/ibsplit
             raise BuildError(f"signoff extract exited {result.returncode}")
 
 
-# Built views and the committed folders they are copied into
+# Built views and the committed folders they are copied into; the kit cells' results are the
+# reference data that the datasheets read
 COMMITTED = (("lef/*.lef", "lef"), ("lib/*/*.lib", "lib/{corner}"), ("verilog/*.v", "cells"),
-             ("doc/cells/*.rst", "doc/cells"), ("doc/*.rst", "doc"))
+             ("doc/cells/*.rst", "doc/cells"), ("doc/*.rst", "doc"),
+             ("char/*/sky130_fd_sc_hd__*.json", "doc/cells/reference/{corner}"))
 
 
 def copy_views(build_dir, root):

@@ -7,9 +7,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ibsplitvt.char.deck import statements
+from ibsplitvt.char.logic import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "build" / "char"
+REFERENCE = ROOT / "doc" / "cells" / "reference"
 EXTRACTED = ROOT / "build" / "extracted"
 
 # Limits of the checks
@@ -98,7 +100,10 @@ class Result:
         return [[number(value, where) for value in row] for row in rows]
 
 
-def read_result(cell, corner, folder=RESULTS):
+def read_result(cell, corner, folder=None):
+    """A cell's result at a corner; a kit cell's is the committed reference data."""
+    if folder is None:
+        folder = REFERENCE if CELLS[cell].reference else RESULTS
     path = Path(folder) / corner / f"{cell}.json"
     if not path.is_file():
         raise ResultError(f"{path} is missing; run ibsplitvt char first")

@@ -93,17 +93,28 @@ def test_window_floor(monkeypatch):
     assert deck.window(0.01, 0, "tt", 2) == 0.6e-9
 
 
-def test_point_times():
-    ramp, wide, second, stop = Point("t0_01_2_3", 0, (0, 1), 0.05, 0.01).times("tt")
+def test_point_stops_give_up_past_the_drive_window():
+    ramp, stops = Point("t0_01_2_3", 0, (0, 1), 0.05, 0.01).stops("tt")
     assert ramp == pytest.approx(0.05e-9 / 0.6)
-    assert wide == pytest.approx(deck.window(0.05, 0.01, "tt"))
-    assert second == pytest.approx(0.1e-9 + ramp + wide)
-    assert stop == pytest.approx(second + ramp + wide)
+    limit = deck.START + ramp + deck.STOP_LIMIT * deck.window(0.05, 0.01, "tt")
+    assert stops == pytest.approx((limit, limit))
 
 
-def test_open_outputs_ignore_load():
+def test_point_with_wides_runs_for_them():
+    point = Point("t0_01_2_3", 0, (0, 1), 0.05, 0.01, wides=(20e-12, 50e-12))
+    assert not point.stopping
+    ramp, stops = point.stops("tt")
+    assert stops == pytest.approx((deck.START + ramp + 20e-12, deck.START + ramp + 50e-12))
+    point.stretch = 2
+    assert point.stops("tt")[1] == pytest.approx((deck.START + ramp + 40e-12,
+                                                  deck.START + ramp + 100e-12))
+
+
+def test_open_outputs_run_for_the_window_without_the_load():
     open_point = Point("c0", 0, (0, 1), 0.05, 0.02, open_outputs=True)
-    assert open_point.times("tt")[1] == pytest.approx(deck.window(0.05, 0, "tt"))
+    assert not open_point.stopping
+    ramp, stops = open_point.stops("tt")
+    assert stops[0] == pytest.approx(deck.START + ramp + deck.window(0.05, 0, "tt"))
 
 
 # Netlist ports
@@ -132,8 +143,7 @@ def test_header():
     assert "vvgnd VGND 0 0" in lines and "vvnb VNB 0 0" in lines
     assert "xdut Y B A VPWR VPB VNB VGND sg1_nand2_1" in lines
     assert "cl_y Y 0 {cload}" in lines
-    assert ("va A 0 PWL(0 {lo_a} {t1} {lo_a} {t1+tr} {hi_a} {t2} {hi_a} {t2+tr} {lo_a})"
-            in lines)
+    assert "va A 0 PWL(0 {lo_a} {t1} {lo_a} {t1+tr} {hi_a})" in lines
 
 
 def test_header_sg2_sources_and_loads():
@@ -145,49 +155,106 @@ def test_header_sg2_sources_and_loads():
 
 # One transient
 
+def halves(lines):
+    """The control lines of each of a point's two runs."""
+    ends = [index for index, line in enumerate(lines) if line == "destroy all"]
+    assert len(ends) == 2
+    return lines[:ends[0] + 1], lines[ends[0] + 1:]
+
+
 def test_point_levels_at_ss():
     lines = deck.point_lines(session(SG1, SS, []), Point("t0_01_2_3", 0, (0, 1), 0.05, 0.01))
-    for expected in ("alterparam lo_a = 0.0", "alterparam hi_a = 1.6",
-                     "alterparam lo_b = 1.6", "alterparam hi_b = 1.6",
+    rising, falling = halves(lines)
+    for expected in ("alterparam lo_b = 1.6", "alterparam hi_b = 1.6",
                      "alterparam slew = 5.000000e-11", "alterparam cload = 1.000000e-14"):
-        assert expected in lines
-    assert lines.index("reset") < next(i for i, line in enumerate(lines)
-                                       if line.startswith("tran 1e-12 "))
+        assert expected in rising and expected in falling
+
+    # Check that A rises in the first run and falls in the second, each from its own state
+    assert "alterparam lo_a = 0.0" in rising and "alterparam hi_a = 1.6" in rising
+    assert "alterparam lo_a = 1.6" in falling and "alterparam hi_a = 0.0" in falling
+    for run_lines in (rising, falling):
+        assert run_lines.index("reset") < next(i for i, line in enumerate(run_lines)
+                                               if line.startswith("tran 1e-12 "))
 
 
 def test_point_edges_at_ss():
     point = Point("t0_01_2_3", 0, (0, 1), 0.05, 0.01)
-    found = measures(deck.point_lines(session(SG1, SS, []), point))
-    second = point.times("ss")[2]
+    rising, falling = (measures(lines) for lines in
+                       halves(deck.point_lines(session(SG1, SS, []), point)))
 
-    # Check that A rising makes Y fall in the first half and the reverse in the second
-    assert found["d1_y"] == ("trig v(A) val=0.8 rise=1 td=0.000000e+00 "
-                             "targ v(Y) val=0.8 fall=1 td=0.000000e+00")
-    assert found["d2_y"] == (f"trig v(A) val=0.8 fall=1 td={second:.6e} "
-                             f"targ v(Y) val=0.8 rise=1 td={second:.6e}")
+    # Check that A rising makes Y fall in the first run and the reverse in the second
+    assert rising["d1_y"] == "trig v(A) val=0.8 rise=1 targ v(Y) val=0.8 fall=1"
+    assert falling["d2_y"] == "trig v(A) val=0.8 fall=1 targ v(Y) val=0.8 rise=1"
 
     # Check the 80% to 20% fall and the 20% to 80% rise
     high, low = 0.8 * 1.6, 0.2 * 1.6
-    assert found["s1_y"] == (f"trig v(Y) val={high} fall=1 td=0.000000e+00 "
-                             f"targ v(Y) val={low} fall=1 td=0.000000e+00")
-    assert found["s2_y"].startswith(f"trig v(Y) val={low} rise=1 td={second:.6e} "
-                                    f"targ v(Y) val={high} rise=1")
+    assert rising["s1_y"] == f"trig v(Y) val={high} fall=1 targ v(Y) val={low} fall=1"
+    assert falling["s2_y"] == f"trig v(Y) val={low} rise=1 targ v(Y) val={high} rise=1"
 
-    # Check the charge windows and the settling probes
-    assert found["q1_vvpwr"] == f"integ i(vvpwr) from=0.000000e+00 to={second:.6e}"
-    assert found["q2_va"].startswith(f"integ i(va) from={second:.6e} ")
-    assert "q1_vb" not in found
-    assert found["v1_y"] == f"find v(Y) at={second:.6e}"
+    # Check the charge over each whole run
+    assert rising["q1_vvpwr"] == "integ i(vvpwr)"
+    assert falling["q2_va"] == "integ i(va)"
+    assert "q1_vb" not in rising
+
+
+def test_every_run_takes_one_picosecond_steps():
+    lines = deck.point_lines(session(SG1, TT, []), Point("t0_01_6_6", 0, (0, 1), 1.5, 0.1666))
+    runs = [line.split() for line in lines if line.startswith("tran ")]
+    assert [(words[1], words[4]) for words in runs] == [("1e-12", "1e-12")] * 2
+
+
+def test_run_stops_at_the_far_threshold_then_settles():
+    point = Point("t0_01_2_3", 0, (0, 1), 0.05, 0.01)
+    rising, falling = halves(deck.point_lines(session(SG1, TT, []), point))
+
+    # Check the pause at the far threshold of each edge, set before the run starts
+    tran = next(index for index, line in enumerate(rising) if line.startswith("tran "))
+    assert rising[tran - 1] == f"stop when v(Y) < {0.2 * 1.8}"
+    tran = next(index for index, line in enumerate(falling) if line.startswith("tran "))
+    assert falling[tran - 1] == f"stop when v(Y) > {0.8 * 1.8}"
+
+    # Check that the run goes on for three of its slews and then until the supply settles
+    assert f"let settle_later = settle_far + {deck.SETTLE_SLEWS} * settle_slew" in rising
+    assert "stop when time > $&settle_end" in rising
+    assert f"while settle_count < {deck.SETTLE_COUNT}" in rising
+    assert (f"if abs(i(vvpwr)[last] + i(vvpb)[last]) < {deck.SETTLE_SHARE} * settle_peak"
+            in rising)
+
+    # and that it never stops before its input ramp has ended
+    ramp, _ = point.stops("tt")
+    assert f"let settle_end = {deck.START + ramp + deck.LEAST_WIDE:.6e}" in rising
+
+
+def test_pair_resumes_until_both_outputs_passed():
+    lines = halves(deck.point_lines(session(SG2, TT, []), Point("t0_01_0_0", 0, (0, 1), 0.01,
+                                                                0.0005)))[0]
+    for output in ("Y_F", "Y_R"):
+        assert f"stop when v({output}) < {0.2 * 1.8}" in lines
+        assert f"if v({output})[last] >= {0.2 * 1.8}" in lines
+        assert (f"meas tran settle_far when v({output})={0.2 * 1.8} fall=1" in lines)
+
+
+def test_run_with_wides_does_not_stop_itself():
+    point = Point("t0_01_2_3", 0, (0, 1), 0.05, 0.01, wides=(1e-9, 1e-9))
+    lines = deck.point_lines(session(SG1, TT, []), point)
+    assert not any(line.startswith(("stop when", "resume")) for line in lines)
+    assert "d1_y" in measures(lines) and "d2_y" in measures(lines)
 
 
 def test_point_echo_lists_every_measurement():
     lines = deck.point_lines(session(SG1, TT, []), Point("t1_10_0_6", 1, (1, 0), 1.5, 0.1666))
-    echo = next(line for line in lines if line.startswith("echo"))
-    names = re.findall(r" (\w+)=\$&(\w+)", echo)
-    assert all(name == other for name, other in names)
-    assert [name for name, _ in names] == list(measures(lines))
-    assert echo.startswith('echo "point t1_10_0_6 ')
-    assert lines[-1] == "destroy all"
+    for half, run_lines in zip("12", halves(lines)):
+        echo = next(line for line in run_lines if line.startswith("echo"))
+        names = re.findall(r" (\w+)=\$&(\w+)", echo)
+        assert all(name == other for name, other in names)
+        lets = [line.split()[1] for line in run_lines if line.startswith("let ")
+                and not line.split()[1].startswith(("settle_", "last"))]
+        found = [name for name in measures(run_lines) if not name.startswith("settle_")]
+        assert sorted(name for name, _ in names) == sorted(found + lets)
+        assert {f"e{half}", f"b{half}_y", f"v{half}_y", f"d{half}_y", f"s{half}_y"} <= \
+            {name for name, _ in names}
+        assert echo.startswith('echo "point t1_10_0_6 ')
+        assert run_lines[-1] == "destroy all"
 
 
 @pytest.mark.parametrize("side, a0, a1, edges", [((0, 1, 0), 0.0, 1.8, ("rise", "fall")),
@@ -200,10 +267,10 @@ def test_mux_select_holds_its_state(side, a0, a1, edges):
         assert f"alterparam lo_{pin} = {level}" in lines
         assert f"alterparam hi_{pin} = {level}" in lines
     assert "alterparam lo_s = 0.0" in lines and "alterparam hi_s = 1.8" in lines
+    assert "alterparam lo_s = 1.8" in lines and "alterparam hi_s = 0.0" in lines
 
     # Check that X follows S's rise with the edge of the state, then the other edge
-    assert found["d1_x"].startswith(f"trig v(S) val=0.9 rise=1 td=0.000000e+00 "
-                                    f"targ v(X) val=0.9 {edges[0]}=1")
+    assert found["d1_x"].startswith(f"trig v(S) val=0.9 rise=1 targ v(X) val=0.9 {edges[0]}=1")
     assert found["d2_x"].startswith("trig v(S) val=0.9 fall=1")
     assert f"targ v(X) val=0.9 {edges[1]}=1" in found["d2_x"]
 
@@ -213,6 +280,7 @@ def test_sg2_pair_switches_together():
     found = measures(lines)
     for pin in ("a_f", "a_r"):
         assert f"alterparam lo_{pin} = 0.0" in lines and f"alterparam hi_{pin} = 1.8" in lines
+        assert f"alterparam lo_{pin} = 1.8" in lines and f"alterparam hi_{pin} = 0.0" in lines
     for pin in ("b_f", "b_r"):
         assert f"alterparam lo_{pin} = 1.8" in lines and f"alterparam hi_{pin} = 1.8" in lines
     assert {"q1_va_f", "q1_va_r", "q2_va_f", "q2_va_r"} <= set(found)
@@ -223,9 +291,10 @@ def test_sg2_pair_switches_together():
 
 def test_open_outputs_measure_no_edges():
     point = Point("c1", 1, (1, 0), 0.05, 0, open_outputs=True)
-    found = measures(deck.point_lines(session(SG1, TT, []), point))
-    assert sorted(found) == ["q1_vb", "q1_vvpb", "q1_vvpwr", "q2_vb", "q2_vvpb", "q2_vvpwr",
-                             "v1_y", "v2_y"]
+    lines = deck.point_lines(session(SG1, TT, []), point)
+    assert sorted(measures(lines)) == ["q1_vb", "q1_vvpb", "q1_vvpwr", "q2_vb", "q2_vvpb",
+                                       "q2_vvpwr"]
+    assert not any(line.startswith(("stop when", "resume")) for line in lines)
 
 
 # Leakage states

@@ -94,8 +94,20 @@ def test_message_names_point_and_field():
 
 def test_duplicated_point():
     first = STATIC.splitlines()[0]
-    with pytest.raises(MeasureError, match="point c0 appears twice"):
+    with pytest.raises(MeasureError, match="point c0: q1_vvpwr appears twice"):
         parse(first + "\n" + STATIC, "here")
+
+
+def test_point_over_two_lines():
+    text = "point t0_01_0_0 q1_vvpwr=-1e-15 d1_y=2e-11\npoint t0_01_0_0 q2_vvpwr=-3e-15\ndone\n"
+    points, _ = parse(text, "here")
+    assert points == {"t0_01_0_0": {"q1_vvpwr": -1e-15, "d1_y": 2e-11, "q2_vvpwr": -3e-15}}
+
+
+def test_field_repeated_on_a_second_line():
+    text = "point t0_01_0_0 q1_vvpwr=-1e-15\npoint t0_01_0_0 q1_vvpwr=-3e-15\ndone\n"
+    with pytest.raises(MeasureError, match="point t0_01_0_0: q1_vvpwr appears twice"):
+        parse(text, "here")
 
 
 def test_duplicated_leakage_state():

@@ -38,11 +38,16 @@ def table_values(point, cell):
 
 
 def rails(cell, point, values, vdd=1.8):
-    """The values with every output settled at its rail at the end of each half."""
+    """The values with every output at its rail before and after each edge, and each run
+    ended after 1 ns."""
     high_side = point.side[:point.group] + (1,) + point.side[point.group + 1:]
+    values.setdefault("e1", 1e-9)
+    values.setdefault("e2", 1e-9)
     for output in cell.outputs:
         key = output.lower()
+        values.setdefault(f"b1_{key}", cell.value(output, point.side) * vdd)
         values.setdefault(f"v1_{key}", cell.value(output, high_side) * vdd)
+        values.setdefault(f"b2_{key}", cell.value(output, high_side) * vdd)
         values.setdefault(f"v2_{key}", cell.value(output, point.side) * vdd)
     return values
 
@@ -204,6 +209,27 @@ def test_unsettled_quiet_output():
     assert run.unsettled(cell, SETTLE_POINT, values, 1.8) == ["Z"]
 
 
+@pytest.mark.parametrize("before, late", [(2 * 1e-12, False), (0, True), (-1e-13, True)])
+def test_run_that_reached_its_window_gave_up(before, late):
+    point = Point("t0_01_6_6", 0, (0, 1), 1.5, 0.1666)
+    _, stops = point.stops("tt")
+    values = {"e1": stops[0] - before, "e2": stops[1] - 1e-9}
+    assert run.gave_up(point, values, "tt") == late
+    values = {"e1": stops[0] - 1e-9, "e2": stops[1] - before}
+    assert run.gave_up(point, values, "tt") == late
+
+
+def test_run_without_its_end_gave_up():
+    point = Point("t0_01_6_6", 0, (0, 1), 1.5, 0.1666)
+    assert run.gave_up(point, {"e1": 1e-9, "e2": None}, "tt")
+
+
+def test_run_for_a_fixed_window_never_gives_up():
+    point = Point("t0_01_6_6", 0, (0, 1), 1.5, 0.1666, wides=(1e-9, 1e-9))
+    _, stops = point.stops("tt")
+    assert not run.gave_up(point, {"e1": stops[0], "e2": stops[1]}, "tt")
+
+
 # Pin capacitance
 
 def test_capacitances():
@@ -344,12 +370,13 @@ def test_edges_subtract_leakage_of_the_final_state():
     values = {"q1_vvpwr": 0.0, "q1_vvpb": 0.0, "q2_vvpwr": 0.0, "q2_vvpb": 0.0,
               "d1_y": 1e-11, "s1_y": 1e-11, "d2_y": 1e-11, "s2_y": 1e-11}
     leak = {"00": 1.0, "01": 2.0, "10": 3.0, "11": 5.0}
-    _, _, second, stop = point.times("ss")
+    values.update({"e1": 1e-9, "e2": 3e-9})
     found = run.edges(SG1, point, rails(SG1, point, values, 1.6), SS, leak)
 
-    # Check that the first half ends with A and B high, the second with A low
-    assert found["Y"]["fall"]["energy"] == pytest.approx(-5.0e-9 * second * 1e12)
-    assert found["Y"]["rise"]["energy"] == pytest.approx(-2.0e-9 * (stop - second) * 1e12)
+    # Check that the rising edge ends with A and B high, the falling one with A low, each
+    # over the time its own run took
+    assert found["Y"]["fall"]["energy"] == pytest.approx(-5.0e-9 * 1e-9 * 1e12)
+    assert found["Y"]["rise"]["energy"] == pytest.approx(-2.0e-9 * 3e-9 * 1e12)
 
 
 def test_edges_split_between_pair_outputs():
@@ -390,7 +417,7 @@ def test_edges_take_the_charge_the_load_took():
     point = Point("t0_01_3_4", 0, (0, 1), 0.05, 0.01)
     values = {"q1_vvpwr": 0.0, "q1_vvpb": 0.0, "q2_vvpwr": -20e-15, "q2_vvpb": 0.0,
               "d1_y": 20e-12, "s1_y": 30e-12, "d2_y": 40e-12, "s2_y": 50e-12,
-              "v1_y": 0.018, "v2_y": 1.782}
+              "b1_y": 1.8, "v1_y": 0.0, "b2_y": 0.018, "v2_y": 1.782, "e1": 1e-9, "e2": 1e-9}
 
     # Check that a rise from 1% to 99% of the rail takes 10 fF times vdd times 1.764 V
     found = run.edges(SG1, point, values, TT, NO_LEAK)
@@ -410,7 +437,18 @@ def test_edges_missing_level():
 def test_edges_missing_measurement():
     point = Point("t0_01_0_0", 0, (0, 1), 0.05, 0.01)
     with pytest.raises(CharError, match="d1_y"):
-        run.edges(SG1, point, {"q1_vvpwr": 0.0, "q1_vvpb": 0.0}, TT, NO_LEAK)
+        run.edges(SG1, point, {"q1_vvpwr": 0.0, "q1_vvpb": 0.0, "e1": 1e-9, "b1_y": 1.8,
+                               "v1_y": 0.0}, TT, NO_LEAK)
+
+
+def test_edges_missing_run_end():
+    point = Point("t0_01_0_0", 0, (0, 1), 0.05, 0.01)
+    values = rails(SG1, point, {"q1_vvpwr": 0.0, "q1_vvpb": 0.0, "q2_vvpwr": 0.0,
+                                "q2_vvpb": 0.0, "d1_y": 1e-11, "s1_y": 1e-11, "d2_y": 1e-11,
+                                "s2_y": 1e-11})
+    del values["e2"]
+    with pytest.raises(CharError, match="point t0_01_0_0: e2 is missing"):
+        run.edges(SG1, point, values, TT, NO_LEAK)
 
 
 # Result assembly
@@ -565,16 +603,18 @@ def test_drive_without_a_slew():
 def test_table_points_take_the_drive():
     points = run.table_points(SG1, capacitance_of(SG1), ohms=5e3)
     assert {point.ohms for point in points} == {5e3}
-    wide = points[-1].times("ss")[1]
-    assert wide == pytest.approx(deck.window(points[-1].slew, points[-1].load, "ss", 1, 5e3))
+    ramp, stops = points[-1].stops("ss")
+    wide = deck.window(points[-1].slew, points[-1].load, "ss", 1, 5e3)
+    assert stops[1] == pytest.approx(deck.START + ramp + deck.STOP_LIMIT * wide)
 
 
 # Second runs
 
 def settled_values(cell, point, vdd=1.8):
-    """Measurements of a point whose outputs settled at their rails."""
+    """Measurements of a point whose outputs settled at their rails, each run well inside its
+    window."""
     high_side = point.side[:point.group] + (1,) + point.side[point.group + 1:]
-    values = {}
+    values = {"e1": 1e-10, "e2": 1e-10}
     for output in cell.outputs:
         key = output.lower()
         values[f"v1_{key}"] = cell.value(output, high_side) * vdd
@@ -619,6 +659,23 @@ def test_empty_measurement_fails_after_the_last_run(monkeypatch, tmp_path):
     with pytest.raises(CharError, match=r"sg1_nand2_1 at tt, point t0_01_0_1: d1_y was not "
                                         r"measured after 3 runs"):
         run.simulate(session_of(points), tmp_path, "")
+
+
+def test_run_that_gave_up_runs_again(monkeypatch, tmp_path):
+    points = [Point("t0_01_0_1", 0, (0, 1), 0.01, 0.001)]
+    stretches = []
+
+    def fake(session, folder, text):
+        stretches.extend(point.stretch for point in session.points)
+        found = {point.key: settled_values(SG1, point) for point in session.points}
+        if len(stretches) == 1:
+            found["t0_01_0_1"]["e2"] = session.points[0].stops("tt")[1][1]
+        return found, {}
+
+    monkeypatch.setattr(run, "run_ngspice", fake)
+    session = session_of(points)
+    run.simulate(session, tmp_path, "")
+    assert stretches == [1, 2] and session.retried == 1
 
 
 def test_unsettled_output_fails_after_the_last_run(monkeypatch, tmp_path):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from ibsplitvt.char import models as charmodels
 from ibsplitvt.char import run, thresholds
 from ibsplitvt.char.logic import tag
 from ibsplitvt.char.thresholds import AS_DRAWN, GROUPS, HVT, KIT_ROW, LVT, MUX, Figures, StudyError
@@ -48,7 +49,7 @@ def output_text(points=None, leakage=None, end="done"):
         raised = point.side[:point.group] + (1,) + point.side[point.group + 1:]
         fields = {"d1_x": f"{(150 + index) * 1e-12:.4e}", "d2_x": f"{(180 + index) * 1e-12:.4e}",
                   "v1_x": f"{MUX.value('X', raised) * 1.8}",
-                  "v2_x": f"{MUX.value('X', point.side) * 1.8}"}
+                  "v2_x": f"{MUX.value('X', point.side) * 1.8}", "e1": "1e-10", "e2": "1e-10"}
         fields.update((points or {}).get(point.key, {}))
         lines.append(f"point {point.key} " + " ".join(f"{name}={value}"
                                                       for name, value in fields.items()))
@@ -226,7 +227,7 @@ def test_missing_models(tmp_path):
 
 
 def test_missing_kit_netlist(tmp_path):
-    models = tmp_path / "sky130A" / run.MODELS
+    models = tmp_path / "sky130A" / charmodels.CONTINUOUS
     models.parent.mkdir(parents=True)
     models.write_text("* models\n")
     with pytest.raises(StudyError, match="kit netlist .* is missing"):

@@ -15,6 +15,10 @@ def workspace(tmp_path, tmp_path_factory, monkeypatch):
     rcfile.parent.mkdir(parents=True)
     rcfile.write_text("")
 
+    # Mark the folder as the project's root
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "ibsplitvt.toml").write_text("")
+
     monkeypatch.chdir(tmp_path)
     monkeypatch.delenv("PDK", raising=False)
     monkeypatch.setenv("PDK_ROOT", str(kit))
@@ -22,16 +26,17 @@ def workspace(tmp_path, tmp_path_factory, monkeypatch):
     return tmp_path
 
 
-def refused(capsys, workspace, *argv):
+def refused(capsys, workspace, *argv, status=2):
     """Run the command line and return its one stderr line, checking nothing was written."""
-    status = main(list(argv))
+    before = sorted(workspace.rglob("*"))
+    found = main(list(argv))
     out, err = capsys.readouterr()
     lines = err.splitlines()
 
-    assert status != 0
+    assert found == status
     assert out == ""
     assert len(lines) == 1, lines
-    assert list(workspace.iterdir()) == []
+    assert sorted(workspace.rglob("*")) == before
     return lines[0]
 
 

@@ -24,6 +24,7 @@ def workspace(tmp_path, monkeypatch):
     work = tmp_path / "work"
     (work / "signoff").mkdir(parents=True)
     shutil.copy(LIMITS, work / "signoff" / LIMITS.name)
+    (work / "signoff" / "ibsplitvt.toml").write_text("")
 
     monkeypatch.chdir(work)
     monkeypatch.delenv("PDK", raising=False)
@@ -140,4 +141,4 @@ def test_kit_without_models(capsys, workspace):
     stand_in("ngspice")
     stand_in("signoff")
     line = refused(capsys, workspace, "sg1_nand2_1", "--corner", "tt")
-    assert "sky130.lib.spice" in line
+    assert "continuous/sky130.lib.spice is missing" in line

@@ -624,14 +624,17 @@ def test_char_stops_when_the_study_fails(monkeypatch, tmp_path):
     def wrote(*args, **kwargs):
         raise AssertionError("the char stage went on to write views")
 
-    monkeypatch.setattr(views.run, "sources", lambda *args: None)
+    monkeypatch.setattr(views.jobs, "sources", lambda *args: None)
+    monkeypatch.setattr(views.jobs, "expected", lambda names, corners, *args: {
+        (name, corner): "" for name in names for corner in corners})
+    monkeypatch.setattr(views.reference, "read", lambda *args: None)
     monkeypatch.setattr(views, "extract", lambda *args: None)
-    monkeypatch.setattr(views.run, "characterise", lambda *args, **kwargs: [])
+    monkeypatch.setattr(views.jobs, "characterise", lambda *args, **kwargs: [])
     monkeypatch.setattr(views.thresholds, "study", failed)
     monkeypatch.setattr(views, "write_views", wrote)
     with pytest.raises(run.CharError, match="threshold study of tgmux2_1: ngspice exited 1"):
         views.build(["tgmux2_1"], ["tt"], tmp_path / "build", tmp_path / "pdk", "sky130A",
-                    "signoff/ibsplitvt.toml")
+                    "signoff/ibsplitvt.toml", report=lambda line: None)
 
 
 def test_views_without_a_study_table_fail(tmp_path):
@@ -768,18 +771,27 @@ def test_char_extracts_both_kit_cells_and_measures_the_levels(monkeypatch, tmp_p
     from ibsplitvt.char import views
 
     calls = []
-    monkeypatch.setattr(views.run, "sources", lambda *args: None)
+    monkeypatch.setattr(views.jobs, "sources", lambda *args: None)
+    monkeypatch.setattr(views.jobs, "expected", lambda names, corners, *args: {
+        (name, corner): f"{name} {corner}" for name in names for corner in corners})
+    monkeypatch.setattr(views.jobs, "code_digest", lambda: "code")
     monkeypatch.setattr(views, "extract", lambda names, *args: calls.append(("extract", names)))
-    monkeypatch.setattr(views.run, "characterise",
+    monkeypatch.setattr(views.reference, "read", lambda name, corner, wanted: calls.append(
+        ("reference", name, corner, wanted)))
+    monkeypatch.setattr(views.jobs, "characterise",
                         lambda names, *args, **kwargs: calls.append(("char", names)))
     monkeypatch.setattr(views.levels, "measure",
                         lambda names, corners, *args: calls.append(("levels", names, corners)))
     monkeypatch.setattr(views, "write_views", lambda names, *args: calls.append(("views", names)))
     views.build(["gdi_f1_1"], ["tt", "ss"], tmp_path / "build", tmp_path / "pdk", "sky130A",
-                "signoff/ibsplitvt.toml")
+                "signoff/ibsplitvt.toml", report=lambda line: None)
     print(calls)
+
+    # Check that the kit cells are read as reference data and only the library cell is run
     assert calls == [("extract", [AND2B.name, NAND2_KIT]),
-                     ("char", ["gdi_f1_1", AND2B.name, NAND2_KIT]),
+                     *[("reference", name, corner, ("code", f"{name} {corner}"))
+                       for name in (AND2B.name, NAND2_KIT) for corner in ("tt", "ss")],
+                     ("char", ["gdi_f1_1"]),
                      ("levels", ["gdi_f1_1"], ["tt", "ss"]), ("views", ["gdi_f1_1"])]
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from .. import cells
 from ..char.run import workers
+from ..char import libread
 from . import pathcheck
 
 HERE = Path(__file__).parent
@@ -103,6 +104,27 @@ def library_views(root, gds=True):
                 hint = " (run ibsplitvt build --all)" if kind == "gds" else ""
                 raise FlowError(f"library {kind} view missing: {path}{hint}")
     return views
+
+
+def readable(views):
+    """Refuse a committed Liberty or LEF that does not read, before the flow reaches it."""
+    for corner in ("tt", "ss"):
+        for path in views[corner]:
+            try:
+                library = libread.parse(path.read_text())
+                library.one("cell", path.stem)
+            except (OSError, UnicodeDecodeError, libread.LibertyError) as error:
+                raise FlowError(f"{path} does not read: {error}") from None
+    for path in views["lef"]:
+        try:
+            text = path.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise FlowError(f"{path} does not read: {error}") from None
+        names = re.findall(r"^\s*(?:MACRO|SITE)\s+(\S+)\s*$", text, re.M)
+        ends = re.findall(r"^\s*END\s+(\S+)\s*$", text, re.M)
+        if not names or any(name not in ends for name in names) or ends[-1:] != ["LIBRARY"]:
+            raise FlowError(f"{path} does not read: a MACRO or SITE has no END, or the file "
+                            "does not end with END LIBRARY")
 
 
 def config_text(design_dir, views):

@@ -159,6 +159,8 @@ DIFFUSION = {
 LEVELS = {"gdi_f1_1": "gdi_levels"}
 LOW_MARGIN = 0.2
 KIT_PREFIX = "sky130_fd_sc_hd__"
+REFERENCE_COMMAND = "ibsplitvt char --reference"
+REFERENCE_FOLDER = "doc/cells/reference"
 
 
 class Kit(NamedTuple):
@@ -1103,15 +1105,20 @@ def write(cell, results, reference, reference_results, area, reference_area, sch
     description = DESCRIPTIONS[cell.name]
     lines += paragraph(description(cell, schematic) if callable(description) else description)
     corners = " and ".join(corner_name(corner, result) for corner, result in results.items())
-    text = (f"Every figure below was made by ``{command}`` at commit {commit}, on the netlist "
-            "that ``signoff extract`` writes, with the kit's combined models "
-            "(libs.tech/combined/sky130.lib.spice). ")
+    text = (f"Every figure of {cell.name} below was made by ``{command}`` at commit {commit}, "
+            "on the netlist that ``signoff extract`` writes, with the continuous models of the "
+            "kit's combined library (libs.tech/combined/continuous/sky130.lib.spice, the "
+            "combined library without its discrete devices). ")
+    made = " and ".join(sorted({str(result.get("commit", "no recorded commit"))
+                               for kit in kits for result in kit.results.values()}))
     if len(kits) == 1:
-        text += (f"The kit cell {reference.name} was characterised by the same command. "
-                 f"{matching(cell, reference)} ")
+        text += (f"The kit cell {reference.name} was characterised the same way by "
+                 f"``{REFERENCE_COMMAND}`` at commit {made}, whose results are committed in "
+                 f"{REFERENCE_FOLDER}/. {matching(cell, reference)} ")
     else:
         text += (f"The kit cells {' and '.join(kit.cell.name for kit in kits)} were "
-                 "characterised by the same command. ")
+                 f"characterised the same way by ``{REFERENCE_COMMAND}`` at commit {made}, "
+                 f"whose results are committed in {REFERENCE_FOLDER}/. ")
         text += " ".join(beside(cell, kit.cell, index == 0) for index, kit in enumerate(kits))
         text += " "
     text += f"The {'corners are' if len(results) > 1 else 'corner is'} {corners}."

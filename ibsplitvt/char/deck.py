@@ -13,13 +13,26 @@ POINTS = 7
 DATASHEET_SLEW = 0.05
 DATASHEET_LOADS = (0.001, 0.005, 0.02)
 
-START = 0.1e-9
+START = 20e-12
 STEP = 1e-12
 GMINS = (1e-15, 1e-16)
 
-# Settling window after each edge: two ramps plus six time constants of the output.
-# Until a probe has measured the cell's own drive, the resistance is that of a 0.42 um
-# HVT pfet at tt, doubled at ss and 1.6 V.
+# An edge's run stops once every output has passed its far slew threshold and SETTLE_SLEWS
+# of its own slews more, and then once the supply current has fallen under SETTLE_SHARE of
+# its peak, read every SETTLE_STEP at most SETTLE_COUNT times, so that the energy takes in
+# inner nodes that switch after the output. It never stops within LEAST_WIDE of the end of
+# its input ramp, and gives up at STOP_LIMIT times the window of the drive estimate.
+SETTLE_SLEWS = 3
+SETTLE_SHARE = 1e-3
+SETTLE_STEP = 20e-12
+SETTLE_COUNT = 50
+LEAST_WIDE = 10e-12
+STOP_LIMIT = 4
+SUPPLIES = ("vvpwr", "vvpb")
+
+# Window of a run with open outputs, and the unit of STOP_LIMIT: two ramps plus six time
+# constants of the output. Until the drive probe has measured the cell's own drive, the
+# resistance is that of a 0.42 um HVT pfet at tt, doubled at ss and 1.6 V.
 DRIVE_OHMS = {"tt": 30e3, "ss": 60e3}
 SELF_LOAD = 3e-15
 LEAST_WINDOW = 0.3e-9
@@ -44,7 +57,12 @@ def window(slew_ns, load_pf, process, stretch=1, ohms=None):
 
 @dataclass
 class Point:
-    """One transient: a group ramps up, settles, ramps down and settles."""
+    """A group's rising edge and its falling edge, each a transient of its own from the
+    operating point of the state before it.
+
+    A point with outputs that switch stops each run where its output has settled. With
+    wides, each run goes on for that time after its input ramp instead, as a point with open
+    outputs does for the window of the drive estimate."""
     key: str
     group: int
     side: tuple
@@ -53,18 +71,29 @@ class Point:
     stretch: int = 1
     open_outputs: bool = False
     ohms: float = None
+    wides: tuple = None
 
     @property
     def raised(self):
         """The side state with the switching group high."""
         return self.side[:self.group] + (1,) + self.side[self.group + 1:]
 
-    def times(self, process):
+    @property
+    def stopping(self):
+        """True where each run stops itself once its outputs have settled."""
+        return not self.open_outputs and self.wides is None
+
+    def stops(self, process):
+        """The input ramp, and the time at which the rising and the falling edge's run end,
+        or at which a run that stops itself gives up."""
         ramp = self.slew * 1e-9 / 0.6
-        wide = window(self.slew, 0 if self.open_outputs else self.load, process, self.stretch,
-                      self.ohms)
-        second = START + ramp + wide
-        return ramp, wide, second, second + ramp + wide
+        if self.wides is None:
+            wide = window(self.slew, 0 if self.open_outputs else self.load, process,
+                          self.stretch, self.ohms)
+            wides = (wide * (STOP_LIMIT if self.stopping else 1),) * 2
+        else:
+            wides = tuple(self.stretch * wide for wide in self.wides)
+        return ramp, tuple(START + ramp + wide for wide in wides)
 
 
 @dataclass
@@ -115,15 +144,14 @@ def header(session, port_order):
              f".lib \"{session.models}\" {corner['process']}",
              f".include \"{session.netlist}\"",
              f".temp {corner['temp']}",
-             f".param vdd={vdd} slew=50p tr={{slew/0.6}} wide=1n cload=1f",
-             f".param t1={START} t2={{t1+tr+wide}}"]
+             f".param vdd={vdd} slew=50p tr={{slew/0.6}} cload=1f",
+             f".param t1={START}"]
     for pin in cell.inputs:
         lines.append(f".param lo_{pin.lower()}=0 hi_{pin.lower()}=0")
     lines += [f"vvpwr VPWR 0 {vdd}", f"vvpb VPB 0 {vdd}", "vvgnd VGND 0 0", "vvnb VNB 0 0"]
     for pin in cell.inputs:
         low, high = f"{{lo_{pin.lower()}}}", f"{{hi_{pin.lower()}}}"
-        lines.append(f"{source(pin)} {pin} 0 PWL(0 {low} {{t1}} {low} {{t1+tr}} {high} "
-                     f"{{t2}} {high} {{t2+tr}} {low})")
+        lines.append(f"{source(pin)} {pin} 0 PWL(0 {low} {{t1}} {low} {{t1+tr}} {high})")
     lines.append(f"xdut {' '.join(port_order)} {cell.name}")
     for output in cell.outputs:
         lines.append(f"cl_{output.lower()} {output} 0 {{cload}}")
@@ -141,56 +169,125 @@ def levels(session, values):
 
 
 def point_lines(session, point):
-    """Control lines of one transient and the echo of its measurements."""
+    """Control lines of a point's two runs, each with the echo of its measurements."""
     cell, vdd, process = session.cell, session.corner["vdd"], session.corner["process"]
-    ramp, wide, second, stop = point.times(process)
+    ramp, stops = point.stops(process)
     group = cell.groups[point.group]
     trigger = group[0]
-    values = {}
-    for index, (pins, value) in enumerate(zip(cell.groups, point.side)):
-        for pin in pins:
-            values[pin] = (0, 1) if index == point.group else (value, value)
     load = 0 if point.open_outputs else point.load * 1e-12
-
-    lines = [f"alterparam slew = {point.slew * 1e-9:.6e}",
-             f"alterparam wide = {wide:.6e}",
-             f"alterparam cload = {load:.6e}"]
-    lines += levels(session, values)
-    lines += ["reset", f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}"]
-
     middle, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    names = []
 
-    def meas(name, text):
-        lines.append(f"meas tran {name} {text}")
-        names.append(name)
+    lines = []
+    for half, edge_in, stop in (("1", "rise", stops[0]), ("2", "fall", stops[1])):
+        values = {}
+        for index, (pins, value) in enumerate(zip(cell.groups, point.side)):
+            for pin in pins:
+                if index != point.group:
+                    values[pin] = (value, value)
+                else:
+                    values[pin] = (0, 1) if half == "1" else (1, 0)
+        lines += [f"alterparam slew = {point.slew * 1e-9:.6e}",
+                  f"alterparam cload = {load:.6e}"]
+        lines += levels(session, values)
+        lines.append("reset")
 
-    # Supply charge and input charge in each half
-    for half, start, end in (("1", 0, second), ("2", second, stop)):
-        for supply in ("vvpwr", "vvpb"):
-            meas(f"q{half}_{supply}", f"integ i({supply}) from={start:.6e} to={end:.6e}")
+        # Each switching output's edge, with its far slew threshold
+        edges = {}
+        if not point.open_outputs:
+            for output in cell.outputs:
+                before, after = cell.value(output, point.side), cell.value(output, point.raised)
+                if before != after:
+                    rises = (after if half == "1" else before) == 1
+                    edges[output] = ("rise", low, high) if rises else ("fall", high, low)
+
+        if point.stopping and edges:
+            lines += [f"stop when v({output}) {'>' if edge == 'rise' else '<'} {far}"
+                      for output, (edge, _, far) in edges.items()]
+            lines.append(f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}")
+            lines += stopping(edges, START + ramp + LEAST_WIDE)
+        else:
+            lines.append(f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}")
+        names = []
+
+        def meas(name, text):
+            lines.append(f"meas tran {name} {text}")
+            names.append(name)
+
+        def let(name, text):
+            lines.append(f"let {name} = {text}")
+            names.append(name)
+
+        # Supply charge and input charge over the whole run, and the time it ended
+        for supply in SUPPLIES:
+            meas(f"q{half}_{supply}", f"integ i({supply})")
         for pin in group:
-            meas(f"q{half}_{source(pin)}", f"integ i({source(pin)}) from={start:.6e} to={end:.6e}")
+            meas(f"q{half}_{source(pin)}", f"integ i({source(pin)})")
+        let(f"e{half}", "time[length(time) - 1]")
 
-    # Output edges: delay from the trigger's 50%, 20-80 slew, and the level it settles at
-    for output in cell.outputs:
-        key = output.lower()
-        before, after = cell.value(output, point.side), cell.value(output, point.raised)
-        meas(f"v1_{key}", f"find v({output}) at={second:.6e}")
-        meas(f"v2_{key}", f"find v({output}) at={stop - 2 * STEP:.6e}")
-        if before == after or point.open_outputs:
-            continue
-        for half, edge_in, start in (("1", "rise", 0), ("2", "fall", second)):
-            out_rises = (after if half == "1" else before) == 1
-            edge = "rise" if out_rises else "fall"
-            first, last = (low, high) if out_rises else (high, low)
-            meas(f"d{half}_{key}", f"trig v({trigger}) val={middle} {edge_in}=1 td={start:.6e} "
-                                   f"targ v({output}) val={middle} {edge}=1 td={start:.6e}")
-            meas(f"s{half}_{key}", f"trig v({output}) val={first} {edge}=1 td={start:.6e} "
-                                  f"targ v({output}) val={last} {edge}=1 td={start:.6e}")
+        # Output levels before and after, and each edge's delay from the trigger and slew
+        for output in cell.outputs:
+            key = output.lower()
+            let(f"b{half}_{key}", f"v({output})[0]")
+            let(f"v{half}_{key}", f"v({output})[length(time) - 1]")
+            if output not in edges:
+                continue
+            edge, first, last = edges[output]
+            meas(f"d{half}_{key}", f"trig v({trigger}) val={middle} {edge_in}=1 "
+                                   f"targ v({output}) val={middle} {edge}=1")
+            meas(f"s{half}_{key}", f"trig v({output}) val={first} {edge}=1 "
+                                   f"targ v({output}) val={last} {edge}=1")
 
-    fields = " ".join(f"{name}=$&{name}" for name in names)
-    lines += [f"echo \"point {point.key} {fields}\" >> measured.txt", "destroy all"]
+        fields = " ".join(f"{name}=$&{name}" for name in names)
+        lines += [f"echo \"point {point.key} {fields}\" >> measured.txt", "destroy all"]
+    return lines
+
+
+def stopping(edges, least):
+    """Control lines that resume a paused run until every output has passed its far slew
+    threshold, SETTLE_SLEWS of its slews have followed, and the supply current has settled."""
+    lines = []
+
+    # Resume until every output is past its far threshold, in whichever order they pass
+    for output, (edge, _, far) in edges.items():
+        lines += ["let last = length(time) - 1",
+                  f"if v({output})[last] {'<=' if edge == 'rise' else '>='} {far}",
+                  "delete all",
+                  f"stop when v({output}) {'>' if edge == 'rise' else '<'} {far}",
+                  "resume",
+                  "end"]
+    lines.append("delete all")
+
+    # Then run on for SETTLE_SLEWS of each output's slew after it passed
+    lines.append(f"let settle_end = {least:.6e}")
+    for output, (edge, first, far) in edges.items():
+        lines += [f"meas tran settle_slew trig v({output}) val={first} {edge}=1 "
+                  f"targ v({output}) val={far} {edge}=1",
+                  f"meas tran settle_far when v({output})={far} {edge}=1",
+                  f"let settle_later = settle_far + {SETTLE_SLEWS} * settle_slew",
+                  "if settle_later > settle_end",
+                  "let settle_end = settle_later",
+                  "end"]
+    lines += ["if settle_end > time[length(time) - 1]",
+              "stop when time > $&settle_end",
+              "resume",
+              "delete all",
+              "end"]
+
+    # and until the supply current has settled
+    current = " + ".join(f"i({supply})" for supply in SUPPLIES)
+    lines += [f"let settle_peak = vecmax(abs({current}))",
+              "let settle_count = 0",
+              f"while settle_count < {SETTLE_COUNT}",
+              "let last = length(time) - 1",
+              f"if abs({current.replace(')', ')[last]')}) < {SETTLE_SHARE} * settle_peak",
+              "break",
+              "end",
+              f"let settle_next = time[last] + {SETTLE_STEP:.6e}",
+              "stop when time > $&settle_next",
+              "resume",
+              "delete all",
+              "let settle_count = settle_count + 1",
+              "end"]
     return lines
 
 

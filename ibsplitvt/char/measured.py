@@ -21,7 +21,8 @@ def parse(text, where, missing=False):
     """Points and leakage states from a measured.txt.
 
     Returns ({point key: {name: value}}, {(state tag, gmin): watts}). Every line must
-    read, and the file must end with 'done'. Every field must hold a number, except that
+    read, and the file must end with 'done'. A point may take several lines, one for each
+    of its transients, but no field twice. Every field must hold a number, except that
     with missing=True a point's field that ngspice left empty reads as None, so that the
     caller can run the point again."""
     points, leakage = {}, {}
@@ -34,7 +35,7 @@ def parse(text, where, missing=False):
             raise MeasureError(f"{where}: line {index} can't be read: {line!r}")
         if words[0] == "point":
             key, fields = words[1], words[2:]
-            values = {}
+            values = points.setdefault(key, {})
             for item in fields:
                 name, _, text_value = item.partition("=")
                 if name in values:
@@ -45,9 +46,6 @@ def parse(text, where, missing=False):
                     raise MeasureError(f"{where}, point {key}: {name} was not measured")
                 else:
                     values[name] = number(text_value, f"{where}, point {key}, {name}")
-            if key in points:
-                raise MeasureError(f"{where}: point {key} appears twice")
-            points[key] = values
         else:
             if len(words) != 4 or not words[3].startswith("leak="):
                 raise MeasureError(f"{where}: line {index} can't be read: {line!r}")

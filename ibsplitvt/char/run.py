@@ -1,21 +1,16 @@
 """Characterisation runs"""
 
-import json
 import math
 import os
-import subprocess
-import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import deck, measured
+from . import deck, measured, spawn
 from .deck import Point, Session
 from .liberty import capacitance as pin_capacitance
-from .logic import CELLS, tag
+from .logic import tag
 
 LIMITS = "signoff/ibsplitvt.limits.toml"
-MODELS = "libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 RETRIES = 3
 
@@ -149,9 +144,7 @@ def run_ngspice(session, folder, netlist_text):
         result_file.unlink()
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with (folder / "ngspice.log").open("w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL).returncode
+        status = spawn.call(["ngspice", "-b", "deck.sp"], folder, env, log)
     where = f"{session.cell.name} at {session.corner['name']}"
     if status != 0:
         raise CharError(f"{where}: ngspice exited {status} (see {folder / 'ngspice.log'})")
@@ -164,7 +157,7 @@ def run_ngspice(session, folder, netlist_text):
 
 
 def unsettled(cell, point, values, vdd):
-    """Outputs of a point that had not settled at the end of either half."""
+    """Outputs of a point that had not settled at the end of either of its runs."""
     late = []
     for output in cell.outputs:
         key = output.lower()
@@ -174,6 +167,15 @@ def unsettled(cell, point, values, vdd):
                 or not measured.settled(last, before, vdd)):
             late.append(output)
     return late
+
+
+def gave_up(point, values, process):
+    """True where a run that stops itself reached the end of its window first."""
+    if not point.stopping:
+        return False
+    _, stops = point.stops(process)
+    return any(values.get(f"e{half}") is None or values[f"e{half}"] >= stop - deck.STEP
+               for half, stop in zip("12", stops))
 
 
 def unmeasured(values):
@@ -192,7 +194,8 @@ def simulate(session, folder, netlist_text):
     for attempt in range(RETRIES + 1):
         late = [point for point in pending
                 if unmeasured(points[point.key])
-                or unsettled(session.cell, point, points[point.key], vdd)]
+                or unsettled(session.cell, point, points[point.key], vdd)
+                or gave_up(point, points[point.key], session.corner["process"])]
         if not late:
             return points, leakage
         if attempt == RETRIES:
@@ -212,6 +215,12 @@ def simulate(session, folder, netlist_text):
         points.update(redone)
         pending = late
     return points, leakage
+
+
+def switching(cell, point):
+    """Outputs that change between the two states of a point."""
+    return [output for output in cell.outputs
+            if cell.value(output, point.side) != cell.value(output, point.raised)]
 
 
 def figure(values, name, where):
@@ -286,35 +295,27 @@ def edges(cell, point, values, corner, leak_nw):
     Energy is the supply charge times VDD, less leakage and less what the supply gave the
     load on a rising edge, shared equally between the outputs that switch together."""
     vdd = corner["vdd"]
-    _, _, second, stop = point.times(corner["process"])
-    halves = {"1": (point.raised, 0, second), "2": (point.side, second, stop)}
-    switching = {half: [] for half in halves}
-    rising = {half: [] for half in halves}
-    for output in cell.outputs:
-        before, after = cell.value(output, point.side), cell.value(output, point.raised)
-        if before == after:
-            continue
-        for half in halves:
-            switching[half].append(output)
-            if (after if half == "1" else before) == 1:
-                rising[half].append(output)
+    halves = {"1": point.raised, "2": point.side}
+    outputs = switching(cell, point)
+    rising = {"1": [output for output in outputs if cell.value(output, point.raised)],
+              "2": [output for output in outputs if cell.value(output, point.side)]}
 
-    found = {output: {} for output in switching["1"]}
+    found = {output: {} for output in outputs}
     where = f"{cell.name} at {corner['name']}, point {point.key}"
-    for half, (final, start, end) in halves.items():
+    for half, final in halves.items():
         charge = (figure(values, f"q{half}_vvpwr", where)
                   + figure(values, f"q{half}_vvpb", where))
-        energy = -vdd * charge - leak_nw[tag(final)] * 1e-9 * (end - start)
+        energy = -vdd * charge - leak_nw[tag(final)] * 1e-9 * figure(values, f"e{half}", where)
 
         # Take off the charge that the load really took, so that the last percent of a
         # slow edge, still in flight when the window ends, is not counted as internal energy
         for output in rising[half]:
             key = output.lower()
-            low = 0.0 if half == "1" else figure(values, f"v1_{key}", where)
+            low = figure(values, f"b{half}_{key}", where)
             high = figure(values, f"v{half}_{key}", where)
             energy -= point.load * 1e-12 * vdd * (high - low)
-        share = energy / max(1, len(switching[half]))
-        for output in switching[half]:
+        share = energy / max(1, len(outputs))
+        for output in outputs:
             edge = "rise" if output in rising[half] else "fall"
             key = output.lower()
             found[output][edge] = {"delay": figure(values, f"d{half}_{key}", where) * 1e9,
@@ -323,59 +324,31 @@ def edges(cell, point, values, corner, leak_nw):
     return found
 
 
-def sources(names, build, pdk_root, kit):
-    """The model file and each cell's extracted netlist, or a CharError naming what is missing."""
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "")
-    models = Path(pdk_root) / kit / MODELS
-    if not models.is_file():
-        raise CharError(f"model file {models} is missing")
-    netlists = {}
-    for name in names:
-        path = Path(build) / "extracted" / f"{name}.spice"
-        if not path.is_file():
-            raise CharError(f"{path} is missing; run ibsplitvt build or signoff extract first")
-        netlists[name] = (path.resolve(), path.read_text())
-    return models, netlists
+def measure(cell, corner, netlist, models, folder, stage=None):
+    """Characterise one cell at one corner: (result, transients, points run again).
 
+    Two ngspice sessions run in turn. The first takes the pin capacitances, the leakage of
+    every state and a drive probe of each input, which sets how long a run may go on before
+    it gives up. The second runs every table and datasheet point, each of whose runs stops
+    once its outputs have settled. stage is told (name, folder, point count) before each."""
+    folder = Path(folder)
+    text = Path(netlist).read_text()
 
-def characterise(names, corner_names, build="build", pdk_root=None, kit="sky130A",
-                 limits=LIMITS, report=print, jobs=None):
-    """Characterise cells at corners; writes build/char/CORNER/CELL.json and returns the paths."""
-    build = Path(build)
-    table = corners(limits)
-    models, netlists = sources(names, build, pdk_root, kit)
+    def session(name, points, leakage=False):
+        if stage:
+            stage(name, folder / name, len(points))
+        planned = Session(cell, corner, str(netlist), str(models), points, leakage)
+        values, leaked = simulate(planned, folder / name, text)
+        return planned, values, leaked
 
-    def one(job):
-        name, corner_name = job
-        started = time.monotonic()
-        cell, corner = CELLS[name].check(), table[corner_name]
-        folder = build / "char" / "run" / name / corner_name
-        netlist, text = netlists[name]
-        vdd = corner["vdd"]
-
-        static = Session(cell, corner, str(netlist), str(models), static_points(cell), True)
-        points, leakage = simulate(static, folder / "static", text)
-        capacitance = capacitances(cell, points, vdd)
-        leak = leakages(cell, leakage)
-
-        ohms = drive(cell, points)
-        tables = Session(cell, corner, str(netlist), str(models),
-                         table_points(cell, capacitance, ohms))
-        points, _ = simulate(tables, folder / "tables", text)
-
-        result = assemble(cell, corner, capacitance, leak, tables.points, points)
-        path = build / "char" / corner_name / f"{name}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(result, indent=1) + "\n")
-        report(f"ibsplitvt: characterised {name} at {corner_name} "
-               f"({len(tables.points) + len(static.points)} transients, "
-               f"{tables.retried + static.retried} run again with a longer window, "
-               f"{time.monotonic() - started:.0f} s)")
-        return path
-
-    jobs_list = [(name, corner) for name in names for corner in corner_names]
-    with ThreadPoolExecutor(jobs or workers()) as pool:
-        return list(pool.map(one, jobs_list))
+    static, points, leakage = session("static", static_points(cell), True)
+    capacitance = capacitances(cell, points, corner["vdd"])
+    leak = leakages(cell, leakage)
+    tables, values, _ = session("tables", table_points(cell, capacitance, drive(cell, points)))
+    result = assemble(cell, corner, capacitance, leak, tables.points, values)
+    sessions = (static, tables)
+    return (result, sum(len(one.points) for one in sessions),
+            sum(one.retried for one in sessions))
 
 
 def assemble(cell, corner, capacitance, leak, points, values):
@@ -385,7 +358,9 @@ def assemble(cell, corner, capacitance, leak, points, values):
               "vdd": vdd, "temp": corner["temp"], "slews": list(deck.SLEWS),
               "loads": list(deck.loads(cell.max_capacitance)),
               "max_capacitance": cell.max_capacitance, "capacitance": capacitance,
-              "leakage": leak, "arcs": [], "datasheet": []}
+              "leakage": leak, "arcs": [], "datasheet": [],
+              "ends": {point.key: [values[point.key][f"e{half}"] for half in "12"]
+                       for point in points}}
     by_key = {point.key: point for point in points}
     for output in cell.outputs:
         for group, side, sense in cell.arcs(output):

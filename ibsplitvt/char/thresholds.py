@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measured, run
+from . import measured, models, run
 from .deck import DATASHEET_SLEW, GMINS, Point, Session
 from .logic import Cell, tag
 
@@ -262,13 +262,13 @@ def figures(cell, values, leakage, where):
     return Figures(slowest[A0], slowest[S], states[GMIN])
 
 
-def simulate(name, cell, netlist, models, corner, folder):
+def simulate(name, cell, netlist, library, corner, folder):
     """One ngspice run of a variant: its transients and its leakage states."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "netlist.spice"
     path.write_text(netlist)
-    session = Session(cell, corner, str(path.resolve()), str(models), points(cell), True)
+    session = Session(cell, corner, str(path.resolve()), str(library), points(cell), True)
     try:
         values, leakage = run.simulate(session, folder, netlist)
     except (run.CharError, measured.MeasureError, ValueError) as error:
@@ -290,21 +290,22 @@ def variants(text):
 def flavour(text, group):
     """HVT or LVT, which every device of a group must share."""
     found = devices(subcircuit(text, CELL, str(CDL))[1], str(CDL))
-    models = {found[name][1][5] for name in GROUPS[group][1]}
-    if len(models) != 1:
-        raise StudyError(f"{CELL}: {GROUPS[group][0]} mix thresholds ({', '.join(sorted(models))})")
-    return FLAVOUR[models.pop()]
+    kinds = {found[name][1][5] for name in GROUPS[group][1]}
+    if len(kinds) != 1:
+        raise StudyError(f"{CELL}: {GROUPS[group][0]} mix thresholds ({', '.join(sorted(kinds))})")
+    return FLAVOUR[kinds.pop()]
 
 
 def sources(pdk_root, kit="sky130A"):
     root = Path(pdk_root or os.environ.get("PDK_ROOT", "")) / kit
-    models = root / run.MODELS
-    if not models.is_file():
-        raise StudyError(f"model file {models} is missing")
+    try:
+        library = models.library(root.parent, kit)
+    except models.ModelError as error:
+        raise StudyError(str(error)) from None
     spice = root / KIT_SPICE
     if not spice.is_file():
         raise StudyError(f"kit netlist {spice} is missing")
-    return models, spice
+    return library, spice
 
 
 def read_table(path=TABLE):
@@ -421,7 +422,7 @@ def study(pdk_root=None, jobs=MOST_JOBS, cdl=CDL, table_path=TABLE, folder=RUNS,
           limits=run.LIMITS, report=print):
     # Check every input before any run
     text = read_cdl(cdl)
-    models, spice = sources(pdk_root)
+    library, spice = sources(pdk_root)
     try:
         corner = run.corners(limits)[CORNER]
     except (run.CharError, KeyError) as error:
@@ -440,7 +441,7 @@ def study(pdk_root=None, jobs=MOST_JOBS, cdl=CDL, table_path=TABLE, folder=RUNS,
     def one(job):
         name, cell, netlist = job
         started = time.monotonic()
-        found = simulate(name, cell, netlist, models, corner, Path(folder) / name)
+        found = simulate(name, cell, netlist, library, corner, Path(folder) / name)
         with lock:
             report(f"thresholds: {name} done ({time.monotonic() - started:.0f} s)")
         return name, found

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import datasheet, levels, liberty, run, thresholds, verilog
+from . import datasheet, jobs, levels, liberty, reference, run, thresholds, verilog
 from .logic import CELLS, kits
 
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -49,20 +49,33 @@ def extract(names, config, report):
         raise run.CharError(f"signoff extract exited {status}")
 
 
-def build(names, corners, build_dir, pdk_root, kit, config, report=print):
+def build(names, corners, build_dir, pdk_root, kit, config, report=print, workers=None):
+    """Characterise library cells and write their Liberty, Verilog and datasheets."""
     build_dir = Path(build_dir)
 
     # Refuse a missing model file or netlist before signoff writes anything
-    run.sources(names, build_dir, pdk_root, kit)
+    jobs.sources(names, build_dir, pdk_root, kit)
     references = sorted({other for name in names for other in kits(name)})
     extract(references, config, report)
-    run.characterise(names + references, corners, build_dir, pdk_root, kit, report=report)
+
+    # Refuse reference data that today's characteriser would not give
+    wanted = jobs.expected(references, corners, build_dir, pdk_root, kit)
+    code = jobs.code_digest()
+    for name in references:
+        for corner in corners:
+            reference.read(name, corner, (code, wanted[(name, corner)]))
+    report(f"ibsplitvt: reference data of {', '.join(references)} in {reference.FOLDER} "
+           "matches the characteriser, models and netlists")
+
+    jobs.characterise(names, corners, build_dir, pdk_root, kit, report=report, jobs=workers,
+                      commit=commit())
 
     # Run each threshold study again, so that the datasheet follows the schematic
     for name in names:
         if name in thresholds.REQUIRED:
             try:
-                thresholds.study(pdk_root, run.workers(), table_path=study_table(build_dir, name),
+                thresholds.study(pdk_root, workers or run.workers(),
+                                 table_path=study_table(build_dir, name),
                                  folder=build_dir / "study" / "run", report=report)
             except thresholds.StudyError as error:
                 raise run.CharError(f"threshold study of {name}: {error}") from None
@@ -70,6 +83,18 @@ def build(names, corners, build_dir, pdk_root, kit, config, report=print):
     # Measure the node levels again with signoff sim, for the same reason
     levels.measure(names, corners, config, build_dir, report)
     write_views(names, corners, build_dir, pdk_root, kit, report)
+
+
+def build_reference(corners, build_dir, pdk_root, kit, config, report=print, workers=None):
+    """Characterise every kit cell that a library cell is compared with."""
+    names = reference.kit_cells()
+    extract(names, config, report)
+    paths = jobs.characterise(names, corners, build_dir, pdk_root, kit, report=report,
+                              jobs=workers, written_by=reference.COMMAND, commit=commit())
+    for path in paths:
+        report(f"ibsplitvt: wrote {path}")
+    report(f"ibsplitvt: make views copies them to {reference.FOLDER}/, where the datasheets "
+           "read them")
 
 
 def study_table(build_dir, name):
@@ -91,6 +116,8 @@ def write_views(names, corners, build_dir, pdk_root, kit, report=print):
     build_dir = Path(build_dir)
 
     def result(name, corner):
+        if CELLS[name].reference:
+            return reference.read(name, corner)
         path = build_dir / "char" / corner / f"{name}.json"
         if not path.is_file():
             raise run.CharError(f"{path} is missing; characterise {name} at {corner} first")
@@ -105,34 +132,31 @@ def write_views(names, corners, build_dir, pdk_root, kit, report=print):
             text = liberty.write(result(name, corner), cell_area,
                                  f"build/extracted/{name}.spice at {corner}")
             path = build_dir / "lib" / corner / f"{name}.lib"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
+            jobs.write(path, text)
             libraries[corner] = path
             report(f"ibsplitvt: wrote {path}")
 
         if "tt" in libraries:
             path = build_dir / "verilog" / f"{name}.v"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(verilog.model(libraries["tt"].read_text(), f"lib/tt/{name}.lib"))
+            jobs.write(path, verilog.model(libraries["tt"].read_text(), f"lib/tt/{name}.lib"))
             report(f"ibsplitvt: wrote {path}")
         else:
             report(f"ibsplitvt: no tt corner, so build/verilog/{name}.v is not written")
 
         kit_lef = Path(pdk_root) / kit / KIT_LEF
-        reference, *others = kits(name)
+        compared, *others = kits(name)
         node = None
         if name in levels.ROWS:
             node = levels.read(levels.table(build_dir), name, corners)
         text = datasheet.write(
             CELLS[name], {corner: result(name, corner) for corner in corners},
-            CELLS[reference], {corner: result(reference, corner) for corner in corners},
-            area=cell_area, reference_area=area(kit_lef, reference),
+            CELLS[compared], {corner: result(compared, corner) for corner in corners},
+            area=cell_area, reference_area=area(kit_lef, compared),
             schematic=Path("cells") / f"{name}.cdl", command=command, commit=made,
             study=study(build_dir, name),
             others=[(CELLS[other], {corner: result(other, corner) for corner in corners},
                      area(kit_lef, other)) for other in others],
             levels=node)
         path = build_dir / "doc" / "cells" / f"{name}.rst"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+        jobs.write(path, text)
         report(f"ibsplitvt: wrote {path}")
