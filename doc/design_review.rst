@@ -6,11 +6,10 @@ This document is the project's record of the findings of the plan's design
 review. Each finding is listed with its failing case, its fix and the test,
 fault or run that covers it. The fixes are part of the architecture, and no
 requirement was eased to make them. The Status column gives the state of the
-repository once the double-height template, the NAND2 family and the cells
-sg1_nand2_1 and sg2_nand2_1 are built and characterised at tt and ss. A
-cover that is not built yet has a ``release:`` row in signoff/pending, which
-CI prints on each run, so you can see at any time which findings are still
-open.
+repository with the five central cells built, characterised at tt and ss and
+routed in the CRC-16 block. A cover that is not built yet has a ``release:``
+row in signoff/pending, which CI prints on each run, so you can see at any time
+which findings are still open.
 
 Findings R1 to R15
 ==================
@@ -114,8 +113,10 @@ sizing, timing-model and block changes'.
      - A low-Vt GDI pfet, a first inverter with a high switching point and an
        nfet half-keeper. The margin must be at least 0.2 V at every corner.
        Case 3 of the second review below changes how the margin is measured.
-     - The spec row on benches/gdi_levels.sp, and signoff's logic check at ss.
-     - Not built yet, listed in signoff/pending
+     - The spec row on the gdi_levels bench, and signoff's logic check at ss.
+     - Exists. The bench gives a margin of 0.243 V at tt and 0.226 V at ss
+       (``bash .ci/run`` at commit 11bafb3), and signoff's logic check passes
+       at both corners.
    * - R7
      - high
      - Magic grows HVTP and LVTN only 0.18 um around each gate. An HVT pfet
@@ -193,9 +194,8 @@ sizing, timing-model and block changes'.
        after P crosses 50%, and the bench prints the sample time.
      - The spec row gdi_f1_1_low_margin on that bench, and a test that fails
        when the cut matches no device.
-     - Not built yet. signoff/pending holds ``release:bench:gdi_levels``,
-       ``release:review:gdi_keeper_margin`` and
-       ``ibsplitvt:spec:gdi_f1_1_low_margin``.
+     - Exists. benches/gdi_levels.py is a ``command`` bench, and
+       tests/test_gdi_levels.py fails a cut that matches no device or two.
    * - R13
      - high
      - The SG2 sizing rule took it that devices at the floor already meet
@@ -252,6 +252,91 @@ sizing, timing-model and block changes'.
      - Exists. Hold at a fast corner is not checked, and signoff/pending
        holds ``release:block:hold_ff``.
 
+Findings R16 to R20
+===================
+
+Once the five central cells were routed, the characterisation and the block's
+swap step were changed, and one reviewer read the change against the
+requirements and the whole plan. The five findings are given in the design
+review, section 'Review of the characterisation speed and in-place swap
+changes'. R16 to R18 belong to the block's swap step and are open until that
+work lands. R19 and R20 belong to the characteriser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 28 28 21 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R16
+     - high
+     - A swap that renames pins (nor2b to gdi_f1_1) or splits an xnor3 makes
+       OpenSTA drop the parasitics of the new pins, so the swap is judged
+       on pin capacitance alone and looks faster than it is.
+     - A renamed swap is judged on a copy of the SPEF with the pins renamed.
+       A split places both cells at the old instance and gives the inner net
+       a stated short-net estimate.
+     - A test that a renamed swap leaves the output net's capacitance
+       unchanged in OpenSTA.
+     - Open. It belongs to the block issue (swaps judged in place), and
+       signoff/pending holds ``release:block:ss_setup``.
+   * - R17
+     - high
+     - A ptl_xor2_1 on a path with 0.9 ns of slack is slower than xor2_1,
+       yet the worst slack does not move and its own slack stays positive,
+       so the swap is kept and placement can bring it onto the worst path.
+     - A swap is kept only where the slack through the swapped instance
+       improves at both corners, and the worst slack gets no worse.
+     - The in-place judge test with a swap that slows its own path.
+     - Open, with the block issue.
+   * - R18
+     - high
+     - An undo on the single worst path, two passes at most, leaves most of
+       the losing swaps in place, and a cell placed only for coverage can be
+       undone and then fail the every-cell guard.
+     - Each pass times every kept swap on the library build's own SPEF and
+       undoes each one whose stage is slower than the kit cell's. Coverage
+       cells keep 10% of the clock in slack at ss and are never undone.
+     - The undo test, and the block report's lists of undone swaps and
+       coverage cells.
+     - Open, with the block issue.
+   * - R19
+     - medium
+     - A change to the energy rule or to the leakage gmin moves the library
+       cells' figures but not the committed kit reference data, while one
+       re-simulated delay still agrees within 1%, so the energy target
+       compares two versions of the characteriser.
+     - ``ibsplitvt char --reference`` writes the kit cells' results with a
+       digest of the characteriser's deck and measurement code
+       (ibsplitvt/char/deck.py, measured.py, models.py and run.py) and of
+       each cell's netlist, models and settings. ``ibsplitvt char`` stops
+       with one line naming ``char --reference`` where either differs. A
+       test re-simulates one figure of each kind from the committed data.
+     - ``test_reference_data_is_fresh`` in tests/built/test_char_runs.py at
+       every kit cell and corner (delay, output slew and energy of one table
+       point, worst-state leakage and pin capacitance, within 1%), and
+       ``test_changed_energy_is_found``, which finds a copy with one energy
+       raised by 2%. ``read`` and ``stale`` in ibsplitvt/char/reference.py
+       have unit tests of their own.
+     - Exists. The driven-table delay that the architecture adds to the
+       check belongs to the datasheet issue.
+   * - R20
+     - medium
+     - An interrupted run resumed with results of an older layout, and a kill
+       during a write left a truncated file that looked finished.
+     - A result counts as finished only under the digest of its netlist,
+       models, corner, cell and characteriser code, and every result, Liberty,
+       Verilog and datasheet file is written under a temporary name and
+       renamed once complete.
+     - ``test_resume_after_the_netlist_changed``,
+       ``test_resume_after_a_truncated_result`` and
+       ``test_interrupt_keeps_what_finished`` in tests/test_char_jobs.py.
+     - Exists.
+
 Second review of the plan
 =========================
 
@@ -293,8 +378,8 @@ are built. Case 5 is fixed in the template.
        its copy of the extracted netlist, measures the degraded low there and
        requires 0.2 V from that level. The complete cell gives the
        static-current figure. R12 above changes how the bench cuts the keeper
-       and when it samples the node. Not built yet, listed in signoff/pending.
-     - benches/gdi_levels.sp and its spec row.
+       and when it samples the node. Built as benches/gdi_levels.py.
+     - The gdi_levels bench and its spec row.
    * - 4
      - Keeping only the slowest side state in each table makes hold analysis
        optimistic. The two X-rise paths of ptl_xor2_1 and the S arc of

@@ -116,6 +116,7 @@ def writable(folder):
 
 
 def characterise(names, args):
+    count = jobs(args.jobs)
     known = charrun.corners()
     chosen = args.corners or []
     if not chosen:
@@ -126,7 +127,6 @@ def characterise(names, args):
     root = kit_root(args.kit)
     for tool in ("ngspice", "signoff"):
         need(tool)
-    count = jobs(args.jobs)
     writable(BUILD)
     corners = list(dict.fromkeys(chosen))
     if args.reference:

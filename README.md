@@ -40,6 +40,10 @@ Every device is at least 0.42 um wide, the least width at which nfet_01v8_lvt ha
 
 The Liberty files in lib/tt/ and lib/ss/ hold one whole library for each cell and corner (for example `sg1_nand2_1__tt`), so that you can read every file of a corner at once. The corners are those of the specification: tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C). Tables are 7 by 7, over input slews of 0.01 to 1.5 ns and loads of 0.5 fF to the output's max_capacitance, with 50% delay and 20% to 80% slew thresholds behind a straight ramp. Leakage is given for every input state at gmin = 1e-15.
 
+Each table point is two ngspice runs on the extracted netlist, one for the rising and one for the falling input edge, and each starts from the operating point of the state before its edge, as Liberty assumes. A run takes steps of at most 1 ps. It stops once every output has passed its far slew threshold and three of its own slews more, and once the supply current has fallen under a thousandth of its peak, so that the energy takes in inner nodes that switch after the output. A node inside a stack of off nfets can go on charging through subthreshold current for nanoseconds, and that part of an edge's energy is left out. The models are the continuous part of the kit's combined library (libs.tech/combined/continuous/sky130.lib.spice), which gives the same figures as the whole library without its discrete devices.
+
+gdi_f1_1's arc from G with Y rising depends on how long ago G last rose. G's rising edge pulls the nodes between the first inverter's stacked nfets below VGND, and they are still returning 10 ns later. The table takes the steady state, which is the slowest case (doc/design_review.rst gives the figures).
+
 An arc whose delay depends on the other inputs has one timing group for each sensitising state, with its `when` condition. tgmux2_1's arc from S, for example, is slower with A0 = 1 and A1 = 0 than the other way round, because the device that S switches directly then passes its weak level until S_N follows. STA that knows no state takes the slower group.
 
 gdi_f1_1's P is a diffusion input: it feeds the sources of the GDI pfets, so with G low its driver charges the GDI node and the first inverter's gates, against the half-keeper. Its arcs are characterised behind the same ideal ramp as every other pin, and its capacitance is given in that worst state. Drive P from a strong cell over a short net.
@@ -74,14 +78,21 @@ Bit 3 of the data, masked while half is asserted, is kept in the same way (`crc1
 |---|---|
 | `ibsplitvt build CELL...` or `--all` | writes build/mag/CELL.mag, has Magic write build/gds/CELL.gds and build/lef/CELL.lef, then runs `signoff extract` for build/extracted/CELL.spice |
 | `ibsplitvt build --layout CELL...` | the same without the extraction |
-| `ibsplitvt char CELL... --corner tt --corner ss` or `--all` | characterises each cell and its kit cell on build/extracted/, one ngspice session for each cell, corner and stage, spread over every core, and writes build/char/CORNER/CELL.json, build/lib/CORNER/CELL.lib, build/verilog/CELL.v and build/doc/cells/CELL.rst |
+| `ibsplitvt char CELL... --corner tt --corner ss` or `--all` | characterises each cell on build/extracted/, two ngspice sessions for each cell and corner, spread over `--jobs N` cores (default: every core), and writes build/char/CORNER/CELL.json, build/lib/CORNER/CELL.lib, build/verilog/CELL.v and build/doc/cells/CELL.rst; the kit cells come from the reference data in doc/cells/reference/ |
+| `ibsplitvt char --reference --corner tt --corner ss` | characterises the kit cells that the library is compared with (nand2_1, xor2_1, mux2_1 and and2b_1) into build/char/CORNER/, as reference data for `make views` to copy |
 | `ibsplitvt check --all` | `signoff run signoff/ibsplitvt.toml --only drc,abutment,lvs,pex,lef,original`, with its output and exit status; with cell names it refuses unknown ones, and signoff still judges the whole library |
 | `ibsplitvt block crc16` | builds the CRC-16 block twice with OpenROAD-flow-scripts on sky130hd, all-kit and with library cells swapped onto its paths, under build/block/crc16/; runs the CRC testbench on the routed netlist of the library build, and writes build/doc/block.rst |
 | `python3 -m ibsplitvt.char.thresholds` | the threshold study of tgmux2_1: each device group turned to the other threshold on the schematic, with the slower edges from A0 and S and the worst leakage state at tt, in build/study/tgmux2_1_thresholds.csv; `ibsplitvt char` runs it for the datasheet |
-| `make views` | copies build/lef/, build/lib/, build/verilog/, build/doc/cells/ and build/doc/block.rst into lef/, lib/, cells/, doc/cells/ and doc/, for committing |
+| `make views` | copies build/lef/, build/lib/, build/verilog/, build/doc/cells/, build/doc/block.rst and the kit cells' results in build/char/ into lef/, lib/, cells/, doc/cells/, doc/ and doc/cells/reference/, for committing |
 | `make built` | the checks of the characterised figures against hand calculations and the kit's Liberty (tests/built/) |
 
 Every command writes only under build/. After you change a generator, a schematic or the characteriser, run `ibsplitvt build --all`, `ibsplitvt char --all --corner tt --corner ss` and `make views`, and commit the views. Otherwise signoff's rebuilt check fails.
+
+Run every command from the project's root, the folder that holds signoff/ibsplitvt.toml. Anywhere else, or with a build folder that can't be written, a command stops with one line and writes nothing. A usage error exits 2 and a failed run 1.
+
+`ibsplitvt char` prints the points done and left of each running cell and corner at least once a minute. Ctrl-C stops it with one line and exit status 130, and keeps every cell and corner that had finished. The next run keeps those results, says so, and characterises the rest. A result counts as finished only if it was made from the same extracted netlist, models, corner, cell and characteriser code, so a cell whose layout changed is characterised again. A result file is written under a temporary name and renamed once it is complete.
+
+The kit cells never change, so their results are reference data, committed in doc/cells/reference/. Each file gives on its first lines the command that wrote it, the kit, the commit and a digest of the characteriser's deck and measurement code (ibsplitvt/char/deck.py, measured.py, models.py and run.py), and a digest of the netlist, models and settings it was made from. `ibsplitvt char` stops with one line naming `ibsplitvt char --reference` if either differs from what the present tree would give. After you change one of those four files, run `ibsplitvt char --reference --corner tt --corner ss` and `make views`, and commit doc/cells/reference/ with the library's views.
 
 ## Layout
 
@@ -94,6 +105,6 @@ Every command writes only under build/. After you change a generator, a schemati
 | benches/ | ngspice decks that signoff runs as benches, their post-processing scripts (edge_order.sp, edge_order_post.py), and the command bench gdi_levels.py, which cuts gdi_f1_1's half-keeper from the extracted netlist and measures the degraded low |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, with built/ (checks of the characterised figures), cases/ (small inputs for the unit tests), fixtures/ (reference data taken from the kit and a CRC catalogue) and faults/ (patches that signoff plants in a copy) |
-| doc/ | the design review table (design_review.rst), the block report (block.rst) and the datasheets (cells/) |
+| doc/ | the design review table (design_review.rst), the block report (block.rst), the datasheets (cells/) and the kit cells' reference data (cells/reference/) |
 | scripts/ | helpers of `make test` that check for the tools and time each stage |
 | .ci/ | run, the CI script that runs `make test` on a clean clone |
