@@ -18,7 +18,7 @@ module gdi_f1_1 (
     assign Y = !G&P;
 
     specify
-        (G => Y) = (0.3680, 0.1404);
+        (G => Y) = (0.3889, 0.1404);
         (P => Y) = (0.3909, 0.4162);
     endspecify
 endmodule

@@ -14,16 +14,18 @@ half-keeper, gated by the first inverter's output, then pulls N the rest of the 
 VGND, and a second inverter drives Y. G drives 2.52 um of gate, and every GDI and
 first-inverter pfet finger is 0.42 um wide.
 
-Every figure below was made by ``ibsplitvt char gdi_f1_1 --corner tt --corner ss`` at
-commit 8b153dc, on the netlist that ``signoff extract`` writes, with the kit's combined
-models (libs.tech/combined/sky130.lib.spice). The kit cells sky130_fd_sc_hd__nand2_1 and
-sky130_fd_sc_hd__and2b_1 were characterised by the same command.
-sky130_fd_sc_hd__nand2_1's A and B stand beside G and P, in that order. It has another
-function (``Y = !(A&B)``), so its figures are a reference for size and drive only, and it
-is the kit cell that the architecture sizes gdi_f1_1 against. sky130_fd_sc_hd__and2b_1's
-A_N and B stand beside G and P, in that order. It has the same function (``X =
-(!A_N&B)``). The corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100
-C).
+Every figure of gdi_f1_1 below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1
+ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit d008dbd, on the netlist
+that ``signoff extract`` writes, with the continuous models of the kit's combined library
+(libs.tech/combined/continuous/sky130.lib.spice, the combined library without its discrete
+devices). The kit cells sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__and2b_1 were
+characterised the same way by ``ibsplitvt char --reference`` at commit 9734970, whose
+results are committed in doc/cells/reference/. sky130_fd_sc_hd__nand2_1's A and B stand
+beside G and P, in that order. It has another function (``Y = !(A&B)``), so its figures
+are a reference for size and drive only, and it is the kit cell that the architecture
+sizes gdi_f1_1 against. sky130_fd_sc_hd__and2b_1's A_N and B stand beside G and P, in that
+order. It has the same function (``X = (!A_N&B)``). The corners are tt (tt models, 1.80 V,
+25 C) and ss (ss models, 1.60 V, 100 C).
 
 Threshold mapping
 =================
@@ -115,7 +117,7 @@ Corner  Pin        Cell (fF)  nand2_1 pin  (fF)  Ratio  and2b_1 pin  (fF)  Ratio
 ======  =========  =========  ===========  ====  =====  ===========  ====  =====
 tt      G          3.75       A            2.48  1.51   A_N          1.81  2.08
 tt      P (G = 0)  19.37      B            2.41  8.03   B            1.83  10.58
-ss      G          3.67       A            2.43  1.51   A_N          1.76  2.09
+ss      G          3.68       A            2.43  1.51   A_N          1.76  2.09
 ss      P (G = 0)  19.54      B            2.36  8.27   B            1.78  10.96
 ======  =========  =========  ===========  ====  =====  ===========  ====  =====
 
@@ -124,7 +126,7 @@ each of their states, and the table and the Liberty give the greater: 19.37 fF w
 against 1.35 fF with G = 1 at tt; 19.54 fF with G = 0 against 1.42 fF with G = 1 at ss.
 
 These inputs are over the rule: G at tt (3.75 fF, 1.51 times A), P at tt (19.37 fF, 8.03
-times B), G at ss (3.67 fF, 1.51 times A), P at ss (19.54 fF, 8.27 times B). G drives the
+times B), G at ss (3.68 fF, 1.51 times A), P at ss (19.54 fF, 8.27 times B). G drives the
 GDI nfet and every GDI pfet finger, 2.52 um of gate against the 1.65 um of nand2_1's A.
 The pfet width is set by the degraded-low margin of at least 0.2 V and by P pulling the
 node high against the half-keeper at every corner, so G can't be lighter. P is a diffusion
@@ -151,22 +153,22 @@ tt (tt models, 1.80 V, 25 C)
    =====  ================================================  ====  =====  =======  =====  =======  =====
    Input  Load                                              Edge  Cell   nand2_1  Ratio  and2b_1  Ratio
    =====  ================================================  ====  =====  =======  =====  =======  =====
-   G      1 fF                                              rise  337.3  49.6     6.80   186.4    1.81
+   G      1 fF                                              rise  358.5  49.6     7.22   186.4    1.92
    G      1 fF                                              fall  129.5  37.8     3.42   155.2    0.83
-   G      5 fF                                              rise  380.3  80.5     4.72   220.3    1.73
+   G      5 fF                                              rise  401.8  80.5     4.99   220.3    1.82
    G      5 fF                                              fall  144.3  60.5     2.39   178.5    0.81
-   G      20 fF                                             rise  493.9  192.8    2.56   333.3    1.48
+   G      20 fF                                             rise  514.5  192.8    2.67   333.3    1.54
    G      20 fF                                             fall  185.5  141.5    1.31   236.5    0.78
-   G      fo4 (15.01 fF, nand2_1 9.94 fF, and2b_1 7.22 fF)  rise  458.8  117.8    3.89   237.5    1.93
-   G      fo4 (15.01 fF, nand2_1 9.94 fF, and2b_1 7.22 fF)  fall  172.4  87.3     1.97   188.6    0.91
+   G      fo4 (15.01 fF, nand2_1 9.93 fF, and2b_1 7.22 fF)  rise  479.7  117.8    4.07   237.5    2.02
+   G      fo4 (15.01 fF, nand2_1 9.93 fF, and2b_1 7.22 fF)  fall  172.4  87.3     1.97   188.6    0.91
    P      1 fF                                              rise  360.4  58.9     6.12   104.5    3.45
-   P      1 fF                                              fall  396.7  40.9     9.71   145.0    2.74
+   P      1 fF                                              fall  396.8  40.9     9.71   145.0    2.74
    P      5 fF                                              rise  403.7  89.5     4.51   138.3    2.92
    P      5 fF                                              fall  425.4  63.2     6.73   168.7    2.52
    P      20 fF                                             rise  516.3  201.0    2.57   251.2    2.06
-   P      20 fF                                             fall  474.4  144.1    3.29   227.2    2.09
-   P      fo4 (77.49 fF, nand2_1 9.65 fF, and2b_1 7.32 fF)  rise  894.6  124.3    7.20   156.3    5.72
-   P      fo4 (77.49 fF, nand2_1 9.65 fF, and2b_1 7.32 fF)  fall  622.4  88.5     7.03   179.3    3.47
+   P      20 fF                                             fall  474.5  144.1    3.29   227.2    2.09
+   P      fo4 (77.49 fF, nand2_1 9.65 fF, and2b_1 7.32 fF)  rise  894.7  124.3    7.20   156.3    5.72
+   P      fo4 (77.49 fF, nand2_1 9.65 fF, and2b_1 7.32 fF)  fall  622.5  88.5     7.04   179.3    3.47
    =====  ================================================  ====  =====  =======  =====  =======  =====
 
 .. table:: Output slew at tt (ps)
@@ -180,8 +182,8 @@ tt (tt models, 1.80 V, 25 C)
    G      5 fF                                              fall  25.9   49.8     0.52   43.2     0.60
    G      20 fF                                             rise  219.4  228.5    0.96   226.6    0.97
    G      20 fF                                             fall  74.0   156.8    0.47   102.0    0.73
-   G      fo4 (15.01 fF, nand2_1 9.94 fF, and2b_1 7.22 fF)  rise  174.1  122.9    1.42   94.4     1.84
-   G      fo4 (15.01 fF, nand2_1 9.94 fF, and2b_1 7.22 fF)  fall  57.8   84.8     0.68   52.2     1.11
+   G      fo4 (15.01 fF, nand2_1 9.93 fF, and2b_1 7.22 fF)  rise  174.1  122.9    1.42   94.4     1.84
+   G      fo4 (15.01 fF, nand2_1 9.93 fF, and2b_1 7.22 fF)  fall  57.8   84.8     0.68   52.2     1.11
    P      1 fF                                              rise  45.1   37.0     1.22   32.1     1.40
    P      1 fF                                              fall  41.9   22.5     1.86   27.1     1.55
    P      5 fF                                              rise  84.4   79.0     1.07   71.8     1.18
@@ -200,22 +202,22 @@ ss (ss models, 1.60 V, 100 C)
    =====  ================================================  ====  ======  =======  =====  =======  =====
    Input  Load                                              Edge  Cell    nand2_1  Ratio  and2b_1  Ratio
    =====  ================================================  ====  ======  =======  =====  =======  =====
-   G      1 fF                                              rise  547.0   63.5     8.62   306.4    1.78
+   G      1 fF                                              rise  590.8   63.5     9.31   306.8    1.93
    G      1 fF                                              fall  203.4   54.5     3.73   254.3    0.80
-   G      5 fF                                              rise  616.3   106.4    5.79   355.8    1.73
+   G      5 fF                                              rise  658.9   106.4    6.19   355.8    1.85
    G      5 fF                                              fall  226.9   91.4     2.48   289.8    0.78
-   G      20 fF                                             rise  783.9   260.9    3.00   513.3    1.53
+   G      20 fF                                             rise  826.0   260.9    3.17   513.3    1.61
    G      20 fF                                             fall  294.3   225.4    1.31   378.4    0.78
-   G      fo4 (14.70 fF, nand2_1 9.73 fF, and2b_1 7.04 fF)  rise  729.6   155.5    4.69   378.1    1.93
+   G      fo4 (14.70 fF, nand2_1 9.73 fF, and2b_1 7.04 fF)  rise  772.3   155.5    4.97   378.1    2.04
    G      fo4 (14.70 fF, nand2_1 9.73 fF, and2b_1 7.04 fF)  fall  271.4   133.9    2.03   304.0    0.89
    P      1 fF                                              rise  592.4   75.9     7.80   175.2    3.38
-   P      1 fF                                              fall  647.5   61.4     10.55  229.7    2.82
+   P      1 fF                                              fall  658.8   61.4     10.73  229.7    2.87
    P      5 fF                                              rise  660.5   118.3    5.59   224.2    2.95
-   P      5 fF                                              fall  703.3   98.0     7.18   265.6    2.65
+   P      5 fF                                              fall  703.5   98.0     7.18   265.6    2.65
    P      20 fF                                             rise  827.6   272.4    3.04   381.6    2.17
-   P      20 fF                                             fall  781.9   231.6    3.38   354.9    2.20
+   P      20 fF                                             fall  782.5   231.6    3.38   354.9    2.20
    P      fo4 (78.15 fF, nand2_1 9.46 fF, and2b_1 7.13 fF)  rise  1365.9  164.3    8.31   247.6    5.52
-   P      fo4 (78.15 fF, nand2_1 9.46 fF, and2b_1 7.13 fF)  fall  1031.2  137.8    7.48   280.6    3.68
+   P      fo4 (78.15 fF, nand2_1 9.46 fF, and2b_1 7.13 fF)  fall  1031.4  137.8    7.48   280.6    3.68
    =====  ================================================  ====  ======  =======  =====  =======  =====
 
 .. table:: Output slew at ss (ps)
@@ -257,17 +259,17 @@ same way.
 ======  =====  =========  ============  =====  ============  =====
 Corner  Input  Cell (fJ)  nand2_1 (fJ)  Ratio  and2b_1 (fJ)  Ratio
 ======  =====  =========  ============  =====  ============  =====
-tt      G      27.21      7.61          3.57   28.93         0.94
-tt      P      26.77      10.21         2.62   20.64         1.30
-ss      G      21.71      6.50          3.34   23.40         0.93
-ss      P      21.09      8.48          2.49   16.68         1.26
+tt      G      27.04      7.61          3.55   28.93         0.93
+tt      P      26.76      10.19         2.63   20.63         1.30
+ss      G      21.49      6.50          3.31   23.40         0.92
+ss      P      21.08      8.47          2.49   16.68         1.26
 ======  =====  =========  ============  =====  ============  =====
 
 ======  =====  =====================  ============  =====  ============  =====
 Corner  Input  Cell with driver (fJ)  nand2_1 (fJ)  Ratio  and2b_1 (fJ)  Ratio
 ======  =====  =====================  ============  =====  ============  =====
-tt      P      130.63                 18.08         7.23   26.59         4.91
-ss      P      103.84                 14.57         7.13   21.26         4.88
+tt      P      130.62                 18.05         7.24   26.59         4.91
+ss      P      103.82                 14.56         7.13   21.26         4.88
 ======  =====  =====================  ============  =====  ============  =====
 
 Leakage

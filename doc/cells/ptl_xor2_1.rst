@@ -10,12 +10,14 @@ LVT pass nfets make the XOR node from A, A_N, B_N and the buffered B, and the XN
 beside it, and cross-coupled HVT keepers pull whichever node is high to VPWR. A split-Vt
 inverter (LVT nfet, HVT pfet) restores X from the XNOR node.
 
-Every figure below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1 ptl_xor2_1
-tgmux2_1 --corner tt --corner ss`` at commit 7b95b84, on the netlist that ``signoff
-extract`` writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice).
-The kit cell sky130_fd_sc_hd__xor2_1 was characterised by the same command. Its inputs
-stand beside the cell's inputs of the same names. The corners are tt (tt models, 1.80 V,
-25 C) and ss (ss models, 1.60 V, 100 C).
+Every figure of ptl_xor2_1 below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1
+ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit d008dbd, on the netlist
+that ``signoff extract`` writes, with the continuous models of the kit's combined library
+(libs.tech/combined/continuous/sky130.lib.spice, the combined library without its discrete
+devices). The kit cell sky130_fd_sc_hd__xor2_1 was characterised the same way by
+``ibsplitvt char --reference`` at commit 9734970, whose results are committed in
+doc/cells/reference/. Its inputs stand beside the cell's inputs of the same names. The
+corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C).
 
 Threshold mapping
 =================
@@ -82,13 +84,13 @@ Corner  Pin  Cell (fF)  Kit pin  Kit (fF)  Ratio
 ======  ===  =========  =======  ========  =====
 tt      A    5.86       A        4.42      1.33
 tt      B    3.11       B        4.36      0.71
-ss      A    5.75       A        4.32      1.33
-ss      B    3.03       B        4.30      0.70
+ss      A    5.75       A        4.33      1.33
+ss      B    3.03       B        4.29      0.71
 ======  ===  =========  =======  ========  =====
 
 These inputs are over the rule: A at tt (5.86 fF, 1.33 times A), A at ss (5.75 fF, 1.33
 times A). These inputs are under it: B at tt (3.11 fF, 0.71 times B), B at ss (3.03 fF,
-0.70 times B). A drives its inverter and two pass-device gates, and its lines run through
+0.71 times B). A drives its inverter and two pass-device gates, and its lines run through
 both rows and along metal1 to reach them. B drives only its own inverter, whose devices
 are at the widths that the row shares with the other inverters. Widening B's inverter
 would add area and energy and would not speed the arc from A, which sets the target.
@@ -110,37 +112,37 @@ tt (tt models, 1.80 V, 25 C)
    Input      Load                          Edge  Cell   Kit    Ratio
    =========  ============================  ====  =====  =====  =====
    A (B = 0)  1 fF                          rise  91.3   110.1  0.83
-   A (B = 0)  1 fF                          fall  137.0  150.7  0.91
+   A (B = 0)  1 fF                          fall  137.0  153.2  0.89
    A (B = 0)  5 fF                          rise  120.3  173.4  0.69
-   A (B = 0)  5 fF                          fall  157.1  173.5  0.91
+   A (B = 0)  5 fF                          fall  157.1  175.8  0.89
    A (B = 0)  20 fF                         rise  211.5  403.5  0.52
-   A (B = 0)  20 fF                         fall  201.7  233.3  0.86
-   A (B = 0)  fo4 (23.45 fF, kit 17.67 fF)  rise  231.8  368.0  0.63
-   A (B = 0)  fo4 (23.45 fF, kit 17.67 fF)  fall  210.3  225.0  0.93
-   A (B = 1)  1 fF                          rise  135.7  120.2  1.13
+   A (B = 0)  20 fF                         fall  201.7  235.2  0.86
+   A (B = 0)  fo4 (23.45 fF, kit 17.70 fF)  rise  231.8  368.4  0.63
+   A (B = 0)  fo4 (23.45 fF, kit 17.70 fF)  fall  210.3  227.0  0.93
+   A (B = 1)  1 fF                          rise  135.7  125.8  1.08
    A (B = 1)  1 fF                          fall  89.7   51.8   1.73
-   A (B = 1)  5 fF                          rise  164.9  182.7  0.90
+   A (B = 1)  5 fF                          rise  164.9  187.8  0.88
    A (B = 1)  5 fF                          fall  109.5  75.2   1.46
-   A (B = 1)  20 fF                         rise  256.4  412.0  0.62
+   A (B = 1)  20 fF                         rise  256.4  416.2  0.62
    A (B = 1)  20 fF                         fall  153.9  157.5  0.98
-   A (B = 1)  fo4 (23.45 fF, kit 17.67 fF)  rise  276.7  376.5  0.73
-   A (B = 1)  fo4 (23.45 fF, kit 17.67 fF)  fall  162.4  144.9  1.12
+   A (B = 1)  fo4 (23.45 fF, kit 17.70 fF)  rise  276.7  381.2  0.73
+   A (B = 1)  fo4 (23.45 fF, kit 17.70 fF)  fall  162.4  145.0  1.12
    B (A = 0)  1 fF                          rise  126.1  122.5  1.03
-   B (A = 0)  1 fF                          fall  169.6  138.5  1.23
+   B (A = 0)  1 fF                          fall  169.6  138.5  1.22
    B (A = 0)  5 fF                          rise  156.3  183.4  0.85
    B (A = 0)  5 fF                          fall  194.3  160.9  1.21
    B (A = 0)  20 fF                         rise  248.3  408.3  0.61
    B (A = 0)  20 fF                         fall  241.7  220.1  1.10
-   B (A = 0)  fo4 (12.44 fF, kit 17.44 fF)  rise  203.2  369.9  0.55
-   B (A = 0)  fo4 (12.44 fF, kit 17.44 fF)  fall  220.8  211.0  1.05
-   B (A = 1)  1 fF                          rise  184.8  100.6  1.84
+   B (A = 0)  fo4 (12.44 fF, kit 17.42 fF)  rise  203.2  369.6  0.55
+   B (A = 0)  fo4 (12.44 fF, kit 17.42 fF)  fall  220.8  210.9  1.05
+   B (A = 1)  1 fF                          rise  184.8  106.5  1.74
    B (A = 1)  1 fF                          fall  140.9  49.3   2.86
-   B (A = 1)  5 fF                          rise  213.8  164.1  1.30
+   B (A = 1)  5 fF                          rise  213.8  169.6  1.26
    B (A = 1)  5 fF                          fall  160.7  72.6   2.21
-   B (A = 1)  20 fF                         rise  305.2  394.8  0.77
+   B (A = 1)  20 fF                         rise  305.2  399.6  0.76
    B (A = 1)  20 fF                         fall  205.1  155.0  1.32
-   B (A = 1)  fo4 (12.44 fF, kit 17.44 fF)  rise  260.2  355.7  0.73
-   B (A = 1)  fo4 (12.44 fF, kit 17.44 fF)  fall  185.0  141.1  1.31
+   B (A = 1)  fo4 (12.44 fF, kit 17.42 fF)  rise  260.2  360.3  0.72
+   B (A = 1)  fo4 (12.44 fF, kit 17.42 fF)  fall  185.0  141.0  1.31
    =========  ============================  ====  =====  =====  =====
 
 .. table:: Output slew at tt (ps)
@@ -151,35 +153,35 @@ tt (tt models, 1.80 V, 25 C)
    A (B = 0)  1 fF                          rise  26.5   72.9   0.36
    A (B = 0)  1 fF                          fall  20.8   31.2   0.67
    A (B = 0)  5 fF                          rise  58.4   156.6  0.37
-   A (B = 0)  5 fF                          fall  34.7   49.3   0.71
+   A (B = 0)  5 fF                          fall  34.7   49.2   0.71
    A (B = 0)  20 fF                         rise  179.5  468.4  0.38
    A (B = 0)  20 fF                         fall  74.9   109.0  0.69
-   A (B = 0)  fo4 (23.45 fF, kit 17.67 fF)  rise  207.9  420.0  0.49
-   A (B = 0)  fo4 (23.45 fF, kit 17.67 fF)  fall  84.0   99.9   0.84
+   A (B = 0)  fo4 (23.45 fF, kit 17.70 fF)  rise  207.9  420.6  0.49
+   A (B = 0)  fo4 (23.45 fF, kit 17.70 fF)  fall  84.0   100.0  0.84
    A (B = 1)  1 fF                          rise  26.6   89.1   0.30
    A (B = 1)  1 fF                          fall  20.3   33.7   0.60
    A (B = 1)  5 fF                          rise  58.6   172.9  0.34
    A (B = 1)  5 fF                          fall  34.4   61.9   0.56
    A (B = 1)  20 fF                         rise  179.6  485.3  0.37
    A (B = 1)  20 fF                         fall  74.8   169.1  0.44
-   A (B = 1)  fo4 (23.45 fF, kit 17.67 fF)  rise  207.9  436.8  0.48
-   A (B = 1)  fo4 (23.45 fF, kit 17.67 fF)  fall  83.9   152.4  0.55
+   A (B = 1)  fo4 (23.45 fF, kit 17.70 fF)  rise  207.9  437.4  0.48
+   A (B = 1)  fo4 (23.45 fF, kit 17.70 fF)  fall  83.9   152.6  0.55
    B (A = 0)  1 fF                          rise  28.1   88.9   0.32
    B (A = 0)  1 fF                          fall  40.7   31.3   1.30
    B (A = 0)  5 fF                          rise  60.3   172.9  0.35
    B (A = 0)  5 fF                          fall  43.2   49.5   0.87
    B (A = 0)  20 fF                         rise  180.0  485.3  0.37
    B (A = 0)  20 fF                         fall  77.8   109.3  0.71
-   B (A = 0)  fo4 (12.44 fF, kit 17.44 fF)  rise  118.9  432.0  0.28
-   B (A = 0)  fo4 (12.44 fF, kit 17.44 fF)  fall  59.5   99.3   0.60
-   B (A = 1)  1 fF                          rise  26.3   73.1   0.36
+   B (A = 0)  fo4 (12.44 fF, kit 17.42 fF)  rise  118.9  431.7  0.28
+   B (A = 0)  fo4 (12.44 fF, kit 17.42 fF)  fall  59.5   99.2   0.60
+   B (A = 1)  1 fF                          rise  26.3   73.2   0.36
    B (A = 1)  1 fF                          fall  20.1   33.9   0.59
-   B (A = 1)  5 fF                          rise  58.2   156.5  0.37
+   B (A = 1)  5 fF                          rise  58.2   156.6  0.37
    B (A = 1)  5 fF                          fall  34.2   61.8   0.55
-   B (A = 1)  20 fF                         rise  179.4  468.3  0.38
+   B (A = 1)  20 fF                         rise  179.4  468.4  0.38
    B (A = 1)  20 fF                         fall  74.7   169.1  0.44
-   B (A = 1)  fo4 (12.44 fF, kit 17.44 fF)  rise  117.7  415.1  0.28
-   B (A = 1)  fo4 (12.44 fF, kit 17.44 fF)  fall  54.7   150.8  0.36
+   B (A = 1)  fo4 (12.44 fF, kit 17.42 fF)  rise  117.7  414.9  0.28
+   B (A = 1)  fo4 (12.44 fF, kit 17.42 fF)  fall  54.7   150.7  0.36
    =========  ============================  ====  =====  =====  =====
 
 ss (ss models, 1.60 V, 100 C)
@@ -191,37 +193,37 @@ ss (ss models, 1.60 V, 100 C)
    Input      Load                          Edge  Cell   Kit    Ratio
    =========  ============================  ====  =====  =====  =====
    A (B = 0)  1 fF                          rise  144.5  164.5  0.88
-   A (B = 0)  1 fF                          fall  228.2  225.0  1.01
+   A (B = 0)  1 fF                          fall  228.2  229.5  0.99
    A (B = 0)  5 fF                          rise  189.1  256.4  0.74
-   A (B = 0)  5 fF                          fall  257.7  258.9  1.00
+   A (B = 0)  5 fF                          fall  257.7  262.8  0.98
    A (B = 0)  20 fF                         rise  323.5  589.8  0.55
-   A (B = 0)  20 fF                         fall  326.2  348.3  0.94
-   A (B = 0)  fo4 (23.01 fF, kit 17.29 fF)  rise  349.3  529.9  0.66
-   A (B = 0)  fo4 (23.01 fF, kit 17.29 fF)  fall  338.0  333.6  1.01
-   A (B = 1)  1 fF                          rise  210.4  171.3  1.23
+   A (B = 0)  20 fF                         fall  326.2  351.4  0.93
+   A (B = 0)  fo4 (23.01 fF, kit 17.32 fF)  rise  349.3  530.7  0.66
+   A (B = 0)  fo4 (23.01 fF, kit 17.32 fF)  fall  338.0  337.1  1.00
+   A (B = 1)  1 fF                          rise  210.4  181.0  1.16
    A (B = 1)  1 fF                          fall  154.9  80.5   1.92
-   A (B = 1)  5 fF                          rise  255.2  262.4  0.97
+   A (B = 1)  5 fF                          rise  255.2  271.0  0.94
    A (B = 1)  5 fF                          fall  184.2  118.8  1.55
-   A (B = 1)  20 fF                         rise  390.0  595.7  0.65
+   A (B = 1)  20 fF                         rise  390.0  602.8  0.65
    A (B = 1)  20 fF                         fall  252.6  254.9  0.99
-   A (B = 1)  fo4 (23.01 fF, kit 17.29 fF)  rise  415.8  535.8  0.78
-   A (B = 1)  fo4 (23.01 fF, kit 17.29 fF)  fall  264.3  230.6  1.15
+   A (B = 1)  fo4 (23.01 fF, kit 17.32 fF)  rise  415.8  543.7  0.76
+   A (B = 1)  fo4 (23.01 fF, kit 17.32 fF)  fall  264.3  230.9  1.14
    B (A = 0)  1 fF                          rise  208.3  184.1  1.13
-   B (A = 0)  1 fF                          fall  297.1  208.4  1.43
+   B (A = 0)  1 fF                          fall  297.2  208.5  1.43
    B (A = 0)  5 fF                          rise  254.6  271.4  0.94
-   B (A = 0)  5 fF                          fall  327.5  241.5  1.36
+   B (A = 0)  5 fF                          fall  327.5  241.6  1.36
    B (A = 0)  20 fF                         rise  390.2  596.7  0.65
    B (A = 0)  20 fF                         fall  397.2  329.8  1.20
-   B (A = 0)  fo4 (12.10 fF, kit 17.18 fF)  rise  321.3  535.4  0.60
-   B (A = 0)  fo4 (12.10 fF, kit 17.18 fF)  fall  364.0  314.7  1.16
-   B (A = 1)  1 fF                          rise  288.0  143.8  2.00
+   B (A = 0)  fo4 (12.10 fF, kit 17.16 fF)  rise  321.3  534.9  0.60
+   B (A = 0)  fo4 (12.10 fF, kit 17.16 fF)  fall  364.0  314.6  1.16
+   B (A = 1)  1 fF                          rise  288.2  154.2  1.87
    B (A = 1)  1 fF                          fall  241.7  74.2   3.26
-   B (A = 1)  5 fF                          rise  332.5  235.9  1.41
+   B (A = 1)  5 fF                          rise  332.5  245.5  1.35
    B (A = 1)  5 fF                          fall  271.3  112.7  2.41
-   B (A = 1)  20 fF                         rise  466.9  570.1  0.82
+   B (A = 1)  20 fF                         rise  466.9  578.4  0.81
    B (A = 1)  20 fF                         fall  339.9  248.8  1.37
-   B (A = 1)  fo4 (12.10 fF, kit 17.18 fF)  rise  398.2  507.7  0.78
-   B (A = 1)  fo4 (12.10 fF, kit 17.18 fF)  fall  307.1  223.5  1.37
+   B (A = 1)  fo4 (12.10 fF, kit 17.16 fF)  rise  398.2  515.6  0.77
+   B (A = 1)  fo4 (12.10 fF, kit 17.16 fF)  fall  307.1  223.3  1.37
    =========  ============================  ====  =====  =====  =====
 
 .. table:: Output slew at ss (ps)
@@ -235,32 +237,32 @@ ss (ss models, 1.60 V, 100 C)
    A (B = 0)  5 fF                          fall  53.5   74.7   0.72
    A (B = 0)  20 fF                         rise  260.5  672.6  0.39
    A (B = 0)  20 fF                         fall  119.2  166.5  0.72
-   A (B = 0)  fo4 (23.01 fF, kit 17.29 fF)  rise  295.8  592.3  0.50
-   A (B = 0)  fo4 (23.01 fF, kit 17.29 fF)  fall  132.3  150.1  0.88
+   A (B = 0)  fo4 (23.01 fF, kit 17.32 fF)  rise  295.8  593.3  0.50
+   A (B = 0)  fo4 (23.01 fF, kit 17.32 fF)  fall  132.3  150.3  0.88
    A (B = 1)  1 fF                          rise  42.2   130.4  0.32
    A (B = 1)  1 fF                          fall  32.6   56.9   0.57
    A (B = 1)  5 fF                          rise  88.6   250.2  0.35
    A (B = 1)  5 fF                          fall  53.4   104.4  0.51
    A (B = 1)  20 fF                         rise  260.7  695.9  0.37
    A (B = 1)  20 fF                         fall  119.2  282.4  0.42
-   A (B = 1)  fo4 (23.01 fF, kit 17.29 fF)  rise  296.0  615.5  0.48
-   A (B = 1)  fo4 (23.01 fF, kit 17.29 fF)  fall  132.3  250.2  0.53
+   A (B = 1)  fo4 (23.01 fF, kit 17.32 fF)  rise  296.0  616.4  0.48
+   A (B = 1)  fo4 (23.01 fF, kit 17.32 fF)  fall  132.4  250.6  0.53
    B (A = 0)  1 fF                          rise  44.8   130.3  0.34
-   B (A = 0)  1 fF                          fall  36.2   47.5   0.76
+   B (A = 0)  1 fF                          fall  36.1   47.5   0.76
    B (A = 0)  5 fF                          rise  91.1   250.2  0.36
    B (A = 0)  5 fF                          fall  55.9   75.1   0.74
    B (A = 0)  20 fF                         rise  261.4  695.9  0.38
    B (A = 0)  20 fF                         fall  120.1  166.9  0.72
-   B (A = 0)  fo4 (12.10 fF, kit 17.18 fF)  rise  170.7  612.2  0.28
-   B (A = 0)  fo4 (12.10 fF, kit 17.18 fF)  fall  86.5   149.9  0.58
-   B (A = 1)  1 fF                          rise  41.5   108.5  0.38
+   B (A = 0)  fo4 (12.10 fF, kit 17.16 fF)  rise  170.7  611.6  0.28
+   B (A = 0)  fo4 (12.10 fF, kit 17.16 fF)  fall  86.5   149.7  0.58
+   B (A = 1)  1 fF                          rise  41.5   108.8  0.38
    B (A = 1)  1 fF                          fall  32.5   56.8   0.57
-   B (A = 1)  5 fF                          rise  87.8   227.6  0.39
+   B (A = 1)  5 fF                          rise  87.8   227.9  0.39
    B (A = 1)  5 fF                          fall  53.3   104.4  0.51
-   B (A = 1)  20 fF                         rise  260.3  672.3  0.39
+   B (A = 1)  20 fF                         rise  260.3  672.6  0.39
    B (A = 1)  20 fF                         fall  119.2  282.4  0.42
-   B (A = 1)  fo4 (12.10 fF, kit 17.18 fF)  rise  168.7  588.8  0.29
-   B (A = 1)  fo4 (12.10 fF, kit 17.18 fF)  fall  85.0   248.9  0.34
+   B (A = 1)  fo4 (12.10 fF, kit 17.16 fF)  rise  168.7  588.4  0.29
+   B (A = 1)  fo4 (12.10 fF, kit 17.16 fF)  fall  85.0   248.6  0.34
    =========  ============================  ====  =====  =====  =====
 
 Switching energy
@@ -275,14 +277,14 @@ architecture, section "Sizing and comparison").
 ======  =========  =========  ========  =====
 Corner  Input      Cell (fJ)  Kit (fJ)  Ratio
 ======  =========  =========  ========  =====
-tt      A (B = 0)  51.78      28.93     1.79
-tt      A (B = 1)  50.99      16.50     3.09
-tt      B (A = 0)  75.29      28.07     2.68
-tt      B (A = 1)  77.45      13.99     5.54
-ss      A (B = 0)  41.28      23.75     1.74
-ss      A (B = 1)  40.56      13.67     2.97
-ss      B (A = 0)  60.46      23.15     2.61
-ss      B (A = 1)  62.53      11.74     5.33
+tt      A (B = 0)  51.78      29.06     1.78
+tt      A (B = 1)  50.99      16.93     3.01
+tt      B (A = 0)  75.28      28.04     2.69
+tt      B (A = 1)  77.44      15.20     5.09
+ss      A (B = 0)  41.28      23.89     1.73
+ss      A (B = 1)  40.55      14.07     2.88
+ss      B (A = 0)  60.46      23.13     2.61
+ss      B (A = 1)  62.53      12.80     4.88
 ======  =========  =========  ========  =====
 
 Leakage
@@ -327,8 +329,8 @@ pass-transistor cell.
 ===================  ========  ========  =====  ============  ======
 Figure               Cell      Kit       Ratio  Target        Result
 ===================  ========  ========  =====  ============  ======
-Fall delay from A    157.1 ps  173.5 ps  0.905  at most 0.70  missed
-Rise delay from A    164.9 ps  182.7 ps  0.903  at most 0.70  missed
+Fall delay from A    157.1 ps  175.8 ps  0.894  at most 0.70  missed
+Rise delay from A    164.9 ps  187.8 ps  0.878  at most 0.70  missed
 Worst-state leakage  24.1 pW   3.13 pW   7.700  at most 5.00  missed
 ===================  ========  ========  =====  ============  ======
 

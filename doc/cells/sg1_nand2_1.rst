@@ -8,12 +8,14 @@ sg1_nand2_1 is a two-input NAND (``Y = !(A & B)``) built as an SG1 split gate. A
 NAND2 in the bottom row and an all-HVT NAND2 in the top row drive the one output Y
 together.
 
-Every figure below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1 ptl_xor2_1
-tgmux2_1 --corner tt --corner ss`` at commit 7b95b84, on the netlist that ``signoff
-extract`` writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice).
-The kit cell sky130_fd_sc_hd__nand2_1 was characterised by the same command. Its inputs
-stand beside the cell's inputs of the same names. The corners are tt (tt models, 1.80 V,
-25 C) and ss (ss models, 1.60 V, 100 C).
+Every figure of sg1_nand2_1 below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1
+ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit d008dbd, on the netlist
+that ``signoff extract`` writes, with the continuous models of the kit's combined library
+(libs.tech/combined/continuous/sky130.lib.spice, the combined library without its discrete
+devices). The kit cell sky130_fd_sc_hd__nand2_1 was characterised the same way by
+``ibsplitvt char --reference`` at commit 9734970, whose results are committed in
+doc/cells/reference/. Its inputs stand beside the cell's inputs of the same names. The
+corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C).
 
 Threshold mapping
 =================
@@ -97,8 +99,8 @@ tt (tt models, 1.80 V, 25 C)
    A      5 fF                         fall  51.1   60.5   0.84
    A      20 fF                        rise  208.4  192.8  1.08
    A      20 fF                        fall  109.6  141.5  0.77
-   A      fo4 (11.83 fF, kit 9.94 fF)  rise  146.9  117.8  1.25
-   A      fo4 (11.83 fF, kit 9.94 fF)  fall  77.8   87.3   0.89
+   A      fo4 (11.83 fF, kit 9.93 fF)  rise  146.9  117.8  1.25
+   A      fo4 (11.83 fF, kit 9.93 fF)  fall  77.8   87.3   0.89
    B      1 fF                         rise  52.4   58.9   0.89
    B      1 fF                         fall  32.0   40.9   0.78
    B      5 fF                         rise  83.7   89.5   0.94
@@ -120,8 +122,8 @@ tt (tt models, 1.80 V, 25 C)
    A      5 fF                         fall  39.6   49.8   0.80
    A      20 fF                        rise  251.9  228.5  1.10
    A      20 fF                        fall  117.5  156.8  0.75
-   A      fo4 (11.83 fF, kit 9.94 fF)  rise  162.9  122.9  1.33
-   A      fo4 (11.83 fF, kit 9.94 fF)  fall  74.6   84.8   0.88
+   A      fo4 (11.83 fF, kit 9.93 fF)  rise  162.9  122.9  1.33
+   A      fo4 (11.83 fF, kit 9.93 fF)  fall  74.6   84.8   0.88
    B      1 fF                         rise  35.3   37.0   0.95
    B      1 fF                         fall  23.1   22.5   1.03
    B      5 fF                         rise  78.0   79.0   0.99
@@ -169,7 +171,7 @@ ss (ss models, 1.60 V, 100 C)
    A      5 fF                         fall  69.9   83.2   0.84
    A      20 fF                        rise  367.5  313.5  1.17
    A      20 fF                        fall  210.6  261.2  0.81
-   A      fo4 (11.50 fF, kit 9.73 fF)  rise  232.5  166.4  1.40
+   A      fo4 (11.50 fF, kit 9.73 fF)  rise  232.6  166.4  1.40
    A      fo4 (11.50 fF, kit 9.73 fF)  fall  130.9  139.4  0.94
    B      1 fF                         rise  51.9   51.4   1.01
    B      1 fF                         fall  33.2   35.8   0.93
@@ -193,10 +195,10 @@ architecture, section "Sizing and comparison").
 ======  =====  =========  ========  =====
 Corner  Input  Cell (fJ)  Kit (fJ)  Ratio
 ======  =====  =========  ========  =====
-tt      A      12.20      7.61      1.60
-tt      B      8.89       10.21     0.87
-ss      A      10.04      6.50      1.54
-ss      B      7.57       8.48      0.89
+tt      A      12.19      7.61      1.60
+tt      B      8.89       10.19     0.87
+ss      A      10.04      6.50      1.55
+ss      B      7.57       8.47      0.89
 ======  =====  =========  ========  =====
 
 Leakage

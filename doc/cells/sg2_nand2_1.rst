@@ -9,12 +9,14 @@ pairs (``Y_F = Y_R = !(A & B)``). A fast-fall NAND2 in the bottom row drives Y_F
 fast-rise NAND2 in the top row drives Y_R. A_F and B_F gate every pfet, and A_R and B_R
 gate every nfet.
 
-Every figure below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1 ptl_xor2_1
-tgmux2_1 --corner tt --corner ss`` at commit 7b95b84, on the netlist that ``signoff
-extract`` writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice).
-The kit cell sky130_fd_sc_hd__nand2_1 was characterised by the same command. Its inputs A
-and B stand beside A_F/A_R and B_F/B_R, in that order. The corners are tt (tt models, 1.80
-V, 25 C) and ss (ss models, 1.60 V, 100 C).
+Every figure of sg2_nand2_1 below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1
+ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit d008dbd, on the netlist
+that ``signoff extract`` writes, with the continuous models of the kit's combined library
+(libs.tech/combined/continuous/sky130.lib.spice, the combined library without its discrete
+devices). The kit cell sky130_fd_sc_hd__nand2_1 was characterised the same way by
+``ibsplitvt char --reference`` at commit 9734970, whose results are committed in
+doc/cells/reference/. Its inputs A and B stand beside A_F/A_R and B_F/B_R, in that order.
+The corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C).
 
 Threshold mapping
 =================
@@ -74,7 +76,7 @@ tt      B_F        1.37
 tt      B_R        2.23
 tt      B_F + B_R  3.60       B        2.41      1.49
 ss      A_F        1.34
-ss      A_R        2.19
+ss      A_R        2.20
 ss      A_F + A_R  3.53       A        2.43      1.45
 ss      B_F        1.34
 ss      B_R        2.18
@@ -111,8 +113,8 @@ tt (tt models, 1.80 V, 25 C)
    A_F/A_R  5 fF                         fall  64.9   78.7   78.7    60.5   1.30
    A_F/A_R  20 fF                        rise  418.2  308.5  418.2   192.8  2.17
    A_F/A_R  20 fF                        fall  170.6  208.9  208.9   141.5  1.48
-   A_F/A_R  fo4 (14.45 fF, kit 9.94 fF)  rise  320.8  236.0  320.8   117.8  2.72
-   A_F/A_R  fo4 (14.45 fF, kit 9.94 fF)  fall  131.5  160.7  160.7   87.3   1.84
+   A_F/A_R  fo4 (14.45 fF, kit 9.93 fF)  rise  320.8  236.0  320.8   117.8  2.72
+   A_F/A_R  fo4 (14.45 fF, kit 9.93 fF)  fall  131.5  160.7  160.7   87.3   1.84
    B_F/B_R  1 fF                         rise  71.2   67.9   71.2    58.9   1.21
    B_F/B_R  1 fF                         fall  35.6   45.5   45.5    40.9   1.11
    B_F/B_R  5 fF                         rise  143.8  121.2  143.8   89.5   1.61
@@ -120,7 +122,7 @@ tt (tt models, 1.80 V, 25 C)
    B_F/B_R  20 fF                        rise  408.9  317.1  408.9   201.0  2.03
    B_F/B_R  20 fF                        fall  170.5  210.8  210.8   144.1  1.46
    B_F/B_R  fo4 (14.41 fF, kit 9.65 fF)  rise  310.6  244.3  310.6   124.3  2.50
-   B_F/B_R  fo4 (14.41 fF, kit 9.65 fF)  fall  131.1  162.4  162.4   88.5   1.84
+   B_F/B_R  fo4 (14.41 fF, kit 9.65 fF)  fall  131.2  162.4  162.4   88.5   1.84
    =======  ===========================  ====  =====  =====  ======  =====  =====
 
 .. table:: Output slew at tt (ps)
@@ -134,15 +136,15 @@ tt (tt models, 1.80 V, 25 C)
    A_F/A_R  5 fF                         fall  61.6   74.3   74.3    49.8   1.49
    A_F/A_R  20 fF                        rise  542.4  411.9  542.4   228.5  2.37
    A_F/A_R  20 fF                        fall  205.4  248.1  248.1   156.8  1.58
-   A_F/A_R  fo4 (14.45 fF, kit 9.94 fF)  rise  403.9  304.7  403.9   122.9  3.29
-   A_F/A_R  fo4 (14.45 fF, kit 9.94 fF)  fall  152.1  183.7  183.7   84.8   2.17
+   A_F/A_R  fo4 (14.45 fF, kit 9.93 fF)  rise  403.9  304.7  403.9   122.9  3.29
+   A_F/A_R  fo4 (14.45 fF, kit 9.93 fF)  fall  152.1  183.7  183.7   84.8   2.17
    B_F/B_R  1 fF                         rise  56.5   53.7   56.5    37.0   1.53
    B_F/B_R  1 fF                         fall  27.4   29.2   29.2    22.5   1.30
    B_F/B_R  5 fF                         rise  156.2  131.2  156.2   79.0   1.98
    B_F/B_R  5 fF                         fall  61.6   74.3   74.3    49.6   1.50
    B_F/B_R  20 fF                        rise  529.9  421.2  529.9   236.6  2.24
    B_F/B_R  20 fF                        fall  205.4  248.1  248.1   156.8  1.58
-   B_F/B_R  fo4 (14.41 fF, kit 9.65 fF)  rise  390.6  313.2  390.6   127.9  3.05
+   B_F/B_R  fo4 (14.41 fF, kit 9.65 fF)  rise  390.7  313.2  390.7   127.9  3.05
    B_F/B_R  fo4 (14.41 fF, kit 9.65 fF)  fall  151.7  183.3  183.3   82.8   2.21
    =======  ===========================  ====  =====  =====  ======  =====  =====
 
@@ -160,7 +162,7 @@ ss (ss models, 1.60 V, 100 C)
    A_F/A_R  5 fF                         fall  108.9  131.7  131.7   91.4   1.44
    A_F/A_R  20 fF                        rise  660.7  424.4  660.7   260.9  2.53
    A_F/A_R  20 fF                        fall  295.1  367.5  367.5   225.4  1.63
-   A_F/A_R  fo4 (14.12 fF, kit 9.73 fF)  rise  495.4  317.5  495.4   155.5  3.19
+   A_F/A_R  fo4 (14.12 fF, kit 9.73 fF)  rise  495.5  317.5  495.5   155.5  3.19
    A_F/A_R  fo4 (14.12 fF, kit 9.73 fF)  fall  222.2  275.3  275.3   133.9  2.06
    B_F/B_R  1 fF                         rise  105.8  88.6   105.8   75.9   1.39
    B_F/B_R  1 fF                         fall  55.2   74.5   74.5    61.4   1.21
@@ -183,7 +185,7 @@ ss (ss models, 1.60 V, 100 C)
    A_F/A_R  5 fF                         fall  109.7  135.2  135.2   83.2   1.63
    A_F/A_R  20 fF                        rise  854.7  570.0  854.7   313.5  2.73
    A_F/A_R  20 fF                        fall  365.1  448.6  448.6   261.2  1.72
-   A_F/A_R  fo4 (14.12 fF, kit 9.73 fF)  rise  624.0  413.5  624.0   166.4  3.75
+   A_F/A_R  fo4 (14.12 fF, kit 9.73 fF)  rise  624.1  413.5  624.1   166.4  3.75
    A_F/A_R  fo4 (14.12 fF, kit 9.73 fF)  fall  265.0  325.8  325.8   139.4  2.34
    B_F/B_R  1 fF                         rise  91.3   75.0   91.3    51.4   1.78
    B_F/B_R  1 fF                         fall  42.1   51.7   51.7    35.8   1.45
@@ -207,10 +209,10 @@ architecture, section "Sizing and comparison").
 ======  =======  =========  ========  =====
 Corner  Input    Cell (fJ)  Kit (fJ)  Ratio
 ======  =======  =========  ========  =====
-tt      A_F/A_R  12.16      7.61      1.60
-tt      B_F/B_R  12.27      10.21     1.20
-ss      A_F/A_R  10.10      6.50      1.55
-ss      B_F/B_R  10.19      8.48      1.20
+tt      A_F/A_R  12.15      7.61      1.60
+tt      B_F/B_R  12.25      10.19     1.20
+ss      A_F/A_R  10.09      6.50      1.55
+ss      B_F/B_R  10.17      8.47      1.20
 ======  =======  =========  ========  =====
 
 Leakage

@@ -10,12 +10,14 @@ only. Two transmission gates, each an LVT nfet beside an HVT pfet, pass A0N to t
 while S is low and A1N while S is high. An output inverter of two LVT nfets and two HVT
 pfets restores X from M.
 
-Every figure below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1 ptl_xor2_1
-tgmux2_1 --corner tt --corner ss`` at commit 7b95b84, on the netlist that ``signoff
-extract`` writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice).
-The kit cell sky130_fd_sc_hd__mux2_1 was characterised by the same command. Its inputs
-stand beside the cell's inputs of the same names. The corners are tt (tt models, 1.80 V,
-25 C) and ss (ss models, 1.60 V, 100 C).
+Every figure of tgmux2_1 below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1
+ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit d008dbd, on the netlist
+that ``signoff extract`` writes, with the continuous models of the kit's combined library
+(libs.tech/combined/continuous/sky130.lib.spice, the combined library without its discrete
+devices). The kit cell sky130_fd_sc_hd__mux2_1 was characterised the same way by
+``ibsplitvt char --reference`` at commit 9734970, whose results are committed in
+doc/cells/reference/. Its inputs stand beside the cell's inputs of the same names. The
+corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C).
 
 Threshold mapping
 =================
@@ -129,13 +131,13 @@ tt (tt models, 1.80 V, 25 C)
    Input               Load                          Edge  Cell   Kit    Ratio
    ==================  ============================  ====  =====  =====  =====
    A0 (A1 = 0, S = 0)  1 fF                          rise  118.4  114.4  1.04
-   A0 (A1 = 0, S = 0)  1 fF                          fall  135.8  238.8  0.57
+   A0 (A1 = 0, S = 0)  1 fF                          fall  135.8  239.7  0.57
    A0 (A1 = 0, S = 0)  5 fF                          rise  158.6  149.0  1.06
-   A0 (A1 = 0, S = 0)  5 fF                          fall  165.8  276.7  0.60
+   A0 (A1 = 0, S = 0)  5 fF                          fall  165.8  277.9  0.60
    A0 (A1 = 0, S = 0)  20 fF                         rise  293.0  262.4  1.12
-   A0 (A1 = 0, S = 0)  20 fF                         fall  226.7  363.6  0.62
+   A0 (A1 = 0, S = 0)  20 fF                         fall  226.7  366.2  0.62
    A0 (A1 = 0, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    rise  174.1  166.2  1.05
-   A0 (A1 = 0, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    fall  175.0  292.9  0.60
+   A0 (A1 = 0, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    fall  175.0  294.4  0.59
    A0 (A1 = 1, S = 0)  1 fF                          rise  118.4  114.1  1.04
    A0 (A1 = 1, S = 0)  1 fF                          fall  135.8  275.6  0.49
    A0 (A1 = 1, S = 0)  5 fF                          rise  158.6  150.4  1.05
@@ -145,13 +147,13 @@ tt (tt models, 1.80 V, 25 C)
    A0 (A1 = 1, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    rise  174.1  167.9  1.04
    A0 (A1 = 1, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    fall  175.0  326.7  0.54
    A1 (A0 = 0, S = 1)  1 fF                          rise  117.5  116.9  1.01
-   A1 (A0 = 0, S = 1)  1 fF                          fall  140.5  245.3  0.57
+   A1 (A0 = 0, S = 1)  1 fF                          fall  140.5  246.4  0.57
    A1 (A0 = 0, S = 1)  5 fF                          rise  157.8  151.5  1.04
-   A1 (A0 = 0, S = 1)  5 fF                          fall  170.9  283.3  0.60
+   A1 (A0 = 0, S = 1)  5 fF                          fall  170.9  284.6  0.60
    A1 (A0 = 0, S = 1)  20 fF                         rise  292.2  264.9  1.10
-   A1 (A0 = 0, S = 1)  20 fF                         fall  232.0  370.7  0.63
+   A1 (A0 = 0, S = 1)  20 fF                         fall  232.0  373.7  0.62
    A1 (A0 = 0, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    rise  173.3  180.5  0.96
-   A1 (A0 = 0, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    fall  180.2  309.7  0.58
+   A1 (A0 = 0, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    fall  180.2  311.7  0.58
    A1 (A0 = 1, S = 1)  1 fF                          rise  117.6  116.5  1.01
    A1 (A0 = 1, S = 1)  1 fF                          fall  140.5  283.6  0.50
    A1 (A0 = 1, S = 1)  5 fF                          rise  157.8  152.8  1.03
@@ -161,21 +163,21 @@ tt (tt models, 1.80 V, 25 C)
    A1 (A0 = 1, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    rise  173.3  182.3  0.95
    A1 (A0 = 1, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    fall  180.3  344.1  0.52
    S (A0 = 0, A1 = 1)  1 fF                          rise  90.5   121.2  0.75
-   S (A0 = 0, A1 = 1)  1 fF                          fall  125.4  299.6  0.42
+   S (A0 = 0, A1 = 1)  1 fF                          fall  125.4  303.4  0.41
    S (A0 = 0, A1 = 1)  5 fF                          rise  130.8  155.8  0.84
-   S (A0 = 0, A1 = 1)  5 fF                          fall  152.6  336.3  0.45
+   S (A0 = 0, A1 = 1)  5 fF                          fall  152.6  339.7  0.45
    S (A0 = 0, A1 = 1)  20 fF                         rise  265.3  269.3  0.99
-   S (A0 = 0, A1 = 1)  20 fF                         fall  210.8  416.9  0.51
-   S (A0 = 0, A1 = 1)  fo4 (13.03 fF, kit 16.43 fF)  rise  203.5  242.7  0.84
-   S (A0 = 0, A1 = 1)  fo4 (13.03 fF, kit 16.43 fF)  fall  187.4  400.7  0.47
-   S (A0 = 1, A1 = 0)  1 fF                          rise  143.1  186.2  0.77
+   S (A0 = 0, A1 = 1)  20 fF                         fall  210.8  419.7  0.50
+   S (A0 = 0, A1 = 1)  fo4 (13.03 fF, kit 16.45 fF)  rise  203.5  242.9  0.84
+   S (A0 = 0, A1 = 1)  fo4 (13.03 fF, kit 16.45 fF)  fall  187.4  403.7  0.46
+   S (A0 = 1, A1 = 0)  1 fF                          rise  143.2  195.8  0.73
    S (A0 = 1, A1 = 0)  1 fF                          fall  102.2  300.5  0.34
-   S (A0 = 1, A1 = 0)  5 fF                          rise  183.4  227.6  0.81
+   S (A0 = 1, A1 = 0)  5 fF                          rise  183.4  230.5  0.80
    S (A0 = 1, A1 = 0)  5 fF                          fall  131.8  336.8  0.39
-   S (A0 = 1, A1 = 0)  20 fF                         rise  317.5  342.4  0.93
+   S (A0 = 1, A1 = 0)  20 fF                         rise  317.5  343.8  0.92
    S (A0 = 1, A1 = 0)  20 fF                         fall  192.1  416.8  0.46
-   S (A0 = 1, A1 = 0)  fo4 (13.03 fF, kit 16.43 fF)  rise  255.8  315.8  0.81
-   S (A0 = 1, A1 = 0)  fo4 (13.03 fF, kit 16.43 fF)  fall  168.1  400.7  0.42
+   S (A0 = 1, A1 = 0)  fo4 (13.03 fF, kit 16.45 fF)  rise  255.8  317.4  0.81
+   S (A0 = 1, A1 = 0)  fo4 (13.03 fF, kit 16.45 fF)  fall  168.1  400.8  0.42
    ==================  ============================  ====  =====  =====  =====
 
 .. table:: Output slew at tt (ps)
@@ -184,29 +186,29 @@ tt (tt models, 1.80 V, 25 C)
    Input               Load                          Edge  Cell   Kit    Ratio
    ==================  ============================  ====  =====  =====  =====
    A0 (A1 = 0, S = 0)  1 fF                          rise  32.9   34.2   0.96
-   A0 (A1 = 0, S = 0)  1 fF                          fall  30.7   47.3   0.65
+   A0 (A1 = 0, S = 0)  1 fF                          fall  30.7   47.6   0.64
    A0 (A1 = 0, S = 0)  5 fF                          rise  80.0   73.5   1.09
-   A0 (A1 = 0, S = 0)  5 fF                          fall  51.4   74.0   0.70
+   A0 (A1 = 0, S = 0)  5 fF                          fall  51.4   75.4   0.68
    A0 (A1 = 0, S = 0)  20 fF                         rise  264.3  227.5  1.16
-   A0 (A1 = 0, S = 0)  20 fF                         fall  96.7   142.6  0.68
+   A0 (A1 = 0, S = 0)  20 fF                         fall  96.7   144.6  0.67
    A0 (A1 = 0, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    rise  100.1  95.5   1.05
-   A0 (A1 = 0, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    fall  57.7   85.9   0.67
+   A0 (A1 = 0, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    fall  57.7   87.8   0.66
    A0 (A1 = 1, S = 0)  1 fF                          rise  32.8   36.7   0.89
    A0 (A1 = 1, S = 0)  1 fF                          fall  30.7   48.5   0.63
    A0 (A1 = 1, S = 0)  5 fF                          rise  80.0   75.6   1.06
    A0 (A1 = 1, S = 0)  5 fF                          fall  51.4   70.8   0.73
    A0 (A1 = 1, S = 0)  20 fF                         rise  264.3  227.9  1.16
-   A0 (A1 = 1, S = 0)  20 fF                         fall  96.7   133.8  0.72
+   A0 (A1 = 1, S = 0)  20 fF                         fall  96.6   133.8  0.72
    A0 (A1 = 1, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    rise  100.1  97.2   1.03
    A0 (A1 = 1, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    fall  57.6   81.0   0.71
    A1 (A0 = 0, S = 1)  1 fF                          rise  32.8   34.2   0.96
-   A1 (A0 = 0, S = 1)  1 fF                          fall  31.8   47.3   0.67
+   A1 (A0 = 0, S = 1)  1 fF                          fall  31.8   47.6   0.67
    A1 (A0 = 0, S = 1)  5 fF                          rise  80.0   73.5   1.09
-   A1 (A0 = 0, S = 1)  5 fF                          fall  52.1   74.0   0.70
+   A1 (A0 = 0, S = 1)  5 fF                          fall  52.1   75.6   0.69
    A1 (A0 = 0, S = 1)  20 fF                         rise  264.3  227.6  1.16
-   A1 (A0 = 0, S = 1)  20 fF                         fall  97.0   143.3  0.68
+   A1 (A0 = 0, S = 1)  20 fF                         fall  97.0   145.8  0.67
    A1 (A0 = 0, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    rise  100.2  111.1  0.90
-   A1 (A0 = 0, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    fall  58.3   93.9   0.62
+   A1 (A0 = 0, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    fall  58.3   96.3   0.61
    A1 (A0 = 1, S = 1)  1 fF                          rise  32.8   36.8   0.89
    A1 (A0 = 1, S = 1)  1 fF                          fall  31.8   48.5   0.66
    A1 (A0 = 1, S = 1)  5 fF                          rise  79.9   75.6   1.06
@@ -220,17 +222,17 @@ tt (tt models, 1.80 V, 25 C)
    S (A0 = 0, A1 = 1)  5 fF                          rise  79.9   73.5   1.09
    S (A0 = 0, A1 = 1)  5 fF                          fall  47.2   70.8   0.67
    S (A0 = 0, A1 = 1)  20 fF                         rise  264.3  227.6  1.16
-   S (A0 = 0, A1 = 1)  20 fF                         fall  94.1   133.8  0.70
-   S (A0 = 0, A1 = 1)  fo4 (13.03 fF, kit 16.43 fF)  rise  177.9  190.4  0.93
-   S (A0 = 0, A1 = 1)  fo4 (13.03 fF, kit 16.43 fF)  fall  74.1   119.7  0.62
-   S (A0 = 1, A1 = 0)  1 fF                          rise  33.0   34.6   0.95
+   S (A0 = 0, A1 = 1)  20 fF                         fall  94.1   133.7  0.70
+   S (A0 = 0, A1 = 1)  fo4 (13.03 fF, kit 16.45 fF)  rise  177.9  190.6  0.93
+   S (A0 = 0, A1 = 1)  fo4 (13.03 fF, kit 16.45 fF)  fall  74.1   119.7  0.62
+   S (A0 = 1, A1 = 0)  1 fF                          rise  33.0   34.5   0.96
    S (A0 = 1, A1 = 0)  1 fF                          fall  30.3   48.5   0.63
    S (A0 = 1, A1 = 0)  5 fF                          rise  80.1   73.7   1.09
    S (A0 = 1, A1 = 0)  5 fF                          fall  51.0   70.9   0.72
    S (A0 = 1, A1 = 0)  20 fF                         rise  264.3  227.6  1.16
    S (A0 = 1, A1 = 0)  20 fF                         fall  96.4   133.8  0.72
-   S (A0 = 1, A1 = 0)  fo4 (13.03 fF, kit 16.43 fF)  rise  178.0  190.5  0.93
-   S (A0 = 1, A1 = 0)  fo4 (13.03 fF, kit 16.43 fF)  fall  77.0   119.7  0.64
+   S (A0 = 1, A1 = 0)  fo4 (13.03 fF, kit 16.45 fF)  rise  178.0  190.6  0.93
+   S (A0 = 1, A1 = 0)  fo4 (13.03 fF, kit 16.45 fF)  fall  77.0   119.8  0.64
    ==================  ============================  ====  =====  =====  =====
 
 ss (ss models, 1.60 V, 100 C)
@@ -242,13 +244,13 @@ ss (ss models, 1.60 V, 100 C)
    Input               Load                          Edge  Cell   Kit    Ratio
    ==================  ============================  ====  =====  =====  =====
    A0 (A1 = 0, S = 0)  1 fF                          rise  199.7  189.3  1.06
-   A0 (A1 = 0, S = 0)  1 fF                          fall  241.8  414.4  0.58
+   A0 (A1 = 0, S = 0)  1 fF                          fall  241.8  416.1  0.58
    A0 (A1 = 0, S = 0)  5 fF                          rise  265.3  239.9  1.11
-   A0 (A1 = 0, S = 0)  5 fF                          fall  286.3  473.9  0.60
+   A0 (A1 = 0, S = 0)  5 fF                          fall  286.3  476.5  0.60
    A0 (A1 = 0, S = 0)  20 fF                         rise  480.9  398.7  1.21
-   A0 (A1 = 0, S = 0)  20 fF                         fall  377.1  610.7  0.62
+   A0 (A1 = 0, S = 0)  20 fF                         fall  377.1  616.1  0.61
    A0 (A1 = 0, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    rise  287.6  262.5  1.10
-   A0 (A1 = 0, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    fall  298.2  497.4  0.60
+   A0 (A1 = 0, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    fall  298.2  500.4  0.60
    A0 (A1 = 1, S = 0)  1 fF                          rise  199.8  189.2  1.06
    A0 (A1 = 1, S = 0)  1 fF                          fall  241.8  475.6  0.51
    A0 (A1 = 1, S = 0)  5 fF                          rise  265.3  243.5  1.09
@@ -256,15 +258,15 @@ ss (ss models, 1.60 V, 100 C)
    A0 (A1 = 1, S = 0)  20 fF                         rise  480.9  404.4  1.19
    A0 (A1 = 1, S = 0)  20 fF                         fall  377.0  656.6  0.57
    A0 (A1 = 1, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    rise  287.5  266.8  1.08
-   A0 (A1 = 1, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    fall  298.2  553.5  0.54
+   A0 (A1 = 1, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    fall  298.2  553.6  0.54
    A1 (A0 = 0, S = 1)  1 fF                          rise  198.3  194.1  1.02
-   A1 (A0 = 0, S = 1)  1 fF                          fall  250.3  427.2  0.59
+   A1 (A0 = 0, S = 1)  1 fF                          fall  250.3  429.0  0.58
    A1 (A0 = 0, S = 1)  5 fF                          rise  263.8  244.8  1.08
-   A1 (A0 = 0, S = 1)  5 fF                          fall  294.8  486.5  0.61
+   A1 (A0 = 0, S = 1)  5 fF                          fall  294.8  489.4  0.60
    A1 (A0 = 0, S = 1)  20 fF                         rise  479.6  403.6  1.19
-   A1 (A0 = 0, S = 1)  20 fF                         fall  385.7  624.2  0.62
+   A1 (A0 = 0, S = 1)  20 fF                         fall  385.7  630.5  0.61
    A1 (A0 = 0, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    rise  286.3  284.1  1.01
-   A1 (A0 = 0, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    fall  306.8  526.5  0.58
+   A1 (A0 = 0, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    fall  306.8  530.3  0.58
    A1 (A0 = 1, S = 1)  1 fF                          rise  198.3  193.8  1.02
    A1 (A0 = 1, S = 1)  1 fF                          fall  250.3  490.7  0.51
    A1 (A0 = 1, S = 1)  5 fF                          rise  263.8  248.1  1.06
@@ -274,21 +276,21 @@ ss (ss models, 1.60 V, 100 C)
    A1 (A0 = 1, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    rise  286.3  288.6  0.99
    A1 (A0 = 1, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    fall  306.8  583.5  0.53
    S (A0 = 0, A1 = 1)  1 fF                          rise  152.1  205.2  0.74
-   S (A0 = 0, A1 = 1)  1 fF                          fall  222.6  518.2  0.43
+   S (A0 = 0, A1 = 1)  1 fF                          fall  222.6  524.4  0.42
    S (A0 = 0, A1 = 1)  5 fF                          rise  218.0  255.9  0.85
-   S (A0 = 0, A1 = 1)  5 fF                          fall  265.2  575.6  0.46
+   S (A0 = 0, A1 = 1)  5 fF                          fall  265.2  581.0  0.46
    S (A0 = 0, A1 = 1)  20 fF                         rise  433.7  414.7  1.05
-   S (A0 = 0, A1 = 1)  20 fF                         fall  354.8  700.2  0.51
-   S (A0 = 0, A1 = 1)  fo4 (12.68 fF, kit 16.06 fF)  rise  329.8  374.0  0.88
-   S (A0 = 0, A1 = 1)  fo4 (12.68 fF, kit 16.06 fF)  fall  316.5  672.4  0.47
-   S (A0 = 1, A1 = 0)  1 fF                          rise  228.7  319.0  0.72
+   S (A0 = 0, A1 = 1)  20 fF                         fall  354.8  705.4  0.50
+   S (A0 = 0, A1 = 1)  fo4 (12.68 fF, kit 16.08 fF)  rise  329.8  374.1  0.88
+   S (A0 = 0, A1 = 1)  fo4 (12.68 fF, kit 16.08 fF)  fall  316.5  677.9  0.47
+   S (A0 = 1, A1 = 0)  1 fF                          rise  229.5  326.4  0.70
    S (A0 = 1, A1 = 0)  1 fF                          fall  196.3  518.7  0.38
-   S (A0 = 1, A1 = 0)  5 fF                          rise  294.8  373.8  0.79
+   S (A0 = 1, A1 = 0)  5 fF                          rise  294.9  377.1  0.78
    S (A0 = 1, A1 = 0)  5 fF                          fall  239.9  575.3  0.42
-   S (A0 = 1, A1 = 0)  20 fF                         rise  510.0  532.7  0.96
+   S (A0 = 1, A1 = 0)  20 fF                         rise  510.0  535.7  0.95
    S (A0 = 1, A1 = 0)  20 fF                         fall  330.4  699.5  0.47
-   S (A0 = 1, A1 = 0)  fo4 (12.68 fF, kit 16.06 fF)  rise  406.2  491.7  0.83
-   S (A0 = 1, A1 = 0)  fo4 (12.68 fF, kit 16.06 fF)  fall  291.8  671.9  0.43
+   S (A0 = 1, A1 = 0)  fo4 (12.68 fF, kit 16.08 fF)  rise  406.2  495.2  0.82
+   S (A0 = 1, A1 = 0)  fo4 (12.68 fF, kit 16.08 fF)  fall  291.8  672.1  0.43
    ==================  ============================  ====  =====  =====  =====
 
 .. table:: Output slew at ss (ps)
@@ -297,13 +299,13 @@ ss (ss models, 1.60 V, 100 C)
    Input               Load                          Edge  Cell   Kit    Ratio
    ==================  ============================  ====  =====  =====  =====
    A0 (A1 = 0, S = 0)  1 fF                          rise  54.3   52.9   1.03
-   A0 (A1 = 0, S = 0)  1 fF                          fall  54.1   77.5   0.70
+   A0 (A1 = 0, S = 0)  1 fF                          fall  54.1   77.9   0.70
    A0 (A1 = 0, S = 0)  5 fF                          rise  128.6  106.5  1.21
-   A0 (A1 = 0, S = 0)  5 fF                          fall  79.3   118.1  0.67
+   A0 (A1 = 0, S = 0)  5 fF                          fall  79.3   120.7  0.66
    A0 (A1 = 0, S = 0)  20 fF                         rise  417.8  314.7  1.33
-   A0 (A1 = 0, S = 0)  20 fF                         fall  151.4  224.5  0.67
+   A0 (A1 = 0, S = 0)  20 fF                         fall  151.4  229.1  0.66
    A0 (A1 = 0, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    rise  156.7  133.7  1.17
-   A0 (A1 = 0, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    fall  87.4   135.1  0.65
+   A0 (A1 = 0, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    fall  87.4   138.8  0.63
    A0 (A1 = 1, S = 0)  1 fF                          rise  54.3   58.5   0.93
    A0 (A1 = 1, S = 0)  1 fF                          fall  54.1   77.3   0.70
    A0 (A1 = 1, S = 0)  5 fF                          rise  128.5  111.2  1.16
@@ -313,13 +315,13 @@ ss (ss models, 1.60 V, 100 C)
    A0 (A1 = 1, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    rise  156.7  137.8  1.14
    A0 (A1 = 1, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    fall  87.3   126.5  0.69
    A1 (A0 = 0, S = 1)  1 fF                          rise  54.3   52.9   1.03
-   A1 (A0 = 0, S = 1)  1 fF                          fall  54.2   77.4   0.70
+   A1 (A0 = 0, S = 1)  1 fF                          fall  54.2   77.8   0.70
    A1 (A0 = 0, S = 1)  5 fF                          rise  128.5  106.5  1.21
-   A1 (A0 = 0, S = 1)  5 fF                          fall  79.4   118.2  0.67
+   A1 (A0 = 0, S = 1)  5 fF                          fall  79.4   120.8  0.66
    A1 (A0 = 0, S = 1)  20 fF                         rise  417.9  314.8  1.33
-   A1 (A0 = 0, S = 1)  20 fF                         fall  151.7  225.8  0.67
+   A1 (A0 = 0, S = 1)  20 fF                         fall  151.7  231.4  0.66
    A1 (A0 = 0, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    rise  156.9  154.7  1.01
-   A1 (A0 = 0, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    fall  87.5   147.7  0.59
+   A1 (A0 = 0, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    fall  87.5   152.3  0.57
    A1 (A0 = 1, S = 1)  1 fF                          rise  54.3   58.6   0.93
    A1 (A0 = 1, S = 1)  1 fF                          fall  54.1   77.4   0.70
    A1 (A0 = 1, S = 1)  5 fF                          rise  128.5  111.2  1.16
@@ -333,17 +335,17 @@ ss (ss models, 1.60 V, 100 C)
    S (A0 = 0, A1 = 1)  5 fF                          rise  128.4  106.5  1.21
    S (A0 = 0, A1 = 1)  5 fF                          fall  76.5   111.8  0.68
    S (A0 = 0, A1 = 1)  20 fF                         rise  417.9  314.8  1.33
-   S (A0 = 0, A1 = 1)  20 fF                         fall  150.1  209.4  0.72
-   S (A0 = 0, A1 = 1)  fo4 (12.68 fF, kit 16.06 fF)  rise  275.4  259.1  1.06
-   S (A0 = 0, A1 = 1)  fo4 (12.68 fF, kit 16.06 fF)  fall  116.2  185.3  0.63
-   S (A0 = 1, A1 = 0)  1 fF                          rise  54.5   53.3   1.02
+   S (A0 = 0, A1 = 1)  20 fF                         fall  150.1  209.3  0.72
+   S (A0 = 0, A1 = 1)  fo4 (12.68 fF, kit 16.08 fF)  rise  275.4  259.4  1.06
+   S (A0 = 0, A1 = 1)  fo4 (12.68 fF, kit 16.08 fF)  fall  116.2  185.4  0.63
+   S (A0 = 1, A1 = 0)  1 fF                          rise  54.5   53.2   1.02
    S (A0 = 1, A1 = 0)  1 fF                          fall  52.9   77.4   0.68
    S (A0 = 1, A1 = 0)  5 fF                          rise  128.7  106.8  1.20
    S (A0 = 1, A1 = 0)  5 fF                          fall  78.7   111.9  0.70
    S (A0 = 1, A1 = 0)  20 fF                         rise  417.8  314.8  1.33
    S (A0 = 1, A1 = 0)  20 fF                         fall  151.4  209.4  0.72
-   S (A0 = 1, A1 = 0)  fo4 (12.68 fF, kit 16.06 fF)  rise  275.4  259.2  1.06
-   S (A0 = 1, A1 = 0)  fo4 (12.68 fF, kit 16.06 fF)  fall  117.8  185.4  0.64
+   S (A0 = 1, A1 = 0)  fo4 (12.68 fF, kit 16.08 fF)  rise  275.4  259.4  1.06
+   S (A0 = 1, A1 = 0)  fo4 (12.68 fF, kit 16.08 fF)  fall  117.8  185.5  0.64
    ==================  ============================  ====  =====  =====  =====
 
 Switching energy
@@ -358,18 +360,18 @@ architecture, section "Sizing and comparison").
 ======  ==================  =========  ========  =====
 Corner  Input               Cell (fJ)  Kit (fJ)  Ratio
 ======  ==================  =========  ========  =====
-tt      A0 (A1 = 0, S = 0)  26.72      22.08     1.21
-tt      A0 (A1 = 1, S = 0)  26.72      22.57     1.18
-tt      A1 (A0 = 0, S = 1)  27.19      22.40     1.21
-tt      A1 (A0 = 1, S = 1)  27.19      22.87     1.19
-tt      S (A0 = 0, A1 = 1)  24.82      32.92     0.75
-tt      S (A0 = 1, A1 = 0)  30.84      32.69     0.94
-ss      A0 (A1 = 0, S = 0)  21.44      17.13     1.25
-ss      A0 (A1 = 1, S = 0)  21.44      17.47     1.23
-ss      A1 (A0 = 0, S = 1)  21.79      17.36     1.26
-ss      A1 (A0 = 1, S = 1)  21.79      17.67     1.23
-ss      S (A0 = 0, A1 = 1)  20.13      27.03     0.74
-ss      S (A0 = 1, A1 = 0)  24.16      26.51     0.91
+tt      A0 (A1 = 0, S = 0)  26.73      22.56     1.18
+tt      A0 (A1 = 1, S = 0)  26.73      22.93     1.17
+tt      A1 (A0 = 0, S = 1)  27.20      22.94     1.19
+tt      A1 (A0 = 1, S = 1)  27.19      23.26     1.17
+tt      S (A0 = 0, A1 = 1)  24.82      33.47     0.74
+tt      S (A0 = 1, A1 = 0)  30.84      33.06     0.93
+ss      A0 (A1 = 0, S = 0)  21.45      18.23     1.18
+ss      A0 (A1 = 1, S = 0)  21.45      18.54     1.16
+ss      A1 (A0 = 0, S = 1)  21.81      18.58     1.17
+ss      A1 (A0 = 1, S = 1)  21.80      18.85     1.16
+ss      S (A0 = 0, A1 = 1)  20.14      27.12     0.74
+ss      S (A0 = 1, A1 = 0)  24.16      26.61     0.91
 ======  ==================  =========  ========  =====
 
 Leakage
@@ -424,7 +426,7 @@ state, because this is a pass-transistor cell.
 Figure                Cell      Kit       Ratio  Target        Result
 ====================  ========  ========  =====  ============  ======
 Slower delay from A0  165.8 ps  311.9 ps  0.532  at most 0.55  met
-Slower delay from S   183.4 ps  336.8 ps  0.544  at most 0.55  met
+Slower delay from S   183.4 ps  339.7 ps  0.540  at most 0.55  met
 Worst-state leakage   18.9 pW   12.4 pW   1.527  at most 5.00  met
 ====================  ========  ========  =====  ============  ======
 
@@ -434,6 +436,6 @@ Each figure above was taken in the case below.
 Figure                tgmux2_1                      sky130_fd_sc_hd__mux2_1
 ====================  ============================  =============================
 Slower delay from A0  X falling with A1 = 1, S = 0  X falling with A1 = 1, S = 0
-Slower delay from S   X rising with A0 = 1, A1 = 0  X falling with A0 = 1, A1 = 0
+Slower delay from S   X rising with A0 = 1, A1 = 0  X falling with A0 = 0, A1 = 1
 Worst-state leakage   A0 = 1, A1 = 0, S = 1         A0 = 1, A1 = 1, S = 1
 ====================  ============================  =============================

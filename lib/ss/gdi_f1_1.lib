@@ -90,18 +90,18 @@ library ("gdi_f1_1__ss") {
         }
         pin ("G") {
             direction : input;
-            capacitance : 0.003674947;
-            rise_capacitance : 0.003674725;
-            fall_capacitance : 0.003675169;
+            capacitance : 0.003675059;
+            rise_capacitance : 0.003674912;
+            fall_capacitance : 0.003675206;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("P") {
             direction : input;
-            capacitance : 0.01953716;
+            capacitance : 0.01953762;
             rise_capacitance : 0.03232375;
-            fall_capacitance : 0.006750562;
+            fall_capacitance : 0.0067515;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -120,24 +120,24 @@ library ("gdi_f1_1__ss") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.519602, 0.538612, 0.576237, 0.653499, 0.809654, 1.18165, 2.14209", \
-                        "0.525017, 0.544259, 0.581935, 0.659086, 0.815141, 1.18708, 2.1475", \
-                        "0.536123, 0.555429, 0.594869, 0.671806, 0.827649, 1.19945, 2.1598", \
-                        "0.566976, 0.586126, 0.625227, 0.701535, 0.858962, 1.23034, 2.19045", \
-                        "0.652642, 0.671714, 0.710616, 0.78649, 0.94316, 1.31357, 2.27283", \
-                        "0.861485, 0.880517, 0.919317, 0.994941, 1.15107, 1.52058, 2.47879", \
-                        "1.3254, 1.34444, 1.38322, 1.45876, 1.61465, 1.98369, 2.94128");
+                    values("0.562206, 0.581218, 0.619972, 0.695484, 0.851351, 1.22026, 2.17708", \
+                        "0.567615, 0.586627, 0.625378, 0.700888, 0.856754, 1.22566, 2.18248", \
+                        "0.580059, 0.599071, 0.637822, 0.713326, 0.869184, 1.23808, 2.19489", \
+                        "0.610868, 0.629881, 0.668634, 0.744135, 0.899976, 1.26885, 2.22564", \
+                        "0.691901, 0.710914, 0.749665, 0.825162, 0.980986, 1.34982, 2.30658", \
+                        "0.895665, 0.914678, 0.953426, 1.02892, 1.18473, 1.55352, 2.51028", \
+                        "1.36069, 1.3797, 1.41845, 1.49393, 1.64968, 2.01841, 2.9752");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.0647569, 0.0787534, 0.110019, 0.182342, 0.368407, 0.883273, 2.28014", \
-                        "0.064761, 0.0787541, 0.110017, 0.182343, 0.368407, 0.883273, 2.28014", \
-                        "0.0647608, 0.0787537, 0.110018, 0.182343, 0.368408, 0.883273, 2.28014", \
-                        "0.0647602, 0.078754, 0.11002, 0.182343, 0.368408, 0.883274, 2.28014", \
-                        "0.0647611, 0.0787558, 0.110017, 0.182343, 0.368409, 0.883275, 2.28014", \
-                        "0.0647576, 0.0787531, 0.11002, 0.182343, 0.368411, 0.883277, 2.28014", \
-                        "0.0648976, 0.0788766, 0.110115, 0.182412, 0.368454, 0.883288, 2.28014");
+                    values("0.0647606, 0.0787554, 0.110017, 0.182342, 0.368406, 0.88327, 2.28014", \
+                        "0.0647586, 0.0787552, 0.11002, 0.182343, 0.368407, 0.883271, 2.28014", \
+                        "0.0647611, 0.0787561, 0.110018, 0.182343, 0.368406, 0.883271, 2.28014", \
+                        "0.064761, 0.0787559, 0.110018, 0.182343, 0.368407, 0.883272, 2.28014", \
+                        "0.0647588, 0.0787541, 0.110018, 0.182343, 0.368407, 0.883273, 2.28014", \
+                        "0.0647581, 0.0787549, 0.11002, 0.182343, 0.368409, 0.883275, 2.28014", \
+                        "0.0648086, 0.0787998, 0.110057, 0.182376, 0.368436, 0.883283, 2.28014");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
@@ -191,24 +191,24 @@ library ("gdi_f1_1__ss") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.662476, 0.677281, 0.688795, 0.743733, 0.813982, 0.985065, 1.43366", \
-                        "0.65781, 0.672775, 0.693468, 0.739077, 0.809562, 0.980405, 1.42899", \
-                        "0.632939, 0.656796, 0.688894, 0.729341, 0.800184, 0.97071, 1.41929", \
-                        "0.631182, 0.646054, 0.664063, 0.711563, 0.78344, 0.953773, 1.40237", \
-                        "0.609404, 0.624242, 0.650692, 0.690496, 0.761655, 0.931995, 1.38068", \
-                        "0.591571, 0.606412, 0.632882, 0.672695, 0.743811, 0.914148, 1.36296", \
-                        "0.545282, 0.560992, 0.588795, 0.629618, 0.700791, 0.870952, 1.31977");
+                    values("0.662748, 0.677565, 0.703993, 0.743792, 0.814965, 0.985316, 1.43413", \
+                        "0.658054, 0.672873, 0.699302, 0.7391, 0.810275, 0.980625, 1.42944", \
+                        "0.648296, 0.663115, 0.689544, 0.729343, 0.80052, 0.970871, 1.41968", \
+                        "0.631278, 0.646094, 0.672523, 0.712321, 0.783497, 0.953851, 1.40267", \
+                        "0.609464, 0.624282, 0.650706, 0.690497, 0.761656, 0.93201, 1.38083", \
+                        "0.591571, 0.606412, 0.632882, 0.672695, 0.743811, 0.914149, 1.363", \
+                        "0.545282, 0.560992, 0.588795, 0.629618, 0.700791, 0.870952, 1.31978");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.0632105, 0.0680081, 0.0747977, 0.0907603, 0.15726, 0.374632, 0.972785", \
-                        "0.0632126, 0.0680073, 0.0747722, 0.0907593, 0.157252, 0.374631, 0.972785", \
-                        "0.0632607, 0.0680276, 0.0747637, 0.0907606, 0.15724, 0.37463, 0.972785", \
-                        "0.0632259, 0.0680233, 0.074792, 0.0907716, 0.157234, 0.374628, 0.972785", \
-                        "0.0632608, 0.0680557, 0.0748001, 0.0907927, 0.157243, 0.374627, 0.972785", \
+                    values("0.0632113, 0.0680081, 0.0747587, 0.0907605, 0.157228, 0.374626, 0.972785", \
+                        "0.0632109, 0.0680061, 0.0747567, 0.090759, 0.157229, 0.374626, 0.972785", \
+                        "0.0632134, 0.0680102, 0.0747614, 0.0907605, 0.15723, 0.374626, 0.972785", \
+                        "0.0632264, 0.0680234, 0.074773, 0.0907686, 0.157232, 0.374626, 0.972785", \
+                        "0.0632606, 0.0680554, 0.0747998, 0.0907927, 0.157243, 0.374627, 0.972785", \
                         "0.0636875, 0.0684556, 0.0751611, 0.091041, 0.157324, 0.374634, 0.972785", \
-                        "0.0696412, 0.0742549, 0.0801551, 0.0939015, 0.158079, 0.374715, 0.972803");
+                        "0.0696412, 0.0742549, 0.0801551, 0.0939011, 0.158079, 0.374715, 0.972803");
                 }
             }
             internal_power () {
@@ -216,24 +216,24 @@ library ("gdi_f1_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.002083239, 0.002087025, 0.001951163, 0.002212119, 0.002342421, 0.002571624, 0.002710368", \
-                        "0.002087118, 0.002096032, 0.002063718, 0.002203257, 0.002355941, 0.002575649, 0.00272374", \
-                        "0.001865519, 0.001981503, 0.002078369, 0.002156766, 0.002326181, 0.002542529, 0.002683515", \
-                        "0.00131688, 0.001526187, 0.001826295, 0.002036977, 0.00220626, 0.002417515, 0.002555768", \
-                        "0.00172987, 0.00173344, 0.001758019, 0.001833671, 0.00199108, 0.002199538, 0.002333685", \
-                        "0.001519991, 0.001523113, 0.001547922, 0.001626596, 0.001788902, 0.001998478, 0.002134574", \
-                        "0.001369345, 0.001372502, 0.001396341, 0.001473418, 0.001630833, 0.001838593, 0.001987756");
+                    values("0.001909945, 0.001914395, 0.001938692, 0.002037005, 0.00221368, 0.002455771, 0.002624537", \
+                        "0.001906646, 0.001910986, 0.00193845, 0.002030082, 0.002206706, 0.002449343, 0.002618115", \
+                        "0.001880122, 0.001882066, 0.001909304, 0.001998485, 0.002174988, 0.002415404, 0.002584213", \
+                        "0.001774739, 0.001778955, 0.001805771, 0.00189133, 0.002067508, 0.002306149, 0.002473347", \
+                        "0.00156068, 0.001563911, 0.001588192, 0.001672288, 0.001848153, 0.002083886, 0.002247806", \
+                        "0.001316652, 0.001319895, 0.001344235, 0.001428286, 0.001603061, 0.001833861, 0.001999391", \
+                        "0.001128979, 0.001131729, 0.001154922, 0.001236123, 0.001402474, 0.001623729, 0.001794105");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.01915399, 0.01929016, 0.01948951, 0.01969933, 0.01977144, 0.01981819, 0.01984976", \
-                        "0.01916491, 0.01930427, 0.01950516, 0.01971305, 0.01978354, 0.01982937, 0.01986043", \
-                        "0.01914827, 0.01928875, 0.01951585, 0.01972081, 0.0197884, 0.01983199, 0.01986243", \
-                        "0.01908043, 0.01921578, 0.01943861, 0.01964075, 0.01973338, 0.01977271, 0.01980031", \
-                        "0.01890962, 0.01904105, 0.01925517, 0.01945915, 0.0195571, 0.01958914, 0.01960911", \
-                        "0.01868239, 0.01879366, 0.01899285, 0.01921366, 0.01934347, 0.01938446, 0.01939871", \
-                        "0.01846523, 0.01855646, 0.01873138, 0.01895919, 0.01912989, 0.01919833, 0.01921515");
+                    values("0.01910957, 0.01923776, 0.0194568, 0.01965152, 0.01974199, 0.01978448, 0.01981995", \
+                        "0.01911628, 0.01925199, 0.01947016, 0.01966137, 0.01975258, 0.01979512, 0.01983053", \
+                        "0.01912071, 0.01925567, 0.01947264, 0.01966442, 0.01975507, 0.01979717, 0.01983257", \
+                        "0.01905777, 0.0191923, 0.01940856, 0.01960352, 0.01969485, 0.01973593, 0.01977009", \
+                        "0.01887387, 0.01900425, 0.01921539, 0.01941736, 0.0195169, 0.01955241, 0.01957961", \
+                        "0.01865334, 0.01876528, 0.01896293, 0.01918382, 0.01931448, 0.01935652, 0.01937501", \
+                        "0.01845054, 0.01854232, 0.0187182, 0.01894555, 0.01911465, 0.01918457, 0.01920325");
                 }
             }
             internal_power () {
@@ -241,24 +241,24 @@ library ("gdi_f1_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("-0.002895408, -0.002891758, -0.003134431, -0.00277987, -0.002637231, -0.002366848, -0.002198583", \
-                        "-0.002903025, -0.002896371, -0.002979285, -0.002787004, -0.00263707, -0.002375173, -0.002208083", \
-                        "-0.003241424, -0.003053395, -0.002906348, -0.0028101, -0.002649098, -0.002397754, -0.002232283", \
-                        "-0.00300479, -0.002999187, -0.003228836, -0.002915557, -0.002719475, -0.002477779, -0.002314102", \
-                        "-0.003198889, -0.003193592, -0.003165996, -0.00308322, -0.002910252, -0.002675321, -0.002510626", \
-                        "-0.003467335, -0.003463402, -0.003437577, -0.003355522, -0.003183768, -0.002951002, -0.002789555", \
-                        "-0.00368946, -0.003685543, -0.00365975, -0.003578255, -0.003412517, -0.003192714, -0.003024771");
+                    values("-0.002919469, -0.002914699, -0.002891107, -0.002783237, -0.002606516, -0.002364616, -0.002197466", \
+                        "-0.002917818, -0.002913364, -0.002889059, -0.002790914, -0.00261437, -0.00237247, -0.002206887", \
+                        "-0.002935, -0.002930694, -0.00290591, -0.002814209, -0.002637697, -0.002396149, -0.002230599", \
+                        "-0.003010951, -0.003008541, -0.0029815, -0.002894362, -0.002718153, -0.002479028, -0.002313551", \
+                        "-0.003199843, -0.003195702, -0.00317135, -0.003087271, -0.00291135, -0.002675265, -0.00251134", \
+                        "-0.003471387, -0.003468183, -0.003443847, -0.003359895, -0.003184791, -0.002953026, -0.0027891", \
+                        "-0.003693392, -0.003690188, -0.003665916, -0.00358246, -0.00341342, -0.003194135, -0.003025377");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.02400903, 0.02397437, 0.0236647, 0.02405148, 0.02470511, 0.02455697, 0.02459842", \
-                        "0.02400748, 0.02397528, 0.0239657, 0.02404674, 0.02458841, 0.02454166, 0.02459568", \
-                        "0.02351903, 0.02394504, 0.02394272, 0.02402097, 0.02439491, 0.02449304, 0.02456501", \
-                        "0.02389853, 0.02386288, 0.02398989, 0.02398126, 0.02416931, 0.02436614, 0.02446558", \
-                        "0.02374388, 0.02370775, 0.02369551, 0.0237754, 0.02397091, 0.02416816, 0.02428663", \
-                        "0.02365272, 0.02361443, 0.02359619, 0.02366258, 0.02384131, 0.02403332, 0.02415238", \
-                        "0.02391662, 0.02386342, 0.02382027, 0.02385248, 0.02399846, 0.02418649, 0.02431143");
+                    values("0.02400443, 0.02397257, 0.02396054, 0.02405031, 0.0242508, 0.02443476, 0.02452247", \
+                        "0.02400429, 0.02397091, 0.02395967, 0.0240461, 0.02424644, 0.02443039, 0.0245181", \
+                        "0.02398192, 0.02394638, 0.02393685, 0.02402125, 0.02422144, 0.02440557, 0.02449328", \
+                        "0.02389617, 0.02386078, 0.02384973, 0.02393358, 0.02413282, 0.02431726, 0.02440562", \
+                        "0.02373971, 0.02370432, 0.02369254, 0.02377474, 0.02396978, 0.02415532, 0.02424625", \
+                        "0.02365136, 0.02361283, 0.02359396, 0.02366184, 0.02384076, 0.02403212, 0.02413698", \
+                        "0.023918, 0.02386573, 0.02382131, 0.02385427, 0.02400011, 0.02418541, 0.02430953");
                 }
             }
         }

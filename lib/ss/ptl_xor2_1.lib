@@ -90,18 +90,18 @@ library ("ptl_xor2_1__ss") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.005752872;
-            rise_capacitance : 0.005752387;
-            fall_capacitance : 0.005753356;
+            capacitance : 0.005752994;
+            rise_capacitance : 0.005752612;
+            fall_capacitance : 0.005753375;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : input;
-            capacitance : 0.003025747;
-            rise_capacitance : 0.003025413;
-            fall_capacitance : 0.003026081;
+            capacitance : 0.003025816;
+            rise_capacitance : 0.003025556;
+            fall_capacitance : 0.003026075;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -144,20 +144,20 @@ library ("ptl_xor2_1__ss") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.206632, 0.213462, 0.22617, 0.248379, 0.286994, 0.360072, 0.516092", \
-                        "0.21108, 0.217914, 0.230657, 0.252812, 0.291427, 0.364509, 0.520532", \
-                        "0.224321, 0.231161, 0.243863, 0.266, 0.30462, 0.377714, 0.533747", \
-                        "0.257776, 0.264612, 0.277303, 0.299429, 0.33805, 0.411161, 0.567215", \
-                        "0.329287, 0.336095, 0.348746, 0.370837, 0.409466, 0.482614, 0.638711", \
+                    values("0.206702, 0.213544, 0.226249, 0.24839, 0.287002, 0.360093, 0.516148", \
+                        "0.211127, 0.217969, 0.230674, 0.252815, 0.29143, 0.364523, 0.52058", \
+                        "0.224325, 0.231163, 0.243864, 0.266, 0.304621, 0.37772, 0.533778", \
+                        "0.257776, 0.264612, 0.277303, 0.299429, 0.33805, 0.411162, 0.567228", \
+                        "0.329287, 0.336095, 0.348746, 0.370837, 0.409466, 0.482614, 0.638713", \
                         "0.448227, 0.455002, 0.467607, 0.489679, 0.528373, 0.601623, 0.757775", \
                         "0.643916, 0.65065, 0.663185, 0.685187, 0.723862, 0.797183, 0.953536");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.029561, 0.0338029, 0.0421937, 0.0589842, 0.094732, 0.177544, 0.378949", \
-                        "0.0295565, 0.0338008, 0.0421977, 0.0589839, 0.0947292, 0.177542, 0.378948", \
-                        "0.0295579, 0.0337987, 0.0421989, 0.058989, 0.0947298, 0.17754, 0.378948", \
+                    values("0.0295609, 0.0338044, 0.0421915, 0.0589833, 0.0947298, 0.17754, 0.378947", \
+                        "0.029556, 0.0337998, 0.0421976, 0.0589837, 0.0947282, 0.177539, 0.378946", \
+                        "0.029558, 0.0337986, 0.0421989, 0.058989, 0.0947297, 0.177539, 0.378946", \
                         "0.0295554, 0.0338022, 0.0422004, 0.0589933, 0.0947384, 0.177541, 0.378946", \
                         "0.0294948, 0.0337579, 0.0421841, 0.0590158, 0.0947554, 0.177543, 0.378945", \
                         "0.0294992, 0.0337782, 0.0422418, 0.0591267, 0.0948954, 0.177621, 0.378954", \
@@ -173,9 +173,9 @@ library ("ptl_xor2_1__ss") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.186778, 0.195954, 0.214549, 0.250774, 0.324786, 0.486752, 0.85798", \
-                        "0.191309, 0.200487, 0.218939, 0.255217, 0.329226, 0.491193, 0.862419", \
-                        "0.204757, 0.213949, 0.232273, 0.268506, 0.342516, 0.504485, 0.875708", \
+                    values("0.187049, 0.196231, 0.214549, 0.250779, 0.324786, 0.486752, 0.85798", \
+                        "0.191489, 0.200671, 0.218988, 0.255218, 0.329226, 0.491193, 0.862419", \
+                        "0.204778, 0.213959, 0.232276, 0.268506, 0.342516, 0.504485, 0.875708", \
                         "0.238271, 0.247452, 0.265767, 0.301995, 0.376008, 0.537986, 0.909207", \
                         "0.308326, 0.317501, 0.335801, 0.371999, 0.446016, 0.608037, 0.979308", \
                         "0.42319, 0.432397, 0.450717, 0.486877, 0.56079, 0.722866, 1.09421", \
@@ -184,9 +184,9 @@ library ("ptl_xor2_1__ss") {
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.0359121, 0.0440806, 0.0620612, 0.102215, 0.195131, 0.416526, 0.937073", \
-                        "0.0359073, 0.0440778, 0.0620621, 0.102212, 0.195129, 0.416526, 0.937073", \
-                        "0.035906, 0.0440729, 0.0620559, 0.102211, 0.195128, 0.416526, 0.937073", \
+                    values("0.0359147, 0.0440738, 0.0620612, 0.102215, 0.195131, 0.416526, 0.937073", \
+                        "0.0359032, 0.044078, 0.0620616, 0.102212, 0.195129, 0.416526, 0.937073", \
+                        "0.0359064, 0.0440727, 0.0620558, 0.102211, 0.195128, 0.416526, 0.937073", \
                         "0.0358993, 0.0440733, 0.0620578, 0.10221, 0.195128, 0.416526, 0.937074", \
                         "0.0360021, 0.0441654, 0.0621388, 0.102287, 0.19518, 0.416539, 0.937074", \
                         "0.0363869, 0.04451, 0.0623955, 0.1024, 0.195197, 0.416555, 0.937076", \
@@ -246,21 +246,21 @@ library ("ptl_xor2_1__ss") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.273677, 0.280708, 0.293761, 0.316321, 0.355758, 0.429354, 0.585589", \
-                        "0.279348, 0.28638, 0.298987, 0.322108, 0.361452, 0.435043, 0.591278", \
-                        "0.293099, 0.300203, 0.313307, 0.336037, 0.375354, 0.448951, 0.605193", \
-                        "0.326439, 0.33347, 0.346513, 0.36921, 0.408519, 0.482137, 0.638408", \
-                        "0.404431, 0.411458, 0.424481, 0.447137, 0.48644, 0.560112, 0.716453", \
+                    values("0.273677, 0.280709, 0.293762, 0.316477, 0.355787, 0.429388, 0.585659", \
+                        "0.279348, 0.28638, 0.299434, 0.322152, 0.361465, 0.435066, 0.591336", \
+                        "0.293237, 0.30027, 0.313322, 0.33604, 0.375356, 0.448961, 0.605232", \
+                        "0.326439, 0.33347, 0.346513, 0.36921, 0.408519, 0.482139, 0.638423", \
+                        "0.404431, 0.411458, 0.424481, 0.447137, 0.48644, 0.560112, 0.716454", \
                         "0.567191, 0.574283, 0.587389, 0.610138, 0.649573, 0.723403, 0.879858", \
                         "0.84294, 0.85028, 0.863658, 0.886611, 0.926184, 1.00012, 1.15662");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.033017, 0.0370738, 0.0450797, 0.0611699, 0.0960179, 0.178064, 0.379055", \
-                        "0.0330131, 0.0370685, 0.0450828, 0.0611646, 0.0960113, 0.178062, 0.379055", \
-                        "0.033015, 0.0370747, 0.0450818, 0.0611689, 0.0960087, 0.178059, 0.379054", \
-                        "0.0330366, 0.0370947, 0.0451058, 0.0612, 0.0960355, 0.178065, 0.379054", \
+                    values("0.0330171, 0.0370738, 0.0450797, 0.0611668, 0.0960118, 0.178058, 0.379052", \
+                        "0.0330131, 0.0370685, 0.0450754, 0.0611638, 0.0960088, 0.178057, 0.379052", \
+                        "0.0330101, 0.0370729, 0.0450815, 0.0611688, 0.0960083, 0.178057, 0.379052", \
+                        "0.0330366, 0.0370947, 0.0451058, 0.0612, 0.0960355, 0.178065, 0.379053", \
                         "0.033297, 0.0373442, 0.0453432, 0.0614182, 0.0961898, 0.178126, 0.379064", \
                         "0.0352737, 0.0391278, 0.0468436, 0.0625623, 0.0969158, 0.17844, 0.379129", \
                         "0.0411975, 0.0439941, 0.0504884, 0.0650624, 0.0984104, 0.179093, 0.379265");
@@ -275,10 +275,10 @@ library ("ptl_xor2_1__ss") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.263269, 0.272313, 0.29039, 0.326308, 0.400091, 0.562083, 0.933337", \
-                        "0.268895, 0.277939, 0.296016, 0.331917, 0.405715, 0.567707, 0.938961", \
-                        "0.282405, 0.291578, 0.309759, 0.345701, 0.419485, 0.581477, 0.952731", \
-                        "0.315753, 0.324798, 0.342872, 0.378787, 0.452566, 0.614557, 0.985813", \
+                    values("0.263274, 0.272318, 0.290392, 0.326308, 0.400091, 0.562083, 0.933337", \
+                        "0.268898, 0.277942, 0.296016, 0.331932, 0.405715, 0.567707, 0.938961", \
+                        "0.282669, 0.291713, 0.309787, 0.345702, 0.419485, 0.581477, 0.952731", \
+                        "0.315754, 0.324798, 0.342872, 0.378787, 0.452566, 0.614557, 0.985813", \
                         "0.393665, 0.402709, 0.420782, 0.456693, 0.530464, 0.69245, 1.06372", \
                         "0.549963, 0.55905, 0.577187, 0.613155, 0.686939, 0.848934, 1.22024", \
                         "0.810914, 0.820177, 0.838574, 0.87484, 0.948843, 1.11092, 1.48232");
@@ -286,9 +286,9 @@ library ("ptl_xor2_1__ss") {
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.0353433, 0.0434061, 0.0612704, 0.101404, 0.194603, 0.416424, 0.937139", \
+                    values("0.0353434, 0.0434061, 0.0612704, 0.101404, 0.194603, 0.416424, 0.937139", \
                         "0.0353407, 0.0434069, 0.0612701, 0.101406, 0.194603, 0.416423, 0.937139", \
-                        "0.0353451, 0.0434044, 0.061268, 0.101406, 0.194602, 0.416424, 0.93714", \
+                        "0.0353407, 0.0434056, 0.0612682, 0.101406, 0.194602, 0.416424, 0.93714", \
                         "0.0353417, 0.0434079, 0.061271, 0.101406, 0.194603, 0.416424, 0.93714", \
                         "0.035341, 0.0434066, 0.0612704, 0.101406, 0.194603, 0.416424, 0.93714", \
                         "0.0356013, 0.0436732, 0.0615295, 0.101604, 0.194692, 0.416438, 0.93714", \
@@ -323,24 +323,24 @@ library ("ptl_xor2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.01304862, 0.01310318, 0.01322173, 0.01344465, 0.01367004, 0.01384107, 0.01393862", \
-                        "0.01286761, 0.01292281, 0.01306124, 0.01325799, 0.01348051, 0.01365243, 0.01375065", \
-                        "0.01279645, 0.01285792, 0.01297214, 0.01315183, 0.01336508, 0.01354056, 0.01364518", \
-                        "0.01324798, 0.01330302, 0.01340271, 0.01355514, 0.01374687, 0.01393095, 0.01405801", \
-                        "0.01509911, 0.01513848, 0.01521371, 0.0153368, 0.01550534, 0.01569548, 0.0158596", \
-                        "0.01923722, 0.01925554, 0.0192997, 0.01938659, 0.01952359, 0.01969866, 0.01987849", \
-                        "0.02716939, 0.02716036, 0.02716315, 0.02719902, 0.02728703, 0.02742797, 0.02760144");
+                    values("0.01307173, 0.01313476, 0.0132508, 0.01344734, 0.01367092, 0.01384203, 0.01393841", \
+                        "0.01289012, 0.01295168, 0.01306655, 0.01325769, 0.01348029, 0.01365282, 0.01375041", \
+                        "0.01279739, 0.01285553, 0.01296802, 0.01314996, 0.01336427, 0.01354034, 0.0136447", \
+                        "0.01324397, 0.0133002, 0.01339978, 0.01355337, 0.01374608, 0.01393056, 0.01405795", \
+                        "0.01509534, 0.01513585, 0.01521129, 0.01533512, 0.01550487, 0.01569522, 0.0158573", \
+                        "0.01923372, 0.01925287, 0.01929566, 0.01938518, 0.01952287, 0.01969784, 0.01987915", \
+                        "0.02716657, 0.02715749, 0.02716036, 0.02719423, 0.0272861, 0.02742709, 0.02760083");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.02798764, 0.02803532, 0.02834551, 0.02894842, 0.02921262, 0.02938894, 0.0294792", \
-                        "0.02769217, 0.02774178, 0.02822515, 0.02858445, 0.0288437, 0.0290221, 0.02911394", \
-                        "0.02769849, 0.02781601, 0.02799304, 0.02822931, 0.02848247, 0.02865786, 0.0287522", \
-                        "0.02754244, 0.0275987, 0.02772315, 0.02794131, 0.02819232, 0.02837217, 0.02846943", \
-                        "0.02769496, 0.02774834, 0.02786425, 0.02807027, 0.02831404, 0.02850288, 0.02861042", \
-                        "0.02839742, 0.02844565, 0.02855138, 0.02873752, 0.02897466, 0.02917358, 0.02929421", \
-                        "0.03019679, 0.03024093, 0.03033339, 0.03049758, 0.03071919, 0.030927, 0.03106678");
+                    values("0.02855392, 0.02861067, 0.02873807, 0.02896641, 0.02923172, 0.02940941, 0.02949896", \
+                        "0.02817702, 0.02823429, 0.02836672, 0.02858849, 0.02884963, 0.02902803, 0.02911819", \
+                        "0.02781765, 0.02787387, 0.0280005, 0.02822111, 0.02847888, 0.02865946, 0.02875015", \
+                        "0.02753928, 0.02759515, 0.0277202, 0.02793698, 0.02819018, 0.02837321, 0.02846656", \
+                        "0.02768904, 0.02774355, 0.02785973, 0.02806641, 0.02831204, 0.0285035, 0.02860832", \
+                        "0.02839405, 0.02844233, 0.02854767, 0.02873351, 0.02897179, 0.02917303, 0.02929374", \
+                        "0.03019469, 0.0302394, 0.03033191, 0.03049589, 0.03071786, 0.03092655, 0.0310665");
                 }
             }
             internal_power () {
@@ -349,24 +349,24 @@ library ("ptl_xor2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.02727329, 0.02730156, 0.02765817, 0.02778635, 0.02801453, 0.02819168, 0.02830131", \
-                        "0.02692166, 0.02695478, 0.02718079, 0.02740442, 0.02762086, 0.0277973, 0.02790587", \
-                        "0.02668332, 0.02675189, 0.02686906, 0.02704727, 0.0272581, 0.02742907, 0.02753863", \
-                        "0.02643868, 0.02649852, 0.02660874, 0.02678491, 0.02699681, 0.02717195, 0.02728058", \
-                        "0.02655787, 0.02661386, 0.02671988, 0.02688776, 0.02709528, 0.02727899, 0.02739672", \
-                        "0.02716242, 0.02721511, 0.02731437, 0.02747034, 0.02766903, 0.02785775, 0.02798782", \
-                        "0.02879784, 0.02884403, 0.02893124, 0.02907148, 0.02925639, 0.02944807, 0.02959663");
+                    values("0.02747058, 0.02753476, 0.02764647, 0.02783144, 0.02804354, 0.02821993, 0.02832897", \
+                        "0.02706656, 0.02712906, 0.02724038, 0.02742082, 0.02763325, 0.02780938, 0.02791833", \
+                        "0.02669431, 0.02675556, 0.02686704, 0.0270446, 0.02725757, 0.02743408, 0.02754283", \
+                        "0.0264353, 0.02649393, 0.02660506, 0.02678262, 0.02699609, 0.02717397, 0.02728275", \
+                        "0.02655441, 0.0266105, 0.0267167, 0.02688644, 0.02709544, 0.02727969, 0.02739647", \
+                        "0.02715907, 0.02721105, 0.02731006, 0.02746833, 0.02766818, 0.02785745, 0.02798706", \
+                        "0.02879591, 0.0288421, 0.02892945, 0.02906956, 0.02925535, 0.02944762, 0.02959621");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.01317156, 0.01323398, 0.01349535, 0.01370345, 0.0139223, 0.01407318, 0.01415435", \
-                        "0.01303705, 0.0131014, 0.01332016, 0.01355942, 0.01377715, 0.01392909, 0.01401135", \
-                        "0.01317083, 0.01325138, 0.01339938, 0.01361201, 0.0138286, 0.01398307, 0.01406847", \
-                        "0.0139408, 0.01400267, 0.01412864, 0.01432679, 0.01454464, 0.01471221, 0.01481055", \
-                        "0.01610748, 0.01615288, 0.0162477, 0.01641197, 0.01662787, 0.01682918, 0.01696524", \
-                        "0.02040011, 0.02043742, 0.02051255, 0.0206362, 0.02081447, 0.02102332, 0.02119938", \
-                        "0.02839926, 0.02843319, 0.02850077, 0.02860647, 0.02874076, 0.02891069, 0.02910024");
+                    values("0.01328293, 0.01334756, 0.0134821, 0.01369013, 0.0139195, 0.01407276, 0.0141539", \
+                        "0.01313938, 0.01320597, 0.01334214, 0.01355039, 0.01377463, 0.01392889, 0.01401114", \
+                        "0.01318952, 0.01325733, 0.01339397, 0.01360458, 0.01382567, 0.01398251, 0.01406812", \
+                        "0.0139372, 0.0139991, 0.01412507, 0.01432246, 0.01454197, 0.01471187, 0.0148102", \
+                        "0.01610323, 0.01615034, 0.01624477, 0.0164091, 0.01662515, 0.01682885, 0.01696485", \
+                        "0.02039827, 0.0204357, 0.02051021, 0.02063488, 0.02081163, 0.0210226, 0.02119874", \
+                        "0.02839754, 0.02843235, 0.02850012, 0.02860545, 0.02873931, 0.02890996, 0.02909965");
                 }
             }
             internal_power () {
@@ -375,24 +375,24 @@ library ("ptl_xor2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.02894038, 0.02898619, 0.02907339, 0.02919521, 0.02941211, 0.02960626, 0.02973919", \
-                        "0.02881607, 0.02886183, 0.02886709, 0.02908629, 0.02928955, 0.02948226, 0.02961437", \
-                        "0.0284675, 0.02853557, 0.02863895, 0.02878825, 0.02898557, 0.02917731, 0.02931008", \
-                        "0.02806316, 0.02810925, 0.02819721, 0.02834311, 0.02853878, 0.02872921, 0.02886131", \
-                        "0.02798825, 0.02803216, 0.02811543, 0.02825202, 0.02843907, 0.02863116, 0.02877202", \
-                        "0.02857798, 0.02861472, 0.02868593, 0.0288053, 0.02897471, 0.02916752, 0.02932805", \
-                        "0.03037127, 0.03039643, 0.03044948, 0.0305455, 0.03068812, 0.03086718, 0.0310454");
+                    values("0.02893369, 0.02897866, 0.02906651, 0.02921527, 0.02941343, 0.0296056, 0.02973775", \
+                        "0.02881059, 0.02885834, 0.02894578, 0.02909243, 0.02929047, 0.0294824, 0.02961557", \
+                        "0.028504, 0.02855187, 0.02863997, 0.02878703, 0.02898489, 0.02917657, 0.0293091", \
+                        "0.02805738, 0.0281054, 0.02819362, 0.02834117, 0.02853807, 0.02872837, 0.02886037", \
+                        "0.02798244, 0.02802793, 0.02811166, 0.02824987, 0.028438, 0.02863018, 0.02877051", \
+                        "0.02857458, 0.02861094, 0.02868238, 0.0288037, 0.02897386, 0.02916677, 0.0293256", \
+                        "0.03036817, 0.03039338, 0.03044451, 0.03054046, 0.0306867, 0.0308662, 0.03104324");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.03187051, 0.03186453, 0.03190217, 0.03197959, 0.03223125, 0.03243968, 0.03257311", \
-                        "0.03174533, 0.03173895, 0.03119879, 0.03186962, 0.03210193, 0.03231487, 0.03244988", \
-                        "0.03106689, 0.03130948, 0.03154847, 0.03171816, 0.03193685, 0.03215098, 0.0322889", \
-                        "0.03140543, 0.03139968, 0.03141997, 0.03152547, 0.03173659, 0.03195391, 0.03209816", \
-                        "0.03117216, 0.03115968, 0.03116654, 0.03124594, 0.0314327, 0.0316531, 0.03181329", \
-                        "0.03117016, 0.0311378, 0.03110504, 0.0311184, 0.03123589, 0.03143356, 0.0316122", \
-                        "0.03191165, 0.03185307, 0.03176848, 0.03169276, 0.03169931, 0.03182429, 0.03199816");
+                    values("0.03187738, 0.03187129, 0.03189285, 0.03200091, 0.03222715, 0.03244114, 0.03257603", \
+                        "0.0317486, 0.03174205, 0.03176431, 0.03187732, 0.03209699, 0.0323116, 0.03244634", \
+                        "0.03158651, 0.03158129, 0.03160265, 0.03171301, 0.03193265, 0.0321484, 0.03228332", \
+                        "0.03140329, 0.03139636, 0.03141588, 0.03151956, 0.03173448, 0.03195326, 0.03209343", \
+                        "0.03116764, 0.03115558, 0.03116222, 0.03124053, 0.03143064, 0.0316531, 0.03181148", \
+                        "0.03116454, 0.03113381, 0.03110071, 0.03111299, 0.03123347, 0.03143311, 0.03161205", \
+                        "0.0319091, 0.03185018, 0.03176564, 0.03168992, 0.03169683, 0.03182416, 0.03199775");
                 }
             }
             internal_power () {
@@ -401,24 +401,24 @@ library ("ptl_xor2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.03189142, 0.03195412, 0.03208584, 0.0322626, 0.03249023, 0.03269288, 0.03280918", \
-                        "0.03175753, 0.03182016, 0.03194428, 0.03210268, 0.03235837, 0.03255946, 0.03267512", \
-                        "0.03148584, 0.03160138, 0.0317474, 0.03194302, 0.03217669, 0.03237294, 0.03248854", \
-                        "0.03134688, 0.03140966, 0.03152727, 0.03171682, 0.031949, 0.03214635, 0.03226093", \
-                        "0.03104196, 0.03110463, 0.03122219, 0.03141178, 0.03164251, 0.03183971, 0.03195765", \
-                        "0.03092296, 0.0309837, 0.03109892, 0.03128259, 0.03150852, 0.03170701, 0.03183154", \
-                        "0.03142254, 0.03147911, 0.03158581, 0.03175764, 0.03197552, 0.03217733, 0.03231426");
+                    values("0.03189917, 0.0319606, 0.03207942, 0.03227513, 0.03250888, 0.03270794, 0.03282209", \
+                        "0.03175973, 0.03182145, 0.03193971, 0.03213235, 0.03236646, 0.03256544, 0.03268008", \
+                        "0.03157035, 0.03163404, 0.03175229, 0.03194269, 0.03217692, 0.03237585, 0.03248975", \
+                        "0.0313428, 0.03140658, 0.03152512, 0.03171494, 0.03194841, 0.03214718, 0.03226159", \
+                        "0.03103802, 0.03110164, 0.03121957, 0.03140975, 0.03164163, 0.03183958, 0.03195623", \
+                        "0.03091947, 0.03098126, 0.03109635, 0.03128121, 0.03150778, 0.0317068, 0.03183115", \
+                        "0.03141955, 0.0314759, 0.03158258, 0.03175426, 0.03197463, 0.03217685, 0.03231367");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.03060494, 0.03068137, 0.03083648, 0.03108633, 0.03134231, 0.03150728, 0.03158582", \
-                        "0.03048631, 0.03056139, 0.03071853, 0.03096071, 0.03122255, 0.03138758, 0.03146646", \
-                        "0.03002275, 0.03018133, 0.03040556, 0.03066981, 0.03092698, 0.03109241, 0.0311718", \
-                        "0.02977051, 0.0298456, 0.02999863, 0.03024284, 0.03049971, 0.03066693, 0.0307477", \
-                        "0.02981716, 0.02988769, 0.03003027, 0.03026417, 0.03051998, 0.03069869, 0.03078832", \
-                        "0.03063788, 0.03069649, 0.03081863, 0.03102489, 0.03127825, 0.03148065, 0.03159344", \
-                        "0.0328189, 0.03285908, 0.03294729, 0.033109, 0.03334003, 0.03357143, 0.03372749");
+                    values("0.03059757, 0.03067313, 0.03082861, 0.03107825, 0.03133874, 0.03150599, 0.03158491", \
+                        "0.03048159, 0.0305581, 0.03071346, 0.03095949, 0.03122036, 0.03138731, 0.03146616", \
+                        "0.03018752, 0.03026343, 0.03041804, 0.03066365, 0.0309247, 0.03109221, 0.03117158", \
+                        "0.02976525, 0.02984019, 0.02999329, 0.03023619, 0.03049682, 0.03066654, 0.03074726", \
+                        "0.02981155, 0.02988218, 0.03002469, 0.03025755, 0.03051748, 0.03069856, 0.030788", \
+                        "0.03063336, 0.03069221, 0.0308129, 0.03102026, 0.0312756, 0.03148001, 0.03159318", \
+                        "0.03281602, 0.03285619, 0.03294406, 0.03310634, 0.03333793, 0.03356902, 0.03372689");
                 }
             }
         }

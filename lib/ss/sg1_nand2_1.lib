@@ -90,8 +90,8 @@ library ("sg1_nand2_1__ss") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002875097;
-            rise_capacitance : 0.002892969;
+            capacitance : 0.002875166;
+            rise_capacitance : 0.002893106;
             fall_capacitance : 0.002857225;
             max_transition : 1.5;
             related_power_pin : "VPWR";
@@ -99,8 +99,8 @@ library ("sg1_nand2_1__ss") {
         }
         pin ("B") {
             direction : input;
-            capacitance : 0.002938534;
-            rise_capacitance : 0.002938175;
+            capacitance : 0.0029386;
+            rise_capacitance : 0.002938306;
             fall_capacitance : 0.002938894;
             max_transition : 1.5;
             related_power_pin : "VPWR";
@@ -169,7 +169,7 @@ library ("sg1_nand2_1__ss") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.048785, 0.0585052, 0.0831531, 0.146353, 0.311105, 0.743851, 1.88278", \
+                    values("0.048785, 0.0585052, 0.0831531, 0.146353, 0.311106, 0.743851, 1.88278", \
                         "0.0533255, 0.0632084, 0.088289, 0.152059, 0.317218, 0.750177, 1.88919", \
                         "0.0658215, 0.0755754, 0.100738, 0.165076, 0.330912, 0.764287, 1.9035", \
                         "0.0972317, 0.107164, 0.131818, 0.196075, 0.362564, 0.796639, 1.93624", \
@@ -216,24 +216,24 @@ library ("sg1_nand2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.009644286, 0.009662157, 0.009713963, 0.00979126, 0.009863984, 0.009931754, 0.009982933", \
-                        "0.009515727, 0.009556581, 0.009627795, 0.009718871, 0.009813942, 0.009892764, 0.009952892", \
-                        "0.009372639, 0.009419911, 0.009508083, 0.009630608, 0.009756574, 0.009855456, 0.009934186", \
-                        "0.009269828, 0.009302752, 0.009377226, 0.009511769, 0.009676425, 0.009813125, 0.009912656", \
-                        "0.009293396, 0.009305039, 0.009337342, 0.009419548, 0.009572817, 0.009744726, 0.009878732", \
-                        "0.009569843, 0.009555759, 0.009531752, 0.009512856, 0.009549978, 0.009677716, 0.009829727", \
-                        "0.01045546, 0.01040398, 0.01029637, 0.01011714, 0.009912588, 0.009797713, 0.009830649");
+                    values("0.009704406, 0.00971605, 0.009738831, 0.009788189, 0.009861492, 0.009929962, 0.009991705", \
+                        "0.009587752, 0.009613705, 0.009657148, 0.009721953, 0.009808905, 0.009888103, 0.009956249", \
+                        "0.009427035, 0.009460146, 0.009525631, 0.009626134, 0.009747949, 0.009851282, 0.009932231", \
+                        "0.009293331, 0.009316511, 0.009374593, 0.009487921, 0.00965732, 0.009803194, 0.009906544", \
+                        "0.009298532, 0.009298375, 0.009307846, 0.009368858, 0.009534717, 0.009724659, 0.009868019", \
+                        "0.009525974, 0.009514153, 0.009485955, 0.009436859, 0.009482376, 0.009638523, 0.009810704", \
+                        "0.0103572, 0.01031146, 0.01021406, 0.01002451, 0.00982527, 0.009735303, 0.00979789");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.0005368561, 0.0005553501, 0.0005785281, 0.0005971134, 0.0006074701, 0.0006125643, 0.0006139234", \
-                        "0.0004464922, 0.0004810768, 0.0005284196, 0.0005700417, 0.0005953216, 0.0006073982, 0.0006116021", \
-                        "0.0002989603, 0.0003526858, 0.0004349245, 0.0005174842, 0.0005708953, 0.00059726, 0.0006075758", \
-                        "0.0001306995, 0.000185849, 0.0002882989, 0.0004175658, 0.0005194137, 0.0005748504, 0.0005985454", \
-                        "2.502501e-05, 6.112327e-05, 0.0001408516, 0.0002784305, 0.0004292784, 0.0005312335, 0.0005803829", \
-                        "9.80151e-05, 0.000104739, 0.0001290993, 0.0001996974, 0.0003330237, 0.0004698892, 0.000552589", \
-                        "0.000691885, 0.0006448175, 0.0005644585, 0.000474815, 0.0004375861, 0.0004866372, 0.0005557722");
+                    values("0.000535251, 0.0005543166, 0.000577963, 0.0005964795, 0.0006069545, 0.0006121463, 0.0006135207", \
+                        "0.0004442707, 0.0004794384, 0.0005285408, 0.0005706413, 0.0005955482, 0.00060738, 0.0006114824", \
+                        "0.0002986466, 0.0003523446, 0.0004342102, 0.0005170226, 0.0005705375, 0.0005969309, 0.0006072317", \
+                        "0.000130461, 0.0001855673, 0.0002879226, 0.0004171725, 0.000519087, 0.0005745556, 0.0005982339", \
+                        "2.491426e-05, 6.109026e-05, 0.0001407613, 0.000278309, 0.0004289781, 0.0005309156, 0.000580077", \
+                        "9.789164e-05, 0.00010457, 0.0001289961, 0.000199716, 0.0003329527, 0.0004696153, 0.000552255", \
+                        "0.0006918213, 0.0006447185, 0.0005643097, 0.0004745935, 0.0004375506, 0.0004865091, 0.0005554308");
                 }
             }
             internal_power () {
@@ -241,24 +241,24 @@ library ("sg1_nand2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.007190166, 0.007273401, 0.007380707, 0.007478818, 0.007530172, 0.007553779, 0.007552518", \
-                        "0.006972774, 0.007080234, 0.007246798, 0.007410273, 0.007518209, 0.007569172, 0.007584863", \
-                        "0.006727238, 0.006824287, 0.007007754, 0.007246648, 0.007438447, 0.007542555, 0.007588514", \
-                        "0.006566916, 0.006621269, 0.006749918, 0.006990761, 0.00727117, 0.007464424, 0.007560588", \
-                        "0.006568527, 0.006583187, 0.006629839, 0.006762321, 0.00702407, 0.007307484, 0.007488276", \
-                        "0.006847992, 0.006824673, 0.006789723, 0.006772997, 0.006858037, 0.007096937, 0.007355572", \
-                        "0.007771718, 0.007693458, 0.007548651, 0.007338655, 0.007129469, 0.007066437, 0.007219964");
+                    values("0.007197352, 0.007281317, 0.007389294, 0.00747782, 0.007529491, 0.00755294, 0.007563402", \
+                        "0.006975946, 0.007083353, 0.007249449, 0.007413216, 0.007517372, 0.007567081, 0.007588746", \
+                        "0.006727775, 0.006822885, 0.007006257, 0.00724708, 0.007439257, 0.007543061, 0.00759033", \
+                        "0.006566626, 0.006621342, 0.006749523, 0.006989226, 0.007269889, 0.007462972, 0.007559841", \
+                        "0.00656889, 0.006583507, 0.006629976, 0.00676163, 0.007023191, 0.007306038, 0.007487718", \
+                        "0.006847976, 0.006824668, 0.006789749, 0.00677317, 0.006857033, 0.007096702, 0.007355225", \
+                        "0.007771476, 0.007693261, 0.007548713, 0.007338552, 0.007129592, 0.007066063, 0.007220796");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.0005263729, 0.0005580061, 0.0005967569, 0.0006265758, 0.0006427501, 0.0006500651, 0.0006523762", \
-                        "0.0003993978, 0.000453904, 0.0005271428, 0.0005904097, 0.0006266416, 0.0006434046, 0.0006494869", \
-                        "0.0002139443, 0.0002858426, 0.0004007805, 0.0005175226, 0.0005927721, 0.0006294616, 0.0006439502", \
-                        "2.972513e-05, 9.518179e-05, 0.0002223197, 0.0003904794, 0.0005260649, 0.000600292, 0.0006322094", \
-                        "-2.964219e-05, 4.608729e-07, 7.885003e-05, 0.0002343361, 0.0004184976, 0.0005469039, 0.0006097445", \
-                        "0.0002196823, 0.000199171, 0.0001793441, 0.0002072878, 0.0003299053, 0.0004814044, 0.0005784402", \
-                        "0.001196134, 0.001104143, 0.0009360745, 0.0007168167, 0.0005569973, 0.0005425572, 0.0005953866");
+                    values("0.0005247958, 0.0005569349, 0.0005956357, 0.0006257522, 0.0006419839, 0.0006495758, 0.0006519517", \
+                        "0.0003991725, 0.0004529483, 0.0005266281, 0.0005901365, 0.0006264626, 0.0006432513, 0.0006493152", \
+                        "0.0002137085, 0.0002855351, 0.0004000591, 0.0005170601, 0.0005924117, 0.0006291331, 0.0006436066", \
+                        "2.963767e-05, 9.511627e-05, 0.0002220979, 0.0003901038, 0.0005257391, 0.0005999981, 0.0006319004", \
+                        "-2.958734e-05, 5.058881e-07, 7.879088e-05, 0.0002342146, 0.0004181989, 0.0005466283, 0.000609425", \
+                        "0.0002196103, 0.0001990371, 0.0001793155, 0.0002072808, 0.0003298749, 0.0004811403, 0.0005781151", \
+                        "0.001196001, 0.001104049, 0.000935935, 0.0007167759, 0.0005569714, 0.0005424665, 0.0005950507");
                 }
             }
         }

@@ -106,8 +106,8 @@ library ("tgmux2_1__ss") {
         }
         pin ("A0") {
             direction : input;
-            capacitance : 0.001624144;
-            rise_capacitance : 0.001624006;
+            capacitance : 0.001624184;
+            rise_capacitance : 0.001624087;
             fall_capacitance : 0.001624281;
             max_transition : 1.5;
             related_power_pin : "VPWR";
@@ -115,18 +115,18 @@ library ("tgmux2_1__ss") {
         }
         pin ("A1") {
             direction : input;
-            capacitance : 0.001626981;
-            rise_capacitance : 0.001626813;
-            fall_capacitance : 0.00162715;
+            capacitance : 0.001627019;
+            rise_capacitance : 0.001626894;
+            fall_capacitance : 0.001627144;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("S") {
             direction : input;
-            capacitance : 0.003170444;
-            rise_capacitance : 0.003170406;
-            fall_capacitance : 0.003170481;
+            capacitance : 0.003170516;
+            rise_capacitance : 0.003170556;
+            fall_capacitance : 0.003170475;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -169,24 +169,24 @@ library ("tgmux2_1__ss") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.214239, 0.228344, 0.254344, 0.299478, 0.380766, 0.544343, 0.93039", \
-                        "0.220388, 0.234247, 0.260159, 0.305287, 0.386574, 0.550149, 0.936195", \
-                        "0.234487, 0.248273, 0.27416, 0.319298, 0.400593, 0.564171, 0.950219", \
-                        "0.267685, 0.28144, 0.307299, 0.352465, 0.433805, 0.59741, 0.983473", \
-                        "0.345046, 0.358764, 0.384619, 0.429916, 0.511427, 0.675131, 1.06125", \
-                        "0.506612, 0.521633, 0.54927, 0.596338, 0.679099, 0.843426, 1.22972", \
-                        "0.773935, 0.7938, 0.828139, 0.882904, 0.97407, 1.14562, 1.53448");
+                    values("0.214705, 0.228488, 0.254365, 0.29949, 0.38079, 0.544399, 0.930537", \
+                        "0.220495, 0.234281, 0.260165, 0.305293, 0.386591, 0.550198, 0.936335", \
+                        "0.234491, 0.248274, 0.274161, 0.319299, 0.400602, 0.564208, 0.950345", \
+                        "0.267685, 0.28144, 0.307299, 0.352465, 0.433806, 0.597429, 0.98357", \
+                        "0.345046, 0.358764, 0.384619, 0.429916, 0.511427, 0.675136, 1.06131", \
+                        "0.506612, 0.521633, 0.54927, 0.596338, 0.679099, 0.843426, 1.22974", \
+                        "0.773935, 0.7938, 0.828139, 0.882904, 0.97407, 1.14562, 1.53449");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.0499609, 0.0566061, 0.070795, 0.101688, 0.171958, 0.34973, 0.844427", \
-                        "0.0499635, 0.0566052, 0.0707909, 0.101681, 0.171953, 0.349728, 0.844426", \
-                        "0.0499653, 0.0566094, 0.0707956, 0.101679, 0.171947, 0.349724, 0.844426", \
-                        "0.0499773, 0.0566411, 0.0708484, 0.101717, 0.171953, 0.349722, 0.844424", \
-                        "0.0502586, 0.0569555, 0.071177, 0.101939, 0.172039, 0.349739, 0.844424", \
-                        "0.0583898, 0.0642661, 0.0770093, 0.105769, 0.173998, 0.350482, 0.844557", \
-                        "0.0850923, 0.0895835, 0.0989432, 0.124203, 0.189824, 0.361309, 0.847755");
+                    values("0.0499647, 0.0566055, 0.0707939, 0.101684, 0.171948, 0.349717, 0.844419", \
+                        "0.0499645, 0.0566049, 0.0707906, 0.101679, 0.171946, 0.349716, 0.844419", \
+                        "0.0499653, 0.0566094, 0.0707956, 0.101679, 0.171944, 0.349715, 0.844419", \
+                        "0.0499773, 0.0566411, 0.0708484, 0.101717, 0.171953, 0.349717, 0.844419", \
+                        "0.0502586, 0.0569555, 0.071177, 0.101939, 0.172039, 0.349738, 0.844422", \
+                        "0.0583898, 0.064266, 0.0770093, 0.105769, 0.173998, 0.350482, 0.844556", \
+                        "0.0850923, 0.0895835, 0.0989432, 0.124203, 0.189823, 0.361309, 0.847754");
                 }
             }
             timing () {
@@ -220,24 +220,24 @@ library ("tgmux2_1__ss") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.214224, 0.228316, 0.254302, 0.299421, 0.380697, 0.544264, 0.930308", \
-                        "0.220372, 0.234219, 0.260117, 0.305231, 0.386505, 0.55007, 0.936113", \
-                        "0.234469, 0.248245, 0.274118, 0.319242, 0.400524, 0.564092, 0.950136", \
-                        "0.267668, 0.281413, 0.307258, 0.352409, 0.433737, 0.597331, 0.983391", \
-                        "0.345042, 0.35875, 0.38459, 0.429873, 0.511371, 0.675065, 1.06118", \
-                        "0.506626, 0.52164, 0.549267, 0.596323, 0.679074, 0.843391, 1.22968", \
+                    values("0.214688, 0.22846, 0.254324, 0.299433, 0.380721, 0.54432, 0.930455", \
+                        "0.220478, 0.234253, 0.260123, 0.305237, 0.386522, 0.550119, 0.936253", \
+                        "0.234473, 0.248246, 0.274118, 0.319243, 0.400533, 0.564129, 0.950262", \
+                        "0.267668, 0.281413, 0.307258, 0.352409, 0.433738, 0.59735, 0.983488", \
+                        "0.345042, 0.35875, 0.38459, 0.429873, 0.511371, 0.675069, 1.06124", \
+                        "0.506626, 0.52164, 0.549267, 0.596323, 0.679074, 0.843391, 1.2297", \
                         "0.77393, 0.793793, 0.828126, 0.882884, 0.974044, 1.14559, 1.53445");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.0498907, 0.0565397, 0.0707361, 0.101641, 0.171922, 0.349707, 0.844417", \
-                        "0.049893, 0.0565388, 0.0707319, 0.101634, 0.171917, 0.349705, 0.844417", \
-                        "0.0498948, 0.0565429, 0.0707365, 0.101632, 0.171911, 0.349701, 0.844416", \
-                        "0.0499071, 0.0565738, 0.0707896, 0.101669, 0.171917, 0.349698, 0.844415", \
-                        "0.0501888, 0.0568886, 0.0711173, 0.101892, 0.172003, 0.349715, 0.844415", \
-                        "0.0583363, 0.0642119, 0.0769598, 0.105729, 0.173966, 0.35046, 0.844548", \
-                        "0.0850622, 0.0895494, 0.0989055, 0.12417, 0.189798, 0.36129, 0.847746");
+                    values("0.0498943, 0.0565384, 0.070735, 0.101637, 0.171912, 0.349693, 0.84441", \
+                        "0.0498941, 0.0565385, 0.0707317, 0.101632, 0.17191, 0.349693, 0.84441", \
+                        "0.0498949, 0.0565429, 0.0707365, 0.101632, 0.171908, 0.349692, 0.84441", \
+                        "0.0499071, 0.0565738, 0.0707896, 0.101669, 0.171917, 0.349694, 0.84441", \
+                        "0.0501888, 0.0568886, 0.0711173, 0.101892, 0.172003, 0.349714, 0.844412", \
+                        "0.0583363, 0.0642118, 0.0769598, 0.105729, 0.173966, 0.35046, 0.844547", \
+                        "0.0850622, 0.0895494, 0.0989055, 0.12417, 0.189796, 0.36129, 0.847746");
                 }
             }
             timing () {
@@ -271,24 +271,24 @@ library ("tgmux2_1__ss") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.222791, 0.236837, 0.262815, 0.307989, 0.389382, 0.553151, 0.939336", \
-                        "0.228929, 0.242742, 0.268636, 0.313805, 0.395197, 0.558964, 0.945148", \
-                        "0.243011, 0.256758, 0.28263, 0.327809, 0.409208, 0.572979, 0.959165", \
-                        "0.276166, 0.289887, 0.315731, 0.360935, 0.442379, 0.606176, 0.992377", \
-                        "0.353295, 0.366985, 0.392822, 0.438149, 0.519764, 0.683664, 1.06992", \
-                        "0.515015, 0.529935, 0.557433, 0.604372, 0.687148, 0.851638, 1.23807", \
+                    values("0.223228, 0.236973, 0.262836, 0.308, 0.389405, 0.553207, 0.939483", \
+                        "0.229026, 0.242774, 0.268642, 0.313811, 0.395214, 0.559013, 0.945288", \
+                        "0.243014, 0.256759, 0.28263, 0.32781, 0.409217, 0.573016, 0.95929", \
+                        "0.276166, 0.289887, 0.315731, 0.360935, 0.44238, 0.606195, 0.992474", \
+                        "0.353295, 0.366985, 0.392822, 0.438149, 0.519764, 0.683668, 1.06998", \
+                        "0.515015, 0.529935, 0.557433, 0.604372, 0.687148, 0.851639, 1.23809", \
                         "0.784296, 0.804029, 0.838141, 0.89268, 0.983712, 1.15528, 1.5442");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.0500138, 0.0566412, 0.0708405, 0.101817, 0.172263, 0.350178, 0.844779", \
-                        "0.0500122, 0.0566402, 0.0708364, 0.10181, 0.172258, 0.350176, 0.844779", \
-                        "0.0500138, 0.0566443, 0.0708411, 0.101808, 0.172253, 0.350173, 0.844778", \
-                        "0.0500282, 0.0566737, 0.0708958, 0.101846, 0.172262, 0.350171, 0.844777", \
-                        "0.050343, 0.0570075, 0.071237, 0.102083, 0.172357, 0.350192, 0.844778", \
-                        "0.0582102, 0.064038, 0.0767747, 0.105669, 0.174188, 0.350891, 0.844904", \
-                        "0.0854552, 0.0895758, 0.0987062, 0.124029, 0.189851, 0.361556, 0.848031");
+                    values("0.0500098, 0.0566399, 0.0708399, 0.101813, 0.172254, 0.350165, 0.844772", \
+                        "0.050011, 0.0566399, 0.0708362, 0.101809, 0.172251, 0.350164, 0.844772", \
+                        "0.0500138, 0.0566443, 0.0708411, 0.101808, 0.172249, 0.350164, 0.844772", \
+                        "0.0500282, 0.0566737, 0.0708958, 0.101846, 0.172261, 0.350166, 0.844772", \
+                        "0.050343, 0.0570075, 0.071237, 0.102083, 0.172357, 0.350191, 0.844776", \
+                        "0.0582102, 0.064038, 0.0767747, 0.105669, 0.174188, 0.350891, 0.844903", \
+                        "0.0854552, 0.0895758, 0.0987062, 0.124029, 0.189851, 0.361556, 0.84803");
                 }
             }
             timing () {
@@ -322,23 +322,23 @@ library ("tgmux2_1__ss") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.222787, 0.236821, 0.262786, 0.307947, 0.389327, 0.553085, 0.939264", \
-                        "0.228922, 0.242726, 0.268608, 0.313764, 0.395142, 0.558898, 0.945076", \
-                        "0.243003, 0.256741, 0.2826, 0.327766, 0.409153, 0.572912, 0.959091", \
-                        "0.276157, 0.28987, 0.315702, 0.360892, 0.442323, 0.606109, 0.992304", \
-                        "0.353294, 0.366975, 0.3928, 0.438113, 0.519715, 0.683604, 1.06986", \
-                        "0.515031, 0.529943, 0.557432, 0.604361, 0.687126, 0.851605, 1.23803", \
+                    values("0.22322, 0.236956, 0.262807, 0.307958, 0.38935, 0.553141, 0.93941", \
+                        "0.229018, 0.242757, 0.268613, 0.313769, 0.395159, 0.558947, 0.945215", \
+                        "0.243006, 0.256742, 0.282601, 0.327768, 0.409162, 0.572949, 0.959216", \
+                        "0.276157, 0.28987, 0.315702, 0.360892, 0.442325, 0.606128, 0.9924", \
+                        "0.353294, 0.366975, 0.3928, 0.438113, 0.519716, 0.683608, 1.06991", \
+                        "0.515031, 0.529944, 0.557432, 0.604361, 0.687126, 0.851605, 1.23805", \
                         "0.784299, 0.804028, 0.838133, 0.892666, 0.983689, 1.15525, 1.54416");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.049967, 0.0565954, 0.0707989, 0.101782, 0.172234, 0.350157, 0.84477", \
-                        "0.0499655, 0.0565944, 0.0707951, 0.101775, 0.172229, 0.350155, 0.84477", \
-                        "0.0499671, 0.0565984, 0.0707997, 0.101773, 0.172224, 0.350152, 0.844769", \
-                        "0.0499815, 0.0566283, 0.0708539, 0.101811, 0.172233, 0.35015, 0.844767", \
-                        "0.0502968, 0.0569619, 0.0711954, 0.102047, 0.172328, 0.350172, 0.844769", \
-                        "0.0581737, 0.0640012, 0.0767405, 0.10564, 0.174162, 0.350871, 0.844895", \
+                    values("0.0499631, 0.0565941, 0.0707979, 0.101779, 0.172225, 0.350144, 0.844762", \
+                        "0.0499642, 0.0565941, 0.0707949, 0.101774, 0.172222, 0.350143, 0.844763", \
+                        "0.049967, 0.0565984, 0.0707997, 0.101773, 0.17222, 0.350143, 0.844763", \
+                        "0.0499815, 0.0566283, 0.0708539, 0.101811, 0.172232, 0.350145, 0.844763", \
+                        "0.0502968, 0.0569619, 0.0711954, 0.102047, 0.172328, 0.35017, 0.844766", \
+                        "0.0581737, 0.0640012, 0.0767405, 0.10564, 0.174162, 0.350871, 0.844894", \
                         "0.0854391, 0.0895552, 0.0986815, 0.124006, 0.189831, 0.36154, 0.848023");
                 }
             }
@@ -373,22 +373,22 @@ library ("tgmux2_1__ss") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.198367, 0.211326, 0.236093, 0.280192, 0.360806, 0.524067, 0.910054", \
-                        "0.203163, 0.216078, 0.240839, 0.284947, 0.365562, 0.528821, 0.914808", \
-                        "0.215742, 0.228623, 0.253363, 0.297481, 0.378103, 0.541364, 0.927354", \
-                        "0.247777, 0.260607, 0.285286, 0.32941, 0.410069, 0.573352, 0.959356", \
-                        "0.323295, 0.336016, 0.360592, 0.404743, 0.4855, 0.648846, 1.0349", \
-                        "0.477885, 0.492322, 0.519313, 0.565638, 0.647567, 0.811455, 1.19762", \
+                    values("0.198453, 0.211354, 0.236099, 0.280198, 0.360824, 0.524118, 0.910196", \
+                        "0.20318, 0.216084, 0.24084, 0.28495, 0.365575, 0.528866, 0.914944", \
+                        "0.215743, 0.228623, 0.253363, 0.297482, 0.37811, 0.541398, 0.927474", \
+                        "0.247777, 0.260607, 0.285286, 0.32941, 0.41007, 0.573369, 0.959449", \
+                        "0.323295, 0.336016, 0.360592, 0.404743, 0.4855, 0.64885, 1.03495", \
+                        "0.477885, 0.492322, 0.519313, 0.565638, 0.647567, 0.811455, 1.19763", \
                         "0.720703, 0.740847, 0.778602, 0.841035, 0.939822, 1.11513, 1.50518");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.0450513, 0.0523174, 0.067552, 0.0996368, 0.170865, 0.349287, 0.84434", \
-                        "0.0450451, 0.0523081, 0.0675398, 0.0996232, 0.170856, 0.349284, 0.844339", \
-                        "0.0449975, 0.0522682, 0.0675107, 0.0995983, 0.170836, 0.349274, 0.844337", \
-                        "0.0449148, 0.0522064, 0.067492, 0.0995901, 0.170818, 0.349262, 0.844334", \
-                        "0.0447663, 0.052131, 0.0675155, 0.0996288, 0.170811, 0.349242, 0.844328", \
+                    values("0.0450566, 0.0523188, 0.0675519, 0.0996349, 0.170857, 0.349275, 0.844333", \
+                        "0.0450463, 0.0523085, 0.0675398, 0.0996223, 0.170851, 0.349273, 0.844332", \
+                        "0.0449975, 0.0522682, 0.0675107, 0.0995981, 0.170833, 0.349267, 0.844331", \
+                        "0.0449148, 0.0522064, 0.067492, 0.0995901, 0.170818, 0.349258, 0.844329", \
+                        "0.0447663, 0.052131, 0.0675155, 0.0996288, 0.170811, 0.349241, 0.844325", \
                         "0.0538412, 0.0609231, 0.0750771, 0.104529, 0.173108, 0.350108, 0.844484", \
                         "0.0779004, 0.0887318, 0.108207, 0.141035, 0.204374, 0.369231, 0.850318");
                 }
@@ -402,10 +402,10 @@ library ("tgmux2_1__ss") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.195152, 0.214387, 0.253911, 0.340383, 0.558253, 1.13058, 2.64332", \
-                        "0.203319, 0.221228, 0.259439, 0.345597, 0.563466, 1.13578, 2.64851", \
-                        "0.219905, 0.236482, 0.273415, 0.359282, 0.577152, 1.14944, 2.66216", \
-                        "0.254806, 0.270919, 0.30742, 0.393213, 0.611103, 1.18334, 2.69604", \
+                    values("0.202105, 0.218194, 0.254662, 0.340393, 0.558253, 1.13058, 2.64332", \
+                        "0.207304, 0.223393, 0.259862, 0.345603, 0.563466, 1.13578, 2.64851", \
+                        "0.220964, 0.237053, 0.273526, 0.359283, 0.577152, 1.14944, 2.66216", \
+                        "0.254855, 0.270945, 0.307425, 0.393213, 0.611103, 1.18334, 2.69604", \
                         "0.330779, 0.346869, 0.383354, 0.469168, 0.687084, 1.2593, 2.77196", \
                         "0.460238, 0.476341, 0.512777, 0.598441, 0.816402, 1.38869, 2.90141", \
                         "0.662309, 0.678623, 0.715413, 0.801413, 1.01907, 1.59102, 3.10387");
@@ -413,12 +413,12 @@ library ("tgmux2_1__ss") {
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.0449304, 0.0605886, 0.100964, 0.210214, 0.508552, 1.30516, 3.41649", \
-                        "0.0449082, 0.0605762, 0.100961, 0.210212, 0.508552, 1.30516, 3.41649", \
-                        "0.0448829, 0.060565, 0.100956, 0.21021, 0.508552, 1.30516, 3.41649", \
-                        "0.044876, 0.0605574, 0.100949, 0.210205, 0.508551, 1.30516, 3.41649", \
+                    values("0.0448872, 0.0605687, 0.100961, 0.210214, 0.508552, 1.30516, 3.41649", \
+                        "0.0448873, 0.060566, 0.100959, 0.210212, 0.508552, 1.30516, 3.41649", \
+                        "0.0448799, 0.0605631, 0.100955, 0.21021, 0.508552, 1.30516, 3.41649", \
+                        "0.0448768, 0.0605571, 0.100948, 0.210205, 0.508551, 1.30516, 3.41649", \
                         "0.04491, 0.0605866, 0.10097, 0.210211, 0.508552, 1.30516, 3.41649", \
-                        "0.0451436, 0.0607823, 0.10098, 0.210172, 0.508585, 1.30516, 3.41649", \
+                        "0.0451436, 0.0607822, 0.10098, 0.210172, 0.508585, 1.30516, 3.41649", \
                         "0.0462778, 0.0619463, 0.102165, 0.210703, 0.507882, 1.30468, 3.41649");
                 }
                 cell_fall ("delay_7x7") {
@@ -450,24 +450,24 @@ library ("tgmux2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.009246583, 0.009339051, 0.009480555, 0.009682908, 0.009892314, 0.01003065, 0.01009672", \
-                        "0.009219716, 0.009296282, 0.009431598, 0.009633514, 0.009844894, 0.009981507, 0.01004698", \
-                        "0.009155159, 0.009225665, 0.009358086, 0.009558376, 0.00977032, 0.009909258, 0.009976187", \
-                        "0.009069609, 0.009139102, 0.009268401, 0.009457117, 0.009662555, 0.009810177, 0.009883533", \
-                        "0.008972987, 0.009034879, 0.009147362, 0.009310014, 0.009500942, 0.009673014, 0.009774015", \
-                        "0.008899412, 0.008946281, 0.00903598, 0.009172615, 0.009344215, 0.009530433, 0.009672744", \
-                        "0.008990993, 0.009019062, 0.009080793, 0.009187605, 0.00933338, 0.009513294, 0.009688869");
+                    values("0.009274878, 0.009344898, 0.009479791, 0.009681971, 0.009892173, 0.01002983, 0.01009599", \
+                        "0.00922619, 0.009296941, 0.009430526, 0.009633347, 0.009844828, 0.009981608, 0.01004785", \
+                        "0.009153524, 0.009223531, 0.009356509, 0.009557521, 0.009770027, 0.009908663, 0.009974921", \
+                        "0.00906792, 0.009136712, 0.009266714, 0.009456382, 0.009662184, 0.009811155, 0.009883813", \
+                        "0.008971321, 0.009032544, 0.009145658, 0.009309318, 0.009500528, 0.00967222, 0.009775294", \
+                        "0.008897672, 0.008944213, 0.009034656, 0.009171948, 0.00934384, 0.009529755, 0.009672846", \
+                        "0.008989805, 0.009017177, 0.00907784, 0.009187014, 0.009332963, 0.009511129, 0.009689403");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01042564, 0.01107302, 0.01190158, 0.01226551, 0.01239229, 0.01245573, 0.01248216", \
-                        "0.01081635, 0.01130622, 0.01190993, 0.01221075, 0.01234117, 0.01240444, 0.01243063", \
-                        "0.01135289, 0.0115942, 0.0119113, 0.01213766, 0.0122709, 0.01233509, 0.01236295", \
-                        "0.01162343, 0.01170064, 0.0118513, 0.01203854, 0.01217615, 0.01224467, 0.01227541", \
-                        "0.01157215, 0.01161983, 0.01173182, 0.01190519, 0.01205971, 0.01214692, 0.01218949", \
-                        "0.01156172, 0.01158375, 0.01165525, 0.01179916, 0.01196798, 0.01208579, 0.01214774", \
-                        "0.0117664, 0.01175528, 0.01177239, 0.01185775, 0.01200692, 0.01214732, 0.01223129");
+                    values("0.01186605, 0.01192703, 0.01206772, 0.01225058, 0.0123868, 0.01245857, 0.01248457", \
+                        "0.01181615, 0.01187786, 0.01201872, 0.0122022, 0.01233215, 0.01240327, 0.01242889", \
+                        "0.01174624, 0.01180863, 0.01194797, 0.01213299, 0.01226378, 0.01233204, 0.01235734", \
+                        "0.01165896, 0.01171797, 0.01185168, 0.01203357, 0.01217005, 0.01224122, 0.01226824", \
+                        "0.01156886, 0.01161691, 0.01172832, 0.01190193, 0.01205621, 0.01214495, 0.0121818", \
+                        "0.0115587, 0.01158105, 0.01165265, 0.01179689, 0.01196557, 0.01208513, 0.01214271", \
+                        "0.01176379, 0.01175318, 0.01177004, 0.01185583, 0.01200535, 0.01214683, 0.01223005");
                 }
             }
             internal_power () {
@@ -476,24 +476,24 @@ library ("tgmux2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.008423818, 0.008513726, 0.008654319, 0.008856531, 0.009065656, 0.009203441, 0.009269611", \
-                        "0.008394407, 0.008470285, 0.008605522, 0.008807377, 0.009018301, 0.009154342, 0.009219961", \
-                        "0.008328923, 0.008399477, 0.008531996, 0.008732161, 0.008943824, 0.009082174, 0.009149252", \
-                        "0.008243295, 0.00831282, 0.008442104, 0.008630711, 0.008836013, 0.008984647, 0.009056553", \
-                        "0.008146389, 0.008208347, 0.008320846, 0.008483437, 0.008674228, 0.008845873, 0.008947039", \
-                        "0.008072522, 0.008119439, 0.008209203, 0.008345777, 0.008517384, 0.008703335, 0.008845779", \
-                        "0.008163728, 0.008191781, 0.008253561, 0.008360423, 0.008506207, 0.008685837, 0.008861561");
+                    values("0.00844701, 0.008518933, 0.008654035, 0.008855578, 0.009065323, 0.009202587, 0.00926885", \
+                        "0.008400145, 0.008470848, 0.008604466, 0.008807001, 0.009018203, 0.009154394, 0.009220785", \
+                        "0.008326479, 0.008397503, 0.008530481, 0.00873148, 0.008943513, 0.009081577, 0.009147984", \
+                        "0.008241796, 0.008310684, 0.008440494, 0.008630133, 0.008835622, 0.008984006, 0.009056829", \
+                        "0.008144925, 0.008206245, 0.008319288, 0.008482895, 0.008673808, 0.008845072, 0.008946695", \
+                        "0.008070959, 0.008117549, 0.008207928, 0.008345223, 0.008516962, 0.00870261, 0.008845849", \
+                        "0.008162005, 0.008190104, 0.008250895, 0.00835975, 0.008505547, 0.008685173, 0.008861996");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01110717, 0.01181106, 0.01270826, 0.01309076, 0.01321769, 0.01328109, 0.01330747", \
-                        "0.01154052, 0.01207256, 0.01272325, 0.01303602, 0.01316649, 0.01322973, 0.01325587", \
-                        "0.01213767, 0.01239728, 0.01273252, 0.01296311, 0.01309624, 0.01316043, 0.01318823", \
-                        "0.01244475, 0.01252391, 0.01267631, 0.0128639, 0.01300139, 0.0130699, 0.01310056", \
-                        "0.01239737, 0.01244509, 0.01255707, 0.01273036, 0.01288482, 0.01297204, 0.01301451", \
-                        "0.0123871, 0.01240918, 0.01248071, 0.0126246, 0.01279336, 0.01291111, 0.01297303", \
-                        "0.0125917, 0.01258057, 0.01259768, 0.01268301, 0.01283212, 0.0129725, 0.01305643");
+                    values("0.0126931, 0.01275412, 0.01289463, 0.01307451, 0.01321127, 0.01328389, 0.01330989", \
+                        "0.01264246, 0.01270418, 0.01284335, 0.01302673, 0.01315654, 0.01322855, 0.01325415", \
+                        "0.0125725, 0.01263374, 0.01277295, 0.01295788, 0.01308853, 0.01315735, 0.01318262", \
+                        "0.01248394, 0.01254296, 0.01267669, 0.0128584, 0.01299576, 0.01306642, 0.01309339", \
+                        "0.01239368, 0.0124419, 0.01255326, 0.01272678, 0.01288099, 0.01297003, 0.01300686", \
+                        "0.0123838, 0.01240624, 0.01247786, 0.01262211, 0.0127907, 0.01291045, 0.01296798", \
+                        "0.01258932, 0.0125783, 0.01259553, 0.01268095, 0.01283044, 0.01297199, 0.01305521");
                 }
             }
             internal_power () {
@@ -502,24 +502,24 @@ library ("tgmux2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.007962358, 0.008050549, 0.008193314, 0.008402437, 0.008623606, 0.008770438, 0.008842956", \
-                        "0.007930484, 0.008006809, 0.008144796, 0.008354072, 0.008576778, 0.00872425, 0.008792937", \
-                        "0.007864198, 0.00793624, 0.008072501, 0.008279782, 0.008503324, 0.008652193, 0.008723939", \
-                        "0.007778216, 0.007849436, 0.007982175, 0.008177802, 0.008394358, 0.008553319, 0.008629893", \
-                        "0.0076802, 0.007743053, 0.007857711, 0.008025402, 0.008225928, 0.008407947, 0.008518549", \
-                        "0.00760635, 0.007653619, 0.00774439, 0.007884241, 0.00806323, 0.008259011, 0.00841094", \
-                        "0.007697957, 0.007726186, 0.007788476, 0.007897079, 0.008047589, 0.008235066, 0.008420242");
+                    values("0.007982719, 0.008055031, 0.00819299, 0.008402402, 0.008623561, 0.008769792, 0.008842436", \
+                        "0.007935005, 0.008007228, 0.008143854, 0.008353713, 0.008576553, 0.008722751, 0.008793811", \
+                        "0.007862828, 0.007934603, 0.008070812, 0.008279439, 0.008502903, 0.008651614, 0.00872269", \
+                        "0.007776216, 0.007847687, 0.007980697, 0.008177212, 0.008393828, 0.008552698, 0.008631774", \
+                        "0.00767816, 0.007741263, 0.007856225, 0.008024804, 0.008225612, 0.00840709, 0.00851815", \
+                        "0.007605062, 0.007652051, 0.007743198, 0.007883657, 0.008062939, 0.008258305, 0.008412597", \
+                        "0.007696401, 0.007724661, 0.007785965, 0.007896433, 0.00804718, 0.008234477, 0.008420769");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01175871, 0.01251252, 0.01349119, 0.0139117, 0.01405112, 0.0141212, 0.01415061", \
-                        "0.01223087, 0.01280476, 0.01351586, 0.01385781, 0.01400054, 0.01407064, 0.01409974", \
-                        "0.01289191, 0.01317254, 0.01353576, 0.01378448, 0.0139299, 0.01400078, 0.01403153", \
-                        "0.01324599, 0.01332674, 0.01348491, 0.01368434, 0.01383338, 0.01390858, 0.01394218", \
-                        "0.01320641, 0.01325359, 0.01336895, 0.0135507, 0.01371494, 0.01380825, 0.01385366", \
-                        "0.01320123, 0.01322318, 0.01329558, 0.01344434, 0.01362058, 0.01374426, 0.01380926", \
-                        "0.01341099, 0.01339918, 0.01341569, 0.01350266, 0.01365647, 0.01380224, 0.01388964");
+                    values("0.01350047, 0.01356002, 0.01370376, 0.01389767, 0.01404395, 0.01412393, 0.0141529", \
+                        "0.01345136, 0.01351144, 0.01365327, 0.01384807, 0.01399167, 0.01406935, 0.01409782", \
+                        "0.01338102, 0.01344112, 0.0135829, 0.01377883, 0.0139216, 0.01399756, 0.01402582", \
+                        "0.01329139, 0.0133491, 0.01348571, 0.0136784, 0.01382739, 0.013905, 0.01393485", \
+                        "0.01320241, 0.01325008, 0.01336478, 0.01354681, 0.01371073, 0.01380624, 0.01384591", \
+                        "0.01319834, 0.01321988, 0.01329244, 0.01344164, 0.01361772, 0.01374356, 0.0138042", \
+                        "0.01340828, 0.01339682, 0.01341332, 0.01350048, 0.01365464, 0.01380172, 0.01388853");
                 }
             }
             internal_power () {
@@ -528,24 +528,24 @@ library ("tgmux2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.007070049, 0.007155288, 0.007296982, 0.007505884, 0.007727093, 0.007874456, 0.007945508", \
-                        "0.007035263, 0.007110796, 0.007248465, 0.007457599, 0.007680281, 0.007826733, 0.007897186", \
-                        "0.006967866, 0.007039892, 0.00717617, 0.007383487, 0.007606892, 0.007754693, 0.007826588", \
-                        "0.006881758, 0.006953043, 0.007085798, 0.00728146, 0.007497896, 0.007655789, 0.007734113", \
-                        "0.006783699, 0.006846568, 0.006961227, 0.007129081, 0.00732947, 0.007512021, 0.007621173", \
-                        "0.006709716, 0.006757065, 0.006847837, 0.006987802, 0.0071668, 0.007363129, 0.007513607", \
-                        "0.006801187, 0.006829416, 0.006891724, 0.007000266, 0.007150959, 0.007339112, 0.007524438");
+                    values("0.007086897, 0.007159049, 0.007296666, 0.007505816, 0.007726855, 0.007873778, 0.007944955", \
+                        "0.007038928, 0.007111119, 0.007247625, 0.007457367, 0.007680007, 0.007826785, 0.007898011", \
+                        "0.006966879, 0.007038526, 0.007174632, 0.007382966, 0.007606486, 0.007755712, 0.007826937", \
+                        "0.006880188, 0.006951579, 0.007084445, 0.007280723, 0.007497347, 0.007655165, 0.00773599", \
+                        "0.006782013, 0.00684506, 0.006959878, 0.007128284, 0.007329132, 0.007511142, 0.007622352", \
+                        "0.00670799, 0.006755771, 0.006846726, 0.006986996, 0.007166301, 0.007362376, 0.007515217", \
+                        "0.006799825, 0.006828084, 0.006889564, 0.006999682, 0.007150452, 0.007338425, 0.007524866");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01249478, 0.01330975, 0.0143643, 0.01480612, 0.01494578, 0.015016, 0.01504524", \
-                        "0.01301326, 0.01363327, 0.01439682, 0.01475243, 0.0148953, 0.01496537, 0.0149945", \
-                        "0.01374055, 0.01404165, 0.01442544, 0.01467906, 0.01482445, 0.0148955, 0.01492626", \
-                        "0.01413585, 0.01421874, 0.01437907, 0.01457885, 0.01472793, 0.01480318, 0.01483681", \
-                        "0.01410068, 0.01414804, 0.01426334, 0.01444504, 0.01460939, 0.0147026, 0.01474807", \
-                        "0.01409561, 0.01411752, 0.01418995, 0.01433879, 0.01451508, 0.01463878, 0.01470369", \
-                        "0.01430539, 0.01429353, 0.01431015, 0.014397, 0.01455086, 0.01469656, 0.01478416");
+                    values("0.01439662, 0.01445618, 0.01459697, 0.01479094, 0.01493762, 0.01501856, 0.01504755", \
+                        "0.01434518, 0.01440534, 0.014549, 0.01474375, 0.01488557, 0.0149641, 0.01499259", \
+                        "0.01427503, 0.01433519, 0.01447816, 0.01467287, 0.01481692, 0.01489227, 0.01492055", \
+                        "0.01418549, 0.01424418, 0.01437986, 0.01457347, 0.01472157, 0.01479961, 0.01482948", \
+                        "0.01409632, 0.01414422, 0.0142588, 0.01444089, 0.01460483, 0.01470059, 0.01474039", \
+                        "0.01409261, 0.01411456, 0.01418661, 0.01433585, 0.01451203, 0.01463811, 0.01469877", \
+                        "0.01430296, 0.01429095, 0.01430754, 0.01439515, 0.01454883, 0.01469607, 0.01478288");
                 }
             }
             internal_power () {
@@ -554,24 +554,24 @@ library ("tgmux2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.006358446, 0.006448161, 0.006616793, 0.006853533, 0.007042658, 0.0071361, 0.007174375", \
-                        "0.006261061, 0.006347111, 0.006514483, 0.006752537, 0.006944716, 0.007037336, 0.007076116", \
-                        "0.006097999, 0.006182815, 0.006343646, 0.006571621, 0.00677055, 0.006870684, 0.00690871", \
-                        "0.005877349, 0.005950464, 0.00608485, 0.006284178, 0.006497332, 0.0066343, 0.006690077", \
-                        "0.005658704, 0.005715341, 0.005822545, 0.005992703, 0.006207022, 0.006387238, 0.006480682", \
-                        "0.005587474, 0.005627312, 0.005707839, 0.005844881, 0.006038862, 0.006243102, 0.006383821", \
-                        "0.005900888, 0.005922568, 0.005973974, 0.006074274, 0.006234259, 0.006436706, 0.006615479");
+                    values("0.00635978, 0.006445255, 0.006615543, 0.006853032, 0.007042419, 0.007135867, 0.007174913", \
+                        "0.006259718, 0.006345046, 0.006513238, 0.006752356, 0.006944884, 0.007038007, 0.007075491", \
+                        "0.006094645, 0.006179478, 0.006342208, 0.006571054, 0.006770011, 0.006869547, 0.006908623", \
+                        "0.005875229, 0.005948641, 0.006083393, 0.0062836, 0.006497036, 0.006632087, 0.006690367", \
+                        "0.005657468, 0.00571358, 0.005821121, 0.00599201, 0.006206512, 0.006386373, 0.006481459", \
+                        "0.005585932, 0.005625669, 0.00570627, 0.005844334, 0.006038389, 0.006242448, 0.006383917", \
+                        "0.005899829, 0.005920906, 0.005972257, 0.006071963, 0.006233978, 0.006436099, 0.006615993");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01240886, 0.01305361, 0.01386156, 0.01421024, 0.01431587, 0.01436821, 0.01438929", \
-                        "0.01267597, 0.01315766, 0.01374526, 0.01403601, 0.01414935, 0.01420121, 0.01422162", \
-                        "0.01302495, 0.01326498, 0.01358197, 0.01380405, 0.01392418, 0.01397646, 0.01399962", \
-                        "0.01313359, 0.01322209, 0.01338571, 0.01357458, 0.01369958, 0.01375544, 0.01378018", \
-                        "0.01301991, 0.01308247, 0.01321141, 0.01338595, 0.0135279, 0.01360229, 0.01363739", \
-                        "0.01303136, 0.0130728, 0.0131702, 0.01332717, 0.01348595, 0.01358787, 0.01363884", \
-                        "0.01341089, 0.01342362, 0.01347952, 0.01360095, 0.01375392, 0.01387429, 0.01393972");
+                    values("0.0137712, 0.0138475, 0.01400175, 0.01418575, 0.01431707, 0.01437862, 0.01439889", \
+                        "0.01360298, 0.01367979, 0.01383881, 0.01402199, 0.01414282, 0.01420345, 0.01422304", \
+                        "0.01337934, 0.01345541, 0.01361137, 0.01379859, 0.01391663, 0.01397508, 0.01399409", \
+                        "0.01316339, 0.01323645, 0.01338441, 0.01356745, 0.01369179, 0.01375286, 0.01377317", \
+                        "0.01301664, 0.0130791, 0.01320727, 0.0133824, 0.01352418, 0.01360083, 0.01363022", \
+                        "0.01302868, 0.01306987, 0.01316725, 0.01332462, 0.01348337, 0.01358721, 0.01363413", \
+                        "0.01340891, 0.013422, 0.01347788, 0.01359917, 0.01375195, 0.01387386, 0.01393859");
                 }
             }
             internal_power () {
@@ -580,24 +580,24 @@ library ("tgmux2_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01416918, 0.01435845, 0.01457363, 0.0147574, 0.0149272, 0.01508505, 0.01517927", \
-                        "0.01427073, 0.01434865, 0.01446706, 0.01463273, 0.01481024, 0.01496643, 0.01506253", \
-                        "0.01424561, 0.0142704, 0.01435169, 0.01451081, 0.01469456, 0.01484821, 0.01494365", \
-                        "0.01412384, 0.01417969, 0.0142922, 0.01446663, 0.01465303, 0.01480005, 0.01489374", \
-                        "0.01412773, 0.0141931, 0.01431429, 0.01449135, 0.01468034, 0.01482497, 0.01491325", \
-                        "0.0142208, 0.0142835, 0.01439778, 0.01456825, 0.01475912, 0.01491242, 0.01500632", \
-                        "0.01448321, 0.01453771, 0.0146404, 0.01479883, 0.01499211, 0.01516158, 0.01526685");
+                    values("0.01439609, 0.01446284, 0.01458758, 0.01475733, 0.0149412, 0.0150973, 0.01519395", \
+                        "0.01427255, 0.01433898, 0.01446123, 0.01463236, 0.01481612, 0.01497223, 0.01506729", \
+                        "0.01415203, 0.01421842, 0.01433945, 0.01451262, 0.0146971, 0.01485053, 0.01494561", \
+                        "0.0141021, 0.01416756, 0.01428955, 0.01446608, 0.0146528, 0.01480095, 0.01489282", \
+                        "0.01412648, 0.01419124, 0.01431258, 0.01449119, 0.01468047, 0.01482477, 0.01491505", \
+                        "0.01421937, 0.01428093, 0.01439615, 0.01456755, 0.01475888, 0.01491171, 0.01500678", \
+                        "0.01448188, 0.01453653, 0.01463884, 0.01479836, 0.01499149, 0.01516047, 0.01526895");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.008226858, 0.008830039, 0.009556629, 0.009877312, 0.00999723, 0.010054, 0.01007759", \
-                        "0.008616599, 0.00906037, 0.009588606, 0.009854504, 0.009974526, 0.01003252, 0.01005664", \
-                        "0.009182004, 0.009397543, 0.009677257, 0.009878384, 0.009998858, 0.01005891, 0.01008434", \
-                        "0.009608858, 0.009686731, 0.009827533, 0.009992236, 0.01011647, 0.01018241, 0.01021142", \
-                        "0.009892505, 0.009945618, 0.01005939, 0.01022228, 0.01036706, 0.01045379, 0.01049452", \
-                        "0.01049771, 0.01054029, 0.01063725, 0.01079031, 0.01094509, 0.01105093, 0.01110513", \
-                        "0.0117164, 0.01175633, 0.01184577, 0.01198783, 0.0121389, 0.01225253, 0.01231684");
+                    values("0.009491301, 0.009556943, 0.009690417, 0.009859572, 0.009985147, 0.01005331, 0.01007686", \
+                        "0.00948126, 0.009543417, 0.009676297, 0.00984429, 0.009962561, 0.01003189, 0.01005604", \
+                        "0.009507465, 0.009570241, 0.00970164, 0.009867435, 0.009986929, 0.0100584, 0.01008383", \
+                        "0.009634738, 0.009697612, 0.009824115, 0.009985711, 0.01010961, 0.01018189, 0.01021092", \
+                        "0.009888304, 0.00994083, 0.0100553, 0.01021757, 0.01036219, 0.01045321, 0.01049397", \
+                        "0.01049456, 0.01053704, 0.01063438, 0.01078743, 0.01094217, 0.01105031, 0.01110456", \
+                        "0.01172344, 0.01176308, 0.01185227, 0.01199341, 0.01213963, 0.01225193, 0.0123162");
                 }
             }
         }

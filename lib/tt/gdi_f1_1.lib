@@ -90,18 +90,18 @@ library ("gdi_f1_1__tt") {
         }
         pin ("G") {
             direction : input;
-            capacitance : 0.003751917;
-            rise_capacitance : 0.003751433;
-            fall_capacitance : 0.0037524;
+            capacitance : 0.003751947;
+            rise_capacitance : 0.003751628;
+            fall_capacitance : 0.003752267;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("P") {
             direction : input;
-            capacitance : 0.01937211;
+            capacitance : 0.01937275;
             rise_capacitance : 0.032054;
-            fall_capacitance : 0.006690222;
+            fall_capacitance : 0.0066915;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -120,24 +120,24 @@ library ("gdi_f1_1__tt") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.311922, 0.323758, 0.348289, 0.398427, 0.505429, 0.768847, 1.4553", \
-                        "0.31739, 0.329226, 0.353915, 0.403985, 0.510927, 0.77431, 1.46075", \
-                        "0.331272, 0.34322, 0.368003, 0.417097, 0.524769, 0.788051, 1.47445", \
-                        "0.36765, 0.379529, 0.404158, 0.453802, 0.561186, 0.824161, 1.51034", \
-                        "0.461161, 0.473011, 0.497567, 0.547042, 0.654106, 0.916616, 1.60233", \
-                        "0.677875, 0.689717, 0.714249, 0.763664, 0.870578, 1.1328, 1.81817", \
-                        "1.14913, 1.161, 1.18557, 1.23498, 1.34186, 1.60396, 2.28917");
+                    values("0.333137, 0.344976, 0.3695, 0.418899, 0.525795, 0.787989, 1.47308", \
+                        "0.338636, 0.350474, 0.374998, 0.424395, 0.53129, 0.793483, 1.47857", \
+                        "0.352511, 0.364349, 0.388874, 0.438272, 0.545163, 0.807347, 1.49243", \
+                        "0.388444, 0.400283, 0.424809, 0.474208, 0.581095, 0.843261, 1.52834", \
+                        "0.479287, 0.491125, 0.515651, 0.565048, 0.671929, 0.934074, 1.61914", \
+                        "0.694774, 0.706613, 0.731138, 0.780532, 0.887397, 1.1495, 1.83457", \
+                        "1.16869, 1.18055, 1.20511, 1.25452, 1.36139, 1.62345, 2.30854");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.0390919, 0.0486738, 0.0703729, 0.122172, 0.25895, 0.636468, 1.65136", \
-                        "0.0390924, 0.0486711, 0.0703731, 0.122171, 0.25895, 0.636468, 1.65136", \
-                        "0.0390879, 0.0486694, 0.0703732, 0.122171, 0.258949, 0.636468, 1.65136", \
-                        "0.039092, 0.0486735, 0.0703717, 0.122171, 0.25895, 0.636468, 1.65136", \
-                        "0.0390852, 0.0486714, 0.0703731, 0.122172, 0.25895, 0.636469, 1.65136", \
-                        "0.0390924, 0.0486742, 0.0703734, 0.122172, 0.258954, 0.636471, 1.65136", \
-                        "0.0392874, 0.0488632, 0.070543, 0.122305, 0.259051, 0.636494, 1.65136");
+                    values("0.039086, 0.0486717, 0.0703708, 0.12217, 0.258949, 0.636467, 1.65136", \
+                        "0.0390938, 0.048674, 0.0703733, 0.122172, 0.258949, 0.636468, 1.65136", \
+                        "0.0390931, 0.0486721, 0.0703724, 0.122172, 0.25895, 0.636467, 1.65136", \
+                        "0.0390939, 0.0486738, 0.0703732, 0.122172, 0.25895, 0.636468, 1.65136", \
+                        "0.0390939, 0.048674, 0.0703733, 0.122172, 0.25895, 0.636468, 1.65136", \
+                        "0.0390935, 0.0486743, 0.0703735, 0.122172, 0.258952, 0.63647, 1.65136", \
+                        "0.0392614, 0.0488413, 0.07052, 0.122299, 0.259047, 0.636489, 1.65136");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
@@ -191,22 +191,22 @@ library ("gdi_f1_1__tt") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.401636, 0.410743, 0.427458, 0.453778, 0.497089, 0.599583, 0.869122", \
-                        "0.397557, 0.40667, 0.423917, 0.449595, 0.492981, 0.595422, 0.864959", \
-                        "0.390067, 0.399325, 0.416208, 0.441317, 0.485207, 0.587599, 0.857143", \
-                        "0.379199, 0.388468, 0.405429, 0.430994, 0.474511, 0.576906, 0.846481", \
-                        "0.372869, 0.382019, 0.398854, 0.424375, 0.467872, 0.570282, 0.839936", \
-                        "0.370515, 0.379938, 0.397202, 0.423092, 0.466578, 0.568905, 0.838588", \
+                    values("0.402283, 0.411429, 0.428258, 0.453779, 0.497296, 0.599713, 0.869422", \
+                        "0.398098, 0.407244, 0.424073, 0.449595, 0.493113, 0.595529, 0.865238", \
+                        "0.390238, 0.399383, 0.416212, 0.441734, 0.485253, 0.58767, 0.857381", \
+                        "0.379511, 0.388655, 0.405482, 0.430999, 0.474515, 0.576932, 0.846643", \
+                        "0.372868, 0.382019, 0.398854, 0.424375, 0.467872, 0.570285, 0.840002", \
+                        "0.370515, 0.379938, 0.397202, 0.423092, 0.466578, 0.568905, 0.838597", \
                         "0.337214, 0.347014, 0.364896, 0.391376, 0.434855, 0.537033, 0.806689");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.0396169, 0.0430344, 0.0480738, 0.0571878, 0.0947301, 0.22267, 0.577775", \
-                        "0.0396167, 0.0430347, 0.0480693, 0.0571893, 0.0947249, 0.222669, 0.577775", \
-                        "0.0396224, 0.0430362, 0.0480754, 0.0571943, 0.0947189, 0.222668, 0.577775", \
-                        "0.0396349, 0.0430497, 0.0480858, 0.0572016, 0.0947215, 0.222666, 0.577775", \
-                        "0.0397053, 0.0431167, 0.048154, 0.0572588, 0.0947433, 0.222667, 0.577775", \
+                    values("0.0396182, 0.0430325, 0.0480716, 0.0571878, 0.0947146, 0.222665, 0.577775", \
+                        "0.039619, 0.0430326, 0.0480716, 0.0571892, 0.0947148, 0.222665, 0.577775", \
+                        "0.0396224, 0.0430366, 0.0480754, 0.0571906, 0.0947159, 0.222665, 0.577775", \
+                        "0.0396321, 0.0430482, 0.048085, 0.0572016, 0.0947213, 0.222665, 0.577775", \
+                        "0.0397072, 0.0431186, 0.048154, 0.0572588, 0.0947433, 0.222667, 0.577775", \
                         "0.0422889, 0.0455741, 0.0502716, 0.0585428, 0.0950973, 0.222703, 0.577774", \
                         "0.0456916, 0.0488688, 0.0532114, 0.0603942, 0.0956015, 0.222755, 0.577794");
                 }
@@ -216,24 +216,24 @@ library ("gdi_f1_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.0025326, 0.002523362, 0.002531434, 0.002619401, 0.002851861, 0.003125104, 0.003342195", \
-                        "0.002532882, 0.00252294, 0.002545048, 0.002613773, 0.002835769, 0.003122028, 0.003338385", \
-                        "0.002483959, 0.002470767, 0.002476045, 0.002550534, 0.002761303, 0.003056818, 0.003270516", \
-                        "0.002301894, 0.00230137, 0.002320191, 0.002394023, 0.002592023, 0.002883739, 0.00309888", \
-                        "0.002059238, 0.00204948, 0.002058752, 0.00213734, 0.00234016, 0.002636385, 0.002848391", \
-                        "0.001846822, 0.00183828, 0.001849422, 0.001931287, 0.002138279, 0.002434467, 0.002660683", \
-                        "0.001759574, 0.00174905, 0.001756587, 0.001831326, 0.002026306, 0.002315038, 0.002559415");
+                    values("0.002291003, 0.002282929, 0.002296376, 0.002390601, 0.002611765, 0.002944384, 0.003198591", \
+                        "0.002276966, 0.002269154, 0.00228279, 0.002376845, 0.002597716, 0.002931033, 0.003180093", \
+                        "0.002223173, 0.002215466, 0.002228816, 0.00231892, 0.0025399, 0.002872018, 0.003121096", \
+                        "0.002071375, 0.002063125, 0.002073851, 0.002161807, 0.002382385, 0.002711023, 0.00296006", \
+                        "0.001796039, 0.001786212, 0.001797097, 0.001884873, 0.002104835, 0.002429859, 0.002677191", \
+                        "0.001538099, 0.001528338, 0.001538963, 0.001626763, 0.001843157, 0.002159003, 0.002406306", \
+                        "0.001402318, 0.001390867, 0.001397721, 0.001477502, 0.001677941, 0.001976357, 0.002230929");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.02434205, 0.02450754, 0.02477622, 0.02503003, 0.02510818, 0.02518648, 0.02525697", \
-                        "0.02434983, 0.02451815, 0.02479373, 0.02504556, 0.02511952, 0.02519573, 0.02526538", \
-                        "0.02430781, 0.02448497, 0.02476672, 0.02496041, 0.02508153, 0.02515273, 0.02521976", \
-                        "0.02406543, 0.02423429, 0.0245053, 0.02474719, 0.02486223, 0.02492234, 0.02498173", \
-                        "0.02374868, 0.0238944, 0.02415217, 0.02441071, 0.02454759, 0.02460145, 0.02464766", \
-                        "0.02344346, 0.02356457, 0.02379467, 0.02406946, 0.02424824, 0.02431435, 0.02434875", \
-                        "0.02322909, 0.02331966, 0.02351326, 0.0237856, 0.02400577, 0.02410485, 0.02413988");
+                    values("0.02428577, 0.02444988, 0.02472097, 0.0249349, 0.02504169, 0.02510915, 0.02517709", \
+                        "0.02429314, 0.0244637, 0.02472755, 0.02494577, 0.02505175, 0.02511863, 0.02518664", \
+                        "0.02424576, 0.02441712, 0.02468001, 0.02490024, 0.02500605, 0.02507208, 0.02513918", \
+                        "0.02401051, 0.02418137, 0.02443956, 0.02467118, 0.02478036, 0.02483982, 0.02490087", \
+                        "0.02368922, 0.0238408, 0.02409186, 0.02434634, 0.02448044, 0.02453134, 0.02457506", \
+                        "0.02340623, 0.02352837, 0.02375569, 0.02402888, 0.02420505, 0.02426718, 0.0242948", \
+                        "0.02320961, 0.02330072, 0.02349235, 0.02376468, 0.02398366, 0.0240791, 0.02410926");
                 }
             }
             internal_power () {
@@ -241,24 +241,24 @@ library ("gdi_f1_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("-0.003777716, -0.003788111, -0.003781765, -0.003660403, -0.003457243, -0.003112434, -0.002862823", \
-                        "-0.003789238, -0.003799458, -0.003766491, -0.003674024, -0.003465461, -0.003124962, -0.002874511", \
-                        "-0.003816463, -0.003817263, -0.003801762, -0.003750845, -0.003502089, -0.003168836, -0.002920439", \
-                        "-0.003969609, -0.003962879, -0.003934066, -0.00384377, -0.003624998, -0.003295685, -0.003049808", \
-                        "-0.004190515, -0.004198873, -0.004186836, -0.004102201, -0.003883959, -0.003558027, -0.003310111", \
-                        "-0.004489069, -0.004497445, -0.004485462, -0.004400809, -0.004184529, -0.003866751, -0.003619731", \
-                        "-0.004608634, -0.004619512, -0.004613289, -0.004541596, -0.004351686, -0.004060961, -0.003802314");
+                    values("-0.003769305, -0.003777199, -0.00376319, -0.003663805, -0.003443014, -0.003111181, -0.002859062", \
+                        "-0.003777003, -0.003784885, -0.003771281, -0.003677127, -0.003456443, -0.003124143, -0.002873661", \
+                        "-0.003816159, -0.003824627, -0.00381128, -0.003720727, -0.003499937, -0.003168096, -0.002920782", \
+                        "-0.003939254, -0.003947468, -0.003934607, -0.003846394, -0.00362591, -0.003295563, -0.003050103", \
+                        "-0.004194401, -0.004204213, -0.004193379, -0.004105417, -0.003885401, -0.003559824, -0.00331431", \
+                        "-0.004493396, -0.004503189, -0.004492535, -0.004404609, -0.004186519, -0.00386924, -0.003621908", \
+                        "-0.004612618, -0.004624859, -0.004619965, -0.004544891, -0.004353117, -0.004062425, -0.003804311");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.03083295, 0.03072381, 0.03063761, 0.03065699, 0.03111158, 0.03116172, 0.03122715", \
-                        "0.03082591, 0.03071647, 0.03061586, 0.03064595, 0.03101488, 0.03113461, 0.03121239", \
-                        "0.03076105, 0.03064514, 0.03054914, 0.0306949, 0.0308478, 0.03104219, 0.03114108", \
-                        "0.03062013, 0.03049828, 0.03039154, 0.03041907, 0.03062139, 0.03083806, 0.0309615", \
-                        "0.03049429, 0.03038191, 0.03028527, 0.03030927, 0.03049143, 0.03069332, 0.0308279", \
-                        "0.03086517, 0.03073081, 0.03059606, 0.03056989, 0.03071057, 0.03090852, 0.03104013", \
-                        "0.03196605, 0.0318057, 0.03162773, 0.03154318, 0.03162611, 0.03180863, 0.03195167");
+                    values("0.03082519, 0.03071483, 0.03062468, 0.03066144, 0.03085965, 0.03104862, 0.03113952", \
+                        "0.0308162, 0.03070514, 0.03061072, 0.03064756, 0.03084548, 0.03103456, 0.0311255", \
+                        "0.03075254, 0.03064144, 0.03054676, 0.03058301, 0.03078034, 0.03096965, 0.0310609", \
+                        "0.03058884, 0.03047764, 0.03038242, 0.03041746, 0.03061247, 0.03080312, 0.03089532", \
+                        "0.0304909, 0.03037912, 0.03028187, 0.03030841, 0.03049085, 0.03068669, 0.03078753", \
+                        "0.0308625, 0.03072805, 0.03059345, 0.03056857, 0.0307094, 0.03090685, 0.03102738", \
+                        "0.03196551, 0.03180639, 0.03162824, 0.03154103, 0.03162398, 0.03180633, 0.03194781");
                 }
             }
         }

@@ -90,18 +90,18 @@ library ("ptl_xor2_1__tt") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.005862083;
-            rise_capacitance : 0.005861833;
-            fall_capacitance : 0.005862333;
+            capacitance : 0.005862306;
+            rise_capacitance : 0.005862056;
+            fall_capacitance : 0.005862556;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : input;
-            capacitance : 0.003109089;
-            rise_capacitance : 0.003109194;
-            fall_capacitance : 0.003108983;
+            capacitance : 0.003109189;
+            rise_capacitance : 0.003109344;
+            fall_capacitance : 0.003109033;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -144,24 +144,24 @@ library ("ptl_xor2_1__tt") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.116688, 0.121353, 0.130066, 0.144978, 0.170201, 0.216679, 0.313913", \
-                        "0.121447, 0.126112, 0.134822, 0.149734, 0.174962, 0.221447, 0.318685", \
-                        "0.13485, 0.139511, 0.148214, 0.163122, 0.188355, 0.234851, 0.332102", \
-                        "0.166122, 0.170775, 0.179462, 0.194354, 0.219594, 0.266111, 0.363386", \
+                    values("0.116688, 0.121354, 0.130066, 0.14498, 0.170206, 0.216694, 0.313957", \
+                        "0.121447, 0.126112, 0.134822, 0.149734, 0.174963, 0.221455, 0.318719", \
+                        "0.13485, 0.139511, 0.148214, 0.163122, 0.188355, 0.234854, 0.332121", \
+                        "0.166122, 0.170775, 0.179462, 0.194354, 0.219594, 0.266111, 0.363391", \
                         "0.222775, 0.227449, 0.236154, 0.251052, 0.276313, 0.322863, 0.420166", \
                         "0.318589, 0.323253, 0.331921, 0.346807, 0.372118, 0.418762, 0.516214", \
-                        "0.497084, 0.501741, 0.510384, 0.525235, 0.550551, 0.597234, 0.694701");
+                        "0.497083, 0.501741, 0.510384, 0.525235, 0.550551, 0.597234, 0.694701");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.0183584, 0.0215442, 0.027427, 0.0381957, 0.0600845, 0.109983, 0.231335", \
-                        "0.0183596, 0.0215483, 0.0274319, 0.0382022, 0.0600856, 0.109981, 0.231335", \
-                        "0.0183652, 0.0215499, 0.027435, 0.0382084, 0.0600888, 0.109982, 0.231334", \
+                    values("0.0183584, 0.0215442, 0.027427, 0.0381953, 0.0600831, 0.10998, 0.231332", \
+                        "0.0183596, 0.0215483, 0.0274319, 0.0382021, 0.0600852, 0.109979, 0.231332", \
+                        "0.0183652, 0.0215499, 0.027435, 0.0382084, 0.0600888, 0.109981, 0.231332", \
                         "0.0183604, 0.0215528, 0.0274466, 0.0382307, 0.0601008, 0.109981, 0.231332", \
                         "0.0187245, 0.0218883, 0.0277184, 0.0384023, 0.0601712, 0.110005, 0.231336", \
                         "0.0189391, 0.022068, 0.0278745, 0.0385469, 0.0603142, 0.110161, 0.231531", \
-                        "0.0193636, 0.022428, 0.0281484, 0.0387389, 0.060426, 0.110202, 0.231551");
+                        "0.019363, 0.022428, 0.0281484, 0.0387389, 0.060426, 0.110201, 0.231551");
                 }
             }
             timing () {
@@ -173,9 +173,9 @@ library ("ptl_xor2_1__tt") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.114292, 0.12014, 0.131977, 0.155915, 0.206008, 0.317235, 0.572519", \
-                        "0.119111, 0.124958, 0.136795, 0.16073, 0.210822, 0.322051, 0.577333", \
-                        "0.132602, 0.138449, 0.150287, 0.174217, 0.224311, 0.335543, 0.590824", \
+                    values("0.1143, 0.120148, 0.131986, 0.155917, 0.206008, 0.317235, 0.572519", \
+                        "0.119115, 0.124962, 0.1368, 0.16073, 0.210822, 0.322051, 0.577333", \
+                        "0.132603, 0.13845, 0.150287, 0.174217, 0.224311, 0.335543, 0.590824", \
                         "0.163524, 0.169369, 0.181199, 0.205113, 0.255195, 0.366439, 0.621738", \
                         "0.217515, 0.223364, 0.235178, 0.25907, 0.309175, 0.420446, 0.675796", \
                         "0.310198, 0.316081, 0.327937, 0.351832, 0.401861, 0.512996, 0.768365", \
@@ -184,13 +184,13 @@ library ("ptl_xor2_1__tt") {
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.0223883, 0.0279148, 0.0402309, 0.068141, 0.133495, 0.288657, 0.651574", \
-                        "0.0223851, 0.0279145, 0.0402284, 0.0681386, 0.133494, 0.288657, 0.651573", \
+                    values("0.0223886, 0.0279144, 0.0402309, 0.068141, 0.133495, 0.288657, 0.651574", \
+                        "0.0223849, 0.0279144, 0.0402284, 0.0681386, 0.133494, 0.288657, 0.651573", \
                         "0.0223907, 0.0279166, 0.0402217, 0.0681383, 0.133493, 0.288656, 0.651574", \
                         "0.0224099, 0.0279346, 0.0402366, 0.068153, 0.133504, 0.288658, 0.651574", \
                         "0.0225961, 0.0280898, 0.0403556, 0.0682762, 0.133615, 0.288681, 0.651574", \
                         "0.0229629, 0.0284428, 0.0406622, 0.068454, 0.13357, 0.288499, 0.651497", \
-                        "0.023752, 0.0291831, 0.0412996, 0.0689936, 0.133977, 0.288642, 0.651244");
+                        "0.0237593, 0.0291831, 0.0412996, 0.0689936, 0.133977, 0.288643, 0.651244");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
@@ -246,24 +246,24 @@ library ("ptl_xor2_1__tt") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.147256, 0.153834, 0.164917, 0.182217, 0.209226, 0.256675, 0.354179", \
-                        "0.152611, 0.159183, 0.170271, 0.18759, 0.214589, 0.26204, 0.359547", \
-                        "0.165879, 0.172452, 0.183541, 0.200853, 0.227857, 0.27532, 0.37284", \
-                        "0.197516, 0.204128, 0.215244, 0.232574, 0.259604, 0.307106, 0.404663", \
+                    values("0.147262, 0.153841, 0.164929, 0.18224, 0.209238, 0.256696, 0.354231", \
+                        "0.152614, 0.159186, 0.170278, 0.187593, 0.214593, 0.262053, 0.359587", \
+                        "0.165879, 0.172452, 0.183541, 0.200853, 0.227857, 0.275324, 0.372863", \
+                        "0.197516, 0.204128, 0.215244, 0.232574, 0.259604, 0.307106, 0.40467", \
                         "0.265687, 0.273647, 0.285792, 0.303861, 0.331324, 0.379055, 0.47671", \
                         "0.382265, 0.395466, 0.41224, 0.43268, 0.461261, 0.509403, 0.607144", \
-                        "0.590171, 0.603153, 0.627813, 0.653564, 0.684079, 0.732644, 0.830297");
+                        "0.59017, 0.603153, 0.627813, 0.653564, 0.684079, 0.732644, 0.830297");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.0406393, 0.0405383, 0.0397491, 0.0456013, 0.0640675, 0.111669, 0.23175", \
-                        "0.0406416, 0.0405426, 0.0397493, 0.0456026, 0.064062, 0.111664, 0.231749", \
-                        "0.0406702, 0.0405856, 0.0397956, 0.0456289, 0.0640704, 0.111666, 0.231748", \
+                    values("0.0406393, 0.0405381, 0.0397487, 0.0455981, 0.0640627, 0.111662, 0.231745", \
+                        "0.0406416, 0.0405426, 0.0397492, 0.0456022, 0.0640605, 0.111661, 0.231745", \
+                        "0.0406702, 0.0405856, 0.0397956, 0.0456289, 0.0640703, 0.111665, 0.231746", \
                         "0.0410853, 0.041101, 0.0402117, 0.0458432, 0.0641687, 0.111696, 0.231752", \
                         "0.0470402, 0.0479003, 0.047081, 0.0485579, 0.0653069, 0.112109, 0.231845", \
                         "0.0577092, 0.0600444, 0.0614855, 0.0581316, 0.068568, 0.113209, 0.232089", \
-                        "0.0710667, 0.0758119, 0.0786741, 0.076149, 0.074898, 0.115015, 0.23246");
+                        "0.0710665, 0.0758119, 0.0786741, 0.076149, 0.0748986, 0.115014, 0.23246");
                 }
             }
             timing () {
@@ -275,9 +275,9 @@ library ("ptl_xor2_1__tt") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.163282, 0.169061, 0.180769, 0.204583, 0.254611, 0.365905, 0.621209", \
-                        "0.168573, 0.174352, 0.186062, 0.20986, 0.259879, 0.371174, 0.626477", \
-                        "0.181783, 0.187567, 0.199281, 0.22305, 0.273066, 0.38436, 0.639663", \
+                    values("0.163335, 0.169114, 0.180825, 0.204594, 0.254611, 0.365905, 0.621209", \
+                        "0.168603, 0.174382, 0.186094, 0.209862, 0.259879, 0.371174, 0.626477", \
+                        "0.181791, 0.187571, 0.199282, 0.22305, 0.273066, 0.38436, 0.639663", \
                         "0.213637, 0.219416, 0.231128, 0.254895, 0.304908, 0.416197, 0.671505", \
                         "0.284188, 0.289975, 0.301695, 0.325461, 0.375461, 0.486748, 0.742077", \
                         "0.407886, 0.413759, 0.4256, 0.449488, 0.499552, 0.610874, 0.866258", \
@@ -286,13 +286,13 @@ library ("ptl_xor2_1__tt") {
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.0221173, 0.0275754, 0.0397909, 0.0676916, 0.133239, 0.28863, 0.651608", \
-                        "0.0221241, 0.0275722, 0.039791, 0.0676928, 0.133239, 0.28863, 0.651608", \
-                        "0.022127, 0.0275758, 0.0397888, 0.0676935, 0.133239, 0.28863, 0.651608", \
+                    values("0.0221142, 0.0275749, 0.0397913, 0.0676915, 0.133239, 0.28863, 0.651608", \
+                        "0.0221247, 0.0275729, 0.0397904, 0.0676928, 0.133239, 0.28863, 0.651608", \
+                        "0.022127, 0.0275759, 0.0397888, 0.0676935, 0.133239, 0.28863, 0.651608", \
                         "0.022129, 0.0275784, 0.03979, 0.067695, 0.133239, 0.28863, 0.651608", \
                         "0.0221804, 0.027629, 0.0398445, 0.0677313, 0.133257, 0.288633, 0.651608", \
                         "0.0226854, 0.0281436, 0.0403446, 0.0681412, 0.133471, 0.288689, 0.651615", \
-                        "0.0239896, 0.0294741, 0.0416327, 0.0692093, 0.134102, 0.288869, 0.651629");
+                        "0.023986, 0.0294741, 0.0416327, 0.0692093, 0.134102, 0.288869, 0.651629");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
@@ -323,24 +323,24 @@ library ("ptl_xor2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.01611824, 0.01618303, 0.01631895, 0.01656539, 0.01688781, 0.01715735, 0.01731819", \
-                        "0.01593652, 0.0160011, 0.01613613, 0.01637716, 0.01669104, 0.01696226, 0.01712927", \
-                        "0.01616481, 0.01622832, 0.01635661, 0.01657206, 0.01685754, 0.01713254, 0.01732107", \
-                        "0.01767961, 0.01772405, 0.01781744, 0.01798501, 0.01822945, 0.01851013, 0.01874448", \
-                        "0.0217787, 0.02179399, 0.02183988, 0.02194693, 0.02213549, 0.0223906, 0.02265574", \
-                        "0.03031325, 0.03028949, 0.0302729, 0.03029624, 0.03039871, 0.03059198, 0.03084385", \
-                        "0.047473, 0.04740259, 0.04731258, 0.04723047, 0.04720777, 0.0472894, 0.04747256");
+                    values("0.01611163, 0.01617688, 0.01631292, 0.01656454, 0.01688766, 0.01715753, 0.01731776", \
+                        "0.01593012, 0.01599515, 0.01613007, 0.01637521, 0.0166906, 0.01696218, 0.01712707", \
+                        "0.01616207, 0.01622589, 0.01635399, 0.01656973, 0.01685637, 0.01713175, 0.0173205", \
+                        "0.01767689, 0.01772137, 0.01781472, 0.01798262, 0.01822812, 0.01850943, 0.01874504", \
+                        "0.02177641, 0.02179184, 0.02183761, 0.02194506, 0.02213416, 0.0223893, 0.02265429", \
+                        "0.03031084, 0.03028703, 0.03026772, 0.03029323, 0.03039743, 0.03059109, 0.03084182", \
+                        "0.04747056, 0.04740019, 0.04731016, 0.04722836, 0.04720561, 0.04728806, 0.04747255");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.03576781, 0.03582983, 0.03597833, 0.03627036, 0.03656442, 0.03675843, 0.03685954", \
-                        "0.03526549, 0.03532259, 0.03547251, 0.03575935, 0.03604831, 0.03624662, 0.03634833", \
-                        "0.03489421, 0.03495818, 0.03511102, 0.03537209, 0.03565839, 0.03585071, 0.03596373", \
-                        "0.03493801, 0.03499058, 0.03512842, 0.03537566, 0.03566062, 0.03586268, 0.03597948", \
-                        "0.03578698, 0.03582936, 0.03594764, 0.03617339, 0.03645198, 0.03667381, 0.0368042", \
-                        "0.03799929, 0.03803369, 0.03813232, 0.03833126, 0.03860112, 0.03883861, 0.03898832", \
-                        "0.04324709, 0.04326989, 0.04334631, 0.04351297, 0.04376632, 0.04401773, 0.04419189");
+                    values("0.03581352, 0.03586837, 0.03602542, 0.03629503, 0.03658756, 0.03678504, 0.03688166", \
+                        "0.0352931, 0.03534894, 0.03550204, 0.03576185, 0.03605527, 0.03625513, 0.03635291", \
+                        "0.03490494, 0.03495968, 0.03510771, 0.03536474, 0.03565105, 0.03585371, 0.03595425", \
+                        "0.03493244, 0.03498651, 0.03512524, 0.03537093, 0.03565363, 0.03586475, 0.035974", \
+                        "0.03578057, 0.03582601, 0.03594438, 0.03616673, 0.03644526, 0.0366746, 0.03680314", \
+                        "0.03799763, 0.03803137, 0.03813054, 0.03832905, 0.03859565, 0.03883773, 0.03898785", \
+                        "0.04324696, 0.04326844, 0.04334466, 0.0435121, 0.04376455, 0.04401646, 0.04419143");
                 }
             }
             internal_power () {
@@ -349,24 +349,24 @@ library ("ptl_xor2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.03395832, 0.03402248, 0.03415214, 0.03437593, 0.03468212, 0.03495631, 0.03513905", \
-                        "0.03343268, 0.03349716, 0.03362729, 0.03385437, 0.03415724, 0.03443049, 0.03461083", \
-                        "0.0330863, 0.03314955, 0.03328039, 0.0335089, 0.03381155, 0.03407977, 0.03426475", \
-                        "0.0331252, 0.0331853, 0.03331468, 0.03353745, 0.03383766, 0.03411291, 0.03430111", \
-                        "0.03388513, 0.03394149, 0.03406037, 0.03426824, 0.03455297, 0.03483653, 0.03504", \
-                        "0.03594794, 0.03599906, 0.03610356, 0.03629096, 0.03655598, 0.0368409, 0.03706208", \
-                        "0.04101347, 0.04105136, 0.04113477, 0.04129401, 0.04153827, 0.04182342, 0.04206971");
+                    values("0.03398474, 0.03404961, 0.03418115, 0.03441484, 0.03471811, 0.03499185, 0.03517092", \
+                        "0.0334378, 0.03350289, 0.03363876, 0.03386812, 0.0341717, 0.03444578, 0.0346245", \
+                        "0.03308041, 0.03314494, 0.03327671, 0.03350595, 0.03381028, 0.03408564, 0.0342637", \
+                        "0.03312149, 0.03318498, 0.0333139, 0.03353754, 0.03383634, 0.03411524, 0.03429888", \
+                        "0.03388105, 0.033939, 0.03405746, 0.0342662, 0.03455233, 0.03483694, 0.03503651", \
+                        "0.03594636, 0.03599692, 0.03610193, 0.03628879, 0.03655456, 0.03684013, 0.03706082", \
+                        "0.04101094, 0.04104838, 0.04113171, 0.04129138, 0.04153514, 0.04182256, 0.04206933");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.01672881, 0.01679869, 0.01695408, 0.01719857, 0.01743816, 0.01760151, 0.01768847", \
-                        "0.01667944, 0.01675145, 0.01690908, 0.01715373, 0.01739291, 0.01755882, 0.0176482", \
-                        "0.01721595, 0.01728859, 0.01744114, 0.01767409, 0.01791803, 0.01809481, 0.01819416", \
-                        "0.0191283, 0.01917731, 0.01929061, 0.0195012, 0.01976321, 0.01998254, 0.02011947", \
-                        "0.02345031, 0.02346395, 0.02352146, 0.02366136, 0.0238946, 0.02415131, 0.02434337", \
-                        "0.03185623, 0.0318605, 0.03190212, 0.03200016, 0.03217094, 0.03240929, 0.03264238", \
-                        "0.04878715, 0.04878668, 0.04881548, 0.04889449, 0.04901954, 0.04919439, 0.04942085");
+                    values("0.01672421, 0.01679323, 0.01694327, 0.01718563, 0.01743088, 0.017601, 0.01768806", \
+                        "0.0166741, 0.01674479, 0.01690528, 0.01714014, 0.01738595, 0.01755848, 0.01764797", \
+                        "0.01721387, 0.01728398, 0.01743577, 0.01766636, 0.01791089, 0.01809424, 0.01819379", \
+                        "0.0191227, 0.01917359, 0.01928524, 0.01949699, 0.01975914, 0.01998203, 0.02011908", \
+                        "0.02344679, 0.02345965, 0.02351859, 0.02365759, 0.02389083, 0.024151, 0.0243429", \
+                        "0.0318548, 0.03186118, 0.03190079, 0.0319986, 0.03216898, 0.03240855, 0.032642", \
+                        "0.04878692, 0.04878459, 0.04881477, 0.04889484, 0.04902, 0.04919429, 0.04942033");
                 }
             }
             internal_power () {
@@ -375,24 +375,24 @@ library ("ptl_xor2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.03564859, 0.03569402, 0.03579081, 0.0359731, 0.03625548, 0.03654684, 0.03675616", \
-                        "0.03538844, 0.03543466, 0.03553171, 0.03571879, 0.0359967, 0.03628756, 0.03649633", \
-                        "0.03487528, 0.03492203, 0.03502184, 0.03520791, 0.0354851, 0.03577439, 0.03598349", \
-                        "0.03473894, 0.03478386, 0.03487947, 0.03505707, 0.03532296, 0.03561075, 0.03582692", \
-                        "0.03562062, 0.03565564, 0.03573381, 0.03588441, 0.0361213, 0.03640612, 0.03664772", \
-                        "0.03862345, 0.03863963, 0.03868528, 0.03878999, 0.03897531, 0.03923465, 0.03950205", \
-                        "0.04672415, 0.04671526, 0.04671895, 0.04676516, 0.04688549, 0.04708472, 0.0473403");
+                    values("0.03564655, 0.03568854, 0.03579211, 0.03597751, 0.03625607, 0.0365473, 0.0367559", \
+                        "0.03538665, 0.03542847, 0.03553196, 0.03571786, 0.03599652, 0.0362877, 0.03649569", \
+                        "0.03487234, 0.03491454, 0.03501868, 0.03520536, 0.03548383, 0.03577361, 0.03598247", \
+                        "0.03473535, 0.03478037, 0.03487623, 0.03505457, 0.03532188, 0.03561003, 0.03582608", \
+                        "0.0356168, 0.03565237, 0.03572736, 0.03588247, 0.0361201, 0.03640488, 0.03664467", \
+                        "0.0386184, 0.03863471, 0.03868033, 0.03878481, 0.03897415, 0.03923404, 0.03950212", \
+                        "0.04671895, 0.04671, 0.04671384, 0.04676005, 0.04688025, 0.04708355, 0.04733852");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.04048477, 0.04042852, 0.04040711, 0.04057504, 0.04074547, 0.04088118, 0.04096486", \
-                        "0.04027406, 0.04021751, 0.04019691, 0.04035905, 0.04051833, 0.04065803, 0.04074313", \
-                        "0.04006665, 0.04003706, 0.04003994, 0.04012068, 0.0402724, 0.0404124, 0.04050645", \
-                        "0.03990373, 0.03984179, 0.03980974, 0.03986374, 0.04000599, 0.04015524, 0.04026275", \
-                        "0.03995414, 0.03986457, 0.03978432, 0.03978354, 0.03988537, 0.04003762, 0.04016452", \
-                        "0.04124224, 0.04109415, 0.04091967, 0.04080719, 0.04081584, 0.04091916, 0.0410441", \
-                        "0.04521769, 0.04498939, 0.04468082, 0.04439774, 0.0442382, 0.04421856, 0.04428783");
+                    values("0.04058214, 0.04053066, 0.04050866, 0.04058583, 0.04074532, 0.0408849, 0.04096694", \
+                        "0.0403503, 0.04029776, 0.04028217, 0.04036076, 0.04051533, 0.04065599, 0.04073815", \
+                        "0.04011108, 0.04005715, 0.04003934, 0.04011305, 0.0402669, 0.04041084, 0.04049629", \
+                        "0.03989426, 0.03983482, 0.03980436, 0.03985714, 0.04000056, 0.04015567, 0.04025707", \
+                        "0.0399468, 0.03985495, 0.03977777, 0.03977815, 0.039882, 0.04003894, 0.04016444", \
+                        "0.04123699, 0.04108775, 0.0409128, 0.0408015, 0.04081231, 0.04091902, 0.0410437", \
+                        "0.04521541, 0.04498699, 0.04467858, 0.04439576, 0.04423559, 0.04421609, 0.04428729");
                 }
             }
             internal_power () {
@@ -401,24 +401,24 @@ library ("ptl_xor2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.03985657, 0.03992355, 0.04005477, 0.04028868, 0.04064112, 0.04094793, 0.04113466", \
-                        "0.03960866, 0.03967642, 0.03980961, 0.04005426, 0.04039062, 0.04069643, 0.04088299", \
-                        "0.0393282, 0.03939284, 0.03953028, 0.03977811, 0.04011138, 0.04041238, 0.04060168", \
-                        "0.03903039, 0.03909751, 0.0392392, 0.03948758, 0.0398213, 0.04012268, 0.04031046", \
-                        "0.03899792, 0.03906475, 0.0392055, 0.03944937, 0.03977504, 0.040077, 0.04027078", \
-                        "0.03996909, 0.04003102, 0.04015839, 0.04038478, 0.04069518, 0.04100003, 0.04121077", \
-                        "0.04332417, 0.04337407, 0.04348044, 0.04367678, 0.04396561, 0.04427552, 0.04451165");
+                    values("0.03986224, 0.03993148, 0.04007179, 0.04032621, 0.04066091, 0.04096582, 0.04115111", \
+                        "0.0396036, 0.0396729, 0.03981383, 0.0400634, 0.0403982, 0.04070326, 0.04088779", \
+                        "0.03931627, 0.03938507, 0.03952641, 0.03977547, 0.04011043, 0.04041515, 0.04060057", \
+                        "0.0390274, 0.03909624, 0.03923763, 0.03948647, 0.03981974, 0.04012327, 0.04031041", \
+                        "0.03899527, 0.03906273, 0.03920242, 0.03944626, 0.03977312, 0.04007571, 0.0402684", \
+                        "0.03996526, 0.04002694, 0.04015275, 0.04038224, 0.04069382, 0.04099916, 0.04121015", \
+                        "0.04332147, 0.04336744, 0.043474, 0.04367034, 0.04395876, 0.04427392, 0.04450989");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001157345, 0.002678894, 0.006200806, 0.01435294, 0.0332226, 0.0769");
-                    values("0.03790255, 0.03799098, 0.03817569, 0.03850062, 0.03879875, 0.03897609, 0.03906024", \
-                        "0.03766463, 0.03774992, 0.03793443, 0.03825975, 0.03855121, 0.03872875, 0.03881301", \
-                        "0.03719785, 0.03729378, 0.03748407, 0.03777884, 0.03806963, 0.03824968, 0.0383355", \
-                        "0.03721995, 0.03730108, 0.03747642, 0.03776264, 0.03805458, 0.03824242, 0.03833423", \
-                        "0.03836, 0.0384301, 0.03858206, 0.03884268, 0.03913801, 0.03935153, 0.03946264", \
-                        "0.04177748, 0.04182251, 0.04193521, 0.04215026, 0.04243589, 0.0426863, 0.04283768", \
-                        "0.05027279, 0.05028598, 0.05034412, 0.05048999, 0.05073085, 0.05100224, 0.05120794");
+                    values("0.03792567, 0.03801906, 0.0382017, 0.03850037, 0.03879157, 0.03897533, 0.03905976", \
+                        "0.03768097, 0.03776983, 0.03795359, 0.03825363, 0.03854394, 0.03872813, 0.03881258", \
+                        "0.03720614, 0.03729338, 0.03747718, 0.03777287, 0.03806242, 0.0382497, 0.03833529", \
+                        "0.03721403, 0.03729488, 0.03746643, 0.03775488, 0.03804751, 0.03824203, 0.038334", \
+                        "0.03835655, 0.03842081, 0.03857767, 0.03883637, 0.03913139, 0.03935106, 0.03946222", \
+                        "0.04177406, 0.04181933, 0.04193081, 0.04214708, 0.04243356, 0.04268593, 0.04283742", \
+                        "0.05027078, 0.05028222, 0.05034172, 0.05048743, 0.050728, 0.05099933, 0.05120445");
                 }
             }
         }

@@ -90,18 +90,18 @@ library ("sg1_nand2_1__tt") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.002957475;
-            rise_capacitance : 0.002973333;
-            fall_capacitance : 0.002941617;
+            capacitance : 0.002957528;
+            rise_capacitance : 0.002973472;
+            fall_capacitance : 0.002941583;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : input;
-            capacitance : 0.003019306;
-            rise_capacitance : 0.003019106;
-            fall_capacitance : 0.003019506;
+            capacitance : 0.003019406;
+            rise_capacitance : 0.003019239;
+            fall_capacitance : 0.003019572;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -216,24 +216,24 @@ library ("sg1_nand2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.01210902, 0.01214063, 0.01220077, 0.01231254, 0.01239212, 0.01246932, 0.0125452", \
-                        "0.01186406, 0.01191282, 0.0120236, 0.01218482, 0.01232186, 0.01242906, 0.01251199", \
-                        "0.0116636, 0.01171324, 0.0118226, 0.01200737, 0.01221143, 0.01237051, 0.01247852", \
-                        "0.01165834, 0.01167474, 0.0117255, 0.01184923, 0.01206202, 0.01227959, 0.01243267", \
-                        "0.01201519, 0.01199327, 0.01195718, 0.01193217, 0.01199615, 0.01217453, 0.01236449", \
-                        "0.01323516, 0.01315679, 0.0129954, 0.01273134, 0.0124408, 0.01229748, 0.01235657", \
-                        "0.01659623, 0.01642677, 0.01606276, 0.01540899, 0.01447608, 0.01350303, 0.01286415");
+                    values("0.01212058, 0.0121582, 0.01221643, 0.01230668, 0.01240181, 0.01247862, 0.0125436", \
+                        "0.0118893, 0.0119383, 0.01203576, 0.01217827, 0.01232042, 0.01242982, 0.01250741", \
+                        "0.01168087, 0.01172088, 0.01181349, 0.01198921, 0.01219947, 0.01236506, 0.01247504", \
+                        "0.01165407, 0.01165943, 0.0116907, 0.01180927, 0.01203504, 0.01226597, 0.01242636", \
+                        "0.01199208, 0.01196054, 0.01190608, 0.01186257, 0.01194816, 0.01214888, 0.01235431", \
+                        "0.0131893, 0.01310591, 0.01292537, 0.01263734, 0.01236722, 0.01225052, 0.0123312", \
+                        "0.01650434, 0.01633471, 0.01597305, 0.01529659, 0.0143854, 0.0134362, 0.01282143");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.0004011599, 0.0004387241, 0.0004863572, 0.000525007, 0.0005463911, 0.0005565953, 0.0005602314", \
-                        "0.0002400839, 0.0003035393, 0.0003937617, 0.0004752119, 0.0005238102, 0.0005468304, 0.0005562319", \
-                        "2.750438e-05, 0.0001035289, 0.0002326699, 0.0003759068, 0.0004757458, 0.0005266011, 0.0005482138", \
-                        "-0.0001278344, -7.183485e-05, 4.517052e-05, 0.0002231654, 0.0003880006, 0.0004865757, 0.0005317901", \
-                        "-2.692959e-05, -1.938426e-05, 1.589392e-05, 0.0001213956, 0.000290153, 0.0004322395, 0.0005084679", \
-                        "0.0008484419, 0.0007637185, 0.0006216411, 0.000473386, 0.0004223507, 0.0004721423, 0.0005261694", \
-                        "0.003896363, 0.003653836, 0.003173551, 0.002443527, 0.001679314, 0.001148571, 0.0008672153");
+                    values("0.0004009361, 0.000437136, 0.0004854112, 0.0005243618, 0.0005458808, 0.0005560755, 0.0005596679", \
+                        "0.0002404365, 0.0003035111, 0.0003929174, 0.0004746918, 0.0005234304, 0.0005464933, 0.0005558835", \
+                        "2.714784e-05, 0.0001034569, 0.0002319576, 0.0003751986, 0.0004751454, 0.0005260489, 0.0005476503", \
+                        "-0.0001278968, -7.191604e-05, 4.506162e-05, 0.0002228415, 0.0003874793, 0.000486065, 0.0005312698", \
+                        "-2.667329e-05, -1.980089e-05, 1.56827e-05, 0.0001214813, 0.0002899793, 0.0004317744, 0.0005079216", \
+                        "0.0008482691, 0.0007635736, 0.0006216239, 0.0004733384, 0.0004222637, 0.0004718868, 0.0005256437", \
+                        "0.003896311, 0.003653665, 0.003173373, 0.002443314, 0.001679196, 0.001148477, 0.0008668532");
                 }
             }
             internal_power () {
@@ -241,24 +241,24 @@ library ("sg1_nand2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.008773341, 0.008934968, 0.009175801, 0.009406077, 0.009526475, 0.009589468, 0.009625902", \
-                        "0.008426757, 0.008574411, 0.008849287, 0.009193807, 0.00944026, 0.00957248, 0.009635891", \
-                        "0.008188469, 0.008275809, 0.008479032, 0.008839885, 0.009225563, 0.009478364, 0.009598871", \
-                        "0.008176162, 0.008199379, 0.008278272, 0.00849441, 0.008889014, 0.009279905, 0.009509771", \
-                        "0.008555902, 0.008522876, 0.008475987, 0.008465164, 0.008621531, 0.008988197, 0.009340238", \
-                        "0.009826841, 0.009715428, 0.009511272, 0.009215991, 0.008937614, 0.008899902, 0.009150528", \
-                        "0.0133267, 0.01306517, 0.01257852, 0.01183723, 0.01088175, 0.009947602, 0.009439684");
+                    values("0.008786111, 0.008944628, 0.009184116, 0.009404703, 0.009537799, 0.00959944, 0.009627958", \
+                        "0.008431401, 0.008578814, 0.008853594, 0.009191515, 0.009444355, 0.009575836, 0.00963496", \
+                        "0.008187435, 0.008274602, 0.008477599, 0.008837829, 0.009226384, 0.00947867, 0.009600796", \
+                        "0.008175888, 0.008199918, 0.008276849, 0.008492902, 0.008887365, 0.009276989, 0.009510713", \
+                        "0.008556368, 0.008523353, 0.008475834, 0.008464971, 0.00862001, 0.008987115, 0.009341475", \
+                        "0.009826456, 0.009715473, 0.00951127, 0.009216159, 0.008937403, 0.008898586, 0.009150973", \
+                        "0.01332668, 0.01306514, 0.0125784, 0.01183706, 0.01088166, 0.009946981, 0.009439565");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.0013165, 0.003466344, 0.009126883, 0.02403108, 0.06327384, 0.1666");
-                    values("0.0003668159, 0.0004240685, 0.0004981112, 0.000556453, 0.0005884913, 0.0006031757, 0.0006085416", \
-                        "0.0001658375, 0.0002498201, 0.0003737781, 0.0004889045, 0.0005578788, 0.0005901564, 0.0006032821", \
-                        "-6.360442e-05, 2.508672e-05, 0.0001829071, 0.0003656252, 0.0004970524, 0.0005643201, 0.0005930122", \
-                        "-0.0001783082, -0.0001268339, -5.512079e-06, 0.0001964894, 0.0003948352, 0.0005168409, 0.0005734331", \
-                        "9.698781e-05, 7.340214e-05, 6.361192e-05, 0.0001340388, 0.0003016586, 0.0004596463, 0.0005479167", \
-                        "0.001345204, 0.001206754, 0.0009659069, 0.0006867817, 0.0005283473, 0.0005317295, 0.000575367", \
-                        "0.004965829, 0.004666485, 0.004068041, 0.003136142, 0.002121539, 0.001381685, 0.0009873956");
+                    values("0.0003620664, 0.0004225706, 0.0004966092, 0.0005558565, 0.0005879668, 0.0006026237, 0.0006079603", \
+                        "0.0001658662, 0.0002495419, 0.0003729538, 0.0004883809, 0.0005574974, 0.0005898194, 0.0006029375", \
+                        "-6.365348e-05, 2.480841e-05, 0.0001823836, 0.0003649224, 0.0004964593, 0.0005637698, 0.0005924524", \
+                        "-0.0001783963, -0.0001268618, -5.544695e-06, 0.0001962941, 0.0003943263, 0.0005163318, 0.0005729145", \
+                        "9.710083e-05, 7.317938e-05, 6.358598e-05, 0.000134019, 0.0003015706, 0.0004591912, 0.0005473877", \
+                        "0.001345041, 0.001206682, 0.000965708, 0.0006867359, 0.0005283377, 0.0005315329, 0.0005748303", \
+                        "0.004965684, 0.004666311, 0.004067895, 0.003135884, 0.002121462, 0.001381595, 0.0009871076");
                 }
             }
         }

@@ -106,27 +106,27 @@ library ("tgmux2_1__tt") {
         }
         pin ("A0") {
             direction : input;
-            capacitance : 0.001668197;
-            rise_capacitance : 0.001668167;
-            fall_capacitance : 0.001668228;
+            capacitance : 0.001668225;
+            rise_capacitance : 0.00166825;
+            fall_capacitance : 0.0016682;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("A1") {
             direction : input;
-            capacitance : 0.001671067;
-            rise_capacitance : 0.001671017;
-            fall_capacitance : 0.001671117;
+            capacitance : 0.001671072;
+            rise_capacitance : 0.0016711;
+            fall_capacitance : 0.001671044;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("S") {
             direction : input;
-            capacitance : 0.003258;
-            rise_capacitance : 0.003257967;
-            fall_capacitance : 0.003258033;
+            capacitance : 0.003258042;
+            rise_capacitance : 0.003258083;
+            fall_capacitance : 0.003258;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -169,22 +169,22 @@ library ("tgmux2_1__tt") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.113132, 0.121661, 0.139039, 0.170118, 0.223629, 0.327553, 0.567985", \
-                        "0.118575, 0.127105, 0.144488, 0.175571, 0.229086, 0.333012, 0.573444", \
-                        "0.131843, 0.140365, 0.157736, 0.188827, 0.242358, 0.346294, 0.586732", \
-                        "0.163514, 0.172001, 0.189329, 0.220444, 0.274031, 0.378006, 0.61847", \
-                        "0.233306, 0.24215, 0.260067, 0.291981, 0.346196, 0.450487, 0.691067", \
-                        "0.351826, 0.362193, 0.383438, 0.421099, 0.480956, 0.588798, 0.830227", \
+                    values("0.113134, 0.121665, 0.139044, 0.170123, 0.223645, 0.327598, 0.568109", \
+                        "0.118576, 0.127107, 0.144489, 0.175573, 0.229096, 0.333049, 0.573559", \
+                        "0.131843, 0.140365, 0.157736, 0.188828, 0.242361, 0.346318, 0.58683", \
+                        "0.163514, 0.172001, 0.189329, 0.220444, 0.274031, 0.378015, 0.618537", \
+                        "0.233306, 0.24215, 0.260067, 0.291981, 0.346196, 0.450488, 0.691094", \
+                        "0.351826, 0.362193, 0.383438, 0.421099, 0.480956, 0.588798, 0.830231", \
                         "0.54191, 0.554248, 0.579573, 0.627025, 0.700525, 0.818689, 1.06511");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.0268844, 0.0329239, 0.0450272, 0.0663425, 0.109074, 0.216133, 0.514885", \
-                        "0.0268905, 0.0329225, 0.0450306, 0.0663382, 0.109068, 0.21613, 0.514884", \
-                        "0.0268895, 0.0329259, 0.045043, 0.0663483, 0.109068, 0.216127, 0.514883", \
-                        "0.0269184, 0.032974, 0.0451191, 0.0664135, 0.109088, 0.216125, 0.514881", \
-                        "0.0292226, 0.0352565, 0.0472527, 0.0680473, 0.10994, 0.216443, 0.514942", \
+                    values("0.0268844, 0.0329239, 0.045027, 0.0663406, 0.109066, 0.21612, 0.514877", \
+                        "0.0268905, 0.0329225, 0.0450306, 0.0663376, 0.109064, 0.21612, 0.514877", \
+                        "0.0268895, 0.0329259, 0.045043, 0.0663482, 0.109067, 0.21612, 0.514877", \
+                        "0.0269184, 0.032974, 0.0451191, 0.0664135, 0.109087, 0.216123, 0.514877", \
+                        "0.0292226, 0.0352565, 0.0472527, 0.0680473, 0.10994, 0.216443, 0.51494", \
                         "0.0372439, 0.0442771, 0.0582167, 0.080185, 0.119353, 0.221307, 0.516001", \
                         "0.0500458, 0.0579572, 0.0751403, 0.103915, 0.143149, 0.237294, 0.522812");
                 }
@@ -220,23 +220,23 @@ library ("tgmux2_1__tt") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.113183, 0.121707, 0.139075, 0.170133, 0.223623, 0.327529, 0.567951", \
-                        "0.118626, 0.127152, 0.144524, 0.175588, 0.22908, 0.332988, 0.573411", \
-                        "0.131893, 0.140411, 0.157772, 0.188843, 0.242352, 0.34627, 0.586699", \
-                        "0.163565, 0.172049, 0.189367, 0.220462, 0.274028, 0.377985, 0.61844", \
-                        "0.233356, 0.2422, 0.260113, 0.292011, 0.346206, 0.450479, 0.69105", \
-                        "0.351858, 0.362228, 0.383477, 0.421135, 0.480978, 0.588805, 0.830225", \
+                    values("0.113185, 0.121712, 0.139079, 0.170139, 0.223639, 0.327574, 0.568075", \
+                        "0.118627, 0.127154, 0.144525, 0.175589, 0.229091, 0.333025, 0.573526", \
+                        "0.131893, 0.140411, 0.157772, 0.188844, 0.242355, 0.346294, 0.586797", \
+                        "0.163565, 0.172049, 0.189367, 0.220462, 0.274028, 0.377993, 0.618506", \
+                        "0.233356, 0.2422, 0.260113, 0.292011, 0.346206, 0.45048, 0.691077", \
+                        "0.351858, 0.362228, 0.383477, 0.421135, 0.480978, 0.588805, 0.830228", \
                         "0.541908, 0.554251, 0.579582, 0.627043, 0.70054, 0.818694, 1.06511");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.0268561, 0.0328917, 0.0449849, 0.0662924, 0.109028, 0.2161, 0.514871", \
-                        "0.0268612, 0.032889, 0.0449888, 0.0662876, 0.109023, 0.216097, 0.51487", \
-                        "0.0268598, 0.0328944, 0.0450011, 0.0662977, 0.109023, 0.216094, 0.51487", \
-                        "0.0268912, 0.0329423, 0.0450786, 0.0663636, 0.109043, 0.216092, 0.514867", \
-                        "0.0292072, 0.0352382, 0.047225, 0.0680054, 0.109898, 0.216411, 0.514929", \
-                        "0.0372282, 0.0442647, 0.0582046, 0.0801603, 0.11932, 0.221279, 0.515988", \
+                    values("0.0268561, 0.0328917, 0.0449846, 0.0662904, 0.109021, 0.216087, 0.514863", \
+                        "0.0268612, 0.0328889, 0.0449888, 0.066287, 0.109018, 0.216086, 0.514863", \
+                        "0.0268598, 0.0328944, 0.0450011, 0.0662976, 0.109022, 0.216087, 0.514863", \
+                        "0.0268912, 0.0329423, 0.0450786, 0.0663636, 0.109042, 0.21609, 0.514863", \
+                        "0.0292072, 0.0352382, 0.047225, 0.0680054, 0.109898, 0.216411, 0.514927", \
+                        "0.0372282, 0.0442647, 0.0582046, 0.0801603, 0.11932, 0.221279, 0.515987", \
                         "0.0500252, 0.0579417, 0.0751315, 0.103906, 0.143129, 0.237268, 0.522796");
                 }
             }
@@ -271,22 +271,22 @@ library ("tgmux2_1__tt") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.117635, 0.126427, 0.144135, 0.175391, 0.228988, 0.333037, 0.573568", \
-                        "0.123074, 0.131868, 0.149582, 0.180841, 0.234442, 0.338492, 0.579024", \
-                        "0.136319, 0.145106, 0.162809, 0.194077, 0.247694, 0.351755, 0.592292", \
-                        "0.167911, 0.176668, 0.194332, 0.225627, 0.279304, 0.383407, 0.623971", \
-                        "0.237392, 0.246516, 0.264789, 0.296888, 0.351185, 0.455602, 0.696282", \
-                        "0.356015, 0.366686, 0.388451, 0.426435, 0.4863, 0.594165, 0.835659", \
+                    values("0.117637, 0.12643, 0.14414, 0.175396, 0.229004, 0.333082, 0.573691", \
+                        "0.123074, 0.13187, 0.149582, 0.180843, 0.234452, 0.338529, 0.579139", \
+                        "0.136319, 0.145106, 0.162809, 0.194077, 0.247697, 0.351779, 0.59239", \
+                        "0.167911, 0.176668, 0.194332, 0.225628, 0.279304, 0.383416, 0.624037", \
+                        "0.237392, 0.246516, 0.264789, 0.296888, 0.351185, 0.455603, 0.696309", \
+                        "0.356015, 0.366686, 0.388451, 0.426435, 0.4863, 0.594165, 0.835662", \
                         "0.547079, 0.55958, 0.585347, 0.633515, 0.707206, 0.825409, 1.07192");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.0280695, 0.0340503, 0.0458714, 0.0667508, 0.109345, 0.216447, 0.515127", \
-                        "0.0280745, 0.0340467, 0.0458694, 0.0667498, 0.109342, 0.216444, 0.515126", \
-                        "0.0280766, 0.0340546, 0.0458831, 0.0667602, 0.109342, 0.216441, 0.515125", \
-                        "0.0281134, 0.0341136, 0.0459774, 0.06684, 0.10937, 0.216443, 0.515123", \
-                        "0.030408, 0.03643, 0.0481576, 0.0684868, 0.110217, 0.21676, 0.515185", \
+                    values("0.0280695, 0.0340503, 0.0458712, 0.0667489, 0.109338, 0.216435, 0.515119", \
+                        "0.0280745, 0.0340466, 0.0458694, 0.0667492, 0.109338, 0.216434, 0.515118", \
+                        "0.0280766, 0.0340546, 0.0458831, 0.0667601, 0.10934, 0.216434, 0.515119", \
+                        "0.0281134, 0.0341136, 0.0459774, 0.06684, 0.10937, 0.21644, 0.515119", \
+                        "0.030408, 0.03643, 0.0481576, 0.0684868, 0.110217, 0.21676, 0.515183", \
                         "0.0383393, 0.0455649, 0.0594894, 0.0808286, 0.119541, 0.221506, 0.516212", \
                         "0.0509133, 0.0590245, 0.0766099, 0.105281, 0.143683, 0.237625, 0.52309");
                 }
@@ -322,23 +322,23 @@ library ("tgmux2_1__tt") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.117691, 0.126479, 0.144178, 0.175413, 0.22899, 0.33302, 0.57354", \
-                        "0.12313, 0.13192, 0.149624, 0.180865, 0.234444, 0.338476, 0.578997", \
-                        "0.136374, 0.145157, 0.162851, 0.1941, 0.247696, 0.351738, 0.592265", \
-                        "0.167966, 0.176719, 0.194374, 0.22565, 0.279306, 0.38339, 0.623943", \
-                        "0.237447, 0.24657, 0.264837, 0.29692, 0.351198, 0.455596, 0.696265", \
-                        "0.356057, 0.36673, 0.388496, 0.426474, 0.486325, 0.594174, 0.835657", \
+                    values("0.117692, 0.126482, 0.144182, 0.175419, 0.229006, 0.333064, 0.573664", \
+                        "0.12313, 0.131922, 0.149625, 0.180867, 0.234454, 0.338513, 0.579112", \
+                        "0.136374, 0.145157, 0.162851, 0.1941, 0.247699, 0.351762, 0.592362", \
+                        "0.167966, 0.176719, 0.194374, 0.22565, 0.279307, 0.383399, 0.62401", \
+                        "0.237447, 0.24657, 0.264837, 0.29692, 0.351198, 0.455597, 0.696293", \
+                        "0.356057, 0.36673, 0.388496, 0.426474, 0.486325, 0.594174, 0.83566", \
                         "0.547102, 0.559606, 0.585376, 0.633548, 0.707233, 0.825425, 1.07192");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.0280507, 0.0340288, 0.0458397, 0.0667094, 0.109306, 0.216416, 0.515113", \
-                        "0.028057, 0.0340237, 0.0458368, 0.0667081, 0.109304, 0.216414, 0.515112", \
-                        "0.0280587, 0.0340339, 0.0458514, 0.0667184, 0.109303, 0.21641, 0.515111", \
-                        "0.0280974, 0.0340921, 0.045946, 0.0667992, 0.109331, 0.216412, 0.51511", \
-                        "0.0304, 0.0364176, 0.0481343, 0.0684509, 0.11018, 0.21673, 0.515172", \
-                        "0.0383359, 0.0455616, 0.0594826, 0.0808083, 0.119512, 0.221479, 0.516199", \
+                    values("0.0280506, 0.0340288, 0.0458395, 0.0667075, 0.109299, 0.216404, 0.515105", \
+                        "0.028057, 0.0340237, 0.0458368, 0.0667075, 0.109299, 0.216403, 0.515105", \
+                        "0.0280587, 0.0340339, 0.0458514, 0.0667183, 0.109301, 0.216403, 0.515105", \
+                        "0.0280974, 0.0340921, 0.045946, 0.0667992, 0.109331, 0.21641, 0.515105", \
+                        "0.0304, 0.0364176, 0.0481343, 0.0684509, 0.11018, 0.21673, 0.51517", \
+                        "0.0383359, 0.0455616, 0.0594826, 0.0808083, 0.119512, 0.221479, 0.516198", \
                         "0.0509071, 0.0590206, 0.0766087, 0.105275, 0.143665, 0.237601, 0.523074");
                 }
             }
@@ -373,22 +373,22 @@ library ("tgmux2_1__tt") {
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.104815, 0.112561, 0.12839, 0.157328, 0.209288, 0.312474, 0.552724", \
-                        "0.109343, 0.117077, 0.132894, 0.161823, 0.213776, 0.316958, 0.557208", \
-                        "0.121879, 0.129581, 0.145346, 0.174244, 0.226185, 0.329364, 0.569617", \
-                        "0.153094, 0.160735, 0.176407, 0.205261, 0.257212, 0.360406, 0.600679", \
-                        "0.218332, 0.226405, 0.242725, 0.272032, 0.324275, 0.427626, 0.667966", \
-                        "0.323448, 0.332816, 0.352244, 0.388297, 0.448266, 0.556714, 0.798332", \
+                    values("0.104815, 0.112561, 0.128391, 0.157331, 0.209301, 0.312516, 0.552845", \
+                        "0.109343, 0.117078, 0.132894, 0.161824, 0.213784, 0.316993, 0.55732", \
+                        "0.121879, 0.129581, 0.145347, 0.174244, 0.226188, 0.329387, 0.569711", \
+                        "0.153094, 0.160735, 0.176407, 0.205261, 0.257213, 0.360414, 0.600743", \
+                        "0.218332, 0.226405, 0.242725, 0.272032, 0.324275, 0.427627, 0.667992", \
+                        "0.323448, 0.332816, 0.352244, 0.388297, 0.448266, 0.556714, 0.798335", \
                         "0.494439, 0.505071, 0.527382, 0.570745, 0.646397, 0.769669, 1.01766");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.0235281, 0.0292474, 0.0409157, 0.062611, 0.106844, 0.215209, 0.514688", \
-                        "0.0235093, 0.0292222, 0.0408861, 0.0625766, 0.10682, 0.215197, 0.514685", \
-                        "0.0234734, 0.0291811, 0.0408288, 0.0625126, 0.10677, 0.215173, 0.51468", \
-                        "0.0234244, 0.0291243, 0.0407739, 0.0624512, 0.10671, 0.215139, 0.514671", \
-                        "0.0258578, 0.0315468, 0.0427506, 0.0635328, 0.107164, 0.215309, 0.514704", \
+                    values("0.0235282, 0.0292474, 0.0409157, 0.0626101, 0.106838, 0.215198, 0.514681", \
+                        "0.0235093, 0.0292222, 0.0408861, 0.0625763, 0.106817, 0.215188, 0.514679", \
+                        "0.0234734, 0.0291811, 0.0408288, 0.0625126, 0.106769, 0.215168, 0.514675", \
+                        "0.0234244, 0.0291243, 0.0407739, 0.0624512, 0.10671, 0.215137, 0.514667", \
+                        "0.0258578, 0.0315468, 0.0427506, 0.0635328, 0.107164, 0.215308, 0.514702", \
                         "0.0313385, 0.0382617, 0.0527372, 0.077678, 0.120082, 0.222757, 0.516524", \
                         "0.0373521, 0.0452655, 0.0627154, 0.0964328, 0.148503, 0.245115, 0.526614");
                 }
@@ -402,10 +402,10 @@ library ("tgmux2_1__tt") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.119038, 0.128763, 0.151849, 0.205476, 0.341417, 0.698507, 1.642", \
-                        "0.124332, 0.134147, 0.15711, 0.210509, 0.346453, 0.703531, 1.64702", \
-                        "0.138448, 0.148282, 0.170717, 0.223979, 0.359932, 0.716987, 1.66046", \
-                        "0.170879, 0.180635, 0.20299, 0.256245, 0.392216, 0.749238, 1.69269", \
+                    values("0.12016, 0.129915, 0.152265, 0.205483, 0.341417, 0.698507, 1.642", \
+                        "0.125181, 0.134935, 0.157286, 0.210512, 0.346453, 0.703531, 1.64702", \
+                        "0.138633, 0.148388, 0.170741, 0.22398, 0.359932, 0.716987, 1.66046", \
+                        "0.170881, 0.180636, 0.20299, 0.256245, 0.392216, 0.749238, 1.69269", \
                         "0.231463, 0.241202, 0.263571, 0.316843, 0.452817, 0.809861, 1.75334", \
                         "0.327219, 0.337052, 0.359497, 0.412748, 0.548473, 0.905577, 1.84912", \
                         "0.481146, 0.491199, 0.513944, 0.567569, 0.703631, 1.06048, 2.00394");
@@ -413,9 +413,9 @@ library ("tgmux2_1__tt") {
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.0269961, 0.0368706, 0.0624742, 0.132123, 0.322, 0.828314, 2.17013", \
-                        "0.026992, 0.0368578, 0.0624709, 0.132121, 0.322, 0.828314, 2.17013", \
-                        "0.0269816, 0.0368476, 0.0624639, 0.13212, 0.321999, 0.828314, 2.17013", \
+                    values("0.0269896, 0.0368608, 0.0624726, 0.132123, 0.322, 0.828314, 2.17013", \
+                        "0.0269874, 0.0368558, 0.0624701, 0.132121, 0.322, 0.828314, 2.17013", \
+                        "0.0269746, 0.0368498, 0.062464, 0.13212, 0.321999, 0.828314, 2.17013", \
                         "0.0269839, 0.0368551, 0.0624669, 0.132118, 0.321999, 0.828314, 2.17013", \
                         "0.0270325, 0.0369248, 0.0625749, 0.132206, 0.32201, 0.828315, 2.17013", \
                         "0.0276062, 0.0374653, 0.0629838, 0.132259, 0.321778, 0.828303, 2.17013", \
@@ -450,24 +450,24 @@ library ("tgmux2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01146827, 0.01154514, 0.01171136, 0.01199433, 0.01231246, 0.01252901, 0.01263562", \
-                        "0.01138907, 0.01146618, 0.01163249, 0.01191436, 0.01223362, 0.01245178, 0.01255694", \
-                        "0.01128614, 0.01136319, 0.01152729, 0.01180094, 0.01211495, 0.0123404, 0.01245166", \
-                        "0.01118478, 0.01125455, 0.0114006, 0.01164113, 0.0119362, 0.0121882, 0.01232906", \
-                        "0.01113064, 0.01117587, 0.01128091, 0.01147446, 0.01174198, 0.01202151, 0.01221507", \
-                        "0.01132038, 0.01133389, 0.01138455, 0.01151352, 0.01173263, 0.01200841, 0.01225489", \
-                        "0.01220478, 0.0121805, 0.0121643, 0.01220258, 0.01234037, 0.01257216, 0.01283941");
+                    values("0.01146673, 0.01154318, 0.0117108, 0.01199377, 0.01231235, 0.01253073, 0.01263601", \
+                        "0.01138786, 0.01146407, 0.01163149, 0.01191372, 0.01223355, 0.01245301, 0.0125583", \
+                        "0.01128436, 0.01136067, 0.0115258, 0.01180002, 0.01211439, 0.01234081, 0.0124515", \
+                        "0.01118331, 0.0112519, 0.01139945, 0.01164012, 0.0119355, 0.01218794, 0.01232739", \
+                        "0.01112912, 0.01117356, 0.01127993, 0.0114735, 0.01174115, 0.01202056, 0.01221586", \
+                        "0.01131905, 0.0113325, 0.0113814, 0.0115125, 0.01173181, 0.01200809, 0.0122556", \
+                        "0.01220331, 0.01217906, 0.01216122, 0.01219961, 0.01233937, 0.01257056, 0.01283906");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01452168, 0.0145465, 0.01503937, 0.01545096, 0.01559429, 0.01567549, 0.01569673", \
-                        "0.01446278, 0.01454133, 0.01504398, 0.01535331, 0.01549932, 0.01557675, 0.01560306", \
-                        "0.01467253, 0.01479459, 0.01500557, 0.01522412, 0.01537571, 0.01545318, 0.01548618", \
-                        "0.01474851, 0.01477904, 0.01488722, 0.01507422, 0.01523939, 0.01533089, 0.01537449", \
-                        "0.01475959, 0.01475403, 0.01480742, 0.01496257, 0.01514678, 0.01526851, 0.01533371", \
-                        "0.01517242, 0.0151055, 0.01505807, 0.01511837, 0.01527442, 0.0154148, 0.01549433", \
-                        "0.01638249, 0.01624384, 0.01605653, 0.01594669, 0.01599618, 0.01611342, 0.01619756");
+                    values("0.01507958, 0.01511657, 0.01524599, 0.01543854, 0.01558348, 0.01566906, 0.015698", \
+                        "0.01498471, 0.01502143, 0.0151487, 0.01534271, 0.01549049, 0.01556981, 0.01559833", \
+                        "0.01486574, 0.0149025, 0.01502598, 0.01521962, 0.01536852, 0.01544784, 0.01547726", \
+                        "0.01474925, 0.01477691, 0.01488336, 0.01507008, 0.01523386, 0.0153256, 0.01536215", \
+                        "0.01475438, 0.01474862, 0.01480299, 0.01495783, 0.01514323, 0.01526669, 0.0153225", \
+                        "0.01516805, 0.01510125, 0.01505438, 0.01511594, 0.01527169, 0.01541423, 0.01549016", \
+                        "0.01637883, 0.01624093, 0.01605416, 0.0159445, 0.01599433, 0.01611282, 0.01619694");
                 }
             }
             internal_power () {
@@ -476,24 +476,24 @@ library ("tgmux2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01042008, 0.01049705, 0.01066348, 0.01094618, 0.01126381, 0.01147946, 0.01158612", \
-                        "0.010341, 0.01041822, 0.01058467, 0.01086647, 0.01118517, 0.01140207, 0.01150728", \
-                        "0.01023805, 0.01031517, 0.01047942, 0.01075289, 0.01106657, 0.01129076, 0.01140208", \
-                        "0.01013633, 0.01020614, 0.01035221, 0.01059273, 0.01088747, 0.0111386, 0.01127952", \
-                        "0.01008161, 0.01012687, 0.01023195, 0.01042553, 0.01069292, 0.01097193, 0.01116553", \
-                        "0.01027092, 0.01028443, 0.0103351, 0.01046402, 0.01068321, 0.01095882, 0.01120533", \
-                        "0.01115499, 0.01113069, 0.01111445, 0.01115271, 0.0112905, 0.01152233, 0.01178958");
+                    values("0.01041675, 0.0104953, 0.01066293, 0.01094564, 0.0112637, 0.01148117, 0.01158649", \
+                        "0.01033995, 0.01041636, 0.01058364, 0.01086578, 0.01118508, 0.01140328, 0.01150862", \
+                        "0.01023645, 0.01031291, 0.01047809, 0.01075216, 0.01106599, 0.01129118, 0.01140191", \
+                        "0.01013511, 0.01020376, 0.01035104, 0.01059154, 0.0108868, 0.01113832, 0.01127964", \
+                        "0.01008031, 0.01012486, 0.01023114, 0.01042457, 0.01069207, 0.01097094, 0.01116631", \
+                        "0.01026976, 0.01028168, 0.01033235, 0.01046318, 0.01068239, 0.01095849, 0.01120604", \
+                        "0.01115369, 0.01112938, 0.01111163, 0.01115002, 0.01128961, 0.01152069, 0.0117892");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01551099, 0.01553448, 0.01606562, 0.01649909, 0.01664252, 0.01672379, 0.0167449", \
-                        "0.01545623, 0.01553864, 0.0160809, 0.01640141, 0.01654757, 0.01662497, 0.01665132", \
-                        "0.01570028, 0.01583121, 0.01605154, 0.01627243, 0.01642402, 0.0165014, 0.01653428", \
-                        "0.01579599, 0.01582686, 0.01593528, 0.01612226, 0.01628743, 0.01637889, 0.01642233", \
-                        "0.01580756, 0.01580207, 0.01585561, 0.0160105, 0.01619475, 0.01631636, 0.01638153", \
-                        "0.0162201, 0.01615325, 0.01610605, 0.01616629, 0.01632236, 0.01646267, 0.01654212", \
-                        "0.01743005, 0.01729132, 0.01710425, 0.01699457, 0.01704393, 0.01716104, 0.01724518");
+                    values("0.01612651, 0.01616752, 0.01629325, 0.01648554, 0.01663014, 0.01671718, 0.01674612", \
+                        "0.01603232, 0.01607149, 0.01619885, 0.01639275, 0.01653803, 0.01661801, 0.01664656", \
+                        "0.01591345, 0.01595038, 0.01607384, 0.01626727, 0.01641606, 0.01649588, 0.01652531", \
+                        "0.01579659, 0.01582445, 0.01593099, 0.01611773, 0.01628138, 0.01637345, 0.01641011", \
+                        "0.01580173, 0.01579619, 0.01585067, 0.01600546, 0.01619078, 0.01631456, 0.01637032", \
+                        "0.01621544, 0.01614866, 0.01610297, 0.01616352, 0.01631937, 0.01646207, 0.01653792", \
+                        "0.01742694, 0.01728822, 0.01710167, 0.01699201, 0.01704187, 0.0171604, 0.01724449");
                 }
             }
             internal_power () {
@@ -502,24 +502,24 @@ library ("tgmux2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.009756291, 0.009835839, 0.01000722, 0.01029982, 0.01063193, 0.01086117, 0.01097319", \
-                        "0.009677739, 0.009757545, 0.009929019, 0.01022085, 0.01055398, 0.01078337, 0.01089386", \
-                        "0.009575614, 0.009655003, 0.009824455, 0.01010775, 0.01043523, 0.01067252, 0.01079103", \
-                        "0.009472848, 0.00954392, 0.00969305, 0.009940395, 0.0102479, 0.01051304, 0.01066293", \
-                        "0.009420079, 0.009464997, 0.009570351, 0.00976744, 0.01004439, 0.01033729, 0.01054346", \
-                        "0.009610853, 0.009623786, 0.009673934, 0.009803541, 0.01002838, 0.01031508, 0.01057418", \
-                        "0.01049224, 0.01046733, 0.01045023, 0.01048827, 0.01062848, 0.01086773, 0.01114758");
+                    values("0.009753917, 0.009834585, 0.01000665, 0.01029934, 0.01063187, 0.0108611, 0.01097177", \
+                        "0.009675149, 0.00975605, 0.009928153, 0.01022008, 0.01055387, 0.01078456, 0.01089524", \
+                        "0.009572998, 0.009653126, 0.009823284, 0.0101067, 0.01043479, 0.01067292, 0.01078905", \
+                        "0.009470289, 0.009542059, 0.009692045, 0.009939208, 0.01024722, 0.01051276, 0.01066307", \
+                        "0.009417853, 0.009463523, 0.009569624, 0.009766274, 0.01004377, 0.0103363, 0.0105442", \
+                        "0.009609788, 0.009621358, 0.009671317, 0.00980271, 0.0100277, 0.01031473, 0.01057486", \
+                        "0.01049104, 0.01046477, 0.01044776, 0.01048575, 0.01062763, 0.01086613, 0.01114724");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01657161, 0.01658705, 0.01715994, 0.01762775, 0.01777943, 0.01786528, 0.01788823", \
-                        "0.01651991, 0.01660174, 0.01718886, 0.01753034, 0.01768437, 0.01776601, 0.01779436", \
-                        "0.01680339, 0.01694042, 0.01716998, 0.0173996, 0.01755826, 0.01764007, 0.01767492", \
-                        "0.01692399, 0.01695063, 0.01705677, 0.01724696, 0.01741806, 0.01751359, 0.01755905", \
-                        "0.01693573, 0.01692682, 0.016977, 0.01713295, 0.0173214, 0.01744695, 0.0175141", \
-                        "0.01734896, 0.01727879, 0.01722711, 0.0172862, 0.01744486, 0.01758884, 0.01767032", \
-                        "0.01856119, 0.01841897, 0.01822546, 0.01811059, 0.01816066, 0.018281, 0.01836772");
+                    values("0.01726045, 0.01729681, 0.0174178, 0.01761427, 0.01776583, 0.01785842, 0.01788947", \
+                        "0.01716575, 0.01719771, 0.01732352, 0.01752152, 0.01767398, 0.0177589, 0.01778959", \
+                        "0.01704432, 0.01707636, 0.01719627, 0.01739408, 0.01754987, 0.01763441, 0.0176658", \
+                        "0.01692735, 0.0169489, 0.01705234, 0.01724197, 0.01741161, 0.01750817, 0.01754673", \
+                        "0.01692967, 0.01692058, 0.01697186, 0.01712735, 0.01731743, 0.01744501, 0.01750294", \
+                        "0.01734331, 0.01727475, 0.01722363, 0.01728297, 0.01744146, 0.01758816, 0.01766634", \
+                        "0.01855783, 0.01841545, 0.01822277, 0.01810853, 0.0181585, 0.01828037, 0.01836705");
                 }
             }
             internal_power () {
@@ -528,24 +528,24 @@ library ("tgmux2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.008619697, 0.008699335, 0.008870719, 0.009163154, 0.009495127, 0.009723264, 0.009835344", \
-                        "0.008541415, 0.008621275, 0.00879264, 0.009084523, 0.009417525, 0.009647245, 0.009757835", \
-                        "0.008439218, 0.00851866, 0.008688183, 0.008971334, 0.009298823, 0.009536523, 0.009653252", \
-                        "0.008336341, 0.008407432, 0.008556561, 0.008803814, 0.009111355, 0.009377038, 0.009526976", \
-                        "0.008283352, 0.008328271, 0.008433696, 0.008630675, 0.008907839, 0.009201288, 0.009405694", \
-                        "0.008473919, 0.008486834, 0.008536945, 0.008666641, 0.008891658, 0.009179103, 0.00943824", \
-                        "0.009355173, 0.009330288, 0.009313277, 0.009351191, 0.009491428, 0.009729967, 0.01000984");
+                    values("0.008617918, 0.008698363, 0.008870129, 0.009162633, 0.009495215, 0.009724973, 0.00983571", \
+                        "0.008539473, 0.008620117, 0.008791918, 0.009083774, 0.009417382, 0.009648418, 0.009759173", \
+                        "0.008437251, 0.008517252, 0.00868696, 0.008970464, 0.009298402, 0.009536908, 0.009653081", \
+                        "0.008334451, 0.008405951, 0.008555594, 0.00880281, 0.00911084, 0.00937676, 0.009527115", \
+                        "0.008281726, 0.00832718, 0.008432213, 0.008629695, 0.008907203, 0.009200303, 0.00940644", \
+                        "0.008471832, 0.008484814, 0.008534809, 0.008665787, 0.008890768, 0.009178714, 0.009437087", \
+                        "0.009354129, 0.009328059, 0.009311085, 0.009349113, 0.009490538, 0.009728306, 0.01000944");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.0176407, 0.01765443, 0.01826997, 0.01876227, 0.01891446, 0.01900048, 0.01902348", \
-                        "0.01759348, 0.01767931, 0.01831076, 0.01866536, 0.01881956, 0.01890135, 0.01892959", \
-                        "0.017915, 0.01806186, 0.01830188, 0.01853444, 0.01869345, 0.01877522, 0.01880996", \
-                        "0.01805787, 0.01808509, 0.01819138, 0.01838179, 0.01855303, 0.01864839, 0.01869409", \
-                        "0.0180703, 0.01806164, 0.0181116, 0.01826773, 0.01845617, 0.01858175, 0.01864897", \
-                        "0.01848359, 0.0184135, 0.01836193, 0.01842107, 0.01857965, 0.01872365, 0.01880524", \
-                        "0.01969583, 0.01955361, 0.01936029, 0.01924543, 0.01929543, 0.01941583, 0.0195025");
+                    values("0.01839788, 0.01843028, 0.01855127, 0.01875206, 0.01890384, 0.01899361, 0.01902451", \
+                        "0.01829987, 0.01833444, 0.01845762, 0.01865583, 0.01880828, 0.01889424, 0.01892478", \
+                        "0.01817856, 0.01821046, 0.01833047, 0.01852836, 0.01868433, 0.01876953, 0.01880097", \
+                        "0.01806163, 0.01808471, 0.01818659, 0.01837627, 0.01854585, 0.01864312, 0.01868158", \
+                        "0.01806379, 0.01805481, 0.01810614, 0.01826166, 0.01845185, 0.01857981, 0.01863776", \
+                        "0.01847899, 0.01840924, 0.01835806, 0.01841759, 0.01857586, 0.01872295, 0.01880119", \
+                        "0.01969208, 0.01954988, 0.01935724, 0.01924297, 0.01929307, 0.01941518, 0.01950177");
                 }
             }
             internal_power () {
@@ -554,24 +554,24 @@ library ("tgmux2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.007709308, 0.007805072, 0.008014942, 0.00835206, 0.008653533, 0.008813381, 0.008879657", \
-                        "0.007538113, 0.007634549, 0.007842562, 0.008172511, 0.008478288, 0.008642564, 0.008707384", \
-                        "0.007297929, 0.007387858, 0.007571429, 0.007864275, 0.008177933, 0.008375569, 0.008460919", \
-                        "0.00704598, 0.007110067, 0.007249066, 0.007492631, 0.007809275, 0.008068514, 0.008198501", \
-                        "0.006998681, 0.007036295, 0.007129058, 0.007315275, 0.007600107, 0.007896777, 0.008093309", \
-                        "0.007539465, 0.007549255, 0.007592264, 0.007712071, 0.007938802, 0.008234367, 0.008484445", \
-                        "0.00961719, 0.009593529, 0.00957782, 0.009614551, 0.009756283, 0.01000612, 0.01028179");
+                    values("0.007706806, 0.007800758, 0.008012858, 0.008351092, 0.008653242, 0.008813821, 0.008881295", \
+                        "0.007536076, 0.007632994, 0.007840462, 0.008171553, 0.008477988, 0.008642563, 0.008710075", \
+                        "0.007295297, 0.007385717, 0.007570503, 0.007863246, 0.008177428, 0.008376539, 0.008460249", \
+                        "0.007043622, 0.007108306, 0.007248052, 0.007491616, 0.007808592, 0.008067633, 0.008199956", \
+                        "0.006997791, 0.007034967, 0.007128077, 0.007314373, 0.007598981, 0.007896953, 0.008090477", \
+                        "0.007537538, 0.007547315, 0.007590279, 0.00771093, 0.007937721, 0.008232717, 0.008483193", \
+                        "0.009616236, 0.009591544, 0.009575799, 0.009612468, 0.009755338, 0.01000448, 0.01028141");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01692327, 0.01698266, 0.01747934, 0.01788813, 0.01800909, 0.01808787, 0.01809345", \
-                        "0.01665313, 0.01676523, 0.01725892, 0.01757016, 0.01769982, 0.01776943, 0.01778562", \
-                        "0.01664669, 0.01678884, 0.01701845, 0.01724471, 0.017386, 0.01745229, 0.01747947", \
-                        "0.01662042, 0.01667869, 0.01681511, 0.01701235, 0.01717146, 0.01725332, 0.01729042", \
-                        "0.01671007, 0.01673181, 0.01682367, 0.01699877, 0.01717783, 0.0172881, 0.01734453", \
-                        "0.01742222, 0.01740554, 0.01743134, 0.01755219, 0.01772234, 0.01785084, 0.01791822", \
-                        "0.01950508, 0.01945373, 0.01941678, 0.01946375, 0.0195967, 0.01972483, 0.01979933");
+                    values("0.01743087, 0.01750346, 0.01766477, 0.01786809, 0.01800044, 0.01808167, 0.01810463", \
+                        "0.01711962, 0.01718654, 0.01735155, 0.01755741, 0.0176912, 0.01776284, 0.01778541", \
+                        "0.01681432, 0.0168792, 0.01703338, 0.01723802, 0.01737738, 0.01744909, 0.01747271", \
+                        "0.01662207, 0.0166768, 0.01681003, 0.01700793, 0.01716493, 0.01724843, 0.01727964", \
+                        "0.01670502, 0.01672789, 0.01681963, 0.01699512, 0.01717415, 0.01728631, 0.01733447", \
+                        "0.01741864, 0.01740116, 0.0174279, 0.01754888, 0.0177191, 0.01785013, 0.01791453", \
+                        "0.01950085, 0.01945062, 0.01941369, 0.01946121, 0.01959424, 0.01972408, 0.01979864");
                 }
             }
             internal_power () {
@@ -580,24 +580,24 @@ library ("tgmux2_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01805865, 0.01812712, 0.01828564, 0.01854215, 0.01879743, 0.01905993, 0.01919549", \
-                        "0.01794034, 0.01801347, 0.01810948, 0.01833977, 0.01860415, 0.01885354, 0.01899764", \
-                        "0.01784108, 0.01788562, 0.01799808, 0.01822614, 0.01850207, 0.01873853, 0.0188864", \
-                        "0.01782478, 0.01789393, 0.01803813, 0.01827691, 0.01855864, 0.01878908, 0.01893423", \
-                        "0.01803086, 0.01809732, 0.01823722, 0.01846884, 0.01874813, 0.01898288, 0.0191322", \
-                        "0.01855437, 0.01861036, 0.01873352, 0.01894688, 0.01922439, 0.01947419, 0.01963791", \
-                        "0.01992864, 0.01996787, 0.02006401, 0.02025373, 0.02052646, 0.02079708, 0.02098338");
+                    values("0.01809298, 0.01815997, 0.01830797, 0.0185422, 0.01881462, 0.01905819, 0.01921384", \
+                        "0.01788628, 0.01795651, 0.01810157, 0.01833737, 0.01861139, 0.01885223, 0.01900609", \
+                        "0.01777526, 0.01784375, 0.0179908, 0.01822826, 0.01850479, 0.01874257, 0.01889283", \
+                        "0.01782091, 0.01788908, 0.01803651, 0.01827717, 0.01855769, 0.01878763, 0.01893429", \
+                        "0.01802974, 0.01809525, 0.01823618, 0.0184682, 0.01874803, 0.01898187, 0.01913219", \
+                        "0.01855247, 0.01860861, 0.01873093, 0.01894582, 0.01922361, 0.01947384, 0.01963859", \
+                        "0.01992643, 0.01996575, 0.02006195, 0.02025166, 0.02052576, 0.02079668, 0.02098305");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001324797, 0.003510175, 0.009300538, 0.02464265, 0.06529302, 0.173");
-                    values("0.01198768, 0.01201677, 0.012446, 0.01278618, 0.01290882, 0.01296622, 0.01298919", \
-                        "0.01201783, 0.01209089, 0.01252502, 0.01277949, 0.01290212, 0.01296146, 0.01298553", \
-                        "0.01241826, 0.01252973, 0.01271415, 0.01289486, 0.01302115, 0.01308645, 0.01311388", \
-                        "0.01278473, 0.01282863, 0.0129438, 0.01312194, 0.01327844, 0.01336901, 0.01340985", \
-                        "0.01355375, 0.01355037, 0.01361383, 0.01376896, 0.01394319, 0.01406141, 0.01412012", \
-                        "0.01511278, 0.01510366, 0.0151551, 0.01529771, 0.0154713, 0.01560299, 0.01567524", \
-                        "0.01847746, 0.01846329, 0.01850484, 0.01863633, 0.01880446, 0.01894203, 0.01902605");
+                    values("0.01245029, 0.0124931, 0.01260819, 0.01277097, 0.01289392, 0.01296538, 0.01298864", \
+                        "0.01244887, 0.012488, 0.01260557, 0.01276727, 0.01288751, 0.01296092, 0.01298528", \
+                        "0.01256943, 0.0126119, 0.01272406, 0.01288437, 0.01300968, 0.01308569, 0.0131134", \
+                        "0.01278278, 0.01282523, 0.01293787, 0.01311523, 0.01327152, 0.01336829, 0.01340939", \
+                        "0.01354905, 0.01354454, 0.01360874, 0.01376406, 0.0139379, 0.01406075, 0.01411984", \
+                        "0.01510966, 0.01509979, 0.01515159, 0.01529402, 0.01546754, 0.01560232, 0.01567472", \
+                        "0.0184819, 0.01846706, 0.01850829, 0.01863861, 0.01880641, 0.01894423, 0.01902527");
                 }
             }
         }

@@ -16,27 +16,28 @@ KIT = "sky130A"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 CORNERS = run.corners(ROOT / "signoff" / "ibsplitvt.limits.toml")
 
-# One cell of each family, its table point at the fastest slew and least load, and the
-# window that each run takes instead of stopping where its output has settled
+# One cell of each family and its table point at the fastest slew and least load, where a
+# run stops soonest. Each run of the comparison goes on for one clock period of the CRC-16
+# block instead of stopping where its outputs have settled.
 FAMILIES = ("sg1_nand2_1", "ptl_xor2_1", "tgmux2_1", "gdi_f1_1")
 CORNER_INDEX = (0, 0)
-LONG = 10e-9
+LONG = 5e-9
 SHARE = 0.005
 
-# Listed misses: energies of edges after which a node inside a stack of nfets goes on
-# charging or discharging through an off device's subthreshold current for nanoseconds, so
-# that the energy follows the length of the run (signoff/pending, release:test:stop_energy)
+# Listed misses: energies of edges after which inner nodes go on drawing charge once the
+# supply current has fallen under SETTLE_SHARE of its peak (signoff/pending,
+# release:test:stop_energy)
+SLOW_TAIL = "inner nodes still draw supply charge after the current has fallen under a " \
+            "thousandth of its peak"
 MISSES = {
     ("sg1_nand2_1", "t0_01_0_0", "Y", "rise", "energy"):
         "the node between A's and B's nfets charges for nanoseconds after Y has settled",
-    ("sg1_nand2_1", "t1_10_0_0", "Y", "fall", "energy"):
-        "a falling edge of 0.36 fJ, over 0.5% of which is drawn after Y has settled",
-    ("gdi_f1_1", "t0_01_0_0", "Y", "rise", "energy"):
-        "the nodes of the first inverter's four stacked nfets settle after Y",
+    ("sg1_nand2_1", "t1_10_0_0", "Y", "fall", "energy"): SLOW_TAIL,
+    ("gdi_f1_1", "t0_01_0_0", "Y", "rise", "energy"): SLOW_TAIL,
     ("gdi_f1_1", "t0_01_0_0", "Y", "fall", "energy"):
-        "the nodes of the first inverter's four stacked nfets settle after Y",
-    ("gdi_f1_1", "t1_00_0_0", "Y", "rise", "energy"):
-        "the nodes of the first inverter's four stacked nfets settle after Y",
+        "G pulls the nodes between the first inverter's stacked nfets below VGND, and they "
+        "return for nanoseconds after Y has settled",
+    ("gdi_f1_1", "t1_00_0_0", "Y", "rise", "energy"): SLOW_TAIL,
 }
 
 
