@@ -11,7 +11,7 @@ with the same RTL, constraints and flow settings. The all-kit build uses sky130_
 cells only. The library build also runs the swap step, which puts library cells in place
 of kit cells where the worst setup path at tt and at ss gets no slower.
 
-Every figure below was made by ``ibsplitvt block crc16`` at commit 7f73b0f. Timing is from
+Every figure below was made by ``ibsplitvt block crc16`` at commit 0ad1334. Timing is from
 OpenSTA on the routed database with the parasitics that the flow extracted (6_final.spef,
 read at both corners), with propagated clocks. The corners are tt (tt models, 1.80 V, 25
 C) and ss (ss models, 1.60 V, 100 C), each with the kit's Liberty of that corner and the
@@ -48,8 +48,8 @@ Build    Corner  Path delay (ps)  Slack (ps)  Start     End
 =======  ======  ===============  ==========  ========  =====================
 all-kit  tt      3284.4           1829.6      data[12]  crc[12]$_DFFE_PN1P_/D
 all-kit  ss      5266.2           0.9         data[12]  crc[12]$_DFFE_PN1P_/D
-library  tt      3370.4           1713.1      data[13]  crc[6]$_DFFE_PN1P_/D
-library  ss      5336.0           -132.6      data[13]  crc[6]$_DFFE_PN1P_/D
+library  tt      3365.1           1714.3      data[13]  crc[6]$_DFFE_PN1P_/D
+library  ss      5328.7           -131.8      data[13]  crc[6]$_DFFE_PN1P_/D
 =======  ======  ===============  ==========  ========  =====================
 
 The ratio below is the library build's worst path delay over the all-kit build's, so a
@@ -58,8 +58,8 @@ figure under 1 means that the library build is faster.
 ======  ============  ============  =================
 Corner  All-kit (ps)  Library (ps)  Library / all-kit
 ======  ============  ============  =================
-tt      3284.4        3370.4        1.026
-ss      5266.2        5336.0        1.013
+tt      3284.4        3365.1        1.025
+ss      5266.2        5328.7        1.012
 ======  ============  ============  =================
 
 Critical path of the all-kit build at tt: input4 (sky130_fd_sc_hd__clkdlybuf4s50_1) >
@@ -97,8 +97,8 @@ Build    Corner  Arrival (ps)  Slack (ps)  Start                 End
 =======  ======  ============  ==========  ====================  ====================
 all-kit  tt      867.4         482.6       crc[2]$_DFFE_PN1P_/Q  crc[2]$_DFFE_PN1P_/D
 all-kit  ss      1669.1        1040.7      crc[2]$_DFFE_PN1P_/Q  crc[2]$_DFFE_PN1P_/D
-library  tt      832.9         487.6       crc[3]$_DFFE_PN1P_/Q  crc[3]$_DFFE_PN1P_/D
-library  ss      1600.9        1050.9      crc[2]$_DFFE_PN1P_/Q  crc[2]$_DFFE_PN1P_/D
+library  tt      828.4         487.8       crc[2]$_DFFE_PN1P_/Q  crc[2]$_DFFE_PN1P_/D
+library  ss      1592.0        1048.6      crc[2]$_DFFE_PN1P_/Q  crc[2]$_DFFE_PN1P_/D
 =======  ======  ============  ==========  ====================  ====================
 
 Swap step
@@ -201,7 +201,7 @@ _178_     o21ai_1      B1 to Y  rise    59.6             2.62       73.0        
 _180_     o21ai_1      A2 to Y  fall    100.2            2.23       62.2          62.2
 ========  ===========  =======  ======  ===============  =========  ============  ============
 
-The cell delays sum to 863.7 ps in OpenSTA and 863.7 ps from the tables, a difference of
+The cell delays sum to 863.8 ps in OpenSTA and 863.8 ps from the tables, a difference of
 +0.00% against a limit of 1%.
 
 Gate-level simulation
@@ -215,18 +215,18 @@ block`` fails on any mismatch.
 Stage times
 ===========
 
-Wall-clock seconds of each stage, with both builds running side by side on 8 cores.
+Wall-clock seconds of each stage, with both builds running side by side on 2 cores.
 
 =========  ===========  ===========
 Stage      All-kit (s)  Library (s)
 =========  ===========  ===========
-synth      10           10
+synth      11           11
 swap       -            4
-floorplan  12           12
-place      16           17
-cts        19           12
-route      60           66
-finish     18           19
+floorplan  13           13
+place      17           17
+cts        18           11
+route      115          113
+finish     16           16
 report     2            2
 gatesim    -            3
 =========  ===========  ===========

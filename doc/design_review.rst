@@ -725,3 +725,73 @@ Drawing and extracting gdi_f1_1 with ``ibsplitvt build`` showed the cases below.
        had kept because the worst path before placement got no slower. The
        row stays in signoff/pending.
 
+
+Found while fitting characterisation into its budget
+====================================================
+
+Building the kit reference data, the stop times and the short model load, and
+comparing each step with the runs it replaced, showed the cases below. Unless a
+test is named, the figures come from runs of the characteriser while it was
+being changed, which are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - With both edges of a table point in one transient and each half
+       stopped soon after its output settled, the second edge began before
+       the cell's inner nodes had settled, and its delay followed the length
+       of the first half. tgmux2_1's X rising as S falls (A0 = 1, A1 = 0, ss,
+       10 ps and 0.5 fF) read 195.2 ps in the Liberty of commit 1c9a0c4, and
+       202.1 ps when the characteriser of that commit gave the first half the
+       window of its default drive estimate. gdi_f1_1's Y rising as G falls
+       (P = 1, tt, 10 ps and 0.5 fF) read 311.9 ps, 316.9 ps with G high for
+       19.9 ns, and 333.1 ps from the operating point, because G's rising
+       edge pulls the nodes between the first inverter's stacked nfets below
+       VGND and they are still returning 10 ns later.
+     - Each edge of a table point is a run of its own, from the operating
+       point of the state before it, as Liberty assumes. The Liberty of
+       gdi_f1_1 from G with Y rising rose by up to 8.2% at ss and 6.8% at tt,
+       and that of tgmux2_1 from S with X rising by up to 3.6% at ss. The
+       README says that the delay of gdi_f1_1 from G depends on how long ago
+       G last rose.
+   * - A run stopped once its output had passed its far slew threshold and
+       three of its slews more left out inner nodes that switch after the
+       output. tgmux2_1's X falling as S rises (10 ps, 0.5 fF, tt) had drawn
+       78% of its supply charge by then, because S_N follows S through its
+       inverter, and the energy read 15.6% under a run of 10 ns.
+     - A run also goes on, 20 ps at a time and at most 50 times, until the
+       supply current has fallen under a thousandth of its peak. The energies
+       of the four families at 10 ps and 0.5 fF then lie within 0.5% of a run
+       over one clock period of the CRC-16 block (5 ns), but for five edges
+       whose inner nodes draw charge for nanoseconds (signoff/pending,
+       release:test:stop_energy). tgmux2_1's fall energies rose by up to 15%.
+   * - ngspice's ``reset`` empties the list that ``save`` sets, and
+       ``delete all``, which removes a paused run's ``stop`` conditions,
+       removes the saves as well.
+     - The decks save every vector. Saving only the measured ones before
+       every run moved the time of tgmux2_1's slowest table point by less than
+       this machine's noise between runs (about 15%).
+   * - The whole combined library took 8.2 to 10.3 CPU-s to load in one
+       ngspice run, against 1.9 to 2.3 CPU-s for its continuous part, which
+       holds every device that an extracted cell uses.
+     - The characteriser and the threshold study read the continuous part.
+       ``test_continuous_models_measure_as_the_whole_library`` in
+       tests/built/test_char_runs.py runs one deck of sg1_nand2_1 with each at
+       tt and at ss and finds the same text in both measurement files.
+   * - Under ``taskset -c 0,1`` the char stage took 812 s for the five
+       central cells (``bash .ci/run`` on a clean clone of commit 0ad1334),
+       against 1,944 s at 224ffb9, when it also characterised four kit cells.
+       With the characteriser of commit 1c9a0c4 and that of 0ad1334 side by
+       side on two cores each, ptl_xor2_1 took 303 and 392 s at tt and ss
+       before and 150 and 198 CPU-s after, and tgmux2_1 455 and 596 s before
+       and 266 and 335 CPU-s after. Every run steps at 1 ps, and a step costs
+       about 120 us of CPU for sg1_nand2_1's eight devices and 340 us for
+       ptl_xor2_1's 22.
+     - A finding for the next design review, with the row of the char budget
+       in signoff/pending. No work was dropped from CI, and the time step
+       stays at 1 ps as the architecture sets it. From these rates, ten
+       cells would take about 25 minutes on two cores. The step is the one
+       setting left that sets the cost. A run of tgmux2_1's slowest table
+       point with steps of at most 10 ps read its delays and slews within
+       0.02% of the run at 1 ps, in a tenth of the steps.

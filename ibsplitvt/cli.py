@@ -3,6 +3,7 @@
 import argparse
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -178,8 +179,14 @@ def run(args):
     return 0
 
 
+def terminated(signum, frame):
+    """Take SIGTERM as Ctrl-C, so that a run that is killed stops its ngspice runs too."""
+    raise KeyboardInterrupt
+
+
 def main(argv=None):
     args = parse(sys.argv[1:] if argv is None else argv)
+    previous = signal.signal(signal.SIGTERM, terminated)
     try:
         project_root()
         return run(args)
@@ -196,6 +203,8 @@ def main(argv=None):
     except OSError as error:
         print(f"ibsplitvt: {error}", file=sys.stderr)
         return 1
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
 
 if __name__ == "__main__":

@@ -424,13 +424,14 @@ def test_edges_take_the_charge_the_load_took():
     assert found["Y"]["rise"]["energy"] == pytest.approx(0.036 - 0.01 * 1.8 * 1.764)
 
 
-def test_edges_missing_level():
+@pytest.mark.parametrize("name", ["v2_y", "b2_y", "e2"])
+def test_edges_missing_level_or_run_end(name):
     point = Point("t0_01_3_4", 0, (0, 1), 0.05, 0.01)
     values = rails(SG1, point, {"q1_vvpwr": 0.0, "q1_vvpb": 0.0, "q2_vvpwr": 0.0,
                                 "q2_vvpb": 0.0, "d1_y": 1e-11, "s1_y": 1e-11, "d2_y": 1e-11,
                                 "s2_y": 1e-11})
-    del values["v2_y"]
-    with pytest.raises(CharError, match="point t0_01_3_4: v2_y is missing"):
+    del values[name]
+    with pytest.raises(CharError, match=f"point t0_01_3_4: {name} is missing"):
         run.edges(SG1, point, values, TT, NO_LEAK)
 
 
@@ -439,16 +440,6 @@ def test_edges_missing_measurement():
     with pytest.raises(CharError, match="d1_y"):
         run.edges(SG1, point, {"q1_vvpwr": 0.0, "q1_vvpb": 0.0, "e1": 1e-9, "b1_y": 1.8,
                                "v1_y": 0.0}, TT, NO_LEAK)
-
-
-def test_edges_missing_run_end():
-    point = Point("t0_01_0_0", 0, (0, 1), 0.05, 0.01)
-    values = rails(SG1, point, {"q1_vvpwr": 0.0, "q1_vvpb": 0.0, "q2_vvpwr": 0.0,
-                                "q2_vvpb": 0.0, "d1_y": 1e-11, "s1_y": 1e-11, "d2_y": 1e-11,
-                                "s2_y": 1e-11})
-    del values["e2"]
-    with pytest.raises(CharError, match="point t0_01_0_0: e2 is missing"):
-        run.edges(SG1, point, values, TT, NO_LEAK)
 
 
 # Result assembly

@@ -1,6 +1,8 @@
 """Command line refusals"""
 
 import os
+import signal
+import time
 from pathlib import Path
 
 import pytest
@@ -235,3 +237,21 @@ def test_liberty_of_another_cell(capsys, block_workspace):
     view.write_text(view.read_text().replace('cell ("sg1_nand2_1")', 'cell ("sg1_nand2_9")'))
     line = refused(capsys, block_workspace, "block", "crc16", status=1)
     assert "does not read" in line and "sg1_nand2_1" in line
+
+
+# Interrupts
+
+@pytest.mark.parametrize("signum", [signal.SIGTERM, signal.SIGINT])
+def test_signal_ends_a_run_with_one_line(capsys, workspace, monkeypatch, signum):
+    from ibsplitvt import cli
+
+    def killed(args):
+        os.kill(os.getpid(), signum)
+        time.sleep(5)
+        return 0
+
+    monkeypatch.setattr(cli, "run", killed)
+    before = signal.getsignal(signal.SIGTERM)
+    line = refused(capsys, workspace, "views", status=130)
+    assert line == "ibsplitvt: interrupted"
+    assert signal.getsignal(signal.SIGTERM) is before

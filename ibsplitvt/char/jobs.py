@@ -139,8 +139,11 @@ def sources(names, build, pdk_root, kit):
 
 def expected(names, corner_names, build, pdk_root, kit, limits=run.LIMITS):
     """The digest that each cell's result must carry at each corner: {(name, corner): hex}."""
-    table = run.corners(limits)
-    library, netlists = sources(names, build, pdk_root, kit)
+    return digests(names, corner_names, run.corners(limits), *sources(names, build, pdk_root,
+                                                                       kit))
+
+
+def digests(names, corner_names, table, library, netlists):
     code = code_digest()
     found = {}
     for corner in corner_names:
@@ -194,7 +197,7 @@ def characterise(names, corner_names, build="build", pdk_root=None, kit="sky130A
     build = Path(build)
     table = run.corners(limits)
     library, netlists = sources(names, build, pdk_root, kit)
-    wanted = expected(names, corner_names, build, pdk_root, kit, limits)
+    wanted = digests(names, corner_names, table, library, netlists)
     code = code_digest()
 
     # Keep what an earlier run finished
@@ -250,8 +253,9 @@ def characterise(names, corner_names, build="build", pdk_root=None, kit="sky130A
                 job = running.pop(future)
                 try:
                     transients, retried = future.result()
-                except (run.CharError, spawn.Stopped) as error:
-                    failures.append(error)
+                except (run.CharError, spawn.Stopped, OSError, ValueError) as error:
+                    failures.append(error if isinstance(error, run.CharError)
+                                    else run.CharError(f"{job.label}: {error}"))
                     report(f"ibsplitvt: {job.label} failed: {error}")
                     continue
                 report(f"ibsplitvt: characterised {job.label} ({transients} transients, "

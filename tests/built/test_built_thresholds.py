@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from ibsplitvt.char import models as charmodels
 from ibsplitvt.char import run, thresholds
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -55,7 +56,7 @@ def own_netlist():
 
 def own_delays(folder, a1):
     """Rising and falling delay from A0 to X, in s, from one ngspice run."""
-    lib = Path(os.environ["PDK_ROOT"]) / "sky130A" / run.MODELS
+    lib = charmodels.library(os.environ["PDK_ROOT"], "sky130A", whole=True)
     netlist = folder / "tgmux2_1_own.spice"
     netlist.write_text(own_netlist())
     deck = folder / f"a0_a1_{a1}.sp"
