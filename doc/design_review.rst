@@ -795,3 +795,8 @@ being changed, which are not committed.
        setting left that sets the cost. A run of tgmux2_1's slowest table
        point with steps of at most 10 ps read its delays and slews within
        0.02% of the run at 1 ps, in a tenth of the steps.
+   * - The checks of tests/built took 143 s under ``taskset -c 0,1`` at
+       0ad1334 and 150 s on 8 cores at 5842452, against the 1 minute of
+       their budget, because the stop-time, model and reference checks run
+       ngspice for about 90 s.
+     - The same finding. Nothing was dropped from the checks.

@@ -169,7 +169,7 @@ def test_point_levels_at_ss():
                      "alterparam slew = 5.000000e-11", "alterparam cload = 1.000000e-14"):
         assert expected in rising and expected in falling
 
-    # Check that A rises in the first run and falls in the second, each from its own state
+    # Check A's levels in each run
     assert "alterparam lo_a = 0.0" in rising and "alterparam hi_a = 1.6" in rising
     assert "alterparam lo_a = 1.6" in falling and "alterparam hi_a = 0.0" in falling
     for run_lines in (rising, falling):
@@ -182,7 +182,7 @@ def test_point_edges_at_ss():
     rising, falling = (measures(lines) for lines in
                        halves(deck.point_lines(session(SG1, SS, []), point)))
 
-    # Check that A rising makes Y fall in the first run and the reverse in the second
+    # Check both edges of Y
     assert rising["d1_y"] == "trig v(A) val=0.8 rise=1 targ v(Y) val=0.8 fall=1"
     assert falling["d2_y"] == "trig v(A) val=0.8 fall=1 targ v(Y) val=0.8 rise=1"
 
@@ -207,20 +207,20 @@ def test_run_stops_at_the_far_threshold_then_settles():
     point = Point("t0_01_2_3", 0, (0, 1), 0.05, 0.01)
     rising, falling = halves(deck.point_lines(session(SG1, TT, []), point))
 
-    # Check the pause at the far threshold of each edge, set before the run starts
+    # Check each run's first pause
     tran = next(index for index, line in enumerate(rising) if line.startswith("tran "))
     assert rising[tran - 1] == f"stop when v(Y) < {0.2 * 1.8}"
     tran = next(index for index, line in enumerate(falling) if line.startswith("tran "))
     assert falling[tran - 1] == f"stop when v(Y) > {0.8 * 1.8}"
 
-    # Check that the run goes on for three of its slews and then until the supply settles
+    # Check the settling steps
     assert f"let settle_later = settle_far + {deck.SETTLE_SLEWS} * settle_slew" in rising
     assert "stop when time > $&settle_end" in rising
     assert f"while settle_count < {deck.SETTLE_COUNT}" in rising
     assert (f"if abs(i(vvpwr)[last] + i(vvpb)[last]) < {deck.SETTLE_SHARE} * settle_peak"
             in rising)
 
-    # and that it never stops before its input ramp has ended
+    # Check the least stop time
     ramp, _ = point.stops("tt")
     assert f"let settle_end = {deck.START + ramp + deck.LEAST_WIDE:.6e}" in rising
 

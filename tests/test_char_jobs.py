@@ -255,7 +255,7 @@ def test_interrupt_keeps_what_finished(project, monkeypatch):
     assert not (project / "build" / "char" / "ss" / "sg1_nand2_1.json").exists()
     assert not spawn._stopped.is_set()
 
-    # Run again and take only what is missing
+    # Resume the run
     monkeypatch.setattr(jobs, "wait", real_wait)
     calls.clear()
     monkeypatch.setattr(run, "measure", fake_measure(calls))

@@ -373,8 +373,7 @@ def test_edges_subtract_leakage_of_the_final_state():
     values.update({"e1": 1e-9, "e2": 3e-9})
     found = run.edges(SG1, point, rails(SG1, point, values, 1.6), SS, leak)
 
-    # Check that the rising edge ends with A and B high, the falling one with A low, each
-    # over the time its own run took
+    # Check leakage taken off
     assert found["Y"]["fall"]["energy"] == pytest.approx(-5.0e-9 * 1e-9 * 1e12)
     assert found["Y"]["rise"]["energy"] == pytest.approx(-2.0e-9 * 3e-9 * 1e12)
 
@@ -652,34 +651,37 @@ def test_empty_measurement_fails_after_the_last_run(monkeypatch, tmp_path):
         run.simulate(session_of(points), tmp_path, "")
 
 
-def test_run_that_gave_up_runs_again(monkeypatch, tmp_path):
-    points = [Point("t0_01_0_1", 0, (0, 1), 0.01, 0.001)]
+def faked(monkeypatch, spoil):
+    """Stand in for ngspice with settled values, which spoil(runs so far, session, found)
+    may change; returns the stretch of every point of every run."""
     stretches = []
 
     def fake(session, folder, text):
         stretches.extend(point.stretch for point in session.points)
         found = {point.key: settled_values(SG1, point) for point in session.points}
-        if len(stretches) == 1:
-            found["t0_01_0_1"]["e2"] = session.points[0].stops("tt")[1][1]
+        spoil(len(stretches), session, found)
         return found, {}
 
     monkeypatch.setattr(run, "run_ngspice", fake)
-    session = session_of(points)
+    return stretches
+
+
+def test_run_that_gave_up_runs_again(monkeypatch, tmp_path):
+    def spoil(runs, session, found):
+        if runs == 1:
+            found["t0_01_0_1"]["e2"] = session.points[0].stops("tt")[1][1]
+
+    stretches = faked(monkeypatch, spoil)
+    session = session_of([Point("t0_01_0_1", 0, (0, 1), 0.01, 0.001)])
     run.simulate(session, tmp_path, "")
     assert stretches == [1, 2] and session.retried == 1
 
 
 def test_unsettled_output_fails_after_the_last_run(monkeypatch, tmp_path):
-    points = [Point("t0_01_0_1", 0, (0, 1), 0.01, 0.001)]
-    stretches = []
-
-    def fake(session, folder, text):
-        stretches.extend(point.stretch for point in session.points)
-        found = {point.key: settled_values(SG1, point) for point in session.points}
+    def spoil(runs, session, found):
         found["t0_01_0_1"]["v2_y"] = 0.98 * 1.8
-        return found, {}
 
-    monkeypatch.setattr(run, "run_ngspice", fake)
+    stretches = faked(monkeypatch, spoil)
     with pytest.raises(CharError, match="had not settled after 3 longer windows"):
-        run.simulate(session_of(points), tmp_path, "")
+        run.simulate(session_of([Point("t0_01_0_1", 0, (0, 1), 0.01, 0.001)]), tmp_path, "")
     assert stretches == [1, 2, 4, 8]

@@ -20,7 +20,7 @@ def workspace(tmp_path, tmp_path_factory, monkeypatch):
     rcfile.parent.mkdir(parents=True)
     rcfile.write_text("")
 
-    # Mark the folder as the project's root
+    # Mark the project's root
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "ibsplitvt.toml").write_text("")
 

@@ -787,7 +787,7 @@ def test_char_extracts_both_kit_cells_and_measures_the_levels(monkeypatch, tmp_p
                 "signoff/ibsplitvt.toml", report=lambda line: None)
     print(calls)
 
-    # Check that the kit cells are read as reference data and only the library cell is run
+    # Check what runs and what is read
     assert calls == [("extract", [AND2B.name, NAND2_KIT]),
                      *[("reference", name, corner, ("code", f"{name} {corner}"))
                        for name in (AND2B.name, NAND2_KIT) for corner in ("tt", "ss")],

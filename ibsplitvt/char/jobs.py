@@ -13,11 +13,11 @@ from pathlib import Path
 from . import deck, models, run, spawn
 from .logic import CELLS
 
-# Modules whose code decides a measured figure
+# Modules that decide a figure
 MEASURING = ("deck.py", "measured.py", "models.py", "run.py")
 HERE = Path(__file__).resolve().parent
 
-# Seconds between progress lines of a running job
+# Seconds between progress lines
 PROGRESS = 30
 
 POWER = ("VGND", "VNB", "VPB", "VPWR")

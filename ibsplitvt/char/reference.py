@@ -11,7 +11,7 @@ from .logic import CELLS, REFERENCE, SAME_FUNCTION, tag
 FOLDER = Path("doc") / "cells" / "reference"
 COMMAND = "ibsplitvt char --reference"
 
-# Table point of the first arc that the staleness check simulates again
+# Table point simulated again
 INDEX = (3, 3)
 LIMIT = 0.01
 KINDS = ("delay", "slew", "energy", "leakage", "capacitance")
@@ -111,7 +111,7 @@ def resimulate(name, corner, result, netlist, models, folder):
     session = Session(cell, corner, str(netlist), str(models), points, True)
     values, leakage = run.simulate(session, Path(folder), text)
 
-    # Read them as the characteriser does
+    # Read the figures back
     capacitance = run.capacitances(cell, values, corner["vdd"])
     leak = run.leakages(cell, leakage)
     edges = run.edges(cell, session.points[-1], values[key], corner, leak["1e-15"])

@@ -58,7 +58,7 @@ def build(names, corners, build_dir, pdk_root, kit, config, report=print, worker
     references = sorted({other for name in names for other in kits(name)})
     extract(references, config, report)
 
-    # Refuse reference data that today's characteriser would not give
+    # Refuse stale reference data
     wanted = jobs.expected(references, corners, build_dir, pdk_root, kit)
     code = jobs.code_digest()
     for name in references:
