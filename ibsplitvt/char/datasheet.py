@@ -6,6 +6,7 @@ import textwrap
 from pathlib import Path
 from typing import NamedTuple
 
+from . import reference as kitdata
 from . import thresholds
 from .deck import statements
 from .liberty import capacitance
@@ -159,8 +160,6 @@ DIFFUSION = {
 LEVELS = {"gdi_f1_1": "gdi_levels"}
 LOW_MARGIN = 0.2
 KIT_PREFIX = "sky130_fd_sc_hd__"
-REFERENCE_COMMAND = "ibsplitvt char --reference"
-REFERENCE_FOLDER = "doc/cells/reference"
 
 
 class Kit(NamedTuple):
@@ -1113,12 +1112,12 @@ def write(cell, results, reference, reference_results, area, reference_area, sch
                                for kit in kits for result in kit.results.values()}))
     if len(kits) == 1:
         text += (f"The kit cell {reference.name} was characterised the same way by "
-                 f"``{REFERENCE_COMMAND}`` at commit {made}, whose results are committed in "
-                 f"{REFERENCE_FOLDER}/. {matching(cell, reference)} ")
+                 f"``{kitdata.COMMAND}`` at commit {made}, whose results are committed in "
+                 f"{kitdata.FOLDER.as_posix()}/. {matching(cell, reference)} ")
     else:
         text += (f"The kit cells {' and '.join(kit.cell.name for kit in kits)} were "
-                 f"characterised the same way by ``{REFERENCE_COMMAND}`` at commit {made}, "
-                 f"whose results are committed in {REFERENCE_FOLDER}/. ")
+                 f"characterised the same way by ``{kitdata.COMMAND}`` at commit {made}, "
+                 f"whose results are committed in {kitdata.FOLDER.as_posix()}/. ")
         text += " ".join(beside(cell, kit.cell, index == 0) for index, kit in enumerate(kits))
         text += " "
     text += f"The {'corners are' if len(results) > 1 else 'corner is'} {corners}."
