@@ -9,9 +9,10 @@ BUILT := $(PYTHON) -m pytest tests/built
 BUILD := $(PYTHON) -m ibsplitvt build --all
 CHAR := $(PYTHON) -m ibsplitvt char --all --corner tt --corner ss
 BLOCK := $(PYTHON) -m ibsplitvt block crc16
+BLOCK_PERIOD := $(PYTHON) -m ibsplitvt block crc16 --shortest-period
 SIGNOFF := signoff run $(CONFIG)
 
-.PHONY: all install build char block views check test tools pytest built signoff clean
+.PHONY: all install build char block block-period views check test tools pytest built signoff clean
 
 all: install build char
 
@@ -30,6 +31,11 @@ char: build
 # Both builds of the CRC-16 block, from RTL to routed GDS, and doc/block.rst under build/
 block: build
 	$(STAGE) block $(BLOCK)
+
+# Shortest period of each build at ss, by bisection; outside CI, because it routes each build
+# about eight times. make views copies build/doc/block_period.json to doc/.
+block-period: build
+	$(STAGE) block-period $(BLOCK_PERIOD)
 
 views:
 	$(PYTHON) -m ibsplitvt views

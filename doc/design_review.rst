@@ -244,7 +244,8 @@ sizing, timing-model and block changes'.
        clocks, and hold at a fast corner is stated as unchecked until an ff
        corner exists. Kept instances are marked dont_touch, and any that the
        flow removes are reported.
-     - ``no_slower`` and ``set_dont_touch`` in ibsplitvt/block/swap.tcl, the
+     - ``better`` in ibsplitvt/block/judge.tcl, ``set_dont_touch`` in
+       ibsplitvt/block/apply.tcl, the
        hold paths that ibsplitvt/block/report.tcl takes with
        ``set_propagated_clock``, and ``removed()`` in
        ibsplitvt/block/flow.py. The CRC-16 block report (doc/block.rst) gives
@@ -259,8 +260,8 @@ Once the five central cells were routed, the characterisation and the block's
 swap step were changed, and one reviewer read the change against the
 requirements and the whole plan. The five findings are given in the design
 review, section 'Review of the characterisation speed and in-place swap
-changes'. R16 to R18 belong to the block's swap step and are open until that
-work lands. R19 and R20 belong to the characteriser.
+changes'. R16 to R18 belong to the block's swap step, and R19 and R20 to the
+characteriser.
 
 .. list-table::
    :header-rows: 1
@@ -282,8 +283,14 @@ work lands. R19 and R20 belong to the characteriser.
        a stated short-net estimate.
      - A test that a renamed swap leaves the output net's capacitance
        unchanged in OpenSTA.
-     - Open. It belongs to the block issue (swaps judged in place), and
-       signoff/pending holds ``release:block:ss_setup``.
+     - Fixed for renamed pins, exchanged pins and the SG2 island. The judge
+       (ibsplitvt/block/judge.tcl) reads a copy of the routed SPEF in which
+       every moved pin takes its old node (ibsplitvt/block/spef.py), and the
+       island's own nets get 1 fF each. tests/test_block_judge.py,
+       test_renamed_pin_swap_keeps_the_output_wire, finds the and2b_1 output
+       net at 11.68 fF at tt before and after the swap to gdi_f1_1, and
+       tests/test_block_spef.py covers the moves. The split of a three-input
+       XOR waits for ptl_xnor2_1.
    * - R17
      - high
      - A ptl_xor2_1 on a path with 0.9 ns of slack is slower than xor2_1,
@@ -292,7 +299,11 @@ work lands. R19 and R20 belong to the characteriser.
      - A swap is kept only where the slack through the swapped instance
        improves at both corners, and the worst slack gets no worse.
      - The in-place judge test with a swap that slows its own path.
-     - Open, with the block issue.
+     - Fixed. tests/test_block_judge.py judges a small routed case
+       (tests/cases/judge): a swap slower through its instance at tt only
+       and one slower at ss only (the ss Liberty of ptl_xor2_1 scaled by 3)
+       are refused, a swap that helps both corners is kept, and the pair in
+       the other order gives the same outcomes.
    * - R18
      - high
      - An undo on the single worst path, two passes at most, leaves most of
@@ -303,7 +314,10 @@ work lands. R19 and R20 belong to the characteriser.
        cells keep 10% of the clock in slack at ss and are never undone.
      - The undo test, and the block report's lists of undone swaps and
        coverage cells.
-     - Open, with the block issue.
+     - Fixed. tests/test_block_undo.py undoes each losing swap once and
+       stops after two passes, with a coverage cell left in place, and
+       doc/block.rst lists every kept cell's stage against its kit cell in
+       each pass.
    * - R19
      - medium
      - A change to the energy rule or to the leakage gmin moves the library

@@ -57,7 +57,10 @@ def parse(argv):
                                               "cells swapped in, and write its report")
     block.add_argument("design", help="the block: crc16")
     block.add_argument("--jobs", type=int, default=None,
-                       help="cores for both builds together (default: every core)")
+                       help="cores for each build (default: every core)")
+    block.add_argument("--shortest-period", action="store_true",
+                       help="find the shortest clock period at which each build closes at ss "
+                            "(several routes of each build)")
     return parser.parse_args(argv)
 
 
@@ -148,7 +151,10 @@ def block(args):
         raise UsageError(str(error)) from None
     blockflow.readable(blockflow.library_views(Path("."), gds=False))
     writable(BUILD)
-    blockcommand.run(args.design, ".", BUILD, count)
+    if args.shortest_period:
+        blockcommand.shortest(args.design, ".", BUILD, count)
+    else:
+        blockcommand.run(args.design, ".", BUILD, count)
     return 0
 
 

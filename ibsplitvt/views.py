@@ -92,6 +92,7 @@ def build(names, build_dir, pdk_root, kit, extract=True, config="signoff/ibsplit
 # reference data that the datasheets read
 COMMITTED = (("lef/*.lef", "lef"), ("lib/*/*.lib", "lib/{corner}"), ("verilog/*.v", "cells"),
              ("doc/cells/*.rst", "doc/cells"), ("doc/*.rst", "doc"),
+             ("doc/block_period.json", "doc"),
              ("char/*/sky130_fd_sc_hd__*.json", "doc/cells/reference/{corner}"))
 
 

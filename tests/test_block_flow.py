@@ -1,5 +1,6 @@
 """Block flow set-up and swap record checks"""
 
+import os
 import re
 from pathlib import Path
 
@@ -45,10 +46,13 @@ def test_library_views_name_a_missing_file(tmp_path):
         flow.library_views(tmp_path)
 
 
+VIEWS = {"lef": [Path("/l/site.lef"), Path("/l/a.lef")], "tt": [Path("/t/a.lib")],
+         "ss": [Path("/s/a.lib")], "gds": [Path("/g/a.gds")]}
+
+
 def test_config_adds_the_library_and_keeps_it_out_of_synthesis():
-    views = {"lef": [Path("/l/site.lef"), Path("/l/a.lef")], "tt": [Path("/t/a.lib")],
-             "ss": [Path("/s/a.lib")], "gds": [Path("/g/a.gds")]}
-    text = flow.config_text(Path("/design"), views)
+    pdk_root = os.environ["PDK_ROOT"]
+    text = flow.config_text(Path("/design"), VIEWS, pdk_root)
     assert text.splitlines()[0].startswith("# Written by ibsplitvt block")
     assert "export ADDITIONAL_LEFS = /l/site.lef /l/a.lef" in text
     assert "export ADDITIONAL_LIBS = /t/a.lib" in text
@@ -58,8 +62,28 @@ def test_config_adds_the_library_and_keeps_it_out_of_synthesis():
     assert text.rstrip().endswith("include /design/config.mk")
 
 
+def test_config_repairs_at_both_corners_with_a_plain_port_buffer():
+    pdk_root = os.environ["PDK_ROOT"]
+    text = flow.config_text(Path("/design"), VIEWS, pdk_root)
+    assert "export CORNERS = tt ss" in text
+    for corner, path in (("TT", "/t/a.lib"), ("SS", "/s/a.lib")):
+        line = next(line for line in text.splitlines()
+                    if line.startswith(f"export {corner}_LIB_FILES = "))
+        print(line)
+        assert str(flow.kit_lib(pdk_root, corner.lower())) in line and line.endswith(path)
+    assert "export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2" in text
+    assert "clkdlybuf" not in flow.PORT_BUFFER and "dly" not in flow.PORT_BUFFER
+
+
+def test_config_takes_another_sdc_after_the_design_config():
+    text = flow.config_text(Path("/design"), VIEWS, os.environ["PDK_ROOT"], Path("/w/p.sdc"))
+    lines = text.rstrip().splitlines()
+    assert lines[-2:] == ["include /design/config.mk", "export SDC_FILE = /w/p.sdc"]
+
+
 def record(*kept):
-    return {"kept": [{"instance": f"u{index}", "cell": cell} for index, cell in enumerate(kept)]}
+    return [{"instance": f"u{index}", "cell": cell, "kind": "swap"}
+            for index, cell in enumerate(kept)]
 
 
 def netlist(*kept):
@@ -80,7 +104,8 @@ def test_flow_synthesis_of_crc16_leaves_mux2_and_gdi_candidates(tmp_path):
 
     # Synthesis reads no GDS, so the test needs no built layout
     views = dict(flow.library_views(ROOT, gds=False), gds=[])
-    (build.work / "config.mk").write_text(flow.config_text(ROOT / "block" / "crc16", views))
+    (build.work / "config.mk").write_text(flow.config_text(ROOT / "block" / "crc16", views,
+                                                           variables["PDK_ROOT"]))
     print(f"synthesising crc16 in {build.work}")
     flow.make(build, "synth", 1, variables)
     synthesised = (build.results / "1_2_yosys.v").read_text()
@@ -121,8 +146,14 @@ def test_removed_lists_kept_instances_missing_from_the_final_netlist():
     assert flow.removed(kept, final + "  sg2_nand2_1 u1 (.A(a));\n") == []
 
 
+def test_removed_counts_the_island_by_its_own_instances():
+    kept = [{"instance": "_175_", "cell": "sg2_nand2_1", "kind": "island",
+             "instances": ["sg2_175_n1", "sg2_175_x"]}]
+    assert flow.removed(kept, "  sg2_nand2_1 sg2_175_n1 (.A_F(a));\n") == ["sg2_175_x"]
+
+
 def test_removed_reads_escaped_names():
-    kept = {"kept": [{"instance": "select10/_0_", "cell": "tgmux2_1"}]}
+    kept = [{"instance": "select10/_0_", "cell": "tgmux2_1", "kind": "swap"}]
     assert flow.removed(kept, " tgmux2_1 \\select10/_0_  (.A0(a),\n") == []
     assert flow.removed(kept, " tgmux2_1 \\select10/_1_  (.A0(a),\n") == ["select10/_0_"]
 

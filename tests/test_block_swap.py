@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,10 @@ import pytest
 from ibsplitvt import cells
 from ibsplitvt.block import flow
 from mutants import mutant
+from test_block_judge import routed
+
+sys.path.insert(0, str(Path(__file__).parent / "cases" / "judge"))
+import make_spef  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "swap"
@@ -21,20 +26,20 @@ def models():
     return [ROOT / "cells" / f"{name}.v" for name in cells.CELLS]
 
 
-def database(tmp_path, netlist, top, sdc):
-    """A Build whose 1_synth.odb and .sdc hold the given netlist and clock."""
+def swapped(tmp_path, netlist, sdc):
+    """Judge a netlist as if routed, with wires from make_spef, and apply the kept swaps to the
+    same netlist as if synthesised; returns (judge record, swapped netlist path)."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    spef = tmp_path / "small.spef"
+    make_spef.write(netlist, {}, "small", spef)
+    kit, views = routed(tmp_path, netlist, "small", sdc, spef)
+    record = flow.judge(kit, tmp_path / "judge", views, os.environ["PDK_ROOT"])
     build = flow.Build("lib", tmp_path / "lib", True)
     build.results.mkdir(parents=True)
-    views = flow.library_views(ROOT, gds=False)
-    env = dict(os.environ, IBS_LEFS=" ".join(str(path) for path in views["lef"]),
-               IBS_NETLIST=str(netlist), IBS_TOP=top,
-               IBS_OUT_ODB=str(build.results / "1_synth.odb"))
-    print(f"making {build.results / '1_synth.odb'} from {netlist.name}")
-    result = subprocess.run(["openroad", "-exit", "-no_init", str(CASES / "make_odb.tcl")],
-                            env=env, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+    shutil.copyfile(kit.results / "6_final.odb", build.results / "1_synth.odb")
     shutil.copyfile(sdc, build.results / "1_synth.sdc")
-    return build, views
+    record["pathcheck"] = flow.apply(build, record["kept"], views, os.environ["PDK_ROOT"])
+    return record, build.work / "swap" / "1_synth_swapped.v"
 
 
 def instances(netlist):
@@ -51,11 +56,8 @@ def connections(netlist, instance):
 
 @pytest.fixture(scope="module")
 def loose(tmp_path_factory):
-    """The swap step once on small.v under the loose clock: (record, swapped netlist path)."""
-    build, views = database(tmp_path_factory.mktemp("loose"), CASES / "small.v", "small",
-                            CASES / "loose.sdc")
-    record = flow.swap(build, views, os.environ["PDK_ROOT"])
-    return record, build.work / "swap" / "1_synth_swapped.v"
+    """The judge and apply steps once on small.v under the loose clock."""
+    return swapped(tmp_path_factory.mktemp("loose"), CASES / "small.v", CASES / "loose.sdc")
 
 
 def test_swap_keeps_library_cells_on_the_right_instances(loose):
@@ -67,12 +69,13 @@ def test_swap_keeps_library_cells_on_the_right_instances(loose):
     tried = {item["instance"] for item in record["candidates"] if item["cell"] == "sg1_nand2_1"}
     assert tried == {"n_long", "n_short"}
     assert cells["n_wide"] == "sky130_fd_sc_hd__nand2_2"
-    kept = {item["instance"]: item["cell"] for item in record["kept"]}
+    kept = {item["instance"]: item["cell"] for item in record["kept"]
+            if item["kind"] != "island"}
     for name, cell in kept.items():
         assert cells[name] == cell
-    assert sum(cell == "sg2_nand2_1" for cell in kept.values()) == 4
-    xors = [name for name in ("x_first", "x_second") if name in cells]
-    assert len(xors) == 1, "exactly one xor2_1 becomes an island"
+    assert sum(cell == "sg2_nand2_1" for cell in cells.values()) == 4
+    gone = [name for name in ("x_first", "x_second", "x_spare") if name not in cells]
+    assert len(gone) == 1, "exactly one xor2_1 becomes an island"
     assert record["pathcheck"]["arcs"]
 
     # Only the mux2 is a mux candidate, and it keeps its own pin order
@@ -91,9 +94,10 @@ def equivalent(gold, gate):
     kit = flow.kit_lib(os.environ["PDK_ROOT"], "tt")
     reads = f"read_liberty -ignore_miss_func {kit}; " + " ".join(
         f"read_verilog {path};" for path in models())
+    # Drop the flattened pin names, which differ where a swap exchanged commutative pins
     script = (f"{reads} read_verilog {gold}; rename small gold; "
               f"read_verilog {gate}; rename small gate; "
-              "flatten; opt_clean; async2sync; equiv_make gold gate equiv; "
+              "flatten; opt_clean -purge; async2sync; equiv_make gold gate equiv; "
               "equiv_simple -seq 2; equiv_induct; equiv_status -assert")
     print(f"proving {Path(gate).name} equal to {Path(gold).name} with yosys")
     result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
@@ -110,7 +114,7 @@ def test_swap_keeps_the_function(loose):
 
 def test_equivalence_proof_fails_on_a_changed_netlist(tmp_path):
     wrong = mutant(CASES / "small.v", tmp_path / "small_wrong.v",
-                   [("nand2_1 n_long (.A(x2), .B(q3)", "nand2_1 n_long (.A(x2), .B(q4)", 1)],
+                   [("nand2_1 n_long (.A(x3), .B(q3)", "nand2_1 n_long (.A(x3), .B(q4)", 1)],
                    "n_long takes q4 for q3, so it must not prove equal to small.v")
     proved, _ = equivalent(CASES / "small.v", wrong)
     assert not proved
@@ -137,8 +141,7 @@ def test_every_mux2_drive_is_a_candidate(tmp_path, master):
     drive = mutant(CASES / "small.v", tmp_path / "drive.v",
                    [("sky130_fd_sc_hd__mux2_1 m_select", f"{master} m_select", 1)],
                    f"m_select as {master}, which the swap step must also try")
-    build, views = database(tmp_path / "build", drive, "small", CASES / "loose.sdc")
-    record = flow.swap(build, views, os.environ["PDK_ROOT"])
+    record, _ = swapped(tmp_path / "build", drive, CASES / "loose.sdc")
     tried = [item for item in record["candidates"] if item["cell"] == "tgmux2_1"]
     assert {item["master"] for item in tried} == {master}
 
@@ -148,24 +151,21 @@ def test_swap_fails_without_a_mux_for_tgmux2_1(tmp_path):
                     [("sky130_fd_sc_hd__mux2_1 m_select (.A0(x1), .A1(q2), .S(q4), .X(m1))",
                       "sky130_fd_sc_hd__mux2i_1 m_select (.A0(x1), .A1(q2), .S(q4), .Y(m1))", 1)],
                     "no mux2, so no tgmux2_1 can be placed")
-    build, views = database(tmp_path / "build", no_mux, "small", CASES / "loose.sdc")
     with pytest.raises(flow.FlowError, match="placed no tgmux2_1"):
-        flow.swap(build, views, os.environ["PDK_ROOT"])
+        swapped(tmp_path / "build", no_mux, CASES / "loose.sdc")
 
 
 def test_swap_fails_without_an_xor_for_the_island(tmp_path):
     no_xor = mutant(CASES / "small.v", tmp_path / "no_xor.v",
-                    [("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xor2_2", 2)],
+                    [("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xor2_2", 3)],
                     "no xor2_1, so no SG2 island can be built")
-    build, views = database(tmp_path / "build", no_xor, "small", CASES / "loose.sdc")
     with pytest.raises(flow.FlowError, match="placed no sg2_nand2_1"):
-        flow.swap(build, views, os.environ["PDK_ROOT"])
+        swapped(tmp_path / "build", no_xor, CASES / "loose.sdc")
 
 
-def test_swap_fails_where_no_path_keeps_positive_slack(tmp_path):
-    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "tight.sdc")
+def test_swap_fails_where_no_candidate_keeps_the_coverage_margin(tmp_path):
     with pytest.raises(flow.FlowError, match="placed no"):
-        flow.swap(build, views, os.environ["PDK_ROOT"])
+        swapped(tmp_path, CASES / "small.v", CASES / "long.sdc")
 
 
 def test_swap_moves_nets_of_and_not_cells_to_gdi_f1_1_by_pin_name(loose):
@@ -199,8 +199,7 @@ def test_every_drive_of_and_not_cells_is_a_candidate(tmp_path, master):
     drive = mutant(CASES / "small.v", tmp_path / "drive.v",
                    [(f"sky130_fd_sc_hd__{kit} {instance}", f"{master} {instance}", 1)],
                    f"{instance} as {master}, which the swap step must also try")
-    build, views = database(tmp_path / "build", drive, "small", CASES / "loose.sdc")
-    record = flow.swap(build, views, os.environ["PDK_ROOT"])
+    record, _ = swapped(tmp_path / "build", drive, CASES / "loose.sdc")
     tried = [item for item in record["candidates"]
              if item["instance"] == instance and item["kind"] == "swap"]
     assert [(item["master"], item["cell"]) for item in tried] == [(master, "gdi_f1_1")]
@@ -213,13 +212,11 @@ def test_swap_fails_without_a_cell_for_gdi_f1_1(tmp_path):
                      ("sky130_fd_sc_hd__nor2b_1 g_nor (.A(q1), .B_N(x2), .Y(g2))",
                       "sky130_fd_sc_hd__nor2_1 g_nor (.A(q1), .B(x2), .Y(g2))", 1)],
                     "no cell of !A & B, so no gdi_f1_1 can be placed")
-    build, views = database(tmp_path / "build", no_gdi, "small", CASES / "loose.sdc")
     with pytest.raises(flow.FlowError, match="placed no gdi_f1_1"):
-        flow.swap(build, views, os.environ["PDK_ROOT"])
+        swapped(tmp_path / "build", no_gdi, CASES / "loose.sdc")
 
 
 def test_pin_map_that_misses_a_pin_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "GDI_PINS", {"sky130_fd_sc_hd__and2b_1": (("A_N", "G"), ("B", "P"))})
-    build, views = database(tmp_path, CASES / "small.v", "small", CASES / "loose.sdc")
     with pytest.raises(flow.FlowError, match="does not fit sky130_fd_sc_hd__and2b_1"):
-        flow.swap(build, views, os.environ["PDK_ROOT"])
+        swapped(tmp_path, CASES / "small.v", CASES / "loose.sdc")

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from .. import cells
-from . import area, document, flow, sim
+from . import area, document, flow, period, sim
 
 DESIGNS = ("crc16",)
 
@@ -58,20 +58,103 @@ def run(design, root, build_dir, jobs=None):
         except area.AreaError as error:
             raise flow.FlowError(f"{build} build: {error}") from None
 
+    results["command"] = f"ibsplitvt block {design}"
+    results["commit"] = commit(root)
     (work / "results.json").write_text(json.dumps(results, indent=1) + "\n")
-    command = f"ibsplitvt block {design}"
-    try:
-        sdc = document.constraints((root / "block" / design / "constraint.sdc").read_text())
-    except (OSError, document.DocumentError) as error:
-        raise flow.FlowError(f"block constraints: {error}") from None
-    text = "\n".join(document.write(results, command, commit(root), sdc)).rstrip() + "\n"
-    report = Path(build_dir) / "doc" / "block.rst"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(text)
+    report = write_report(design, root, build_dir, results)
     summary(results)
     print(f"block: wrote {report} and {work / 'results.json'} "
           f"in {time.monotonic() - start:.0f} s")
     return results
+
+
+def periods_file(root):
+    """The committed record of the last make block-period."""
+    return Path(root) / "doc" / "block_period.json"
+
+
+def write_report(design, root, build_dir, results, periods=None):
+    """build/doc/block.rst from the results of both builds and the periods, by default those
+    of the committed record."""
+    try:
+        sdc = document.constraints((root / "block" / design / "constraint.sdc").read_text())
+    except (OSError, document.DocumentError) as error:
+        raise flow.FlowError(f"block constraints: {error}") from None
+    if periods is None and periods_file(root).is_file():
+        periods = flow.read_json(periods_file(root), "period record")
+    text = "\n".join(document.write(results, results["command"], results["commit"], sdc,
+                                    periods)).rstrip() + "\n"
+    report = Path(build_dir) / "doc" / "block.rst"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
+    return report
+
+
+def shortest(design, root, build_dir, jobs=None):
+    """The shortest period at which each build closes at ss, by bisection; written to
+    build/doc/block_period.json, and into build/doc/block.rst where the block has been run."""
+    if design not in DESIGNS:
+        raise flow.FlowError(f"unknown block {design!r}; accepted: {', '.join(DESIGNS)}")
+    root = Path(root).resolve()
+    work = Path(build_dir).resolve() / "block" / design / "period"
+    variables = flow.environment()
+    views = flow.library_views(root)
+    design_dir = root / "block" / design
+    base = (design_dir / "constraint.sdc").read_text()
+    cores = jobs or flow.workers()
+    kits = {}
+
+    def kit_at(value):
+        if value not in kits:
+            folder = work / f"{value:.3f}"
+            folder.mkdir(parents=True, exist_ok=True)
+            sdc = folder / "constraint.sdc"
+            sdc.write_text(period.with_period(base, value))
+            build = flow.Build("kit", folder / "kit", False)
+            result = flow.flow(build, design_dir, views, variables, cores, sdc=sdc)
+            kits[value] = (build, sdc, result["timing"]["corners"]["ss"]["setup"]["slack_ns"])
+        return kits[value]
+
+    def lib_at(value):
+        kit, sdc, _ = kit_at(value)
+        judged = flow.judge(kit, kit.work.parent / "judge", views, variables["PDK_ROOT"])
+        library = flow.Build("lib", kit.work.parent / "lib", True)
+
+        def build(kept):
+            library.times = {}
+            return flow.flow(library, design_dir, views, variables, cores, kept=kept, sdc=sdc)
+
+        def check(result, kept):
+            return flow.stages(library, kept, views, variables["PDK_ROOT"])
+
+        result, _, _ = flow.undo_loop(judged["kept"], build, check)
+        return result["timing"]["corners"]["ss"]["setup"]["slack_ns"]
+
+    found = {}
+    for name, slack_at in (("kit", lambda value: kit_at(value)[2]), ("lib", lib_at)):
+        print(f"block: shortest period of the {name} build")
+        try:
+            value, tried = period.shortest(slack_at)
+        except period.PeriodError as error:
+            raise flow.FlowError(f"{name} build: {error}") from None
+        found[name] = {"period_ns": value,
+                       "tried": [{"period_ns": key, "slack_ns": slack}
+                                 for key, slack in tried.items()]}
+        print(f"block: the {name} build closes at ss down to {value:.3f} ns")
+    record = {"written_by": "ibsplitvt block --shortest-period (ibsplitvt/block/command.py)",
+              "command": "make block-period", "commit": commit(root),
+              "steps": period.STEPS, "resolution_ns": period.RESOLUTION_NS,
+              "start_ns": period.START_NS, "builds": found}
+    target = Path(build_dir) / "doc" / "block_period.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(record, indent=1) + "\n")
+    print(f"block: wrote {target}")
+    results = Path(build_dir) / "block" / design / "results.json"
+    if results.is_file():
+        report = write_report(design, root, build_dir, flow.read_json(results, "block results"),
+                              record)
+        print(f"block: wrote {report} with the periods")
+    return record
 
 
 def summary(results):

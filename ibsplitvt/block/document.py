@@ -30,7 +30,8 @@ def constraints(sdc_text):
             raise DocumentError(f"the SDC has {len(matches)} {key} statements, not one")
         found[key] = matches[0] if key == "driver" else float(matches[0])
     return found
-STAGES = ("synth", "swap", "floorplan", "place", "cts", "route", "finish", "report", "gatesim")
+STAGES = ("synth", "swap", "floorplan", "place", "cts", "route", "finish", "report", "stage",
+          "gatesim")
 
 
 def ps(value_ns):
@@ -39,6 +40,10 @@ def ps(value_ns):
 
 def ratio(numerator, denominator):
     return f"{numerator / denominator:.3f}"
+
+
+def short(cell):
+    return cell.replace("sky130_fd_sc_hd__", "")
 
 
 def path_rows(results, check):
@@ -51,25 +56,28 @@ def path_rows(results, check):
     return rows
 
 
-def critical_path(path):
-    """Cells along a path, in order, once each."""
-    seen = []
-    for point in path["points"]:
-        label = f"{point['instance']} ({point['cell']})" if point["instance"] else point["pin"]
-        if point["instance"] and seen and seen[-1] == label:
-            continue
-        seen.append(label)
-    return " > ".join(seen)
+def stage_rows(path):
+    """Each cell of a path with its stage delay: from its input pin on the path to the next
+    cell's input pin, so that a stage holds the cell and its output wire. The first stage runs
+    from the clock edge, so that the stages add up to the path delay."""
+    points = path["points"]
+    first = points[0]
+    entries = [(first["pin"], "port") if not first["instance"]
+               else (first["instance"], short(first["cell"]))]
+    times = [0.0]
+    for point in points[1:]:
+        if point["instance"] and point["instance"] != entries[-1][0]:
+            entries.append((point["instance"], short(point["cell"])))
+            times.append(point["arrival_ns"])
+    rows = [[name, cell, ps(end - start)]
+            for (name, cell), start, end in zip(entries, times, times[1:])]
+    return rows + [[*entries[-1], "endpoint"]]
 
 
 def kit_names(masters):
     """Kit cell names as a sentence lists them, with the kit prefix written once."""
-    names = [masters[0]] + [name.replace("sky130_fd_sc_hd__", "") for name in masters[1:]]
+    names = [masters[0]] + [short(name) for name in masters[1:]]
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
-
-
-def before_after(item, corner):
-    return f"{ps(item['before'][corner]['arrival_ns'])} > {ps(item['after'][corner]['arrival_ns'])}"
 
 
 def pin_text(pairs):
@@ -78,14 +86,21 @@ def pin_text(pairs):
     return moves[0] if len(moves) == 1 else ", ".join(moves[:-1]) + " and " + moves[-1]
 
 
+def slack_pair(item, corner, key):
+    if item["before"] is None:
+        return "-"
+    return f"{ps(item['before'][corner][key])} > {ps(item['after'][corner][key])}"
+
+
 def candidate_rows(record):
     rows = []
     for item in record["candidates"]:
-        pins = pin_text(item["pins"].items()) if item.get("pins") else ""
+        renamed = {kit: lib for kit, lib in item.get("pins", {}).items() if kit != lib}
+        pins = pin_text(item["pins"].items()) if renamed else ""
         note = ", ".join(part for part in (pins, item["note"]) if part)
-        rows.append([item["instance"], item["master"].replace("sky130_fd_sc_hd__", ""),
-                     item["cell"], item["kind"],
-                     *(before_after(item, corner) for corner, _ in CORNERS),
+        rows.append([item["instance"], short(item["master"]), item["cell"] or "-", item["kind"],
+                     *(slack_pair(item, corner, "slack_ns") for corner, _ in CORNERS),
+                     *(slack_pair(item, corner, "worst_ns") for corner, _ in CORNERS),
                      item["outcome"], note or "-"])
     return rows
 
@@ -94,7 +109,7 @@ def gdi_sentence(maps):
     """The gdi_f1_1 candidates and the pin map of each kit cell."""
     families = {}
     for master, pairs in maps.items():
-        family = re.sub(r"_\d+$", "", master.replace("sky130_fd_sc_hd__", ""))
+        family = re.sub(r"_\d+$", "", short(master))
         families.setdefault(family, pairs)
     clauses = [f"{pin_text(pairs)} from {'an' if family[0] in 'aeiou' else 'a'} {family}"
                for family, pairs in families.items()]
@@ -104,16 +119,85 @@ def gdi_sentence(maps):
 
 
 def arc_rows(check):
-    return [[arc["instance"], arc["cell"].replace("sky130_fd_sc_hd__", ""),
+    return [[arc["instance"], short(arc["cell"]),
              f"{arc['from_pin']} to {arc['to_pin']}", arc["edge"], ps(arc["slew_ns"]),
              f"{arc['load_pf'] * 1000:.2f}", ps(arc["reported_ns"]), ps(arc["table_ns"])]
             for arc in check["arcs"]]
 
 
-def write(results, command, commit, sdc):
+def stage_check_rows(passes):
+    rows = []
+    for number, record in enumerate(passes, start=1):
+        for stage in record["stages"]:
+            if stage.get("removed"):
+                rows.append([str(number), stage["instance"], stage["cell"], "-", "-", "-",
+                             "removed by the flow"])
+                continue
+            figures = stage["corners"]
+            slower = [corner for corner, _ in CORNERS
+                      if figures[corner]["library_ns"] > figures[corner]["kit_ns"]]
+            if stage["instance"] in record["undone"]:
+                outcome = "undone"
+            elif slower and stage["kind"] == "swap":
+                outcome = "slower, left after the last pass"
+            elif slower:
+                outcome = "slower, coverage cell"
+            else:
+                outcome = "kept"
+            rows.append([str(number), stage["instance"], stage["cell"], short(stage["master"]),
+                         *(f"{ps(figures[corner]['library_ns'])} / {ps(figures[corner]['kit_ns'])}"
+                           for corner, _ in CORNERS), outcome])
+    return rows
+
+
+def coverage_sentence(judged, last):
+    """What each coverage cell and the island cost at ss."""
+    stages = {stage["instance"]: stage for stage in last["stages"] if not stage.get("removed")}
+    costs = []
+    for item in judged["candidates"]:
+        if item["outcome"] != "kept" or item["kind"] not in ("coverage", "island"):
+            continue
+        if item["instance"] in stages and item["kind"] == "coverage":
+            figures = stages[item["instance"]]["corners"]["ss"]
+            costs.append(f"{item['instance']} ({item['cell']}) is "
+                         f"{ps(figures['library_ns'] - figures['kit_ns'])} ps slower than "
+                         f"{short(item['master'])} at ss in the library build")
+        else:
+            loss = item["before"]["ss"]["slack_ns"] - item["after"]["ss"]["slack_ns"]
+            costs.append(f"the island at {item['instance']} takes {ps(loss)} ps of ss slack "
+                         "through it on the all-kit routes")
+    if not costs:
+        return "No coverage cell was placed."
+    return ("Coverage cells and their cost: " + ", ".join(costs[:-1])
+            + (" and " if len(costs) > 1 else "") + costs[-1] + ".")
+
+
+def period_lines(periods):
+    if periods is None:
+        return paragraph("The shortest period of each build has not been searched yet "
+                         "(``make block-period``).")
+    lines = paragraph(
+        f"Each build was run again at other clock periods by ``{periods['command']}`` at "
+        f"commit {periods['commit']}, with the same flow, judge and undo passes, to find the "
+        f"shortest period at which its worst ss setup slack is not negative. A window of "
+        f"{periods['resolution_ns'] * 2 ** periods['steps'] * 1000:.0f} ps is moved from "
+        f"{periods['start_ns']:g} ns until its top closes and its bottom does not, and is then "
+        f"bisected in {periods['steps']} steps, to {periods['resolution_ns'] * 1000:g} ps.")
+    rows = []
+    for build, label in BUILD_LABELS:
+        found = periods["builds"][build]
+        tried = ", ".join(f"{item['period_ns']:.3f} ({ps(item['slack_ns'])})"
+                          for item in found["tried"])
+        rows.append([label, f"{found['period_ns']:.3f}", tried])
+    lines += table(["Build", "Shortest period (ns)", "Periods tried (ns) and ss slack (ps)"],
+                   rows)
+    return lines
+
+
+def write(results, command, commit, sdc, periods=None):
     """The block report as reStructuredText lines; sdc holds the figures of constraints()."""
     kit, lib = results["kit"], results["lib"]
-    swap = lib["swap"]
+    judged = results["judge"]
     lines = [".. Written by ibsplitvt block (ibsplitvt/block/document.py); do not edit", ""]
     lines += ["=" * 12, "CRC-16 block", "=" * 12, ""]
     lines += paragraph(
@@ -121,15 +205,20 @@ def write(results, command, commit, sdc):
         "CRC-16-CCITT each cycle (polynomial 0x1021, initial value 0xFFFF, most significant "
         "bit first, no reflection and no final XOR). It is built twice on the sky130hd "
         "platform of OpenROAD-flow-scripts, with the same RTL, constraints and flow "
-        "settings. The all-kit build uses sky130_fd_sc_hd cells only. The library build "
-        "also runs the swap step, which puts library cells in place of kit cells where the "
-        "worst setup path at tt and at ss gets no slower.")
+        "settings. The all-kit build uses sky130_fd_sc_hd cells only and is routed first. "
+        "Library cells are then judged in place on its routed netlist and parasitics, and "
+        "the library build is made with the swaps that made their own paths faster at both "
+        "corners.")
     lines += paragraph(
         f"Every figure below was made by ``{command}`` at commit {commit}. Timing is from "
         "OpenSTA on the routed database with the parasitics that the flow extracted "
         "(6_final.spef, read at both corners), with propagated clocks. The corners are "
         "tt (" + CORNERS[0][1] + ") and ss (" + CORNERS[1][1] + "), each with the kit's "
-        "Liberty of that corner and the library's own.")
+        "Liberty of that corner and the library's own. The flow repairs timing at both "
+        "corners (CORNERS = tt ss). Ports are buffered with "
+        f"{flow.PORT_BUFFER} in both builds ({flow.PORT_BUFFER_VARIABLE} = -buffer_cell "
+        f"{flow.PORT_BUFFER}), because buffer_ports otherwise picks the smallest buffer of "
+        "the Liberty, the delay cell sky130_fd_sc_hd__clkdlybuf4s50_1.")
 
     lines += heading("Ports")
     lines += table(["Port", "Direction", "Width", "Meaning"], [
@@ -151,7 +240,8 @@ def write(results, command, commit, sdc):
     lines += paragraph(
         "Path delay is the data arrival time at the endpoint of the worst setup path, "
         f"counted from the launching clock edge. It includes the {sdc['input_delay']:g} ns "
-        "input delay where the path starts at an input.")
+        "input delay where the path starts at an input, and the clock network delay where "
+        "it starts at a register.")
     lines += table(["Build", "Corner", "Path delay (ps)", "Slack (ps)", "Start", "End"],
                    path_rows(results, "setup"))
     ratio_rows = []
@@ -164,11 +254,20 @@ def write(results, command, commit, sdc):
                        "is faster.")
     lines += table(["Corner", "All-kit (ps)", "Library (ps)", "Library / all-kit"],
                    ratio_rows)
+    lines += paragraph(
+        "Each stage of a critical path below runs from a cell's input pin on the path to the "
+        "next cell's input pin, so that it holds the cell and its output wire. The first row "
+        "runs from the clock edge, with the input delay and the port's wire, or with the "
+        "register's clock network delay and clock-to-Q, so that the stages add up to the path "
+        "delay.")
     for build, label in BUILD_LABELS:
         for corner, _ in CORNERS:
             path = results[build]["timing"]["corners"][corner]["setup"]
-            lines += paragraph(f"Critical path of the {label} build at {corner}: "
-                               f"{critical_path(path)}.")
+            lines += table(["Instance", "Cell", "Stage (ps)"], stage_rows(path),
+                           title=f"Critical path of the {label} build at {corner}")
+
+    lines += heading("Shortest period")
+    lines += period_lines(periods)
 
     lines += heading("Hold")
     lines += paragraph(
@@ -178,46 +277,74 @@ def write(results, command, commit, sdc):
     lines += table(["Build", "Corner", "Arrival (ps)", "Slack (ps)", "Start", "End"],
                    path_rows(results, "hold"))
 
-    lines += heading("Swap step")
+    lines += heading("Swaps judged in place")
     mux_sentence = (
         f"Each mux2 ({kit_names(flow.MUX2)}) is then tried as tgmux2_1 in its own pin order "
         "only, because exchanging A0 and A1 would invert the select. ")
-    gdi_text = gdi_sentence(flow.GDI_PINS)
     lines += paragraph(
-        "The swap step reads the synthesised netlist with the Liberty of both corners, "
-        "without parasitics, and first keeps a report of the worst tt paths "
-        "(build/block/crc16/lib/swap/worst_tt.rpt). Each NAND2 candidate "
-        "(sky130_fd_sc_hd__nand2_1) becomes sg1_nand2_1, tried once, in order of the worst "
-        "tt slack through it, in its own pin order and then with A and B exchanged. The "
-        "XOR with the worst tt slack (sky130_fd_sc_hd__xor2_1) becomes an island of four "
-        "sg2_nand2_1, with kit nets driving both members of each input pair, and either "
-        "output member driving the kit net. Each remaining xor2_1 is then tried as "
-        "ptl_xor2_1 in the same way as the NAND2s. " + mux_sentence + gdi_text +
-        "A swap is kept only where the worst "
-        "setup path at tt and at ss gets no slower. A library cell that no swap keeps is "
-        "placed once, at the candidate with the most slack where its own path keeps "
-        "positive slack, and the island is placed before the XOR swaps so that an xor2_1 "
-        "is left for it. Kept instances are marked dont_touch.")
+        "The judge reads the all-kit build's routed database with its parasitics at both "
+        "corners and the Liberty of kit and library. Each candidate is put in place of its "
+        "kit cell on the same nets and wires, with the library cell's own pin capacitance and "
+        "tables. Where a swap renames pins or exchanges them, OpenSTA drops the parasitics "
+        "of the nets that it reconnects, so the judge reads a copy of the SPEF in which "
+        "those pins are renamed (ibsplitvt/block/spef.py). Each NAND2 candidate "
+        "(sky130_fd_sc_hd__nand2_1) is tried as sg1_nand2_1, in order of the ss slack "
+        "through it, worst first, in its own pin order and then with A and B exchanged. Each "
+        "xor2_1 is then tried as ptl_xor2_1 in the same way. " + mux_sentence +
+        gdi_sentence(flow.GDI_PINS) +
+        "A swap is kept only where the worst setup slack of the block at tt and at ss gets "
+        "no worse and the slack through the swapped instance improves at both corners.")
+    lines += paragraph(
+        "A library cell that no swap keeps is placed once as a coverage cell, so that every "
+        "library cell is routed in the block. It goes to the candidate with the most ss "
+        f"slack where the slack through it stays at least {judged['margin']:.0%} of the "
+        f"clock period above the all-kit build's worst ss slack, that is at or above "
+        f"{ps(judged['floor_ns'])} ps. The SG2 island of four sg2_nand2_1 follows the same "
+        "rule at an xor2_1, with kit nets driving both members of each input pair and the "
+        "output member that leaves the more slack driving the XOR's net. Its pins go on the "
+        "XOR's routed nodes, and each of its own nets is given "
+        f"{judged['short_net_pf'] * 1000:g} fF of wire, a short net between cells placed "
+        "side by side.")
     lines += paragraph(
         "The RTL keeps the half-word select of bit 10 in a module of its own "
         "(crc16_mux2, instance select10), because synthesis would otherwise fold every "
         "select into the CRC logic and leave no mux2 for tgmux2_1. Its cell is named "
         "after the instance (select10/...).")
-    mask = next((item for item in swap["candidates"] if item["instance"].startswith("mask3/")),
-                None)
+    mask = next((item for item in judged["candidates"]
+                 if item["instance"].startswith("mask3/")), None)
     if mask:
         lines += paragraph(
             "The RTL also keeps bit 3 of the data, masked while half is asserted, in a module "
             "of its own (crc16_mask, instance mask3), so that gdi_f1_1 has a candidate off "
             "the critical path. The mask leaves the CRC unchanged, because the low byte is "
-            "not used while half is asserted. Synthesis maps it to "
-            f"{mask['master'].replace('sky130_fd_sc_hd__', '')}.")
-    lines += paragraph("The columns give the worst path delay (ps) of the whole block before "
-                       "and after each candidate.")
-    lines += table(["Instance", "Kit cell", "Library cell", "Kind", "tt before > after",
-                    "ss before > after", "Outcome", "Note"], candidate_rows(swap))
-    kept = ", ".join(f"{item['instance']} ({item['cell']})" for item in swap["kept"])
-    lines += paragraph(f"Library instances kept: {kept}.")
+            "not used while half is asserted. The all-kit build maps it to "
+            f"{short(mask['master'])}.")
+    lines += paragraph("The columns give the slack through the instance and the worst slack "
+                       "of the block (ps), before and after each candidate, on the all-kit "
+                       "build's routes.")
+    lines += table(["Instance", "Kit cell", "Library cell", "Kind", "tt slack", "ss slack",
+                    "tt worst", "ss worst", "Outcome", "Note"], candidate_rows(judged))
+    kept = ", ".join(f"{item['instance']} ({item['cell']}, {item['kind']})"
+                     for item in judged["kept"])
+    lines += paragraph(f"Judged and kept: {kept}. The kept swaps are then put into the "
+                       "synthesised netlist of the library build, each library input on the "
+                       "net with the same logic source, and marked dont_touch.")
+
+    lines += heading("Undo after routing")
+    lines += paragraph(
+        "After the library build is routed, each kept cell is timed again on its own "
+        "parasitics at both corners, and then with its kit cell in its place on the same "
+        "nets and wires. A stage runs from the cell's input pin on its worst path through "
+        "the next pin after its output. A swap whose stage is slower than the kit cell's at "
+        f"either corner is undone and the library build is routed again, at most "
+        f"{flow.UNDO_PASSES} times. Coverage cells and the island are never undone.")
+    lines += table(["Pass", "Instance", "Cell", "Kit cell", "tt stage (ps)", "ss stage (ps)",
+                    "Outcome"], stage_check_rows(lib["passes"]),
+                   title="Library / kit stage delay of each kept cell")
+    undone = [name for record in lib["passes"] for name in record["undone"]]
+    lines += paragraph("Undone: " + ", ".join(undone) + "." if undone
+                       else "No swap was undone.")
+    lines += paragraph(coverage_sentence(judged, lib["passes"][-1]))
     if lib["removed"]:
         lines += paragraph("The flow removed these library instances after the swap step: "
                            + ", ".join(lib["removed"]) + ".")
@@ -239,20 +366,24 @@ def write(results, command, commit, sdc):
     lines += table(["Build", "Cell area (um2)", "Core area (um2)", "Die area (um2)"],
                    area_rows)
 
-    check = swap["pathcheck"]
+    check = lib["pathcheck"]
     lines += heading("Liberty cross-check")
-    lines += paragraph(
-        "The worst tt path through the first kept sg1_nand2_1 of the swapped netlist was "
-        "taken from OpenSTA with each pin's slew and load. Each cell arc was then looked up "
-        "again in the Liberty tables by ibsplitvt/block/pathcheck.py, bilinear in input "
-        "slew and load, from the timing groups whose sense fits the arc's input and output "
-        "edges (the larger where several fit). The sums are compared below.")
-    lines += table(["Instance", "Cell", "Arc", "Output", "Input slew (ps)", "Load (fF)",
-                    "OpenSTA (ps)", "Liberty (ps)"], arc_rows(check))
-    lines += paragraph(
-        f"The cell delays sum to {ps(check['reported_ns'])} ps in OpenSTA and "
-        f"{ps(check['table_ns'])} ps from the tables, a difference of "
-        f"{check['difference']:+.2%} against a limit of {check['tolerance']:.0%}.")
+    if check is None:
+        lines += paragraph("No sg1_nand2_1 was kept, so the Liberty cross-check did not run.")
+    else:
+        lines += paragraph(
+            "The worst tt path through the first kept sg1_nand2_1 of the synthesised netlist, "
+            "with the swaps in and without wires, was taken from OpenSTA with each pin's slew "
+            "and load. Each cell arc was then looked up again in the Liberty tables by "
+            "ibsplitvt/block/pathcheck.py, bilinear in input slew and load, from the timing "
+            "groups whose sense fits the arc's input and output edges (the larger where "
+            "several fit). The sums are compared below.")
+        lines += table(["Instance", "Cell", "Arc", "Output", "Input slew (ps)", "Load (fF)",
+                        "OpenSTA (ps)", "Liberty (ps)"], arc_rows(check))
+        lines += paragraph(
+            f"The cell delays sum to {ps(check['reported_ns'])} ps in OpenSTA and "
+            f"{ps(check['table_ns'])} ps from the tables, a difference of "
+            f"{check['difference']:+.2%} against a limit of {check['tolerance']:.0%}.")
 
     simulation = results["simulation"]
     lines += heading("Gate-level simulation")
@@ -263,8 +394,10 @@ def write(results, command, commit, sdc):
         f"random messages, and passed. ``ibsplitvt block`` fails on any mismatch.")
 
     lines += heading("Stage times")
-    lines += paragraph(f"Wall-clock seconds of each stage, with both builds running side by "
-                       f"side on {results['jobs']} cores.")
+    lines += paragraph(
+        f"Wall-clock seconds of each stage on {results['jobs']} cores. The builds run in "
+        f"series, the library build after the judge ({results['judge']['seconds']:.0f} s), "
+        f"and the library column gives its last pass of {len(lib['passes'])}.")
     rows = []
     for stage in STAGES:
         rows.append([stage] + [f"{results[build]['times'][stage]:.0f}"

@@ -7,7 +7,6 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,6 +38,21 @@ BUILDS = ("kit", "lib")
 TOOLS = ("make", "yosys", "openroad", "klayout", "iverilog", "vvp")
 VARIABLES = ("FLOW_HOME", "PDK_ROOT")
 MAKE_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
+
+# Ports of both builds are buffered with a plain kit buffer, never a delay cell. Left to
+# itself, buffer_ports picks the smallest buffer in the Liberty, sky130_fd_sc_hd__clkdlybuf4s50_1.
+PORT_BUFFER = "sky130_fd_sc_hd__buf_2"
+PORT_BUFFER_VARIABLE = "BUFFER_PORTS_ARGS"
+
+# Undo passes after the library build is routed
+UNDO_PASSES = 2
+
+# Coverage cells keep this fraction of the clock period in ss slack above the all-kit build's
+# worst
+MARGIN = 0.1
+
+# Wire given to a net that an edit makes, between cells placed side by side (pF)
+SHORT_NET_PF = 0.001
 
 
 def say(line):
@@ -127,22 +141,31 @@ def readable(views):
                             "does not end with END LIBRARY")
 
 
-def config_text(design_dir, views):
-    """config.mk of one build; both builds share it, so that only the swap differs."""
+def config_text(design_dir, views, pdk_root, sdc=None):
+    """config.mk of one build; both builds share it, so that only the swap differs. The flow
+    repairs timing at tt and at ss, with the kit's and the library's Liberty of each."""
     joined = {kind: " ".join(str(path) for path in paths) for kind, paths in views.items()}
-    return "\n".join([
+    corners = {corner: " ".join([str(kit_lib(pdk_root, corner))] + [str(path) for path in
+                                                                    views[corner]])
+               for corner in KIT_LIBS}
+    lines = [
         "# Written by ibsplitvt block from ibsplitvt/block/flow.py",
         f"export BLOCK_DIR = {design_dir}",
         f"export ADDITIONAL_LEFS = {joined['lef']}",
         f"export ADDITIONAL_LIBS = {joined['tt']}",
+        f"export CORNERS = {' '.join(KIT_LIBS)}",
+        *[f"export {corner.upper()}_LIB_FILES = {libs}" for corner, libs in corners.items()],
+        f"export {PORT_BUFFER_VARIABLE} = -buffer_cell {PORT_BUFFER}",
         f"export ADDITIONAL_GDS = {joined['gds']}",
         f"export ADDITIONAL_SITES = {SITE}",
         f"export DONT_USE_CELLS += {' '.join(cells.CELLS)}",
         f"export PRE_PDN_TCL = {HERE / 'pdn_before.tcl'}",
         f"export POST_PDN_TCL = {HERE / 'pdn_after.tcl'}",
         f"include {design_dir}/config.mk",
-        "",
-    ])
+    ]
+    if sdc is not None:
+        lines.append(f"export SDC_FILE = {sdc}")
+    return "\n".join(lines + [""])
 
 
 def run(command, log, cwd, env):
@@ -163,10 +186,10 @@ def make(build, target, cores, variables):
     run(command, build.work / f"make_{target}.log", build.work, env)
 
 
-def openroad(script, build, name, settings):
+def openroad(script, folder, name, settings):
     env = dict(os.environ, TMPDIR="/tmp", **settings)
-    run(["openroad", "-exit", "-no_init", str(HERE / script)], build.work / f"{name}.log",
-        build.work, env)
+    run(["openroad", "-exit", "-no_init", str(HERE / script)], Path(folder) / f"{name}.log",
+        folder, env)
 
 
 def corner_libs(views, pdk_root):
@@ -181,47 +204,122 @@ def pin_maps(maps):
                     for master, pairs in maps.items())
 
 
-def swap(build, views, pdk_root):
-    """Run the swap step on 1_synth.odb and put its netlist back in its place."""
-    swapped = build.work / "swap"
-    swapped.mkdir(exist_ok=True)
-    settings = dict(corner_libs(views, pdk_root),
-                    IBS_ODB=str(build.results / "1_synth.odb"),
-                    IBS_SDC=str(build.results / "1_synth.sdc"),
+def routed(build):
+    """The routed database, constraints and parasitics of a build, each checked to exist."""
+    files = {kind: build.results / f"6_final.{kind}" for kind in ("odb", "sdc", "spef")}
+    for kind, path in files.items():
+        if not path.is_file():
+            raise FlowError(f"{build.name} build has no routed {kind} ({path})")
+    return files
+
+
+def common(views, pdk_root):
+    return dict(corner_libs(views, pdk_root), IBS_GDI_PINS=pin_maps(GDI_PINS),
+                IBS_PYTHON=sys.executable,
+                PYTHONPATH=os.pathsep.join(filter(None, [str(HERE.parents[1]),
+                                                         os.environ.get("PYTHONPATH")])))
+
+
+def judge(kit, work, views, pdk_root, coverage=True):
+    """Every candidate judged on the all-kit build's routed netlist and parasitics."""
+    files = routed(kit)
+    readable(views)
+    work.mkdir(parents=True, exist_ok=True)
+    settings = dict(common(views, pdk_root),
+                    IBS_ODB=str(files["odb"]), IBS_SDC=str(files["sdc"]),
+                    IBS_SPEF=str(files["spef"]),
                     IBS_NAND2_MASTERS=" ".join(NAND2),
                     IBS_XOR2_MASTERS=" ".join(XOR2),
                     IBS_MUX2_MASTERS=" ".join(MUX2),
-                    IBS_GDI_PINS=pin_maps(GDI_PINS),
+                    IBS_MARGIN=str(MARGIN),
+                    IBS_SHORT_NET_PF=str(SHORT_NET_PF),
+                    IBS_COVERAGE="1" if coverage else "0",
+                    IBS_WORK=str(work),
+                    IBS_RECORD=str(work / "judge.json"))
+    openroad("judge.tcl", work, "judge", settings)
+    return read_json(work / "judge.json", "judge record")
+
+
+def apply(build, kept, views, pdk_root, coverage=True):
+    """Put the kept swaps into 1_synth.odb of a build and check the result."""
+    swapped = build.work / "swap"
+    swapped.mkdir(exist_ok=True)
+    (swapped / "kept.json").write_text(json.dumps(kept, indent=1) + "\n")
+    settings = dict(common(views, pdk_root),
+                    IBS_ODB=str(build.results / "1_synth.odb"),
+                    IBS_SDC=str(build.results / "1_synth.sdc"),
+                    IBS_KEPT=str(swapped / "kept.json"),
                     IBS_OUT_ODB=str(swapped / "1_synth.odb"),
                     IBS_OUT_VERILOG=str(swapped / "1_synth_swapped.v"),
-                    IBS_RECORD=str(swapped / "swap.json"),
                     IBS_PATH_REPORT=str(swapped / "path_tt.rpt"),
                     IBS_WORST_REPORT=str(swapped / "worst_tt.rpt"))
-    openroad("swap.tcl", build, "swap", settings)
-    record = read_json(swapped / "swap.json", "swap record")
-    check_swapped(record, (swapped / "1_synth_swapped.v").read_text())
+    openroad("apply.tcl", swapped, "apply", settings)
+    netlist = (swapped / "1_synth_swapped.v").read_text()
+    if coverage:
+        check_swapped(kept, netlist)
     worst = swapped / "worst_tt.rpt"
     if not worst.is_file() or "Slack" not in worst.read_text():
         raise FlowError(f"no report of the worst tt paths ({worst})")
+    check = None
     report = swapped / "path_tt.rpt"
-    if not report.is_file():
-        raise FlowError(f"no path report through a library cell ({report})")
-    liberty = [kit_lib(pdk_root, "tt")] + views["tt"]
-    try:
-        record["pathcheck"] = pathcheck.check(report.read_text(), liberty)
-    except pathcheck.PathError as error:
-        raise FlowError(f"Liberty cross-check of {report}: {error}") from None
+    if any(item["cell"] == "sg1_nand2_1" for item in kept):
+        liberty = [kit_lib(pdk_root, "tt")] + views["tt"]
+        try:
+            check = pathcheck.check(report.read_text(), liberty)
+        except (OSError, pathcheck.PathError) as error:
+            raise FlowError(f"Liberty cross-check of {report}: {error}") from None
     shutil.copyfile(swapped / "1_synth.odb", build.results / "1_synth.odb")
-    return record
+    return check
 
 
-def check_swapped(record, netlist):
+def stages(build, kept, views, pdk_root):
+    """Each kept cell's stage against its kit cell on the build's own routed parasitics."""
+    files = routed(build)
+    work = build.work / "stage"
+    work.mkdir(exist_ok=True)
+    (work / "kept.json").write_text(json.dumps(kept, indent=1) + "\n")
+    settings = dict(common(views, pdk_root),
+                    IBS_ODB=str(files["odb"]), IBS_SDC=str(files["sdc"]),
+                    IBS_SPEF=str(files["spef"]), IBS_KEPT=str(work / "kept.json"),
+                    IBS_WORK=str(work), IBS_RECORD=str(work / "stage.json"))
+    openroad("stage.tcl", work, "stage", settings)
+    return read_json(work / "stage.json", "stage record")
+
+
+def slower(stage):
+    """Corners at which a library cell's stage is slower than its kit cell's."""
+    return [corner for corner, figures in stage.get("corners", {}).items()
+            if figures["library_ns"] > figures["kit_ns"]]
+
+
+def undo_loop(kept, build, check, passes=None):
+    """Build with the kept swaps, undo each swap whose stage is slower than its kit cell's and
+    build again, at most passes times. Coverage cells and the island are never undone.
+    build(kept) returns a result and check(result, kept) the stage of each kept cell."""
+    passes = UNDO_PASSES if passes is None else passes
+    kept = list(kept)
+    history = []
+    for count in range(passes + 1):
+        result = build(kept)
+        timed = check(result, kept)
+        losing = [stage for stage in timed if stage["kind"] == "swap" and slower(stage)]
+        history.append({"kept": [item["instance"] for item in kept], "stages": timed,
+                        "undone": []})
+        if not losing or count == passes:
+            break
+        names = {stage["instance"] for stage in losing}
+        history[-1]["undone"] = sorted(names)
+        kept = [item for item in kept if item["instance"] not in names]
+    return result, kept, history
+
+
+def check_swapped(kept, netlist):
     """Every library row cell must be in the swapped netlist."""
     missing = [name for name in cells.CELLS if not any(
-        item["cell"] == name for item in record.get("kept", []))]
+        item["cell"] == name for item in kept)]
     if missing:
         raise FlowError(f"swap step placed no {', '.join(missing)}: no candidate kept "
-                        "positive slack")
+                        "its margin")
     absent = [name for name in cells.CELLS if f"{name} " not in netlist]
     if absent:
         raise FlowError(f"swapped netlist has no instance of {', '.join(absent)}")
@@ -237,62 +335,96 @@ def read_json(path, what):
 
 
 def report(build, views, pdk_root):
+    files = routed(build)
     settings = dict(corner_libs(views, pdk_root),
-                    IBS_ODB=str(build.results / "6_final.odb"),
-                    IBS_SDC=str(build.results / "6_final.sdc"),
-                    IBS_SPEF=str(build.results / "6_final.spef"),
+                    IBS_ODB=str(files["odb"]), IBS_SDC=str(files["sdc"]),
+                    IBS_SPEF=str(files["spef"]),
                     IBS_RECORD=str(build.work / "timing.json"))
-    openroad("report.tcl", build, "report", settings)
+    openroad("report.tcl", build.work, "report", settings)
     return read_json(build.work / "timing.json", "timing report")
 
 
-def flow(build, design_dir, views, variables, cores):
-    """One build from RTL to routed GDS, with its timing at both corners."""
+def flow(build, design_dir, views, variables, cores, kept=None, sdc=None):
+    """One build from RTL to routed GDS, with its timing at both corners. Where kept is given,
+    those swaps go into the synthesised netlist."""
     say(f"block: {build.name} build in {build.work}")
     if build.work.exists():
         shutil.rmtree(build.work)
     build.work.mkdir(parents=True)
-    (build.work / "config.mk").write_text(config_text(design_dir, views))
-    record = None
+    (build.work / "config.mk").write_text(config_text(design_dir, views, variables["PDK_ROOT"],
+                                                      sdc))
+    check = None
     for stage in MAKE_STAGES:
         start = time.monotonic()
         make(build, stage, cores, variables)
         build.times[stage] = time.monotonic() - start
         say(f"block: {build.name} {stage} {build.times[stage]:.0f} s")
-        if stage == "synth" and build.swap:
+        if stage == "synth" and kept is not None:
             start = time.monotonic()
-            record = swap(build, views, variables["PDK_ROOT"])
+            check = apply(build, kept, views, variables["PDK_ROOT"])
             build.times["swap"] = time.monotonic() - start
             say(f"block: {build.name} swap {build.times['swap']:.0f} s")
     start = time.monotonic()
     timing = report(build, views, variables["PDK_ROOT"])
     build.times["report"] = time.monotonic() - start
-    return {"swap": record, "timing": timing, "times": build.times}
+    return {"timing": timing, "times": dict(build.times), "pathcheck": check}
 
 
-def removed(record, final_netlist):
+def removed(kept, final_netlist):
     """Kept library instances that the flow took out of the final netlist. A name from a
     kept submodule (select10/_0_) is written as an escaped identifier."""
-    return [item["instance"] for item in record["kept"]
-            if not re.search(rf"\s\\?{re.escape(item['instance'])}\s+\(", final_netlist)]
+    names = []
+    for item in kept:
+        names += item.get("instances", [item["instance"]]) if item["kind"] == "island" else [
+            item["instance"]]
+    return [name for name in names
+            if not re.search(rf"\s\\?{re.escape(name)}\s+\(", final_netlist)]
 
 
-def run_both(root, work, variables, jobs=None):
-    """Both builds of crc16, side by side; returns their results."""
+def run_both(root, work, variables, jobs=None, sdc=None):
+    """The all-kit build, the judge on its routes, and the library build with its undo
+    passes, in series; returns their results."""
     root = Path(root).resolve()
     design_dir = root / "block" / "crc16"
     views = library_views(root)
-    jobs = jobs or workers()
-    cores = max(1, jobs // len(BUILDS))
-    builds = {name: Build(name, Path(work).resolve() / name, name == "lib") for name in BUILDS}
-    with ThreadPoolExecutor(len(builds)) as pool:
-        futures = {name: pool.submit(flow, build, design_dir, views, variables, cores)
-                   for name, build in builds.items()}
-        results = {name: future.result() for name, future in futures.items()}
-    final = (builds["lib"].results / "6_final.v").read_text()
-    results["lib"]["removed"] = removed(results["lib"]["swap"], final)
+    cores = jobs or workers()
+    work = Path(work).resolve()
+    pdk_root = variables["PDK_ROOT"]
+
+    kit = Build("kit", work / "kit", False)
+    results = {"kit": flow(kit, design_dir, views, variables, cores, sdc=sdc)}
+
+    start = time.monotonic()
+    judged = judge(kit, work / "judge", views, pdk_root)
+    results["judge"] = judged
+    results["judge"]["seconds"] = time.monotonic() - start
+    say(f"block: judge {results['judge']['seconds']:.0f} s, "
+        f"{len(judged['kept'])} of {len(judged['candidates'])} candidates kept")
+
+    library = Build("lib", work / "lib", True)
+
+    def build(kept):
+        library.times = {}
+        return flow(library, design_dir, views, variables, cores, kept=kept, sdc=sdc)
+
+    def check(result, kept):
+        start = time.monotonic()
+        timed = stages(library, kept, views, pdk_root)
+        result["times"]["stage"] = time.monotonic() - start
+        for stage in timed:
+            if slower(stage):
+                say(f"block: {stage['instance']} ({stage['cell']}) slower than "
+                    f"{stage['master']} at {' and '.join(slower(stage))}")
+        return timed
+
+    result, kept, history = undo_loop(judged["kept"], build, check)
+    result["kept"] = kept
+    result["passes"] = history
+    final = (library.results / "6_final.v").read_text()
+    result["removed"] = removed(kept, final)
+    results["lib"] = result
     results["paths"] = {name: {"odb": str(build.results / "6_final.odb"),
                                "gds": str(build.results / "6_final.gds"),
                                "netlist": str(build.results / "6_final.v")}
-                        for name, build in builds.items()}
+                        for name, build in (("kit", kit), ("lib", library))}
     return results

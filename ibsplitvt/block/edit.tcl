@@ -1,0 +1,244 @@
+# Netlist edits shared by the judge, the apply step and the stage check
+package require json::write
+
+# Kit masters whose library cell names its pins otherwise, as {master cell} -> {kit library ...}
+set pin_maps [dict create]
+foreach {master map} $::env(IBS_GDI_PINS) {
+    dict set pin_maps [list $master gdi_f1_1] $map
+}
+
+proc signal_pins {master} {
+    set pins {}
+    foreach mterm [$master getMTerms] {
+        if {[$mterm getSigType] eq "SIGNAL"} { lappend pins [$mterm getName] }
+    }
+    return [lsort $pins]
+}
+
+proc input_pins {master} {
+    set pins {}
+    foreach mterm [$master getMTerms] {
+        if {[$mterm getSigType] eq "SIGNAL" && [$mterm getIoType] eq "INPUT"} {
+            lappend pins [$mterm getName]
+        }
+    }
+    return [lsort $pins]
+}
+
+proc output_pin {instance} {
+    set pin [get_pins -of_objects [get_cells $instance] -filter "direction==output"]
+    if {[llength $pin] != 1} {
+        error "$instance has [llength $pin] output pins, not one"
+    }
+    return $pin
+}
+
+proc master_of {instance} {
+    return [[[$::block findInst $instance] getMaster] getName]
+}
+
+# Pin map from a kit master to a cell: the named map, its inverse, or pins of the same name
+proc pin_map {from to} {
+    if {[dict exists $::pin_maps [list $from $to]]} {
+        return [dict get $::pin_maps [list $from $to]]
+    }
+    if {[dict exists $::pin_maps [list $to $from]]} {
+        set map {}
+        foreach {kit library} [dict get $::pin_maps [list $to $from]] {
+            lappend map $library $kit
+        }
+        return $map
+    }
+    set map {}
+    foreach pin [signal_pins [[ord::get_db] findMaster $from]] {
+        lappend map $pin $pin
+    }
+    return $map
+}
+
+# Make an instance again as cell under its own name and in its own module, each net moving
+# to the pin that map gives
+proc rebuild {instance cell map} {
+    set inst [$::block findInst $instance]
+    if {$inst eq "NULL"} {
+        error "no instance $instance"
+    }
+    set master [$inst getMaster]
+    set target [[ord::get_db] findMaster $cell]
+    if {$target eq "NULL"} {
+        error "no $cell in the database for $instance"
+    }
+    if {[signal_pins $master] ne [lsort [dict keys $map]]
+            || [signal_pins $target] ne [lsort [dict values $map]]} {
+        error "pin map {$map} does not fit [$master getName] ([signal_pins $master]) and\
+            $cell ([signal_pins $target]) at $instance"
+    }
+    set nets {}
+    foreach term [$inst getITerms] {
+        set net [$term getNet]
+        if {[[$term getMTerm] getSigType] eq "SIGNAL" && $net ne "NULL"} {
+            lappend nets [dict get $map [[$term getMTerm] getName]] $net
+            $term disconnect
+        }
+    }
+    set module [$inst getModule]
+    odb::dbInst_destroy $inst
+    set inst [odb::dbInst_create $::block $target $instance]
+    if {$module ne "NULL" && $module ne [$::block getTopModule]} { $module addInst $inst }
+    foreach {pin net} $nets {
+        [$inst findITerm $pin] connect $net
+    }
+    expect_master $instance $cell
+}
+
+# Change the master in place, where both masters name their pins alike. replace_cell keeps
+# the instance's pins and so their parasitics, but it can return without a change, so the
+# master is read back.
+proc replace {instance cell} {
+    replace_cell $instance $cell
+    expect_master $instance $cell
+}
+
+proc expect_master {instance cell} {
+    set now [master_of $instance]
+    if {$now ne $cell} {
+        error "$instance is still $now after the change to $cell"
+    }
+}
+
+proc exchange_pins {instance first second} {
+    set inst [$::block findInst $instance]
+    set term_a [$inst findITerm $first]
+    set term_b [$inst findITerm $second]
+    set net_a [$term_a getNet]
+    set net_b [$term_b getNet]
+    $term_a disconnect
+    $term_b disconnect
+    $term_a connect $net_b
+    $term_b connect $net_a
+}
+
+# Logic source of an input pin: the first driver that is not a buffer, or the port
+proc source {instance pin} {
+    set term [[$::block findInst $instance] findITerm $pin]
+    for {set count 0} {$count < 50} {incr count} {
+        set net [$term getNet]
+        if {$net eq "NULL"} {
+            return "unconnected"
+        }
+        foreach bterm [$net getBTerms] {
+            if {[$bterm getIoType] eq "INPUT"} { return "port [$bterm getName]" }
+        }
+        set driver ""
+        foreach iterm [$net getITerms] {
+            if {[$iterm isOutputSignal]} { set driver $iterm }
+        }
+        if {$driver eq ""} {
+            return "undriven [$net getName]"
+        }
+        set owner [[$driver getInst] getName]
+        set cell [get_lib_cells -quiet -of_objects [get_cells $owner]]
+        if {[llength $cell] == 0 || ![get_property [lindex $cell 0] is_buffer]} {
+            return "$owner/[[$driver getMTerm] getName]"
+        }
+        set term ""
+        foreach iterm [[$driver getInst] getITerms] {
+            if {[$iterm isInputSignal]} { set term $iterm }
+        }
+    }
+    error "no source within 50 buffers of $instance/$pin"
+}
+
+# Island of four sg2_nand2_1 in place of one XOR, X = !(!(A & n1) & !(B & n1)) with
+# n1 = !(A & B). Kit nets drive both members of each input pair, island nets join members of
+# the same flavour, and member gives the output that drives the XOR's net.
+proc island_names {xor} {
+    set base [string map {/ _} [string trim $xor _]]
+    return [list "sg2_${base}_n1" "sg2_${base}_n2" "sg2_${base}_n3" "sg2_${base}_x"]
+}
+
+proc island_net {xor stage member} {
+    set base [string map {/ _} [string trim $xor _]]
+    return "sg2_${base}_${stage}_${member}"
+}
+
+proc build_island {xor member} {
+    set inst [$::block findInst $xor]
+    set net_a [[$inst findITerm A] getNet]
+    set net_b [[$inst findITerm B] getNet]
+    set net_x [[$inst findITerm X] getNet]
+    set module [$inst getModule]
+    set cell [[ord::get_db] findMaster sg2_nand2_1]
+    foreach term {A B X} { [$inst findITerm $term] disconnect }
+    odb::dbInst_destroy $inst
+
+    lassign [island_names $xor] n1 n2 n3 nx
+    foreach name [list $n1 $n2 $n3 $nx] {
+        set made [odb::dbInst_create $::block $cell $name]
+        if {$module ne "NULL" && $module ne [$::block getTopModule]} { $module addInst $made }
+    }
+    foreach stage {n1 n2 n3} {
+        foreach flavour {f r} {
+            odb::dbNet_create $::block [island_net $xor $stage $flavour]
+        }
+    }
+    foreach {name pin net} [list $n1 A $net_a $n1 B $net_b $n2 A $net_a $n3 A $net_b] {
+        foreach flavour {F R} {
+            [[$::block findInst $name] findITerm "${pin}_${flavour}"] connect $net
+        }
+    }
+    foreach {name pin stage} [list $n1 Y n1 $n2 B n1 $n2 Y n2 $n3 B n1 $n3 Y n3 \
+                                  $nx A n2 $nx B n3] {
+        foreach flavour {F R} {
+            set net [$::block findNet [island_net $xor $stage [string tolower $flavour]]]
+            [[$::block findInst $name] findITerm "${pin}_${flavour}"] connect $net
+        }
+    }
+    [[$::block findInst $nx] findITerm $member] connect $net_x
+}
+
+# SPEF moves that put the island's pins on the XOR's routed nodes
+proc island_moves {xor member} {
+    lassign [island_names $xor] n1 n2 n3 nx
+    return [list \
+        "$xor A $n1:A_F $n1:A_R $n2:A_F $n2:A_R" \
+        "$xor B $n1:B_F $n1:B_R $n3:A_F $n3:A_R" \
+        "$xor X $nx:$member"]
+}
+
+proc remove_island {xor master} {
+    lassign [island_names $xor] n1 n2 n3 nx
+    set first [$::block findInst $n1]
+    set net_a [[$first findITerm A_F] getNet]
+    set net_b [[$first findITerm B_F] getNet]
+    set last [$::block findInst $nx]
+    set net_x [[$last findITerm Y_F] getNet]
+    if {$net_x eq "NULL"} { set net_x [[$last findITerm Y_R] getNet] }
+    set module [$first getModule]
+    foreach name [list $n1 $n2 $n3 $nx] {
+        set inst [$::block findInst $name]
+        foreach term [$inst getITerms] {
+            if {[$term isConnected]} { $term disconnect }
+        }
+        odb::dbInst_destroy $inst
+    }
+    foreach stage {n1 n2 n3} {
+        foreach flavour {f r} {
+            odb::dbNet_destroy [$::block findNet [island_net $xor $stage $flavour]]
+        }
+    }
+    set inst [odb::dbInst_create $::block [[ord::get_db] findMaster $master] $xor]
+    if {$module ne "NULL" && $module ne [$::block getTopModule]} { $module addInst $inst }
+    [$inst findITerm A] connect $net_a
+    [$inst findITerm B] connect $net_b
+    [$inst findITerm X] connect $net_x
+}
+
+# JSON of a flat dict of strings
+proc string_object {values} {
+    set items {}
+    foreach {key value} $values {
+        lappend items $key [json::write string $value]
+    }
+    return [json::write object {*}$items]
+}

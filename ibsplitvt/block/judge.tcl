@@ -1,0 +1,328 @@
+# Swaps judged in place on a routed build
+source [file join [file dirname [info script]] timing.tcl]
+source [file join [file dirname [info script]] edit.tcl]
+
+read_db $::env(IBS_ODB)
+read_corners
+read_sdc $::env(IBS_SDC)
+set_propagated_clock [all_clocks]
+
+set block [ord::get_db_block]
+set records {}
+set kept {}
+set moves {}
+set loaded 0
+
+# Read the routed parasitics again, with every pin that an edit moved at its old node
+proc parasitics {{trial {}}} {
+    set all [concat $::moves $trial]
+    if {![llength $all]} {
+        set spef $::env(IBS_SPEF)
+    } else {
+        incr ::loaded
+        set list [file join $::env(IBS_WORK) "moves_$::loaded.txt"]
+        set spef [file join $::env(IBS_WORK) "moved_$::loaded.spef"]
+        set handle [open $list w]
+        puts $handle [join $all "\n"]
+        close $handle
+        exec $::env(IBS_PYTHON) -m ibsplitvt.block.spef $::env(IBS_SPEF) $list $spef
+    }
+    foreach corner {tt ss} {
+        read_spef -corner $corner $spef
+    }
+}
+
+parasitics
+
+# Worst slack of the block and slack through one output at both corners
+proc slack_through {pin corner} {
+    set paths [find_timing_paths -corner $corner -through $pin -path_delay max]
+    if {![llength $paths]} {
+        return ""
+    }
+    return [get_property [lindex $paths 0] slack]
+}
+
+proc measure {output} {
+    set result {}
+    set net [get_nets -of_objects $output]
+    foreach corner {tt ss} {
+        set worst [lindex [worst_path $corner] 0]
+        set load [expr {[$net capacitance [sta::find_scene $corner] max] * 1e12}]
+        dict set result $corner [dict create worst $worst slack [slack_through $output $corner] \
+                                     load $load]
+    }
+    return $result
+}
+
+# Kept only where no worst slack gets worse and the slack through the cell improves at both corners
+proc better {before after} {
+    foreach corner {tt ss} {
+        if {[dict get $after $corner worst] < [dict get $before $corner worst]} { return 0 }
+        if {[dict get $after $corner slack] <= [dict get $before $corner slack]} { return 0 }
+    }
+    return 1
+}
+
+# Coverage cells keep margin above the all-kit build's worst ss slack
+proc covered {after} {
+    return [expr {[dict get $after ss slack] >= $::floor}]
+}
+
+proc figures_json {figures} {
+    if {![llength $figures]} {
+        return null
+    }
+    set items {}
+    foreach corner {tt ss} {
+        lappend items $corner [json::write object \
+            worst_ns [dict get $figures $corner worst] \
+            slack_ns [dict get $figures $corner slack] \
+            load_pf [dict get $figures $corner load]]
+    }
+    return [json::write object {*}$items]
+}
+
+proc record {instance master cell kind before after outcome note {edit {}}} {
+    set map [expr {$cell eq "" ? {} : [pin_map $master $cell]}]
+    set items [list \
+        instance [json::write string $instance] \
+        master [json::write string $master] \
+        cell [json::write string $cell] \
+        kind [json::write string $kind] \
+        pins [string_object $map] \
+        before [figures_json $before] \
+        after [figures_json $after] \
+        outcome [json::write string $outcome] \
+        note [json::write string $note]]
+    lappend ::records [json::write object {*}$items]
+    puts "judge: $instance ($master) as $cell, $kind, $outcome"
+    if {$outcome eq "kept"} {
+        lappend ::kept [json::write object {*}[concat [list \
+            instance [json::write string $instance] \
+            master [json::write string $master] \
+            cell [json::write string $cell] \
+            kind [json::write string $kind]] $edit]]
+        if {$kind ne "island"} { lappend ::kept_instances $instance }
+    }
+}
+set kept_instances {}
+set unconstrained {}
+
+# Candidates in order of the ss slack through them, worst first
+proc by_slack {masters} {
+    set found {}
+    foreach inst [get_cells *] {
+        set master [get_property $inst ref_name]
+        if {[lsearch -exact $masters $master] < 0} { continue }
+        set name [get_full_name $inst]
+        if {[lsearch -exact $::kept_instances $name] >= 0} { continue }
+        set slack [slack_through [output_pin $name] ss]
+        if {$slack eq ""} {
+            if {[lsearch -exact $::unconstrained $name] < 0} {
+                record $name $master "" none {} {} skipped "no constrained path through it"
+                lappend ::unconstrained $name
+            }
+            continue
+        }
+        lappend found [list $slack $name $master]
+    }
+    return [lsort -real -index 0 [lsort -index 1 $found]]
+}
+
+# Library pin to logic source, for the apply step on the synthesised netlist
+proc sources_json {instance} {
+    set values {}
+    foreach pin [input_pins [[$::block findInst $instance] getMaster]] {
+        lappend values $pin [source $instance $pin]
+    }
+    return [string_object $values]
+}
+
+# Put cell in place of one instance, in one pin order; returns the SPEF moves it needs
+proc put {instance master cell exchange} {
+    set map [pin_map $master $cell]
+    set renamed 0
+    foreach {from to} $map {
+        if {$from ne $to} { set renamed 1 }
+    }
+    set trial {}
+    if {$renamed} {
+        rebuild $instance $cell $map
+        foreach {from to} $map {
+            if {$from ne $to} { lappend trial "$instance $from $instance:$to" }
+        }
+    } else {
+        replace $instance $cell
+    }
+    if {[llength $exchange]} {
+        lassign $exchange first second
+        exchange_pins $instance $first $second
+        lappend trial "$instance $first $instance:_exchanged_" \
+            "$instance $second $instance:$first" "$instance _exchanged_ $instance:$second"
+    }
+    return $trial
+}
+
+proc take_back {instance master cell exchange} {
+    if {[llength $exchange]} { exchange_pins $instance {*}$exchange }
+    set map [pin_map $cell $master]
+    set renamed 0
+    foreach {from to} $map {
+        if {$from ne $to} { set renamed 1 }
+    }
+    if {$renamed} {
+        rebuild $instance $master $map
+    } else {
+        replace $instance $master
+    }
+}
+
+# Try one library cell in place of each candidate, in its own pin order and then, where
+# exchange names two pins, with them exchanged. A mux is given no pins, because exchanging
+# A0 and A1 would invert S, and neither is gdi_f1_1, whose G and P are not interchangeable.
+proc swap_all {masters cell {exchange {}}} {
+    foreach candidate [by_slack $masters] {
+        lassign $candidate slack instance master
+        set output [output_pin $instance]
+        set before [measure $output]
+        set orders [list {}]
+        if {[llength $exchange]} { lappend orders $exchange }
+        set done 0
+        foreach order $orders {
+            set trial [put $instance $master $cell $order]
+            if {[llength $trial]} { parasitics $trial }
+            set after [measure [output_pin $instance]]
+            if {![llength $order]} { set first_after $after }
+            set note [expr {[llength $order] ? "[join $order " and "] exchanged" : ""}]
+            if {[better $before $after]} {
+                lappend ::moves {*}$trial
+                record $instance $master $cell swap $before $after kept $note \
+                    [list exchange [json::write array {*}[lmap pin $order {json::write string $pin}]] \
+                         sources [sources_json $instance]]
+                set done 1
+                break
+            }
+            take_back $instance $master $cell $order
+            if {[llength $trial]} { parasitics }
+        }
+        if {!$done} {
+            set note [expr {[llength $exchange] ? "slower in either pin order"
+                            : "slower in its own pin order"}]
+            record $instance $master $cell swap $before $first_after refused $note
+        }
+    }
+}
+
+# Place a library cell that no swap kept once, at the candidate with the most ss slack
+# where its own path keeps the margin
+proc cover {masters cell} {
+    foreach instance $::kept_instances {
+        if {[master_of $instance] eq $cell} { return }
+    }
+    foreach candidate [lreverse [by_slack $masters]] {
+        lassign $candidate slack instance master
+        set before [measure [output_pin $instance]]
+        set trial [put $instance $master $cell {}]
+        if {[llength $trial]} { parasitics $trial }
+        set after [measure [output_pin $instance]]
+        if {[covered $after]} {
+            lappend ::moves {*}$trial
+            record $instance $master $cell coverage $before $after kept "" \
+                [list exchange [json::write array] sources [sources_json $instance]]
+            return
+        }
+        take_back $instance $master $cell {}
+        if {[llength $trial]} { parasitics }
+        record $instance $master $cell coverage $before $after refused "under the margin"
+    }
+}
+
+# Place the SG2 island once, at the XOR with the most ss slack where its output keeps the
+# margin, with whichever output member leaves the more slack
+proc cover_island {masters} {
+    foreach candidate [lreverse [by_slack $masters]] {
+        lassign $candidate slack xor master
+        set before [measure [output_pin $xor]]
+        set sources {}
+        foreach pin {A B} { lappend sources $pin [source $xor $pin] }
+        set best ""
+        foreach member {Y_F Y_R} {
+            build_island $xor $member
+            foreach stage {n1 n2 n3} {
+                foreach flavour {f r} {
+                    set_load $::short_net [get_nets [island_net $xor $stage $flavour]]
+                }
+            }
+            set trial [island_moves $xor $member]
+            parasitics $trial
+            set after [measure [get_pins [lindex [island_names $xor] end]/$member]]
+            if {$best eq "" || [dict get $after ss slack] > [dict get $best ss slack]} {
+                set best $after
+                set chosen $member
+            }
+            remove_island $xor $master
+            parasitics
+        }
+        if {[covered $best]} {
+            build_island $xor $chosen
+            foreach stage {n1 n2 n3} {
+                foreach flavour {f r} {
+                    set_load $::short_net [get_nets [island_net $xor $stage $flavour]]
+                }
+            }
+            lappend ::moves {*}[island_moves $xor $chosen]
+            parasitics
+            record $xor $master sg2_nand2_1 island $before $best kept "output from $chosen" \
+                [list member [json::write string $chosen] sources [string_object $sources] \
+                     instances [json::write array {*}[lmap name [island_names $xor] \
+                                                          {json::write string $name}]]]
+            lappend ::kept_instances {*}[island_names $xor]
+            return
+        }
+        record $xor $master sg2_nand2_1 island $before $best refused "under the margin"
+    }
+}
+
+# All-kit worst slack and the coverage margin
+set period [get_property [lindex [all_clocks] 0] period]
+set kit_worst {}
+foreach corner {tt ss} {
+    dict set kit_worst $corner [lindex [worst_path $corner] 0]
+}
+set floor [expr {[dict get $kit_worst ss] + $::env(IBS_MARGIN) * $period}]
+set short_net $::env(IBS_SHORT_NET_PF)
+
+# Place the island before the XOR swaps, which may take every xor2_1
+if {$::env(IBS_COVERAGE)} {
+    cover_island $::env(IBS_XOR2_MASTERS)
+}
+
+swap_all $::env(IBS_NAND2_MASTERS) sg1_nand2_1 {A B}
+swap_all $::env(IBS_XOR2_MASTERS) ptl_xor2_1 {A B}
+swap_all $::env(IBS_MUX2_MASTERS) tgmux2_1
+swap_all [dict keys $::env(IBS_GDI_PINS)] gdi_f1_1
+
+if {$::env(IBS_COVERAGE)} {
+    cover $::env(IBS_NAND2_MASTERS) sg1_nand2_1
+    cover $::env(IBS_XOR2_MASTERS) ptl_xor2_1
+    cover $::env(IBS_MUX2_MASTERS) tgmux2_1
+    cover [dict keys $::env(IBS_GDI_PINS)] gdi_f1_1
+}
+
+set final {}
+foreach corner {tt ss} {
+    dict set final $corner [lindex [worst_path $corner] 0]
+}
+set handle [open $::env(IBS_RECORD) w]
+puts $handle [json::write object \
+    period_ns $period \
+    margin $::env(IBS_MARGIN) \
+    floor_ns $floor \
+    short_net_pf $short_net \
+    kit_worst [json::write object tt [dict get $kit_worst tt] ss [dict get $kit_worst ss]] \
+    final_worst [json::write object tt [dict get $final tt] ss [dict get $final ss]] \
+    candidates [json::write array {*}$records] \
+    kept [json::write array {*}$kept]]
+close $handle
+puts "judge: [llength $records] candidates, [llength $kept_instances] library instances kept"

@@ -1,0 +1,120 @@
+# Stage of each kept library cell against its kit cell on the library build's own wires
+package require json
+
+source [file join [file dirname [info script]] timing.tcl]
+source [file join [file dirname [info script]] edit.tcl]
+
+read_db $::env(IBS_ODB)
+set block [ord::get_db_block]
+read_corners
+read_sdc $::env(IBS_SDC)
+set_propagated_clock [all_clocks]
+
+proc parasitics {{moves {}}} {
+    set spef $::env(IBS_SPEF)
+    if {[llength $moves]} {
+        set list [file join $::env(IBS_WORK) "stage_moves.txt"]
+        set spef [file join $::env(IBS_WORK) "stage_moved.spef"]
+        set handle [open $list w]
+        puts $handle [join $moves "\n"]
+        close $handle
+        exec $::env(IBS_PYTHON) -m ibsplitvt.block.spef $::env(IBS_SPEF) $list $spef
+    }
+    foreach corner {tt ss} {
+        read_spef -corner $corner $spef
+    }
+}
+parasitics
+
+set handle [open $::env(IBS_KEPT)]
+set kept [json::json2dict [read $handle]]
+close $handle
+
+# Cell and output wire on the worst path through an output: from the input pin on the path to
+# the next pin after the output. Returns {input delay}, or {} where no path runs through it.
+proc stage {output corner {input ""}} {
+    set through [expr {$input eq "" ? {} : [list -through [get_pins $input]]}]
+    set paths [find_timing_paths -corner $corner -path_delay max {*}$through \
+                   -through [get_pins $output]]
+    if {![llength $paths]} {
+        return {}
+    }
+    set points [get_property [lindex $paths 0] points]
+    set names [lmap point $points {get_full_name [get_property $point pin]}]
+    set index [lsearch -exact $names $output]
+    if {$index < 1 || $index + 1 >= [llength $points]} {
+        error "the worst $corner path through $output has no stage around it"
+    }
+    set start [get_property [lindex $points [expr {$index - 1}]] arrival]
+    set end [get_property [lindex $points [expr {$index + 1}]] arrival]
+    return [list [lindex $names [expr {$index - 1}]] [expr {$end - $start}]]
+}
+
+# Let the kit cell in; the database is not written back
+foreach inst [$block getInsts] {
+    if {[$inst isDoNotTouch]} { $inst setDoNotTouch 0 }
+}
+
+# Time the library cell, then the kit cell in its place on the same nets and wires
+set results {}
+foreach item $kept {
+    if {[dict get $item kind] eq "island"} { continue }
+    set instance [dict get $item instance]
+    set cell [dict get $item cell]
+    set master [dict get $item master]
+    if {[$block findInst $instance] eq "NULL" || [master_of $instance] ne $cell} {
+        lappend results [json::write object instance [json::write string $instance] \
+                             cell [json::write string $cell] removed true]
+        continue
+    }
+    set output [get_full_name [output_pin $instance]]
+    set map [pin_map $cell $master]
+    set library {}
+    foreach corner {tt ss} {
+        dict set library $corner [stage $output $corner]
+    }
+
+    set moves {}
+    foreach {from to} $map {
+        if {$from ne $to} { lappend moves "$instance $from $instance:$to" }
+    }
+    set renamed [llength $moves]
+    if {$renamed} {
+        rebuild $instance $master $map
+        parasitics $moves
+    } else {
+        replace $instance $master
+    }
+    set kit_output [get_full_name [output_pin $instance]]
+    set corners {}
+    foreach corner {tt ss} {
+        lassign [dict get $library $corner] input delay
+        if {$input eq ""} {
+            error "no $corner path through $output"
+        }
+        set kit_input "$instance/[dict get $map [lindex [split $input /] end]]"
+        lassign [stage $kit_output $corner $kit_input] - kit_delay
+        lappend corners $corner [json::write object \
+            input [json::write string $input] \
+            library_ns $delay \
+            kit_ns $kit_delay]
+    }
+    if {$renamed} {
+        rebuild $instance $cell [pin_map $master $cell]
+        parasitics
+    } else {
+        replace $instance $cell
+    }
+    lappend results [json::write object \
+        instance [json::write string $instance] \
+        cell [json::write string $cell] \
+        master [json::write string $master] \
+        kind [json::write string [dict get $item kind]] \
+        removed false \
+        corners [json::write object {*}$corners]]
+    puts "stage: $instance ($cell against $master) timed at tt and ss"
+}
+
+set handle [open $::env(IBS_RECORD) w]
+puts $handle [json::write array {*}$results]
+close $handle

@@ -65,10 +65,14 @@ The cells go into an OpenROAD-flow-scripts design on the sky130hd platform as ex
 | ADDITIONAL_GDS | build/gds/CELL.gds of each cell, from `ibsplitvt build --all` |
 | ADDITIONAL_SITES | ibsplitvt_dbl, so that the floorplan has rows for the double-height cells |
 | PRE_PDN_TCL, POST_PDN_TCL | ibsplitvt/block/pdn_before.tcl and pdn_after.tcl |
+| CORNERS, TT_LIB_FILES, SS_LIB_FILES | tt ss, with the kit's and the library's Liberty of each corner, so that the flow repairs timing at ss as well as tt |
+| BUFFER_PORTS_ARGS | -buffer_cell sky130_fd_sc_hd__buf_2, because buffer_ports otherwise picks the delay cell sky130_fd_sc_hd__clkdlybuf4s50_1 |
 
 The two PDN hooks are needed. pdngen reads each row's orientation as the polarity of its rails, and a double-height row has VGND at both edges, so the hooks set those rows aside while pdngen lays the followpins. The second hook also ties the supply pins of dont_touch instances, which `global_connect` skips. Mark library instances dont_touch once they are in the netlist, because the flow's repair would otherwise size them back to kit cells. Every library pin is on li1, and each LEF carries the cell's mcon cuts so that the router keeps its own vias clear of them.
 
-doc/block.rst gives the CRC-16 block built both ways, with the worst paths at tt and ss, hold, area and the swap step's record.
+doc/block.rst gives the CRC-16 block built both ways, with the worst paths at tt and ss and their stages, the shortest period of each build, hold, area, every swap candidate and every undo.
+
+`ibsplitvt block` routes the all-kit build first. Each candidate is then judged on that build's routed netlist and parasitics (6_final.spef) at tt and ss, with the library cell's own Liberty: a swap is kept only where the worst slack of the block gets no worse at either corner and the slack through the swapped instance improves at both. OpenSTA drops the parasitics of a pin that is disconnected and connected again, so a swap that renames or exchanges pins is judged on a copy of the SPEF with those pins moved to their old nodes. A library cell that no swap keeps is placed once as a coverage cell, where the slack through it stays 10% of the clock period above the all-kit build's worst ss slack, so that every library cell is routed. The kept swaps go into the synthesised netlist of the library build, each library input on the net with the same logic source. Once the library build is routed, each kept swap is timed on its own parasitics against its kit cell on the same wires, and a swap that is slower at either corner is undone and the build routed again, at most twice. Coverage cells are never undone.
 
 The swap step can only place a library cell where synthesis left a kit cell of the same function. Synthesis folds a 2:1 select into the logic around it, so the CRC-16 RTL keeps bit 10's half-word select in a module of its own (`crc16_mux2`, marked `keep_hierarchy`), which leaves one mux2 for tgmux2_1. A `keep` attribute on the select's wire is not enough, because ABC then builds the logic a second time beside the kept net and leaves the kept cells without a load. Do the same in your own RTL where a function has no instance after synthesis. The cells of such a module are named with the instance as a prefix (`select10/...`), which the Verilog netlist writes as an escaped identifier.
 
@@ -83,9 +87,10 @@ Bit 3 of the data, masked while half is asserted, is kept in the same way (`crc1
 | `ibsplitvt char CELL... --corner tt --corner ss` or `--all` | characterises each cell on build/extracted/, two ngspice sessions for each cell and corner, spread over `--jobs N` cores (default: every core), and writes build/char/CORNER/CELL.json, build/lib/CORNER/CELL.lib, build/verilog/CELL.v and build/doc/cells/CELL.rst; the kit cells come from the reference data in doc/cells/reference/ |
 | `ibsplitvt char --reference --corner tt --corner ss` | characterises the kit cells that the library is compared with (nand2_1, xor2_1, mux2_1 and and2b_1) into build/char/CORNER/, as reference data for `make views` to copy |
 | `ibsplitvt check --all` | `signoff run signoff/ibsplitvt.toml --only drc,abutment,lvs,pex,lef,original`, with its output and exit status; with cell names it refuses unknown ones, and signoff still judges the whole library |
-| `ibsplitvt block crc16` | builds the CRC-16 block twice with OpenROAD-flow-scripts on sky130hd, all-kit and with library cells swapped onto its paths, under build/block/crc16/; runs the CRC testbench on the routed netlist of the library build, and writes build/doc/block.rst |
+| `ibsplitvt block crc16` | builds the CRC-16 block with OpenROAD-flow-scripts on sky130hd under build/block/crc16/, all-kit first and then with the library cells that the judge kept, with up to two undo passes; runs the CRC testbench on the routed netlist of the library build, and writes build/doc/block.rst |
+| `make block-period` | `ibsplitvt block crc16 --shortest-period`: the shortest clock period at which each build closes at ss, by a bisection of four steps to 25 ps from 5.0 ns, written to build/doc/block_period.json and into build/doc/block.rst; it routes each build about eight times, so it stays out of CI |
 | `python3 -m ibsplitvt.char.thresholds` | the threshold study of tgmux2_1: each device group turned to the other threshold on the schematic, with the slower edges from A0 and S and the worst leakage state at tt, in build/study/tgmux2_1_thresholds.csv; `ibsplitvt char` runs it for the datasheet |
-| `make views` | copies build/lef/, build/lib/, build/verilog/, build/doc/cells/, build/doc/block.rst and the kit cells' results in build/char/ into lef/, lib/, cells/, doc/cells/, doc/ and doc/cells/reference/, for committing |
+| `make views` | copies build/lef/, build/lib/, build/verilog/, build/doc/cells/, build/doc/block.rst, build/doc/block_period.json and the kit cells' results in build/char/ into lef/, lib/, cells/, doc/cells/, doc/ and doc/cells/reference/, for committing |
 | `make built` | the checks of the characterised figures against hand calculations and the kit's Liberty (tests/built/) |
 
 Every command writes only under build/. After you change a generator, a schematic or the characteriser, run `ibsplitvt build --all`, `ibsplitvt char --all --corner tt --corner ss` and `make views`, and commit the views. Otherwise signoff's rebuilt check fails.
