@@ -145,3 +145,16 @@ def test_liberty_that_does_not_read_stops_the_judge_with_one_line(tmp_path):
     with pytest.raises(flow.FlowError, match="does not read") as error:
         flow.judge(build, tmp_path / "judge", views, os.environ["PDK_ROOT"], coverage=False)
     assert "\n" not in str(error.value)
+
+
+def test_renamed_pin_test_finds_a_judge_that_loses_the_wire(tmp_path, monkeypatch):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "ibsplitvt", copy / "ibsplitvt")
+    patch = ROOT / "tests" / "faults" / "judge_renamed_pins_unmoved.patch"
+    print(f"applying {patch.name} to a copy of the package")
+    subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True)
+    monkeypatch.setattr(flow, "HERE", copy / "ibsplitvt" / "block")
+    item = judged(tmp_path / "case")["renamed"]
+    before, after = item["before"]["tt"]["load_pf"], item["after"]["tt"]["load_pf"]
+    print(f"output net {before * 1000:.3f} fF before, {after * 1000:.3f} fF after")
+    assert after < before - 0.009
