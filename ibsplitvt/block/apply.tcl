@@ -1,19 +1,13 @@
-# Kept swaps put into the synthesised netlist
-package require json
-
+# Kept swaps into the netlist
 source [file join [file dirname [info script]] timing.tcl]
 source [file join [file dirname [info script]] edit.tcl]
 
-read_db $::env(IBS_ODB)
+open_design $::env(IBS_ODB) $::env(IBS_SDC)
 set block [ord::get_db_block]
-read_corners
-read_sdc $::env(IBS_SDC)
 
-set handle [open $::env(IBS_KEPT)]
-set kept [json::json2dict [read $handle]]
-close $handle
+set kept [read_kept $::env(IBS_KEPT)]
 
-# Worst tt paths before any change
+# Worst tt paths
 report_checks -corner tt -path_delay max -group_path_count 10 -endpoint_path_count 1 \
     -format end > $::env(IBS_WORST_REPORT)
 
@@ -26,7 +20,7 @@ proc matched {instance judged} {
     foreach {pin wanted} $judged {
         set match ""
         foreach kit $free {
-            if {[source $instance $kit] eq $wanted} {
+            if {[logic_source $instance $kit] eq $wanted} {
                 set match $kit
                 break
             }
@@ -59,7 +53,7 @@ foreach item $kept {
         continue
     }
 
-    # Inputs by source, outputs by the pin map
+    # Inputs by source
     set map [matched $instance [dict get $item sources]]
     foreach {from to} [pin_map $master $cell] {
         if {![dict exists $map $from]} { dict set map $from $to }
@@ -69,12 +63,12 @@ foreach item $kept {
     puts "apply: $instance ($master) as $cell, pins $map"
 }
 
-# Keep the flow's repair away from library instances
+# Keep repair away
 foreach instance $placed {
     set_dont_touch [get_cells $instance]
 }
 
-# Worst tt path through the first sg1_nand2_1, for the Liberty cross-check
+# Path for the Liberty cross-check
 set report [open $::env(IBS_PATH_REPORT) w]
 close $report
 foreach instance $placed {

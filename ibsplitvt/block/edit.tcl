@@ -1,7 +1,7 @@
-# Netlist edits shared by the judge, the apply step and the stage check
+# Netlist edits
 package require json::write
 
-# Kit masters whose library cell names its pins otherwise, as {master cell} -> {kit library ...}
+# Pin maps of renamed pins
 set pin_maps [dict create]
 foreach {master map} $::env(IBS_GDI_PINS) {
     dict set pin_maps [list $master gdi_f1_1] $map
@@ -37,7 +37,7 @@ proc master_of {instance} {
     return [[[$::block findInst $instance] getMaster] getName]
 }
 
-# Pin map from a kit master to a cell: the named map, its inverse, or pins of the same name
+# Pin map between two masters
 proc pin_map {from to} {
     if {[dict exists $::pin_maps [list $from $to]]} {
         return [dict get $::pin_maps [list $from $to]]
@@ -56,8 +56,7 @@ proc pin_map {from to} {
     return $map
 }
 
-# Make an instance again as cell under its own name and in its own module, each net moving
-# to the pin that map gives
+# Remake an instance as another cell
 proc rebuild {instance cell map} {
     set inst [$::block findInst $instance]
     if {$inst eq "NULL"} {
@@ -118,8 +117,8 @@ proc exchange_pins {instance first second} {
     $term_b connect $net_a
 }
 
-# Logic source of an input pin: the first driver that is not a buffer, or the port
-proc source {instance pin} {
+# First driver that is not a buffer
+proc logic_source {instance pin} {
     set term [[$::block findInst $instance] findITerm $pin]
     for {set count 0} {$count < 50} {incr count} {
         set net [$term getNet]
@@ -197,7 +196,7 @@ proc build_island {xor member} {
     [[$::block findInst $nx] findITerm $member] connect $net_x
 }
 
-# SPEF moves that put the island's pins on the XOR's routed nodes
+# Island pins on the XOR's nodes
 proc island_moves {xor member} {
     lassign [island_names $xor] n1 n2 n3 nx
     return [list \
@@ -234,7 +233,16 @@ proc remove_island {xor master} {
     [$inst findITerm X] connect $net_x
 }
 
-# JSON of a flat dict of strings
+# Kept swaps
+proc read_kept {path} {
+    package require json
+    set handle [open $path]
+    set kept [json::json2dict [read $handle]]
+    close $handle
+    return $kept
+}
+
+# Flat dict as JSON
 proc string_object {values} {
     set items {}
     foreach {key value} $values {

@@ -1,10 +1,8 @@
-# Swaps judged in place on a routed build
+# Swaps judged in place
 source [file join [file dirname [info script]] timing.tcl]
 source [file join [file dirname [info script]] edit.tcl]
 
-read_db $::env(IBS_ODB)
-read_corners
-read_sdc $::env(IBS_SDC)
+open_design $::env(IBS_ODB) $::env(IBS_SDC)
 set_propagated_clock [all_clocks]
 
 set block [ord::get_db_block]
@@ -13,28 +11,15 @@ set kept {}
 set moves {}
 set loaded 0
 
-# Read the routed parasitics again, with every pin that an edit moved at its old node
+# Reread parasitics
 proc parasitics {{trial {}}} {
-    set all [concat $::moves $trial]
-    if {![llength $all]} {
-        set spef $::env(IBS_SPEF)
-    } else {
-        incr ::loaded
-        set list [file join $::env(IBS_WORK) "moves_$::loaded.txt"]
-        set spef [file join $::env(IBS_WORK) "moved_$::loaded.spef"]
-        set handle [open $list w]
-        puts $handle [join $all "\n"]
-        close $handle
-        exec $::env(IBS_PYTHON) -m ibsplitvt.block.spef $::env(IBS_SPEF) $list $spef
-    }
-    foreach corner {tt ss} {
-        read_spef -corner $corner $spef
-    }
+    set copy [file join $::env(IBS_WORK) "moved_[incr ::loaded].spef"]
+    read_parasitics $::env(IBS_SPEF) [concat $::moves $trial] $copy
 }
 
 parasitics
 
-# Worst slack of the block and slack through one output at both corners
+# Slack through one output
 proc slack_through {pin corner} {
     set paths [find_timing_paths -corner $corner -through $pin -path_delay max]
     if {![llength $paths]} {
@@ -55,7 +40,7 @@ proc measure {output} {
     return $result
 }
 
-# Kept only where no worst slack gets worse and the slack through the cell improves at both corners
+# Keep rule
 proc better {before after} {
     foreach corner {tt ss} {
         if {[dict get $after $corner worst] < [dict get $before $corner worst]} { return 0 }
@@ -64,7 +49,7 @@ proc better {before after} {
     return 1
 }
 
-# Coverage cells keep margin above the all-kit build's worst ss slack
+# Coverage margin
 proc covered {after} {
     return [expr {[dict get $after ss slack] >= $::floor}]
 }
@@ -109,7 +94,7 @@ proc record {instance master cell kind before after outcome note {edit {}}} {
 set kept_instances {}
 set unconstrained {}
 
-# Candidates in order of the ss slack through them, worst first
+# Candidates, worst ss slack first
 proc by_slack {masters} {
     set found {}
     foreach inst [get_cells *] {
@@ -130,16 +115,16 @@ proc by_slack {masters} {
     return [lsort -real -index 0 [lsort -index 1 $found]]
 }
 
-# Library pin to logic source, for the apply step on the synthesised netlist
+# Logic source of each library input
 proc sources_json {instance} {
     set values {}
     foreach pin [input_pins [[$::block findInst $instance] getMaster]] {
-        lappend values $pin [source $instance $pin]
+        lappend values $pin [logic_source $instance $pin]
     }
     return [string_object $values]
 }
 
-# Put cell in place of one instance, in one pin order; returns the SPEF moves it needs
+# Swap in; returns the SPEF moves
 proc put {instance master cell exchange} {
     set map [pin_map $master $cell]
     set renamed 0
@@ -214,8 +199,7 @@ proc swap_all {masters cell {exchange {}}} {
     }
 }
 
-# Place a library cell that no swap kept once, at the candidate with the most ss slack
-# where its own path keeps the margin
+# Coverage cell, most ss slack first
 proc cover {masters cell} {
     foreach instance $::kept_instances {
         if {[master_of $instance] eq $cell} { return }
@@ -238,14 +222,13 @@ proc cover {masters cell} {
     }
 }
 
-# Place the SG2 island once, at the XOR with the most ss slack where its output keeps the
-# margin, with whichever output member leaves the more slack
+# SG2 island, most ss slack first
 proc cover_island {masters} {
     foreach candidate [lreverse [by_slack $masters]] {
         lassign $candidate slack xor master
         set before [measure [output_pin $xor]]
         set sources {}
-        foreach pin {A B} { lappend sources $pin [source $xor $pin] }
+        foreach pin {A B} { lappend sources $pin [logic_source $xor $pin] }
         set best ""
         foreach member {Y_F Y_R} {
             build_island $xor $member
@@ -284,7 +267,7 @@ proc cover_island {masters} {
     }
 }
 
-# All-kit worst slack and the coverage margin
+# All-kit worst slack
 set period [get_property [lindex [all_clocks] 0] period]
 set kit_worst {}
 foreach corner {tt ss} {

@@ -3,12 +3,8 @@ package require json::write
 
 source [file join [file dirname [info script]] timing.tcl]
 
-read_db $::env(IBS_ODB)
-read_corners
-read_sdc $::env(IBS_SDC)
-foreach corner {tt ss} {
-    read_spef -corner $corner $::env(IBS_SPEF)
-}
+open_design $::env(IBS_ODB) $::env(IBS_SDC)
+read_parasitics $::env(IBS_SPEF)
 set_propagated_clock [all_clocks]
 
 # Worst path of one corner and check, with every point for the report

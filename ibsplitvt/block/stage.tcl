@@ -1,34 +1,17 @@
-# Stage of each kept library cell against its kit cell on the library build's own wires
-package require json
-
+# Stage check after routing
 source [file join [file dirname [info script]] timing.tcl]
 source [file join [file dirname [info script]] edit.tcl]
 
-read_db $::env(IBS_ODB)
+open_design $::env(IBS_ODB) $::env(IBS_SDC)
 set block [ord::get_db_block]
-read_corners
-read_sdc $::env(IBS_SDC)
 set_propagated_clock [all_clocks]
 
 proc parasitics {{moves {}}} {
-    set spef $::env(IBS_SPEF)
-    if {[llength $moves]} {
-        set list [file join $::env(IBS_WORK) "stage_moves.txt"]
-        set spef [file join $::env(IBS_WORK) "stage_moved.spef"]
-        set handle [open $list w]
-        puts $handle [join $moves "\n"]
-        close $handle
-        exec $::env(IBS_PYTHON) -m ibsplitvt.block.spef $::env(IBS_SPEF) $list $spef
-    }
-    foreach corner {tt ss} {
-        read_spef -corner $corner $spef
-    }
+    read_parasitics $::env(IBS_SPEF) $moves [file join $::env(IBS_WORK) stage_moved.spef]
 }
 parasitics
 
-set handle [open $::env(IBS_KEPT)]
-set kept [json::json2dict [read $handle]]
-close $handle
+set kept [read_kept $::env(IBS_KEPT)]
 
 # Cell and output wire on the worst path through an output: from the input pin on the path to
 # the next pin after the output. Returns {input delay}, or {} where no path runs through it.
@@ -50,12 +33,12 @@ proc stage {output corner {input ""}} {
     return [list [lindex $names [expr {$index - 1}]] [expr {$end - $start}]]
 }
 
-# Let the kit cell in; the database is not written back
+# Clear dont_touch in memory
 foreach inst [$block getInsts] {
     if {[$inst isDoNotTouch]} { $inst setDoNotTouch 0 }
 }
 
-# Time the library cell, then the kit cell in its place on the same nets and wires
+# Library cell, then kit cell
 set results {}
 foreach item $kept {
     if {[dict get $item kind] eq "island"} { continue }

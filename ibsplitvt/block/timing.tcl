@@ -1,4 +1,10 @@
-# Corners and worst paths shared by the swap step and the block report
+# Corners and worst paths
+
+proc open_design {odb sdc} {
+    read_db $odb
+    read_corners
+    read_sdc $sdc
+}
 
 proc read_corners {} {
     define_corners tt ss
@@ -21,4 +27,19 @@ proc worst_path {corner {delay max}} {
     return [list [get_property $end slack] [get_property $last arrival] \
         [get_full_name [get_property $end startpoint]] \
         [get_full_name [get_property $end endpoint]]]
+}
+
+# Parasitics at both corners
+proc read_parasitics {spef {moves {}} {copy ""}} {
+    if {[llength $moves]} {
+        set list "$copy.moves"
+        set handle [open $list w]
+        puts $handle [join $moves "\n"]
+        close $handle
+        exec $::env(IBS_PYTHON) -m ibsplitvt.block.spef $spef $list $copy
+        set spef $copy
+    }
+    foreach corner {tt ss} {
+        read_spef -corner $corner $spef
+    }
 }
