@@ -250,8 +250,13 @@ def test_signal_ends_a_run_with_one_line(capsys, workspace, monkeypatch, signum)
         time.sleep(5)
         return 0
 
+    # A shell without job control starts background jobs with SIGINT ignored
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
     monkeypatch.setattr(cli, "run", killed)
     before = signal.getsignal(signal.SIGTERM)
-    line = refused(capsys, workspace, "views", status=130)
+    try:
+        line = refused(capsys, workspace, "views", status=130)
+    finally:
+        signal.signal(signal.SIGINT, previous)
     assert line == "ibsplitvt: interrupted"
     assert signal.getsignal(signal.SIGTERM) is before
