@@ -91,3 +91,26 @@ def test_period_is_written_into_the_one_clock():
         period.with_period(sdc + sdc, 4.5)
     with pytest.raises(period.PeriodError, match="exactly one create_clock"):
         period.with_period("set_load 0.005 [all_outputs]\n", 4.5)
+
+
+@pytest.mark.parametrize("covers, undone", [(True, []), (False, ["u1"])])
+def test_last_swap_of_a_cell_stays_as_coverage_only_where_it_kept_the_margin(covers, undone):
+    kept = [{"instance": "u1", "cell": "only", "kind": "swap", "covers": covers},
+            {"instance": "u2", "cell": "other", "kind": "swap", "covers": True},
+            {"instance": "u3", "cell": "other", "kind": "swap", "covers": True}]
+    builds = []
+
+    def build(items):
+        builds.append([(item["instance"], item["kind"]) for item in items])
+        return {}
+
+    def check(result, items):
+        return [stage(item, (0.3, 0.3) if item["instance"] in ("u1", "u2") else (0.1, 0.1), 0.2)
+                for item in items]
+
+    _, final, history = flow.undo_loop(kept, build, check, passes=1)
+    print("built with:", builds)
+    assert history[0]["undone"] == sorted(undone + ["u2"])
+    assert [(item["instance"], item["kind"]) for item in final] == (
+        [("u1", "coverage"), ("u3", "swap")] if covers else [("u3", "swap")])
+    assert kept[0]["kind"] == "swap"

@@ -337,7 +337,9 @@ def write(results, command, commit, sdc, periods=None):
         "nets and wires. A stage runs from the cell's input pin on its worst path through "
         "the next pin after its output. A swap whose stage is slower than the kit cell's at "
         f"either corner is undone and the library build is routed again, at most "
-        f"{flow.UNDO_PASSES} times. Coverage cells and the island are never undone.")
+        f"{flow.UNDO_PASSES} times. Coverage cells and the island are never undone. A "
+        "losing swap that is the last instance of its cell stays as a coverage cell where it "
+        "kept the coverage margin on the all-kit routes.")
     lines += table(["Pass", "Instance", "Cell", "Kit cell", "tt stage (ps)", "ss stage (ps)",
                     "Outcome"], stage_check_rows(lib["passes"]),
                    title="Library / kit stage delay of each kept cell")

@@ -292,12 +292,29 @@ def slower(stage):
             if figures["library_ns"] > figures["kit_ns"]]
 
 
+def last_of_their_cell(kept, losing):
+    """Losing swaps that would leave their cell with no instance in the block. The one of each
+    such cell that kept the coverage margin on the all-kit routes stays as a coverage cell."""
+    staying = set()
+    for cell in {item["cell"] for item in kept}:
+        items = [item for item in kept if item["cell"] == cell]
+        if not all(item["instance"] in losing for item in items):
+            continue
+        margin = [item for item in items if item.get("covers")]
+        if margin:
+            item = margin[0]
+            item["kind"] = "coverage"
+            item["note"] = "slower than its kit cell, kept as the only one in the block"
+            staying.add(item["instance"])
+    return staying
+
+
 def undo_loop(kept, build, check, passes=None):
     """Build with the kept swaps, undo each swap whose stage is slower than its kit cell's and
     build again, at most passes times. Coverage cells and the island are never undone.
     build(kept) returns a result and check(result, kept) the stage of each kept cell."""
     passes = UNDO_PASSES if passes is None else passes
-    kept = list(kept)
+    kept = [dict(item) for item in kept]
     history = []
     for count in range(passes + 1):
         result = build(kept)
@@ -308,6 +325,7 @@ def undo_loop(kept, build, check, passes=None):
         if not losing or count == passes:
             break
         names = {stage["instance"] for stage in losing}
+        names -= last_of_their_cell(kept, names)
         history[-1]["undone"] = sorted(names)
         kept = [item for item in kept if item["instance"] not in names]
     return result, kept, history

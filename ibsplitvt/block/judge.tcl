@@ -184,7 +184,8 @@ proc swap_all {masters cell {exchange {}}} {
                 lappend ::moves {*}$trial
                 record $instance $master $cell swap $before $after kept $note \
                     [list exchange [json::write array {*}[lmap pin $order {json::write string $pin}]] \
-                         sources [sources_json $instance]]
+                         sources [sources_json $instance] \
+                         covers [expr {[covered $after] ? "true" : "false"}]]
                 set done 1
                 break
             }
