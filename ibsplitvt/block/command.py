@@ -117,17 +117,8 @@ def shortest(design, root, build_dir, jobs=None):
 
     def lib_at(value):
         kit, sdc, _ = kit_at(value)
-        judged = flow.judge(kit, kit.work.parent / "judge", views, variables["PDK_ROOT"])
-        library = flow.Build("lib", kit.work.parent / "lib", True)
-
-        def build(kept):
-            library.times = {}
-            return flow.flow(library, design_dir, views, variables, cores, kept=kept, sdc=sdc)
-
-        def check(result, kept):
-            return flow.stages(library, kept, views, variables["PDK_ROOT"])
-
-        result, _, _ = flow.undo_loop(judged["kept"], build, check)
+        _, _, result = flow.judged_library(kit, kit.work.parent, design_dir, views, variables,
+                                           cores, sdc)
         return result["timing"]["corners"]["ss"]["setup"]["slack_ns"]
 
     found = {}

@@ -399,24 +399,14 @@ def removed(kept, final_netlist):
             if not re.search(rf"\s\\?{re.escape(name)}\s+\(", final_netlist)]
 
 
-def run_both(root, work, variables, jobs=None, sdc=None):
-    """The all-kit build, the judge on its routes, and the library build with its undo
-    passes, in series; returns their results."""
-    root = Path(root).resolve()
-    design_dir = root / "block" / "crc16"
-    views = library_views(root)
-    cores = jobs or workers()
-    work = Path(work).resolve()
+def judged_library(kit, work, design_dir, views, variables, cores, sdc=None):
+    """The judge on the all-kit build's routes, then the library build with its undo passes;
+    returns the judge record, the library build and its result."""
     pdk_root = variables["PDK_ROOT"]
-
-    kit = Build("kit", work / "kit", False)
-    results = {"kit": flow(kit, design_dir, views, variables, cores, sdc=sdc)}
-
     start = time.monotonic()
     judged = judge(kit, work / "judge", views, pdk_root)
-    results["judge"] = judged
-    results["judge"]["seconds"] = time.monotonic() - start
-    say(f"block: judge {results['judge']['seconds']:.0f} s, "
+    judged["seconds"] = time.monotonic() - start
+    say(f"block: judge {judged['seconds']:.0f} s, "
         f"{len(judged['kept'])} of {len(judged['candidates'])} candidates kept")
 
     library = Build("lib", work / "lib", True)
@@ -438,9 +428,24 @@ def run_both(root, work, variables, jobs=None, sdc=None):
     result, kept, history = undo_loop(judged["kept"], build, check)
     result["kept"] = kept
     result["passes"] = history
-    final = (library.results / "6_final.v").read_text()
-    result["removed"] = removed(kept, final)
-    results["lib"] = result
+    result["removed"] = removed(kept, (library.results / "6_final.v").read_text())
+    return judged, library, result
+
+
+def run_both(root, work, variables, jobs=None, sdc=None):
+    """The all-kit build, the judge on its routes, and the library build with its undo
+    passes, in series; returns their results."""
+    root = Path(root).resolve()
+    design_dir = root / "block" / "crc16"
+    views = library_views(root)
+    readable(views)
+    cores = jobs or workers()
+    work = Path(work).resolve()
+
+    kit = Build("kit", work / "kit", False)
+    results = {"kit": flow(kit, design_dir, views, variables, cores, sdc=sdc)}
+    results["judge"], library, results["lib"] = judged_library(
+        kit, work, design_dir, views, variables, cores, sdc)
     results["paths"] = {name: {"odb": str(build.results / "6_final.odb"),
                                "gds": str(build.results / "6_final.gds"),
                                "netlist": str(build.results / "6_final.v")}
