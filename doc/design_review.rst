@@ -814,3 +814,65 @@ being changed, which are not committed.
        their budget, because the stop-time, model and reference checks run
        ngspice for about 90 s.
      - The same finding. Nothing was dropped from the checks.
+
+
+Found while judging swaps in place
+==================================
+
+Building the judge, the apply step and the undo passes of the CRC-16 block
+showed the cases below. Figures of the block come from ``bash .ci/run`` under
+``taskset -c 0,1`` on a clean clone of commit 6c3c68e; the others come from
+OpenSTA runs on that build's routed all-kit database while the judge was
+being written, which are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Connecting a new pin to a routed net made OpenSTA drop the whole net's
+       parasitics, not only the new pin's: a net of 1.74 fF of wire read 0 fF
+       once an extra inverter input joined it, and reading the SPEF again did
+       not bring it back, because the SPEF does not name the new pin.
+       replace_cell kept the wire of every net, and a replace_cell to a
+       master with other pin names returned without an error and left the
+       instance as it was.
+     - The judge changes a master with replace_cell where the pins keep their
+       names and reads the master back after every change. Where pins are
+       renamed, exchanged or, for the SG2 island, multiplied, it reads a copy
+       of the routed SPEF in which each new pin takes the old pin's node and
+       the others hang on that node through 0.001 ohm
+       (ibsplitvt/block/spef.py).
+   * - The flow's timing repair exchanges commutative pins and buffers nets
+       (repair_timing with the swap move, buffer_ports), so a pin order or a
+       net name judged on the routed all-kit netlist is not that of the
+       synthesised netlist.
+     - The apply step puts each library input on the net whose first driver
+       that is not a buffer, or whose port, is the one it had when judged,
+       and stops with one line where none matches.
+   * - The equivalence proof of tests/test_block_swap.py matched the
+       flattened pin names of both netlists, and failed on a kept
+       sg1_nand2_1 whose A and B were exchanged although every register and
+       output matched.
+     - The proof drops the flattened names (``opt_clean -purge``) before
+       ``equiv_make``. The mutant with a wrong input net and those with A0
+       and A1 or G and P exchanged still fail it.
+   * - With repair at both corners and buf_2 port buffers, the all-kit build
+       meets the 5 ns clock at ss with 269.7 ps of slack (4997.4 ps worst
+       path). In place on its routes, ptl_xor2_1 made the path through it
+       faster at both corners at 5 of 11 remaining xor2_1, tgmux2_1 at the
+       only mux2 (mux2_4), and sg1_nand2_1 and gdi_f1_1 at none. In the
+       library build, gdi_f1_1 as a coverage cell takes 966.2 ps at ss
+       where nor2b_1 would take 277.8 ps on the same wires.
+     - The library build's worst ss path is 4793.5 ps, 0.959 of the all-kit
+       build's, with 400.5 ps of slack, and nothing was undone. The gdi_f1_1
+       figure is the cost of placing it for coverage, off the critical path,
+       and doc/block.rst gives it.
+   * - The block stage took 405 s on two cores, with one pass of the library
+       build, against 7 minutes in the architecture's budget without an undo
+       pass and 14 with two.
+     - Inside its budget.
+   * - A shell without job control starts background jobs with SIGINT
+       ignored, and Python then keeps it ignored, so the test that Ctrl-C
+       ends a run with exit 130 saw the run finish instead.
+     - The test sets Python's SIGINT handler for its own run and restores
+       the one it found.
