@@ -114,3 +114,25 @@ def test_last_swap_of_a_cell_stays_as_coverage_only_where_it_kept_the_margin(cov
     assert [(item["instance"], item["kind"]) for item in final] == (
         [("u1", "coverage"), ("u3", "swap")] if covers else [("u3", "swap")])
     assert kept[0]["kind"] == "swap"
+
+
+def test_spare_of_a_cell_replaces_its_last_undone_swap():
+    kept = [{"instance": "u1", "cell": "only", "kind": "swap", "covers": False},
+            {"instance": "u2", "cell": "other", "kind": "swap", "covers": False}]
+    spares = [{"instance": "s1", "cell": "only", "kind": "coverage"},
+              {"instance": "s2", "cell": "other", "kind": "coverage"}]
+    builds = []
+
+    def build(items):
+        builds.append([(item["instance"], item["kind"]) for item in items])
+        return {}
+
+    def check(result, items):
+        return [stage(item, (0.3, 0.3) if item["instance"] == "u1" else (0.1, 0.1), 0.2)
+                for item in items]
+
+    _, final, history = flow.undo_loop(kept, build, check, passes=2, spares=spares)
+    print("built with:", builds)
+    assert builds[1] == [("u2", "swap"), ("s1", "coverage")]
+    assert history[0]["undone"] == ["u1"] and history[0]["added"] == ["s1"]
+    assert len(builds) == 2

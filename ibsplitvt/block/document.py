@@ -155,7 +155,9 @@ def coverage_sentence(judged, last):
     stages = {stage["instance"]: stage for stage in last["stages"] if not stage.get("removed")}
     costs = []
     for item in judged["candidates"]:
-        if item["outcome"] != "kept" or item["kind"] not in ("coverage", "island"):
+        placed = item["outcome"] == "kept" or (item["outcome"] == "spare"
+                                                and item["instance"] in stages)
+        if not placed or item["kind"] not in ("coverage", "island"):
             continue
         if item["instance"] in stages and item["kind"] == "coverage":
             figures = stages[item["instance"]]["corners"]["ss"]
@@ -339,13 +341,18 @@ def write(results, command, commit, sdc, periods=None):
         f"either corner is undone and the library build is routed again, at most "
         f"{flow.UNDO_PASSES} times. Coverage cells and the island are never undone. A "
         "losing swap that is the last instance of its cell stays as a coverage cell where it "
-        "kept the coverage margin on the all-kit routes.")
+        "kept the coverage margin on the all-kit routes, and otherwise the judge's spare "
+        "coverage cell of that cell takes its place.")
     lines += table(["Pass", "Instance", "Cell", "Kit cell", "tt stage (ps)", "ss stage (ps)",
                     "Outcome"], stage_check_rows(lib["passes"]),
                    title="Library / kit stage delay of each kept cell")
     undone = [name for record in lib["passes"] for name in record["undone"]]
     lines += paragraph("Undone: " + ", ".join(undone) + "." if undone
                        else "No swap was undone.")
+    added = [name for record in lib["passes"] for name in record.get("added", [])]
+    if added:
+        lines += paragraph("Placed as coverage cells because every swap to their cell was "
+                           "undone: " + ", ".join(added) + ".")
     lines += paragraph(coverage_sentence(judged, lib["passes"][-1]))
     if lib["removed"]:
         lines += paragraph("The flow removed these library instances after the swap step: "

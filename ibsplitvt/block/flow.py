@@ -44,7 +44,7 @@ MAKE_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 PORT_BUFFER = "sky130_fd_sc_hd__buf_2"
 PORT_BUFFER_VARIABLE = "BUFFER_PORTS_ARGS"
 
-# Undo passes after the library build is routed
+# Undo passes
 UNDO_PASSES = 2
 
 # Coverage cells keep this fraction of the clock period in ss slack above the all-kit build's
@@ -292,24 +292,29 @@ def slower(stage):
             if figures["library_ns"] > figures["kit_ns"]]
 
 
-def last_of_their_cell(kept, losing):
-    """Losing swaps that would leave their cell with no instance in the block. The one of each
-    such cell that kept the coverage margin on the all-kit routes stays as a coverage cell."""
-    staying = set()
+def last_of_their_cell(kept, losing, spares=()):
+    """Keep every library cell in the block when its last swaps lose. The losing swap that kept
+    the coverage margin on the all-kit routes stays as a coverage cell; failing that, the
+    judge's spare coverage cell of that cell is placed. Returns the losing instances that stay
+    and the spares to add."""
+    staying, added = set(), []
     for cell in {item["cell"] for item in kept}:
         items = [item for item in kept if item["cell"] == cell]
         if not all(item["instance"] in losing for item in items):
             continue
         margin = [item for item in items if item.get("covers")]
+        spare = [item for item in spares if item["cell"] == cell]
         if margin:
-            item = margin[0]
-            item["kind"] = "coverage"
-            item["note"] = "slower than its kit cell, kept as the only one in the block"
-            staying.add(item["instance"])
-    return staying
+            margin[0]["kind"] = "coverage"
+            margin[0]["note"] = "slower than its kit cell, kept as the only one in the block"
+            staying.add(margin[0]["instance"])
+        elif spare:
+            added.append(dict(spare[0], kind="coverage",
+                              note=f"placed for coverage once every swap to {cell} was undone"))
+    return staying, added
 
 
-def undo_loop(kept, build, check, passes=None):
+def undo_loop(kept, build, check, passes=None, spares=()):
     """Build with the kept swaps, undo each swap whose stage is slower than its kit cell's and
     build again, at most passes times. Coverage cells and the island are never undone.
     build(kept) returns a result and check(result, kept) the stage of each kept cell."""
@@ -321,13 +326,15 @@ def undo_loop(kept, build, check, passes=None):
         timed = check(result, kept)
         losing = [stage for stage in timed if stage["kind"] == "swap" and slower(stage)]
         history.append({"kept": [item["instance"] for item in kept], "stages": timed,
-                        "undone": []})
+                        "undone": [], "added": []})
         if not losing or count == passes:
             break
         names = {stage["instance"] for stage in losing}
-        names -= last_of_their_cell(kept, names)
+        staying, added = last_of_their_cell(kept, names, spares)
+        names -= staying
         history[-1]["undone"] = sorted(names)
-        kept = [item for item in kept if item["instance"] not in names]
+        history[-1]["added"] = [item["instance"] for item in added]
+        kept = [item for item in kept if item["instance"] not in names] + added
     return result, kept, history
 
 
@@ -425,7 +432,8 @@ def judged_library(kit, work, design_dir, views, variables, cores, sdc=None):
                     f"{stage['master']} at {' and '.join(slower(stage))}")
         return timed
 
-    result, kept, history = undo_loop(judged["kept"], build, check)
+    result, kept, history = undo_loop(judged["kept"], build, check,
+                                      spares=judged.get("spares", []))
     result["kept"] = kept
     result["passes"] = history
     result["removed"] = removed(kept, (library.results / "6_final.v").read_text())

@@ -82,17 +82,22 @@ proc record {instance master cell kind before after outcome note {edit {}}} {
         note [json::write string $note]]
     lappend ::records [json::write object {*}$items]
     puts "judge: $instance ($master) as $cell, $kind, $outcome"
+    set item [json::write object {*}[concat [list \
+        instance [json::write string $instance] \
+        master [json::write string $master] \
+        cell [json::write string $cell] \
+        kind [json::write string $kind]] $edit]]
+    if {$outcome eq "spare"} {
+        lappend ::spares $item
+    }
     if {$outcome eq "kept"} {
-        lappend ::kept [json::write object {*}[concat [list \
-            instance [json::write string $instance] \
-            master [json::write string $master] \
-            cell [json::write string $cell] \
-            kind [json::write string $kind]] $edit]]
+        lappend ::kept $item
         if {$kind ne "island"} { lappend ::kept_instances $instance }
     }
 }
 set kept_instances {}
 set unconstrained {}
+set spares {}
 
 # Candidates, worst ss slack first
 proc by_slack {masters} {
@@ -202,8 +207,9 @@ proc swap_all {masters cell {exchange {}}} {
 
 # Coverage cell, most ss slack first
 proc cover {masters cell} {
+    set spare 0
     foreach instance $::kept_instances {
-        if {[master_of $instance] eq $cell} { return }
+        if {[master_of $instance] eq $cell} { set spare 1 }
     }
     foreach candidate [lreverse [by_slack $masters]] {
         lassign $candidate slack instance master
@@ -211,15 +217,22 @@ proc cover {masters cell} {
         set trial [put $instance $master $cell {}]
         if {[llength $trial]} { parasitics $trial }
         set after [measure [output_pin $instance]]
-        if {[covered $after]} {
+        set edit [list exchange [json::write array] sources [sources_json $instance]]
+        if {[covered $after] && !$spare} {
             lappend ::moves {*}$trial
-            record $instance $master $cell coverage $before $after kept "" \
-                [list exchange [json::write array] sources [sources_json $instance]]
+            record $instance $master $cell coverage $before $after kept "" $edit
             return
         }
         take_back $instance $master $cell {}
         if {[llength $trial]} { parasitics }
-        record $instance $master $cell coverage $before $after refused "under the margin"
+        if {[covered $after]} {
+            record $instance $master $cell coverage $before $after spare \
+                "placed only if every swap to $cell is undone" $edit
+            return
+        }
+        if {!$spare} {
+            record $instance $master $cell coverage $before $after refused "under the margin"
+        }
     }
 }
 
@@ -307,6 +320,7 @@ puts $handle [json::write object \
     kit_worst [json::write object tt [dict get $kit_worst tt] ss [dict get $kit_worst ss]] \
     final_worst [json::write object tt [dict get $final tt] ss [dict get $final ss]] \
     candidates [json::write array {*}$records] \
-    kept [json::write array {*}$kept]]
+    kept [json::write array {*}$kept] \
+    spares [json::write array {*}$spares]]
 close $handle
 puts "judge: [llength $records] candidates, [llength $kept_instances] library instances kept"

@@ -13,8 +13,7 @@ parasitics
 
 set kept [read_kept $::env(IBS_KEPT)]
 
-# Cell and output wire on the worst path through an output: from the input pin on the path to
-# the next pin after the output. Returns {input delay}, or {} where no path runs through it.
+# Stage through an output, {input delay}
 proc stage {output corner {input ""}} {
     set through [expr {$input eq "" ? {} : [list -through [get_pins $input]]}]
     set paths [find_timing_paths -corner $corner -path_delay max {*}$through \

@@ -72,7 +72,7 @@ The two PDN hooks are needed. pdngen reads each row's orientation as the polarit
 
 doc/block.rst gives the CRC-16 block built both ways, with the worst paths at tt and ss and their stages, the shortest period of each build, hold, area, every swap candidate and every undo.
 
-`ibsplitvt block` routes the all-kit build first. Each candidate is then judged on that build's routed netlist and parasitics (6_final.spef) at tt and ss, with the library cell's own Liberty: a swap is kept only where the worst slack of the block gets no worse at either corner and the slack through the swapped instance improves at both. OpenSTA drops the parasitics of a pin that is disconnected and connected again, so a swap that renames or exchanges pins is judged on a copy of the SPEF with those pins moved to their old nodes. A library cell that no swap keeps is placed once as a coverage cell, where the slack through it stays 10% of the clock period above the all-kit build's worst ss slack, so that every library cell is routed. The kept swaps go into the synthesised netlist of the library build, each library input on the net with the same logic source. Once the library build is routed, each kept swap is timed on its own parasitics against its kit cell on the same wires, and a swap that is slower at either corner is undone and the build routed again, at most twice. Coverage cells are never undone, and a losing swap that is the last instance of its cell stays as a coverage cell where it kept the coverage margin.
+`ibsplitvt block` routes the all-kit build first. Each candidate is then judged on that build's routed netlist and parasitics (6_final.spef) at tt and ss, with the library cell's own Liberty: a swap is kept only where the worst slack of the block gets no worse at either corner and the slack through the swapped instance improves at both. OpenSTA drops the parasitics of a pin that is disconnected and connected again, so a swap that renames or exchanges pins is judged on a copy of the SPEF with those pins moved to their old nodes. A library cell that no swap keeps is placed once as a coverage cell, where the slack through it stays 10% of the clock period above the all-kit build's worst ss slack, so that every library cell is routed. The kept swaps go into the synthesised netlist of the library build, each library input on the net with the same logic source. Once the library build is routed, each kept swap is timed on its own parasitics against its kit cell on the same wires, and a swap that is slower at either corner is undone and the build routed again, at most twice. Coverage cells are never undone, and a losing swap that is the last instance of its cell stays as a coverage cell where it kept the coverage margin, or else gives way to a spare coverage cell that the judge chose beside the kept swaps.
 
 The swap step can only place a library cell where synthesis left a kit cell of the same function. Synthesis folds a 2:1 select into the logic around it, so the CRC-16 RTL keeps bit 10's half-word select in a module of its own (`crc16_mux2`, marked `keep_hierarchy`), which leaves one mux2 for tgmux2_1. A `keep` attribute on the select's wire is not enough, because ABC then builds the logic a second time beside the kept net and leaves the kept cells without a load. Do the same in your own RTL where a function has no instance after synthesis. The cells of such a module are named with the instance as a prefix (`select10/...`), which the Verilog netlist writes as an escaped identifier.
 
