@@ -26,6 +26,15 @@ def models():
     return [ROOT / "cells" / f"{name}.v" for name in cells.CELLS]
 
 
+def judged(tmp_path, netlist, sdc):
+    """The judge alone, without coverage cells, on a netlist as if routed."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    spef = tmp_path / "small.spef"
+    make_spef.write(netlist, {}, "small", spef)
+    kit, views = routed(tmp_path, netlist, "small", sdc, spef)
+    return flow.judge(kit, tmp_path / "judge", views, os.environ["PDK_ROOT"], coverage=False)
+
+
 def swapped(tmp_path, netlist, sdc):
     """Judge a netlist as if routed, with wires from make_spef, and apply the kept swaps to the
     same netlist as if synthesised; returns (judge record, swapped netlist path)."""
@@ -141,7 +150,7 @@ def test_every_mux2_drive_is_a_candidate(tmp_path, master):
     drive = mutant(CASES / "small.v", tmp_path / "drive.v",
                    [("sky130_fd_sc_hd__mux2_1 m_select", f"{master} m_select", 1)],
                    f"m_select as {master}, which the swap step must also try")
-    record, _ = swapped(tmp_path / "build", drive, CASES / "loose.sdc")
+    record = judged(tmp_path / "build", drive, CASES / "loose.sdc")
     tried = [item for item in record["candidates"] if item["cell"] == "tgmux2_1"]
     assert {item["master"] for item in tried} == {master}
 
@@ -199,7 +208,7 @@ def test_every_drive_of_and_not_cells_is_a_candidate(tmp_path, master):
     drive = mutant(CASES / "small.v", tmp_path / "drive.v",
                    [(f"sky130_fd_sc_hd__{kit} {instance}", f"{master} {instance}", 1)],
                    f"{instance} as {master}, which the swap step must also try")
-    record, _ = swapped(tmp_path / "build", drive, CASES / "loose.sdc")
+    record = judged(tmp_path / "build", drive, CASES / "loose.sdc")
     tried = [item for item in record["candidates"]
              if item["instance"] == instance and item["kind"] == "swap"]
     assert [(item["master"], item["cell"]) for item in tried] == [(master, "gdi_f1_1")]
