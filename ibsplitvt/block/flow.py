@@ -240,7 +240,7 @@ def judge(kit, work, views, pdk_root, coverage=True):
     return read_json(work / "judge.json", "judge record")
 
 
-def apply(build, kept, views, pdk_root, coverage=True):
+def apply(build, kept, views, pdk_root):
     """Put the kept swaps into 1_synth.odb of a build and check the result."""
     swapped = build.work / "swap"
     swapped.mkdir(exist_ok=True)
@@ -254,9 +254,7 @@ def apply(build, kept, views, pdk_root, coverage=True):
                     IBS_PATH_REPORT=str(swapped / "path_tt.rpt"),
                     IBS_WORST_REPORT=str(swapped / "worst_tt.rpt"))
     openroad("apply.tcl", swapped, "apply", settings)
-    netlist = (swapped / "1_synth_swapped.v").read_text()
-    if coverage:
-        check_swapped(kept, netlist)
+    check_swapped(kept, (swapped / "1_synth_swapped.v").read_text())
     worst = swapped / "worst_tt.rpt"
     if not worst.is_file() or "Slack" not in worst.read_text():
         raise FlowError(f"no report of the worst tt paths ({worst})")
