@@ -869,8 +869,18 @@ being written, which are not committed.
        and doc/block.rst gives it.
    * - The block stage took 405 s on two cores, with one pass of the library
        build, against 7 minutes in the architecture's budget without an undo
-       pass and 14 with two.
+       pass and 14 with two. It took 409 s at 74ce91f.
      - Inside its budget.
+   * - At 74ce91f, under ``taskset -c 0,1``, the pytest stage took 180 s
+       against its 2 minutes, and tests/built 182 s against its 1 minute.
+       ``make block-period`` ran on the other six cores at the same time,
+       and the char stage took 943 s (718 s at 6c3c68e in the same
+       conditions, 812 s at 0ad1334 alone). The judge and swap tests start
+       OpenROAD about 25 times, and each start reads the kit's Liberty of
+       both corners.
+     - Findings for the next design review, with rows in signoff/pending.
+       No test was dropped from CI. The drive tests of the swap step run the
+       judge alone, without coverage cells or the apply step.
    * - A shell without job control starts background jobs with SIGINT
        ignored, and Python then keeps it ignored, so the test that Ctrl-C
        ends a run with exit 130 saw the run finish instead.
