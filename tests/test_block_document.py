@@ -173,3 +173,15 @@ def test_stage_delay_runs_from_input_pin_to_the_next_input_pin():
                     ["u1", "xor2_1", "270.0"], ["r", "dfxtp_1", "endpoint"]]
     total = sum(float(row[2]) for row in rows[:-1])
     assert total == pytest.approx(1430.0)
+
+
+@pytest.mark.parametrize("library, word", [(0.5, "100.0 ps slower"), (0.3, "100.0 ps faster")])
+def test_coverage_cost_names_the_sense(library, word):
+    judged = {"candidates": [{"instance": "c1", "master": "sky130_fd_sc_hd__nor2b_1",
+                              "cell": "gdi_f1_1", "kind": "coverage", "outcome": "kept",
+                              "before": figures(2.0, 0.9), "after": figures(2.0, 0.8)}]}
+    last = {"stages": [{"instance": "c1", "removed": False,
+                        "corners": {"ss": {"library_ns": library, "kit_ns": 0.4}}}]}
+    sentence = document.coverage_sentence(judged, last)
+    print(sentence)
+    assert f"c1 (gdi_f1_1) is {word} than nor2b_1 at ss" in sentence

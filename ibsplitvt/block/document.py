@@ -161,8 +161,9 @@ def coverage_sentence(judged, last):
             continue
         if item["instance"] in stages and item["kind"] == "coverage":
             figures = stages[item["instance"]]["corners"]["ss"]
-            costs.append(f"{item['instance']} ({item['cell']}) is "
-                         f"{ps(figures['library_ns'] - figures['kit_ns'])} ps slower than "
+            difference = figures["library_ns"] - figures["kit_ns"]
+            costs.append(f"{item['instance']} ({item['cell']}) is {ps(abs(difference))} ps "
+                         f"{'slower' if difference > 0 else 'faster'} than "
                          f"{short(item['master'])} at ss in the library build")
         else:
             loss = item["before"]["ss"]["slack_ns"] - item["after"]["ss"]["slack_ns"]
