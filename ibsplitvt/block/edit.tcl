@@ -98,6 +98,21 @@ proc replace {instance cell} {
     expect_master $instance $cell
 }
 
+# Change an instance from one master to another; returns the SPEF moves of renamed pins
+proc change_cell {instance from to} {
+    set map [pin_map $from $to]
+    set moves {}
+    foreach {old new} $map {
+        if {$old ne $new} { lappend moves "$instance $old $instance:$new" }
+    }
+    if {[llength $moves]} {
+        rebuild $instance $to $map
+    } else {
+        replace $instance $to
+    }
+    return $moves
+}
+
 proc expect_master {instance cell} {
     set now [master_of $instance]
     if {$now ne $cell} {

@@ -131,20 +131,7 @@ proc sources_json {instance} {
 
 # Swap in; returns the SPEF moves
 proc put {instance master cell exchange} {
-    set map [pin_map $master $cell]
-    set renamed 0
-    foreach {from to} $map {
-        if {$from ne $to} { set renamed 1 }
-    }
-    set trial {}
-    if {$renamed} {
-        rebuild $instance $cell $map
-        foreach {from to} $map {
-            if {$from ne $to} { lappend trial "$instance $from $instance:$to" }
-        }
-    } else {
-        replace $instance $cell
-    }
+    set trial [change_cell $instance $master $cell]
     if {[llength $exchange]} {
         lassign $exchange first second
         exchange_pins $instance $first $second
@@ -156,16 +143,7 @@ proc put {instance master cell exchange} {
 
 proc take_back {instance master cell exchange} {
     if {[llength $exchange]} { exchange_pins $instance {*}$exchange }
-    set map [pin_map $cell $master]
-    set renamed 0
-    foreach {from to} $map {
-        if {$from ne $to} { set renamed 1 }
-    }
-    if {$renamed} {
-        rebuild $instance $master $map
-    } else {
-        replace $instance $master
-    }
+    change_cell $instance $cell $master
 }
 
 # Try one library cell in place of each candidate, in its own pin order and then, where
@@ -236,6 +214,15 @@ proc cover {masters cell} {
     }
 }
 
+# Short-net wire on the island's own nets
+proc island_wires {xor} {
+    foreach stage {n1 n2 n3} {
+        foreach flavour {f r} {
+            set_load $::short_net [get_nets [island_net $xor $stage $flavour]]
+        }
+    }
+}
+
 # SG2 island, most ss slack first
 proc cover_island {masters} {
     foreach candidate [lreverse [by_slack $masters]] {
@@ -246,11 +233,7 @@ proc cover_island {masters} {
         set best ""
         foreach member {Y_F Y_R} {
             build_island $xor $member
-            foreach stage {n1 n2 n3} {
-                foreach flavour {f r} {
-                    set_load $::short_net [get_nets [island_net $xor $stage $flavour]]
-                }
-            }
+            island_wires $xor
             set trial [island_moves $xor $member]
             parasitics $trial
             set after [measure [get_pins [lindex [island_names $xor] end]/$member]]
@@ -263,11 +246,7 @@ proc cover_island {masters} {
         }
         if {[covered $best]} {
             build_island $xor $chosen
-            foreach stage {n1 n2 n3} {
-                foreach flavour {f r} {
-                    set_load $::short_net [get_nets [island_net $xor $stage $flavour]]
-                }
-            }
+            island_wires $xor
             lappend ::moves {*}[island_moves $xor $chosen]
             parasitics
             record $xor $master sg2_nand2_1 island $before $best kept "output from $chosen" \

@@ -56,17 +56,8 @@ foreach item $kept {
         dict set library $corner [stage $output $corner]
     }
 
-    set moves {}
-    foreach {from to} $map {
-        if {$from ne $to} { lappend moves "$instance $from $instance:$to" }
-    }
-    set renamed [llength $moves]
-    if {$renamed} {
-        rebuild $instance $master $map
-        parasitics $moves
-    } else {
-        replace $instance $master
-    }
+    set moves [change_cell $instance $cell $master]
+    if {[llength $moves]} { parasitics $moves }
     set kit_output [get_full_name [output_pin $instance]]
     set corners {}
     foreach corner {tt ss} {
@@ -81,12 +72,8 @@ foreach item $kept {
             library_ns $delay \
             kit_ns $kit_delay]
     }
-    if {$renamed} {
-        rebuild $instance $cell [pin_map $master $cell]
-        parasitics
-    } else {
-        replace $instance $cell
-    }
+    change_cell $instance $master $cell
+    if {[llength $moves]} { parasitics }
     lappend results [json::write object \
         instance [json::write string $instance] \
         cell [json::write string $cell] \
