@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ibsplitvt.char import libread
 from ibsplitvt.char.deck import statements
 from ibsplitvt.char.logic import CELLS
 
@@ -262,3 +263,53 @@ def load_independent(energies, loads, vdd, share=LOAD_SHARE):
     """True when energy moves over the loads by less than share of the loads' own C V^2 span."""
     span = (max(loads) - min(loads)) * vdd ** 2
     return max(energies) - min(energies) <= share * span
+
+
+# Liberty tables
+
+def interpolate(index_1, index_2, rows, first, second):
+    """A Liberty table's value at (first, second) by bilinear interpolation inside its span."""
+    where = f"table at ({first}, {second})"
+    for index in (index_1, index_2):
+        if len(index) < 2 or any(low >= high for low, high in zip(index, index[1:])):
+            raise ResultError(f"{where}: index {index} does not rise")
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise ResultError(f"{where}: values are not {len(index_1)} by {len(index_2)}")
+    if not (index_1[0] <= first <= index_1[-1] and index_2[0] <= second <= index_2[-1]):
+        raise ResultError(f"{where} lies outside the table")
+
+    def span(index, value):
+        position = max(0, min(len(index) - 2,
+                              next(i for i in range(len(index)) if index[i + 1] >= value)))
+        share = (value - index[position]) / (index[position + 1] - index[position])
+        return position, share
+
+    i, row_share = span(index_1, first)
+    j, column_share = span(index_2, second)
+    low = rows[i][j] + column_share * (rows[i][j + 1] - rows[i][j])
+    high = rows[i + 1][j] + column_share * (rows[i + 1][j + 1] - rows[i + 1][j])
+    return low + row_share * (high - low)
+
+
+def timing(library, cell, pin, output, when=None):
+    """The timing group of a cell's arc from pin to output, with the when condition if given."""
+    try:
+        pin_group = library.one("cell", cell).one("pin", output)
+        found = [group for group in pin_group.find("timing")
+                 if group.attributes.get("related_pin") == pin
+                 and (when is None or group.attributes.get("when") == when)]
+    except libread.LibertyError as error:
+        raise ResultError(f"{cell}: {error}") from None
+    if len(found) != 1:
+        raise ResultError(f"{cell}: {len(found)} timing groups from {pin} to {output} "
+                          f"when {when}, not one")
+    return found[0]
+
+
+def table_value(group, kind, slew, load):
+    """One table (cell_rise, rise_transition and so on) of a timing group at a slew and load."""
+    try:
+        index_1, index_2, rows = libread.lookup(group.one(kind), kind)
+    except libread.LibertyError as error:
+        raise ResultError(str(error)) from None
+    return interpolate(index_1, index_2, rows, slew, load)

@@ -372,3 +372,71 @@ def test_gdi_p_capacitance_holds_g(key, side, g_level):
     assert f"alterparam lo_g = {g_level}" in lines and f"alterparam hi_g = {g_level}" in lines
     assert "alterparam lo_p = 0.0" in lines and "alterparam hi_p = 1.8" in lines
     assert "q1_vp" in found and "q2_vp" in found and "d1_y" not in found
+
+
+# Driven points
+
+DRIVER = ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n"
+
+
+def driven_session(cell, points):
+    return Session(cell, TT, "/run/sg.spice", "/pdk/sky130.lib.spice", points,
+                   driver="/run/inv_2.spice")
+
+
+def test_driven_deck_puts_a_driver_on_each_group():
+    point = Point("d0_01_driven_5fF", 0, (0, 1), 0.05, 0.005, driven=True)
+    text = deck.write(driven_session(SG2, [point]), NETLISTS["sg2_nand2_1"], DRIVER)
+    lines = text.splitlines()
+    assert '.include "/run/inv_2.spice"' in lines
+    assert "vvdrive VDRIVE 0 1.8" in lines
+    assert "xdrive_a_f A_F_DRIVE 0 0 VDRIVE VDRIVE A_F sky130_fd_sc_hd__inv_2" in lines
+    assert "xdrive_b_f B_F_DRIVE 0 0 VDRIVE VDRIVE B_F sky130_fd_sc_hd__inv_2" in lines
+    assert "xdut A_F A_F B_F B_F VGND VNB VPB VPWR Y_F Y_R sg2_nand2_1" in lines
+    assert not any(line.startswith("va_r ") or line.startswith("vb_r ") for line in lines)
+    assert any(line.startswith("va_f A_F_DRIVE 0 PWL") for line in lines)
+
+
+def test_driven_point_inverts_the_levels_and_triggers_on_the_driver_input():
+    point = Point("d0_01_driven_5fF", 0, (0, 1), 0.05, 0.005, driven=True)
+    lines = deck.point_lines(driven_session(SG1, [point]), point)
+    first, second = lines[:lines.index("destroy all") + 1], lines[lines.index("destroy all") + 1:]
+
+    # The pin rises in the first run, so the driver's input falls
+    assert "alterparam lo_a = 1.8" in first and "alterparam hi_a = 0.0" in first
+    assert "alterparam lo_b = 0.0" in first and "alterparam hi_b = 0.0" in first
+    found = measures(first)
+    assert found["d1_y"] == "trig v(A_DRIVE) val=0.9 fall=1 targ v(Y) val=0.9 fall=1"
+    assert found["r1"] == "trig v(A_DRIVE) val=0.9 fall=1 targ v(A) val=0.9 rise=1"
+    assert found["w1"] == f"trig v(A) val={0.2 * 1.8} rise=1 targ v(A) val={0.8 * 1.8} rise=1"
+    assert "q1_va" not in found
+    found = measures(second)
+    assert found["d2_y"] == "trig v(A_DRIVE) val=0.9 rise=1 targ v(Y) val=0.9 rise=1"
+    assert "alterparam lo_b = 1.8" not in second
+
+
+def test_driven_point_in_a_direct_session_fails():
+    point = Point("d0_01_driven_5fF", 0, (0, 1), 0.05, 0.005, driven=True)
+    with pytest.raises(ValueError, match="is driven, and its session is not"):
+        deck.point_lines(session(SG1, TT, [point]), point)
+    direct = Point("d0_01_5fF", 0, (0, 1), 0.05, 0.005)
+    with pytest.raises(ValueError, match="is not driven, and its session is"):
+        deck.point_lines(driven_session(SG1, [direct]), direct)
+
+
+@pytest.mark.parametrize("driver, message", [
+    (None, "has no driver netlist"),
+    (DRIVER.replace("VPWR Y", "VPWR Z"), "has ports"),
+    (DRIVER.replace("inv_2", "inv_4"), "no .subckt sky130_fd_sc_hd__inv_2"),
+])
+def test_driven_deck_refuses_a_missing_or_garbled_driver(driver, message):
+    point = Point("d0_01_driven_5fF", 0, (0, 1), 0.05, 0.005, driven=True)
+    with pytest.raises(ValueError, match=message):
+        deck.write(driven_session(SG1, [point]), NETLISTS["sg1_nand2_1"], driver)
+
+
+def test_driven_deck_takes_no_leakage():
+    session_driven = driven_session(SG1, [])
+    session_driven.leakage = True
+    with pytest.raises(ValueError, match="can't take leakage"):
+        deck.write(session_driven, NETLISTS["sg1_nand2_1"], DRIVER)

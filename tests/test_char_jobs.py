@@ -15,6 +15,9 @@ SG1 = CELLS["sg1_nand2_1"]
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ibsplitvt.limits.toml"
 CASES = Path(__file__).parent / "cases"
 NETLIST = (CASES / "extracted" / "made_up_nand2.spice").read_text()
+DRIVER = (".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n"
+          "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+          "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
 MODELS = ".lib tt\n.include models_fet.spice\n.endl tt\n.lib ss\n.include models_fet.spice\n" \
          ".endl ss\n"
 
@@ -29,6 +32,7 @@ def project(tmp_path):
             ".subckt sg1_nand2_1 A B VGND VNB VPB VPWR Y",
             ".subckt sg2_nand2_1 A_F A_R B_F B_R VGND VNB VPB VPWR Y_F Y_R")
         path.write_text(text)
+    (tmp_path / "build" / "extracted" / "sky130_fd_sc_hd__inv_2.spice").write_text(DRIVER)
     library = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "continuous"
     library.mkdir(parents=True)
     (library / "sky130.lib.spice").write_text(MODELS)
@@ -38,7 +42,7 @@ def project(tmp_path):
 
 def fake_measure(calls, stop=None):
     """A stand-in for run.measure that records its cell and corner."""
-    def measure(cell, corner, netlist, models, folder, stage):
+    def measure(cell, corner, netlist, models, folder, driver, stage):
         stage("tables", Path(folder) / "tables", 4)
         calls.append((cell.name, corner["name"]))
         if stop and stop(cell.name, corner["name"]):
@@ -94,6 +98,19 @@ def test_missing_netlist_fails(project):
         jobs.sources(["sg1_nand2_1"], project / "build", project / "pdk", "sky130A")
 
 
+def test_missing_driver_netlist_fails(project):
+    (project / "build" / "extracted" / "sky130_fd_sc_hd__inv_2.spice").unlink()
+    with pytest.raises(CharError, match="sky130_fd_sc_hd__inv_2.spice is missing"):
+        characterise(project)
+
+
+def test_garbled_driver_netlist_fails(project):
+    path = project / "build" / "extracted" / "sky130_fd_sc_hd__inv_2.spice"
+    path.write_text(DRIVER.replace(" VPWR Y\n", " VPWR\n", 1))
+    with pytest.raises(CharError, match="has no port Y"):
+        jobs.driver(project / "build")
+
+
 def test_missing_models_fail(project):
     with pytest.raises(CharError, match="continuous/sky130.lib.spice is missing"):
         jobs.sources(["sg1_nand2_1"], project / "build", project / "nokit", "sky130A")
@@ -103,13 +120,15 @@ def test_missing_models_fail(project):
 
 def test_digest_follows_each_input():
     corner = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25}
-    base = jobs.digest(SG1, corner, NETLIST, "models", "code")
-    assert base == jobs.digest(SG1, dict(corner), NETLIST, "models", "code")
-    changed = [jobs.digest(SG1, corner, NETLIST + "* one more line\n", "models", "code"),
-               jobs.digest(SG1, corner, NETLIST, "other models", "code"),
-               jobs.digest(SG1, corner, NETLIST, "models", "other code"),
-               jobs.digest(SG1, {**corner, "temp": 26}, NETLIST, "models", "code"),
-               jobs.digest(CELLS["sg2_nand2_1"], corner, NETLIST, "models", "code")]
+    base = jobs.digest(SG1, corner, NETLIST, "models", "code", DRIVER)
+    assert base == jobs.digest(SG1, dict(corner), NETLIST, "models", "code", DRIVER)
+    changed = [jobs.digest(SG1, corner, NETLIST + "* one more line\n", "models", "code",
+                           DRIVER),
+               jobs.digest(SG1, corner, NETLIST, "other models", "code", DRIVER),
+               jobs.digest(SG1, corner, NETLIST, "models", "other code", DRIVER),
+               jobs.digest(SG1, {**corner, "temp": 26}, NETLIST, "models", "code", DRIVER),
+               jobs.digest(CELLS["sg2_nand2_1"], corner, NETLIST, "models", "code", DRIVER),
+               jobs.digest(SG1, corner, NETLIST, "models", "code", DRIVER + "* more\n")]
     assert base not in changed and len(set(changed)) == len(changed)
 
 

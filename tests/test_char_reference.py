@@ -22,7 +22,15 @@ def result(name=NAND2, corner="tt"):
                                  for edge in ("rise", "fall")}}],
             "leakage": {"1e-15": {"00": 0.001, "01": 0.004, "10": 0.002, "11": 0.003}},
             "capacitance": {"A": {"rise": 0.0024, "fall": 0.0026},
-                            "B": {"rise": 0.0022, "fall": 0.0023}}}
+                            "B": {"rise": 0.0022, "fall": 0.0023}},
+            "datasheet": [driven(side) for side in ([0, 0], [0, 1])]}
+
+
+def driven(side, delay=None):
+    """A driven point of input A whose rising delay tells the side states apart."""
+    rise = delay if delay is not None else 0.1 + side[1] / 10
+    return {"group": 0, "side": side, "name": "driven_5fF", "slew": 0.05, "load": 0.005,
+            "outputs": {"Y": {"rise": {"delay": rise}, "fall": {"delay": 0.09}}}}
 
 
 def write(root, data, name=NAND2, corner="tt"):
@@ -86,7 +94,13 @@ def test_read_another_cell_or_corner(tmp_path, name, corner):
 def test_figures_of_one_point():
     found = reference.figures(result(), "here")
     assert found == pytest.approx({"delay": 0.07, "slew": 0.07, "energy": 0.07,
-                                   "leakage": 0.004, "capacitance": 0.0025})
+                                   "leakage": 0.004, "capacitance": 0.0025, "driven": 0.2})
+
+
+def test_driven_figure_is_of_the_first_arcs_state():
+    data = result()
+    data["datasheet"].reverse()
+    assert reference.figures(data, "here")["driven"] == pytest.approx(0.2)
 
 
 @pytest.mark.parametrize("states, worst", [({"00": 0.001, "11": 0.005}, 0.005),
@@ -104,6 +118,12 @@ def test_figures_take_the_worst_leakage_in_both_orders(states, worst):
     (lambda data: data["leakage"].update({"1e-15": {}}), "has no leakage states"),
     (lambda data: data["leakage"]["1e-15"].update({"00": "low"}), "'low' is not a number"),
     (lambda data: data["capacitance"]["A"].update({"rise": None}), "None is not a number"),
+    (lambda data: data.pop("datasheet"), "has no datasheet points"),
+    (lambda data: data["datasheet"].pop(), "0 driven_5fF points of the first arc"),
+    (lambda data: data["datasheet"].append(driven([0, 1])), "2 driven_5fF points"),
+    (lambda data: data["datasheet"][1]["outputs"]["Y"].pop("rise"), "lacks a table"),
+    (lambda data: data["datasheet"][1]["outputs"]["Y"]["rise"].update({"delay": "x"}),
+     "'x' is not a number"),
 ])
 def test_figures_refuse_garbled_data(change, message):
     data = result()
@@ -114,7 +134,8 @@ def test_figures_refuse_garbled_data(change, message):
 
 # Staleness
 
-FIGURES = {"delay": 0.05, "slew": 0.03, "energy": 0.01, "leakage": 0.004, "capacitance": 0.0025}
+FIGURES = {"delay": 0.05, "slew": 0.03, "energy": 0.01, "leakage": 0.004, "capacitance": 0.0025,
+           "driven": 0.08}
 
 
 def test_equal_figures_are_not_stale():

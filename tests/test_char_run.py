@@ -86,8 +86,8 @@ def test_sides_once_over_both_outputs():
 
 # Table points
 
-@pytest.mark.parametrize("cell, count", [(SG1, 2 * 49 + 8), (SG2, 2 * 49 + 8),
-                                         (XOR2, 4 * 49 + 16), (MUX, 6 * 49 + 24)])
+@pytest.mark.parametrize("cell, count", [(SG1, 2 * 49 + 10), (SG2, 2 * 49 + 10),
+                                         (XOR2, 4 * 49 + 20), (MUX, 6 * 49 + 30)])
 def test_table_point_count(cell, count):
     points = run.table_points(cell, capacitance_of(cell))
     assert len(points) == count
@@ -127,9 +127,22 @@ def test_datasheet_points():
     points = [point for point in run.table_points(SG1, capacitance) if point.key.startswith("d")]
     assert [(point.key, point.load) for point in points] == [
         ("d0_01_1fF", 0.001), ("d0_01_5fF", 0.005), ("d0_01_20fF", 0.02), ("d0_01_fo4", 0.012),
-        ("d1_10_1fF", 0.001), ("d1_10_5fF", 0.005), ("d1_10_20fF", 0.02), ("d1_10_fo4", 0.0116)]
-    assert all(point.slew == 0.05 for point in points)
-    assert [point.side for point in points] == [(0, 1)] * 4 + [(1, 0)] * 4
+        ("d0_01_block", 0.015),
+        ("d1_10_1fF", 0.001), ("d1_10_5fF", 0.005), ("d1_10_20fF", 0.02), ("d1_10_fo4", 0.0116),
+        ("d1_10_block", 0.015)]
+    assert [point.slew for point in points] == ([0.05] * 4 + [0.15]) * 2
+    assert [point.side for point in points] == [(0, 1)] * 5 + [(1, 0)] * 5
+    assert not any(point.driven for point in points)
+
+
+def test_driven_points():
+    points = run.driven_points(XOR2, ohms=1e4)
+    assert [(point.key, point.slew, point.load) for point in points] == [
+        ("d0_00_driven_5fF", 0.05, 0.005), ("d0_00_driven_block", 0.15, 0.015),
+        ("d0_01_driven_5fF", 0.05, 0.005), ("d0_01_driven_block", 0.15, 0.015),
+        ("d1_00_driven_5fF", 0.05, 0.005), ("d1_00_driven_block", 0.15, 0.015),
+        ("d1_10_driven_5fF", 0.05, 0.005), ("d1_10_driven_block", 0.15, 0.015)]
+    assert all(point.driven and point.ohms == 1e4 for point in points)
 
 
 def test_datasheet_points_take_every_side():
@@ -158,9 +171,10 @@ def test_mux_static_points():
 
 
 def test_datasheet_loads():
-    assert run.datasheet_loads(0.00297) == [("1fF", 0.001), ("5fF", 0.005), ("20fF", 0.02),
-                                            ("fo4", 0.01188)]
-    assert run.datasheet_loads(0.0012345678)[-1] == ("fo4", 0.004938)
+    assert run.datasheet_loads(0.00297) == [
+        ("1fF", 0.05, 0.001), ("5fF", 0.05, 0.005), ("20fF", 0.05, 0.02), ("fo4", 0.05, 0.01188),
+        ("block", 0.15, 0.015)]
+    assert run.datasheet_loads(0.0012345678)[-2] == ("fo4", 0.05, 0.004938)
 
 
 def test_group_capacitance_of_a_pair():
@@ -516,8 +530,10 @@ def test_assemble_datasheet():
             for row in result["datasheet"]]
     assert rows == [(0, ["A"], "1fF", 0.05, 0.001), (0, ["A"], "5fF", 0.05, 0.005),
                     (0, ["A"], "20fF", 0.05, 0.02), (0, ["A"], "fo4", 0.05, 0.012),
+                    (0, ["A"], "block", 0.15, 0.015),
                     (1, ["B"], "1fF", 0.05, 0.001), (1, ["B"], "5fF", 0.05, 0.005),
-                    (1, ["B"], "20fF", 0.05, 0.02), (1, ["B"], "fo4", 0.05, 0.012)]
+                    (1, ["B"], "20fF", 0.05, 0.02), (1, ["B"], "fo4", 0.05, 0.012),
+                    (1, ["B"], "block", 0.15, 0.015)]
     assert set(result["datasheet"][0]["outputs"]["Y"]) == {"rise", "fall"}
 
 
@@ -685,3 +701,29 @@ def test_unsettled_output_fails_after_the_last_run(monkeypatch, tmp_path):
     with pytest.raises(CharError, match="had not settled after 3 longer windows"):
         run.simulate(session_of([Point("t0_01_0_1", 0, (0, 1), 0.01, 0.001)]), tmp_path, "")
     assert stretches == [1, 2, 4, 8]
+
+
+def test_assemble_driven_points_carry_the_driver():
+    capacitance = capacitance_of(SG1)
+    points = run.table_points(SG1, capacitance) + run.driven_points(SG1)
+    values = {point.key: table_values(point, SG1) for point in points}
+    values["d0_01_driven_5fF"].update({"r1": 21e-12, "w1": 30e-12, "r2": 17e-12, "w2": 25e-12})
+    for point in points:
+        if point.driven and point.key != "d0_01_driven_5fF":
+            values[point.key].update({"r1": 1e-12, "w1": 1e-12, "r2": 1e-12, "w2": 1e-12})
+    leak = {"1e-15": {run.tag(state): 0.0 for state in SG1.states()}}
+    result = run.assemble(SG1, TT, capacitance, leak, points, values)
+    item = next(item for item in result["datasheet"] if item["name"] == "driven_5fF"
+                and item["group"] == 0)
+    assert item["driver"] == {"rise": {"delay": pytest.approx(0.021), "slew": pytest.approx(0.03)},
+                              "fall": {"delay": pytest.approx(0.017), "slew": pytest.approx(0.025)}}
+    assert "driver" not in next(item for item in result["datasheet"] if item["name"] == "5fF")
+
+
+def test_driven_point_without_the_driver_delay_fails():
+    capacitance = capacitance_of(SG1)
+    points = run.table_points(SG1, capacitance) + run.driven_points(SG1)
+    values = {point.key: table_values(point, SG1) for point in points}
+    leak = {"1e-15": {run.tag(state): 0.0 for state in SG1.states()}}
+    with pytest.raises(CharError, match="r1 is missing"):
+        run.assemble(SG1, TT, capacitance, leak, points, values)

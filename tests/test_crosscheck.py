@@ -4,9 +4,11 @@ from pathlib import Path
 
 import pytest
 
+import crosscheck
 from crosscheck import (ResultError, fall_is_small, load_independent, ranked, ratio_between,
                         read_leakage, read_netlist, read_result, state_tag, wiring, within_factor,
                         within_share)
+from ibsplitvt.char import libread
 
 CASES = Path(__file__).resolve().parent / "cases"
 CHAR = CASES / "char"
@@ -195,3 +197,71 @@ def test_loads_inside(energies):
 @pytest.mark.parametrize("energies", [[1.0, 1.011], [1.011, 1.0]])
 def test_loads_past(energies):
     assert not load_independent(energies, [0.0, 0.1], 1.0)
+
+
+# Liberty tables
+
+INDEX_1, INDEX_2 = [0.01, 0.05, 0.15], [0.001, 0.005, 0.02]
+ROWS = [[10.0, 20.0, 50.0], [14.0, 24.0, 54.0], [30.0, 40.0, 70.0]]
+
+
+def test_interpolate_at_grid_points():
+    for i, first in enumerate(INDEX_1):
+        for j, second in enumerate(INDEX_2):
+            assert crosscheck.interpolate(INDEX_1, INDEX_2, ROWS, first, second) == ROWS[i][j]
+
+
+def test_interpolate_between_points_in_both_directions():
+    assert crosscheck.interpolate(INDEX_1, INDEX_2, ROWS, 0.03, 0.001) == pytest.approx(12.0)
+    assert crosscheck.interpolate(INDEX_1, INDEX_2, ROWS, 0.01, 0.003) == pytest.approx(15.0)
+    assert crosscheck.interpolate(INDEX_1, INDEX_2, ROWS, 0.03, 0.003) == pytest.approx(17.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.0099, 0.005), (0.1501, 0.005), (0.05, 0.0009),
+                                           (0.05, 0.0201)])
+def test_interpolate_refuses_a_point_outside(first, second):
+    with pytest.raises(crosscheck.ResultError, match="outside the table"):
+        crosscheck.interpolate(INDEX_1, INDEX_2, ROWS, first, second)
+
+
+@pytest.mark.parametrize("index_1, rows, message", [
+    ([0.05, 0.01, 0.15], ROWS, "does not rise"),
+    ([0.01], ROWS[:1], "does not rise"),
+    (INDEX_1, ROWS[:2], "not 3 by 3"),
+    (INDEX_1, [ROWS[0], ROWS[1], ROWS[2][:2]], "not 3 by 3"),
+])
+def test_interpolate_refuses_a_garbled_table(index_1, rows, message):
+    with pytest.raises(crosscheck.ResultError, match=message):
+        crosscheck.interpolate(index_1, INDEX_2, rows, 0.05, 0.005)
+
+
+LIBERTY = """library (case) {
+  cell ("made_up") {
+    pin ("Y") {
+      timing () { related_pin : "A"; when : "B";
+        cell_rise ("t") { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.01"); values ("1, 2", "3, 4"); } }
+      timing () { related_pin : "A"; when : "!B";
+        cell_rise ("t") { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.01"); values ("5, 6", "7, 8"); } }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("when, value", [("B", 1.0), ("!B", 5.0)])
+def test_timing_takes_the_group_of_its_condition(when, value):
+    group = crosscheck.timing(libread.parse(LIBERTY), "made_up", "A", "Y", when)
+    assert crosscheck.table_value(group, "cell_rise", 0.01, 0.001) == value
+
+
+@pytest.mark.parametrize("pin, when, message", [("A", None, "2 timing groups"),
+                                                ("C", "B", "0 timing groups")])
+def test_timing_refuses_an_arc_that_is_not_one_group(pin, when, message):
+    with pytest.raises(crosscheck.ResultError, match=message):
+        crosscheck.timing(libread.parse(LIBERTY), "made_up", pin, "Y", when)
+
+
+def test_table_value_of_a_missing_table_fails():
+    group = crosscheck.timing(libread.parse(LIBERTY), "made_up", "A", "Y", "B")
+    with pytest.raises(crosscheck.ResultError, match="cell_fall"):
+        crosscheck.table_value(group, "cell_fall", 0.01, 0.001)

@@ -13,6 +13,14 @@ POINTS = 7
 DATASHEET_SLEW = 0.05
 DATASHEET_LOADS = (0.001, 0.005, 0.02)
 
+# The load and input slew that the routed CRC-16 block gives its XOR and mux outputs
+BLOCK_SLEW = 0.15
+BLOCK_LOAD = 0.015
+
+# Kit cell that drives every input of a driven point, fed by the point's ramp
+DRIVER = "sky130_fd_sc_hd__inv_2"
+DRIVER_SUPPLY = "vdrive"
+
 START = 20e-12
 STEP = 1e-12
 GMINS = (1e-15, 1e-16)
@@ -72,6 +80,7 @@ class Point:
     open_outputs: bool = False
     ohms: float = None
     wides: tuple = None
+    driven: bool = False
 
     @property
     def raised(self):
@@ -106,6 +115,13 @@ class Session:
     points: list = field(default_factory=list)
     leakage: bool = False
     retried: int = 0
+    driver: str = None
+
+    @property
+    def driven(self):
+        """True for a session whose inputs are driven through the driver cell; every one of
+        its points must be driven, and no other session's may be."""
+        return self.driver is not None
 
 
 def statements(text):
@@ -137,24 +153,62 @@ def source(pin):
     return "v" + pin.lower()
 
 
-def header(session, port_order):
+def driving(cell, driven):
+    """The pins that a source sets: every input, or the first pin of each group where a
+    driver feeds the whole group."""
+    return [group[0] for group in cell.groups] if driven else cell.inputs
+
+
+def drive_node(pin):
+    """The node between a pin's source and its driver."""
+    return f"{pin}_DRIVE"
+
+
+def header(session, port_order, driver_ports=None):
     cell, corner = session.cell, session.corner
     vdd = corner["vdd"]
     lines = [f"* ibsplitvt char: {cell.name} at {corner['name']}",
              f".lib \"{session.models}\" {corner['process']}",
-             f".include \"{session.netlist}\"",
-             f".temp {corner['temp']}",
-             f".param vdd={vdd} slew=50p tr={{slew/0.6}} cload=1f",
-             f".param t1={START}"]
-    for pin in cell.inputs:
+             f".include \"{session.netlist}\""]
+    if session.driven:
+        lines.append(f".include \"{session.driver}\"")
+    lines += [f".temp {corner['temp']}",
+              f".param vdd={vdd} slew=50p tr={{slew/0.6}} cload=1f",
+              f".param t1={START}"]
+    pins = driving(cell, session.driven)
+    for pin in pins:
         lines.append(f".param lo_{pin.lower()}=0 hi_{pin.lower()}=0")
     lines += [f"vvpwr VPWR 0 {vdd}", f"vvpb VPB 0 {vdd}", "vvgnd VGND 0 0", "vvnb VNB 0 0"]
-    for pin in cell.inputs:
+    for pin in pins:
         low, high = f"{{lo_{pin.lower()}}}", f"{{hi_{pin.lower()}}}"
-        lines.append(f"{source(pin)} {pin} 0 PWL(0 {low} {{t1}} {low} {{t1+tr}} {high})")
-    lines.append(f"xdut {' '.join(port_order)} {cell.name}")
+        node = drive_node(pin) if session.driven else pin
+        lines.append(f"{source(pin)} {node} 0 PWL(0 {low} {{t1}} {low} {{t1+tr}} {high})")
+    if not session.driven:
+        lines.append(f"xdut {' '.join(port_order)} {cell.name}")
+    else:
+        lines += driver_lines(cell, port_order, driver_ports, vdd)
     for output in cell.outputs:
         lines.append(f"cl_{output.lower()} {output} 0 {{cload}}")
+    return lines
+
+
+def driver_lines(cell, port_order, driver_ports, vdd):
+    """One driver for each input group, on a supply of its own so that the cell's supply
+    charge stays its own, with both members of a pair on the driver's output."""
+    known = {"A", "Y", "VGND", "VNB", "VPB", "VPWR"}
+    if not driver_ports or set(driver_ports) != known:
+        raise ValueError(f"the driver {DRIVER} has ports {driver_ports}, not {sorted(known)}")
+    supply = DRIVER_SUPPLY.upper()
+    lines = [f"v{DRIVER_SUPPLY} {supply} 0 {vdd}"]
+    net = {}
+    for group in cell.groups:
+        first = group[0]
+        nets = {"A": drive_node(first), "Y": first, "VGND": "0", "VNB": "0", "VPB": supply,
+                "VPWR": supply}
+        lines.append(f"xdrive_{first.lower()} {' '.join(nets[port] for port in driver_ports)} "
+                     f"{DRIVER}")
+        net.update({pin: first for pin in group})
+    lines.append(f"xdut {' '.join(net.get(port, port) for port in port_order)} {cell.name}")
     return lines
 
 
@@ -177,6 +231,10 @@ def point_lines(session, point):
     load = 0 if point.open_outputs else point.load * 1e-12
     middle, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
 
+    if point.driven != session.driven:
+        raise ValueError(f"point {point.key} is {'' if point.driven else 'not '}driven, and "
+                         f"its session is {'' if session.driven else 'not '}")
+
     lines = []
     for half, edge_in, stop in (("1", "rise", stops[0]), ("2", "fall", stops[1])):
         values = {}
@@ -186,6 +244,13 @@ def point_lines(session, point):
                     values[pin] = (value, value)
                 else:
                     values[pin] = (0, 1) if half == "1" else (1, 0)
+
+        # An inverting driver takes the opposite levels, and its input edge is the trigger
+        edge_trigger, node = edge_in, trigger
+        if point.driven:
+            values = {pin: (1 - values[pin][0], 1 - values[pin][1])
+                      for pin in driving(cell, True)}
+            edge_trigger, node = ("fall" if edge_in == "rise" else "rise"), drive_node(trigger)
         lines += [f"alterparam slew = {point.slew * 1e-9:.6e}",
                   f"alterparam cload = {load:.6e}"]
         lines += levels(session, values)
@@ -220,9 +285,18 @@ def point_lines(session, point):
         # Supply charge and input charge over the whole run, and the time it ended
         for supply in SUPPLIES:
             meas(f"q{half}_{supply}", f"integ i({supply})")
-        for pin in group:
-            meas(f"q{half}_{source(pin)}", f"integ i({source(pin)})")
+        if not point.driven:
+            for pin in group:
+                meas(f"q{half}_{source(pin)}", f"integ i({source(pin)})")
         let(f"e{half}", "time[length(time) - 1]")
+
+        # The driver's own delay and the slew that it gives the pin
+        if point.driven:
+            first, last = (low, high) if edge_in == "rise" else (high, low)
+            meas(f"r{half}", f"trig v({node}) val={middle} {edge_trigger}=1 "
+                             f"targ v({trigger}) val={middle} {edge_in}=1")
+            meas(f"w{half}", f"trig v({trigger}) val={first} {edge_in}=1 "
+                             f"targ v({trigger}) val={last} {edge_in}=1")
 
         # Output levels before and after, and each edge's delay from the trigger and slew
         for output in cell.outputs:
@@ -232,7 +306,7 @@ def point_lines(session, point):
             if output not in edges:
                 continue
             edge, first, last = edges[output]
-            meas(f"d{half}_{key}", f"trig v({trigger}) val={middle} {edge_in}=1 "
+            meas(f"d{half}_{key}", f"trig v({node}) val={middle} {edge_trigger}=1 "
                                    f"targ v({output}) val={middle} {edge}=1")
             meas(f"s{half}_{key}", f"trig v({output}) val={first} {edge}=1 "
                                    f"targ v({output}) val={last} {edge}=1")
@@ -311,9 +385,16 @@ def leakage_lines(session):
     return lines
 
 
-def write(session, netlist_text):
+def write(session, netlist_text, driver_text=None):
     port_order = ports(netlist_text, session.cell.name)
-    lines = header(session, port_order)
+    driver_ports = None
+    if session.driven:
+        if driver_text is None:
+            raise ValueError(f"a driven session of {session.cell.name} has no driver netlist")
+        driver_ports = ports(driver_text, DRIVER)
+        if session.leakage:
+            raise ValueError(f"a driven session of {session.cell.name} can't take leakage")
+    lines = header(session, port_order, driver_ports)
     lines += [".control", "set noaskquit"]
     for point in session.points:
         lines += point_lines(session, point)

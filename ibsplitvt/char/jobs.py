@@ -69,12 +69,13 @@ def description(cell):
                      for group, side, sense in cell.arcs(output)]}
 
 
-def digest(cell, corner, netlist_text, model_digest, code):
-    """The digest under which a finished result counts: netlist, models, corner, the cell's
-    description and the characteriser's code."""
+def digest(cell, corner, netlist_text, model_digest, code, driver_text):
+    """The digest under which a finished result counts: netlist, driver netlist, models,
+    corner, the cell's description and the characteriser's code."""
     settings = {"cell": description(cell), "corner": corner, "code": code,
                 "models": model_digest,
-                "netlist": hashlib.sha256(netlist_text.encode()).hexdigest()}
+                "netlist": hashlib.sha256(netlist_text.encode()).hexdigest(),
+                "driver": hashlib.sha256(driver_text.encode()).hexdigest()}
     return hashlib.sha256(json.dumps(settings, sort_keys=True).encode()).hexdigest()
 
 
@@ -123,6 +124,15 @@ def sources(names, build, pdk_root, kit):
         library = models.library(pdk_root, kit)
     except models.ModelError as error:
         raise run.CharError(str(error)) from None
+    return library, sources_of(names, build)
+
+
+def driver(build):
+    """The driver cell's extracted netlist, read and checked: (path, text)."""
+    return sources_of([deck.DRIVER], build)[deck.DRIVER]
+
+
+def sources_of(names, build):
     netlists = {}
     for name in names:
         path = Path(build) / "extracted" / f"{name}.spice"
@@ -134,16 +144,16 @@ def sources(names, build, pdk_root, kit):
             raise run.CharError(f"{path} can't be read: {error}") from None
         check_netlist(CELLS[name], text, path)
         netlists[name] = (path.resolve(), text)
-    return library, netlists
+    return netlists
 
 
 def expected(names, corner_names, build, pdk_root, kit, limits=run.LIMITS):
     """The digest that each cell's result must carry at each corner: {(name, corner): hex}."""
     return digests(names, corner_names, run.corners(limits), *sources(names, build, pdk_root,
-                                                                       kit))
+                                                                       kit), driver(build)[1])
 
 
-def digests(names, corner_names, table, library, netlists):
+def digests(names, corner_names, table, library, netlists, driver_text):
     code = code_digest()
     found = {}
     for corner in corner_names:
@@ -153,7 +163,7 @@ def digests(names, corner_names, table, library, netlists):
             raise run.CharError(str(error)) from None
         for name in names:
             found[(name, corner)] = digest(CELLS[name], table[corner], netlists[name][1],
-                                           model_digest, code)
+                                           model_digest, code, driver_text)
     return found
 
 
@@ -197,7 +207,8 @@ def characterise(names, corner_names, build="build", pdk_root=None, kit="sky130A
     build = Path(build)
     table = run.corners(limits)
     library, netlists = sources(names, build, pdk_root, kit)
-    wanted = digests(names, corner_names, table, library, netlists)
+    driver_path, driver_text = driver(build)
+    wanted = digests(names, corner_names, table, library, netlists, driver_text)
     code = code_digest()
 
     # Keep what an earlier run finished
@@ -232,10 +243,11 @@ def characterise(names, corner_names, build="build", pdk_root=None, kit="sky130A
         with spawn.accounting(used):
             result, transients, retried = run.measure(
                 cell, corner, netlist, library, build / "char" / "run" / job.name / job.corner,
-                stage)
+                driver_path, stage)
         header = {"written_by": f"{written_by} (ibsplitvt/char/run.py); generated, do not edit",
                   "kit": kit, "models": f"{models.CONTINUOUS} section {corner['process']}",
                   "netlist": f"build/extracted/{job.name}.spice from signoff extract",
+                  "driver": f"build/extracted/{deck.DRIVER}.spice from signoff extract",
                   "characteriser": version(), "commit": commit or "not recorded",
                   "code_digest": code,
                   "digest": wanted[(job.name, job.corner)]}

@@ -163,6 +163,7 @@ NAND2_KIT = "sky130_fd_sc_hd__nand2_1"
 XOR2_KIT = "sky130_fd_sc_hd__xor2_1"
 MUX2_KIT = "sky130_fd_sc_hd__mux2_1"
 AND2B_KIT = "sky130_fd_sc_hd__and2b_1"
+INV2_KIT = "sky130_fd_sc_hd__inv_2"
 
 # Function as the kit's Liberty writes it
 MUX2 = "(A0&!S) | (A1&S)"
@@ -188,6 +189,9 @@ CELLS = {
                      diffusion=("P",)),
     AND2B_KIT: Cell(AND2B_KIT, (("A_N",), ("B",)), {"X": "(!A_N&B)"}, max_capacitance=0.1694,
                     reference=True),
+
+    # The driver of the driven points, never characterised itself
+    INV2_KIT: Cell(INV2_KIT, (("A",),), {"Y": "!A"}, reference=True),
 }
 
 # Kit cell that each library cell is sized against

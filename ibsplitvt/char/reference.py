@@ -11,10 +11,11 @@ from .logic import CELLS, REFERENCE, SAME_FUNCTION, tag
 FOLDER = Path("doc") / "cells" / "reference"
 COMMAND = "ibsplitvt char --reference"
 
-# Table point simulated again
+# Table point and driven point simulated again
 INDEX = (3, 3)
+DRIVEN = "driven_5fF"
 LIMIT = 0.01
-KINDS = ("delay", "slew", "energy", "leakage", "capacitance")
+KINDS = ("delay", "slew", "energy", "leakage", "capacitance", "driven")
 
 
 def kit_cells():
@@ -71,24 +72,43 @@ def table_point(result, where):
     return arc, key, number(slew, f"{where} slew"), number(load, f"{where} load")
 
 
+def driven_point(result, arc, where):
+    """The driven datasheet point of the first arc's group and side state."""
+    try:
+        found = [item for item in result["datasheet"]
+                 if item.get("name") == DRIVEN and item.get("group") == arc["group"]
+                 and list(item.get("side") or ()) == list(arc["side"])]
+    except (KeyError, TypeError, AttributeError):
+        raise run.CharError(f"{where} has no datasheet points") from None
+    if len(found) != 1:
+        raise run.CharError(f"{where} has {len(found)} {DRIVEN} points of the first arc, "
+                            "not one")
+    return found[0]
+
+
 def figures(result, where):
     """One figure of each kind: the rising delay, output slew and energy of the first arc at
-    INDEX, the worst-state leakage and the first input's capacitance (mean of both edges)."""
+    INDEX, the worst-state leakage, the first input's capacitance (mean of both edges) and
+    the rising delay of the first arc's output at its driven point."""
     arc = table_point(result, where)[0]
     i, j = INDEX
     try:
         rise = {kind: arc["tables"]["rise"][kind][i][j] for kind in ("delay", "slew", "energy")}
         pin = CELLS[result["cell"]].inputs[0]
-        return collect(rise, result["leakage"]["1e-15"], result["capacitance"][pin], where)
+        driven = driven_point(result, arc, where)["outputs"][arc["output"]]["rise"]["delay"]
+        return collect(rise, result["leakage"]["1e-15"], result["capacitance"][pin], driven,
+                       where)
     except (KeyError, IndexError, TypeError):
-        raise run.CharError(f"{where} lacks a table, leakage or capacitance figure") from None
+        raise run.CharError(f"{where} lacks a table, leakage, capacitance or driven "
+                            "figure") from None
 
 
-def collect(rise, states, capacitance, where):
-    """The figures of the check from one rising edge, the leakage states at the finer gmin
-    and one pin's capacitance."""
+def collect(rise, states, capacitance, driven, where):
+    """The figures of the check from one rising edge, the leakage states at the finer gmin,
+    one pin's capacitance and one driven delay."""
     found = {kind: number(rise.get(kind), f"{where} rise {kind}")
              for kind in ("delay", "slew", "energy")}
+    found["driven"] = number(driven, f"{where} driven delay")
     if not isinstance(states, dict) or not states:
         raise run.CharError(f"{where} has no leakage states")
     found["leakage"] = max(number(value, f"{where} leakage {name}")
@@ -100,7 +120,7 @@ def collect(rise, states, capacitance, where):
     return found
 
 
-def resimulate(name, corner, result, netlist, models, folder):
+def resimulate(name, corner, result, netlist, models, folder, driver):
     """The same figures from fresh ngspice runs of the committed result's points."""
     cell = CELLS[name]
     where = f"{name} at {corner['name']}"
@@ -109,14 +129,25 @@ def resimulate(name, corner, result, netlist, models, folder):
     points.append(Point(key, arc["group"], tuple(arc["side"]), slew, load))
     text = Path(netlist).read_text()
     session = Session(cell, corner, str(netlist), str(models), points, True)
-    values, leakage = run.simulate(session, Path(folder), text)
+    values, leakage = run.simulate(session, Path(folder) / "static", text)
+
+    # Run the driven point in a session of its own
+    item = driven_point(result, arc, where)
+    driven_key = f"d{arc['group']}_{tag(arc['side'])}_{DRIVEN}"
+    driven = Point(driven_key, arc["group"], tuple(arc["side"]),
+                   number(item.get("slew"), f"{where} driven slew"),
+                   number(item.get("load"), f"{where} driven load"), driven=True)
+    session_driven = Session(cell, corner, str(netlist), str(models), [driven],
+                             driver=str(driver))
+    driven_values, _ = run.simulate(session_driven, Path(folder) / "driven", text)
 
     # Read the figures back
     capacitance = run.capacitances(cell, values, corner["vdd"])
     leak = run.leakages(cell, leakage)
     edges = run.edges(cell, session.points[-1], values[key], corner, leak["1e-15"])
+    driven_edges = run.edges(cell, driven, driven_values[driven_key], corner, leak["1e-15"])
     return collect(edges[arc["output"]]["rise"], leak["1e-15"], capacitance[cell.inputs[0]],
-                   f"{where}, simulated again")
+                   driven_edges[arc["output"]]["rise"]["delay"], f"{where}, simulated again")
 
 
 def stale(committed, fresh, limit=LIMIT):

@@ -119,15 +119,31 @@ def table_points(cell, capacitance, ohms=None):
                                         ohms=ohms))
         own = group_capacitance(cell, group, capacitance)
         for side in sides(cell, group):
-            for name, load in datasheet_loads(own):
-                points.append(Point(f"d{group}_{tag(side)}_{name}", group, side,
-                                    deck.DATASHEET_SLEW, load, ohms=ohms))
+            for name, slew, load in datasheet_loads(own):
+                points.append(Point(f"d{group}_{tag(side)}_{name}", group, side, slew, load,
+                                    ohms=ohms))
     return points
 
 
 def datasheet_loads(own):
-    named = [(f"{round(load * 1000)}fF", load) for load in deck.DATASHEET_LOADS]
-    return named + [("fo4", round(4 * own, 6))]
+    """Name, input slew and load of each datasheet point of an input with capacitance own."""
+    named = [(f"{round(load * 1000)}fF", deck.DATASHEET_SLEW, load)
+             for load in deck.DATASHEET_LOADS]
+    return named + [("fo4", deck.DATASHEET_SLEW, round(4 * own, 6)),
+                    ("block", deck.BLOCK_SLEW, deck.BLOCK_LOAD)]
+
+
+# Driven points: name, slew of the ramp into the driver, and load
+DRIVEN = (("driven_5fF", deck.DATASHEET_SLEW, 0.005),
+          ("driven_block", deck.BLOCK_SLEW, deck.BLOCK_LOAD))
+
+
+def driven_points(cell, ohms=None):
+    """Every group and sensitising state behind the driver, at 5 fF and at the block point."""
+    return [Point(f"d{group}_{tag(side)}_{name}", group, side, slew, load, ohms=ohms,
+                  driven=True)
+            for group in range(len(cell.groups)) for side in sides(cell, group)
+            for name, slew, load in DRIVEN]
 
 
 def group_capacitance(cell, group, capacitance):
@@ -138,7 +154,8 @@ def group_capacitance(cell, group, capacitance):
 def run_ngspice(session, folder, netlist_text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck.write(session, netlist_text))
+    driver_text = Path(session.driver).read_text() if session.driven else None
+    (folder / "deck.sp").write_text(deck.write(session, netlist_text, driver_text))
     result_file = folder / "measured.txt"
     if result_file.exists():
         result_file.unlink()
@@ -210,7 +227,8 @@ def simulate(session, folder, netlist_text):
         session.retried += len(late)
         for point in late:
             point.stretch *= 2
-        again = Session(session.cell, session.corner, session.netlist, session.models, late)
+        again = Session(session.cell, session.corner, session.netlist, session.models, late,
+                        driver=session.driver)
         redone, _ = run_ngspice(again, folder / f"retry{attempt + 1}", netlist_text)
         points.update(redone)
         pending = late
@@ -324,29 +342,36 @@ def edges(cell, point, values, corner, leak_nw):
     return found
 
 
-def measure(cell, corner, netlist, models, folder, stage=None):
+def measure(cell, corner, netlist, models, folder, driver, stage=None):
     """Characterise one cell at one corner: (result, transients, points run again).
 
-    Two ngspice sessions run in turn. The first takes the pin capacitances, the leakage of
+    Three ngspice sessions run in turn. The first takes the pin capacitances, the leakage of
     every state and a drive probe of each input, which sets how long a run may go on before
     it gives up. The second runs every table and datasheet point, each of whose runs stops
-    once its outputs have settled. stage is told (name, folder, point count) before each."""
+    once its outputs have settled. The third runs the driven points, with every input behind
+    the driver cell whose extracted netlist is driver. stage is told (name, folder, point
+    count) before each."""
     folder = Path(folder)
     text = Path(netlist).read_text()
 
-    def session(name, points, leakage=False):
+    def session(name, points, leakage=False, driven=None):
         if stage:
             stage(name, folder / name, len(points))
-        planned = Session(cell, corner, str(netlist), str(models), points, leakage)
+        planned = Session(cell, corner, str(netlist), str(models), points, leakage,
+                          driver=driven)
         values, leaked = simulate(planned, folder / name, text)
         return planned, values, leaked
 
     static, points, leakage = session("static", static_points(cell), True)
     capacitance = capacitances(cell, points, corner["vdd"])
     leak = leakages(cell, leakage)
-    tables, values, _ = session("tables", table_points(cell, capacitance, drive(cell, points)))
-    result = assemble(cell, corner, capacitance, leak, tables.points, values)
-    sessions = (static, tables)
+    ohms = drive(cell, points)
+    tables, values, _ = session("tables", table_points(cell, capacitance, ohms))
+    driven, driven_values, _ = session("driven", driven_points(cell, ohms),
+                                       driven=str(driver))
+    values.update(driven_values)
+    result = assemble(cell, corner, capacitance, leak, tables.points + driven.points, values)
+    sessions = (static, tables, driven)
     return (result, sum(len(one.points) for one in sessions),
             sum(one.retried for one in sessions))
 
@@ -381,9 +406,19 @@ def assemble(cell, corner, capacitance, leak, points, values):
     for point in points:
         if point.key.startswith("d"):
             found = edges(cell, point, values[point.key], corner, fine)
-            result["datasheet"].append({"group": point.group,
-                                        "pins": list(cell.groups[point.group]),
-                                        "side": list(point.side),
-                                        "name": point.key.split("_", 2)[2], "slew": point.slew,
-                                        "load": point.load, "outputs": found})
+            item = {"group": point.group, "pins": list(cell.groups[point.group]),
+                    "side": list(point.side), "name": point.key.split("_", 2)[2],
+                    "slew": point.slew, "load": point.load, "outputs": found}
+            if point.driven:
+                item["driver"] = driver_edges(point, values[point.key], where=f"{cell.name} at "
+                                              f"{corner['name']}, point {point.key}")
+            result["datasheet"].append(item)
     return result
+
+
+def driver_edges(point, values, where):
+    """The driver's delay from its input and the slew it gives the pin, for the pin's rising
+    and falling edge, ns."""
+    return {edge: {"delay": figure(values, f"r{half}", where) * 1e9,
+                   "slew": figure(values, f"w{half}", where) * 1e9}
+            for half, edge in (("1", "rise"), ("2", "fall"))}

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import datasheet, jobs, levels, liberty, reference, run, thresholds, verilog
+from . import datasheet, deck, jobs, levels, liberty, reference, run, thresholds, verilog
 from .logic import CELLS, kits
 
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -56,7 +56,7 @@ def build(names, corners, build_dir, pdk_root, kit, config, report=print, worker
     # Refuse a missing model file or netlist before signoff writes anything
     jobs.sources(names, build_dir, pdk_root, kit)
     references = sorted({other for name in names for other in kits(name)})
-    extract(references, config, report)
+    extract([*references, deck.DRIVER], config, report)
 
     # Refuse stale reference data
     wanted = jobs.expected(references, corners, build_dir, pdk_root, kit)
@@ -88,7 +88,7 @@ def build(names, corners, build_dir, pdk_root, kit, config, report=print, worker
 def build_reference(corners, build_dir, pdk_root, kit, config, report=print, workers=None):
     """Characterise every kit cell that a library cell is compared with."""
     names = reference.kit_cells()
-    extract(names, config, report)
+    extract([*names, deck.DRIVER], config, report)
     paths = jobs.characterise(names, corners, build_dir, pdk_root, kit, report=report,
                               jobs=workers, written_by=reference.COMMAND, commit=commit())
     for path in paths:
