@@ -13,13 +13,13 @@ from ibsplitvt.char import libread  # noqa: E402
 
 CELL = "sg2_nand2_1"
 
-# Members of the second cell's input pair, by node
+# Pair members by node
 MEMBERS = {"yf": "A_F", "yr": "A_R"}
 
-# Outputs of the second cell, by node, with the third cell's pin that each drives
+# Load outputs and driven pins
 OUTPUTS = {"load_f": ("Y_F", "A_F"), "load_r": ("Y_R", "A_R")}
 
-# Edge of the pair and the output edge that it causes, with B held high
+# Output edge per input edge
 EDGES = {"fall": "rise", "rise": "fall"}
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -169,7 +169,7 @@ def main():
         print(f"edge_order_post: {error}", file=sys.stderr)
         return 1
 
-    # Report each arc, then the figures
+    # Report arcs, then figures
     for row in rows:
         print(f"edge_order_post: {corner}, pair {row['edge']}s, {row['member']} lags with a "
               f"{row['slew_ps']:.2f} ps slew; {row['output']} {row['output_edge']}s {row['real_ps']:.2f} ps "

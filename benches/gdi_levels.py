@@ -17,7 +17,7 @@ CELL = "gdi_f1_1"
 SPICEINIT = "set num_threads=1\n"
 TIMEOUT_S = 600
 
-# P's falling edge: 50 ps from 80% to 20%, after the node has settled high
+# Let P fall in 50 ps (80% to 20%) at 0.5 ns, after the node has settled high
 SLEW_S = 50e-12
 EDGE_S = 0.5e-9
 
@@ -26,13 +26,13 @@ SAMPLE_S = 1e-9
 STATIC_S = 10e-9
 LOAD_F = 5e-15
 
-# Largest difference between the operating point and the settled transient
+# Largest op to transient difference
 SAME_STATE_V = 0.01
 
-# Least node level before P falls, as a fraction of VDD
+# Least node high (of VDD)
 RISEN = 0.9
 
-# Top-level nets of the cell's pins
+# Top-level net of each pin
 PINS = {"g": "g", "p": "p", "vgnd": "vgnd", "vnb": "vgnd", "vpb": "vpwr", "vpwr": "vpwr", "y": "y"}
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -92,7 +92,7 @@ def read_cell(text, cell=CELL):
         raise BenchError(f".subckt {cell} has no .ends")
     end = ends[0]
 
-    # Read every statement of its body
+    # Read the cell's body
     devices = []
     for index in range(start + 1, end):
         words = lines[index].split()
@@ -120,7 +120,7 @@ def structure(cell):
     nfets = [device for device in cell.devices if device.kind == "nfet"]
     pfets = [device for device in cell.devices if device.kind == "pfet"]
 
-    # Find the node between the GDI nfet and pfets
+    # Find the GDI node
     below = {device.other("vgnd") for device in nfets if device.gate == "g" and device.joins("vgnd")}
     above = {device.other("p") for device in pfets if device.gate == "g" and device.joins("p")}
     node = one(below & above, "driven by both the GDI nfet (G, VGND) and the GDI pfets (G, P)")
@@ -129,7 +129,7 @@ def structure(cell):
     nb = one({device.other("vpwr") for device in pfets if device.gate == node and device.joins("vpwr")},
              f"pulled up to VPWR by pfets gated by the node {node}")
 
-    # Find the keeper, in either terminal order
+    # Find the keeper
     keepers = [device for device in nfets
                if device.gate == nb and {device.drain, device.source} == {node, "vgnd"}]
     if len(keepers) != 1:
@@ -304,7 +304,7 @@ def run(corner, netlist_path):
     print(f"gdi_levels: {corner.name}, node {node}, first inverter output {nb}, cutting keeper "
           f"{keeper.name} ({keeper.drain} {keeper.gate} {keeper.source})", file=sys.stderr)
 
-    # Write the complete and the keeperless copies
+    # Write both netlist copies
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
     complete = folder / f"{CELL}_probed.spice"
@@ -314,7 +314,7 @@ def run(corner, netlist_path):
     keeperless.write_text(f"* Written by benches/gdi_levels.py from {path}, keeper {keeper.name} cut\n"
                           + probed(cell, f"{CELL}_keeperless", node, nb, keeper))
 
-    # Simulate the three states
+    # Simulate the four decks
     switch = simulate(folder, "switch", switch_deck(corner, complete,
                                                     instance(cell, f"{CELL}_probed", node, nb)),
                       ["switch_v"])
@@ -331,7 +331,7 @@ def run(corner, netlist_path):
                                                     instance(cell, f"{CELL}_probed", node, nb)),
                       ["op_node_v", "op_nb_v", "op_supply_a"])
 
-    # Check that the operating point is the state that the transient reached
+    # Check op against transient
     for level, settled in (("node", "node_low_v"), ("nb", "nb_high_v")):
         if abs(static[f"op_{level}_v"] - held[settled]) > SAME_STATE_V:
             raise BenchError(f"the operating point puts {level} at {static[f'op_{level}_v']:.4g} V, "

@@ -2,7 +2,7 @@
 
 from . import gdi, nand2, ptl, tgmux
 
-# Library cells by name: (generator, keyword arguments)
+# Generator and arguments by cell
 CELLS = {
     "sg1_nand2_1": (nand2.draw, {"style": "sg1"}),
     "sg2_nand2_1": (nand2.draw, {"style": "sg2"}),

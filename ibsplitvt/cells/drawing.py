@@ -1,14 +1,14 @@
-"""Drawing helpers in cell coordinates for hand-placed cells"""
+"""Hand-placed cell drawing"""
 
 from ..template import CONTACT, GATE_LENGTH, LI_ENCLOSE, NPC_ENCLOSE, NPC_HI, NPC_LO, FitError
 
-# Poly around a contact, and metal1 around an mcon
+# Pad half-widths around contacts
 POLY_PAD = 0.135
 POLY_PAD_LONG = 0.165
 MET1_HALF = 0.115
 MET1_HALF_LONG = 0.145
 
-# hd routing grid (um): li1 and metal1 tracks as (origin, pitch)
+# hd routing tracks (origin, pitch)
 TRACK_X = (0.23, 0.46)
 TRACK_Y = (0.17, 0.34)
 
@@ -24,7 +24,7 @@ class Drawing:
     def __init__(self, cell):
         self.cell = cell
 
-    # Shapes in cell coordinates
+    # Wires and contacts
     def li(self, x1, y1, x2, y2):
         self.cell.add("locali", min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
@@ -81,7 +81,7 @@ class Drawing:
             self.cell.npc.append((round(x_mid - grow, 3), round(y_mid - grow, 3),
                                   round(x_mid + grow, 3), round(y_mid + grow, 3)))
 
-    # Heights of a row's bands in the cell
+    # Band heights
     def n_pad(self, row):
         plan = self.cell.rows[row]
         mid = plan.n_lo + plan.n_width / 2
@@ -105,7 +105,7 @@ class Drawing:
         """Centre of a poly contact in a row's gap, in the kit's NPC band."""
         return self.cell.y(row, NPC_LO + NPC_ENCLOSE + CONTACT / 2)
 
-    # Pins
+    # Pin squares
     def pin(self, name, kind, column_x, y_mid):
         """An li1 pin on a contact's square, which must hold an hd routing track each way."""
         half = CONTACT / 2

@@ -1,4 +1,4 @@
-"""GDI family: modified GDI F1 gate with half-keeper"""
+"""GDI F1 family"""
 
 from ..template import CONTACT, HEIGHT, POLY_ENDCAP, Cell, RowPlan, Strip
 from .drawing import TRACK_Y, Drawing, on_grid
@@ -8,10 +8,10 @@ ORIGIN = 0.33
 SITES = 9
 WIDTH = 0.42
 
-# Heights in the cell (um) of tracks that are not set by a row's bands
-RAIL_MCON = 2.595              # VPWR strap mcons of the bottom row, under the rail
-P_TRACK = 3.23                 # P joining its two pfet contacts, between the rows
-G_RAISE = 0.09                 # G's contact above its bar, pad and bar level on the pfet side
+# Fixed track heights (um)
+RAIL_MCON = 2.595              # bottom VPWR mcons under rail
+P_TRACK = 3.23                 # P strap between rows
+G_RAISE = 0.09                 # lifts G's pad level with its bar on the pfet side
 
 
 def x(column):
@@ -25,7 +25,6 @@ def draw(name):
     cell.frame(None)
     _Layout(cell).build()
     return cell.finish()
-
 
 
 class _Layout(Drawing):
@@ -48,7 +47,7 @@ class _Layout(Drawing):
         cell = self.cell
         bottom, top = 0, 1
 
-        # Bottom row: first inverter, then the second inverter on a shared supply contact
+        # Draw both inverters
         Strip("p", bottom, [(x(2), "c", "VPWR"), (x(3), "g", "N"), (x(4), "c", "NB"),
                             (x(5), "g", "N"), (x(6), "c", "VPWR"), (x(7), "g", "N"),
                             (x(8), "c", "NB"), (x(9), "g", "N"), (x(10), "c", "VPWR"),
@@ -60,7 +59,7 @@ class _Layout(Drawing):
                             (x(11), "g", "NB"), (x(12), "c", "Y"), (x(13), "g", "NB"),
                             (x(14), "c", "VGND")]).draw(cell)
 
-        # Top row: keeper and GDI nfet on one strip, the GDI pfets over them
+        # Draw keeper and GDI pair
         Strip("n", top, [(x(4), "c", "VGND"), (x(5), "g", "NB"), (x(6), "c", "N"),
                          (x(7), "g", "G"), (x(8), "c", "VGND")]).draw(cell)
         Strip("p", top, [(x(6), "c", "N"), (x(7), "g", "G"), (x(8), "c", "P"),
@@ -89,11 +88,10 @@ class _Layout(Drawing):
         self.bar(x(0), x(9), gap)
         self.polycont(x(0), gap, gap_row=0)
 
-        # N: down the left edge from the GDI pair's drains
+        # Bring N down left edge
         self.li_v(x(0), gap, self.p_pad(1))
 
-        # NB: the stack's drain up into the gap, the pfet drains along metal1, and up to
-        # the keeper from the first pfet drain
+        # Join NB drains and keeper
         self.li_v(x(2), self.n_pad(0), gap)
         self.mcon(x(2), gap)
         self.m1_v(x(2), gap, self.p_pad(0))
@@ -113,7 +111,7 @@ class _Layout(Drawing):
         self.mcon(x(14), gap)
         self.m1_v(x(14), gap, self.p_pad(0))
 
-        # Output drain
+        # Join the Y drains
         self.li_v(x(12), self.n_pad(0), self.p_pad(0))
         self.y_pin = (x(12), gap)
 
@@ -124,28 +122,30 @@ class _Layout(Drawing):
         n_end = self.n_edge(top, "rail") + POLY_ENDCAP
         p_end = self.p_edge(top, "rail") - POLY_ENDCAP
 
-        # Keeper gate, with NB's contact beside it
+        # Draw the keeper gate
         self.line(x(5), n_end, gap)
         self.polycont(x(4), gap, line_x=x(5), gap_row=top)
 
-        # G lines: the first through both bands, the other four over the pfets only
+        # Run the first G line through both bands, because it also gates the GDI nfet, and
+        # the other four over the pfets only
         self.line(x(7), p_end, n_end)
         for column in (9, 11, 13, 15):
             self.line(x(column), p_end, gap)
-        # Stand G's contact on the bar's far side from the pfets, so that no notch opens
-        # between its pad and the lines beside it (poly.2)
+
+        # Stand G's contact on the far side of the bar from the pfets, to avoid a poly.2
+        # notch between its pad and the lines beside it
         self.bar(x(7), x(15), gap)
         contact = round(gap + G_RAISE, 3)
         self.polycont(x(12), contact, gap_row=top)
         self.g_pin = (x(12), on_grid(contact, *TRACK_Y))
 
-        # N: keeper and nfet drain through the gap to the pfets, then along metal1
+        # Join N along metal1
         self.li_v(x(6), self.n_pad(top), self.p_pad(top))
         for column in (0, 6, 10, 14):
             self.mcon(x(column), self.p_pad(top))
         self.m1_h(x(0), x(14), self.p_pad(top))
 
-        # P: every contact down to one strap between the rows
+        # Strap the P contacts
         for column in (8, 12, 16):
             self.li_v(x(column), self.p_pad(top), P_TRACK)
         self.li_h(x(8), x(16), P_TRACK)

@@ -1,4 +1,4 @@
-"""NAND2 family: hvt, lvt, sg1 and sg2"""
+"""NAND2 family"""
 
 from ..template import (CONTACT, GATE_LENGTH, HEIGHT, LI_ENCLOSE, NPC_ENCLOSE, NPC_HI, NPC_LO,
                         POLY_ENDCAP, POLY_SPACE, POLY_TO_DIFF, POLYCONT_TO_DIFF, Cell, FitError,
@@ -6,7 +6,7 @@ from ..template import (CONTACT, GATE_LENGTH, HEIGHT, LI_ENCLOSE, NPC_ENCLOSE, N
 
 STYLES = ("hvt", "lvt", "sg1", "sg2")
 
-# Row flavours of each style: (nfet, pfet) for the bottom and the top row
+# Bottom and top row flavours
 ROWS = {
     "hvt": (("std", "hvt"), ("std", "hvt")),
     "lvt": (("lvt", "std"), ("lvt", "std")),
@@ -62,35 +62,40 @@ def _polycont(cell, row, x1, c_lo, pad):
 def _joined(name, plans):
     """Both halves drive one output Y; each input is one poly line through both rows."""
     cell = Cell(name, 4, *plans)
+
+    # Hold the VGND spine's li1 0.175 um in from the edge, because a kit neighbour's li1
+    # VPWR rail ends at the cell edge and li.3 needs 0.17 um from it
     spine = 0.26
-    c0, g_a, c1, g_b, c2 = 0.68, 0.895, 1.11, 1.325, 1.54
+    left, gate_a, middle, gate_b, right = 0.68, 0.895, 1.11, 1.325, 1.54
     cell.frame(spine)
 
     strips = []
     for row in (0, 1):
-        n = Strip("n", row, [(c0, "c", "VGND"), (g_a, "g", "A"), (c1, "s", None),
-                             (g_b, "g", "B"), (c2, "c", "Y")]).draw(cell)
-        p = Strip("p", row, [(c0, "c", "VPWR"), (g_a, "g", "A"), (c1, "c", "Y"),
-                             (g_b, "g", "B"), (c2, "c", "VPWR")]).draw(cell)
-        strips.append((n, p))
+        n_strip = Strip("n", row, [(left, "c", "VGND"), (gate_a, "g", "A"), (middle, "s", None),
+                                   (gate_b, "g", "B"), (right, "c", "Y")]).draw(cell)
+        p_strip = Strip("p", row, [(left, "c", "VPWR"), (gate_a, "g", "A"), (middle, "c", "Y"),
+                                   (gate_b, "g", "B"), (right, "c", "VPWR")]).draw(cell)
+        strips.append((n_strip, p_strip))
 
-    # Gate lines from the bottom nfet to the top nfet
+    # Draw A and B lines
     lo = plans[0].n_lo - POLY_ENDCAP
     hi = HEIGHT - plans[1].n_lo + POLY_ENDCAP
-    for x in (g_a, g_b):
+    for x in (gate_a, gate_b):
         cell.add("poly", x - GATE_LENGTH / 2, lo, x + GATE_LENGTH / 2, hi)
 
-    # Input pads in the bottom gap, A to the left and B to the right
+    # Place the input pads
     c_lo = _gap_contact(cell, 0)
-    pin_a = _polycont(cell, 0, 0.60, c_lo, (0.52, g_a + GATE_LENGTH / 2))
-    pin_b = _polycont(cell, 0, 1.46, c_lo, (g_b - GATE_LENGTH / 2, 1.71))
+    pin_a = _polycont(cell, 0, 0.60, c_lo, (0.52, gate_a + GATE_LENGTH / 2))
+    pin_b = _polycont(cell, 0, 1.46, c_lo, (gate_b - GATE_LENGTH / 2, 1.71))
 
-    # VGND contacts down to the rails, VPWR strips through the VPWR rail
-    for row, (n, p) in enumerate(strips):
-        for x1, y1, x2, y2 in n.contact_li(cell, "VGND"):
+    # Tie VGND contacts to rails
+    for row, (n_strip, p_strip) in enumerate(strips):
+        for x1, y1, x2, y2 in n_strip.contact_li(cell, "VGND"):
             rail = 0 if row == 0 else HEIGHT
             cell.add("locali", x1, min(y1, rail), x2, max(y2, rail))
-    for x in (c0, c2):
+
+    # Run VPWR strips through rail
+    for x in (left, right):
         bottom = strips[0][1].contact_li(cell, "VPWR")
         top = strips[1][1].contact_li(cell, "VPWR")
         y1 = min(r[1] for r in bottom + top)
@@ -98,19 +103,20 @@ def _joined(name, plans):
         cell.add("locali", x - CONTACT / 2, y1, x + CONTACT / 2, y2)
         cell.vpwr_tap(x)
 
-    # Y: nfet drain over gate B to the middle column, then one strip through both rows
+    # Route Y through middle column
     ys = []
-    for n, p in strips:
-        (x1, y1, x2, y2), = n.contact_li(cell, "Y")
-        cell.add("locali", c1 - CONTACT / 2, y1, x2, y2)
+    for n_strip, p_strip in strips:
+        (x1, y1, x2, y2), = n_strip.contact_li(cell, "Y")
+        cell.add("locali", middle - CONTACT / 2, y1, x2, y2)
         ys += [y1, y2]
-    cell.add("locali", c1 - CONTACT / 2, min(ys), c1 + CONTACT / 2, max(ys))
+    cell.add("locali", middle - CONTACT / 2, min(ys), middle + CONTACT / 2, max(ys))
 
-    # Pins
+    # Add the pins
     cell.pin("A", "input", "locali", *pin_a)
     cell.pin("B", "input", "locali", *pin_b)
     cell.power_pins()
-    cell.pin("Y", "output", "locali", c1 - CONTACT / 2, pin_a[1], c1 + CONTACT / 2, pin_a[3])
+    cell.pin("Y", "output", "locali", middle - CONTACT / 2, pin_a[1], middle + CONTACT / 2,
+             pin_a[3])
     return cell.finish()
 
 
@@ -120,10 +126,12 @@ def _split(name, plans):
     A_F and B_F gate every pfet and run as poly lines through both pfet rows. A_R and B_R
     gate every nfet and run straight through the cell between the two pfet strips."""
     cell = Cell(name, 5, *plans)
+
+    # Centre spine between _R lines
     spine = 1.145
-    p1 = (0.26, 0.475, 0.69)         # VPWR, A_F, Y
-    p2 = (1.60, 1.815, 2.03)         # Y, B_F, VPWR
-    g_ar, g_br = 0.965, 1.325
+    left_vpwr, gate_a_f, left_y = 0.26, 0.475, 0.69
+    right_y, gate_b_f, right_vpwr = 1.60, 1.815, 2.03
+    gate_a_r, gate_b_r = 0.965, 1.325
     n_left, n_right = 0.75, 1.54
     cell.frame(spine)
 
@@ -132,60 +140,61 @@ def _split(name, plans):
     for row in (0, 1):
         left, right = ("VGND", "Y_F") if row == 0 else ("Y_R", "VGND")
         out = "Y_F" if row == 0 else "Y_R"
-        n = Strip("n", row, [(n_left, "c", left), (g_ar, "g", "A_R"),
-                             (g_br, "g", "B_R"), (n_right, "c", right)]).draw(cell)
-        pa = Strip("p", row, [(p1[0], "c", "VPWR"), (p1[1], "g", "A_F"),
-                              (p1[2], "c", out)]).draw(cell)
-        pb = Strip("p", row, [(p2[0], "c", out), (p2[1], "g", "B_F"),
-                              (p2[2], "c", "VPWR")]).draw(cell)
-        strips.append((n, pa, pb))
+        n_strip = Strip("n", row, [(n_left, "c", left), (gate_a_r, "g", "A_R"),
+                                   (gate_b_r, "g", "B_R"), (n_right, "c", right)]).draw(cell)
+        p_left = Strip("p", row, [(left_vpwr, "c", "VPWR"), (gate_a_f, "g", "A_F"),
+                                  (left_y, "c", out)]).draw(cell)
+        p_right = Strip("p", row, [(right_y, "c", out), (gate_b_f, "g", "B_F"),
+                                   (right_vpwr, "c", "VPWR")]).draw(cell)
+        strips.append((n_strip, p_left, p_right))
 
-    # _R lines from the bottom nfet to the top nfet
+    # Draw the _R lines
     r_lo = bottom.n_lo - POLY_ENDCAP
     r_hi = HEIGHT - top.n_lo + POLY_ENDCAP
-    for x in (g_ar, g_br):
+    for x in (gate_a_r, gate_b_r):
         cell.add("poly", x - GATE_LENGTH / 2, r_lo, x + GATE_LENGTH / 2, r_hi)
 
-    # _F lines through both pfet rows, each reaching into one gap for its pad
+    # Find the _F line ends
     f_lo = bottom.p_lo - POLY_ENDCAP
     f_hi = HEIGHT - top.p_lo + POLY_ENDCAP
     half = GATE_LENGTH / 2
 
-    # A_F pad in the top gap, left of its line
+    # Place A_F in top gap
     a_f_lo = _gap_contact(cell, 1)
-    pin_a_f = _polycont(cell, 1, 0.155, a_f_lo, (0.105, p1[1] + half))
-    cell.add("poly", p1[1] - half, f_lo, p1[1] + half, cell.y(1, a_f_lo - LI_ENCLOSE))
+    pin_a_f = _polycont(cell, 1, 0.155, a_f_lo, (0.105, gate_a_f + half))
+    cell.add("poly", gate_a_f - half, f_lo, gate_a_f + half, cell.y(1, a_f_lo - LI_ENCLOSE))
 
-    # B_F pad in the bottom gap, right of its line
+    # Place B_F in bottom gap
     b_f_lo = _gap_contact(cell, 0)
-    pin_b_f = _polycont(cell, 0, 1.905, b_f_lo, (p2[1] - half, 2.155))
-    cell.add("poly", p2[1] - half, b_f_lo - LI_ENCLOSE, p2[1] + half, f_hi)
+    pin_b_f = _polycont(cell, 0, 1.905, b_f_lo, (gate_b_f - half, 2.155))
+    cell.add("poly", gate_b_f - half, b_f_lo - LI_ENCLOSE, gate_b_f + half, f_hi)
 
-    # A_R pad beside the bottom nfet strip, joined through the bottom gap
-    a_r = _side_pad(cell, 0, 0.155, (0.105, 0.375), g_ar)
+    # Place A_R beside bottom nfets
+    a_r = _side_pad(cell, 0, 0.155, (0.105, 0.375), gate_a_r)
 
-    # B_R pad beside the top nfet strip, joined through the top gap
-    b_r = _side_pad(cell, 1, 1.935, (1.885, 2.155), g_br)
+    # Place B_R beside top nfets
+    b_r = _side_pad(cell, 1, 1.935, (1.885, 2.155), gate_b_r)
 
-    # VGND contacts to the rails
-    for row, (n, _, _) in enumerate(strips):
+    # Tie VGND contacts to rails
+    for row, (n_strip, _, _) in enumerate(strips):
         rail = 0 if row == 0 else HEIGHT
-        for x1, y1, x2, y2 in n.contact_li(cell, "VGND"):
+        for x1, y1, x2, y2 in n_strip.contact_li(cell, "VGND"):
             cell.add("locali", x1, min(y1, rail), x2, max(y2, rail))
 
-    # VPWR strips through the rail
-    for x, side in ((p1[0], 1), (p2[2], 2)):
+    # Run VPWR strips through rail
+    for x, side in ((left_vpwr, 1), (right_vpwr, 2)):
         pads = [r for row in (0, 1) for r in strips[row][side].contact_li(cell, "VPWR")]
         cell.add("locali", x - CONTACT / 2, min(r[1] for r in pads), x + CONTACT / 2,
                  max(r[3] for r in pads))
         cell.vpwr_tap(x)
 
-    # Outputs: nfet drain up to the nearer pfet drain, met1 across the spine to the other
+    # Join each output's nfet drain to the nearer pfet drain in li1, and to the far one
+    # in metal1, which crosses the VGND spine
     pins = {}
-    for row, (n, pa, pb) in enumerate(strips):
+    for row, (n_strip, p_left, p_right) in enumerate(strips):
         out = "Y_F" if row == 0 else "Y_R"
-        (nx1, ny1, nx2, ny2), = n.contact_li(cell, out)
-        near, far = (pb, pa) if row == 0 else (pa, pb)
+        (nx1, ny1, nx2, ny2), = n_strip.contact_li(cell, out)
+        near, far = (p_right, p_left) if row == 0 else (p_left, p_right)
         (px1, py1, px2, py2), = near.contact_li(cell, out)
         (fx1, fy1, fx2, fy2), = far.contact_li(cell, out)
         cell.add("locali", min(nx1, px1), min(ny1, py1), max(nx2, px2), max(ny2, py2))
@@ -194,9 +203,10 @@ def _split(name, plans):
             cell.add("viali", x1, c_lo, x1 + CONTACT, c_lo + CONTACT)
         left, right = min(px1, fx1), max(px2, fx2)
         cell.add("metal1", left - 0.06, c_lo - 0.03, right + 0.06, c_lo + CONTACT + 0.03)
-        gap = cell.span(row, n.hi, plans[row].p_lo)
+        gap = cell.span(row, n_strip.hi, plans[row].p_lo)
         pins[out] = (min(nx1, px1), gap[0] + LI_ENCLOSE, max(nx2, px2), gap[1] - LI_ENCLOSE)
 
+    # Add the pins
     cell.pin("A_F", "input", "locali", *pin_a_f)
     cell.pin("A_R", "input", "locali", *a_r)
     cell.pin("B_F", "input", "locali", *pin_b_f)
@@ -215,12 +225,13 @@ def _side_pad(cell, row, x1, pad, gate_x):
     c_lo = _contact_mid(plan.n_lo, plan.n_hi)
     pin = _polycont(cell, row, x1, c_lo, pad)
 
-    # NPC from the contact out to the cell edge and up into the row's gap band
+    # Carry NPC out to the cell edge and up into the gap band, because NPC that stops
+    # short breaks npc.2 against the band of a kit neighbour
     edge = 0 if pad[0] < gate_x else cell.width
     near = x1 + CONTACT + NPC_ENCLOSE if edge == 0 else x1 - NPC_ENCLOSE
     cell.npc_band(row, min(edge, near), max(edge, near), c_lo - NPC_ENCLOSE, NPC_LO)
 
-    # Jog as low as poly.4 allows
+    # Set the jog at poly.4
     jog_lo = plan.n_hi + POLY_TO_DIFF
     jog_hi = jog_lo + GATE_LENGTH
     limit = (plan.p_lo - POLY_ENDCAP) - POLY_SPACE

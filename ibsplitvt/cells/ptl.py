@@ -1,4 +1,4 @@
-"""Pass-transistor family: complementary pass-transistor XOR"""
+"""Pass-transistor XOR family"""
 
 from ..template import CONTACT, HEIGHT, NPC_ENCLOSE, NPC_HI, POLY_ENDCAP, Cell, RowPlan, Strip
 from .drawing import Drawing
@@ -9,15 +9,15 @@ SITES = 14
 N_WIDTH = 0.42
 P_WIDTH = 0.63
 
-# Heights in the cell (um) of tracks that are not set by a row's bands
-RAIL_MCON = {"both": 2.72, "bottom": 2.595, "top": 2.845}   # VPWR strap mcons under the rail
-BN_BAR = 2.5                   # invB2's gate bar and its contact
-A_TRACK = 3.22                 # A along metal1 to the pass lines, under the AN track
-XO_GATE = 2.94                 # contact on the gate of the XN keeper
-AN_TRACK = 3.75                # AN from invA's drain to a contact on its line
-XO_TRACK = 4.12                # XO towards the keepers
-BT_TRACK = 4.49                # BT from its strap up to the XO pair
-BOTTOM_GAP = 1.16              # XN towards the output stage and its keeper
+# Fixed track heights (um)
+RAIL_MCON = {"both": 2.72, "bottom": 2.595, "top": 2.845}   # VPWR mcons under rail
+BN_BAR = 2.5                   # invB2 gate bar and contact
+A_TRACK = 3.22                 # A to the pass lines
+XO_GATE = 2.94                 # XN keeper's gate contact
+AN_TRACK = 3.75                # AN to its line
+XO_TRACK = 4.12                # XO to the keepers
+BT_TRACK = 4.49                # BT up to XO pair
+BOTTOM_GAP = 1.16              # XN to output stage
 
 
 def x(column):
@@ -53,20 +53,22 @@ class _Layout(Drawing):
         cell = self.cell
         top, bottom = 1, 0
 
-        # Top row: invA and invB1 share a VGND/VPWR column, then the XO pass pair
+        # Draw invA, invB1, XO pair
         left = [(x(0), "c", "S"), (x(1), "g", "A"), (x(2), "c", "AN"), (x(3), "g", "A"),
                 (x(4), "c", "S"), (x(5), "g", "B"), (x(6), "c", "BN"), (x(7), "g", "B"),
                 (x(8), "c", "S")]
-        self.top_n = Strip("n", top, [(c, k, "VGND" if n == "S" else n) for c, k, n in left]).draw(cell)
-        self.top_p = Strip("p", top, [(c, k, "VPWR" if n == "S" else n) for c, k, n in left]).draw(cell)
+        self.top_n = Strip("n", top, [(column_x, kind, "VGND" if net == "S" else net)
+                                      for column_x, kind, net in left]).draw(cell)
+        self.top_p = Strip("p", top, [(column_x, kind, "VPWR" if net == "S" else net)
+                                      for column_x, kind, net in left]).draw(cell)
         self.xo_pair = Strip("n", top, [(x(11), "c", "BN"), (x(12), "g", "A"), (x(13), "c", "XO"),
                                         (x(14), "g", "AN"), (x(15), "c", "BT")]).draw(cell)
 
-        # Keeper of XO beside the output stage
-        self.k1 = Strip("p", top, [(x(23), "c", "VPWR"), (x(24), "g", "XN"),
-                                   (x(25), "c", "XO")]).draw(cell)
+        # Draw the XO keeper
+        self.xo_keeper = Strip("p", top, [(x(23), "c", "VPWR"), (x(24), "g", "XN"),
+                                          (x(25), "c", "XO")]).draw(cell)
 
-        # Bottom row: invB2, the XN pass pair, the output stage and the keeper of XN
+        # Draw the bottom row
         self.b2_n = Strip("n", bottom, [(x(4), "c", "VGND"), (x(5), "g", "BN"), (x(6), "c", "BT"),
                                         (x(7), "g", "BN"), (x(8), "c", "VGND")]).draw(cell)
         self.b2_p = Strip("p", bottom, [(x(4), "c", "VPWR"), (x(5), "g", "BN"), (x(6), "c", "BT"),
@@ -87,7 +89,7 @@ class _Layout(Drawing):
             for x1, y1, x2, y2 in strip.contact_li(self.cell, "VGND"):
                 self.li(x1, min(y1, rail), x2, max(y2, rail))
         pads = {}
-        for strip, row in ((self.top_p, 1), (self.k1, 1), (self.b2_p, 0), (self.out_p, 0)):
+        for strip, row in ((self.top_p, 1), (self.xo_keeper, 1), (self.b2_p, 0), (self.out_p, 0)):
             for x1, y1, x2, y2 in strip.contact_li(self.cell, "VPWR"):
                 pads.setdefault(round(x1 + half, 3), []).append((row, y1, y2))
         for column_x, found in sorted(pads.items()):
@@ -103,19 +105,19 @@ class _Layout(Drawing):
         top = 1
         gap = self.gap_contact(top)
 
-        # Lines of invA and invB1 through the top row
+        # Draw invA and invB1 lines
         n_end = self.n_edge(top, "rail") + POLY_ENDCAP
         p_end = self.p_edge(top, "rail") - POLY_ENDCAP
         for column in (1, 3, 5, 7):
             self.line(x(column), p_end, n_end)
 
-        # Bars through the gap and the pads beside them
+        # Join lines and place pads
         self.bar(x(1), x(3), gap)
         self.bar(x(5), x(7), gap)
         self.polycont(x(0), gap, line_x=x(1), gap_row=top)
         self.polycont(x(8), gap, line_x=x(7), gap_row=top)
 
-        # Drains of invA and invB1 through the gap
+        # Join the inverter drains
         for column in (2, 6):
             self.li_v(x(column), self.n_pad(top), self.p_pad(top))
         self.a_pin = (x(0), gap)
@@ -128,7 +130,7 @@ class _Layout(Drawing):
         self.line(x(12), bottom_end, top_end)
         self.line(x(14), bottom_end, top_end)
 
-        # A from its pin pad down beside the top row and across to its line
+        # Route A to its line
         ax, ay = self.a_pin
         self.mcon(ax, ay)
         self.m1_v(ax, ay, A_TRACK)
@@ -136,13 +138,14 @@ class _Layout(Drawing):
         self.polycont(x(12), A_TRACK, npc=False)
         self.mcon(x(12), A_TRACK)
 
-        # AN from invA's drain along metal1 over the top pfets to a contact on its line
+        # Route AN to its line
         self.mcon(x(2), AN_TRACK)
         self.m1_h(x(2), x(14), AN_TRACK)
         self.polycont(x(14), AN_TRACK, npc=False)
         self.mcon(x(14), AN_TRACK)
 
-        # One NPC over both contacts, which sit too close for two, run up into the top gap's band
+        # Cover both contacts with one NPC box run up into the top gap's band, because
+        # two boxes would sit too close to each other (npc.2)
         grow = CONTACT / 2 + NPC_ENCLOSE
         band = self.cell.y(1, NPC_HI)
         self.cell.npc.append((round(x(12) - grow, 3), round(A_TRACK - grow, 3),
@@ -152,31 +155,31 @@ class _Layout(Drawing):
         """BN and BT: inverter drains to both pass pairs, crossing at two straps."""
         top_n, bottom_n = self.n_pad(1), self.n_pad(0)
 
-        # BN: invB1's drain to the XO pair and on to a strap at column 17, over the top nfets
+        # Route BN over top nfets
         for column in (6, 11, 17):
             self.mcon(x(column), top_n)
         self.m1_h(x(6), x(17), top_n)
 
-        # BN down to invB2's gate bar under the rail
+        # Bring BN to invB2's gate
         self.li_v(x(6), self.p_pad(1), BN_BAR)
         self.line(x(5), self.n_edge(0, "rail") - POLY_ENDCAP, BN_BAR)
         self.line(x(7), self.n_edge(0, "rail") - POLY_ENDCAP, BN_BAR)
         self.bar(x(5), x(7), BN_BAR)
         self.polycont(x(6), BN_BAR, flat=True)
 
-        # BN down the strap to the XN pair
+        # Bring BN to XN pair
         low = self.gap_contact(0) + 0.17
         self.li_v(x(17), top_n, low)
         self.li_h(x(15), x(17), low)
         self.li_v(x(15), bottom_n, low)
 
-        # BT: invB2's drain to the XN pair and on to a strap at column 19, over the bottom nfets
+        # Route BT over bottom nfets
         self.li_v(x(6), bottom_n, self.p_pad(0))
         for column in (6, 11, 19):
             self.mcon(x(column), bottom_n)
         self.m1_h(x(6), x(19), bottom_n)
 
-        # BT up the strap to the XO pair
+        # Bring BT to XO pair
         self.li_v(x(19), bottom_n, BT_TRACK)
         self.mcon(x(19), BT_TRACK)
         self.m1_h(x(15), x(19), BT_TRACK)
@@ -188,20 +191,20 @@ class _Layout(Drawing):
         top_p, bottom_p = self.p_pad(1), self.p_pad(0)
         gap = self.gap_contact(0)
 
-        # XO: the pass pair's drain to its keeper's drain along metal1 in the top gap
+        # Route XO to its keeper
         self.li_v(x(13), self.n_pad(1), XO_TRACK)
         self.mcon(x(13), XO_TRACK)
         self.m1_h(x(13), x(25), XO_TRACK)
         self.m1_v(x(25), top_p, XO_TRACK)
         self.mcon(x(25), top_p)
 
-        # XO on to the gate of the XN keeper, under the rail
+        # Bring XO to XN keeper
         self.li_v(x(25), top_p, XO_GATE)
         self.li_h(x(25), x(26), XO_GATE)
         self.line(x(26), self.p_edge(0, "gap") - POLY_ENDCAP, XO_GATE)
         self.polycont(x(26), XO_GATE)
 
-        # XN: the pass pair's drain to the output stage and the XN keeper along metal1
+        # Route XN along metal1
         self.li_v(x(13), self.n_pad(0), BOTTOM_GAP)
         self.mcon(x(13), BOTTOM_GAP)
         self.m1_h(x(13), x(27), BOTTOM_GAP)
@@ -209,14 +212,14 @@ class _Layout(Drawing):
         self.li_v(x(27), bottom_p, BOTTOM_GAP)
         self.mcon(x(27), BOTTOM_GAP)
 
-        # Output stage lines, the second one on up to the XO keeper's gate
+        # Run the second output line on into the top row, where it also gates the XO keeper
         bottom_end = self.n_edge(0, "rail") - POLY_ENDCAP
         self.line(x(22), bottom_end, self.p_edge(0, "rail") + POLY_ENDCAP)
         self.line(x(24), bottom_end, self.p_edge(1, "gap") + POLY_ENDCAP)
         self.bar(x(22), x(24), gap)
         self.polycont(x(21), gap, line_x=x(22), gap_row=0)
 
-        # Output drain
+        # Join the X drains
         self.li_v(x(23), self.n_pad(0), bottom_p)
         self.x_pin = x(23)
 

@@ -1,4 +1,4 @@
-"""Transmission-gate family: two-input mux"""
+"""Transmission-gate mux family"""
 
 from ..template import CONTACT, HEIGHT, POLY_ENDCAP, Cell, RowPlan, Strip
 from .drawing import Drawing
@@ -6,17 +6,17 @@ from .drawing import Drawing
 PITCH = 0.215
 ORIGIN = 0.15
 SITES = 9
-A0_SHIFT = 0.11               # A0's inverter sits nearer the others than a whole column
+A0_SHIFT = 0.11                # A0's inverter sits nearer the others than a whole column
 N_WIDTH = 0.42
 P_INPUT = 0.63                 # input inverters, for the slower edge from A0 and S
 P_GATE = 0.42                  # transmission gates and output stage
 
-# Heights in the cell (um) of tracks that are not set by a row's bands
-RAIL_MCON = {"both": 2.72, "bottom": 2.595, "top": 2.845}   # VPWR strap mcons under the rail
-SN_CONTACT = 2.45              # contact on the SN line, between the rows
-M_TRACK = 3.25                 # M along metal1 above the rail, to the output stage
-A0N_TRACK = 4.28               # A0N along metal1 in the top gap
-A1N_TRACK = 4.86               # A1N along metal1 over the top nfets
+# Fixed track heights (um)
+RAIL_MCON = {"both": 2.72, "bottom": 2.595, "top": 2.845}   # VPWR mcons under rail
+SN_CONTACT = 2.45              # SN line contact
+M_TRACK = 3.25                 # M to output stage
+A0N_TRACK = 4.28               # A0N in top gap
+A1N_TRACK = 4.86               # A1N over top nfets
 
 
 def x(column):
@@ -34,7 +34,6 @@ def draw(name):
     cell.frame(None)
     _Layout(cell).build()
     return cell.finish()
-
 
 
 class _Layout(Drawing):
@@ -59,7 +58,7 @@ class _Layout(Drawing):
         cell = self.cell
         bottom, top = 0, 1
 
-        # Bottom row: inverters of A0, S and A1
+        # Draw the input inverters
         for kind, supply in (("n", "VGND"), ("p", "VPWR")):
             Strip(kind, bottom, [(a0(0), "c", supply), (a0(1), "g", "A0"),
                                  (a0(2), "c", "A0N")]).draw(cell)
@@ -70,13 +69,14 @@ class _Layout(Drawing):
         self.bottom_n = [a0(0), x(5), x(13)]
         self.bottom_p = [a0(0), x(5), x(13)]
 
-        # Top row: the gates, nfets passing A1N | A0N and pfets A0N | A1N about M
+        # Put A1N left of M on the nfets and right of it on the pfets, because the two
+        # gates share the S and SN lines
         Strip("n", top, [(x(5), "c", "A1N"), (x(6), "g", "S"), (x(7), "c", "M"),
                          (x(8), "g", "SN"), (x(9), "c", "A0N")]).draw(cell)
         Strip("p", top, [(x(5), "c", "A0N"), (x(6), "g", "S"), (x(7), "c", "M"),
                          (x(8), "g", "SN"), (x(9), "c", "A1N")]).draw(cell)
 
-        # Output stage, two fingers each way
+        # Draw the output stage
         for kind, supply in (("n", "VGND"), ("p", "VPWR")):
             Strip(kind, top, [(x(13), "c", supply), (x(14), "g", "M"), (x(15), "c", "X"),
                               (x(16), "g", "M"), (x(17), "c", supply)]).draw(cell)
@@ -124,7 +124,7 @@ class _Layout(Drawing):
         self.polycont(x(5), gap, line_x=x(6), gap_row=0)
         self.s_pin = (x(5), gap)
 
-        # SN: the inverter's drain through the gap and up beside the S line
+        # Bring SN to its line
         self.li_v(x(7), self.n_pad(0), SN_CONTACT)
         self.li_h(x(7), x(8), SN_CONTACT)
         self.line(x(8), SN_CONTACT, top_end)
@@ -134,7 +134,7 @@ class _Layout(Drawing):
         """A0N and A1N up from the inverters, crossing over the gates on metal1."""
         top_n, top_p = self.n_pad(1), self.p_pad(1)
 
-        # A0N: up beside the gates to the pfet side, then along the top gap to the nfet side
+        # Cross A0N over the gates
         self.li_v(a0(2), self.n_pad(0), A0N_TRACK)
         self.li_h(a0(2), x(5), top_p)
         self.mcon(a0(2), A0N_TRACK)
@@ -142,7 +142,7 @@ class _Layout(Drawing):
         self.mcon(x(9), A0N_TRACK)
         self.li_v(x(9), A0N_TRACK, top_n)
 
-        # A1N: up past the gates to the pfet side, then over the top nfets to the far side
+        # Cross A1N over the gates
         self.li_v(x(11), self.n_pad(0), A1N_TRACK)
         self.li_h(x(9), x(11), top_p)
         self.mcon(x(11), A1N_TRACK)
@@ -154,14 +154,14 @@ class _Layout(Drawing):
         top = 1
         gap = self.gap_contact(top)
 
-        # M: through the top gap, down past the pfets and along metal1 above the rail
+        # Route M to output stage
         self.li_v(x(7), self.n_pad(top), M_TRACK)
         self.mcon(x(7), M_TRACK)
         self.m1_h(x(7), x(13), M_TRACK)
         self.m1_v(x(13), gap, M_TRACK)
         self.mcon(x(13), gap)
 
-        # Output lines joined in the top gap, with their contact beside the first
+        # Draw and join output lines
         n_end = self.n_edge(top, "rail") + POLY_ENDCAP
         p_end = self.p_edge(top, "rail") - POLY_ENDCAP
         for column in (14, 16):
@@ -169,7 +169,7 @@ class _Layout(Drawing):
         self.bar(x(14), x(16), gap)
         self.polycont(x(13), gap, line_x=x(14), gap_row=top)
 
-        # Output drain
+        # Join the X drains
         self.li_v(x(15), self.n_pad(top), self.p_pad(top))
         self.x_pin = (x(15), gap)
 
