@@ -7,13 +7,13 @@ set block [ord::get_db_block]
 
 set kept [read_kept $::env(IBS_KEPT)]
 
-# Worst tt paths
+# Report worst tt setup paths
 report_checks -corner tt -path_delay max -group_path_count 10 -endpoint_path_count 1 \
     -format end > $::env(IBS_WORST_REPORT)
 
-# Kit pin of the synthesised instance for each judged library input, matched by logic source.
-# The flow may exchange commutative pins or buffer a net, so pin names and net names of the
-# routed build are not those of the synthesised netlist.
+# Find the kit pin of each judged library input by its logic source. Names cannot be
+# matched, because the flow may exchange commutative pins or buffer a net between synthesis
+# and the routed build that was judged.
 proc matched {instance judged} {
     set found {}
     set free [input_pins [[$::block findInst $instance] getMaster]]
@@ -53,7 +53,7 @@ foreach item $kept {
         continue
     }
 
-    # Inputs by source
+    # Map inputs by logic source
     set map [matched $instance [dict get $item sources]]
     foreach {from to} [pin_map $master $cell] {
         if {![dict exists $map $from]} { dict set map $from $to }
@@ -63,12 +63,12 @@ foreach item $kept {
     puts "apply: $instance ($master) as $cell, pins $map"
 }
 
-# Keep repair away
+# Protect placed cells from repair
 foreach instance $placed {
     set_dont_touch [get_cells $instance]
 }
 
-# Path for the Liberty cross-check
+# Report the Liberty cross-check path
 set report [open $::env(IBS_PATH_REPORT) w]
 close $report
 foreach instance $placed {
@@ -79,6 +79,7 @@ foreach instance $placed {
     }
 }
 
+# Write the swapped netlist
 write_db $::env(IBS_OUT_ODB)
 write_verilog $::env(IBS_OUT_VERILOG)
 puts "apply: [llength $placed] library instances placed"

@@ -1,7 +1,7 @@
 # Netlist edits
 package require json::write
 
-# Pin maps of renamed pins
+# Load the gdi_f1_1 pin maps
 set pin_maps [dict create]
 foreach {master map} $::env(IBS_GDI_PINS) {
     dict set pin_maps [list $master gdi_f1_1] $map
@@ -37,7 +37,7 @@ proc master_of {instance} {
     return [[[$::block findInst $instance] getMaster] getName]
 }
 
-# Pin map between two masters
+# Map pins between two masters
 proc pin_map {from to} {
     if {[dict exists $::pin_maps [list $from $to]]} {
         return [dict get $::pin_maps [list $from $to]]
@@ -56,7 +56,7 @@ proc pin_map {from to} {
     return $map
 }
 
-# Remake an instance as another cell
+# Recreate an instance as another cell
 proc rebuild {instance cell map} {
     set inst [$::block findInst $instance]
     if {$inst eq "NULL"} {
@@ -90,15 +90,15 @@ proc rebuild {instance cell map} {
     expect_master $instance $cell
 }
 
-# Change the master in place, where both masters name their pins alike. replace_cell keeps
-# the instance's pins and so their parasitics, but it can return without a change, so the
-# master is read back.
+# Change the master in place where both masters name their pins alike. replace_cell keeps
+# the pins and their parasitics, but the master is read back, because replace_cell can
+# return without making the change.
 proc replace {instance cell} {
     replace_cell $instance $cell
     expect_master $instance $cell
 }
 
-# Change an instance from one master to another; returns the SPEF moves of renamed pins
+# Swap masters and return SPEF moves
 proc change_cell {instance from to} {
     set map [pin_map $from $to]
     set moves {}
@@ -132,7 +132,7 @@ proc exchange_pins {instance first second} {
     $term_b connect $net_a
 }
 
-# First driver that is not a buffer
+# Trace an input back past buffers
 proc logic_source {instance pin} {
     set term [[$::block findInst $instance] findITerm $pin]
     for {set count 0} {$count < 50} {incr count} {
@@ -163,9 +163,7 @@ proc logic_source {instance pin} {
     error "no source within 50 buffers of $instance/$pin"
 }
 
-# Island of four sg2_nand2_1 in place of one XOR, X = !(!(A & n1) & !(B & n1)) with
-# n1 = !(A & B). Kit nets drive both members of each input pair, island nets join members of
-# the same flavour, and member gives the output that drives the XOR's net.
+# Name the island cells
 proc island_names {xor} {
     set base [string map {/ _} [string trim $xor _]]
     return [list "sg2_${base}_n1" "sg2_${base}_n2" "sg2_${base}_n3" "sg2_${base}_x"]
@@ -176,6 +174,9 @@ proc island_net {xor stage member} {
     return "sg2_${base}_${stage}_${member}"
 }
 
+# Build four sg2_nand2_1 in place of one XOR, X = !(!(A & n1) & !(B & n1)) with
+# n1 = !(A & B). Kit nets drive both members of each input pair, island nets join members of
+# one flavour, and member selects the output that drives the XOR's net.
 proc build_island {xor member} {
     set inst [$::block findInst $xor]
     set net_a [[$inst findITerm A] getNet]
@@ -211,7 +212,7 @@ proc build_island {xor member} {
     [[$::block findInst $nx] findITerm $member] connect $net_x
 }
 
-# Island pins on the XOR's nodes
+# List SPEF moves onto an island
 proc island_moves {xor member} {
     lassign [island_names $xor] n1 n2 n3 nx
     return [list \
@@ -220,6 +221,7 @@ proc island_moves {xor member} {
         "$xor X $nx:$member"]
 }
 
+# Restore the XOR from an island
 proc remove_island {xor master} {
     lassign [island_names $xor] n1 n2 n3 nx
     set first [$::block findInst $n1]
@@ -248,7 +250,7 @@ proc remove_island {xor master} {
     [$inst findITerm X] connect $net_x
 }
 
-# Kept swaps
+# Read the kept swaps
 proc read_kept {path} {
     package require json
     set handle [open $path]
@@ -257,7 +259,7 @@ proc read_kept {path} {
     return $kept
 }
 
-# Flat dict as JSON
+# Encode a flat dict as JSON
 proc string_object {values} {
     set items {}
     foreach {key value} $values {

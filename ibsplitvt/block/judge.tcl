@@ -11,7 +11,7 @@ set kept {}
 set moves {}
 set loaded 0
 
-# Reread parasitics
+# Reread parasitics with moves
 proc parasitics {{trial {}}} {
     set copy [file join $::env(IBS_WORK) "moved_[incr ::loaded].spef"]
     read_parasitics $::env(IBS_SPEF) [concat $::moves $trial] $copy
@@ -19,7 +19,7 @@ proc parasitics {{trial {}}} {
 
 parasitics
 
-# Slack through one output
+# Find setup slack through a pin
 proc slack_through {pin corner} {
     set paths [find_timing_paths -corner $corner -through $pin -path_delay max]
     if {![llength $paths]} {
@@ -28,6 +28,7 @@ proc slack_through {pin corner} {
     return [get_property [lindex $paths 0] slack]
 }
 
+# Measure both corners at an output
 proc measure {output} {
     set result {}
     set net [get_nets -of_objects $output]
@@ -40,7 +41,8 @@ proc measure {output} {
     return $result
 }
 
-# Keep rule
+# Keep a swap only if, at both tt and ss, the worst slack does not fall and the slack
+# through the output rises.
 proc better {before after} {
     foreach corner {tt ss} {
         if {[dict get $after $corner worst] < [dict get $before $corner worst]} { return 0 }
@@ -49,7 +51,7 @@ proc better {before after} {
     return 1
 }
 
-# Coverage margin
+# Check ss slack against the floor
 proc covered {after} {
     return [expr {[dict get $after ss slack] >= $::floor}]
 }
@@ -99,7 +101,7 @@ set kept_instances {}
 set unconstrained {}
 set spares {}
 
-# Candidates, worst ss slack first
+# List candidates, worst ss slack first
 proc by_slack {masters} {
     set found {}
     foreach inst [get_cells *] {
@@ -120,7 +122,7 @@ proc by_slack {masters} {
     return [lsort -real -index 0 [lsort -index 1 $found]]
 }
 
-# Logic source of each library input
+# Trace each library input's source
 proc sources_json {instance} {
     set values {}
     foreach pin [input_pins [[$::block findInst $instance] getMaster]] {
@@ -146,9 +148,7 @@ proc take_back {instance master cell exchange} {
     change_cell $instance $cell $master
 }
 
-# Try one library cell in place of each candidate, in its own pin order and then, where
-# exchange names two pins, with them exchanged. A mux is given no pins, because exchanging
-# A0 and A1 would invert S, and neither is gdi_f1_1, whose G and P are not interchangeable.
+# Try the swap at each candidate
 proc swap_all {masters cell {exchange {}}} {
     foreach candidate [by_slack $masters] {
         lassign $candidate slack instance master
@@ -183,7 +183,7 @@ proc swap_all {masters cell {exchange {}}} {
     }
 }
 
-# Coverage cell, most ss slack first
+# Try for one coverage cell
 proc cover {masters cell} {
     set spare 0
     foreach instance $::kept_instances {
@@ -214,7 +214,8 @@ proc cover {masters cell} {
     }
 }
 
-# Short-net wire on the island's own nets
+# Load the island's own nets with a short-net wire, because the routed SPEF has no
+# parasitics for them.
 proc island_wires {xor} {
     foreach stage {n1 n2 n3} {
         foreach flavour {f r} {
@@ -223,7 +224,7 @@ proc island_wires {xor} {
     }
 }
 
-# SG2 island, most ss slack first
+# Try for one SG2 island
 proc cover_island {masters} {
     foreach candidate [lreverse [by_slack $masters]] {
         lassign $candidate slack xor master
@@ -260,7 +261,7 @@ proc cover_island {masters} {
     }
 }
 
-# All-kit worst slack
+# Measure the all-kit worst slack
 set period [get_property [lindex [all_clocks] 0] period]
 set kit_worst {}
 foreach corner {tt ss} {
@@ -269,16 +270,19 @@ foreach corner {tt ss} {
 set floor [expr {[dict get $kit_worst ss] + $::env(IBS_MARGIN) * $period}]
 set short_net $::env(IBS_SHORT_NET_PF)
 
-# Place the island before the XOR swaps, which may take every xor2_1
+# Place the island first, because the XOR swaps may take every xor2_1.
 if {$::env(IBS_COVERAGE)} {
     cover_island $::env(IBS_XOR2_MASTERS)
 }
 
+# Exchange no pins on the mux or gdi_f1_1, because exchanging A0 and A1 would invert S,
+# and G and P of gdi_f1_1 are not interchangeable.
 swap_all $::env(IBS_NAND2_MASTERS) sg1_nand2_1 {A B}
 swap_all $::env(IBS_XOR2_MASTERS) ptl_xor2_1 {A B}
 swap_all $::env(IBS_MUX2_MASTERS) tgmux2_1
 swap_all [dict keys $::env(IBS_GDI_PINS)] gdi_f1_1
 
+# Try the coverage cells
 if {$::env(IBS_COVERAGE)} {
     cover $::env(IBS_NAND2_MASTERS) sg1_nand2_1
     cover $::env(IBS_XOR2_MASTERS) ptl_xor2_1
@@ -286,6 +290,7 @@ if {$::env(IBS_COVERAGE)} {
     cover [dict keys $::env(IBS_GDI_PINS)] gdi_f1_1
 }
 
+# Write the record
 set final {}
 foreach corner {tt ss} {
     dict set final $corner [lindex [worst_path $corner] 0]

@@ -1,4 +1,6 @@
-# Put the double-height rows back after pdngen, and tie the supplies of dont_touch cells
+# Rows and supplies after pdngen
+
+# Restore the double-height rows
 set block [ord::get_db_block]
 foreach row $::double_rows {
     lassign $row name site x y orient direction count spacing
@@ -6,7 +8,8 @@ foreach row $::double_rows {
 }
 puts "rows: [llength $::double_rows] double-height rows back"
 
-# global_connect leaves dont_touch instances alone, so lift the mark while it runs
+# Clear dont_touch while global_connect runs, because global_connect skips dont_touch
+# instances.
 set held {}
 foreach inst [$block getInsts] {
     if {[$inst isDoNotTouch]} {

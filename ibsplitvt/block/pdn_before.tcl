@@ -1,7 +1,8 @@
-# Set the double-height rows aside while pdngen lays the followpins
+# Rows before pdngen
 
-# pdngen takes each row's orientation as the polarity of its bottom and top rails, but
-# a double-height row has VGND on both, so its rows would put VPWR rails on VGND ones.
+# Set the double-height rows aside for pdngen, which takes a row's orientation as the
+# polarity of its bottom and top rails. A double-height row has VGND on both, so pdngen
+# would lay VPWR followpins over VGND rails.
 set ::double_rows {}
 foreach row [[ord::get_db_block] getRows] {
     if {[[$row getSite] getName] ne $::env(PLACE_SITE)} {

@@ -1,4 +1,4 @@
-# Worst setup and hold paths of a routed build at both corners
+# Routed build report
 package require json::write
 
 source [file join [file dirname [info script]] timing.tcl]
@@ -7,7 +7,7 @@ open_design $::env(IBS_ODB) $::env(IBS_SDC)
 read_parasitics $::env(IBS_SPEF)
 set_propagated_clock [all_clocks]
 
-# Worst path of one corner and check, with every point for the report
+# Trace one corner's worst path
 proc path_json {corner delay} {
     set ends [find_timing_paths -corner $corner -path_delay $delay -group_path_count 1 -sort_by_slack]
     if {[llength $ends] == 0} {
@@ -37,7 +37,7 @@ proc path_json {corner delay} {
         points [json::write array {*}$points]]
 }
 
-# Cells and areas
+# Count cells and sum area
 set block [ord::get_db_block]
 set cells {}
 set area 0.0
@@ -62,6 +62,7 @@ proc box_area {box units} {
     return [expr {double([$box dx]) * [$box dy] / $units / $units}]
 }
 
+# Trace setup and hold paths
 set corners {}
 foreach corner {tt ss} {
     lappend corners $corner [json::write object \
@@ -69,6 +70,7 @@ foreach corner {tt ss} {
         hold [path_json $corner min]]
 }
 
+# Write the record
 set handle [open $::env(IBS_RECORD) w]
 puts $handle [json::write object \
     corners [json::write object {*}$corners] \

@@ -13,7 +13,8 @@ parasitics
 
 set kept [read_kept $::env(IBS_KEPT)]
 
-# Stage through an output, {input delay}
+# Return the input and delay of the stage at an output. The delay runs from the input to
+# the pin after the output, and therefore includes the output net.
 proc stage {output corner {input ""}} {
     set through [expr {$input eq "" ? {} : [list -through [get_pins $input]]}]
     set paths [find_timing_paths -corner $corner -path_delay max {*}$through \
@@ -37,7 +38,7 @@ foreach inst [$block getInsts] {
     if {[$inst isDoNotTouch]} { $inst setDoNotTouch 0 }
 }
 
-# Library cell, then kit cell
+# Time library cell, then kit cell
 set results {}
 foreach item $kept {
     if {[dict get $item kind] eq "island"} { continue }
@@ -84,6 +85,7 @@ foreach item $kept {
     puts "stage: $instance ($cell against $master) timed at tt and ss"
 }
 
+# Write the record
 set handle [open $::env(IBS_RECORD) w]
 puts $handle [json::write array {*}$results]
 close $handle

@@ -1,4 +1,4 @@
-# Corners and worst paths
+# Shared timing procedures
 
 proc open_design {odb sdc} {
     read_db $odb
@@ -15,7 +15,7 @@ proc read_corners {} {
     }
 }
 
-# Slack, data arrival, startpoint and endpoint of one corner's worst path
+# Find one corner's worst path
 proc worst_path {corner {delay max}} {
     set ends [find_timing_paths -corner $corner -path_delay $delay -group_path_count 1 -sort_by_slack]
     if {[llength $ends] == 0} {
@@ -29,7 +29,8 @@ proc worst_path {corner {delay max}} {
         [get_full_name [get_property $end endpoint]]]
 }
 
-# Parasitics at both corners
+# Read the SPEF at both corners. Pin moves are applied to a copy first, because swaps and
+# islands rename pins that the routed SPEF refers to.
 proc read_parasitics {spef {moves {}} {copy ""}} {
     if {[llength $moves]} {
         set list "$copy.moves"
