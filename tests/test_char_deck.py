@@ -410,6 +410,7 @@ def test_driven_point_inverts_the_levels_and_triggers_on_the_driver_input():
     assert found["r1"] == "trig v(A_DRIVE) val=0.9 fall=1 targ v(A) val=0.9 rise=1"
     assert found["w1"] == f"trig v(A) val={0.2 * 1.8} rise=1 targ v(A) val={0.8 * 1.8} rise=1"
     assert "q1_va" not in found
+    assert "let k1 = v(A)[0]" in first and "let l1 = v(A)[length(time) - 1]" in first
     found = measures(second)
     assert found["d2_y"] == "trig v(A_DRIVE) val=0.9 rise=1 targ v(Y) val=0.9 rise=1"
     assert "alterparam lo_b = 1.8" not in second

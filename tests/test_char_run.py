@@ -727,3 +727,74 @@ def test_driven_point_without_the_driver_delay_fails():
     leak = {"1e-15": {run.tag(state): 0.0 for state in SG1.states()}}
     with pytest.raises(CharError, match="r1 is missing"):
         run.assemble(SG1, TT, capacitance, leak, points, values)
+
+
+# Driven points whose cell does not switch
+
+def stuck_values(cell, point, vdd=1.8, moved=0.0):
+    """Measurements of a driven point whose outputs stay where they started in the first run,
+    moving by moved volts, and switch in the second."""
+    values = settled_values(cell, point, vdd)
+    for output in cell.outputs:
+        key = output.lower()
+        start = cell.value(output, point.side) * vdd
+        values.update({f"b1_{key}": start, f"v1_{key}": start + moved, f"d1_{key}": None,
+                       f"s1_{key}": None, f"b2_{key}": cell.value(output, point.raised) * vdd,
+                       f"d2_{key}": 2e-11,
+                       f"s2_{key}": 3e-11})
+    values.update({"q1_vvpwr": -1e-15, "q1_vvpb": 0.0, "q2_vvpwr": -1e-15, "q2_vvpb": 0.0,
+                   "r1": 4e-11, "w1": None, "r2": 2e-11, "w2": 1.5e-11,
+                   "k1": 0.0, "l1": 1.41, "k2": 1.41, "l2": 0.0})
+    return values
+
+
+DRIVEN = Point("d0_01_driven_5fF", 0, (0, 1), 0.05, 0.005, driven=True)
+
+
+@pytest.mark.parametrize("moved, halves", [(0.0, ["1"]), (0.179, ["1"]), (0.181, [])])
+def test_motionless_just_inside_and_past_a_tenth_of_vdd(moved, halves):
+    values = stuck_values(SG1, DRIVEN, moved=moved)
+    assert run.motionless(SG1, DRIVEN, values, 1.8) == halves
+
+
+def test_motionless_is_only_for_driven_points():
+    point = Point("d0_01_5fF", 0, (0, 1), 0.05, 0.005)
+    assert run.motionless(SG1, point, stuck_values(SG1, point), 1.8) == []
+
+
+def test_driven_point_that_never_switches_is_kept(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(session, folder, text):
+        runs.append(len(session.points))
+        return {point.key: stuck_values(SG1, point) for point in session.points}, {}
+
+    monkeypatch.setattr(run, "run_ngspice", fake)
+    session = run.Session(SG1, TT, "netlist", "models", [DRIVEN], driver="inv_2")
+    found, _ = run.simulate(session, tmp_path, "")
+    assert runs == [1, 1, 1, 1] and found[DRIVEN.key]["l1"] == 1.41
+
+
+def test_driven_point_that_moved_without_a_delay_fails(monkeypatch, tmp_path):
+    def fake(session, folder, text):
+        return {point.key: stuck_values(SG1, point, moved=0.9) for point in session.points}, {}
+
+    monkeypatch.setattr(run, "run_ngspice", fake)
+    session = run.Session(SG1, TT, "netlist", "models", [DRIVEN], driver="inv_2")
+    with pytest.raises(CharError, match="d1_y was not measured after 3 runs"):
+        run.simulate(session, tmp_path, "")
+
+
+def test_stuck_half_is_reported_with_its_levels():
+    points = run.table_points(SG1, capacitance_of(SG1))
+    values = {point.key: table_values(point, SG1) for point in points}
+    values[DRIVEN.key] = stuck_values(SG1, DRIVEN)
+    result = run.assemble(SG1, TT, capacitance_of(SG1),
+                          {"1e-15": {run.tag(state): 0.0 for state in SG1.states()}},
+                          points + [DRIVEN], values)
+    item = result["datasheet"][-1]
+    assert item["outputs"]["Y"]["fall"] == {"delay": None, "slew": None, "energy": None}
+    assert item["outputs"]["Y"]["rise"]["delay"] == pytest.approx(0.02)
+    assert item["stuck"] == {"rise": {"pin": [0.0, 1.41], "outputs": {"Y": [1.8, 1.8]}}}
+    assert item["driver"]["rise"] == {"delay": None, "slew": None}
+    assert item["driver"]["fall"]["slew"] == pytest.approx(0.015)

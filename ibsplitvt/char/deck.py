@@ -297,6 +297,8 @@ def point_lines(session, point):
                              f"targ v({trigger}) val={middle} {edge_in}=1")
             meas(f"w{half}", f"trig v({trigger}) val={first} {edge_in}=1 "
                              f"targ v({trigger}) val={last} {edge_in}=1")
+            let(f"k{half}", f"v({trigger})[0]")
+            let(f"l{half}", f"v({trigger})[length(time) - 1]")
 
         # Output levels before and after, and each edge's delay from the trigger and slew
         for output in cell.outputs:

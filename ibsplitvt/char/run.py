@@ -195,6 +195,23 @@ def gave_up(point, values, process):
                for half, stop in zip("12", stops))
 
 
+def motionless(cell, point, values, vdd, share=0.1):
+    """Halves ("1" for the rising input, "2" for the falling) of a driven point in which an
+    output that should switch ended within share of VDD of where it started, because the
+    driver could not switch the cell."""
+    if not point.driven:
+        return []
+    found = []
+    for half in "12":
+        for output in switching(cell, point):
+            key = output.lower()
+            before, after = values.get(f"b{half}_{key}"), values.get(f"v{half}_{key}")
+            if before is not None and after is not None and abs(after - before) < share * vdd:
+                found.append(half)
+                break
+    return found
+
+
 def unmeasured(values):
     """Names of a point's measurements that ngspice left empty."""
     return sorted(name for name, value in values.items() if value is None)
@@ -215,8 +232,13 @@ def simulate(session, folder, netlist_text):
                 or gave_up(point, points[point.key], session.corner["process"])]
         if not late:
             return points, leakage
+        # A driven point whose cell never switched is a result, which the datasheet reports
+        stuck = [point for point in late
+                 if motionless(session.cell, point, points[point.key], vdd)]
+        if attempt == RETRIES and len(stuck) == len(late):
+            return points, leakage
         if attempt == RETRIES:
-            point = late[0]
+            point = next(point for point in late if point not in stuck)
             where = f"{session.cell.name} at {session.corner['name']}, point {point.key}"
             empty = unmeasured(points[point.key])
             if empty:
@@ -245,6 +267,8 @@ def figure(values, name, where):
     """One measurement of a point, or a CharError naming it."""
     if name not in values:
         raise CharError(f"{where}: {name} is missing")
+    if values[name] is None:
+        raise CharError(f"{where}: {name} was not measured")
     return values[name]
 
 
@@ -320,7 +344,13 @@ def edges(cell, point, values, corner, leak_nw):
 
     found = {output: {} for output in outputs}
     where = f"{cell.name} at {corner['name']}, point {point.key}"
+    stuck = motionless(cell, point, values, vdd)
     for half, final in halves.items():
+        if half in stuck:
+            for output in outputs:
+                edge = "rise" if output in rising[half] else "fall"
+                found[output][edge] = {"delay": None, "slew": None, "energy": None}
+            continue
         charge = (figure(values, f"q{half}_vvpwr", where)
                   + figure(values, f"q{half}_vvpb", where))
         energy = -vdd * charge - leak_nw[tag(final)] * 1e-9 * figure(values, f"e{half}", where)
@@ -410,15 +440,42 @@ def assemble(cell, corner, capacitance, leak, points, values):
                     "side": list(point.side), "name": point.key.split("_", 2)[2],
                     "slew": point.slew, "load": point.load, "outputs": found}
             if point.driven:
-                item["driver"] = driver_edges(point, values[point.key], where=f"{cell.name} at "
-                                              f"{corner['name']}, point {point.key}")
+                where = f"{cell.name} at {corner['name']}, point {point.key}"
+                stuck = motionless(cell, point, values[point.key], vdd)
+                item["driver"] = driver_edges(point, values[point.key], stuck, where)
+                if stuck:
+                    item["stuck"] = stuck_levels(cell, point, values[point.key], stuck, where)
             result["datasheet"].append(item)
     return result
 
 
-def driver_edges(point, values, where):
+HALVES = (("1", "rise"), ("2", "fall"))
+
+
+def driver_edges(point, values, stuck, where):
     """The driver's delay from its input and the slew it gives the pin, for the pin's rising
-    and falling edge, ns."""
-    return {edge: {"delay": figure(values, f"r{half}", where) * 1e9,
-                   "slew": figure(values, f"w{half}", where) * 1e9}
-            for half, edge in (("1", "rise"), ("2", "fall"))}
+    and falling edge, ns; a half in which the cell did not switch may lack them."""
+    found = {}
+    for half, edge in HALVES:
+        delay, slew = values.get(f"r{half}"), values.get(f"w{half}")
+        if half in stuck and (delay is None or slew is None):
+            found[edge] = {"delay": None, "slew": None}
+            continue
+        found[edge] = {"delay": figure(values, f"r{half}", where) * 1e9,
+                       "slew": figure(values, f"w{half}", where) * 1e9}
+    return found
+
+
+def stuck_levels(cell, point, values, stuck, where):
+    """The pin's and each switching output's level at the start and the end of every half in
+    which the cell did not switch, V, by the pin's edge."""
+    found = {}
+    for half, edge in HALVES:
+        if half not in stuck:
+            continue
+        levels = {"pin": [figure(values, f"k{half}", where), figure(values, f"l{half}", where)]}
+        levels["outputs"] = {output: [figure(values, f"b{half}_{output.lower()}", where),
+                                      figure(values, f"v{half}_{output.lower()}", where)]
+                             for output in switching(cell, point)}
+        found[edge] = levels
+    return found
