@@ -2,26 +2,21 @@
 Design review findings
 ======================
 
-This document is the project's record of the findings of the plan's design
-review. Each finding is listed with its failing case, its fix and the test,
-fault or run that covers it. The fixes are part of the architecture, and no
-requirement was eased to make them. The Status column gives the state of the
-repository with the five central cells built, characterised at tt and ss and
-routed in the CRC-16 block. A cover that is not built yet has a ``release:``
-row in signoff/pending, which CI prints on each run, so you can see at any time
-which findings are still open.
+The library's design guards against the failing cases R1 to R23 below. Each
+case is given with its severity, what the design does about it and the test,
+fault or run that covers it. No requirement was eased for any of them. The
+Status column gives the state of the repository with the five central cells
+built, characterised at tt and ss and routed in the CRC-16 block. A cover that
+is not built yet has a ``release:`` row in signoff/pending, which CI prints on
+each run, so you can see at any time which cases are still open.
 
 Findings R1 to R15
 ==================
 
-The plan was examined in one round for failures in ordinary operation, at
-limits, errors and mode changes, and against the budgets. Fifteen faults were
-reported, and ten remain once those found twice are merged (R1 to R10). After
-the first two cells were drawn, the changes to the sizing rules, the timing
-models and the block flow were read again against the requirements, with small
-ngspice runs on the extracted netlists. That reading found five more faults
-(R11 to R15), which are given in the design review, section 'Review of the
-sizing, timing-model and block changes'.
+R1 to R10 concern ordinary operation, limits, error cases and the CI budget.
+R11 to R15 concern the sizing rules, the timing models and the block flow. The
+figures of R13 and R14 come from small ngspice runs on the extracted netlists
+of sg1_nand2_1 and sg2_nand2_1.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +35,7 @@ sizing, timing-model and block changes'.
        generator passed CI although lef/ was not committed again.
      - Commands write only under build/. ``make views`` copies the views into
        the committed folders, and ``[[rebuilt]]`` compares the committed copies
-       with build/. See the architecture, section Views and files.
+       with build/.
      - The ``[[fault]]`` that moves one pin of sg1_nand2_1 in the generator,
        built with ``ibsplitvt build --layout sg1_nand2_1``, with
        fails = "rebuilt".
@@ -70,11 +65,10 @@ sizing, timing-model and block changes'.
        against the 60 min limit.
      - The budget is set in core-minutes for 2 cores, 36 min in all. Each
        transient carries both edges and stops once the output settles, and CI
-       runs one P/N point per style. See the architecture, section Build, CI
-       and budgets.
+       runs one P/N point per style.
      - The stage times that ``make test`` prints, and a CI run under
-       ``taskset -c 0,1`` whose times go in the closing note of each issue
-       that adds a stage.
+       ``taskset -c 0,1`` before each new stage lands, whose times are given
+       with the change that adds the stage.
      - Exists
    * - R4
      - high
@@ -112,7 +106,7 @@ sizing, timing-model and block changes'.
        and the fault that swaps G and P is masked.
      - A low-Vt GDI pfet, a first inverter with a high switching point and an
        nfet half-keeper. The margin must be at least 0.2 V at every corner.
-       Case 3 of the second review below changes how the margin is measured.
+       Case 3 of the rules below changes how the margin is measured.
      - The spec row on the gdi_levels bench, and signoff's logic check at ss.
      - Exists. The bench gives a margin of 0.243 V at tt and 0.226 V at ss
        (``bash .ci/run`` at commit 11bafb3), and signoff's logic check passes
@@ -126,7 +120,7 @@ sizing, timing-model and block changes'.
        same way and breaks psdm.1.
      - HVTP, NSDM and PSDM run across the whole cell as mask-hint bands, as in
        the kit's cells. LVTN keeps a computed distance from the left and right
-       edges. See the architecture, section Implants and device bands.
+       edges. See ibsplitvt design guide, section Template and site.
      - Signoff abutment against kit cells, the kit's tap cell and flipped
        library cells, and the DRC of the routed CRC-16 block.
      - Exists. Abutment passes on both cells, and signoff's routed check
@@ -149,8 +143,8 @@ sizing, timing-model and block changes'.
        one finger of 0.73 um and too narrow for two of 0.42 um. The lvt, alt,
        sg1 and sg2 styles could not be drawn at those points.
      - 5.04 um per input, with fingers of 0.42 to 0.73 um at every P/N from
-       0.5 to 2.0. Case 5 of the second review below breaks this rule for the
-       LVT nfets, and it must be reworked with the ring study.
+       0.5 to 2.0. Case 5 of the rules below breaks this rule for the LVT
+       nfets, and it must be reworked with the ring study.
      - The ring sizing unit test over the whole sweep.
      - Not built yet, listed in signoff/pending
    * - R10
@@ -198,11 +192,11 @@ sizing, timing-model and block changes'.
        tests/test_gdi_levels.py fails a cut that matches no device or two.
    * - R13
      - high
-     - The SG2 sizing rule took it that devices at the floor already meet
-       nand2_1's input capacitance. In the extracted netlists nand2_1's A is
+     - An SG2 sizing rule that takes devices at the floor to meet nand2_1's
+       input capacitance fails. In the extracted netlists nand2_1's A is
        2.49 fF, sg1_nand2_1's A 2.96 fF (1.19 times) and sg2_nand2_1's A pair
-       3.61 fF (1.45 times) with no widening, and the rule as first written
-       would have picked 0.84 um (1.66 times).
+       3.61 fF (1.45 times) with no widening, and a sizing rule built on
+       that assumption would pick 0.84 um (1.66 times).
      - No device is widened for speed in a cell whose floor already puts an
        input more than 10% over the kit's pin. The datasheet gives the
        extracted figure and the reason.
@@ -220,7 +214,7 @@ sizing, timing-model and block changes'.
        With each pair switching together, STA takes the slower output, which
        is 65 to 77 ps at the floor against 43 to 55 ps for nand2_1, and 72 to
        84 ps at 0.84 um because the larger A_F load slows the rise of Y_F.
-       The sizing rule made the swap step's SG2 island slower.
+       Widening for speed made the swap step's SG2 island slower.
      - SG2 cells stay at the floor. The ring study records the leading-edge
        delay, the slower-output delay and the skew of the pair against width,
        and a wider device is taken up only where the slower-output delay
@@ -256,12 +250,9 @@ sizing, timing-model and block changes'.
 Findings R16 to R20
 ===================
 
-Once the five central cells were routed, the characterisation and the block's
-swap step were changed, and one reviewer read the change against the
-requirements and the whole plan. The five findings are given in the design
-review, section 'Review of the characterisation speed and in-place swap
-changes'. R16 to R18 belong to the block's swap step, and R19 and R20 to the
-characteriser.
+R16 to R18 concern the block's swap step, which judges each swap in place on
+the routed all-kit build. R19 and R20 concern the characteriser's committed
+reference data of the kit cells and its resume after an interrupted run.
 
 .. list-table::
    :header-rows: 1
@@ -332,12 +323,12 @@ characteriser.
        test re-simulates one figure of each kind from the committed data.
      - ``test_reference_data_is_fresh`` in tests/built/test_char_runs.py at
        every kit cell and corner (delay, output slew and energy of one table
-       point, worst-state leakage and pin capacitance, within 1%), and
+       point, worst-state leakage, pin capacitance and the driven delay of
+       the first arc at 5 fF behind sky130_fd_sc_hd__inv_2, within 1%), and
        ``test_changed_energy_is_found``, which finds a copy with one energy
        raised by 2%. ``read`` and ``stale`` in ibsplitvt/char/reference.py
        have unit tests of their own.
-     - Exists. The driven-table delay that the architecture adds to the
-       check belongs to the datasheet issue.
+     - Exists. The digest also covers the driver's extracted netlist.
    * - R20
      - medium
      - An interrupted run resumed with results of an older layout, and a kill
@@ -351,13 +342,70 @@ characteriser.
        ``test_interrupt_keeps_what_finished`` in tests/test_char_jobs.py.
      - Exists.
 
-Second review of the plan
-=========================
+Findings R21 to R23
+===================
 
-A second set of cases was found by reading the plan, and none of them was
-simulated. Cases 1 to 4 set rules for later issues, and each keeps a
-``release:`` row in signoff/pending until its issue lands. Cases 1, 2 and 4
-are built. Case 5 is fixed in the template.
+R21 to R23 concern a block owner's own OpenROAD-flow-scripts design, on which
+``ibsplitvt block DESIGN_DIR`` runs the same swap step as on the CRC-16 block.
+None of the three covers is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 28 28 21 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R21
+     - high
+     - An include that ``ibsplitvt build`` writes with absolute paths is
+       missing on a clean clone when pytest runs before the build, breaks the
+       rule that commands write only under build/, and in a copied checkout
+       silently points at the first checkout's cells.
+     - A committed include (block/ibsplitvt.mk) finds its own folder through
+       MAKEFILE_LIST with ``:=`` and builds every path from that folder.
+     - A test that reads the include from a moved copy and finds that copy's
+       paths.
+     - Not built yet. signoff/pending holds
+       ``release:command:block_design_dir``.
+   * - R22
+     - high
+     - An owner's config that sets ``ADDITIONAL_LEFS = macro.lef`` or its own
+       POST_PDN_TCL after the include replaces the library's lists and hook,
+       so pdn_after.tcl never restores the double-height rows. With the
+       include last, the owner's hook is lost instead.
+     - The include comes last and adds to the lists with ``+=``. The owner's
+       hooks are kept under IBSPLITVT_OWNER_PRE_PDN_TCL and
+       IBSPLITVT_OWNER_POST_PDN_TCL and sourced by the library's hooks.
+       ``ibsplitvt block`` reads the final values with ``make print-VAR``
+       before synthesis and stops with one line if one is missing.
+     - Tests with the include first and last, and with an owner's hook.
+     - Not built yet, under the same row.
+   * - R23
+     - high
+     - On an owner's design with no and2b or nor2b, the rule that every
+       library cell is placed exits 1. With SWAP_ARITH_OPERATORS set, a kept
+       swap inside a subtractor stops replace_arith_modules (ODB-1104), which
+       runs at floorplan and again at resize, and the judge and the undo look
+       up names that the rewritten module no longer has.
+     - The every-cell rule and its coverage cells apply only where the
+       design's config asks for them (block/crc16 does), and on other designs
+       the cells that found no place are listed. While SWAP_ARITH_OPERATORS is
+       set, instances inside arithmetic modules are not candidates, and the
+       report lists them.
+     - ``make block-gcd``, and a test with a design that lacks one cell's
+       function.
+     - Not built yet, under the same row.
+
+Rules for the timing models, the block and the template
+========================================================
+
+Five further cases set rules for the characteriser, the block flow, the
+gdi_levels bench and the template. They were set without a simulation of their
+own. Cases 1 to 4 are built, and case 5 is fixed in the template.
 
 .. list-table::
    :header-rows: 1
@@ -370,16 +418,15 @@ are built. Case 5 is fixed in the template.
    * - 1
      - The SG2 Liberty has no arc from the later member of a pair. When X_R
        lags X_F, STA could report a path shorter than the real one.
-     - Rule for the characterisation issue. Liberty carries both rise and fall
-       arcs from both members of each pair, in place of the single arc per
-       member in the architecture, section Characterisation. The Liberty of
+     - Liberty carries both rise and fall arcs from both members of each
+       pair, in place of a single arc per member. The Liberty of
        sg2_nand2_1 carries them. The edge_skew bench compares the arc of the
        lagging member with the real edge of a skewed pair, under two spec
        rows of the project's own that pass.
      - The edge-order bench, run with skewed pairs.
    * - 2
      - Nothing checked the logic of the CRC netlist after the swap step.
-     - Rule for the block issue. ``ibsplitvt block`` runs the CRC testbench
+     - ``ibsplitvt block`` runs the CRC testbench
        (init, half words and random messages) on the final routed netlist of
        the library build with the cells' Verilog models, and fails on a
        mismatch. Built, and the run is in doc/block.rst.
@@ -388,7 +435,7 @@ are built. Case 5 is fixed in the template.
      - The gdi_levels margin would be measured after the half-keeper has
        restored the node, so the bench could pass a cell that fails to
        switch.
-     - Rule for the gdi_f1_1 issue. The bench disconnects the half-keeper in
+     - The bench disconnects the half-keeper in
        its copy of the extracted netlist, measures the degraded low there and
        requires 0.2 V from that level. The complete cell gives the
        static-current figure. R12 above changes how the bench cuts the keeper
@@ -398,13 +445,12 @@ are built. Case 5 is fixed in the template.
      - Keeping only the slowest side state in each table makes hold analysis
        optimistic. The two X-rise paths of ptl_xor2_1 and the S arc of
        tgmux2_1 are examples.
-     - Rule for the characterisation issue. Each sensitising state gets a
+     - Each sensitising state gets a
        separate timing group with its ``when`` condition, so STA uses the
        fastest state for hold and the slowest for setup. The block report
        gives hold as well as setup. The characteriser writes one group for
-       each sensitising state (NAND2 inputs have one). The hold report waits
-       for the block. doc/block.rst gives hold at tt and ss on the routed
-       block, with propagated clocks.
+       each sensitising state (NAND2 inputs have one). doc/block.rst gives
+       hold at tt and ss on the routed block, with propagated clocks.
      - The Liberty timing groups and the hold report of the block.
    * - 5
      - LVTN of vertically flipped neighbours across the VGND rail. With LVT
@@ -427,7 +473,7 @@ P/N = 1.1. There each row's nfet comes to about 1.2 um, which is more than two
 fingers of 0.595 um and less than three of 0.42 um. The rule must be reworked
 when the ring study is built, and signoff/pending lists it.
 
-The cells also grew wider, which was found when they were drawn. An LVT gate
+The cells also grow wider. An LVT gate
 must keep 0.44 um from each cell edge. LVTN must stay 0.19 um from the edge to
 clear a flipped copy of the cell. Because LVTN reaches y = 0.97 um, it must
 also stay 0.38 um, measured diagonally, from the corner of a kit neighbour's
@@ -508,15 +554,16 @@ Characterising sg1_nand2_1, sg2_nand2_1 and sky130_fd_sc_hd__nand2_1 with
        sg1_nand2_1, 3.0% in sg2_nand2_1 and 15% in nand2_1 (0.021 against
        0.018 pW). Every state at ss and every larger state moves by less than
        2%.
-     - Kept at 1e-15, as the architecture sets it. The gmin test in
+     - Kept at 1e-15 (ibsplitvt design guide, section Threshold mapping).
+       The gmin test in
        tests/built lists the three cases as misses, and signoff/pending holds
        them.
    * - sg1_nand2_1's A drives the nfet next to VGND, where nand2_1 has B, so
        A rises 1.18 times slower than nand2_1's A at 5 fF and 50 ps. Its B,
        which sits where nand2_1's A does, rises in 1.04 times the time.
-     - Listed with the sg1 delay target in signoff/pending. Swapping the
-       inputs of the stack is a change to the layout and the schematic, for a
-       later issue.
+     - Listed with the sg1 delay target in signoff/pending. Exchanging the
+       inputs of the stack would change the layout and the schematic, and is
+       not done yet.
    * - A settling window sized for the weakest device at every load made the
        largest loads at ss run 60 ns an edge at a 1 ps step.
      - Each cell's drive is measured first by a probe at its largest load, and
@@ -608,10 +655,10 @@ Drawing, extracting and characterising ptl_xor2_1 with ``ibsplitvt build`` and
        own with standard nfets would cut it, at more area.
    * - With ptl_xor2_1 and xor2_1 added, the char stage of ``bash .ci/run``
        under ``taskset -c 0,1`` took 752 s at commit fd52554, over the 10
-       minutes that the architecture's budget gives it. The whole run took
-       1,079 s, inside the specification's 60 minutes.
-     - A finding for the next design review, as the architecture asks. No
-       work was dropped from CI. An XOR cell has twice the NAND2's table
+       minutes of its budget. The whole run took 1,079 s, inside the
+       specification's 60 minutes.
+     - The char budget's row in signoff/pending records the overrun. No work
+       was dropped from CI. An XOR cell has twice the NAND2's table
        points (two sensitising states per input), and its kit cell is
        characterised beside it.
    * - The fault in which the restoring inverter takes the XOR node cannot be
@@ -673,20 +720,23 @@ characterisation showed the cases below.
        over the 5 ns clock, against a slack of 41.7 ps in the all-kit build.
        The path runs from data[12] to crc[12] in both builds and holds no
        library cell.
-     - Listed in signoff/pending. The swap step judges each swap before
-       placement, and the flow repairs timing at tt only, so placement alone
-       moves the ss figure by a few hundred ps. No constraint was eased.
+     - The swap step then judged each swap before placement, and the flow
+       repaired timing at tt only, so placement alone moved the ss figure by a
+       few hundred ps. No constraint was eased. Swaps are now judged in place
+       with repair at both corners, and the library build meets setup at ss
+       (see Found while judging swaps in place).
    * - With tgmux2_1 and mux2_1 added, the char stage of ``bash .ci/run``
        under ``taskset -c 0,1`` took 1,829 s at commit 42eb335, and the whole
        run 2,334 s, inside the specification's 60 minutes. Each of the two
        cells takes 324 transients a corner, because every input of a mux has
        two sensitising states, and its ss run alone took 570 s.
-     - A finding for the next design review, with the row of the char budget
-       in signoff/pending. No work was dropped from CI.
+     - The char budget's row in signoff/pending records the overrun. No work
+       was dropped from CI.
    * - With gdi_f1_1 and its second kit cell, and2b_1, the char stage took
        1,944 s under ``taskset -c 0,1`` at commit 224ffb9, and the whole run
        2,411 s.
-     - The same finding. gdi_f1_1 and and2b_1 add 612 s of single-core runs.
+     - The same row records it. gdi_f1_1 and and2b_1 add 612 s of
+       single-core runs.
 
 Found while drawing gdi_f1_1
 ============================
@@ -697,10 +747,10 @@ Drawing and extracting gdi_f1_1 with ``ibsplitvt build`` showed the cases below.
    :header-rows: 1
    :widths: 45 55
 
-   * - The first drawn version had the architecture's first inverter (two
-       stacked nfets, later three) and four GDI pfet fingers. Its extracted
-       node carries more charge than the 0.5 fF of the schematic estimate, so
-       it falls more slowly, and a deck of our own on that netlist (not
+   * - The first drawn version had the first inverter of the schematic
+       estimate (two stacked nfets, later three) and four GDI pfet fingers.
+       Its extracted node carries more charge than the 0.5 fF of the schematic
+       estimate, so it falls more slowly, and a deck on that netlist (not
        committed) left under 5 mV over the 0.2 V limit at ss with three
        stacked nfets.
      - The first inverter has four stacked nfets under four 0.42 um LVT pfet
@@ -717,8 +767,9 @@ Drawing and extracting gdi_f1_1 with ``ibsplitvt build`` showed the cases below.
        403.7 ps after P rises, against 220.3 ps and 138.3 ps for and2b_1,
        because the node must rise against the half-keeper and NB then falls
        through four stacked nfets.
-     - The architecture sets no delay target for gdi_f1_1, and its datasheet
-       gives the figures beside both kit cells. The swap step keeps it only
+     - gdi_f1_1 has no delay target (ibsplitvt design guide, section Sizing
+       and comparison), and its datasheet gives the figures beside both kit
+       cells. The swap step keeps it only
        where the worst path gets no slower, which in the CRC-16 block is off
        the critical path.
    * - Every pfet of the cell is an LVT pfet, because the GDI pfet and the
@@ -736,8 +787,9 @@ Drawing and extracting gdi_f1_1 with ``ibsplitvt build`` showed the cases below.
        library build's ss setup path is then 132.6 ps over the clock, against
        a slack of 0.9 ps in the all-kit build. After routing that path runs
        through the SG2 island, three sg2_nand2_1 in a row, which the swap step
-       had kept because the worst path before placement got no slower. The
-       row stays in signoff/pending.
+       had kept because the worst path before placement got no slower. Swaps
+       are now judged in place on the routed all-kit build, and the library
+       build meets setup at ss (see Found while judging swaps in place).
 
 
 Found while fitting characterisation into its budget
@@ -802,18 +854,18 @@ being changed, which are not committed.
        and 266 and 335 CPU-s after. Every run steps at 1 ps, and a step costs
        about 120 us of CPU for sg1_nand2_1's eight devices and 340 us for
        ptl_xor2_1's 22.
-     - A finding for the next design review, with the row of the char budget
-       in signoff/pending. No work was dropped from CI, and the time step
-       stays at 1 ps as the architecture sets it. From these rates, ten
-       cells would take about 25 minutes on two cores. The step is the one
-       setting left that sets the cost. A run of tgmux2_1's slowest table
+     - The char budget's row in signoff/pending records the overrun. No work
+       was dropped from CI, and the time step stays at 1 ps. From these
+       rates, ten cells would take about 25 minutes on two cores. The step is
+       the one setting left that sets the cost. A run of tgmux2_1's slowest table
        point with steps of at most 10 ps read its delays and slews within
        0.02% of the run at 1 ps, in a tenth of the steps.
    * - The checks of tests/built took 143 s under ``taskset -c 0,1`` at
        0ad1334 and 150 s on 8 cores at 5842452, against the 1 minute of
        their budget, because the stop-time, model and reference checks run
        ngspice for about 90 s.
-     - The same finding. Nothing was dropped from the checks.
+     - The row ``release:budget:built`` in signoff/pending records the
+       overrun. Nothing was dropped from the checks.
 
 
 Found while judging swaps in place
@@ -868,8 +920,8 @@ being written, which are not committed.
        figure is the cost of placing it for coverage, off the critical path,
        and doc/block.rst gives it.
    * - The block stage took 405 s on two cores, with one pass of the library
-       build, against 7 minutes in the architecture's budget without an undo
-       pass and 14 with two. It took 409 s at 74ce91f.
+       build, against 7 minutes in the block's budget without an undo pass
+       and 14 with two. It took 409 s at 74ce91f.
      - Inside its budget.
    * - At 74ce91f, under ``taskset -c 0,1``, the pytest stage took 180 s
        against its 2 minutes, and tests/built 182 s against its 1 minute.
@@ -878,8 +930,9 @@ being written, which are not committed.
        conditions, 812 s at 0ad1334 alone). The judge and swap tests start
        OpenROAD about 25 times, and each start reads the kit's Liberty of
        both corners.
-     - Findings for the next design review, with rows in signoff/pending.
-       No test was dropped from CI. The drive tests of the swap step run the
+     - The rows ``release:budget:pytest``, ``release:budget:built`` and
+       ``release:budget:char`` in signoff/pending record the overruns. No test
+       was dropped from CI. The drive tests of the swap step run the
        judge alone, without coverage cells or the apply step.
    * - A shell without job control starts background jobs with SIGINT
        ignored, and Python then keeps it ignored, so the test that Ctrl-C

@@ -292,14 +292,16 @@ def interpolate(index_1, index_2, rows, first, second):
 
 
 def timing(library, cell, pin, output, when=None):
-    """The timing group of a cell's arc from pin to output, with the when condition if given."""
+    """The timing group of a cell's arc from pin to output, and of the when condition where
+    the arc has more than one group."""
     try:
         pin_group = library.one("cell", cell).one("pin", output)
         found = [group for group in pin_group.find("timing")
-                 if group.attributes.get("related_pin") == pin
-                 and (when is None or group.attributes.get("when") == when)]
+                 if group.attributes.get("related_pin") == pin]
     except libread.LibertyError as error:
         raise ResultError(f"{cell}: {error}") from None
+    if len(found) > 1 and when is not None:
+        found = [group for group in found if group.attributes.get("when") == when]
     if len(found) != 1:
         raise ResultError(f"{cell}: {len(found)} timing groups from {pin} to {output} "
                           f"when {when}, not one")

@@ -261,6 +261,12 @@ def test_timing_refuses_an_arc_that_is_not_one_group(pin, when, message):
         crosscheck.timing(libread.parse(LIBERTY), "made_up", pin, "Y", when)
 
 
+def test_timing_of_an_arc_with_one_group_needs_no_condition():
+    text = LIBERTY.replace('related_pin : "A"; when : "!B";', 'related_pin : "B"; when : "A";')
+    group = crosscheck.timing(libread.parse(text), "made_up", "B", "Y", "!A")
+    assert crosscheck.table_value(group, "cell_rise", 0.01, 0.001) == 5.0
+
+
 def test_table_value_of_a_missing_table_fails():
     group = crosscheck.timing(libread.parse(LIBERTY), "made_up", "A", "Y", "B")
     with pytest.raises(crosscheck.ResultError, match="cell_fall"):

@@ -234,16 +234,17 @@ def test_sg1_targets_at_tt():
     text = render("sg1_nand2_1", area=10.0096)
     kit, own = result(NAND2_KIT), result("sg1_nand2_1")
 
-    def delay(data, edge):
+    def delay(data, edge, name):
         point = next(item for item in data["datasheet"]
-                     if (item["group"], item["name"]) == (0, "5fF"))
+                     if (item["group"], item["name"]) == (0, name))
         return point["outputs"]["Y"][edge]["delay"]
 
-    for edge, limit in (("Fall", 0.85), ("Rise", 1.0)):
-        share = delay(own, edge.lower()) / delay(kit, edge.lower())
-        row = next(row for row in rows(text, edge) if row[0] == f"{edge} delay from A")
-        assert row[3] == datasheet.close(share)
-        assert row[-1] == ("met" if share <= limit else "missed")
+    for name, title in (("5fF", "5 fF, 50 ps"), ("block", "15 fF, 150 ps")):
+        for edge, limit in (("Fall", 0.85), ("Rise", 1.0)):
+            share = delay(own, edge.lower(), name) / delay(kit, edge.lower(), name)
+            row = target_row(text, f"{edge} delay from A", title)
+            assert row[4] == datasheet.close(share)
+            assert row[-1] == ("met" if share <= limit else "missed")
 
 
 # Rendering
@@ -257,15 +258,21 @@ def test_datasheet_renders_without_warnings():
 
 # Cells with more than one sensitising state
 
+POINTS = (("1fF", 0.05, 0.001), ("5fF", 0.05, 0.005), ("20fF", 0.05, 0.02), ("fo4", 0.05, 0.02),
+          ("block", 0.15, 0.015))
+
+
 def xor_result(name, delays, leakage=None):
-    """A result whose 5fF points of input A give the rise delay of each side state."""
+    """A result whose points of input A give the rise delay of each side state, doubled at the
+    block point."""
     items = []
     for side, delay in delays:
-        for load_name, load in (("1fF", 0.001), ("5fF", 0.005), ("20fF", 0.02), ("fo4", 0.02)):
-            figures = {edge: {"delay": delay, "slew": 0.05, "energy": 0.01}
+        for load_name, slew, load in POINTS:
+            scale = 2 if load_name == "block" else 1
+            figures = {edge: {"delay": delay * scale, "slew": 0.05, "energy": 0.01}
                        for edge in ("rise", "fall")}
             items.append({"group": 0, "pins": ["A"], "side": list(side), "name": load_name,
-                          "slew": 0.05, "load": load, "outputs": {"X": figures}})
+                          "slew": slew, "load": load, "outputs": {"X": figures}})
     states = leakage or {"00": 0.001, "01": 0.002, "10": 0.003, "11": 0.004}
     return {"datasheet": items, "leakage": {"1e-15": states}}
 
@@ -278,6 +285,7 @@ def test_target_takes_the_slower_state_in_either_order(order):
     lines = datasheet.target_section(CELLS["ptl_xor2_1"], kits, {"tt": own})
     table = "\n".join(lines)
     assert "150.0" in table and "200.0" in table and "0.750" in table
+    assert "300.0" in table and "400.0" in table
 
 
 def test_state_label_names_the_other_inputs():
@@ -298,18 +306,19 @@ MUX_SIDES = {0: ((0, 0, 0), (0, 1, 0)), 1: ((0, 0, 1), (1, 0, 1)), 2: ((0, 1, 0)
 MUX_LEAKAGE = {f"{k:03b}": 0.001 * (k + 1) for k in range(8)}
 
 
-def mux_result(delays, leakage=None):
+def mux_result(delays, leakage=None, block=None):
     """Datasheet points of a three-input cell, with delays {(group, side): (rise, fall)} and
-    0.1 ns wherever delays gives none."""
+    0.1 ns wherever delays gives none; the block point takes block, or else delays."""
     items = []
     for group, states in MUX_SIDES.items():
         for side in states:
-            rise, fall = delays.get((group, side), (0.1, 0.1))
-            for name, load in (("1fF", 0.001), ("5fF", 0.005), ("20fF", 0.02), ("fo4", 0.008)):
+            for name, slew, load in POINTS:
+                table = block if name == "block" and block is not None else delays
+                rise, fall = table.get((group, side), (0.1, 0.1))
                 outputs = {"X": {"rise": {"delay": rise, "slew": 0.05, "energy": 0.01},
                                  "fall": {"delay": fall, "slew": 0.05, "energy": 0.01}}}
                 items.append({"group": group, "pins": list(MUX.groups[group]),
-                              "side": list(side), "name": name, "slew": 0.05, "load": load,
+                              "side": list(side), "name": name, "slew": slew, "load": load,
                               "outputs": outputs})
     return {"datasheet": items, "leakage": {"1e-15": dict(leakage or MUX_LEAKAGE)}}
 
@@ -321,8 +330,9 @@ def mux_targets(own, kit):
     return "\n".join(lines)
 
 
-def target_row(text, title):
-    return next(row for row in rows(text, title.split()[0]) if row[0] == title)
+def target_row(text, title, point="5 fF, 50 ps"):
+    return next(row for row in rows(text, title.split()[0])
+                if row[0] == title and row[1] in (point, "DC"))
 
 
 OWN = {(0, (0, 0, 0)): (0.100, 0.120), (0, (0, 1, 0)): (0.110, 0.090),
@@ -336,10 +346,27 @@ def test_mux_targets_take_the_slower_state_and_edge(order):
     own = mux_result(dict(list(OWN.items())[::order]))
     kit = mux_result(dict(list(KIT.items())[::order]))
     text = mux_targets(own, kit)
-    assert target_row(text, "Slower delay from A0")[1:4] == ["120.0 ps", "300.0 ps", "0.400"]
-    assert target_row(text, "Slower delay from S")[1:4] == ["186.0 ps", "337.0 ps", "0.552"]
+    assert target_row(text, "Slower delay from A0")[2:5] == ["120.0 ps", "300.0 ps", "0.400"]
+    assert target_row(text, "Slower delay from S")[2:5] == ["186.0 ps", "337.0 ps", "0.552"]
     assert "A1 = 0, S = 0" in text and "A0 = 1, A1 = 0" in text
-    assert target_row(text, "Slower delay from S")[4] == "at most 0.55"
+    assert target_row(text, "Slower delay from S")[5] == "at most 0.55"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mux_targets_at_the_block_point_take_its_own_slower_state(order):
+    block = {(0, (0, 0, 0)): (0.300, 0.120), (0, (0, 1, 0)): (0.110, 0.090),
+             (0, (0, 0, 1)): (0.1, 0.1)}
+    kit_block = {(0, (0, 0, 0)): (0.250, 0.240), (0, (0, 1, 0)): (0.260, 0.500)}
+    own = mux_result(dict(list(OWN.items())[::order]), block=dict(list(block.items())[::order]))
+    kit = mux_result(dict(list(KIT.items())[::order]),
+                     block=dict(list(kit_block.items())[::order]))
+    text = mux_targets(own, kit)
+    assert target_row(text, "Slower delay from A0")[2:5] == ["120.0 ps", "300.0 ps", "0.400"]
+    row = target_row(text, "Slower delay from A0", "15 fF, 150 ps")
+    assert row[2:] == ["300.0 ps", "500.0 ps", "0.600", "at most 0.55", "missed"]
+    cases = [line for line in text.splitlines() if "15 fF, 150 ps" in line and "X " in line]
+    assert any("X rising with A1 = 0, S = 0" in line and "X falling with A1 = 1, S = 0" in line
+               for line in cases)
 
 
 @pytest.mark.parametrize("share, shown, verdict", [(0.5499, "0.550", "met"),
@@ -349,7 +376,7 @@ def test_mux_delay_limit(share, shown, verdict):
     own = mux_result({(2, (1, 0, 0)): (0.2 * share, 0.01)})
     kit = mux_result({(2, (1, 0, 0)): (0.2, 0.01)})
     row = target_row(mux_targets(own, kit), "Slower delay from S")
-    assert row[3:] == [shown, "at most 0.55", verdict]
+    assert row[4:] == [shown, "at most 0.55", verdict]
 
 
 @pytest.mark.parametrize("share, verdict", [(4.99, "met"), (5.01, "missed")])
@@ -358,7 +385,7 @@ def test_mux_leakage_limit(share, verdict):
     kit = mux_result({}, {**MUX_LEAKAGE, "101": 0.01})
     text = mux_targets(own, kit)
     row = target_row(text, "Worst-state leakage")
-    assert row[1:3] == [f"{datasheet.pw(0.01 * share)} pW", "10.0 pW"]
+    assert row[1:4] == ["DC", f"{datasheet.pw(0.01 * share)} pW", "10.0 pW"]
     assert row[-1] == verdict
     assert "A0 = 0, A1 = 1, S = 1" in text and "A0 = 1, A1 = 0, S = 1" in text
 
@@ -555,9 +582,12 @@ def test_mux_datasheet_gives_every_state(monkeypatch):
             loads = [row[1].split(" (")[0] for row in found]
             print(f"{pin} ({state}): {len(found)} rows")
 
-            # Check delay and slew rows at the three loads and fo4, both edges, and energy
+            # Check delay and slew rows at the three loads, fo4 and the block point, both
+            # edges, the driven rows at both points, and energy
             assert loads.count("1 fF") == loads.count("5 fF") == loads.count("20 fF") == 4
-            assert loads.count("fo4") == 4 and len(found) == 16
+            assert loads.count("fo4") == loads.count("15 fF at 150 ps") == 4
+            assert loads.count("5 fF, 50 ps") == loads.count("15 fF, 150 ps") == 2
+            assert len(found) == 24
             energy = [row for row in rows(text, "tt") if row[1] == f"{pin} ({state})"]
             assert len(energy) == 1 and len(energy[0]) == 5
     leakage = [row for row in rows(text, "tt") if len(row) == 7]
@@ -574,7 +604,7 @@ def test_mux_datasheet_renders_without_warnings(monkeypatch):
 
 def test_mux_datasheet_without_a_capacitance_reason_fails(monkeypatch):
     monkeypatch.delitem(datasheet.CAPACITANCE_REASONS, "tgmux2_1", raising=False)
-    with pytest.raises(DatasheetError, match="A0 at tt .* miss the capacitance rule"):
+    with pytest.raises(DatasheetError, match="A1 at tt .* miss the capacitance rule"):
         render_mux(monkeypatch, reason=None)
 
 
@@ -611,7 +641,7 @@ def test_mux_datasheet_targets_from_the_cases(monkeypatch):
         share = slowest_delay(own, group) / slowest_delay(kit, group)
         row = target_row(text, f"Slower delay from {pin}")
         print(f"{pin}: {row}")
-        assert row[3] == datasheet.close(share)
+        assert row[4] == datasheet.close(share)
         assert row[-1] == ("met" if share <= 0.55 else "missed")
 
 
@@ -671,17 +701,26 @@ def test_gdi_datasheet_places_both_kit_cells():
     assert "It has the same function (``X = (!A_N&B)``)" in flat
     assert "five LVT pfet fingers" in flat and "four stacked nfets" in flat
     assert "G drives 2.52 um of gate" in flat
+    own, nand2, and2b = result("gdi_f1_1"), result(NAND2_KIT), result(AND2B.name)
+
+    def mean(figures):
+        return datasheet.ff((figures["rise"] + figures["fall"]) / 2)
+
+    states = own["capacitance"]["P"]["states"]
     pins = [row for row in rows(text, "tt") if row[1] in ("G", "P (G = 0)")]
-    assert pins[0] == ["tt", "G", "3.01", "A", "2.48", "1.21", "A_N", "1.81", "1.67"]
-    assert pins[1][:3] == ["tt", "P (G = 0)", "17.82"]
-    assert "17.82 fF with G = 0 against 1.18 fF with G = 1 at tt" in flat
+    assert pins[0][:5] == ["tt", "G", mean(own["capacitance"]["G"]), "A",
+                           mean(nand2["capacitance"]["A"])]
+    assert pins[0][6:8] == ["A_N", mean(and2b["capacitance"]["A_N"])]
+    assert pins[1][:3] == ["tt", "P (G = 0)", mean(own["capacitance"]["P"])]
+    assert (f"{mean(states['00'])} fF with G = 0 against {mean(states['10'])} fF with G = 1 "
+            "at tt") in flat
     assert "They set no delay target for gdi_f1_1." in flat
 
 
 def test_gdi_datasheet_says_p_is_a_diffusion_input():
     flat = " ".join(render_gdi().split())
     assert "Diffusion input =============== P is a diffusion input." in flat
-    assert "Drive P from a strong cell and keep its net short" in flat
+    assert "Drive P from a strong cell over a short net" in flat
     assert "The charge that P takes from its driver is not in this figure" in flat
 
 
@@ -695,7 +734,7 @@ def test_gdi_leakage_target_against_both_kit_cells():
                if line.startswith(f"Worst-state leakage against {label}  ")][0].split("  ")
         row = [cell.strip() for cell in row if cell.strip()]
         print(row)
-        assert row[3] == datasheet.close(own / base)
+        assert row[4] == datasheet.close(own / base)
         assert row[-1] == ("met" if own / base <= 5 else "missed")
 
 
@@ -744,7 +783,7 @@ def test_gdi_gate_within_the_rule_gives_no_gate_reason():
 def test_gdi_miss_without_its_own_reason_fails(monkeypatch):
     monkeypatch.setitem(datasheet.CAPACITANCE_REASONS, "gdi_f1_1",
                         {"G": datasheet.gdi_gate_reason})
-    with pytest.raises(DatasheetError, match=r"P at tt \(17.82 fF.* miss the capacitance rule"):
+    with pytest.raises(DatasheetError, match=r"P at tt \(19.37 fF.* miss the capacitance rule"):
         render_gdi()
 
 
@@ -788,7 +827,7 @@ def test_char_extracts_both_kit_cells_and_measures_the_levels(monkeypatch, tmp_p
     print(calls)
 
     # Check what runs and what is read
-    assert calls == [("extract", [AND2B.name, NAND2_KIT]),
+    assert calls == [("extract", [AND2B.name, NAND2_KIT, "sky130_fd_sc_hd__inv_2"]),
                      *[("reference", name, corner, ("code", f"{name} {corner}"))
                        for name in (AND2B.name, NAND2_KIT) for corner in ("tt", "ss")],
                      ("char", ["gdi_f1_1"]),
@@ -826,3 +865,80 @@ def test_gdi_energy_of_p_without_its_state_fails():
     del own["capacitance"]["P"]["states"]["00"]["rise"]
     with pytest.raises(DatasheetError, match="capacitance P states 00 has no 'rise'|no 'rise'"):
         render_gdi(own=own)
+
+
+# Driven delay
+
+def driven_delay(data, group, name, edge, side=None):
+    item = next(item for item in data["datasheet"]
+                if item["group"] == group and item["name"] == name
+                and (side is None or item["side"] == list(side)))
+    return item["outputs"][next(iter(item["outputs"]))][edge]["delay"]
+
+
+def test_driven_rows_are_cell_over_kit():
+    text = render("sg1_nand2_1", area=10.0096)
+    own, kit = result("sg1_nand2_1"), result(NAND2_KIT)
+    for name, title in (("driven_5fF", "5 fF, 50 ps"), ("driven_block", "15 fF, 150 ps")):
+        for edge in ("rise", "fall"):
+            value, base = driven_delay(own, 0, name, edge), driven_delay(kit, 0, name, edge)
+            row = next(row for row in rows(text, "A") if row[1:3] == [title, edge])
+            assert row[3:] == [datasheet.ps(value), datasheet.ps(base),
+                               datasheet.times(value / base)]
+
+
+def test_driven_summary_takes_each_cells_slowest_state_and_edge(monkeypatch):
+    text = render_mux(monkeypatch)
+    own, kit = result("tgmux2_1"), result(MUX_KIT.name)
+    for name, title in (("driven_5fF", "5 fF, 50 ps"), ("driven_block", "15 fF, 150 ps")):
+        value = max(driven_delay(own, 0, name, edge, side) for edge in ("rise", "fall")
+                    for side in ((0, 0, 0), (0, 1, 0)))
+        base = max(driven_delay(kit, 0, name, edge, side) for edge in ("rise", "fall")
+                   for side in ((0, 0, 0), (0, 1, 0)))
+        row = next(row for row in rows(text, "tt") if row[1:3] == ["A0", title])
+        assert row[3:] == [datasheet.ps(value), datasheet.ps(base), datasheet.close(value / base)]
+
+
+def test_driven_point_where_the_cell_did_not_switch_says_so():
+    text = render_gdi()
+    flat = " ".join(text.split())
+    assert "no edge" in text
+    levels = next(item for item in result("gdi_f1_1")["datasheet"]
+                  if item["name"] == "driven_5fF" and item["group"] == 1)["stuck"]["rise"]
+    assert (f"with P rising and G = 0, P goes from {levels['pin'][0]:.2f} V to "
+            f"{levels['pin'][1]:.2f} V, and Y stays at") in flat
+    assert "gdi_f1_1 must not be driven from that pin by a cell as weak as" in flat
+    summary = [row for row in rows(text, "tt") if row[1:3] == ["P", "5 fF, 50 ps"]]
+    assert summary[0][3] == "no edge" and summary[0][5] == "-"
+
+
+def test_driven_point_without_figures_or_a_reason_fails():
+    own = result("gdi_f1_1")
+    for item in own["datasheet"]:
+        item.pop("stuck", None)
+    with pytest.raises(DatasheetError, match="does not say that the cell did not switch"):
+        render_gdi(own=own)
+
+
+def test_missing_figures_at_an_ideal_point_fail():
+    own = result("sg1_nand2_1")
+    next(item for item in own["datasheet"] if item["name"] == "block")["outputs"]["Y"]["rise"] = \
+        {"delay": None, "slew": None, "energy": None}
+    with pytest.raises(DatasheetError, match="A at block Y rise has no figures"):
+        render("sg1_nand2_1", results={"tt": own}, area=10.0096)
+
+
+@pytest.mark.parametrize("key, value, message", [("slew", 0.05, "not 0.15 ns"),
+                                                 ("load", 0.005, "not 0.015 pF")])
+def test_block_point_at_another_slew_or_load_fails(key, value, message):
+    own = result("sg1_nand2_1")
+    next(item for item in own["datasheet"] if item["name"] == "driven_block")[key] = value
+    with pytest.raises(DatasheetError, match=message):
+        render("sg1_nand2_1", results={"tt": own}, area=10.0096)
+
+
+def test_datasheet_gives_the_slew_definition_and_cites_the_guide():
+    flat = " ".join(render("sg1_nand2_1", area=10.0096).split())
+    assert "Input and output slews in every table are taken from 20% to 80% of the supply" in flat
+    assert "ibsplitvt design guide, section \"Reading a datasheet\"" in flat
+    assert "architecture" not in flat

@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 from . import reference as kitdata
 from . import thresholds
-from .deck import statements
+from .deck import DRIVER, statements
 from .liberty import capacitance
 from .logic import evaluate, tag as state_tag
 from .measured import MeasureError, extremes
@@ -16,13 +16,22 @@ from .run import CharError
 
 ROOT = Path(__file__).resolve().parents[2]
 HEADER = ".. Written by ibsplitvt char (ibsplitvt/char/datasheet.py); do not edit"
-ARCHITECTURE = "ibsplitvt architecture"
+GUIDE = "ibsplitvt design guide"
 
-LOADS = ("1fF", "5fF", "20fF", "fo4")
+LOADS = ("1fF", "5fF", "20fF", "fo4", "block")
 EDGES = ("rise", "fall")
 KINDS = ("delay", "slew", "energy")
 SLEW = 0.05
 GMIN = "1e-15"
+
+# Input slew of each datasheet point, ns; the block point is the load and slew that the
+# routed CRC-16 block gives its XOR and mux outputs
+SLEWS = {"1fF": SLEW, "5fF": SLEW, "20fF": SLEW, "fo4": SLEW, "block": 0.15,
+         "driven_5fF": SLEW, "driven_block": 0.15}
+BLOCK_LOAD = 0.015
+
+# The two points at which delays are compared: (ideal ramp, behind the driver, title)
+COMPARED = (("5fF", "driven_5fF", "5 fF, 50 ps"), ("block", "driven_block", "15 fF, 150 ps"))
 
 CAPACITANCE_RULE = 1.10
 AREA_TARGET = 2.1
@@ -105,7 +114,7 @@ DESCRIPTIONS = {
 }
 
 FLOOR = ("The 0.42 um device floor and the double-height wiring put them there "
-         f"({ARCHITECTURE}, section \"What the floor costs\").")
+         f"({GUIDE}, section \"What the floor costs\").")
 
 # Why an input misses the capacitance rule; a cell that misses it without a reason is refused
 CAPACITANCE_REASONS = {
@@ -132,7 +141,7 @@ CAPACITANCE_REASONS = {
     },
 }
 
-# Delay targets at tt, 5 fF and 50 ps: (input, output edge or "slower", largest ratio)
+# Delay targets at tt, at each compared point: (input, output edge or "slower", largest ratio)
 TARGETS = {
     "sg1_nand2_1": (("A", "fall", 0.85), ("A", "rise", 1.0)),
     "sg2_nand2_1": (("A_F/A_R", "fall", 1.0), ("A_F/A_R", "rise", 1.0)),
@@ -149,11 +158,12 @@ DIFFUSION = {
         "P is a diffusion input. It feeds the sources of the GDI pfets, so while G is low "
         "the driver of P charges the node and the first inverter's gates through them, and "
         "pulls the node up against the half-keeper. The arcs from P are characterised behind "
-        "the same ideal ramp as every other pin. A weak driver on P sees the node's charge and "
-        "the keeper's pull, and its edge slows, so the delay from P in a real block is longer "
-        "than the Liberty table gives at the same input slew. Drive P from a strong cell and "
-        "keep its net short, or re-time the path with the driver and gdi_f1_1 simulated "
-        "together."),
+        "the same ideal ramp as every other pin. A real driver on P sees the node's charge and "
+        "the keeper's pull. Its edge slows, so the delay from P in a block is longer than the "
+        "Liberty table gives at the same input slew, and a weak driver cannot pull P high "
+        "enough to switch the cell at all. The Driven delay section shows what happens behind "
+        "the kit's inv_2. Drive P from a strong cell over a short net, and simulate the "
+        "driver and gdi_f1_1 together before you rely on it."),
 }
 
 # Cells whose datasheet gives the node levels of a bench, and the least margin
@@ -325,17 +335,46 @@ def point(cell, result, group, name, where, side=None):
                              f"{cell.label(cell.groups[group])} at {name}, not one")
     item = found[0]
     here = f"{where} {cell.label(cell.groups[group])} at {name}"
-    if abs(number(need(item, "slew", here), f"{here} slew") - SLEW) > 1e-9:
-        raise DatasheetError(f"{here} is taken at {item['slew']} ns, not {SLEW} ns")
-    number(need(item, "load", here), f"{here} load")
+    if name not in SLEWS:
+        raise DatasheetError(f"{here}: {name} is no datasheet point")
+    if abs(number(need(item, "slew", here), f"{here} slew") - SLEWS[name]) > 1e-9:
+        raise DatasheetError(f"{here} is taken at {item['slew']} ns, not {SLEWS[name]} ns")
+    load = number(need(item, "load", here), f"{here} load")
+    if name in ("block", "driven_block") and abs(load - BLOCK_LOAD) > 1e-9:
+        raise DatasheetError(f"{here} is taken at {load} pF, not {BLOCK_LOAD} pF")
     outputs = need(item, "outputs", here)
     for output in cell.outputs:
         for edge in EDGES:
             figures = need(need(outputs, output, f"{here} outputs"), edge, f"{here} {output}")
+            if no_edge(figures):
+                if "stuck" not in item or not name.startswith("driven"):
+                    raise DatasheetError(f"{here} {output} {edge} has no figures, and the "
+                                         "point does not say that the cell did not switch")
+                continue
             for kind in KINDS:
                 number(need(figures, kind, f"{here} {output} {edge}"),
                        f"{here} {output} {edge} {kind}")
+    for edge, levels in (item.get("stuck") or {}).items():
+        if edge not in EDGES:
+            raise DatasheetError(f"{here}: {edge!r} is no edge of the pin")
+        for value in need(levels, "pin", f"{here} stuck {edge}"):
+            number(value, f"{here} stuck {edge} pin level")
+        for output, values in need(levels, "outputs", f"{here} stuck {edge}").items():
+            for value in values:
+                number(value, f"{here} stuck {edge} {output} level")
     return item
+
+
+def no_edge(figures):
+    """True for an output edge that a driven point did not give, because the cell did not
+    switch behind its driver."""
+    return isinstance(figures, dict) and all(figures.get(kind) is None for kind in KINDS)
+
+
+def stuck_anywhere(cell, items):
+    """True when any output edge of any of the points has no figures."""
+    return any(no_edge(item["outputs"][output][edge])
+               for item in items for output in cell.outputs for edge in EDGES)
 
 
 def figure(cell, item, edge, kind):
@@ -422,7 +461,7 @@ def table(header, rows, title=""):
 
 
 def citation(section):
-    return f"{ARCHITECTURE}, section \"{section}\""
+    return f"{GUIDE}, section \"{section}\""
 
 
 # Sections
@@ -467,7 +506,7 @@ def beside(cell, kit, first):
         text += (f"It has another function (``{function}``), so its figures are a reference "
                  "for size and drive only")
     if first:
-        text += f", and it is the kit cell that the architecture sizes {cell.name} against."
+        text += f", and it is the kit cell that {cell.name} is sized against."
     else:
         text += "."
     return text
@@ -535,7 +574,7 @@ def area_section(cell, kits, area):
         for kit in kits:
             share = ratio(area, kit.area, f"area against {kit.cell.name}")
             text += f" {kit.cell.name} covers {kit.area:.2f} um2, a ratio of {times(share)}."
-    text += (f" The architecture's target is at most {AREA_TARGET} times "
+    text += (f" The target is at most {AREA_TARGET} times "
              f"({citation('Sizing and comparison')}).")
     return lines + paragraph(text)
 
@@ -589,7 +628,7 @@ def capacitance_section(cell, kits, results, schematic):
         text += ("Each member of a pair is given alone, and the pair is the sum of its members, "
                  "which is what a net that drives both members sees. The ratio is taken on the "
                  "pair. ")
-    text += (f"The architecture's rule is that each logical input is within "
+    text += (f"The sizing rule is that each logical input is within "
              f"{round((CAPACITANCE_RULE - 1) * 100)}% of the kit cell's pin")
     text += "." if len(kits) == 1 else f", against {reference.name}."
     lines += paragraph(text)
@@ -685,9 +724,11 @@ def load_label(own, kits, name, where):
         loads = ", ".join(f"{short(kit.name)} {ff(item['load'])} fF" for kit, item in kits)
         return f"fo4 ({ff(own['load'])} fF, {loads})"
     for kit, item in kits:
-        if abs(own["load"] - item["load"]) > 1e-12:
-            raise DatasheetError(f"{where}: the {name} point has a different load in "
+        if abs(own["load"] - item["load"]) > 1e-12 or abs(own["slew"] - item["slew"]) > 1e-12:
+            raise DatasheetError(f"{where}: the {name} point has a different load or slew in "
                                  f"{kit.name}")
+    if abs(own["slew"] - SLEW) > 1e-12:
+        return f"{own['load'] * 1000:g} fF at {own['slew'] * 1000:g} ps"
     return f"{own['load'] * 1000:g} fF"
 
 
@@ -703,8 +744,12 @@ def timing_section(cell, kits, results):
     loads = "both fo4 loads" if len(kits) == 1 else "every fo4 load"
     text = (f"The tables give delay and output slew at {SLEW * 1000:g} ps input slew and loads "
             "of 1, 5 and 20 fF, and at equal fan-out (fo4), where each cell drives four times "
-            f"its own input capacitance. The Load column gives {loads}. Edges are those "
-            "of the output, and the ratio is this cell's figure over the kit cell's.")
+            f"its own input capacitance. The Load column gives {loads}. The last rows of each "
+            f"input are at the block point, {BLOCK_LOAD * 1000:g} fF with a "
+            f"{SLEWS['block'] * 1000:g} ps input slew, which is the load and slew that the "
+            "routed CRC-16 block gives its XOR and mux outputs. Every input is driven by an "
+            "ideal ramp, as in the Liberty tables. Edges are those of the output, and the "
+            "ratio is this cell's figure over the kit cell's.")
 
     # Name a kit cell of another function where the cell has one of its own beside it
     if len(kits) > 1:
@@ -754,13 +799,110 @@ def timing_section(cell, kits, results):
     return lines
 
 
+def driven_section(cell, kits, results):
+    several = len(cell.outputs) > 1
+    lines = heading("Driven delay")
+    names = " and of ".join(kit.cell.name for kit in kits)
+    text = ("In the tables above an ideal ramp drives each input, so a heavier input costs its "
+            f"driver nothing. Here each input of {cell.name} and of {names} is driven by the "
+            f"same {DRIVER}, which is fed by an ideal ramp, and the delay is taken from the "
+            "driver's input to the cell's output. A heavier input slows the driver's edge, "
+            "and that time is part of the figure, so the cells are compared as a block sees "
+            "them at equal drive. The points are 5 fF with a 50 ps ramp into the driver, and "
+            "the block point, 15 fF with a 150 ps ramp. The other inputs sit behind drivers "
+            "of their own, held at the levels of each sensitising state.")
+    if several:
+        text += (" Both members of a pair are on the one driver's output, and the Slower "
+                 "column gives the later output.")
+    text += (" The last table gives, for each input, each cell's slowest state and output "
+             "edge at each point, which is the figure that setup timing depends on.")
+    lines += paragraph(text)
+
+    summary, stuck = [], []
+    for corner, result in results.items():
+        where = f"{cell.name} at {corner}"
+        lines += heading(corner_name(corner, result), "-")
+        header = ["Input", "Point", "Edge"]
+        header += [*cell.outputs, "Slower"] if several else ["Cell"]
+        rows = []
+        for group, pins in enumerate(cell.groups):
+            states = sides(cell, result, group, where)
+            for _, driven, title in COMPARED:
+                own_items, kit_items = [], [[] for _ in kits]
+                for side in states:
+                    label = cell.label(pins)
+                    if len(states) > 1:
+                        label += f" ({side_label(cell, group, side)})"
+                    own = point(cell, result, group, driven, where, side)
+                    own_items.append(own)
+                    theirs = []
+                    for index, kit in enumerate(kits):
+                        item = kit_point(cell, kit, corner, group, driven, side, states)
+                        kit_items[index].append(item)
+                        theirs.append((kit.cell, item))
+                    load_label(own, theirs, driven, where)
+                    for edge in EDGES:
+                        figures = figure(cell, own, edge, "delay")
+                        value = None if None in figures.values() else slower(figures)[1]
+                        row = [label, title, edge]
+                        row += [shown(figures[output]) for output in cell.outputs]
+                        row += [shown(value)] if several else []
+                        for kit, item in theirs:
+                            delays = figure(kit, item, edge, "delay")
+                            base = None if None in delays.values() else slower(delays)[1]
+                            share = (None if value is None or base is None else
+                                     ratio(value, base, f"{where} driven delay at {title}"))
+                            row += [shown(base), "-" if share is None else times(share)]
+                        rows.append(row)
+                    stuck += stuck_lines(cell, corner, group, own, title)
+                value = None if stuck_anywhere(cell, own_items) else slowest(cell, own_items)[2]
+                row = [corner, cell.label(pins), title, shown(value)]
+                for kit, items in zip(kits, kit_items):
+                    base = (None if stuck_anywhere(kit.cell, items)
+                            else slowest(kit.cell, items)[2])
+                    share = (None if value is None or base is None else
+                             ratio(value, base, f"{where} slowest driven delay"))
+                    row += [shown(base), "-" if share is None else close(share)]
+                summary.append(row)
+        lines += table(header + kit_columns(kits), rows, f"Driven delay at {corner} (ps)")
+    if stuck:
+        lines += paragraph(
+            f"No edge means that the output did not switch behind {DRIVER}, because the "
+            f"driver could not pull the pin far enough against the cell. {' '.join(stuck)} "
+            f"{cell.name} must not be driven from that pin by a cell as weak as {DRIVER}.")
+    lines += paragraph("Each cell's slowest state and output edge at each point are these.")
+    return lines + table(["Corner", "Input", "Point", "Cell (ps)", *kit_columns(kits, " (ps)")],
+                         summary)
+
+
+def shown(value):
+    """A delay in ps, or the words for an edge that did not happen."""
+    return "no edge" if value is None else ps(value)
+
+
+def stuck_lines(cell, corner, group, item, title):
+    """A sentence for each pin edge of a driven point after which the cell did not switch."""
+    found = []
+    for edge, levels in (item.get("stuck") or {}).items():
+        start, end = levels["pin"]
+        outputs = " and ".join(f"{output} stays at {values[1]:.2f} V"
+                               for output, values in levels["outputs"].items())
+        state = side_label(cell, group, item["side"])
+        label = cell.label(cell.groups[group])
+        moving = "rising" if edge == "rise" else "falling"
+        found.append(f"At {corner} and {title}, with {label} {moving}"
+                     f"{' and ' + state if state else ''}, {label} goes from {start:.2f} V to "
+                     f"{end:.2f} V, and {outputs}.")
+    return found
+
+
 def energy_section(cell, kits, results):
     lines = heading("Switching energy")
     whose = "the kit cell's" if len(kits) == 1 else "each kit cell's"
     text = ("The switching energy of an input is the energy of one rising and one falling edge, "
             f"summed over the outputs, at 5 fF and {SLEW * 1000:g} ps. As in the Liberty tables it "
             "is the supply charge times VDD, less leakage and less the charge that the load "
-            "took, times VDD, on the edge that charges it. The architecture's target is at most "
+            "took, times VDD, on the edge that charges it. The target is at most "
             f"{ENERGY_TARGET} times {whose} ({citation('Sizing and comparison')}).")
     if cell.diffusion:
         text += (f" The charge that {' and '.join(cell.diffusion)} takes from its driver is "
@@ -884,17 +1026,19 @@ def case(cell, group, item, edge, several):
     return text
 
 
-def delay_target(cell, reference, result, kit, name, edge, limit):
-    """One delay target: (table row, case row or None)."""
+def delay_target(cell, reference, result, kit, name, edge, limit, compared=COMPARED[0]):
+    """One delay target at one compared point: (table row, case row or None)."""
     if edge not in (*EDGES, "slower"):
         raise DatasheetError(f"{cell.name}: a target names the edge {edge!r}")
     group = input_index(cell, name)
     where, kit_where = f"{cell.name} at tt", f"{reference.name} at tt"
     states = sides(cell, result, group, where)
     kit_states = sides(reference, kit, group, kit_where)
-    own = [point(cell, result, group, "5fF", where, side) for side in states]
-    theirs = [point(reference, kit, group, "5fF", kit_where, side) for side in kit_states]
+    label, _, title = compared
+    own = [point(cell, result, group, label, where, side) for side in states]
+    theirs = [point(reference, kit, group, label, kit_where, side) for side in kit_states]
 
+    point_title = title
     edges = EDGES if edge == "slower" else (edge,)
     own_item, own_edge, value = slowest(cell, own, edges)
     kit_item, kit_edge, base = slowest(reference, theirs, edges)
@@ -906,11 +1050,11 @@ def delay_target(cell, reference, result, kit, name, edge, limit):
         title = f"Slower-output {edge} delay from {name}"
     else:
         title = f"{edge.capitalize()} delay from {name}"
-    row = [title, f"{ps(value)} ps", f"{ps(base)} ps", close(share), f"at most {times(limit)}",
-           "met" if share <= limit else "missed"]
+    row = [title, point_title, f"{ps(value)} ps", f"{ps(base)} ps", close(share),
+           f"at most {times(limit)}", "met" if share <= limit else "missed"]
     if len(edges) == 1 and len(states) == 1 and len(kit_states) == 1:
         return row, None
-    return row, [title, case(cell, group, own_item, own_edge, len(states) > 1),
+    return row, [title, point_title, case(cell, group, own_item, own_edge, len(states) > 1),
                  case(reference, group, kit_item, kit_edge, len(kit_states) > 1)]
 
 
@@ -920,11 +1064,11 @@ def leakage_target(cell, reference, result, kit):
     _, (own_state, value) = least_and_worst(own)
     _, (kit_state, base) = least_and_worst(theirs)
     share = ratio(value, base, f"{cell.name} at tt worst-state leakage")
-    row = ["Worst-state leakage", f"{pw(value)} pW", f"{pw(base)} pW", close(share),
+    row = ["Worst-state leakage", "DC", f"{pw(value)} pW", f"{pw(base)} pW", close(share),
            f"at most {times(LEAKAGE_TARGET)}", "met" if share <= LEAKAGE_TARGET else "missed"]
     states = [state_name(subject, tuple(int(digit) for digit in tag))
               for subject, tag in ((cell, own_state), (reference, kit_state))]
-    return row, ["Worst-state leakage", *states]
+    return row, ["Worst-state leakage", "DC", *states]
 
 
 def target_section(cell, kits, results):
@@ -940,16 +1084,18 @@ def target_section(cell, kits, results):
 
     # Describe the figures
     result, kit = results["tt"], kits[0].results["tt"]
-    text = f"The architecture sets the targets at tt ({citation('Sizing and comparison')})."
+    text = f"The targets are set at tt ({citation('Sizing and comparison')})."
     if delays:
         inputs = list(dict.fromkeys(name for name, _, _ in delays))
         kit_inputs = [reference.label(reference.groups[input_index(cell, name)])
                       for name in inputs]
-        text += (f" Delays are taken from {' and from '.join(inputs)} at 5 fF and "
-                 f"{SLEW * 1000:g} ps, against {reference.name} from "
-                 f"{' and from '.join(kit_inputs)}. Where an input has more than one "
-                 "sensitising state, each cell's slower state is taken, as STA takes it for "
-                 "setup.")
+        text += (f" Delays are taken from {' and from '.join(inputs)} against "
+                 f"{reference.name} from {' and from '.join(kit_inputs)}, with an ideal ramp "
+                 "as in the Liberty tables, which is the figure that STA uses. Each delay "
+                 f"target holds at both points, 5 fF with a {SLEW * 1000:g} ps input slew and "
+                 f"the block point, {BLOCK_LOAD * 1000:g} fF with {SLEWS['block'] * 1000:g} ps. "
+                 "Where an input has more than one sensitising state, each cell's slower state "
+                 "is taken, as STA takes it for setup.")
         if any(edge == "slower" for _, edge, _ in delays):
             text += " A target on the slower delay also takes each cell's slower output edge."
     else:
@@ -964,10 +1110,11 @@ def target_section(cell, kits, results):
     # Compare with the limits
     rows, cases = [], []
     for name, edge, limit in delays:
-        row, picked = delay_target(cell, reference, result, kit, name, edge, limit)
-        rows.append(row)
-        if picked:
-            cases.append(picked)
+        for compared in COMPARED:
+            row, picked = delay_target(cell, reference, result, kit, name, edge, limit, compared)
+            rows.append(row)
+            if picked:
+                cases.append(picked)
     if held:
         for other in kits:
             row, picked = leakage_target(cell, other.cell, result, other.results["tt"])
@@ -975,12 +1122,12 @@ def target_section(cell, kits, results):
                 row[0] = picked[0] = f"Worst-state leakage against {short(other.cell.name)}"
             rows.append(row)
             cases.append(picked)
-    lines += table(["Figure", "Cell", "Kit", "Ratio", "Target", "Result"], rows)
+    lines += table(["Figure", "Point", "Cell", "Kit", "Ratio", "Target", "Result"], rows)
     if not cases:
         return lines
     lines += paragraph("Each figure above was taken in the case below.")
-    return lines + table(["Figure", cell.name, reference.name if len(kits) == 1 else "Kit"],
-                         cases)
+    return lines + table(["Figure", "Point", cell.name,
+                          reference.name if len(kits) == 1 else "Kit"], cases)
 
 
 def choice_section(cell, schematic, study=None):
@@ -1120,7 +1267,10 @@ def write(cell, results, reference, reference_results, area, reference_area, sch
                  f"whose results are committed in {kitdata.FOLDER.as_posix()}/. ")
         text += " ".join(beside(cell, kit.cell, index == 0) for index, kit in enumerate(kits))
         text += " "
-    text += f"The {'corners are' if len(results) > 1 else 'corner is'} {corners}."
+    text += f"The {'corners are' if len(results) > 1 else 'corner is'} {corners}. "
+    text += ("Input and output slews in every table are taken from 20% to 80% of the supply, "
+             "as in the kit's Liberty, so a 50 ps slew is a ramp of 66.7 ps from 10% to 90%. "
+             f"How to read each table is in {citation('Reading a datasheet')}.")
     lines += paragraph(text)
 
     # Add the sections
@@ -1132,6 +1282,7 @@ def write(cell, results, reference, reference_results, area, reference_area, sch
     lines += area_section(cell, kits, area)
     lines += capacitance_section(cell, kits, results, schematic)
     lines += timing_section(cell, kits, results)
+    lines += driven_section(cell, kits, results)
     lines += energy_section(cell, kits, results)
     lines += leakage_section(cell, kits, results)
     lines += target_section(cell, kits, results)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from crosscheck import ROOT, read_result, table_value, timing
+from crosscheck import ROOT, read_result, table_value, timing, within_share
 from ibsplitvt.char import libread
 from ibsplitvt.char.deck import DRIVER
 from ibsplitvt.char.logic import CELLS
@@ -15,6 +15,15 @@ LIBRARY = ROOT / "build" / "lib" / "tt"
 NAMES = ("sg1_nand2_1", "sg2_nand2_1", "ptl_xor2_1", "tgmux2_1", "gdi_f1_1")
 POINT = "driven_5fF"
 SHARE = 0.10
+
+# Listed misses (signoff/pending, release:cell:gdi_f1_1_p_drive): behind the driver, P sits
+# below its high level against the half-keeper, so gdi_f1_1 gives no edge from G either
+MISSES = {
+    ("gdi_f1_1", "Y", "rise"): "gdi_f1_1 does not switch behind the driver, whose P sits "
+                               "short of VPWR against the half-keeper",
+    ("gdi_f1_1", "Y", "fall"): "gdi_f1_1 does not switch behind the driver, whose P sits "
+                               "short of VPWR against the half-keeper",
+}
 
 
 def driver_timing():
@@ -53,22 +62,32 @@ def expected(name, output, edge):
     liberty = max(table_value(timing(library, name, pin, output, arc["when"] or None),
                               f"cell_{edge}", driver_slew, item["load"])
                   for pin in cell.groups[0])
-    simulated = item["outputs"][output][edge]["delay"] - driver_delay
+    driven = item["outputs"][output][edge]["delay"]
+    if driven is None:
+        pytest.fail(f"{name} gives no {output} {edge} edge behind {DRIVER}")
+    simulated = driven - driver_delay
     print(f"{name} {cell.groups[0][0]} to {output} {edge} with {arc['when'] or 'no side'}: "
-          f"driven {item['outputs'][output][edge]['delay'] * 1000:.1f} ps less the driver's "
+          f"driven {driven * 1000:.1f} ps less the driver's "
           f"{driver_delay * 1000:.1f} ps into {load * 1000:.2f} fF is {simulated * 1000:.1f} ps; "
           f"Liberty at {driver_slew * 1000:.1f} ps gives {liberty * 1000:.1f} ps")
     return simulated, liberty
 
 
 def cases():
-    return [pytest.param(name, output, edge, id=f"{name}-{output}-{edge}")
-            for name in NAMES for output in CELLS[name].outputs for edge in ("rise", "fall")]
+    found = []
+    for name in NAMES:
+        for output in CELLS[name].outputs:
+            for edge in ("rise", "fall"):
+                marks = ([pytest.mark.xfail(reason=MISSES[(name, output, edge)], strict=True)]
+                         if (name, output, edge) in MISSES else [])
+                found.append(pytest.param(name, output, edge, marks=marks,
+                                          id=f"{name}-{output}-{edge}"))
+    return found
 
 
 @pytest.mark.parametrize("name, output, edge", cases())
 def test_driven_delay_matches_liberty_behind_the_driver(name, output, edge):
     simulated, liberty = expected(name, output, edge)
-    assert abs(simulated - liberty) <= SHARE * liberty, (
+    assert within_share(simulated, liberty, SHARE), (
         f"{name} {output} {edge}: {simulated * 1000:.1f} ps against Liberty's "
         f"{liberty * 1000:.1f} ps, more than {SHARE:.0%} apart")

@@ -23,11 +23,13 @@ On 2 cores (`taskset -c 0,1`) `make` takes about 14 minutes and `make test` abou
 
 | Cell | Function | Size (um) | Status |
 |---|---|---|---|
-| sg1_nand2_1 | Y = !(A & B), all-LVT half and all-HVT half, outputs joined | 1.84 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block; misses the area goal |
-| sg2_nand2_1 | Y_F = Y_R = !(A & B), fast-fall half (Y_F) and fast-rise half (Y_R) | 2.30 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block as an XOR island; misses the area goal |
-| ptl_xor2_1 | X = A ^ B, complementary LVT pass devices with HVT keepers and a split-Vt restoring inverter | 6.44 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block; misses the area goal and its delay, leakage, energy and pin capacitance targets |
-| tgmux2_1 | X = S ? A1 : A0, input inverters, two transmission gates with LVT nfets, and an output inverter with LVT nfets | 4.14 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block; meets its delay, leakage, energy and area targets against mux2_1's slower state, and A1 and S are under the pin capacitance rule, with the reason in its datasheet |
-| gdi_f1_1 | Y = !G & P, modified GDI F1 gate (nfet to VGND, LVT pfet to P), a first inverter with a high switching point, an nfet half-keeper and a second inverter | 4.14 x 5.44 | drawn, characterised at tt and ss and routed in the CRC-16 block; its degraded low holds the 0.2 V margin at both corners (gdi_levels bench); misses the area goal and its leakage target, and G and P are over the pin capacitance rule, with the reasons in its datasheet |
+| sg1_nand2_1 | Y = !(A & B), all-LVT half and all-HVT half, outputs joined | 1.84 x 5.44 | Routed in the block. Misses the area goal and the rising delay target. |
+| sg2_nand2_1 | Y_F = Y_R = !(A & B), fast-fall half (Y_F) and fast-rise half (Y_R) | 2.30 x 5.44 | Routed in the block as an XOR island. Misses the area goal and its delay target. |
+| ptl_xor2_1 | X = A ^ B, complementary LVT pass devices with HVT keepers and a split-Vt restoring inverter | 6.44 x 5.44 | Routed in the block. Misses the area goal and its delay, leakage, energy and pin capacitance targets. |
+| tgmux2_1 | X = S ? A1 : A0, input inverters, two transmission gates with LVT nfets, and an output inverter with LVT nfets | 4.14 x 5.44 | Routed in the block. STATUS_TGMUX |
+| gdi_f1_1 | Y = !G & P, modified GDI F1 gate (nfet to VGND, LVT pfet to P), a first inverter with a high switching point, an nfet half-keeper and a second inverter | 4.14 x 5.44 | Routed in the block. Holds the 0.2 V margin of its degraded low at both corners. Misses the area goal and its leakage target. |
+
+Every cell is drawn, signed off in DRC and LVS, and characterised at tt and ss. Each cell's datasheet gives the reason for every target it misses, and signoff/pending lists each miss with its figure.
 
 The two Vt flavours map onto the kit's devices as below.
 
@@ -36,7 +38,7 @@ The two Vt flavours map onto the kit's devices as below.
 | high-Vt (HVT) | sky130_fd_pr__nfet_01v8 | sky130_fd_pr__pfet_01v8_hvt |
 | low-Vt (LVT) | sky130_fd_pr__nfet_01v8_lvt | sky130_fd_pr__pfet_01v8 |
 
-Every device is at least 0.42 um wide, the least width at which nfet_01v8_lvt has a model. Each cell's datasheet in doc/cells/ gives its area, pin capacitance, delay, slew, energy and leakage beside its kit cell (sky130_fd_sc_hd__nand2_1, xor2_1 or mux2_1, and for gdi_f1_1 also and2b_1, the kit cell of its function), measured the same way at both corners. doc/block.rst compares the CRC-16 block built with and without library cells. signoff/pending lists every open item with its reason.
+Every device is at least 0.42 um wide, the least width at which nfet_01v8_lvt has a model. Each cell's datasheet in doc/cells/ gives its area, pin capacitance, delay, slew, energy and leakage beside its kit cell (sky130_fd_sc_hd__nand2_1, xor2_1 or mux2_1, and for gdi_f1_1 also and2b_1, the kit cell of its function), measured the same way at both corners. Input and output slews are 20% to 80% of the supply everywhere in the library, as in the kit's Liberty. Delays are compared at 5 fF with a 50 ps input slew and at the block point, 15 fF with a 150 ps input slew, both behind an ideal ramp as STA sees them and with each input behind the kit's inv_2 (the driven table), so that a heavier input is charged to its driver. doc/design.rst, the library's design guide, explains the cells, their sizing and how to read a datasheet. doc/block.rst compares the CRC-16 block built with and without library cells. signoff/pending lists every open item with its reason.
 
 ## Timing models
 
@@ -112,6 +114,6 @@ The kit cells never change, so their results are reference data, committed in do
 | benches/ | ngspice decks that signoff runs as benches, their post-processing scripts (edge_order.sp, edge_order_post.py), and the command bench gdi_levels.py, which cuts gdi_f1_1's half-keeper from the extracted netlist and measures the degraded low |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, with built/ (checks of the characterised figures), cases/ (small inputs for the unit tests), fixtures/ (reference data taken from the kit and a CRC catalogue) and faults/ (patches that signoff plants in a copy) |
-| doc/ | the design review table (design_review.rst), the block report (block.rst), the datasheets (cells/) and the kit cells' reference data (cells/reference/) |
+| doc/ | the design guide (design.rst), the table of design findings (design_review.rst), the block report (block.rst), the datasheets (cells/) and the kit cells' reference data (cells/reference/) |
 | scripts/ | helpers of `make test` that check for the tools and time each stage |
 | .ci/ | run, the CI script that runs `make test` on a clean clone |
