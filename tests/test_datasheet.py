@@ -905,9 +905,10 @@ def test_driven_point_where_the_cell_did_not_switch_says_so():
     assert "no edge" in text
     levels = next(item for item in result("gdi_f1_1")["datasheet"]
                   if item["name"] == "driven_5fF" and item["group"] == 1)["stuck"]["rise"]
-    assert (f"with P rising and G = 0, P goes from {levels['pin'][0]:.2f} V to "
-            f"{levels['pin'][1]:.2f} V, and Y stays at") in flat
-    assert "gdi_f1_1 must not be driven from that pin by a cell as weak as" in flat
+    row = next(row for row in rows(text, "tt") if row[1:3] == ["P rising (G = 0)", "5 fF, 50 ps"])
+    assert row[3:] == [f"{levels['pin'][0]:.2f} to {levels['pin'][1]:.2f}",
+                       f"Y at {levels['outputs']['Y'][1]:.2f}"]
+    assert "gdi_f1_1 must not be driven by a cell as weak as" in flat
     summary = [row for row in rows(text, "tt") if row[1:3] == ["P", "5 fF, 50 ps"]]
     assert summary[0][3] == "no edge" and summary[0][5] == "-"
 

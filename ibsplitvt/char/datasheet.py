@@ -854,7 +854,7 @@ def driven_section(cell, kits, results):
                                      ratio(value, base, f"{where} driven delay at {title}"))
                             row += [shown(base), "-" if share is None else times(share)]
                         rows.append(row)
-                    stuck += stuck_lines(cell, corner, group, own, title)
+                    stuck += stuck_rows(cell, corner, group, own, title)
                 value = None if stuck_anywhere(cell, own_items) else slowest(cell, own_items)[2]
                 row = [corner, cell.label(pins), title, shown(value)]
                 for kit, items in zip(kits, kit_items):
@@ -867,9 +867,13 @@ def driven_section(cell, kits, results):
         lines += table(header + kit_columns(kits), rows, f"Driven delay at {corner} (ps)")
     if stuck:
         lines += paragraph(
-            f"No edge means that the output did not switch behind {DRIVER}, because the "
-            f"driver could not pull the pin far enough against the cell. {' '.join(stuck)} "
-            f"{cell.name} must not be driven from that pin by a cell as weak as {DRIVER}.")
+            f"No edge means that the output did not switch behind {DRIVER}, because a driver "
+            "could not pull its pin far enough against the cell. The table below gives, for "
+            "each such run, the switching pin's level before and after its edge and where "
+            "the outputs stayed. A side input sits behind a driver too, so a side input that "
+            f"its driver cannot hold at its level stops the cell as well. {cell.name} must not "
+            f"be driven by a cell as weak as {DRIVER}.")
+        lines += table(["Corner", "Input", "Point", "Pin (V)", "Outputs (V)"], stuck)
     lines += paragraph("Each cell's slowest state and output edge at each point are these.")
     return lines + table(["Corner", "Input", "Point", "Cell (ps)", *kit_columns(kits, " (ps)")],
                          summary)
@@ -880,19 +884,17 @@ def shown(value):
     return "no edge" if value is None else ps(value)
 
 
-def stuck_lines(cell, corner, group, item, title):
-    """A sentence for each pin edge of a driven point after which the cell did not switch."""
+def stuck_rows(cell, corner, group, item, title):
+    """A row for each pin edge of a driven point after which the cell did not switch."""
     found = []
     for edge, levels in (item.get("stuck") or {}).items():
         start, end = levels["pin"]
-        outputs = " and ".join(f"{output} stays at {values[1]:.2f} V"
-                               for output, values in levels["outputs"].items())
+        outputs = ", ".join(f"{output} at {values[1]:.2f}"
+                            for output, values in levels["outputs"].items())
         state = side_label(cell, group, item["side"])
-        label = cell.label(cell.groups[group])
-        moving = "rising" if edge == "rise" else "falling"
-        found.append(f"At {corner} and {title}, with {label} {moving}"
-                     f"{' and ' + state if state else ''}, {label} goes from {start:.2f} V to "
-                     f"{end:.2f} V, and {outputs}.")
+        label = f"{cell.label(cell.groups[group])} {'rising' if edge == 'rise' else 'falling'}"
+        found.append([corner, f"{label} ({state})" if state else label, title,
+                      f"{start:.2f} to {end:.2f}", outputs])
     return found
 
 
