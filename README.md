@@ -26,8 +26,8 @@ On 2 cores (`taskset -c 0,1`) `make` takes about 14 minutes and `make test` abou
 | sg1_nand2_1 | Y = !(A & B), all-LVT half and all-HVT half, outputs joined | 1.84 x 5.44 | Routed in the block. Misses the area goal and the rising delay target. |
 | sg2_nand2_1 | Y_F = Y_R = !(A & B), fast-fall half (Y_F) and fast-rise half (Y_R) | 2.30 x 5.44 | Routed in the block as an XOR island. Misses the area goal and its delay target. |
 | ptl_xor2_1 | X = A ^ B, complementary LVT pass devices with HVT keepers and a split-Vt restoring inverter | 6.44 x 5.44 | Routed in the block. Misses the area goal and its delay, leakage, energy and pin capacitance targets. |
-| tgmux2_1 | X = S ? A1 : A0, input inverters, two transmission gates with LVT nfets, and an output inverter with LVT nfets | 4.14 x 5.44 | Routed in the block. STATUS_TGMUX |
-| gdi_f1_1 | Y = !G & P, modified GDI F1 gate (nfet to VGND, LVT pfet to P), a first inverter with a high switching point, an nfet half-keeper and a second inverter | 4.14 x 5.44 | Routed in the block. Holds the 0.2 V margin of its degraded low at both corners. Misses the area goal and its leakage target. |
+| tgmux2_1 | X = S ? A1 : A0, input inverters, two transmission gates with LVT nfets, and an output inverter with LVT nfets | 4.14 x 5.44 | Routed in the block. Meets its delay, leakage, energy and area targets at 5 fF and 50 ps. Misses its delay targets at the block point of 15 fF and 150 ps. |
+| gdi_f1_1 | Y = !G & P, modified GDI F1 gate (nfet to VGND, LVT pfet to P), a first inverter with a high switching point, an nfet half-keeper and a second inverter | 4.14 x 5.44 | Routed in the block. Holds the 0.2 V margin of its degraded low at both corners. Does not switch when P is driven by a cell as weak as inv_2, because the half-keeper holds P below its high level. Misses the area goal and its leakage target. |
 
 Every cell is drawn, signed off in DRC and LVS, and characterised at tt and ss. Each cell's datasheet gives the reason for every target it misses, and signoff/pending lists each miss with its figure.
 
@@ -50,7 +50,7 @@ gdi_f1_1's arc from G with Y rising depends on how long ago G last rose. G's ris
 
 An arc whose delay depends on the other inputs has one timing group for each sensitising state, with its `when` condition. tgmux2_1's arc from S, for example, is slower with A0 = 1 and A1 = 0 than the other way round, because the device that S switches directly then passes its weak level until S_N follows. STA that knows no state takes the slower group.
 
-gdi_f1_1's P is a diffusion input: it feeds the sources of the GDI pfets, so with G low its driver charges the GDI node and the first inverter's gates, against the half-keeper. Its arcs are characterised behind the same ideal ramp as every other pin, and its capacitance is given in that worst state. Drive P from a strong cell over a short net.
+gdi_f1_1's P is a diffusion input: it feeds the sources of the GDI pfets, so with G low its driver charges the GDI node and the first inverter's gates, against the half-keeper. Its arcs are characterised behind the same ideal ramp as every other pin, and its capacitance is given in that worst state. Behind the kit's inv_2 the half-keeper holds P at 1.41 V at tt and 1.30 V at ss, and Y never rises (the driven table of its datasheet). Drive P from a strong cell over a short net, and simulate the driver with the cell before you rely on it.
 
 The members of an SG2 pair (A_F with A_R) carry the same value and are characterised switching together. Each output of an SG2 cell has a rising and a falling arc from both members of every pair, so that STA waits for the later member when a real driver lets the pair drift apart. Drive both members from one net, or from the two outputs of an SG2 cell.
 
