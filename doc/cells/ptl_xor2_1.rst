@@ -11,19 +11,22 @@ beside it, and cross-coupled HVT keepers pull whichever node is high to VPWR. A 
 inverter (LVT nfet, HVT pfet) restores X from the XNOR node.
 
 Every figure of ptl_xor2_1 below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1
-ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit d008dbd, on the netlist
+ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit dd6d3a5, on the netlist
 that ``signoff extract`` writes, with the continuous models of the kit's combined library
 (libs.tech/combined/continuous/sky130.lib.spice, the combined library without its discrete
 devices). The kit cell sky130_fd_sc_hd__xor2_1 was characterised the same way by
-``ibsplitvt char --reference`` at commit 9734970, whose results are committed in
+``ibsplitvt char --reference`` at commit 9f86f11, whose results are committed in
 doc/cells/reference/. Its inputs stand beside the cell's inputs of the same names. The
-corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C).
+corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C). Input and
+output slews in every table are taken from 20% to 80% of the supply, as in the kit's
+Liberty, so a 50 ps slew is a ramp of 66.7 ps from 10% to 90%. How to read each table is
+in ibsplitvt design guide, section "Reading a datasheet".
 
 Threshold mapping
 =================
 
 SKY130 has no high-Vt nfet, so the two thresholds of the split-gate method map onto the
-kit's devices as below (ibsplitvt architecture, section "Threshold mapping").
+kit's devices as below (ibsplitvt design guide, section "Threshold mapping").
 
 =============  ===========================  ===========================
 Threshold      nfet                         pfet
@@ -69,15 +72,14 @@ Area
 ====
 
 ptl_xor2_1 covers 35.03 um2 and sky130_fd_sc_hd__xor2_1 8.76 um2, a ratio of 4.00. The
-architecture's target is at most 2.1 times (ibsplitvt architecture, section "Sizing and
-comparison").
+target is at most 2.1 times (ibsplitvt design guide, section "Sizing and comparison").
 
 Pin capacitance
 ===============
 
 Pin capacitance is charge over swing, the mean of the rising and the falling figure as in
-the Liberty's capacitance attribute. The architecture's rule is that each logical input is
-within 10% of the kit cell's pin.
+the Liberty's capacitance attribute. The sizing rule is that each logical input is within
+10% of the kit cell's pin.
 
 ======  ===  =========  =======  ========  =====
 Corner  Pin  Cell (fF)  Kit pin  Kit (fF)  Ratio
@@ -100,8 +102,10 @@ Delay and output slew
 
 The tables give delay and output slew at 50 ps input slew and loads of 1, 5 and 20 fF, and
 at equal fan-out (fo4), where each cell drives four times its own input capacitance. The
-Load column gives both fo4 loads. Edges are those of the output, and the ratio is this
-cell's figure over the kit cell's.
+Load column gives both fo4 loads. The last rows of each input are at the block point, 15
+fF with a 150 ps input slew, which is the load and slew that the routed CRC-16 block gives
+its XOR and mux outputs. Every input is driven by an ideal ramp, as in the Liberty tables.
+Edges are those of the output, and the ratio is this cell's figure over the kit cell's.
 
 tt (tt models, 1.80 V, 25 C)
 ----------------------------
@@ -119,6 +123,8 @@ tt (tt models, 1.80 V, 25 C)
    A (B = 0)  20 fF                         fall  201.7  235.2  0.86
    A (B = 0)  fo4 (23.45 fF, kit 17.70 fF)  rise  231.8  368.4  0.63
    A (B = 0)  fo4 (23.45 fF, kit 17.70 fF)  fall  210.3  227.0  0.93
+   A (B = 0)  15 fF at 150 ps               rise  219.7  354.6  0.62
+   A (B = 0)  15 fF at 150 ps               fall  232.6  256.2  0.91
    A (B = 1)  1 fF                          rise  135.7  125.8  1.08
    A (B = 1)  1 fF                          fall  89.7   51.8   1.73
    A (B = 1)  5 fF                          rise  164.9  187.8  0.88
@@ -127,6 +133,8 @@ tt (tt models, 1.80 V, 25 C)
    A (B = 1)  20 fF                         fall  153.9  157.5  0.98
    A (B = 1)  fo4 (23.45 fF, kit 17.70 fF)  rise  276.7  381.2  0.73
    A (B = 1)  fo4 (23.45 fF, kit 17.70 fF)  fall  162.4  145.0  1.12
+   A (B = 1)  15 fF at 150 ps               rise  269.9  381.4  0.71
+   A (B = 1)  15 fF at 150 ps               fall  185.2  160.3  1.16
    B (A = 0)  1 fF                          rise  126.1  122.5  1.03
    B (A = 0)  1 fF                          fall  169.6  138.5  1.22
    B (A = 0)  5 fF                          rise  156.3  183.4  0.85
@@ -135,6 +143,8 @@ tt (tt models, 1.80 V, 25 C)
    B (A = 0)  20 fF                         fall  241.7  220.1  1.10
    B (A = 0)  fo4 (12.44 fF, kit 17.42 fF)  rise  203.2  369.6  0.55
    B (A = 0)  fo4 (12.44 fF, kit 17.42 fF)  fall  220.8  210.9  1.05
+   B (A = 0)  15 fF at 150 ps               rise  241.6  356.1  0.68
+   B (A = 0)  15 fF at 150 ps               fall  274.2  243.5  1.13
    B (A = 1)  1 fF                          rise  184.8  106.5  1.74
    B (A = 1)  1 fF                          fall  140.9  49.3   2.86
    B (A = 1)  5 fF                          rise  213.8  169.6  1.26
@@ -143,6 +153,8 @@ tt (tt models, 1.80 V, 25 C)
    B (A = 1)  20 fF                         fall  205.1  155.0  1.32
    B (A = 1)  fo4 (12.44 fF, kit 17.42 fF)  rise  260.2  360.3  0.72
    B (A = 1)  fo4 (12.44 fF, kit 17.42 fF)  fall  185.0  141.0  1.31
+   B (A = 1)  15 fF at 150 ps               rise  321.6  363.0  0.89
+   B (A = 1)  15 fF at 150 ps               fall  215.4  163.2  1.32
    =========  ============================  ====  =====  =====  =====
 
 .. table:: Output slew at tt (ps)
@@ -158,6 +170,8 @@ tt (tt models, 1.80 V, 25 C)
    A (B = 0)  20 fF                         fall  74.9   109.0  0.69
    A (B = 0)  fo4 (23.45 fF, kit 17.70 fF)  rise  207.9  420.6  0.49
    A (B = 0)  fo4 (23.45 fF, kit 17.70 fF)  fall  84.0   100.0  0.84
+   A (B = 0)  15 fF at 150 ps               rise  138.8  364.6  0.38
+   A (B = 0)  15 fF at 150 ps               fall  61.8   89.4   0.69
    A (B = 1)  1 fF                          rise  26.6   89.1   0.30
    A (B = 1)  1 fF                          fall  20.3   33.7   0.60
    A (B = 1)  5 fF                          rise  58.6   172.9  0.34
@@ -166,6 +180,8 @@ tt (tt models, 1.80 V, 25 C)
    A (B = 1)  20 fF                         fall  74.8   169.1  0.44
    A (B = 1)  fo4 (23.45 fF, kit 17.70 fF)  rise  207.9  437.4  0.48
    A (B = 1)  fo4 (23.45 fF, kit 17.70 fF)  fall  83.9   152.6  0.55
+   A (B = 1)  15 fF at 150 ps               rise  138.8  381.3  0.36
+   A (B = 1)  15 fF at 150 ps               fall  61.9   135.1  0.46
    B (A = 0)  1 fF                          rise  28.1   88.9   0.32
    B (A = 0)  1 fF                          fall  40.7   31.3   1.30
    B (A = 0)  5 fF                          rise  60.3   172.9  0.35
@@ -174,6 +190,8 @@ tt (tt models, 1.80 V, 25 C)
    B (A = 0)  20 fF                         fall  77.8   109.3  0.71
    B (A = 0)  fo4 (12.44 fF, kit 17.42 fF)  rise  118.9  431.7  0.28
    B (A = 0)  fo4 (12.44 fF, kit 17.42 fF)  fall  59.5   99.2   0.60
+   B (A = 0)  15 fF at 150 ps               rise  139.5  381.3  0.37
+   B (A = 0)  15 fF at 150 ps               fall  65.8   89.7   0.73
    B (A = 1)  1 fF                          rise  26.3   73.2   0.36
    B (A = 1)  1 fF                          fall  20.1   33.9   0.59
    B (A = 1)  5 fF                          rise  58.2   156.6  0.37
@@ -182,6 +200,8 @@ tt (tt models, 1.80 V, 25 C)
    B (A = 1)  20 fF                         fall  74.7   169.1  0.44
    B (A = 1)  fo4 (12.44 fF, kit 17.42 fF)  rise  117.7  414.9  0.28
    B (A = 1)  fo4 (12.44 fF, kit 17.42 fF)  fall  54.7   150.7  0.36
+   B (A = 1)  15 fF at 150 ps               rise  138.5  364.6  0.38
+   B (A = 1)  15 fF at 150 ps               fall  61.5   136.1  0.45
    =========  ============================  ====  =====  =====  =====
 
 ss (ss models, 1.60 V, 100 C)
@@ -200,6 +220,8 @@ ss (ss models, 1.60 V, 100 C)
    A (B = 0)  20 fF                         fall  326.2  351.4  0.93
    A (B = 0)  fo4 (23.01 fF, kit 17.32 fF)  rise  349.3  530.7  0.66
    A (B = 0)  fo4 (23.01 fF, kit 17.32 fF)  fall  338.0  337.1  1.00
+   A (B = 0)  15 fF at 150 ps               rise  324.9  518.1  0.63
+   A (B = 0)  15 fF at 150 ps               fall  354.1  367.1  0.96
    A (B = 1)  1 fF                          rise  210.4  181.0  1.16
    A (B = 1)  1 fF                          fall  154.9  80.5   1.92
    A (B = 1)  5 fF                          rise  255.2  271.0  0.94
@@ -208,6 +230,8 @@ ss (ss models, 1.60 V, 100 C)
    A (B = 1)  20 fF                         fall  252.6  254.9  0.99
    A (B = 1)  fo4 (23.01 fF, kit 17.32 fF)  rise  415.8  543.7  0.76
    A (B = 1)  fo4 (23.01 fF, kit 17.32 fF)  fall  264.3  230.9  1.14
+   A (B = 1)  15 fF at 150 ps               rise  394.9  539.1  0.73
+   A (B = 1)  15 fF at 150 ps               fall  281.2  244.1  1.15
    B (A = 0)  1 fF                          rise  208.3  184.1  1.13
    B (A = 0)  1 fF                          fall  297.2  208.5  1.43
    B (A = 0)  5 fF                          rise  254.6  271.4  0.94
@@ -216,6 +240,8 @@ ss (ss models, 1.60 V, 100 C)
    B (A = 0)  20 fF                         fall  397.2  329.8  1.20
    B (A = 0)  fo4 (12.10 fF, kit 17.16 fF)  rise  321.3  534.9  0.60
    B (A = 0)  fo4 (12.10 fF, kit 17.16 fF)  fall  364.0  314.6  1.16
+   B (A = 0)  15 fF at 150 ps               rise  381.8  524.7  0.73
+   B (A = 0)  15 fF at 150 ps               fall  424.6  344.1  1.23
    B (A = 1)  1 fF                          rise  288.2  154.2  1.87
    B (A = 1)  1 fF                          fall  241.7  74.2   3.26
    B (A = 1)  5 fF                          rise  332.5  245.5  1.35
@@ -224,6 +250,8 @@ ss (ss models, 1.60 V, 100 C)
    B (A = 1)  20 fF                         fall  339.9  248.8  1.37
    B (A = 1)  fo4 (12.10 fF, kit 17.16 fF)  rise  398.2  515.6  0.77
    B (A = 1)  fo4 (12.10 fF, kit 17.16 fF)  fall  307.1  223.3  1.37
+   B (A = 1)  15 fF at 150 ps               rise  471.6  513.1  0.92
+   B (A = 1)  15 fF at 150 ps               fall  354.6  242.8  1.46
    =========  ============================  ====  =====  =====  =====
 
 .. table:: Output slew at ss (ps)
@@ -239,6 +267,8 @@ ss (ss models, 1.60 V, 100 C)
    A (B = 0)  20 fF                         fall  119.2  166.5  0.72
    A (B = 0)  fo4 (23.01 fF, kit 17.32 fF)  rise  295.8  593.3  0.50
    A (B = 0)  fo4 (23.01 fF, kit 17.32 fF)  fall  132.3  150.3  0.88
+   A (B = 0)  15 fF at 150 ps               rise  202.4  524.5  0.39
+   A (B = 0)  15 fF at 150 ps               fall  97.5   136.3  0.72
    A (B = 1)  1 fF                          rise  42.2   130.4  0.32
    A (B = 1)  1 fF                          fall  32.6   56.9   0.57
    A (B = 1)  5 fF                          rise  88.6   250.2  0.35
@@ -247,6 +277,8 @@ ss (ss models, 1.60 V, 100 C)
    A (B = 1)  20 fF                         fall  119.2  282.4  0.42
    A (B = 1)  fo4 (23.01 fF, kit 17.32 fF)  rise  296.0  616.4  0.48
    A (B = 1)  fo4 (23.01 fF, kit 17.32 fF)  fall  132.4  250.6  0.53
+   A (B = 1)  15 fF at 150 ps               rise  202.6  547.5  0.37
+   A (B = 1)  15 fF at 150 ps               fall  97.6   222.9  0.44
    B (A = 0)  1 fF                          rise  44.8   130.3  0.34
    B (A = 0)  1 fF                          fall  36.1   47.5   0.76
    B (A = 0)  5 fF                          rise  91.1   250.2  0.36
@@ -255,6 +287,8 @@ ss (ss models, 1.60 V, 100 C)
    B (A = 0)  20 fF                         fall  120.1  166.9  0.72
    B (A = 0)  fo4 (12.10 fF, kit 17.16 fF)  rise  170.7  611.6  0.28
    B (A = 0)  fo4 (12.10 fF, kit 17.16 fF)  fall  86.5   149.7  0.58
+   B (A = 0)  15 fF at 150 ps               rise  203.6  547.5  0.37
+   B (A = 0)  15 fF at 150 ps               fall  98.8   136.6  0.72
    B (A = 1)  1 fF                          rise  41.5   108.8  0.38
    B (A = 1)  1 fF                          fall  32.5   56.8   0.57
    B (A = 1)  5 fF                          rise  87.8   227.9  0.39
@@ -263,7 +297,89 @@ ss (ss models, 1.60 V, 100 C)
    B (A = 1)  20 fF                         fall  119.2  282.4  0.42
    B (A = 1)  fo4 (12.10 fF, kit 17.16 fF)  rise  168.7  588.4  0.29
    B (A = 1)  fo4 (12.10 fF, kit 17.16 fF)  fall  85.0   248.6  0.34
+   B (A = 1)  15 fF at 150 ps               rise  202.1  524.5  0.39
+   B (A = 1)  15 fF at 150 ps               fall  97.5   222.9  0.44
    =========  ============================  ====  =====  =====  =====
+
+Driven delay
+============
+
+In the tables above an ideal ramp drives each input, so a heavier input costs its driver
+nothing. Here each input of ptl_xor2_1 and of sky130_fd_sc_hd__xor2_1 is driven by the
+same sky130_fd_sc_hd__inv_2, which is fed by an ideal ramp, and the delay is taken from
+the driver's input to the cell's output. A heavier input slows the driver's edge, and that
+time is part of the figure, so the cells are compared as a block sees them at equal drive.
+The points are 5 fF with a 50 ps ramp into the driver, and the block point, 15 fF with a
+150 ps ramp. The other inputs sit behind drivers of their own, held at the levels of each
+sensitising state. The last table gives, for each input, each cell's slowest state and
+output edge at each point, which is the figure that setup timing depends on.
+
+tt (tt models, 1.80 V, 25 C)
+----------------------------
+
+.. table:: Driven delay at tt (ps)
+
+   =========  =============  ====  =====  =====  =====
+   Input      Point          Edge  Cell   Kit    Ratio
+   =========  =============  ====  =====  =====  =====
+   A (B = 0)  5 fF, 50 ps    rise  180.1  222.8  0.81
+   A (B = 0)  5 fF, 50 ps    fall  177.6  194.4  0.91
+   A (B = 1)  5 fF, 50 ps    rise  185.2  204.6  0.91
+   A (B = 1)  5 fF, 50 ps    fall  171.6  125.1  1.37
+   A (B = 0)  15 fF, 150 ps  rise  287.3  420.7  0.68
+   A (B = 0)  15 fF, 150 ps  fall  232.4  255.9  0.91
+   A (B = 1)  15 fF, 150 ps  rise  270.3  377.9  0.72
+   A (B = 1)  15 fF, 150 ps  fall  248.9  224.3  1.11
+   B (A = 0)  5 fF, 50 ps    rise  198.5  234.9  0.85
+   B (A = 0)  5 fF, 50 ps    fall  206.9  180.6  1.15
+   B (A = 1)  5 fF, 50 ps    rise  227.0  188.0  1.21
+   B (A = 1)  5 fF, 50 ps    fall  202.8  120.8  1.68
+   B (A = 0)  15 fF, 150 ps  rise  301.9  428.6  0.70
+   B (A = 0)  15 fF, 150 ps  fall  258.4  240.4  1.08
+   B (A = 1)  15 fF, 150 ps  rise  306.2  361.4  0.85
+   B (A = 1)  15 fF, 150 ps  fall  275.2  219.6  1.25
+   =========  =============  ====  =====  =====  =====
+
+ss (ss models, 1.60 V, 100 C)
+-----------------------------
+
+.. table:: Driven delay at ss (ps)
+
+   =========  =============  ====  =====  =====  =====
+   Input      Point          Edge  Cell   Kit    Ratio
+   =========  =============  ====  =====  =====  =====
+   A (B = 0)  5 fF, 50 ps    rise  274.6  325.7  0.84
+   A (B = 0)  5 fF, 50 ps    fall  294.9  296.0  1.00
+   A (B = 1)  5 fF, 50 ps    rise  292.1  301.8  0.97
+   A (B = 1)  5 fF, 50 ps    fall  273.5  187.6  1.46
+   A (B = 0)  15 fF, 150 ps  rise  415.1  597.9  0.69
+   A (B = 0)  15 fF, 150 ps  fall  379.0  390.8  0.97
+   A (B = 1)  15 fF, 150 ps  rise  419.6  557.8  0.75
+   A (B = 1)  15 fF, 150 ps  fall  371.0  328.0  1.13
+   B (A = 0)  5 fF, 50 ps    rise  312.6  343.2  0.91
+   B (A = 0)  5 fF, 50 ps    fall  352.7  276.0  1.28
+   B (A = 1)  5 fF, 50 ps    rise  358.8  277.6  1.29
+   B (A = 1)  5 fF, 50 ps    fall  328.9  180.1  1.83
+   B (A = 0)  15 fF, 150 ps  rise  453.0  609.4  0.74
+   B (A = 0)  15 fF, 150 ps  fall  433.0  368.3  1.18
+   B (A = 1)  15 fF, 150 ps  rise  481.0  533.7  0.90
+   B (A = 1)  15 fF, 150 ps  fall  425.3  320.1  1.33
+   =========  =============  ====  =====  =====  =====
+
+Each cell's slowest state and output edge at each point are these.
+
+======  =====  =============  =========  ========  =====
+Corner  Input  Point          Cell (ps)  Kit (ps)  Ratio
+======  =====  =============  =========  ========  =====
+tt      A      5 fF, 50 ps    185.2      222.8     0.831
+tt      A      15 fF, 150 ps  287.3      420.7     0.683
+tt      B      5 fF, 50 ps    227.0      234.9     0.967
+tt      B      15 fF, 150 ps  306.2      428.6     0.714
+ss      A      5 fF, 50 ps    294.9      325.7     0.905
+ss      A      15 fF, 150 ps  419.6      597.9     0.702
+ss      B      5 fF, 50 ps    358.8      343.2     1.045
+ss      B      15 fF, 150 ps  481.0      609.4     0.789
+======  =====  =============  =========  ========  =====
 
 Switching energy
 ================
@@ -271,8 +387,8 @@ Switching energy
 The switching energy of an input is the energy of one rising and one falling edge, summed
 over the outputs, at 5 fF and 50 ps. As in the Liberty tables it is the supply charge
 times VDD, less leakage and less the charge that the load took, times VDD, on the edge
-that charges it. The architecture's target is at most 1.3 times the kit cell's (ibsplitvt
-architecture, section "Sizing and comparison").
+that charges it. The target is at most 1.3 times the kit cell's (ibsplitvt design guide,
+section "Sizing and comparison").
 
 ======  =========  =========  ========  =====
 Corner  Input      Cell (fJ)  Kit (fJ)  Ratio
@@ -320,26 +436,31 @@ ss      sky130_fd_sc_hd__xor2_1  A = 1, B = 0  17.3        A = 1, B = 1  11.2
 Targets
 =======
 
-The architecture sets the targets at tt (ibsplitvt architecture, section "Sizing and
-comparison"). Delays are taken from A at 5 fF and 50 ps, against sky130_fd_sc_hd__xor2_1
-from A. Where an input has more than one sensitising state, each cell's slower state is
-taken, as STA takes it for setup. Leakage is each cell's worst state, because this is a
-pass-transistor cell.
+The targets are set at tt (ibsplitvt design guide, section "Sizing and comparison").
+Delays are taken from A against sky130_fd_sc_hd__xor2_1 from A, with an ideal ramp as in
+the Liberty tables, which is the figure that STA uses. Each delay target holds at both
+points, 5 fF with a 50 ps input slew and the block point, 15 fF with 150 ps. Where an
+input has more than one sensitising state, each cell's slower state is taken, as STA takes
+it for setup. Leakage is each cell's worst state, because this is a pass-transistor cell.
 
-===================  ========  ========  =====  ============  ======
-Figure               Cell      Kit       Ratio  Target        Result
-===================  ========  ========  =====  ============  ======
-Fall delay from A    157.1 ps  175.8 ps  0.894  at most 0.70  missed
-Rise delay from A    164.9 ps  187.8 ps  0.878  at most 0.70  missed
-Worst-state leakage  24.1 pW   3.13 pW   7.700  at most 5.00  missed
-===================  ========  ========  =====  ============  ======
+===================  =============  ========  ========  =====  ============  ======
+Figure               Point          Cell      Kit       Ratio  Target        Result
+===================  =============  ========  ========  =====  ============  ======
+Fall delay from A    5 fF, 50 ps    157.1 ps  175.8 ps  0.894  at most 0.70  missed
+Fall delay from A    15 fF, 150 ps  232.6 ps  256.2 ps  0.908  at most 0.70  missed
+Rise delay from A    5 fF, 50 ps    164.9 ps  187.8 ps  0.878  at most 0.70  missed
+Rise delay from A    15 fF, 150 ps  269.9 ps  381.4 ps  0.708  at most 0.70  missed
+Worst-state leakage  DC             24.1 pW   3.13 pW   7.700  at most 5.00  missed
+===================  =============  ========  ========  =====  ============  ======
 
 Each figure above was taken in the case below.
 
-===================  ====================  =======================
-Figure               ptl_xor2_1            sky130_fd_sc_hd__xor2_1
-===================  ====================  =======================
-Fall delay from A    X falling with B = 0  X falling with B = 0
-Rise delay from A    X rising with B = 1   X rising with B = 1
-Worst-state leakage  A = 1, B = 1          A = 0, B = 0
-===================  ====================  =======================
+===================  =============  ====================  =======================
+Figure               Point          ptl_xor2_1            sky130_fd_sc_hd__xor2_1
+===================  =============  ====================  =======================
+Fall delay from A    5 fF, 50 ps    X falling with B = 0  X falling with B = 0
+Fall delay from A    15 fF, 150 ps  X falling with B = 0  X falling with B = 0
+Rise delay from A    5 fF, 50 ps    X rising with B = 1   X rising with B = 1
+Rise delay from A    15 fF, 150 ps  X rising with B = 1   X rising with B = 1
+Worst-state leakage  DC             A = 1, B = 1          A = 0, B = 0
+===================  =============  ====================  =======================

@@ -9,19 +9,22 @@ NAND2 in the bottom row and an all-HVT NAND2 in the top row drive the one output
 together.
 
 Every figure of sg1_nand2_1 below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1
-ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit d008dbd, on the netlist
+ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit dd6d3a5, on the netlist
 that ``signoff extract`` writes, with the continuous models of the kit's combined library
 (libs.tech/combined/continuous/sky130.lib.spice, the combined library without its discrete
 devices). The kit cell sky130_fd_sc_hd__nand2_1 was characterised the same way by
-``ibsplitvt char --reference`` at commit 9734970, whose results are committed in
+``ibsplitvt char --reference`` at commit 9f86f11, whose results are committed in
 doc/cells/reference/. Its inputs stand beside the cell's inputs of the same names. The
-corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C).
+corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C). Input and
+output slews in every table are taken from 20% to 80% of the supply, as in the kit's
+Liberty, so a 50 ps slew is a ramp of 66.7 ps from 10% to 90%. How to read each table is
+in ibsplitvt design guide, section "Reading a datasheet".
 
 Threshold mapping
 =================
 
 SKY130 has no high-Vt nfet, so the two thresholds of the split-gate method map onto the
-kit's devices as below (ibsplitvt architecture, section "Threshold mapping").
+kit's devices as below (ibsplitvt design guide, section "Threshold mapping").
 
 =============  ===========================  ===========================
 Threshold      nfet                         pfet
@@ -53,15 +56,14 @@ Area
 ====
 
 sg1_nand2_1 covers 10.01 um2 and sky130_fd_sc_hd__nand2_1 3.75 um2, a ratio of 2.67. The
-architecture's target is at most 2.1 times (ibsplitvt architecture, section "Sizing and
-comparison").
+target is at most 2.1 times (ibsplitvt design guide, section "Sizing and comparison").
 
 Pin capacitance
 ===============
 
 Pin capacitance is charge over swing, the mean of the rising and the falling figure as in
-the Liberty's capacitance attribute. The architecture's rule is that each logical input is
-within 10% of the kit cell's pin.
+the Liberty's capacitance attribute. The sizing rule is that each logical input is within
+10% of the kit cell's pin.
 
 ======  ===  =========  =======  ========  =====
 Corner  Pin  Cell (fF)  Kit pin  Kit (fF)  Ratio
@@ -74,7 +76,7 @@ ss      B    2.94       B        2.36      1.24
 
 These inputs are over the rule: A at tt (2.96 fF, 1.19 times A), B at tt (3.02 fF, 1.25
 times B), A at ss (2.88 fF, 1.18 times A), B at ss (2.94 fF, 1.24 times B). The 0.42 um
-device floor and the double-height wiring put them there (ibsplitvt architecture, section
+device floor and the double-height wiring put them there (ibsplitvt design guide, section
 "What the floor costs").
 
 Delay and output slew
@@ -82,8 +84,10 @@ Delay and output slew
 
 The tables give delay and output slew at 50 ps input slew and loads of 1, 5 and 20 fF, and
 at equal fan-out (fo4), where each cell drives four times its own input capacitance. The
-Load column gives both fo4 loads. Edges are those of the output, and the ratio is this
-cell's figure over the kit cell's.
+Load column gives both fo4 loads. The last rows of each input are at the block point, 15
+fF with a 150 ps input slew, which is the load and slew that the routed CRC-16 block gives
+its XOR and mux outputs. Every input is driven by an ideal ramp, as in the Liberty tables.
+Edges are those of the output, and the ratio is this cell's figure over the kit cell's.
 
 tt (tt models, 1.80 V, 25 C)
 ----------------------------
@@ -101,6 +105,8 @@ tt (tt models, 1.80 V, 25 C)
    A      20 fF                        fall  109.6  141.5  0.77
    A      fo4 (11.83 fF, kit 9.93 fF)  rise  146.9  117.8  1.25
    A      fo4 (11.83 fF, kit 9.93 fF)  fall  77.8   87.3   0.89
+   A      15 fF at 150 ps              rise  214.9  200.9  1.07
+   A      15 fF at 150 ps              fall  115.8  149.7  0.77
    B      1 fF                         rise  52.4   58.9   0.89
    B      1 fF                         fall  32.0   40.9   0.78
    B      5 fF                         rise  83.7   89.5   0.94
@@ -109,6 +115,8 @@ tt (tt models, 1.80 V, 25 C)
    B      20 fF                        fall  108.1  144.1  0.75
    B      fo4 (12.08 fF, kit 9.65 fF)  rise  138.0  124.3  1.11
    B      fo4 (12.08 fF, kit 9.65 fF)  fall  77.2   88.5   0.87
+   B      15 fF at 150 ps              rise  203.3  210.1  0.97
+   B      15 fF at 150 ps              fall  121.7  146.9  0.83
    =====  ===========================  ====  =====  =====  =====
 
 .. table:: Output slew at tt (ps)
@@ -124,6 +132,8 @@ tt (tt models, 1.80 V, 25 C)
    A      20 fF                        fall  117.5  156.8  0.75
    A      fo4 (11.83 fF, kit 9.93 fF)  rise  162.9  122.9  1.33
    A      fo4 (11.83 fF, kit 9.93 fF)  fall  74.6   84.8   0.88
+   A      15 fF at 150 ps              rise  197.4  176.1  1.12
+   A      15 fF at 150 ps              fall  97.8   125.9  0.78
    B      1 fF                         rise  35.3   37.0   0.95
    B      1 fF                         fall  23.1   22.5   1.03
    B      5 fF                         rise  78.0   79.0   0.99
@@ -132,6 +142,8 @@ tt (tt models, 1.80 V, 25 C)
    B      20 fF                        fall  117.5  156.8  0.75
    B      fo4 (12.08 fF, kit 9.65 fF)  rise  155.0  127.9  1.21
    B      fo4 (12.08 fF, kit 9.65 fF)  fall  75.9   82.8   0.92
+   B      15 fF at 150 ps              rise  186.8  184.1  1.01
+   B      15 fF at 150 ps              fall  102.0  123.9  0.82
    =====  ===========================  ====  =====  =====  =====
 
 ss (ss models, 1.60 V, 100 C)
@@ -150,6 +162,8 @@ ss (ss models, 1.60 V, 100 C)
    A      20 fF                        fall  188.7  225.4  0.84
    A      fo4 (11.50 fF, kit 9.73 fF)  rise  205.8  155.5  1.32
    A      fo4 (11.50 fF, kit 9.73 fF)  fall  129.7  133.9  0.97
+   A      15 fF at 150 ps              rise  291.0  258.4  1.13
+   A      15 fF at 150 ps              fall  186.8  219.6  0.85
    B      1 fF                         rise  70.4   75.9   0.93
    B      1 fF                         fall  49.6   61.4   0.81
    B      5 fF                         rise  117.0  118.3  0.99
@@ -158,6 +172,8 @@ ss (ss models, 1.60 V, 100 C)
    B      20 fF                        fall  182.8  231.6  0.79
    B      fo4 (11.75 fF, kit 9.46 fF)  rise  193.1  164.3  1.18
    B      fo4 (11.75 fF, kit 9.46 fF)  fall  125.5  137.8  0.91
+   B      15 fF at 150 ps              rise  274.6  270.7  1.01
+   B      15 fF at 150 ps              fall  186.0  221.1  0.84
    =====  ===========================  ====  =====  =====  =====
 
 .. table:: Output slew at ss (ps)
@@ -173,6 +189,8 @@ ss (ss models, 1.60 V, 100 C)
    A      20 fF                        fall  210.6  261.2  0.81
    A      fo4 (11.50 fF, kit 9.73 fF)  rise  232.6  166.4  1.40
    A      fo4 (11.50 fF, kit 9.73 fF)  fall  130.9  139.4  0.94
+   A      15 fF at 150 ps              rise  288.1  241.9  1.19
+   A      15 fF at 150 ps              fall  164.5  201.9  0.81
    B      1 fF                         rise  51.9   51.4   1.01
    B      1 fF                         fall  33.2   35.8   0.93
    B      5 fF                         rise  115.3  108.9  1.06
@@ -181,7 +199,73 @@ ss (ss models, 1.60 V, 100 C)
    B      20 fF                        fall  210.6  261.2  0.81
    B      fo4 (11.75 fF, kit 9.46 fF)  rise  222.4  172.9  1.29
    B      fo4 (11.75 fF, kit 9.46 fF)  fall  133.3  136.1  0.98
+   B      15 fF at 150 ps              rise  273.8  252.5  1.08
+   B      15 fF at 150 ps              fall  164.6  201.9  0.82
    =====  ===========================  ====  =====  =====  =====
+
+Driven delay
+============
+
+In the tables above an ideal ramp drives each input, so a heavier input costs its driver
+nothing. Here each input of sg1_nand2_1 and of sky130_fd_sc_hd__nand2_1 is driven by the
+same sky130_fd_sc_hd__inv_2, which is fed by an ideal ramp, and the delay is taken from
+the driver's input to the cell's output. A heavier input slows the driver's edge, and that
+time is part of the figure, so the cells are compared as a block sees them at equal drive.
+The points are 5 fF with a 50 ps ramp into the driver, and the block point, 15 fF with a
+150 ps ramp. The other inputs sit behind drivers of their own, held at the levels of each
+sensitising state. The last table gives, for each input, each cell's slowest state and
+output edge at each point, which is the figure that setup timing depends on.
+
+tt (tt models, 1.80 V, 25 C)
+----------------------------
+
+.. table:: Driven delay at tt (ps)
+
+   =====  =============  ====  =====  =====  =====
+   Input  Point          Edge  Cell   Kit    Ratio
+   =====  =============  ====  =====  =====  =====
+   A      5 fF, 50 ps    rise  108.0  91.6   1.18
+   A      5 fF, 50 ps    fall  93.0   98.1   0.95
+   A      15 fF, 150 ps  rise  201.0  182.2  1.10
+   A      15 fF, 150 ps  fall  172.9  192.4  0.90
+   B      5 fF, 50 ps    rise  97.7   99.7   0.98
+   B      5 fF, 50 ps    fall  89.6   102.1  0.88
+   B      15 fF, 150 ps  rise  190.6  190.3  1.00
+   B      15 fF, 150 ps  fall  170.1  196.0  0.87
+   =====  =============  ====  =====  =====  =====
+
+ss (ss models, 1.60 V, 100 C)
+-----------------------------
+
+.. table:: Driven delay at ss (ps)
+
+   =====  =============  ====  =====  =====  =====
+   Input  Point          Edge  Cell   Kit    Ratio
+   =====  =============  ====  =====  =====  =====
+   A      5 fF, 50 ps    rise  158.2  129.0  1.23
+   A      5 fF, 50 ps    fall  140.9  143.8  0.98
+   A      15 fF, 150 ps  rise  300.8  261.8  1.15
+   A      15 fF, 150 ps  fall  259.1  280.7  0.92
+   B      5 fF, 50 ps    rise  143.3  140.1  1.02
+   B      5 fF, 50 ps    fall  133.8  151.1  0.89
+   B      15 fF, 150 ps  rise  285.6  273.1  1.05
+   B      15 fF, 150 ps  fall  251.9  288.1  0.87
+   =====  =============  ====  =====  =====  =====
+
+Each cell's slowest state and output edge at each point are these.
+
+======  =====  =============  =========  ========  =====
+Corner  Input  Point          Cell (ps)  Kit (ps)  Ratio
+======  =====  =============  =========  ========  =====
+tt      A      5 fF, 50 ps    108.0      98.1      1.101
+tt      A      15 fF, 150 ps  201.0      192.4     1.045
+tt      B      5 fF, 50 ps    97.7       102.1     0.957
+tt      B      15 fF, 150 ps  190.6      196.0     0.973
+ss      A      5 fF, 50 ps    158.2      143.8     1.100
+ss      A      15 fF, 150 ps  300.8      280.7     1.071
+ss      B      5 fF, 50 ps    143.3      151.1     0.949
+ss      B      15 fF, 150 ps  285.6      288.1     0.992
+======  =====  =============  =========  ========  =====
 
 Switching energy
 ================
@@ -189,8 +273,8 @@ Switching energy
 The switching energy of an input is the energy of one rising and one falling edge, summed
 over the outputs, at 5 fF and 50 ps. As in the Liberty tables it is the supply charge
 times VDD, less leakage and less the charge that the load took, times VDD, on the edge
-that charges it. The architecture's target is at most 1.3 times the kit cell's (ibsplitvt
-architecture, section "Sizing and comparison").
+that charges it. The target is at most 1.3 times the kit cell's (ibsplitvt design guide,
+section "Sizing and comparison").
 
 ======  =====  =========  ========  =====
 Corner  Input  Cell (fJ)  Kit (fJ)  Ratio
@@ -234,14 +318,18 @@ ss      sky130_fd_sc_hd__nand2_1  A = 1, B = 0  6.84        A = 1, B = 1  3.15
 Targets
 =======
 
-The architecture sets the targets at tt (ibsplitvt architecture, section "Sizing and
-comparison"). Delays are taken from A at 5 fF and 50 ps, against sky130_fd_sc_hd__nand2_1
-from A. Where an input has more than one sensitising state, each cell's slower state is
-taken, as STA takes it for setup.
+The targets are set at tt (ibsplitvt design guide, section "Sizing and comparison").
+Delays are taken from A against sky130_fd_sc_hd__nand2_1 from A, with an ideal ramp as in
+the Liberty tables, which is the figure that STA uses. Each delay target holds at both
+points, 5 fF with a 50 ps input slew and the block point, 15 fF with 150 ps. Where an
+input has more than one sensitising state, each cell's slower state is taken, as STA takes
+it for setup.
 
-=================  =======  =======  =====  ============  ======
-Figure             Cell     Kit      Ratio  Target        Result
-=================  =======  =======  =====  ============  ======
-Fall delay from A  51.1 ps  60.5 ps  0.844  at most 0.85  met
-Rise delay from A  95.1 ps  80.5 ps  1.181  at most 1.00  missed
-=================  =======  =======  =====  ============  ======
+=================  =============  ========  ========  =====  ============  ======
+Figure             Point          Cell      Kit       Ratio  Target        Result
+=================  =============  ========  ========  =====  ============  ======
+Fall delay from A  5 fF, 50 ps    51.1 ps   60.5 ps   0.844  at most 0.85  met
+Fall delay from A  15 fF, 150 ps  115.8 ps  149.7 ps  0.773  at most 0.85  met
+Rise delay from A  5 fF, 50 ps    95.1 ps   80.5 ps   1.181  at most 1.00  missed
+Rise delay from A  15 fF, 150 ps  214.9 ps  200.9 ps  1.070  at most 1.00  missed
+=================  =============  ========  ========  =====  ============  ======

@@ -11,19 +11,22 @@ while S is low and A1N while S is high. An output inverter of two LVT nfets and 
 pfets restores X from M.
 
 Every figure of tgmux2_1 below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1
-ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit d008dbd, on the netlist
+ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit dd6d3a5, on the netlist
 that ``signoff extract`` writes, with the continuous models of the kit's combined library
 (libs.tech/combined/continuous/sky130.lib.spice, the combined library without its discrete
 devices). The kit cell sky130_fd_sc_hd__mux2_1 was characterised the same way by
-``ibsplitvt char --reference`` at commit 9734970, whose results are committed in
+``ibsplitvt char --reference`` at commit 9f86f11, whose results are committed in
 doc/cells/reference/. Its inputs stand beside the cell's inputs of the same names. The
-corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C).
+corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C). Input and
+output slews in every table are taken from 20% to 80% of the supply, as in the kit's
+Liberty, so a 50 ps slew is a ramp of 66.7 ps from 10% to 90%. How to read each table is
+in ibsplitvt design guide, section "Reading a datasheet".
 
 Threshold mapping
 =================
 
 SKY130 has no high-Vt nfet, so the two thresholds of the split-gate method map onto the
-kit's devices as below (ibsplitvt architecture, section "Threshold mapping").
+kit's devices as below (ibsplitvt design guide, section "Threshold mapping").
 
 =============  ===========================  ===========================
 Threshold      nfet                         pfet
@@ -85,15 +88,14 @@ Area
 ====
 
 tgmux2_1 covers 22.52 um2 and sky130_fd_sc_hd__mux2_1 11.26 um2, a ratio of 2.00. The
-architecture's target is at most 2.1 times (ibsplitvt architecture, section "Sizing and
-comparison").
+target is at most 2.1 times (ibsplitvt design guide, section "Sizing and comparison").
 
 Pin capacitance
 ===============
 
 Pin capacitance is charge over swing, the mean of the rising and the falling figure as in
-the Liberty's capacitance attribute. The architecture's rule is that each logical input is
-within 10% of the kit cell's pin.
+the Liberty's capacitance attribute. The sizing rule is that each logical input is within
+10% of the kit cell's pin.
 
 ======  ===  =========  =======  ========  =====
 Corner  Pin  Cell (fF)  Kit pin  Kit (fF)  Ratio
@@ -119,8 +121,10 @@ Delay and output slew
 
 The tables give delay and output slew at 50 ps input slew and loads of 1, 5 and 20 fF, and
 at equal fan-out (fo4), where each cell drives four times its own input capacitance. The
-Load column gives both fo4 loads. Edges are those of the output, and the ratio is this
-cell's figure over the kit cell's.
+Load column gives both fo4 loads. The last rows of each input are at the block point, 15
+fF with a 150 ps input slew, which is the load and slew that the routed CRC-16 block gives
+its XOR and mux outputs. Every input is driven by an ideal ramp, as in the Liberty tables.
+Edges are those of the output, and the ratio is this cell's figure over the kit cell's.
 
 tt (tt models, 1.80 V, 25 C)
 ----------------------------
@@ -138,6 +142,8 @@ tt (tt models, 1.80 V, 25 C)
    A0 (A1 = 0, S = 0)  20 fF                         fall  226.7  366.2  0.62
    A0 (A1 = 0, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    rise  174.1  166.2  1.05
    A0 (A1 = 0, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    fall  175.0  294.4  0.59
+   A0 (A1 = 0, S = 0)  15 fF at 150 ps               rise  281.3  259.6  1.08
+   A0 (A1 = 0, S = 0)  15 fF at 150 ps               fall  255.6  379.5  0.67
    A0 (A1 = 1, S = 0)  1 fF                          rise  118.4  114.1  1.04
    A0 (A1 = 1, S = 0)  1 fF                          fall  135.8  275.6  0.49
    A0 (A1 = 1, S = 0)  5 fF                          rise  158.6  150.4  1.05
@@ -146,6 +152,8 @@ tt (tt models, 1.80 V, 25 C)
    A0 (A1 = 1, S = 0)  20 fF                         fall  226.7  391.9  0.58
    A0 (A1 = 1, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    rise  174.1  167.9  1.04
    A0 (A1 = 1, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    fall  175.0  326.7  0.54
+   A0 (A1 = 1, S = 0)  15 fF at 150 ps               rise  281.3  261.3  1.08
+   A0 (A1 = 1, S = 0)  15 fF at 150 ps               fall  255.6  406.7  0.63
    A1 (A0 = 0, S = 1)  1 fF                          rise  117.5  116.9  1.01
    A1 (A0 = 0, S = 1)  1 fF                          fall  140.5  246.4  0.57
    A1 (A0 = 0, S = 1)  5 fF                          rise  157.8  151.5  1.04
@@ -154,6 +162,8 @@ tt (tt models, 1.80 V, 25 C)
    A1 (A0 = 0, S = 1)  20 fF                         fall  232.0  373.7  0.62
    A1 (A0 = 0, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    rise  173.3  180.5  0.96
    A1 (A0 = 0, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    fall  180.2  311.7  0.58
+   A1 (A0 = 0, S = 1)  15 fF at 150 ps               rise  281.6  262.1  1.07
+   A1 (A0 = 0, S = 1)  15 fF at 150 ps               fall  260.8  385.6  0.68
    A1 (A0 = 1, S = 1)  1 fF                          rise  117.6  116.5  1.01
    A1 (A0 = 1, S = 1)  1 fF                          fall  140.5  283.6  0.50
    A1 (A0 = 1, S = 1)  5 fF                          rise  157.8  152.8  1.03
@@ -162,6 +172,8 @@ tt (tt models, 1.80 V, 25 C)
    A1 (A0 = 1, S = 1)  20 fF                         fall  232.0  399.9  0.58
    A1 (A0 = 1, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    rise  173.3  182.3  0.95
    A1 (A0 = 1, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    fall  180.3  344.1  0.52
+   A1 (A0 = 1, S = 1)  15 fF at 150 ps               rise  281.6  263.6  1.07
+   A1 (A0 = 1, S = 1)  15 fF at 150 ps               fall  260.8  413.5  0.63
    S (A0 = 0, A1 = 1)  1 fF                          rise  90.5   121.2  0.75
    S (A0 = 0, A1 = 1)  1 fF                          fall  125.4  303.4  0.41
    S (A0 = 0, A1 = 1)  5 fF                          rise  130.8  155.8  0.84
@@ -170,6 +182,8 @@ tt (tt models, 1.80 V, 25 C)
    S (A0 = 0, A1 = 1)  20 fF                         fall  210.8  419.7  0.50
    S (A0 = 0, A1 = 1)  fo4 (13.03 fF, kit 16.45 fF)  rise  203.5  242.9  0.84
    S (A0 = 0, A1 = 1)  fo4 (13.03 fF, kit 16.45 fF)  fall  187.4  403.7  0.46
+   S (A0 = 0, A1 = 1)  15 fF at 150 ps               rise  244.3  260.1  0.94
+   S (A0 = 0, A1 = 1)  15 fF at 150 ps               fall  239.0  431.2  0.55
    S (A0 = 1, A1 = 0)  1 fF                          rise  143.2  195.8  0.73
    S (A0 = 1, A1 = 0)  1 fF                          fall  102.2  300.5  0.34
    S (A0 = 1, A1 = 0)  5 fF                          rise  183.4  230.5  0.80
@@ -178,6 +192,8 @@ tt (tt models, 1.80 V, 25 C)
    S (A0 = 1, A1 = 0)  20 fF                         fall  192.1  416.8  0.46
    S (A0 = 1, A1 = 0)  fo4 (13.03 fF, kit 16.45 fF)  rise  255.8  317.4  0.81
    S (A0 = 1, A1 = 0)  fo4 (13.03 fF, kit 16.45 fF)  fall  168.1  400.8  0.42
+   S (A0 = 1, A1 = 0)  15 fF at 150 ps               rise  319.1  353.8  0.90
+   S (A0 = 1, A1 = 0)  15 fF at 150 ps               fall  210.9  416.7  0.51
    ==================  ============================  ====  =====  =====  =====
 
 .. table:: Output slew at tt (ps)
@@ -193,6 +209,8 @@ tt (tt models, 1.80 V, 25 C)
    A0 (A1 = 0, S = 0)  20 fF                         fall  96.7   144.6  0.67
    A0 (A1 = 0, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    rise  100.1  95.5   1.05
    A0 (A1 = 0, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    fall  57.7   87.8   0.66
+   A0 (A1 = 0, S = 0)  15 fF at 150 ps               rise  202.3  175.6  1.15
+   A0 (A1 = 0, S = 0)  15 fF at 150 ps               fall  83.1   124.1  0.67
    A0 (A1 = 1, S = 0)  1 fF                          rise  32.8   36.7   0.89
    A0 (A1 = 1, S = 0)  1 fF                          fall  30.7   48.5   0.63
    A0 (A1 = 1, S = 0)  5 fF                          rise  80.0   75.6   1.06
@@ -201,6 +219,8 @@ tt (tt models, 1.80 V, 25 C)
    A0 (A1 = 1, S = 0)  20 fF                         fall  96.6   133.8  0.72
    A0 (A1 = 1, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    rise  100.1  97.2   1.03
    A0 (A1 = 1, S = 0)  fo4 (6.67 fF, kit 7.20 fF)    fall  57.6   81.0   0.71
+   A0 (A1 = 1, S = 0)  15 fF at 150 ps               rise  202.3  176.3  1.15
+   A0 (A1 = 1, S = 0)  15 fF at 150 ps               fall  83.1   114.0  0.73
    A1 (A0 = 0, S = 1)  1 fF                          rise  32.8   34.2   0.96
    A1 (A0 = 0, S = 1)  1 fF                          fall  31.8   47.6   0.67
    A1 (A0 = 0, S = 1)  5 fF                          rise  80.0   73.5   1.09
@@ -209,6 +229,8 @@ tt (tt models, 1.80 V, 25 C)
    A1 (A0 = 0, S = 1)  20 fF                         fall  97.0   145.8  0.67
    A1 (A0 = 0, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    rise  100.2  111.1  0.90
    A1 (A0 = 0, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    fall  58.3   96.3   0.61
+   A1 (A0 = 0, S = 1)  15 fF at 150 ps               rise  202.3  175.6  1.15
+   A1 (A0 = 0, S = 1)  15 fF at 150 ps               fall  83.4   125.1  0.67
    A1 (A0 = 1, S = 1)  1 fF                          rise  32.8   36.8   0.89
    A1 (A0 = 1, S = 1)  1 fF                          fall  31.8   48.5   0.66
    A1 (A0 = 1, S = 1)  5 fF                          rise  79.9   75.6   1.06
@@ -217,6 +239,8 @@ tt (tt models, 1.80 V, 25 C)
    A1 (A0 = 1, S = 1)  20 fF                         fall  96.9   133.8  0.72
    A1 (A0 = 1, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    rise  100.2  112.6  0.89
    A1 (A0 = 1, S = 1)  fo4 (6.68 fF, kit 8.74 fF)    fall  58.2   87.9   0.66
+   A1 (A0 = 1, S = 1)  15 fF at 150 ps               rise  202.3  176.3  1.15
+   A1 (A0 = 1, S = 1)  15 fF at 150 ps               fall  83.4   114.0  0.73
    S (A0 = 0, A1 = 1)  1 fF                          rise  32.7   34.2   0.95
    S (A0 = 0, A1 = 1)  1 fF                          fall  27.1   48.5   0.56
    S (A0 = 0, A1 = 1)  5 fF                          rise  79.9   73.5   1.09
@@ -225,6 +249,8 @@ tt (tt models, 1.80 V, 25 C)
    S (A0 = 0, A1 = 1)  20 fF                         fall  94.1   133.7  0.70
    S (A0 = 0, A1 = 1)  fo4 (13.03 fF, kit 16.45 fF)  rise  177.9  190.6  0.93
    S (A0 = 0, A1 = 1)  fo4 (13.03 fF, kit 16.45 fF)  fall  74.1   119.7  0.62
+   S (A0 = 0, A1 = 1)  15 fF at 150 ps               rise  202.4  175.6  1.15
+   S (A0 = 0, A1 = 1)  15 fF at 150 ps               fall  79.8   113.9  0.70
    S (A0 = 1, A1 = 0)  1 fF                          rise  33.0   34.5   0.96
    S (A0 = 1, A1 = 0)  1 fF                          fall  30.3   48.5   0.63
    S (A0 = 1, A1 = 0)  5 fF                          rise  80.1   73.7   1.09
@@ -233,6 +259,8 @@ tt (tt models, 1.80 V, 25 C)
    S (A0 = 1, A1 = 0)  20 fF                         fall  96.4   133.8  0.72
    S (A0 = 1, A1 = 0)  fo4 (13.03 fF, kit 16.45 fF)  rise  178.0  190.6  0.93
    S (A0 = 1, A1 = 0)  fo4 (13.03 fF, kit 16.45 fF)  fall  77.0   119.8  0.64
+   S (A0 = 1, A1 = 0)  15 fF at 150 ps               rise  202.3  175.6  1.15
+   S (A0 = 1, A1 = 0)  15 fF at 150 ps               fall  80.8   114.0  0.71
    ==================  ============================  ====  =====  =====  =====
 
 ss (ss models, 1.60 V, 100 C)
@@ -251,6 +279,8 @@ ss (ss models, 1.60 V, 100 C)
    A0 (A1 = 0, S = 0)  20 fF                         fall  377.1  616.1  0.61
    A0 (A1 = 0, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    rise  287.6  262.5  1.10
    A0 (A1 = 0, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    fall  298.2  500.4  0.60
+   A0 (A1 = 0, S = 0)  15 fF at 150 ps               rise  451.6  387.2  1.17
+   A0 (A1 = 0, S = 0)  15 fF at 150 ps               fall  399.4  614.9  0.65
    A0 (A1 = 1, S = 0)  1 fF                          rise  199.8  189.2  1.06
    A0 (A1 = 1, S = 0)  1 fF                          fall  241.8  475.6  0.51
    A0 (A1 = 1, S = 0)  5 fF                          rise  265.3  243.5  1.09
@@ -259,6 +289,8 @@ ss (ss models, 1.60 V, 100 C)
    A0 (A1 = 1, S = 0)  20 fF                         fall  377.0  656.6  0.57
    A0 (A1 = 1, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    rise  287.5  266.8  1.08
    A0 (A1 = 1, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    fall  298.2  553.6  0.54
+   A0 (A1 = 1, S = 0)  15 fF at 150 ps               rise  451.6  392.5  1.15
+   A0 (A1 = 1, S = 0)  15 fF at 150 ps               fall  399.3  659.6  0.61
    A1 (A0 = 0, S = 1)  1 fF                          rise  198.3  194.1  1.02
    A1 (A0 = 0, S = 1)  1 fF                          fall  250.3  429.0  0.58
    A1 (A0 = 0, S = 1)  5 fF                          rise  263.8  244.8  1.08
@@ -267,6 +299,8 @@ ss (ss models, 1.60 V, 100 C)
    A1 (A0 = 0, S = 1)  20 fF                         fall  385.7  630.5  0.61
    A1 (A0 = 0, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    rise  286.3  284.1  1.01
    A1 (A0 = 0, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    fall  306.8  530.3  0.58
+   A1 (A0 = 0, S = 1)  15 fF at 150 ps               rise  450.8  391.6  1.15
+   A1 (A0 = 0, S = 1)  15 fF at 150 ps               fall  407.9  626.8  0.65
    A1 (A0 = 1, S = 1)  1 fF                          rise  198.3  193.8  1.02
    A1 (A0 = 1, S = 1)  1 fF                          fall  250.3  490.7  0.51
    A1 (A0 = 1, S = 1)  5 fF                          rise  263.8  248.1  1.06
@@ -275,6 +309,8 @@ ss (ss models, 1.60 V, 100 C)
    A1 (A0 = 1, S = 1)  20 fF                         fall  385.6  671.8  0.57
    A1 (A0 = 1, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    rise  286.3  288.6  0.99
    A1 (A0 = 1, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    fall  306.8  583.5  0.53
+   A1 (A0 = 1, S = 1)  15 fF at 150 ps               rise  450.7  396.7  1.14
+   A1 (A0 = 1, S = 1)  15 fF at 150 ps               fall  407.8  672.8  0.61
    S (A0 = 0, A1 = 1)  1 fF                          rise  152.1  205.2  0.74
    S (A0 = 0, A1 = 1)  1 fF                          fall  222.6  524.4  0.42
    S (A0 = 0, A1 = 1)  5 fF                          rise  218.0  255.9  0.85
@@ -283,6 +319,8 @@ ss (ss models, 1.60 V, 100 C)
    S (A0 = 0, A1 = 1)  20 fF                         fall  354.8  705.4  0.50
    S (A0 = 0, A1 = 1)  fo4 (12.68 fF, kit 16.08 fF)  rise  329.8  374.1  0.88
    S (A0 = 0, A1 = 1)  fo4 (12.68 fF, kit 16.08 fF)  fall  316.5  677.9  0.47
+   S (A0 = 0, A1 = 1)  15 fF at 150 ps               rise  397.3  398.7  1.00
+   S (A0 = 0, A1 = 1)  15 fF at 150 ps               fall  375.7  709.5  0.53
    S (A0 = 1, A1 = 0)  1 fF                          rise  229.5  326.4  0.70
    S (A0 = 1, A1 = 0)  1 fF                          fall  196.3  518.7  0.38
    S (A0 = 1, A1 = 0)  5 fF                          rise  294.9  377.1  0.78
@@ -291,6 +329,8 @@ ss (ss models, 1.60 V, 100 C)
    S (A0 = 1, A1 = 0)  20 fF                         fall  330.4  699.5  0.47
    S (A0 = 1, A1 = 0)  fo4 (12.68 fF, kit 16.08 fF)  rise  406.2  495.2  0.82
    S (A0 = 1, A1 = 0)  fo4 (12.68 fF, kit 16.08 fF)  fall  291.8  672.1  0.43
+   S (A0 = 1, A1 = 0)  15 fF at 150 ps               rise  488.3  534.3  0.91
+   S (A0 = 1, A1 = 0)  15 fF at 150 ps               fall  344.9  705.1  0.49
    ==================  ============================  ====  =====  =====  =====
 
 .. table:: Output slew at ss (ps)
@@ -306,6 +346,8 @@ ss (ss models, 1.60 V, 100 C)
    A0 (A1 = 0, S = 0)  20 fF                         fall  151.4  229.1  0.66
    A0 (A1 = 0, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    rise  156.7  133.7  1.17
    A0 (A1 = 0, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    fall  87.4   138.8  0.63
+   A0 (A1 = 0, S = 0)  15 fF at 150 ps               rise  320.3  244.2  1.31
+   A0 (A1 = 0, S = 0)  15 fF at 150 ps               fall  128.8  197.4  0.65
    A0 (A1 = 1, S = 0)  1 fF                          rise  54.3   58.5   0.93
    A0 (A1 = 1, S = 0)  1 fF                          fall  54.1   77.3   0.70
    A0 (A1 = 1, S = 0)  5 fF                          rise  128.5  111.2  1.16
@@ -314,6 +356,8 @@ ss (ss models, 1.60 V, 100 C)
    A0 (A1 = 1, S = 0)  20 fF                         fall  151.4  209.4  0.72
    A0 (A1 = 1, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    rise  156.7  137.8  1.14
    A0 (A1 = 1, S = 0)  fo4 (6.50 fF, kit 7.02 fF)    fall  87.3   126.5  0.69
+   A0 (A1 = 1, S = 0)  15 fF at 150 ps               rise  320.3  246.3  1.30
+   A0 (A1 = 1, S = 0)  15 fF at 150 ps               fall  128.8  178.7  0.72
    A1 (A0 = 0, S = 1)  1 fF                          rise  54.3   52.9   1.03
    A1 (A0 = 0, S = 1)  1 fF                          fall  54.2   77.8   0.70
    A1 (A0 = 0, S = 1)  5 fF                          rise  128.5  106.5  1.21
@@ -322,6 +366,8 @@ ss (ss models, 1.60 V, 100 C)
    A1 (A0 = 0, S = 1)  20 fF                         fall  151.7  231.4  0.66
    A1 (A0 = 0, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    rise  156.9  154.7  1.01
    A1 (A0 = 0, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    fall  87.5   152.3  0.57
+   A1 (A0 = 0, S = 1)  15 fF at 150 ps               rise  320.4  244.3  1.31
+   A1 (A0 = 0, S = 1)  15 fF at 150 ps               fall  129.0  199.3  0.65
    A1 (A0 = 1, S = 1)  1 fF                          rise  54.3   58.6   0.93
    A1 (A0 = 1, S = 1)  1 fF                          fall  54.1   77.4   0.70
    A1 (A0 = 1, S = 1)  5 fF                          rise  128.5  111.2  1.16
@@ -330,6 +376,8 @@ ss (ss models, 1.60 V, 100 C)
    A1 (A0 = 1, S = 1)  20 fF                         fall  151.6  209.4  0.72
    A1 (A0 = 1, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    rise  156.9  158.4  0.99
    A1 (A0 = 1, S = 1)  fo4 (6.51 fF, kit 8.56 fF)    fall  87.5   137.2  0.64
+   A1 (A0 = 1, S = 1)  15 fF at 150 ps               rise  320.4  246.3  1.30
+   A1 (A0 = 1, S = 1)  15 fF at 150 ps               fall  129.0  178.8  0.72
    S (A0 = 0, A1 = 1)  1 fF                          rise  54.1   52.9   1.02
    S (A0 = 0, A1 = 1)  1 fF                          fall  49.6   77.3   0.64
    S (A0 = 0, A1 = 1)  5 fF                          rise  128.4  106.5  1.21
@@ -338,6 +386,8 @@ ss (ss models, 1.60 V, 100 C)
    S (A0 = 0, A1 = 1)  20 fF                         fall  150.1  209.3  0.72
    S (A0 = 0, A1 = 1)  fo4 (12.68 fF, kit 16.08 fF)  rise  275.4  259.4  1.06
    S (A0 = 0, A1 = 1)  fo4 (12.68 fF, kit 16.08 fF)  fall  116.2  185.4  0.63
+   S (A0 = 0, A1 = 1)  15 fF at 150 ps               rise  320.4  244.3  1.31
+   S (A0 = 0, A1 = 1)  15 fF at 150 ps               fall  127.2  178.7  0.71
    S (A0 = 1, A1 = 0)  1 fF                          rise  54.5   53.2   1.02
    S (A0 = 1, A1 = 0)  1 fF                          fall  52.9   77.4   0.68
    S (A0 = 1, A1 = 0)  5 fF                          rise  128.7  106.8  1.20
@@ -346,7 +396,109 @@ ss (ss models, 1.60 V, 100 C)
    S (A0 = 1, A1 = 0)  20 fF                         fall  151.4  209.4  0.72
    S (A0 = 1, A1 = 0)  fo4 (12.68 fF, kit 16.08 fF)  rise  275.4  259.4  1.06
    S (A0 = 1, A1 = 0)  fo4 (12.68 fF, kit 16.08 fF)  fall  117.8  185.5  0.64
+   S (A0 = 1, A1 = 0)  15 fF at 150 ps               rise  320.3  244.3  1.31
+   S (A0 = 1, A1 = 0)  15 fF at 150 ps               fall  128.5  178.8  0.72
    ==================  ============================  ====  =====  =====  =====
+
+Driven delay
+============
+
+In the tables above an ideal ramp drives each input, so a heavier input costs its driver
+nothing. Here each input of tgmux2_1 and of sky130_fd_sc_hd__mux2_1 is driven by the same
+sky130_fd_sc_hd__inv_2, which is fed by an ideal ramp, and the delay is taken from the
+driver's input to the cell's output. A heavier input slows the driver's edge, and that
+time is part of the figure, so the cells are compared as a block sees them at equal drive.
+The points are 5 fF with a 50 ps ramp into the driver, and the block point, 15 fF with a
+150 ps ramp. The other inputs sit behind drivers of their own, held at the levels of each
+sensitising state. The last table gives, for each input, each cell's slowest state and
+output edge at each point, which is the figure that setup timing depends on.
+
+tt (tt models, 1.80 V, 25 C)
+----------------------------
+
+.. table:: Driven delay at tt (ps)
+
+   ==================  =============  ====  =====  =====  =====
+   Input               Point          Edge  Cell   Kit    Ratio
+   ==================  =============  ====  =====  =====  =====
+   A0 (A1 = 0, S = 0)  5 fF, 50 ps    rise  191.8  182.9  1.05
+   A0 (A1 = 0, S = 0)  5 fF, 50 ps    fall  173.8  292.6  0.59
+   A0 (A1 = 1, S = 0)  5 fF, 50 ps    rise  191.9  184.3  1.04
+   A0 (A1 = 1, S = 0)  5 fF, 50 ps    fall  173.8  325.9  0.53
+   A0 (A1 = 0, S = 0)  15 fF, 150 ps  rise  320.3  297.7  1.08
+   A0 (A1 = 0, S = 0)  15 fF, 150 ps  fall  231.7  366.6  0.63
+   A0 (A1 = 1, S = 0)  15 fF, 150 ps  rise  320.3  299.8  1.07
+   A0 (A1 = 1, S = 0)  15 fF, 150 ps  fall  231.7  393.9  0.59
+   A1 (A0 = 0, S = 1)  5 fF, 50 ps    rise  191.5  187.6  1.02
+   A1 (A0 = 0, S = 1)  5 fF, 50 ps    fall  178.2  301.5  0.59
+   A1 (A0 = 1, S = 1)  5 fF, 50 ps    rise  191.6  188.8  1.01
+   A1 (A0 = 1, S = 1)  5 fF, 50 ps    fall  178.2  336.1  0.53
+   A1 (A0 = 0, S = 1)  15 fF, 150 ps  rise  320.2  303.1  1.06
+   A1 (A0 = 0, S = 1)  15 fF, 150 ps  fall  236.2  375.9  0.63
+   A1 (A0 = 1, S = 1)  15 fF, 150 ps  rise  320.2  305.0  1.05
+   A1 (A0 = 1, S = 1)  15 fF, 150 ps  fall  236.2  404.1  0.58
+   S (A0 = 0, A1 = 1)  5 fF, 50 ps    rise  173.5  202.2  0.86
+   S (A0 = 0, A1 = 1)  5 fF, 50 ps    fall  166.7  358.9  0.46
+   S (A0 = 1, A1 = 0)  5 fF, 50 ps    rise  195.1  246.4  0.79
+   S (A0 = 1, A1 = 0)  5 fF, 50 ps    fall  171.9  381.1  0.45
+   S (A0 = 0, A1 = 1)  15 fF, 150 ps  rise  304.7  320.8  0.95
+   S (A0 = 0, A1 = 1)  15 fF, 150 ps  fall  225.4  432.1  0.52
+   S (A0 = 1, A1 = 0)  15 fF, 150 ps  rise  301.7  341.5  0.88
+   S (A0 = 1, A1 = 0)  15 fF, 150 ps  fall  256.5  481.0  0.53
+   ==================  =============  ====  =====  =====  =====
+
+ss (ss models, 1.60 V, 100 C)
+-----------------------------
+
+.. table:: Driven delay at ss (ps)
+
+   ==================  =============  ====  =====  =====  =====
+   Input               Point          Edge  Cell   Kit    Ratio
+   ==================  =============  ====  =====  =====  =====
+   A0 (A1 = 0, S = 0)  5 fF, 50 ps    rise  311.6  287.0  1.09
+   A0 (A1 = 0, S = 0)  5 fF, 50 ps    fall  305.8  503.1  0.61
+   A0 (A1 = 1, S = 0)  5 fF, 50 ps    rise  311.6  290.4  1.07
+   A0 (A1 = 1, S = 0)  5 fF, 50 ps    fall  305.7  557.8  0.55
+   A0 (A1 = 0, S = 0)  15 fF, 150 ps  rise  503.2  441.2  1.14
+   A0 (A1 = 0, S = 0)  15 fF, 150 ps  fall  398.2  626.7  0.64
+   A0 (A1 = 1, S = 0)  15 fF, 150 ps  rise  503.2  446.7  1.13
+   A0 (A1 = 1, S = 0)  15 fF, 150 ps  fall  398.1  670.5  0.59
+   A1 (A0 = 0, S = 1)  5 fF, 50 ps    rise  311.1  295.0  1.05
+   A1 (A0 = 0, S = 1)  5 fF, 50 ps    fall  313.1  518.9  0.60
+   A1 (A0 = 1, S = 1)  5 fF, 50 ps    rise  311.1  298.3  1.04
+   A1 (A0 = 1, S = 1)  5 fF, 50 ps    fall  313.1  575.6  0.54
+   A1 (A0 = 0, S = 1)  15 fF, 150 ps  rise  502.9  449.6  1.12
+   A1 (A0 = 0, S = 1)  15 fF, 150 ps  fall  405.6  643.0  0.63
+   A1 (A0 = 1, S = 1)  15 fF, 150 ps  rise  502.9  454.9  1.11
+   A1 (A0 = 1, S = 1)  15 fF, 150 ps  fall  405.5  688.2  0.59
+   S (A0 = 0, A1 = 1)  5 fF, 50 ps    rise  276.2  320.1  0.86
+   S (A0 = 0, A1 = 1)  5 fF, 50 ps    fall  292.6  614.0  0.48
+   S (A0 = 1, A1 = 0)  5 fF, 50 ps    rise  319.3  407.4  0.78
+   S (A0 = 1, A1 = 0)  5 fF, 50 ps    fall  295.7  638.1  0.46
+   S (A0 = 0, A1 = 1)  15 fF, 150 ps  rise  469.3  476.0  0.99
+   S (A0 = 0, A1 = 1)  15 fF, 150 ps  fall  386.9  732.0  0.53
+   S (A0 = 1, A1 = 0)  15 fF, 150 ps  rise  494.0  546.5  0.90
+   S (A0 = 1, A1 = 0)  15 fF, 150 ps  fall  408.5  776.6  0.53
+   ==================  =============  ====  =====  =====  =====
+
+Each cell's slowest state and output edge at each point are these.
+
+======  =====  =============  =========  ========  =====
+Corner  Input  Point          Cell (ps)  Kit (ps)  Ratio
+======  =====  =============  =========  ========  =====
+tt      A0     5 fF, 50 ps    191.9      325.9     0.589
+tt      A0     15 fF, 150 ps  320.3      393.9     0.813
+tt      A1     5 fF, 50 ps    191.6      336.1     0.570
+tt      A1     15 fF, 150 ps  320.2      404.1     0.792
+tt      S      5 fF, 50 ps    195.1      381.1     0.512
+tt      S      15 fF, 150 ps  304.7      481.0     0.633
+ss      A0     5 fF, 50 ps    311.6      557.8     0.559
+ss      A0     15 fF, 150 ps  503.2      670.5     0.750
+ss      A1     5 fF, 50 ps    313.1      575.6     0.544
+ss      A1     15 fF, 150 ps  502.9      688.2     0.731
+ss      S      5 fF, 50 ps    319.3      638.1     0.500
+ss      S      15 fF, 150 ps  494.0      776.6     0.636
+======  =====  =============  =========  ========  =====
 
 Switching energy
 ================
@@ -354,8 +506,8 @@ Switching energy
 The switching energy of an input is the energy of one rising and one falling edge, summed
 over the outputs, at 5 fF and 50 ps. As in the Liberty tables it is the supply charge
 times VDD, less leakage and less the charge that the load took, times VDD, on the edge
-that charges it. The architecture's target is at most 1.3 times the kit cell's (ibsplitvt
-architecture, section "Sizing and comparison").
+that charges it. The target is at most 1.3 times the kit cell's (ibsplitvt design guide,
+section "Sizing and comparison").
 
 ======  ==================  =========  ========  =====
 Corner  Input               Cell (fJ)  Kit (fJ)  Ratio
@@ -415,27 +567,33 @@ ss      sky130_fd_sc_hd__mux2_1  A0 = 0, A1 = 1, S = 1  15.1        A0 = 0, A1 =
 Targets
 =======
 
-The architecture sets the targets at tt (ibsplitvt architecture, section "Sizing and
-comparison"). Delays are taken from A0 and from S at 5 fF and 50 ps, against
-sky130_fd_sc_hd__mux2_1 from A0 and from S. Where an input has more than one sensitising
-state, each cell's slower state is taken, as STA takes it for setup. A target on the
-slower delay also takes each cell's slower output edge. Leakage is each cell's worst
-state, because this is a pass-transistor cell.
+The targets are set at tt (ibsplitvt design guide, section "Sizing and comparison").
+Delays are taken from A0 and from S against sky130_fd_sc_hd__mux2_1 from A0 and from S,
+with an ideal ramp as in the Liberty tables, which is the figure that STA uses. Each delay
+target holds at both points, 5 fF with a 50 ps input slew and the block point, 15 fF with
+150 ps. Where an input has more than one sensitising state, each cell's slower state is
+taken, as STA takes it for setup. A target on the slower delay also takes each cell's
+slower output edge. Leakage is each cell's worst state, because this is a pass-transistor
+cell.
 
-====================  ========  ========  =====  ============  ======
-Figure                Cell      Kit       Ratio  Target        Result
-====================  ========  ========  =====  ============  ======
-Slower delay from A0  165.8 ps  311.9 ps  0.532  at most 0.55  met
-Slower delay from S   183.4 ps  339.7 ps  0.540  at most 0.55  met
-Worst-state leakage   18.9 pW   12.4 pW   1.527  at most 5.00  met
-====================  ========  ========  =====  ============  ======
+====================  =============  ========  ========  =====  ============  ======
+Figure                Point          Cell      Kit       Ratio  Target        Result
+====================  =============  ========  ========  =====  ============  ======
+Slower delay from A0  5 fF, 50 ps    165.8 ps  311.9 ps  0.532  at most 0.55  met
+Slower delay from A0  15 fF, 150 ps  281.3 ps  406.7 ps  0.692  at most 0.55  missed
+Slower delay from S   5 fF, 50 ps    183.4 ps  339.7 ps  0.540  at most 0.55  met
+Slower delay from S   15 fF, 150 ps  319.1 ps  431.2 ps  0.740  at most 0.55  missed
+Worst-state leakage   DC             18.9 pW   12.4 pW   1.527  at most 5.00  met
+====================  =============  ========  ========  =====  ============  ======
 
 Each figure above was taken in the case below.
 
-====================  ============================  =============================
-Figure                tgmux2_1                      sky130_fd_sc_hd__mux2_1
-====================  ============================  =============================
-Slower delay from A0  X falling with A1 = 1, S = 0  X falling with A1 = 1, S = 0
-Slower delay from S   X rising with A0 = 1, A1 = 0  X falling with A0 = 0, A1 = 1
-Worst-state leakage   A0 = 1, A1 = 0, S = 1         A0 = 1, A1 = 1, S = 1
-====================  ============================  =============================
+====================  =============  ============================  =============================
+Figure                Point          tgmux2_1                      sky130_fd_sc_hd__mux2_1
+====================  =============  ============================  =============================
+Slower delay from A0  5 fF, 50 ps    X falling with A1 = 1, S = 0  X falling with A1 = 1, S = 0
+Slower delay from A0  15 fF, 150 ps  X rising with A1 = 1, S = 0   X falling with A1 = 1, S = 0
+Slower delay from S   5 fF, 50 ps    X rising with A0 = 1, A1 = 0  X falling with A0 = 0, A1 = 1
+Slower delay from S   15 fF, 150 ps  X rising with A0 = 1, A1 = 0  X falling with A0 = 0, A1 = 1
+Worst-state leakage   DC             A0 = 1, A1 = 0, S = 1         A0 = 1, A1 = 1, S = 1
+====================  =============  ============================  =============================
