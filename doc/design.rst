@@ -237,8 +237,11 @@ nfet half-keeper gated by NB pulls N the rest of the way to VGND, and a second i
 drives Y.
 
 P is a diffusion input. While G is low its driver charges N and the first inverter's gates
-against the half-keeper, so a weak driver on P is slower than the Liberty table says at
-the same slew. Drive P from a strong cell over a short net. The cell is sized for the
+against the half-keeper, so a driver on P is slower than the Liberty table says at the
+same slew. Behind a driver as weak as the kit's inv_2 the half-keeper wins outright. P
+stays short of VPWR, and the cell does not switch from either input (the Driven delay
+section of its datasheet). Until the keeper is made weaker than the weakest driver that
+P may see, drive P from a strong cell over a short net and simulate the two together. The cell is sized for the
 degraded-low margin of the gdi_levels bench, not for speed, and has no delay target. It
 is compared with nand2_1 for size and drive and with and2b_1, the kit cell of its
 function. In a block it replaces an and2b (A_N to G, B to P) or a nor2b (A to G, B_N to
@@ -403,10 +406,12 @@ Area                    the cell's area beside the kit cell's, against 2.1 times
 Pin capacitance         charge over swing, the mean of rise and fall as in Liberty, with SG2
                         members alone and pairs summed, and the reason for any input over 10%
 Delay and output slew   ideal 20% to 80% ramp of 50 ps, loads of 1, 5 and 20 fF and fo4 (four
-                        times each cell's own input capacitance), one row per sensitising state
-                        and output edge, at tt and ss, with a Slower column for SG2 cells
+                        times each cell's own input capacitance), and the block point, one row
+                        per sensitising state and output edge, at tt and ss, with a Slower
+                        column for SG2 cells
 Driven delay            each input behind the same sky130_fd_sc_hd__inv_2, at 5 fF with 50 ps
-                        and at 15 fF with 150 ps, every sensitising state, tt and ss
+                        and at 15 fF with 150 ps, every sensitising state, tt and ss, then each
+                        cell's slowest state and edge at each point
 Switching energy        one rising plus one falling edge at 5 fF and 50 ps, as supply charge
                         times VDD, less leakage and less the load's charge times VDD
 Leakage                 every input state at gmin = 1e-15 beside the kit's state with the same
@@ -415,21 +420,25 @@ Targets                 each target of `Sizing and comparison`_ with its figure 
 ======================  ==========================================================================
 
 The Delay and output slew tables are taken as the Liberty tables are, behind an ideal
-ramp. Edges are those of the output, and each ratio is the cell's figure over the kit cell's. For an SG2 cell
-the pairs switch together, the Y_F and Y_R columns give each member, and the Slower column
-gives the later output, which is the delay that STA uses. The fo4 rows compare the cells at
+ramp. Edges are those of the output, and each ratio is the cell's figure over the kit
+cell's. For an SG2 cell the pairs switch together, the Y_F and Y_R columns give each
+member, and the Slower column gives the later output, which is the delay that STA uses. The fo4 rows compare the cells at
 equal fan-out, so that a heavier input is not flattered by a fixed load.
 
 In the Driven delay table each input of the cell and of its kit cell is driven by the same
 sky130_fd_sc_hd__inv_2, fed by the ideal ramp, and the delay runs from the driver's input
 to the cell's output. A heavier input then pays in its driver's delay, as it does in a
 block, which the ideal-ramp tables never charge. This table is therefore the comparison
-at equal input capacitance. Until every datasheet carries it, signoff/pending keeps the
-row ``release:datasheet:driven_table``.
+at equal input capacitance. The other inputs sit behind drivers of their own. Where the
+table says "no edge", the cell did not switch behind the driver at all, and a further
+table gives the pin's and the outputs' levels in each such run. gdi_f1_1 is such a cell
+today, because its half-keeper holds an inv_2 on P short of VPWR
+(``release:cell:gdi_f1_1_p_drive`` in signoff/pending).
 
 Targets gives each delay target at both points from the ideal-ramp figures, with each
 cell's slower state and edge, and a second table names the state and edge of every
-figure. The driven table shows the same comparison with the driver charged.
+figure. The leakage target's Point column reads DC, because leakage is an operating
+point. The driven table shows the same comparison with the driver charged.
 
 Time a block with the Liberty in lib/tt and lib/ss, whose figures the ideal-ramp tables
 and the Targets section repeat. To choose by hand between a library cell and its kit cell

@@ -939,3 +939,45 @@ being written, which are not committed.
        ends a run with exit 130 saw the run finish instead.
      - The test sets Python's SIGINT handler for its own run and restores
        the one it found.
+
+Found while building the driven table
+=====================================
+
+The driven table puts each input of a cell and of its kit cell behind the
+kit's inv_2. Its first run showed the cases below. The figures come from
+``ibsplitvt char --all --corner tt --corner ss`` at commit dd6d3a5, except
+where a row names a probe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Case
+     - What was done
+   * - gdi_f1_1 does not switch behind inv_2. With G low, the half-keeper
+       holds the driver of P at 1.41 V at tt and 1.30 V at ss, so N never
+       reaches the first inverter's high switching point and Y stays at
+       0 V, from P and from G alike. Behind an ideal ramp, as in Liberty and
+       in signoff's logic check, the cell works.
+     - The characteriser keeps a driven point whose outputs never moved as a
+       result, with the pin's and the outputs' levels, and the datasheet
+       prints "no edge" and a table of those levels. The row
+       ``release:cell:gdi_f1_1_p_drive`` stays in signoff/pending until the
+       keeper is made weaker than the weakest driver that P may see. An
+       ngspice probe outside the project, on the same extracted netlists,
+       found that inv_4 and inv_8 switch the cell at both corners.
+   * - In the routed library build of the CRC-16 block (74ce91f), gdi_f1_1
+       _128_ takes P from the Q of dfstp_1 crc[10], whose output stage has
+       half the pfet width of inv_2. A probe with the extracted dfstp_1 held
+       P at 1.25 V at tt and 1.15 V at ss with G low, and Y stayed at 0 V.
+     - Recorded as ``release:block:gdi_p_driver``. The block's gate-level
+       simulation uses the Verilog models, which cannot show it.
+   * - The driven delay less the kit Liberty's inv_2 delay agrees with the
+       cell's Liberty within 10% in seven of ten cases. In the three where
+       the driver's output rises, the cell's share is 11% to 12% longer,
+       because the extracted inv_2 is slower than the kit's Liberty gives
+       (45.5 against 42.9 ps into 2.97 fF for sg1_nand2_1) and its edge is
+       no straight ramp. Measured with the driver's own simulated delay and
+       slew instead, the same cases agree within 6%.
+     - tests/built/test_driven_liberty.py keeps the three cases as listed
+       misses, with the row ``release:test:driven_liberty``.

@@ -141,7 +141,7 @@ def reference_cases():
 def simulated_again(name, corner, folder):
     committed = reference.read(name, corner, root=ROOT)
     return committed, reference.resimulate(name, CORNERS[corner], committed, netlist(name),
-                                           library(), folder)
+                                           library(), folder, netlist(deck.DRIVER))
 
 
 @pytest.mark.parametrize("name, corner", reference_cases())
