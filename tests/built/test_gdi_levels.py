@@ -19,9 +19,9 @@ loaded = importlib.util.spec_from_file_location("gdi_levels", SCRIPT)
 bench = importlib.util.module_from_spec(loaded)
 loaded.loader.exec_module(bench)
 
-# Saturation currents at |Vgs| = |Vds| = 1.8 V of one 0.42 um by 0.15 um device at tt and 25 C,
-# as in the architecture's threshold mapping (an ngspice operating point on the kit's models
-# gives 185.4 uA for nfet_01v8 and 75.9 uA for pfet_01v8)
+# Saturation currents at |Vgs| = |Vds| = 1.8 V of one 0.42 um by 0.15 um device at tt and 25 C
+# (an ngspice operating point on the kit's models gives 185.4 uA for nfet_01v8 and 75.9 uA for
+# pfet_01v8)
 FINGER_UM = 0.42
 ION_N = 185e-6
 ION_P = 76e-6

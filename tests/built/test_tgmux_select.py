@@ -20,8 +20,8 @@ SLEW, LOAD = 0.05, 0.005
 FASTER, SLOWER = (0, 1), (1, 0)
 MARGIN = 0.03
 
-# Hand estimates, each stage ln 2 R C with R = 3 VDD / (4 Ion). Ion at tt is from the
-# architecture's threshold mapping (uA/um) at each device's drawn width. The gate
+# Hand estimates, each stage ln 2 R C with R = 3 VDD / (4 Ion). Ion at tt is the saturation
+# current per um of the kit's models at each device's drawn width. The gate
 # capacitance is Cox W L with Cox of 8.32e-3 F/m^2 (nfets) and 8.16e-3 F/m^2 (pfets). Each
 # diffusion on a node is taken as 0.25 fF, about the zero-bias junction of a 0.42 um device,
 # and the extracted wiring of the node is added.
