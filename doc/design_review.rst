@@ -966,7 +966,7 @@ where a row names a probe.
        keeper is made weaker than the weakest driver that P may see. An
        ngspice probe outside the project, on the same extracted netlists,
        found that inv_4 and inv_8 switch the cell at both corners.
-   * - In the routed library build of the CRC-16 block (74ce91f), gdi_f1_1
+   * - In the routed library build of the CRC-16 block (e19daac), gdi_f1_1
        _128_ takes P from the Q of dfstp_1 crc[10], whose output stage has
        half the pfet width of inv_2. A probe with the extracted dfstp_1 held
        P at 1.25 V at tt and 1.15 V at ss with G low, and Y stayed at 0 V.
@@ -981,3 +981,19 @@ where a row names a probe.
        slew instead, the same cases agree within 6%.
      - tests/built/test_driven_liberty.py keeps the three cases as listed
        misses, with the row ``release:test:driven_liberty``.
+   * - Under ``taskset -c 0,1`` on a clean clone of bca7054 with nothing
+       else running, ``bash .ci/run`` took 23 s to install, 107 s for pytest,
+       8 s to build, 891 s to characterise, 158 s for tests/built, 341 s for
+       the block and 98 s for signoff. The char stage grew from 812 s at
+       0ad1334, mostly because gdi_f1_1's driven points never switch and run
+       three more times with longer windows.
+     - pytest is inside its 2 minutes, so ``release:budget:pytest`` is gone.
+       ``release:budget:char`` and ``release:budget:built`` carry the new
+       figures.
+   * - The generators' names were changed to whole words after the fault
+       patches had been written against them, and two patches
+       (move_sg1_pin and ptl_xnor_output) no longer applied, so signoff's
+       faults check failed in that run.
+     - Both patches were written again against the new code with the same
+       planted change, and ``signoff run signoff/ibsplitvt.toml --only
+       faults`` catches all nine.

@@ -13,7 +13,7 @@ make test     # the test command: pytest, a rebuild and characterisation from so
 
 Run both from the project's root. `make test` prints the time of each stage and ends with the list of open items in signoff/pending.
 
-On 2 cores (`taskset -c 0,1`) `make` takes about 14 minutes and `make test` about 26 to 31 (`bash .ci/run` on clean clones of commits 0ad1334, 6c3c68e and 74ce91f, the last two while other runs used the remaining cores), and on 8 cores about 5 and 18 minutes (`make` at 0ad1334, `make test` at a0b3afc). Characterisation takes most of it, and the two builds of the CRC-16 block about 7 minutes on 2 cores. Both use every core that they may run on. To use fewer, run them under `taskset`, or give `--jobs N` to `ibsplitvt char` and `ibsplitvt block`.
+On 2 cores (`taskset -c 0,1`) `make` takes about 14 minutes and `make test` about 27 (`bash .ci/run` on a clean clone of commit bca7054, with nothing else running, and 26 to 31 at earlier commits), and on 8 cores about 5 and 18 minutes (`make` at 0ad1334, `make test` at a0b3afc). Characterisation takes most of it, and the two builds of the CRC-16 block about 7 minutes on 2 cores. Both use every core that they may run on. To use fewer, run them under `taskset`, or give `--jobs N` to `ibsplitvt char` and `ibsplitvt block`.
 
 ## Sign-off
 
