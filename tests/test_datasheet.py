@@ -943,3 +943,11 @@ def test_datasheet_gives_the_slew_definition_and_cites_the_guide():
     assert "Input and output slews in every table are taken from 20% to 80% of the supply" in flat
     assert "ibsplitvt design guide, section \"Reading a datasheet\"" in flat
     assert "architecture" not in flat
+
+
+@pytest.mark.parametrize("figures, value", [({"Y_F": 0.08, "Y_R": 0.05}, 0.08),
+                                            ({"Y_F": 0.05, "Y_R": 0.08}, 0.08),
+                                            ({"Y_F": None, "Y_R": 0.08}, None),
+                                            ({"Y_F": 0.08, "Y_R": None}, None)])
+def test_slower_delay_in_both_orders_and_without_an_edge(figures, value):
+    assert datasheet.slower_delay(figures) == value

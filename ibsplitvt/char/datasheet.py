@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 from . import reference as kitdata
 from . import thresholds
-from .deck import DRIVER, statements
+from .deck import BLOCK_LOAD, BLOCK_SLEW, DATASHEET_SLEW, DRIVER, statements
 from .liberty import capacitance
 from .logic import evaluate, tag as state_tag
 from .measured import MeasureError, extremes
@@ -21,14 +21,12 @@ GUIDE = "ibsplitvt design guide"
 LOADS = ("1fF", "5fF", "20fF", "fo4", "block")
 EDGES = ("rise", "fall")
 KINDS = ("delay", "slew", "energy")
-SLEW = 0.05
+SLEW = DATASHEET_SLEW
 GMIN = "1e-15"
 
-# Input slew of each datasheet point, ns; the block point is the load and slew that the
-# routed CRC-16 block gives its XOR and mux outputs
-SLEWS = {"1fF": SLEW, "5fF": SLEW, "20fF": SLEW, "fo4": SLEW, "block": 0.15,
-         "driven_5fF": SLEW, "driven_block": 0.15}
-BLOCK_LOAD = 0.015
+# Input slew of each datasheet point, ns
+SLEWS = {"1fF": SLEW, "5fF": SLEW, "20fF": SLEW, "fo4": SLEW, "block": BLOCK_SLEW,
+         "driven_5fF": SLEW, "driven_block": BLOCK_SLEW}
 
 # The two points at which delays are compared: (ideal ramp, behind the driver, title)
 COMPARED = (("5fF", "driven_5fF", "5 fF, 50 ps"), ("block", "driven_block", "15 fF, 150 ps"))
@@ -843,13 +841,13 @@ def driven_section(cell, kits, results):
                     load_label(own, theirs, driven, where)
                     for edge in EDGES:
                         figures = figure(cell, own, edge, "delay")
-                        value = None if None in figures.values() else slower(figures)[1]
+                        value = slower_delay(figures)
                         row = [label, title, edge]
                         row += [shown(figures[output]) for output in cell.outputs]
                         row += [shown(value)] if several else []
                         for kit, item in theirs:
                             delays = figure(kit, item, edge, "delay")
-                            base = None if None in delays.values() else slower(delays)[1]
+                            base = slower_delay(delays)
                             share = (None if value is None or base is None else
                                      ratio(value, base, f"{where} driven delay at {title}"))
                             row += [shown(base), "-" if share is None else times(share)]
@@ -877,6 +875,11 @@ def driven_section(cell, kits, results):
     lines += paragraph("Each cell's slowest state and output edge at each point are these.")
     return lines + table(["Corner", "Input", "Point", "Cell (ps)", *kit_columns(kits, " (ps)")],
                          summary)
+
+
+def slower_delay(figures):
+    """The slower output's delay of {output: delay}, or None where an output gave no edge."""
+    return None if None in figures.values() else slower(figures)[1]
 
 
 def shown(value):
