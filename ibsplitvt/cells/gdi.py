@@ -1,26 +1,37 @@
 """GDI F1 family"""
 
 from ..template import CONTACT, HEIGHT, POLY_ENDCAP, Cell, RowPlan, Strip
-from .drawing import TRACK_Y, Drawing, on_grid
+from .drawing import MET1_HALF, MET1_HALF_LONG, Drawing
 
 PITCH = 0.215
-ORIGIN = 0.33
-SITES = 9
-WIDTH = 0.42
+ORIGIN = 0.3
+SITES = 8
+RIGHT_SHIFT = 0.11             # the output inverters sit a diffusion space right of the P buffer
+GATE_WIDTH = 0.42
+BUFFER_N = 0.65
+BUFFER_P = 1.0
 
 # Fixed track heights (um)
 RAIL_MCON = 2.595              # bottom VPWR mcons under rail
-P_TRACK = 3.23                 # P strap between rows
-G_RAISE = 0.09                 # lifts G's pad level with its bar on the pfet side
+BUFFER_TRACK = 2.2             # PB and NB on metal1 over the bottom pfets
+PS_TRACK = 3.25                # PS on metal1 over the middle rail
+
+# Pin squares off their contact's column
+P_PIN_X = 1.15
 
 
 def x(column):
     return round(ORIGIN + PITCH * column, 3)
 
 
+def right(column):
+    return round(x(column) + RIGHT_SHIFT, 3)
+
+
 def draw(name):
     """Draw gdi_f1_1: Y = !G & P."""
-    plans = [RowPlan("std", "std", WIDTH, WIDTH), RowPlan("std", "std", WIDTH, WIDTH)]
+    plans = [RowPlan("std", "hvt", BUFFER_N, BUFFER_P),
+             RowPlan("std", "std", GATE_WIDTH, GATE_WIDTH)]
     cell = Cell(name, SITES, *plans)
     cell.frame(None)
     _Layout(cell).build()
@@ -30,16 +41,16 @@ def draw(name):
 class _Layout(Drawing):
     """One gdi_f1_1 drawn on the double-height template.
 
-    The top row holds the GDI pair (an nfet to VGND and five LVT pfet fingers to P) and
-    the half-keeper, the bottom row the first inverter (four LVT pfet fingers over four
-    stacked nfets) and the second inverter. N comes down to the first inverter's gates in
-    li1 on the left, and NB goes up to the keeper's gate beside it."""
+    The bottom row holds four inverters on HVT pfets: P to PB and PB to PS (two fingers) on
+    the left, N to NB and NB to Y (two fingers) on the right. The top row holds the GDI pair
+    (an nfet to VGND and two LVT pfet fingers to PS) and the restore nfet gated by PB. N's
+    gate line runs up from the bottom row to a contact in the top gap."""
 
     def build(self):
         self.strips()
         self.supplies()
-        self.first_inverter()
-        self.second_inverter()
+        self.buffer_gates()
+        self.buffer_outputs()
         self.gdi_pair()
         self.pins()
 
@@ -47,118 +58,114 @@ class _Layout(Drawing):
         cell = self.cell
         bottom, top = 0, 1
 
-        # Draw both inverters
-        Strip("p", bottom, [(x(2), "c", "VPWR"), (x(3), "g", "N"), (x(4), "c", "NB"),
-                            (x(5), "g", "N"), (x(6), "c", "VPWR"), (x(7), "g", "N"),
-                            (x(8), "c", "NB"), (x(9), "g", "N"), (x(10), "c", "VPWR"),
-                            (x(11), "g", "NB"), (x(12), "c", "Y"), (x(13), "g", "NB"),
-                            (x(14), "c", "VPWR")]).draw(cell)
-        Strip("n", bottom, [(x(2), "c", "NB"), (x(3), "g", "N"), (x(4), "s", "I1"),
-                            (x(5), "g", "N"), (x(6), "s", "I2"), (x(7), "g", "N"),
-                            (x(8), "s", "I3"), (x(9), "g", "N"), (x(10), "c", "VGND"),
-                            (x(11), "g", "NB"), (x(12), "c", "Y"), (x(13), "g", "NB"),
-                            (x(14), "c", "VGND")]).draw(cell)
+        # Draw the four inverters
+        for kind, supply in (("n", "VGND"), ("p", "VPWR")):
+            Strip(kind, bottom, [(x(0), "c", supply), (x(1), "g", "PB"), (x(2), "c", "PS"),
+                                 (x(3), "g", "PB"), (x(4), "c", supply), (x(5), "g", "P"),
+                                 (x(6), "c", "PB")]).draw(cell)
+            Strip(kind, bottom, [(right(8), "c", supply), (right(9), "g", "NB"),
+                                 (right(10), "c", "Y"), (right(11), "g", "NB"),
+                                 (right(12), "c", supply), (right(13), "g", "N"),
+                                 (right(14), "c", "NB")]).draw(cell)
 
-        # Draw keeper and GDI pair
-        Strip("n", top, [(x(4), "c", "VGND"), (x(5), "g", "NB"), (x(6), "c", "N"),
-                         (x(7), "g", "G"), (x(8), "c", "VGND")]).draw(cell)
-        Strip("p", top, [(x(6), "c", "N"), (x(7), "g", "G"), (x(8), "c", "P"),
-                         (x(9), "g", "G"), (x(10), "c", "N"), (x(11), "g", "G"),
-                         (x(12), "c", "P"), (x(13), "g", "G"), (x(14), "c", "N"),
-                         (x(15), "g", "G"), (x(16), "c", "P")]).draw(cell)
+        # Draw restore and GDI pair
+        Strip("n", top, [(x(6), "c", "VGND"), (x(7), "g", "PB"), (x(8), "c", "N"),
+                         (x(9), "g", "G"), (x(10), "c", "VGND")]).draw(cell)
+        Strip("p", top, [(x(8), "c", "N"), (x(9), "g", "G"), (x(10), "c", "PS"),
+                         (x(11), "g", "G"), (x(12), "c", "N")]).draw(cell)
 
     def supplies(self):
-        """VGND contacts out to their rail, VPWR contacts to an mcon under the middle rail."""
+        """VGND contacts out to their rail, bottom VPWR contacts to an mcon under the middle rail."""
         half = CONTACT / 2
-        for column in (10, 14):
-            self.li(x(column) - half, 0, x(column) + half, self.n_pad(0))
-        for column in (4, 8):
+        for column_x in (x(0), x(4), right(8), right(12)):
+            self.li(column_x - half, 0, column_x + half, self.n_pad(0))
+            self.li_v(column_x, self.p_pad(0), RAIL_MCON)
+            self.mcon(column_x, RAIL_MCON)
+        for column in (6, 10):
             self.li(x(column) - half, self.n_pad(1), x(column) + half, HEIGHT)
-        for column in (2, 6, 10, 14):
-            self.li_v(x(column), self.p_pad(0), RAIL_MCON)
-            self.mcon(x(column), RAIL_MCON)
 
-    def first_inverter(self):
-        """N lines joined in the bottom gap, NB drains joined along metal1."""
+    def buffer_gates(self):
+        """Gate lines of the bottom row, each pair joined by a bar in the bottom gap."""
         gap = self.gap_contact(0)
         n_end = self.n_edge(0, "rail") - POLY_ENDCAP
         p_end = self.p_edge(0, "rail") + POLY_ENDCAP
-        for column in (3, 5, 7, 9):
-            self.line(x(column), n_end, p_end)
-        self.bar(x(0), x(9), gap)
-        self.polycont(x(0), gap, gap_row=0)
+        for column_x in (x(1), x(3), x(5), right(9), right(11)):
+            self.line(column_x, n_end, p_end)
 
-        # Bring N down left edge
-        self.li_v(x(0), gap, self.p_pad(1))
+        # PB and NB contacts stand over a supply contact at the end of their bar
+        self.bar(x(0), x(3), gap)
+        self.polycont(x(0), gap, line_x=x(1), gap_row=0)
+        self.bar(right(8), right(11), gap)
+        self.polycont(right(8), gap, line_x=right(9), gap_row=0)
+        self.polycont(x(5), gap, gap_row=0)
 
-        # Join NB drains and keeper
-        self.li_v(x(2), self.n_pad(0), gap)
-        self.mcon(x(2), gap)
-        self.m1_v(x(2), gap, self.p_pad(0))
-        self.li_v(x(4), self.p_pad(0), self.gap_contact(1))
-        for column in (4, 8):
-            self.mcon(x(column), self.p_pad(0))
-        self.m1_h(x(2), x(14), self.p_pad(0))
+        # Run N's line up through the middle to a contact in the top gap
+        top_gap = self.gap_contact(1)
+        self.line(right(13), n_end, top_gap)
+        self.polycont(right(13), top_gap, gap_row=1)
 
-    def second_inverter(self):
+    def buffer_outputs(self):
+        """PS and Y drains joined in li1; PB and NB drains joined on metal1, because their
+        neighbours' gate contacts take the gap."""
         gap = self.gap_contact(0)
-        n_end = self.n_edge(0, "rail") - POLY_ENDCAP
-        p_end = self.p_edge(0, "rail") + POLY_ENDCAP
-        for column in (11, 13):
-            self.line(x(column), n_end, p_end)
-        self.bar(x(11), x(13), gap)
-        self.polycont(x(14), gap, line_x=x(13), gap_row=0)
-        self.mcon(x(14), gap)
-        self.m1_v(x(14), gap, self.p_pad(0))
+        self.li_v(x(2), self.n_pad(0), PS_TRACK)
+        self.li_v(right(10), self.n_pad(0), self.p_pad(0))
+        for drain, contact in ((x(6), x(0)), (right(14), right(8))):
+            self.mcon(drain, self.n_pad(0))
+            self.mcon(drain, self.p_pad(0))
+            self.mcon(contact, gap)
+            self.metal1(drain - MET1_HALF, self.n_pad(0) - MET1_HALF_LONG,
+                        drain + MET1_HALF, BUFFER_TRACK + MET1_HALF)
+            self.m1_h(contact, drain, BUFFER_TRACK)
+            self.metal1(contact - MET1_HALF, gap - MET1_HALF_LONG,
+                        contact + MET1_HALF, BUFFER_TRACK)
 
-        # Join the Y drains
-        self.li_v(x(12), self.n_pad(0), self.p_pad(0))
-        self.y_pin = (x(12), gap)
+        # Take PS over the middle rail to the GDI pfets' sources
+        self.mcon(x(2), PS_TRACK)
+        self.m1_h(x(2), x(10), PS_TRACK)
+        self.mcon(x(10), PS_TRACK)
+        self.li_v(x(10), PS_TRACK, self.p_pad(1))
 
     def gdi_pair(self):
-        """Keeper gate from NB, G lines joined in the top gap, N and P straps."""
+        """Restore gate from PB, G lines joined in the top gap, N joined on metal1."""
         top = 1
         gap = self.gap_contact(top)
         n_end = self.n_edge(top, "rail") + POLY_ENDCAP
         p_end = self.p_edge(top, "rail") - POLY_ENDCAP
 
-        # Draw the keeper gate
-        self.line(x(5), n_end, gap)
-        self.polycont(x(4), gap, line_x=x(5), gap_row=top)
+        # Bring PB up from the bottom row to the restore gate
+        self.line(x(7), n_end, gap)
+        self.li_v(x(6), self.p_pad(0), gap)
+        self.polycont(x(6), gap, line_x=x(7), gap_row=top)
 
-        # Run the first G line through both bands, because it also gates the GDI nfet, and
-        # the other four over the pfets only
-        self.line(x(7), p_end, n_end)
-        for column in (9, 11, 13, 15):
-            self.line(x(column), p_end, gap)
+        # Run the first G line through both bands, because it also gates the GDI nfet
+        self.line(x(9), p_end, n_end)
+        self.line(x(11), p_end, gap)
+        self.bar(x(9), x(11), gap)
+        self.polycont(x(10), gap, flat=True, gap_row=top)
 
-        # Stand G's contact on the far side of the bar from the pfets, to avoid a poly.2
-        # notch between its pad and the lines beside it
-        self.bar(x(7), x(15), gap)
-        contact = round(gap + G_RAISE, 3)
-        self.polycont(x(12), contact, gap_row=top)
-        self.g_pin = (x(12), on_grid(contact, *TRACK_Y))
-
-        # Join N along metal1
-        self.li_v(x(6), self.n_pad(top), self.p_pad(top))
-        for column in (0, 6, 10, 14):
+        # Join N: nfet to pfet in li1, the pfets and N's gate contact on metal1
+        self.li_v(x(8), self.n_pad(top), self.p_pad(top))
+        for column in (8, 12):
             self.mcon(x(column), self.p_pad(top))
-        self.m1_h(x(0), x(14), self.p_pad(top))
-
-        # Strap the P contacts
-        for column in (8, 12, 16):
-            self.li_v(x(column), self.p_pad(top), P_TRACK)
-        self.li_h(x(8), x(16), P_TRACK)
-        self.p_pin = (x(8), P_TRACK)
+        self.m1_h(x(8), right(13), self.p_pad(top))
+        self.mcon(right(13), gap)
+        self.metal1(right(13) - MET1_HALF, self.p_pad(top), right(13) + MET1_HALF,
+                    gap + MET1_HALF_LONG)
 
     def pins(self):
-        self.covered_pin("G", "input", *self.g_pin)
-        self.covered_pin("P", "input", *self.p_pin)
+        gap = self.gap_contact(0)
+        self.li_h(P_PIN_X, x(5), gap)
+        self.covered_pin("G", "input", x(10), self.gap_contact(1))
+        self.covered_pin("P", "input", P_PIN_X, gap)
         self.cell.power_pins()
-        self.covered_pin("Y", "output", *self.y_pin)
+        self.covered_pin("Y", "output", right(10), gap)
+
+    def metal1(self, x1, y1, x2, y2):
+        self.cell.add("metal1", x1, y1, x2, y2)
 
     def covered_pin(self, name, kind, column_x, y_mid):
-        """A pin with its own li1 square, because G's stands beside its contact on the track."""
+        """A pin with its own li1 square, because P's stands beside its contact on the track."""
         half = CONTACT / 2
         self.li(column_x - half, y_mid - half, column_x + half, y_mid + half)
         self.pin(name, kind, column_x, y_mid)
