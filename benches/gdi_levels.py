@@ -8,12 +8,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 # Import the package from this tree, so that a fault copy reads its own sources
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from ibsplitvt.char.deck import statements  # noqa: E402
 from ibsplitvt.char.measured import MeasureError, number  # noqa: E402
 
 CELL = "gdi_f1_1"
+SCHEMATIC = ROOT / "cells" / f"{CELL}.cdl"
 SPICEINIT = "set num_threads=1\n"
 TIMEOUT_S = 600
 
@@ -34,6 +36,8 @@ RISEN = 0.9
 
 # Top-level net of each pin
 PINS = {"g": "g", "p": "p", "vgnd": "vgnd", "vnb": "vgnd", "vpb": "vpwr", "vpwr": "vpwr", "y": "y"}
+RAILS = {"vgnd", "vnb", "vpb", "vpwr"}
+INPUTS = {"g", "p"}
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 VALUE = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")
@@ -115,37 +119,97 @@ def one(found, what):
     return next(iter(found))
 
 
+@dataclass
+class Structure:
+    node: str
+    nb: str
+    source: str
+    later: set
+    keepers: list
+
+
+def downstream(cell, node):
+    """The nets that the node reaches through gates: NB, Y and the nets between them."""
+    reached, frontier = set(), [node]
+    while frontier:
+        net = frontier.pop()
+        for device in cell.devices:
+            if device.gate != net:
+                continue
+            for end in (device.drain, device.source):
+                if end != node and end not in RAILS | INPUTS and end not in reached:
+                    reached.add(end)
+                    frontier.append(end)
+    return reached
+
+
 def structure(cell):
-    """The GDI node, the first inverter's output and the half-keeper of the cell."""
+    """The GDI node, the first inverter's output, the GDI pfets' source and every keeper.
+
+    A keeper is a device gated from a net after the node (NB, Y or one between) with the node
+    on either diffusion terminal, because Magic may write drain and source either way round.
+    A device gated from an input or from the input's own buffer (the restore gated by P's
+    complement) is no keeper."""
     nfets = [device for device in cell.devices if device.kind == "nfet"]
     pfets = [device for device in cell.devices if device.kind == "pfet"]
 
     # Find the GDI node
     below = {device.other("vgnd") for device in nfets if device.gate == "g" and device.joins("vgnd")}
-    above = {device.other("p") for device in pfets if device.gate == "g" and device.joins("p")}
-    node = one(below & above, "driven by both the GDI nfet (G, VGND) and the GDI pfets (G, P)")
+    passes = [device for device in pfets if device.gate == "g" and not device.joins("vpwr")]
+    ends = {net for device in passes for net in (device.drain, device.source)}
+    node = one(below & ends, "driven by both the GDI nfet (G, VGND) and the GDI pfets (G, "
+                             "neither end on VPWR)")
+    source = one({device.other(node) for device in passes if device.joins(node)},
+                 f"on the far side of the GDI pfets from the node {node}")
 
     # Find the first inverter's output
     nb = one({device.other("vpwr") for device in pfets if device.gate == node and device.joins("vpwr")},
              f"pulled up to VPWR by pfets gated by the node {node}")
 
-    # Find the keeper
-    keepers = [device for device in nfets
-               if device.gate == nb and {device.drain, device.source} == {node, "vgnd"}]
-    if len(keepers) != 1:
-        raise BenchError(f"{len(keepers)} nfets gated by {nb} join the node {node} to VGND, "
-                         f"so the half-keeper is not exactly one device")
-    return node, nb, keepers[0]
+    # Find every keeper
+    later = downstream(cell, node)
+    keepers = [device for device in cell.devices if device.gate in later and device.joins(node)]
+    return Structure(node, nb, source, later, keepers)
 
 
-def probed(cell, name, node, nb, cut=None):
+def role(net, found, ports):
+    """A net named by its place in the cell, so that schematic and extraction compare."""
+    if net == found.node:
+        return "node"
+    if net == found.nb:
+        return "nb"
+    if net in ports:
+        return net
+    return "inner"
+
+
+def signature(device, found, ports):
+    return device.model, role(device.gate, found, ports), role(device.other(found.node), found, ports)
+
+
+def unmatched(schematic, cell):
+    """The schematic's keepers with no keeper of the same model and connections in the cell."""
+    drawn, built = structure(schematic), structure(cell)
+    drawn_ports = {port.lower() for port in schematic.ports}
+    built_ports = {port.lower() for port in cell.ports}
+    found = {signature(device, built, built_ports) for device in built.keepers}
+    return [device for device in drawn.keepers
+            if signature(device, drawn, drawn_ports) not in found]
+
+
+def describe(devices):
+    return ", ".join(f"{device.name} ({device.drain} {device.gate} {device.source})"
+                     for device in devices)
+
+
+def probed(cell, name, node, nb, cuts=()):
     """The cell as a .subckt of another name, with the node and NB added to its ports."""
     lines = list(cell.lines[cell.start:cell.end + 1])
     ports = " ".join(cell.ports + [node, nb])
     lines[0] = f".subckt {name} {ports}"
     lines[-1] = f".ends {name}"
-    if cut is not None:
-        del lines[cut.index - cell.start]
+    for index in sorted((device.index - cell.start for device in cuts), reverse=True):
+        del lines[index]
     return "\n".join(lines) + "\n"
 
 
@@ -212,8 +276,8 @@ Cload y 0 {LOAD_F:g}
 
 
 def switch_deck(corner, netlist, line):
-    # Drive the node from an ideal source, which overrides the GDI pair and the keeper, so
-    # nothing needs cutting and the first inverter keeps its extracted devices and load
+    # Drive the node from an ideal source, which overrides the GDI pair, the restore and any
+    # keeper, so nothing needs cutting and the first inverter keeps its extracted devices and load
     vdd = corner.vdd
     return deck(corner, netlist, line, "first inverter switching point", "0",
                 f"dc Vnode 0 {vdd} 0.5m\n"
@@ -223,7 +287,7 @@ def switch_deck(corner, netlist, line):
 
 def cut_deck(corner, netlist, line):
     vdd = corner.vdd
-    return deck(corner, netlist, line, "node with the keeper cut", stimulus(vdd),
+    return deck(corner, netlist, line, "node with every keeper cut", stimulus(vdd),
                 f"tran 1p {EDGE_S + SAMPLE_S + 1e-9:.6g} 0 5p\n"
                 f"meas tran p_fall_s when v(p)={vdd / 2} fall=1\n"
                 f"let sample_s = p_fall_s + {SAMPLE_S:g}\n"
@@ -233,7 +297,7 @@ def cut_deck(corner, netlist, line):
 
 def complete_deck(corner, netlist, line):
     vdd = corner.vdd
-    return deck(corner, netlist, line, "node level with its keeper", stimulus(vdd),
+    return deck(corner, netlist, line, "node level of the complete cell", stimulus(vdd),
                 f"tran 1p {EDGE_S + STATIC_S + 1e-9:.6g} 0 5p\n"
                 f"meas tran p_fall_s when v(p)={vdd / 2} fall=1\n"
                 f"let static_s = p_fall_s + {STATIC_S:g}\n"
@@ -294,25 +358,70 @@ def simulate(folder, name, deck, names):
     return readings(result.stdout, names, f"{name} (see {log})")
 
 
-def run(corner, netlist_path):
+def log(text):
+    print(f"gdi_levels: {text}", file=sys.stderr)
+
+
+def read_schematic(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no schematic {path}, against which the netlist's keepers are found")
+    try:
+        return read_cell(path.read_text())
+    except BenchError as error:
+        raise BenchError(f"schematic {path}: {error}") from None
+
+
+def check_cut(text, original, found, cuts):
+    """Find the keepers again in the copy as written, which must hold none.
+
+    The cut deletes the found devices by statement, and removing devices only shrinks the set
+    of nets after the node, so a keeper can survive only where the written copy is not the cut
+    that was meant: a device line left behind or a statement deleted in its place."""
+    copy = read_cell(text, f"{CELL}_keeperless")
+    again = structure(copy)
+    if (again.node, again.nb) != (found.node, found.nb):
+        raise BenchError(f"the keeperless copy has the node {again.node} and first inverter "
+                         f"output {again.nb}, not {found.node} and {found.nb}")
+    if again.keepers:
+        raise BenchError(f"the keeperless copy still holds the keeper {describe(again.keepers)}")
+    if len(copy.devices) != len(original.devices) - len(cuts):
+        raise BenchError(f"the keeperless copy holds {len(copy.devices)} devices, not "
+                         f"{len(original.devices)} less the {len(cuts)} cut")
+
+
+def run(corner, netlist_path, schematic_path=SCHEMATIC):
     """Every figure of the bench at one corner."""
     path = Path(netlist_path)
     if not path.is_file():
         raise BenchError(f"no netlist {path}")
     cell = read_cell(path.read_text())
-    node, nb, keeper = structure(cell)
-    print(f"gdi_levels: {corner.name}, node {node}, first inverter output {nb}, cutting keeper "
-          f"{keeper.name} ({keeper.drain} {keeper.gate} {keeper.source})", file=sys.stderr)
+    found = structure(cell)
+    node, nb = found.node, found.nb
+
+    # Match the schematic's keepers
+    missing = unmatched(read_schematic(schematic_path), cell)
+    if missing:
+        raise BenchError(f"the schematic's keeper {describe(missing)} has no match in {path}")
+
+    log(f"{corner.name}, node {node}, first inverter output {nb}, GDI pfets from {found.source}")
+    if found.keepers:
+        log(f"keepers cut: {describe(found.keepers)}")
+    else:
+        log("no keeper found, so none is cut and the keeperless copy is the complete cell")
 
     # Write both netlist copies
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
     complete = folder / f"{CELL}_probed.spice"
     keeperless = folder / f"{CELL}_keeperless.spice"
+    cut_names = ", ".join(device.name for device in found.keepers) or "none"
     complete.write_text(f"* Written by benches/gdi_levels.py from {path}\n"
                         + probed(cell, f"{CELL}_probed", node, nb))
-    keeperless.write_text(f"* Written by benches/gdi_levels.py from {path}, keeper {keeper.name} cut\n"
-                          + probed(cell, f"{CELL}_keeperless", node, nb, keeper))
+    keeperless.write_text(f"* Written by benches/gdi_levels.py from {path}, keepers cut: "
+                          f"{cut_names}\n"
+                          + probed(cell, f"{CELL}_keeperless", node, nb, found.keepers))
+    check_cut(keeperless.read_text(), cell, found, found.keepers)
 
     # Simulate the four decks
     switch = simulate(folder, "switch", switch_deck(corner, complete,

@@ -159,7 +159,7 @@ gdi_f1_1     Y = !G & P                G P Y                    and2b or nor2b  
 ===========  ========================  =======================  ====================  =============
 
 Every input pin drives gates only, so a Liberty table taken behind an ideal ramp stays
-true behind a real driver. The one exception is gdi_f1_1's P.
+true behind a real driver. gdi_f1_1 buffers P for that reason (see `GDI F1`_).
 
 SG1
 ---
@@ -227,25 +227,51 @@ yet) doubles the output stage and is set against mux2_2.
 GDI F1
 ------
 
-gdi_f1_1 is a modified gate-diffusion-input F1 cell. G gates one nfet_01v8 whose source
-is on VGND and five 0.42 um pfet_01v8 fingers whose sources are on P, and every body is
-tied to its rail. While G is high the nfet pulls the node N to VGND, and while G is low
-the pfets pass P to N. A pfet passes a low only down to a degraded level near its
-threshold, raised further by its body on VPWR. The first inverter therefore has a high
-switching point (four stacked nfet_01v8 under four pfet_01v8 fingers) and makes NB. An
-nfet half-keeper gated by NB pulls N the rest of the way to VGND, and a second inverter
-drives Y.
+gdi_f1_1 is a modified gate-diffusion-input F1 cell. Two inverters buffer P (P to PB, then
+PB to PS), so that P drives gates only. G gates one nfet_01v8 whose source is on VGND and
+two 0.42 um pfet_01v8 fingers whose sources are on PS, and every body is tied to its rail.
+While G is high the nfet pulls the node N to VGND, and while G is low the pfets pass PS to
+N. A pfet passes a low only down to a degraded level near its threshold, raised further by
+its body on VPWR, so an nfet gated by PB restores the low of N. Two inverters (N to NB,
+then NB to Y) buffer N onto Y. The Schematic section of the datasheet gives every device
+and its size.
 
-P is a diffusion input. While G is low its driver charges N and the first inverter's gates
-against the half-keeper, so a driver on P is slower than the Liberty table says at the
-same slew. Behind a driver as weak as the kit's inv_2 the half-keeper wins outright. P
-stays short of VPWR, and the cell does not switch from either input (the Driven delay
-section of its datasheet). Until the keeper is made weaker than the weakest driver that
-P may see, drive P from a strong cell over a short net and simulate the two together. The cell is sized for the
-degraded-low margin of the gdi_levels bench, not for speed, and has no delay target. It
-is compared with nand2_1 for size and drive and with and2b_1, the kit cell of its
-function. In a block it replaces an and2b (A_N to G, B to P) or a nor2b (A to G, B_N to
-P), and G and P are never exchanged.
+The restore is gated by P's complement, not by a node after N, so it is no keeper. It
+conducts only while P is low, when N must be low in any case, and it never fights PS or
+the driver of P. It also makes the low of N static, so the node no longer creeps down
+through the pfets' subthreshold current.
+
+P was a diffusion input in the first version of the cell. Its driver fed the GDI pfets
+directly, and an nfet half-keeper gated by NB pulled N the rest of the way to VGND. With G
+low the half-keeper fought the driver of P. Behind the kit's inv_2 it held P at 1.41 V at
+tt and 1.30 V at ss, and Y never rose. In the routed CRC-16 block one instance took P from
+the Q of a dfstp_1 and did not switch, while its Liberty, signoff's logic check and the
+CRC testbench all passed, because each of them drives P from an ideal source. Without a
+keeper, an unbuffered P would still have to supply the charge of N and of the first
+inverter's gates when G falls, which Liberty's ideal source on P does not see. A
+schematic sketch at ss and the block point took 312 ps from G with P ideal, 367 ps with P
+held by dfstp_1's Q and 501 ps behind a2111oi_0, with P dipping from 1.60 V to 1.03 V,
+against 391 ps for and2b_1. Buffered, P costs its driver no more than any other gate
+input.
+
+The cell must switch at every corner and from every input state behind the weakest rising
+output that the flow may place. That output is sky130_fd_sc_hd__a2111oi_0's Y, at about
+46 kohm by the slope of its tt Liberty table against load, the greatest of the kit's
+rising outputs outside the platform's DONT_USE_CELLS. The project's Liberty reader
+(ibsplitvt/char/weakest.py) finds it, and the drive bench (benches/gdi_drive.py) drives the
+cell from it at each corner.
+
+======================  ==========================  ================
+Row                     Figure behind a2111oi_0     Limit
+======================  ==========================  ================
+gdi_f1_1_drive_p_high   P, settled high             above 90% of VDD
+gdi_f1_1_drive_y_high   Y, settled high             above 90% of VDD
+gdi_f1_1_drive_current  settled supply current      under 1 nA
+======================  ==========================  ================
+
+gdi_f1_1 is compared with nand2_1 for size and drive and with and2b_1, the kit cell of its
+function, for its targets. In a block it replaces an and2b (A_N to G, B to P) or a nor2b (A
+to G, B_N to P), and G and P are never exchanged.
 
 Sizing and comparison
 =====================
@@ -296,14 +322,21 @@ sg1_nand2_1                  nand2_1   falling delay at most 0.85 times, rising 
 sg2_nand2_1                  nand2_1   slower output, pair switching together, at most 1.0 times
 ptl_xor2_1 (ptl_xnor2_1)     xor2_1    slower edge at most 0.7 times (against xnor2_1)
 tgmux2_1 (tgmux2_2)          mux2_1    slower edge from A0 and from S at most 0.55 times (mux2_2)
-gdi_f1_1                     nand2_1   no delay target
+gdi_f1_1                     and2b_1   slower edge from G at most 0.85 times, from P at most 1.3 times,
+                                       behind the ideal ramp and in the driven table behind inv_2
 every cell                   its own   energy per two edges at most 1.3 times, area at most 2.1 times
 pass-transistor cells        its own   worst-state leakage at most 5 times
 ===========================  ========  ===============================================================
 
-gdi_f1_1 is sized instead for its degraded low. With G low and P falling, the first
+For gdi_f1_1 the kit cell of every target but area is and2b_1, so its energy and its
+worst-state leakage at tt are held to 1.3 and 5 times and2b_1's. Its delay targets hold in
+the driven table too, because a cell whose pins drive gates only must keep its place
+behind a real driver.
+
+The node of gdi_f1_1 must also reach a clean low. With G low and P falling, the first
 inverter's switching point must lie at least 0.2 V above the node's level at every corner,
-measured by the gdi_levels bench with the half-keeper cut.
+measured by the gdi_levels bench with every keeper cut (see `Faults that guard each
+cell`_). The Node levels section of the datasheet gives the figures.
 
 A target that a cell misses is an open item. signoff/pending keeps a ``release:target:``
 row with the measured figure, and CI prints the list on every run.
@@ -357,6 +390,7 @@ tgmux2_1     tgmux2_swap_inputs       A0 and A1 exchanged on the pin labels and 
 tgmux2_1     tgmux2_gate_to_standard  one LVT transmission-gate nfet made nfet_01v8 in the schematic   lvs
 gdi_f1_1     gdi_swap_inputs          G and P exchanged on the pin labels and the GDI pair together,   logic
                                       so the cell computes !P & G and LVS passes
+gdi_f1_1     gdi_half_keeper          the nfet half-keeper gated by NB put back on N                   spec:gdi_f1_1_drive_y_high
 ===========  =======================  ===============================================================  ===============================
 
 A further patch, judge_renamed_pins_unmoved.patch, guards the block's swap judge rather
@@ -374,15 +408,55 @@ edge_order  sg2_nand2_1  rise_lead_ps, Y_R rising ahead of Y_F                  
 gdi_levels  gdi_f1_1     low_margin_v, switching point above the degraded low    at least 0.2 V
 edge_skew   sg2_nand2_1  late_fall_margin_ps and late_rise_margin_ps, the        at least 0 ps
                          lagging member's arc against the real edge
-gdi_levels  gdi_f1_1     node_low_v, node with its keeper 10 ns after P falls    at most 0.1 V
+gdi_levels  gdi_f1_1     node_low_v, node of the complete cell 10 ns after P     at most 0.1 V
+                         falls
 gdi_levels  gdi_f1_1     static_current_pa, supply current in that state         reported only
 ==========  ===========  ======================================================  ==============
 
 The edge-order deck (benches/edge_order.sp) drives both members of A from one ramp into an
-sg2_nand2_1 loaded by a second one. gdi_levels (benches/gdi_levels.py) is a command bench,
-because it must cut the half-keeper from the extracted netlist, and it fails unless
-exactly one device matches the cut. It samples N 1 ns after P crosses 50%, because the node
-keeps falling slowly through the pfets' subthreshold current.
+sg2_nand2_1 loaded by a second one. The drive bench's rows are given in `GDI F1`_.
+
+gdi_levels (benches/gdi_levels.py) is a command bench, because it must cut keepers from its
+own copy of the extracted netlist. It finds the GDI node, the first inverter and every
+keeper from the netlist's structure, because Magic may rename internal nets. A keeper is
+any device gated from a net after the GDI node (NB, Y or a net between them) with the node
+on one of its diffusion terminals, in either order, because Magic may swap drain and
+source. A device gated from an input or from an input's own buffer is no keeper and stays
+in, as does gdi_f1_1's restore, which is gated by PB.
+
+The bench cuts every keeper it finds, and its log names each one, or says that it found
+none and cut nothing. It fails when a keeper of the schematic (cells/gdi_f1_1.cdl, found by
+the same rule) has no keeper of the same model and connections in the extracted netlist,
+and when the copy it has written still holds a keeper. It samples N 1 ns after P crosses
+50%, because a node without its keeper or restore keeps falling slowly through the pfets'
+subthreshold current.
+
+Stage check of the block
+========================
+
+Liberty, signoff's logic check and the CRC testbench all drive a cell from ideal sources,
+so none of them can see a library instance that its real driver fails to switch. The stage
+check (ibsplitvt/block/stagecheck.py) simulates every library instance of the routed CRC-16
+block at transistor level, with its real drivers from the routed netlist.
+
+==========================  ====================================================================
+Item                        In the deck
+==========================  ====================================================================
+Drivers                     every cell that drives an input of the instance, from the routed
+                            netlist
+Driver loads                each driver's whole output net, as its SPEF capacitance plus the
+                            pins of its other loads
+Stimulus                    ideal ramps at the drivers' inputs, with OpenSTA's slews
+Flops                       clocked
+Models                      the whole combined library where a kit flop is in the deck
+==========================  ====================================================================
+
+A driver loaded only with the instance under test would be timed too fast, so its whole net
+goes into the deck. The continuous part of the combined library lacks the flops' special
+devices, so a deck with a kit sequential cell reads the whole library.
+
+The block step stops when an instance's output does not come within 10% of VDD of each
+rail. Each stage's delay must lie within 15% of OpenSTA's, or be a listed miss.
 
 Reading a datasheet
 ===================
@@ -400,7 +474,6 @@ Section                 Contents
 Threshold mapping       the table of this guide's section of that name
 Schematic               every device of cells/CELL.cdl with its nets, model, threshold, W and L
 Threshold choices       tgmux2_1 only, each device group's threshold from the schematic study
-Diffusion input         gdi_f1_1 only, what P costs its driver
 Node levels             gdi_f1_1 only, the gdi_levels margin and static current at each corner
 Area                    the cell's area beside the kit cell's, against 2.1 times
 Pin capacitance         charge over swing, the mean of rise and fall as in Liberty, with SG2
@@ -409,9 +482,10 @@ Delay and output slew   ideal 20% to 80% ramp of 50 ps, loads of 1, 5 and 20 fF 
                         times each cell's own input capacitance), and the block point, one row
                         per sensitising state and output edge, at tt and ss, with a Slower
                         column for SG2 cells
-Driven delay            each input behind the same sky130_fd_sc_hd__inv_2, at 5 fF with 50 ps
-                        and at 15 fF with 150 ps, every sensitising state, tt and ss, then each
-                        cell's slowest state and edge at each point
+Driven delay            each input behind the same sky130_fd_sc_hd__inv_2, and in a second row
+                        behind the weakest rising kit output (a2111oi_0's Y), at 5 fF with
+                        50 ps and at 15 fF with 150 ps, every sensitising state, tt and ss,
+                        then each cell's slowest state and edge at each point
 Switching energy        one rising plus one falling edge at 5 fF and 50 ps, as supply charge
                         times VDD, less leakage and less the load's charge times VDD
 Leakage                 every input state at gmin = 1e-15 beside the kit's state with the same
@@ -431,9 +505,7 @@ to the cell's output. A heavier input then pays in its driver's delay, as it doe
 block, which the ideal-ramp tables never charge. This table is therefore the comparison
 at equal input capacitance. The other inputs sit behind drivers of their own. Where the
 table says "no edge", the cell did not switch behind the driver at all, and a further
-table gives the pin's and the outputs' levels in each such run. gdi_f1_1 is such a cell
-today, because its half-keeper holds an inv_2 on P short of VPWR
-(``release:cell:gdi_f1_1_p_drive`` in signoff/pending).
+table gives the pin's and the outputs' levels in each such run.
 
 Targets gives each delay target at both points from the ideal-ramp figures, with each
 cell's slower state and edge, and a second table names the state and edge of every
@@ -442,6 +514,6 @@ point. The driven table shows the same comparison with the driver charged.
 
 Time a block with the Liberty in lib/tt and lib/ss, whose figures the ideal-ramp tables
 and the Targets section repeat. To choose by hand between a library cell and its kit cell
-on a path, or to see what gdi_f1_1's P costs its driver, use the Driven delay table. The
+on a path, use the Driven delay table. The
 specify delays of cells/CELL.v are the tt entries nearest 50 ps and 5 fF, and serve
 gate-level simulation only.

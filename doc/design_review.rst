@@ -2,7 +2,7 @@
 Design review findings
 ======================
 
-The library's design guards against the failing cases R1 to R23 below. Each
+The library's design guards against the failing cases R1 to R29 below. Each
 case is given with its severity, what the design does about it and the test,
 fault or run that covers it. No requirement was eased for any of them. The
 Status column gives the state of the repository with the five central cells
@@ -188,8 +188,10 @@ of sg1_nand2_1 and sg2_nand2_1.
        after P crosses 50%, and the bench prints the sample time.
      - The spec row gdi_f1_1_low_margin on that bench, and a test that fails
        when the cut matches no device.
-     - Exists. benches/gdi_levels.py is a ``command`` bench, and
-       tests/test_gdi_levels.py fails a cut that matches no device or two.
+     - Exists. benches/gdi_levels.py is a ``command`` bench. Since R24 it
+       cuts every keeper it finds, none in the buffered cell, and
+       tests/test_gdi_levels.py fails a schematic keeper that the netlist
+       lacks and a keeper left in the cut copy.
    * - R13
      - high
      - An SG2 sizing rule that takes devices at the floor to meet nand2_1's
@@ -399,6 +401,97 @@ None of the three covers is built yet.
      - ``make block-gcd``, and a test with a design that lacks one cell's
        function.
      - Not built yet, under the same row.
+
+Findings R24 to R29
+===================
+
+R24 to R29 concern gdi_f1_1 behind real drivers, the transistor-level stage
+check of the routed CRC-16 block and the cost of characterisation. R24 and R26
+changed the cell: P is buffered by two inverters, and the half-keeper gave way
+to a restore gated by P's complement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 28 28 21 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R24
+     - high
+     - gdi_f1_1's half-keeper, an nfet gated by NB, fought the driver of P
+       while G was low. It held P at 1.41 V at tt and 1.30 V at ss behind
+       the kit's inv_2, and at 1.25 V and 1.15 V behind inv_1, and Y stayed
+       at 0 V. In the routed CRC-16 block the instance _128_ took P from the
+       Q of a dfstp_1, so the block was wrong at transistor level while its
+       Liberty, signoff's logic check and the CRC testbench all passed. A
+       keeper 2 um long still left P at 1.0 V behind a2111oi_0.
+     - The half-keeper is gone, and an nfet gated by P's complement restores
+       the low of the GDI node, so no device fights a driver. The drive bench
+       puts the cell behind a2111oi_0's Y, the weakest rising kit output that
+       the flow may place. A fault puts the half-keeper back, and the
+       transistor-level stage check simulates every library instance of the
+       block with its real drivers.
+     - benches/gdi_drive.py with its spec rows gdi_f1_1_drive_p_high,
+       gdi_f1_1_drive_y_high and gdi_f1_1_drive_current, the fault
+       tests/faults/gdi_half_keeper.patch, which must fail the row
+       gdi_f1_1_drive_y_high, and the stage check
+       (tests/test_block_stagecheck.py).
+     - Exists in cells/gdi_f1_1.cdl and the layout, in which the gdi_levels
+       bench finds no keeper. On the old extraction it still cuts the
+       half-keeper.
+   * - R25
+     - medium
+     - The char stage ran over its budget, because every run steps at
+       1 ps whatever the slews of its table point.
+     - Tie the time step to the slews of each point.
+     - The stage times that ``make test`` prints.
+     - Not built in this change. It stays open under
+       ``release:budget:char``.
+   * - R26
+     - high
+     - Without a keeper, a P wired straight to the GDI pfets' sources still
+       supplies the charge of the GDI node when G falls, which the ideal
+       source on P in Liberty does not see. A schematic sketch at ss and the
+       block point took 312 ps from G with P ideal, 367 ps with P held by
+       dfstp_1's Q and 501 ps behind a2111oi_0, where P dipped from 1.60 V
+       to 1.03 V, against 391 ps for and2b_1.
+     - P is buffered by two inverters (P to PB, then PS), so every pin of
+       the cell drives gates only and its Liberty holds behind a real
+       driver.
+     - The driven table against Liberty (tests/built/test_driven_liberty.py)
+       and the block's stage check.
+     - Exists in cells/gdi_f1_1.cdl and the layout.
+   * - R27
+     - medium
+     - A time step tied to the input slew alone misreads light loads, where
+       the output's edge can be much shorter than the input's.
+     - The step of R25 must follow the output's edge at light loads as well
+       as the input slew.
+     - The same check as R25, once it is built.
+     - Not built in this change. Open with R25 under
+       ``release:budget:char``.
+   * - R28
+     - high
+     - A stage deck that loads a driver only with the instance under test
+       times it too fast. dfrtp_1's CLK to Q rising took 312 ps at 3.5 fF,
+       and 445 ps at the 24.8 fF of its whole net.
+     - Each driver's whole output net goes into the deck, as its SPEF
+       capacitance plus the pins of its other loads.
+     - The stage check's hand-made case (tests/test_block_stagecheck.py).
+     - Built with the stage check.
+   * - R29
+     - medium
+     - The continuous sections of the kit's combined library lack the flops'
+       special devices, so a stage deck that holds a kit flop can't be read
+       on them.
+     - A stage deck with a kit sequential cell reads the whole combined
+       library.
+     - The model test with dfrtp_1 in tests/built.
+     - Built with the stage check.
 
 Rules for the timing models, the block and the template
 ========================================================
