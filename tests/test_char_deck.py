@@ -6,7 +6,7 @@ import pytest
 
 from ibsplitvt.char import deck, measured
 from ibsplitvt.char.deck import Point, Session
-from ibsplitvt.char.logic import CELLS
+from ibsplitvt.char.logic import CELLS, Cell
 
 SG1, SG2 = CELLS["sg1_nand2_1"], CELLS["sg2_nand2_1"]
 TT = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25}
@@ -365,8 +365,8 @@ def test_window_measured_drive():
 
 
 @pytest.mark.parametrize("key, side, g_level", [("c1_00", (0, 0), 0.0), ("c1_10", (1, 0), 1.8)])
-def test_gdi_p_capacitance_holds_g(key, side, g_level):
-    gdi = CELLS["gdi_f1_1"]
+def test_diffusion_capacitance_holds_the_other_input(key, side, g_level):
+    gdi = Cell("diffusion_test", (("G",), ("P",)), {"Y": "!G&P"}, diffusion=("P",))
     lines = deck.point_lines(session(gdi, TT, []), Point(key, 1, side, 0.05, 0, open_outputs=True))
     found = measures(lines)
     assert f"alterparam lo_g = {g_level}" in lines and f"alterparam hi_g = {g_level}" in lines
@@ -377,11 +377,15 @@ def test_gdi_p_capacitance_holds_g(key, side, g_level):
 # Driven points
 
 DRIVER = ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n"
+WEAK = ".subckt sky130_fd_sc_hd__a2111oi_0 A1 A2 B1 C1 D1 VGND VNB VPB VPWR Y\n.ends\n"
+WEAKEST = deck.Driver("sky130_fd_sc_hd__a2111oi_0", "A2", "Y",
+                      (("A1", 1), ("B1", 0), ("C1", 0), ("D1", 0)), netlist="/run/a2111oi_0.spice",
+                      role="weakest", kohm=45.2)
 
 
-def driven_session(cell, points):
+def driven_session(cell, points, driver=None):
     return Session(cell, TT, "/run/sg.spice", "/pdk/sky130.lib.spice", points,
-                   driver="/run/inv_2.spice")
+                   driver=driver or deck.inv2("/run/inv_2.spice"))
 
 
 def test_driven_deck_puts_a_driver_on_each_group():
@@ -441,3 +445,57 @@ def test_driven_deck_takes_no_leakage():
     session_driven.leakage = True
     with pytest.raises(ValueError, match="can't take leakage"):
         deck.write(session_driven, NETLISTS["sg1_nand2_1"], DRIVER)
+
+
+# Second driver
+
+def test_weakest_driver_holds_its_other_inputs_on_its_own_supply():
+    point = Point("d0_01_weakest_5fF", 0, (0, 1), 0.05, 0.005, driven=True)
+    text = deck.write(driven_session(SG1, [point], WEAKEST), NETLISTS["sg1_nand2_1"], WEAK)
+    lines = text.splitlines()
+    print("\n".join(line for line in lines if line.startswith(("xdrive", "vvdrive", ".incl"))))
+    assert '.include "/run/a2111oi_0.spice"' in lines
+    assert "vvdrive VDRIVE 0 1.8" in lines
+    assert ("xdrive_a VDRIVE A_DRIVE 0 0 0 0 0 VDRIVE VDRIVE A sky130_fd_sc_hd__a2111oi_0"
+            in lines)
+    assert ("xdrive_b VDRIVE B_DRIVE 0 0 0 0 0 VDRIVE VDRIVE B sky130_fd_sc_hd__a2111oi_0"
+            in lines)
+    assert "xdut A B VGND VNB VPB VPWR Y sg1_nand2_1" in lines
+    assert any(line.startswith("va A_DRIVE 0 PWL") for line in lines)
+
+    # Check that no held input is on the cell's own supply
+    drivers = [line.split() for line in lines if line.startswith("xdrive")]
+    assert not any(net in ("VPWR", "VPB", "VGND", "VNB") for words in drivers for net in words)
+
+
+def test_non_inverting_driver_keeps_the_levels_and_the_edge():
+    buffer = deck.Driver("buffer_cell", "A", "X", inverting=False, netlist="/run/buffer.spice",
+                         role="weakest")
+    point = Point("d0_01_weakest_5fF", 0, (0, 1), 0.05, 0.005, driven=True)
+    lines = deck.point_lines(driven_session(SG1, [point], buffer), point)
+    first = lines[:lines.index("destroy all") + 1]
+    assert "alterparam lo_a = 0.0" in first and "alterparam hi_a = 1.8" in first
+    assert "alterparam lo_b = 1.8" in first and "alterparam hi_b = 1.8" in first
+    found = measures(first)
+    assert found["d1_y"] == "trig v(A_DRIVE) val=0.9 rise=1 targ v(Y) val=0.9 fall=1"
+
+
+@pytest.mark.parametrize("driver, message", [
+    (None, "has no driver netlist"),
+    (WEAK.replace(" D1 ", " "), "has ports"),
+    (WEAK.replace(" Y\n", " Y Z\n"), "has ports"),
+    (WEAK.replace("a2111oi_0", "a2111oi_1"), "no .subckt sky130_fd_sc_hd__a2111oi_0"),
+    ("* nothing\n", "no .subckt sky130_fd_sc_hd__a2111oi_0"),
+])
+def test_weakest_deck_refuses_a_missing_or_garbled_driver(driver, message):
+    point = Point("d0_01_weakest_5fF", 0, (0, 1), 0.05, 0.005, driven=True)
+    with pytest.raises(ValueError, match=message):
+        deck.write(driven_session(SG1, [point], WEAKEST), NETLISTS["sg1_nand2_1"], driver)
+
+
+def test_driver_records_its_name_and_slope():
+    assert WEAKEST.description() == {"cell": "sky130_fd_sc_hd__a2111oi_0", "pin": "Y",
+                                     "related": "A2", "held": {"A1": 1, "B1": 0, "C1": 0,
+                                                               "D1": 0},
+                                     "inverting": True, "kohm": 45.2}
+    assert deck.inv2().description()["kohm"] is None

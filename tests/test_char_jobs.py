@@ -1,5 +1,6 @@
 """Characterisation jobs: inputs, digests, resume, progress and interrupts, without ngspice"""
 
+import dataclasses
 import json
 import threading
 import time
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ibsplitvt.char import jobs, run, spawn
+from ibsplitvt.char import deck, jobs, run, spawn
 from ibsplitvt.char.logic import CELLS
 from ibsplitvt.char.run import CharError
 
@@ -18,6 +19,11 @@ NETLIST = (CASES / "extracted" / "made_up_nand2.spice").read_text()
 DRIVER = (".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n"
           "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
           "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
+WEAK = (".subckt sky130_fd_sc_hd__a2111oi_0 A1 A2 B1 C1 D1 VGND VNB VPB VPWR Y\n"
+        "X0 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+WEAKEST = deck.Driver("sky130_fd_sc_hd__a2111oi_0", "A2", "Y",
+                      (("A1", 1), ("B1", 0), ("C1", 0), ("D1", 0)), role="weakest", kohm=45.2)
+CHOSEN = [deck.inv2(), WEAKEST]
 MODELS = ".lib tt\n.include models_fet.spice\n.endl tt\n.lib ss\n.include models_fet.spice\n" \
          ".endl ss\n"
 
@@ -33,6 +39,7 @@ def project(tmp_path):
             ".subckt sg2_nand2_1 A_F A_R B_F B_R VGND VNB VPB VPWR Y_F Y_R")
         path.write_text(text)
     (tmp_path / "build" / "extracted" / "sky130_fd_sc_hd__inv_2.spice").write_text(DRIVER)
+    (tmp_path / "build" / "extracted" / "sky130_fd_sc_hd__a2111oi_0.spice").write_text(WEAK)
     library = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "continuous"
     library.mkdir(parents=True)
     (library / "sky130.lib.spice").write_text(MODELS)
@@ -42,7 +49,9 @@ def project(tmp_path):
 
 def fake_measure(calls, stop=None):
     """A stand-in for run.measure that records its cell and corner."""
-    def measure(cell, corner, netlist, models, folder, driver, stage):
+    def measure(cell, corner, netlist, models, folder, drivers, stage):
+        assert [driver.name for driver in drivers] == [deck.DRIVER, WEAKEST.name]
+        assert all(Path(driver.netlist).is_file() for driver in drivers)
         stage("tables", Path(folder) / "tables", 4)
         calls.append((cell.name, corner["name"]))
         if stop and stop(cell.name, corner["name"]):
@@ -57,7 +66,7 @@ def characterise(project, names=("sg1_nand2_1",), corners=("tt", "ss"), lines=No
     return jobs.characterise(list(names), list(corners), project / "build", project / "pdk",
                              "sky130A", limits=LIMITS,
                              report=(lines if lines is not None else []).append, jobs=2,
-                             **kwargs)
+                             chosen=kwargs.pop("chosen", CHOSEN), **kwargs)
 
 
 # Netlists
@@ -111,6 +120,33 @@ def test_garbled_driver_netlist_fails(project):
         jobs.driver(project / "build")
 
 
+def test_missing_second_driver_netlist_fails(project):
+    (project / "build" / "extracted" / "sky130_fd_sc_hd__a2111oi_0.spice").unlink()
+    with pytest.raises(CharError, match="sky130_fd_sc_hd__a2111oi_0.spice is missing"):
+        characterise(project)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" D1 VGND", " VGND", "has no port D1"),
+    ("X0 Y B1", "Q0 Y B1", "can't read 'Q0 Y B1"),
+    (".ends\n", "", "has no .ends"),
+    ("X0 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n", "", "holds no device"),
+    ("a2111oi_0 A1", "a2111oi_1 A1", "has no .subckt sky130_fd_sc_hd__a2111oi_0"),
+])
+def test_garbled_second_driver_netlist_fails(project, old, new, message):
+    path = project / "build" / "extracted" / "sky130_fd_sc_hd__a2111oi_0.spice"
+    assert old in WEAK
+    path.write_text(WEAK.replace(old, new, 1))
+    with pytest.raises(CharError, match=message):
+        characterise(project)
+
+
+def test_driver_carries_its_netlist(project):
+    found, text = jobs.driver(project / "build", WEAKEST)
+    assert text == WEAK and found.netlist.endswith("sky130_fd_sc_hd__a2111oi_0.spice")
+    assert (found.name, found.held, found.kohm) == (WEAKEST.name, WEAKEST.held, 45.2)
+
+
 def test_missing_models_fail(project):
     with pytest.raises(CharError, match="continuous/sky130.lib.spice is missing"):
         jobs.sources(["sg1_nand2_1"], project / "build", project / "nokit", "sky130A")
@@ -120,15 +156,27 @@ def test_missing_models_fail(project):
 
 def test_digest_follows_each_input():
     corner = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25}
-    base = jobs.digest(SG1, corner, NETLIST, "models", "code", DRIVER)
-    assert base == jobs.digest(SG1, dict(corner), NETLIST, "models", "code", DRIVER)
+    drivers = [(deck.inv2(), DRIVER), (WEAKEST, WEAK)]
+    base = jobs.digest(SG1, corner, NETLIST, "models", "code", drivers)
+    assert base == jobs.digest(SG1, dict(corner), NETLIST, "models", "code", list(drivers))
+    other = deck.Driver("sky130_fd_sc_hd__o311ai_0", "A1", "Y", (("A2", 0),), role="weakest")
     changed = [jobs.digest(SG1, corner, NETLIST + "* one more line\n", "models", "code",
-                           DRIVER),
-               jobs.digest(SG1, corner, NETLIST, "other models", "code", DRIVER),
-               jobs.digest(SG1, corner, NETLIST, "models", "other code", DRIVER),
-               jobs.digest(SG1, {**corner, "temp": 26}, NETLIST, "models", "code", DRIVER),
-               jobs.digest(CELLS["sg2_nand2_1"], corner, NETLIST, "models", "code", DRIVER),
-               jobs.digest(SG1, corner, NETLIST, "models", "code", DRIVER + "* more\n")]
+                           drivers),
+               jobs.digest(SG1, corner, NETLIST, "other models", "code", drivers),
+               jobs.digest(SG1, corner, NETLIST, "models", "other code", drivers),
+               jobs.digest(SG1, {**corner, "temp": 26}, NETLIST, "models", "code", drivers),
+               jobs.digest(CELLS["sg2_nand2_1"], corner, NETLIST, "models", "code", drivers),
+               jobs.digest(SG1, corner, NETLIST, "models", "code",
+                           [(deck.inv2(), DRIVER + "* more\n"), (WEAKEST, WEAK)]),
+               jobs.digest(SG1, corner, NETLIST, "models", "code",
+                           [(deck.inv2(), DRIVER), (WEAKEST, WEAK + "* more\n")]),
+               jobs.digest(SG1, corner, NETLIST, "models", "code",
+                           [(deck.inv2(), DRIVER), (other, WEAK)]),
+               jobs.digest(SG1, corner, NETLIST, "models", "code",
+                           [(deck.inv2(), DRIVER),
+                            (dataclasses.replace(WEAKEST, held=(("A1", 0), ("B1", 0),
+                                                                ("C1", 0), ("D1", 0))), WEAK)]),
+               jobs.digest(SG1, corner, NETLIST, "models", "code", drivers[:1])]
     assert base not in changed and len(set(changed)) == len(changed)
 
 

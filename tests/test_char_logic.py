@@ -217,7 +217,7 @@ def test_gdi_max_capacitance_is_and2b_1_tt_figure():
 
 def test_gdi_arcs():
     assert GDI.arcs("Y") == [(0, (0, 1), "negative_unate"), (1, (0, 0), "positive_unate")]
-    assert GDI.diffusion == ("P",) and AND2B.diffusion == ()
+    assert GDI.diffusion == () and AND2B.diffusion == ()
 
 
 def test_diffusion_pin_must_be_an_input():

@@ -1,5 +1,6 @@
 """Characterisation runs, without ngspice"""
 
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,13 @@ SG1, SG2 = CELLS["sg1_nand2_1"], CELLS["sg2_nand2_1"]
 MUX = CELLS["tgmux2_1"]
 GDI = CELLS["gdi_f1_1"]
 XOR2 = Cell("xor2_test", (("A",), ("B",)), {"X": "A^B"})
+
+# A made-up cell with a diffusion input, as gdi_f1_1 had before P was buffered
+DIFFUSION = Cell("diffusion_test", (("G",), ("P",)), {"Y": "!G&P"}, diffusion=("P",))
+INV2 = deck.inv2("/run/inv_2.spice")
+WEAKEST = deck.Driver("sky130_fd_sc_hd__a2111oi_0", "A2", "Y",
+                      (("A1", 1), ("B1", 0), ("C1", 0), ("D1", 0)),
+                      netlist="/run/a2111oi_0.spice", role="weakest", kohm=45.2)
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ibsplitvt.limits.toml"
 
 TT = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25}
@@ -143,6 +151,13 @@ def test_driven_points():
         ("d1_00_driven_5fF", 0.05, 0.005), ("d1_00_driven_block", 0.15, 0.015),
         ("d1_10_driven_5fF", 0.05, 0.005), ("d1_10_driven_block", 0.15, 0.015)]
     assert all(point.driven and point.ohms == 1e4 for point in points)
+
+
+def test_driven_points_of_the_second_driver():
+    points = run.driven_points(SG1, role="weakest")
+    assert [(point.key, point.slew, point.load) for point in points] == [
+        ("d0_01_weakest_5fF", 0.05, 0.005), ("d0_01_weakest_block", 0.15, 0.015),
+        ("d1_10_weakest_5fF", 0.05, 0.005), ("d1_10_weakest_block", 0.15, 0.015)]
 
 
 def test_datasheet_points_take_every_side():
@@ -278,12 +293,21 @@ def test_capacitances_not_positive(name, value, message):
 # Diffusion pin capacitance
 
 def test_gdi_capacitance_sides():
+    assert GDI.diffusion == ()
     assert run.capacitance_sides(GDI, 0) == [(0, 1)]
-    assert run.capacitance_sides(GDI, 1) == [(0, 0), (1, 0)]
+    assert run.capacitance_sides(GDI, 1) == [(0, 0)]
+    assert run.capacitance_sides(DIFFUSION, 1) == [(0, 0), (1, 0)]
 
 
-def test_gdi_static_points_take_p_in_both_states_of_g():
+def test_gdi_static_points_take_p_in_its_first_state():
     points = run.static_points(GDI)
+    assert [(point.key, point.side, point.open_outputs) for point in points] == [
+        ("c0", (0, 1), True), ("c1", (0, 0), True), ("p0", (0, 1), False),
+        ("p1", (0, 0), False)]
+
+
+def test_diffusion_static_points_take_p_in_both_states_of_g():
+    points = run.static_points(DIFFUSION)
     assert [(point.key, point.side, point.open_outputs) for point in points] == [
         ("c0", (0, 1), True), ("c1_00", (0, 0), True), ("c1_10", (1, 0), True),
         ("p0", (0, 1), False), ("p1", (0, 0), False)]
@@ -297,8 +321,8 @@ def gdi_points(low, high):
 
 
 @pytest.mark.parametrize("low, high, side", [(36.0, 1.8, [0, 0]), (1.8, 36.0, [1, 0])])
-def test_gdi_p_takes_the_greater_state(low, high, side):
-    found = run.capacitances(GDI, gdi_points(low, high), 1.8)
+def test_diffusion_p_takes_the_greater_state(low, high, side):
+    found = run.capacitances(DIFFUSION, gdi_points(low, high), 1.8)
     print(f"P with G low {low} fC, G high {high} fC: {found['P']}")
     assert found["P"]["side"] == side
     assert found["P"]["rise"] == pytest.approx(max(low, high) / 1.8 * 1e-3)
@@ -307,11 +331,11 @@ def test_gdi_p_takes_the_greater_state(low, high, side):
     assert found["G"] == pytest.approx({"rise": 0.003, "fall": 0.003})
 
 
-def test_gdi_p_state_missing_fails():
+def test_diffusion_p_state_missing_fails():
     points = gdi_points(36.0, 1.8)
     del points["c1_10"]
     with pytest.raises(CharError, match="c1_10 is missing"):
-        run.capacitances(GDI, points, 1.8)
+        run.capacitances(DIFFUSION, points, 1.8)
 
 
 @pytest.mark.parametrize("states, state", [
@@ -712,7 +736,8 @@ def test_assemble_driven_points_carry_the_driver():
         if point.driven and point.key != "d0_01_driven_5fF":
             values[point.key].update({"r1": 1e-12, "w1": 1e-12, "r2": 1e-12, "w2": 1e-12})
     leak = {"1e-15": {run.tag(state): 0.0 for state in SG1.states()}}
-    result = run.assemble(SG1, TT, capacitance, leak, points, values)
+    result = run.assemble(SG1, TT, capacitance, leak, points, values, [INV2])
+    assert result["drivers"] == {"driven": INV2.description()}
     item = next(item for item in result["datasheet"] if item["name"] == "driven_5fF"
                 and item["group"] == 0)
     assert item["driver"] == {"rise": {"delay": pytest.approx(0.021), "slew": pytest.approx(0.03)},
@@ -726,7 +751,81 @@ def test_driven_point_without_the_driver_delay_fails():
     values = {point.key: table_values(point, SG1) for point in points}
     leak = {"1e-15": {run.tag(state): 0.0 for state in SG1.states()}}
     with pytest.raises(CharError, match="r1 is missing"):
-        run.assemble(SG1, TT, capacitance, leak, points, values)
+        run.assemble(SG1, TT, capacitance, leak, points, values, [INV2])
+
+
+def driven_values(points):
+    """Measurements of driven points that switched, each with the driver's own figures."""
+    values = {point.key: table_values(point, SG1) for point in points}
+    for point in points:
+        if point.driven:
+            values[point.key].update({"r1": 3e-10, "w1": 3.3e-10, "r2": 5e-11, "w2": 4e-11})
+    return values
+
+
+def test_assemble_keeps_both_drivers():
+    capacitance = capacitance_of(SG1)
+    points = (run.table_points(SG1, capacitance) + run.driven_points(SG1)
+              + run.driven_points(SG1, role="weakest"))
+    leak = {"1e-15": {run.tag(state): 0.0 for state in SG1.states()}}
+    result = run.assemble(SG1, TT, capacitance, leak, points, driven_values(points),
+                          [INV2, WEAKEST])
+    assert result["drivers"]["weakest"] == {
+        "cell": "sky130_fd_sc_hd__a2111oi_0", "pin": "Y", "related": "A2",
+        "held": {"A1": 1, "B1": 0, "C1": 0, "D1": 0}, "inverting": True, "kohm": 45.2}
+    names = [item["name"] for item in result["datasheet"] if item["group"] == 1]
+    assert names[-4:] == ["driven_5fF", "driven_block", "weakest_5fF", "weakest_block"]
+    item = next(item for item in result["datasheet"] if item["name"] == "weakest_block")
+    assert item["driver"]["rise"] == {"delay": pytest.approx(0.3), "slew": pytest.approx(0.33)}
+
+
+def test_driven_point_without_its_driver_fails():
+    capacitance = capacitance_of(SG1)
+    points = run.table_points(SG1, capacitance) + run.driven_points(SG1, role="weakest")
+    leak = {"1e-15": {run.tag(state): 0.0 for state in SG1.states()}}
+    with pytest.raises(CharError, match="d0_01_weakest_5fF: no driver has the role"):
+        run.assemble(SG1, TT, capacitance, leak, points, driven_values(points), [INV2])
+
+
+def test_measure_runs_a_session_for_each_driver(monkeypatch, tmp_path):
+    sessions = []
+
+    def fake(session, folder, text):
+        sessions.append((folder.name, session.driver.name if session.driver else None,
+                         len(session.points)))
+        if folder.name == "static":
+            found = {"c0": {"q1_va": -5e-15, "q2_va": 5e-15},
+                     "c1": {"q1_vb": -5e-15, "q2_vb": 5e-15}}
+            for point in session.points:
+                if point.key.startswith("p"):
+                    found[point.key] = {"s1_y": 1e-10, "s2_y": 1e-10}
+            leaked = {(run.tag(state), gmin): 1e-12 for state in SG1.states()
+                      for gmin in deck.GMINS}
+            return found, leaked
+        return driven_values(session.points), {}
+
+    monkeypatch.setattr(run, "simulate", fake)
+    netlist = tmp_path / "sg1_nand2_1.spice"
+    netlist.write_text("* made up\n")
+    result, _, _ = run.measure(SG1, TT, netlist, "models", tmp_path, [INV2, WEAKEST])
+    assert sessions == [("static", None, 4), ("tables", None, 108),
+                        ("driven", deck.DRIVER, 4), ("weakest", WEAKEST.name, 4)]
+    assert set(result["drivers"]) == {"driven", "weakest"}
+
+
+@pytest.mark.parametrize("roles", [("driven", "driven"), ("driven", "tables")])
+def test_measure_refuses_drivers_without_roles_of_their_own(monkeypatch, tmp_path, roles):
+    monkeypatch.setattr(run, "simulate", lambda session, folder, text: ({}, {}))
+    netlist = tmp_path / "sg1_nand2_1.spice"
+    netlist.write_text("* made up\n")
+    chosen = [dataclasses.replace(INV2, role=role) for role in roles]
+    monkeypatch.setattr(run, "static_points", lambda cell: [])
+    monkeypatch.setattr(run, "capacitances", lambda *args: {})
+    monkeypatch.setattr(run, "leakages", lambda *args: {})
+    monkeypatch.setattr(run, "drive", lambda *args: 1e4)
+    monkeypatch.setattr(run, "table_points", lambda *args: [])
+    with pytest.raises(CharError, match="are not each their own"):
+        run.measure(SG1, TT, netlist, "models", tmp_path, chosen)
 
 
 # Driven points whose cell does not switch
@@ -770,7 +869,7 @@ def test_driven_point_that_never_switches_is_kept(monkeypatch, tmp_path):
         return {point.key: stuck_values(SG1, point) for point in session.points}, {}
 
     monkeypatch.setattr(run, "run_ngspice", fake)
-    session = run.Session(SG1, TT, "netlist", "models", [DRIVEN], driver="inv_2")
+    session = run.Session(SG1, TT, "netlist", "models", [DRIVEN], driver=INV2)
     found, _ = run.simulate(session, tmp_path, "")
     assert runs == [1, 1, 1, 1] and found[DRIVEN.key]["l1"] == 1.41
 
@@ -780,7 +879,7 @@ def test_driven_point_that_moved_without_a_delay_fails(monkeypatch, tmp_path):
         return {point.key: stuck_values(SG1, point, moved=0.9) for point in session.points}, {}
 
     monkeypatch.setattr(run, "run_ngspice", fake)
-    session = run.Session(SG1, TT, "netlist", "models", [DRIVEN], driver="inv_2")
+    session = run.Session(SG1, TT, "netlist", "models", [DRIVEN], driver=INV2)
     with pytest.raises(CharError, match="d1_y was not measured after 3 runs"):
         run.simulate(session, tmp_path, "")
 
@@ -791,7 +890,7 @@ def test_stuck_half_is_reported_with_its_levels():
     values[DRIVEN.key] = stuck_values(SG1, DRIVEN)
     result = run.assemble(SG1, TT, capacitance_of(SG1),
                           {"1e-15": {run.tag(state): 0.0 for state in SG1.states()}},
-                          points + [DRIVEN], values)
+                          points + [DRIVEN], values, [INV2])
     item = result["datasheet"][-1]
     assert item["outputs"]["Y"]["fall"] == {"delay": None, "slew": None, "energy": None}
     assert item["outputs"]["Y"]["rise"]["delay"] == pytest.approx(0.02)

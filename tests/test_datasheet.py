@@ -1,18 +1,22 @@
 """Cell datasheets"""
 
 import copy
+import dataclasses
 import json
 import math
 from pathlib import Path
 
 import pytest
 
-from ibsplitvt.char import datasheet, thresholds
+from ibsplitvt.char import datasheet, deck, thresholds
 from ibsplitvt.char.datasheet import DatasheetError
 from ibsplitvt.char.logic import CELLS, NAND2_KIT
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 KIT_AREA = 3.7536
+CHOSEN = [deck.inv2(), deck.Driver("sky130_fd_sc_hd__a2111oi_0", "B1", "Y",
+                                   (("A1", 0), ("A2", 0), ("C1", 0), ("D1", 0)),
+                                   role="weakest", kohm=45.2)]
 
 
 def result(name):
@@ -264,15 +268,17 @@ POINTS = (("1fF", 0.05, 0.001), ("5fF", 0.05, 0.005), ("20fF", 0.05, 0.02), ("fo
 
 def xor_result(name, delays, leakage=None):
     """A result whose points of input A give the rise delay of each side state, doubled at the
-    block point."""
+    block point, and whose points of B all take 0.1 ns."""
     items = []
-    for side, delay in delays:
-        for load_name, slew, load in POINTS:
-            scale = 2 if load_name == "block" else 1
-            figures = {edge: {"delay": delay * scale, "slew": 0.05, "energy": 0.01}
-                       for edge in ("rise", "fall")}
-            items.append({"group": 0, "pins": ["A"], "side": list(side), "name": load_name,
-                          "slew": slew, "load": load, "outputs": {"X": figures}})
+    for group, pin, states in ((0, "A", delays), (1, "B", [((0, 0), 0.1), ((1, 0), 0.1)])):
+        for side, delay in states:
+            for load_name, slew, load in POINTS:
+                scale = 2 if load_name == "block" else 1
+                figures = {edge: {"delay": delay * scale, "slew": 0.05, "energy": 0.01}
+                           for edge in ("rise", "fall")}
+                items.append({"group": group, "pins": [pin], "side": list(side),
+                              "name": load_name, "slew": slew, "load": load,
+                              "outputs": {"X": figures}})
     states = leakage or {"00": 0.001, "01": 0.002, "10": 0.003, "11": 0.004}
     return {"datasheet": items, "leakage": {"1e-15": states}}
 
@@ -583,14 +589,14 @@ def test_mux_datasheet_gives_every_state(monkeypatch):
             print(f"{pin} ({state}): {len(found)} rows")
 
             # Check delay and slew rows at the three loads, fo4 and the block point, both
-            # edges, the driven rows at both points, and energy
+            # edges, the driven rows of both drivers at both points, and energy
             assert loads.count("1 fF") == loads.count("5 fF") == loads.count("20 fF") == 4
             assert loads.count("fo4") == loads.count("15 fF at 150 ps") == 4
-            assert loads.count("5 fF, 50 ps") == loads.count("15 fF, 150 ps") == 2
-            assert len(found) == 24
+            assert loads.count("5 fF, 50 ps") == loads.count("15 fF, 150 ps") == 4
+            assert len(found) == 28
             energy = [row for row in rows(text, "tt") if row[1] == f"{pin} ({state})"]
             assert len(energy) == 1 and len(energy[0]) == 5
-    leakage = [row for row in rows(text, "tt") if len(row) == 7]
+    leakage = [row for row in rows(text, "tt") if len(row) == 7 and row[1] in "01"]
     assert [tuple(row[1:4]) for row in leakage] == [tuple(f"{k:03b}") for k in range(8)]
     capacitance = [row for row in rows(text, "tt") if len(row) == 6 and row[1] == row[3]]
     assert [row[1] for row in capacitance] == ["A0", "A1", "S"]
@@ -655,7 +661,8 @@ def test_char_stops_when_the_study_fails(monkeypatch, tmp_path):
         raise AssertionError("the char stage went on to write views")
 
     monkeypatch.setattr(views.jobs, "sources", lambda *args: None)
-    monkeypatch.setattr(views.jobs, "expected", lambda names, corners, *args: {
+    monkeypatch.setattr(views.drivers, "every", lambda *args: CHOSEN)
+    monkeypatch.setattr(views.jobs, "expected", lambda names, corners, *args, **kwargs: {
         (name, corner): "" for name in names for corner in corners})
     monkeypatch.setattr(views.reference, "read", lambda *args: None)
     monkeypatch.setattr(views, "extract", lambda *args: None)
@@ -699,43 +706,92 @@ def test_gdi_datasheet_places_both_kit_cells():
     assert "It has another function (``Y = !(A&B)``)" in flat
     assert "sky130_fd_sc_hd__and2b_1's A_N and B stand beside G and P" in flat
     assert "It has the same function (``X = (!A_N&B)``)" in flat
-    assert "five LVT pfet fingers" in flat and "four stacked nfets" in flat
-    assert "G drives 2.52 um of gate" in flat
     own, nand2, and2b = result("gdi_f1_1"), result(NAND2_KIT), result(AND2B.name)
 
     def mean(figures):
         return datasheet.ff((figures["rise"] + figures["fall"]) / 2)
 
-    states = own["capacitance"]["P"]["states"]
-    pins = [row for row in rows(text, "tt") if row[1] in ("G", "P (G = 0)")]
+    pins = [row for row in rows(text, "tt") if row[1] in ("G", "P") and len(row) == 9]
     assert pins[0][:5] == ["tt", "G", mean(own["capacitance"]["G"]), "A",
                            mean(nand2["capacitance"]["A"])]
     assert pins[0][6:8] == ["A_N", mean(and2b["capacitance"]["A_N"])]
-    assert pins[1][:3] == ["tt", "P (G = 0)", mean(own["capacitance"]["P"])]
-    assert (f"{mean(states['00'])} fF with G = 0 against {mean(states['10'])} fF with G = 1 "
-            "at tt") in flat
-    assert "They set no delay target for gdi_f1_1." in flat
+    assert pins[1][:3] == ["tt", "P", mean(own["capacitance"]["P"])]
 
 
-def test_gdi_datasheet_says_p_is_a_diffusion_input():
+def test_gdi_description_follows_the_schematic():
     flat = " ".join(render_gdi().split())
-    assert "Diffusion input =============== P is a diffusion input." in flat
-    assert "Drive P from a strong cell over a short net" in flat
-    assert "The charge that P takes from its driver is not in this figure" in flat
+    assert "Two inverters buffer P, first to PB and then to PS." in flat
+    assert "two LVT pfet fingers, 0.42 um wide, with their sources on PS" in flat
+    assert "an nfet gated by PB, P's complement, pulls N the rest of the way to VGND" in flat
+    assert "so it is no keeper and fights no driver" in flat
+    assert "Two inverters, NB and then Y, buffer N onto Y." in flat
+    assert "G drives 1.26 um of gate and P 1.65 um" in flat
+    assert "half-keeper gated by the first inverter's output held the node low" in flat
+    assert "held P at 1.41 V at tt, and Y never rose" in flat
+    assert "every pin drives gates only" in flat
 
 
-def test_gdi_leakage_target_against_both_kit_cells():
+def test_gdi_description_with_wider_pfets(tmp_path):
+    schematic = tmp_path / "gdi_f1_1.cdl"
+    schematic.write_text(GDI_SCHEMATIC.read_text().replace(
+        "XMP1 N G PS VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+        "XMP1 N G PS VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+        "XMP2 N G PS VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15"))
+    text = " ".join(datasheet.gdi_description(GDI, schematic).split())
+    assert "three LVT pfet fingers, 0.42 or 0.84 um wide" in text
+    assert "G drives 2.10 um of gate" in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMR N PB VGND", "XMR N P VGND", "P don't drive one net"),
+    ("XMR N PB VGND VNB sky130_fd_pr__nfet_01v8", "XMR N PB VPWR VPB sky130_fd_pr__pfet_01v8",
+     "no one nfet gated by PB restores N"),
+    ("XMP1 N G PS", "XMP1 N G P", "don't share one node and one supply"),
+    ("XMN N G VGND", "XMN N P VGND", "G does not gate one GDI nfet"),
+    ("XMO0 Y NB VGND", "XMO0 Z NB VGND", "the devices gated by NB don't drive one net"),
+    ("XMB PB P VGND", "XMB PC P VGND", "the devices gated by P don't drive one net"),
+    ("XMS0 PS PB", "XMS0 PS P", "the devices gated by P don't drive one net"),
+])
+def test_gdi_schematic_that_does_not_read_fails(tmp_path, old, new, message):
+    schematic = tmp_path / "gdi_f1_1.cdl"
+    text = GDI_SCHEMATIC.read_text()
+    assert old in text
+    schematic.write_text(text.replace(old, new, 1))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.gdi_description(GDI, schematic)
+
+
+@pytest.mark.parametrize("keeper", ["XMK N NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                                    "XMK VGND NB N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                                    "XMK N Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"])
+def test_gdi_keeper_is_found_in_either_terminal_order(tmp_path, keeper):
+    schematic = tmp_path / "gdi_f1_1.cdl"
+    schematic.write_text(GDI_SCHEMATIC.read_text().replace(".ENDS", keeper + "\n.ENDS"))
+    assert [entry[0] for entry in datasheet.gdi_nodes(GDI, schematic)["keepers"]] == ["XMK"]
+    with pytest.raises(DatasheetError, match="XMK gated after N holds N"):
+        datasheet.gdi_description(GDI, schematic)
+    text = " ".join(datasheet.levels_section(GDI, {"tt": {}}, GDI_LEVELS, schematic))
+    assert "In gdi_f1_1 it cuts XMK." in " ".join(text.split())
+
+
+def test_gdi_restore_is_no_keeper():
+    nodes = datasheet.gdi_nodes(GDI, GDI_SCHEMATIC)
+    assert nodes["keepers"] == [] and nodes["restore"][0] == "XMR"
+    flat = " ".join(render_gdi().split())
+    assert "cuts every keeper, which is a device gated from a node after the GDI node" in flat
+    assert "gdi_f1_1 has no keeper, so nothing is cut." in flat
+    assert "The restore gated by P's complement is no keeper and stays in." in flat
+
+
+def test_gdi_leakage_target_against_and2b_only():
     text = render_gdi()
     own = max(result("gdi_f1_1")["leakage"]["1e-15"].values())
-    for kit in (NAND2_KIT, AND2B.name):
-        base = max(result(kit)["leakage"]["1e-15"].values())
-        label = kit.removeprefix("sky130_fd_sc_hd__")
-        row = [line for line in text.splitlines()
-               if line.startswith(f"Worst-state leakage against {label}  ")][0].split("  ")
-        row = [cell.strip() for cell in row if cell.strip()]
-        print(row)
-        assert row[4] == datasheet.close(own / base)
-        assert row[-1] == ("met" if own / base <= 5 else "missed")
+    base = max(result(AND2B.name)["leakage"]["1e-15"].values())
+    row = target_row(text, "Worst-state leakage")
+    print(row)
+    assert row[4] == datasheet.close(own / base)
+    assert row[-1] == ("met" if own / base <= 5 else "missed")
+    assert "Worst-state leakage against" not in text
 
 
 @pytest.mark.parametrize("margin, verdict", [(0.1999, "missed"), (0.2, "met")])
@@ -757,34 +813,114 @@ def test_gdi_without_levels_fails(levels, message):
         render_gdi(levels=levels)
 
 
+def diffusion_result():
+    """gdi_f1_1's case with P's capacitance taken in both states of G, as a diffusion input's
+    is, the greater with G = 0."""
+    own = result("gdi_f1_1")
+    entry = own["capacitance"]["P"]
+    low = {"rise": entry["rise"] / 10, "fall": entry["fall"] / 10}
+    own["capacitance"]["P"] = {**entry, "side": [0, 0],
+                               "states": {"00": {"rise": entry["rise"], "fall": entry["fall"]},
+                                          "10": low}}
+    return own
+
+
+def render_diffusion(monkeypatch, own=None):
+    """gdi_f1_1's datasheet with P a diffusion input, as it was before P was buffered."""
+    monkeypatch.setitem(datasheet.DIFFUSION, "gdi_f1_1", "P is a diffusion input.")
+    cell = dataclasses.replace(GDI, diffusion=("P",))
+    return datasheet.write(cell, {"tt": own or diffusion_result()}, CELLS[NAND2_KIT],
+                           {"tt": result(NAND2_KIT)}, area=22.5216, reference_area=KIT_AREA,
+                           schematic=GDI_SCHEMATIC, command="c", commit="0",
+                           others=[(AND2B, {"tt": result(AND2B.name)}, 7.5072)],
+                           levels=GDI_LEVELS)
+
+
+def test_diffusion_input_gives_both_states_and_its_driver_energy(monkeypatch):
+    text = render_diffusion(monkeypatch)
+    flat = " ".join(text.split())
+    own = diffusion_result()
+    states = own["capacitance"]["P"]["states"]
+
+    def mean(figures):
+        return datasheet.ff((figures["rise"] + figures["fall"]) / 2)
+
+    assert "Diffusion input =============== P is a diffusion input." in flat
+    assert (f"{mean(states['00'])} fF with G = 0 against {mean(states['10'])} fF with G = 1 "
+            "at tt") in flat
+    assert "The charge that P takes from its driver is not in this figure" in flat
+    kit = result(AND2B.name)
+    item = [entry for entry in own["datasheet"] if entry["group"] == 1
+            and entry["name"] == "5fF"][0]
+    kit_item = [entry for entry in kit["datasheet"] if entry["group"] == 1
+                and entry["name"] == "5fF"][0]
+    value = datasheet.input_energy(GDI, item) + states["00"]["rise"] * own["vdd"] ** 2
+    base = (datasheet.input_energy(AND2B, kit_item)
+            + kit["capacitance"]["B"]["rise"] * kit["vdd"] ** 2)
+    row = [line.split() for line in text.splitlines()
+           if line.split()[:2] == ["tt", "P"] and len(line.split()) == 7][-1]
+    assert row[2] == datasheet.fj(value) and row[5] == datasheet.fj(base)
+    assert row[6] == datasheet.times(value / base)
+
+
+def test_gdi_has_no_diffusion_section():
+    flat = " ".join(render_gdi().split())
+    assert GDI.diffusion == ()
+    assert "Diffusion input ===" not in flat and "is a diffusion input, so" not in flat
+    assert "Cell with driver" not in flat
+
+
+def test_diffusion_input_without_a_note_fails(monkeypatch):
+    cell = dataclasses.replace(GDI, diffusion=("P",))
+    with pytest.raises(DatasheetError, match="has a diffusion input and no note"):
+        datasheet.write(cell, {"tt": diffusion_result()}, CELLS[NAND2_KIT],
+                        {"tt": result(NAND2_KIT)}, area=22.5, reference_area=KIT_AREA,
+                        schematic=GDI_SCHEMATIC, command="c", commit="0",
+                        others=[(AND2B, {"tt": result(AND2B.name)}, 7.5072)],
+                        levels=GDI_LEVELS)
+
+
 @pytest.mark.parametrize("damage, message", [
     (lambda entry: entry.pop("states"), "no 'states'"),
     (lambda entry: entry["states"].pop("10"), "not taken in every state"),
     (lambda entry: entry.update(side=[1, 0]), "not the greater"),
     (lambda entry: entry.update(side=[1, 1]), "was not measured"),
     (lambda entry: entry["states"]["10"].update(fall=None), "not a number"),
+    (lambda entry: entry["states"]["00"].pop("rise"), "no 'rise'"),
 ])
-def test_gdi_garbled_diffusion_states_fail(damage, message):
-    own = result("gdi_f1_1")
+def test_garbled_diffusion_states_fail(monkeypatch, damage, message):
+    own = diffusion_result()
     damage(own["capacitance"]["P"])
     with pytest.raises(DatasheetError, match=message):
-        render_gdi(own=own)
+        render_diffusion(monkeypatch, own)
 
 
-def test_gdi_gate_within_the_rule_gives_no_gate_reason():
+def test_gdi_capacitance_reasons_follow_the_schematic():
+    text = " ".join((datasheet.gdi_gate_reason(GDI, GDI_SCHEMATIC) + " "
+                     + datasheet.gdi_p_reason(GDI, GDI_SCHEMATIC)).split())
+    assert "G drives only the GDI nfet and two LVT pfet fingers, 1.26 um of gate" in text
+    assert "P drives only the first inverter of its buffer, 1.65 um of gate" in text
+
+
+@pytest.mark.parametrize("pin, other", [("G", "P"), ("P", "G")])
+def test_gdi_miss_gives_the_reason_of_its_own_input(pin, other):
     own = result("gdi_f1_1")
-    own["capacitance"]["G"] = copy.deepcopy(result(NAND2_KIT)["capacitance"]["A"])
+    nand2 = result(NAND2_KIT)
+    own["capacitance"][pin] = {edge: 2 * value for edge, value in
+                               nand2["capacitance"]["A" if pin == "G" else "B"].items()}
+    own["capacitance"][other] = copy.deepcopy(nand2["capacitance"]["B" if pin == "G" else "A"])
     flat = " ".join(render_gdi(own=own).split())
-    assert "These inputs are over the rule: P at tt" in flat
-    assert "G drives the GDI nfet" not in flat
-    assert "P is a diffusion input, and the rule is written for gates." in flat
+    assert f"These inputs are over the rule: {pin} at tt" in flat
+    assert f"{pin} drives only" in flat and f"{other} drives only" not in flat
 
 
 def test_gdi_miss_without_its_own_reason_fails(monkeypatch):
     monkeypatch.setitem(datasheet.CAPACITANCE_REASONS, "gdi_f1_1",
                         {"G": datasheet.gdi_gate_reason})
-    with pytest.raises(DatasheetError, match=r"P at tt \(19.37 fF.* miss the capacitance rule"):
-        render_gdi()
+    own = result("gdi_f1_1")
+    own["capacitance"]["P"] = {"rise": 0.02, "fall": 0.02}
+    with pytest.raises(DatasheetError, match=r"P at tt \(20.00 fF.* miss the capacitance rule"):
+        render_gdi(own=own)
 
 
 def test_gdi_kit_cell_without_the_corner_fails():
@@ -811,14 +947,16 @@ def test_char_extracts_both_kit_cells_and_measures_the_levels(monkeypatch, tmp_p
 
     calls = []
     monkeypatch.setattr(views.jobs, "sources", lambda *args: None)
-    monkeypatch.setattr(views.jobs, "expected", lambda names, corners, *args: {
-        (name, corner): f"{name} {corner}" for name in names for corner in corners})
+    monkeypatch.setattr(views.drivers, "every", lambda *args: CHOSEN)
+    monkeypatch.setattr(views.jobs, "expected", lambda names, corners, *args, chosen: {
+        (name, corner): f"{name} {corner}" for name in names for corner in corners
+        if chosen == CHOSEN})
     monkeypatch.setattr(views.jobs, "code_digest", lambda: "code")
     monkeypatch.setattr(views, "extract", lambda names, *args: calls.append(("extract", names)))
     monkeypatch.setattr(views.reference, "read", lambda name, corner, wanted: calls.append(
         ("reference", name, corner, wanted)))
-    monkeypatch.setattr(views.jobs, "characterise",
-                        lambda names, *args, **kwargs: calls.append(("char", names)))
+    monkeypatch.setattr(views.jobs, "characterise", lambda names, *args, chosen, **kwargs:
+                        calls.append(("char", names, chosen)))
     monkeypatch.setattr(views.levels, "measure",
                         lambda names, corners, *args: calls.append(("levels", names, corners)))
     monkeypatch.setattr(views, "write_views", lambda names, *args: calls.append(("views", names)))
@@ -827,10 +965,11 @@ def test_char_extracts_both_kit_cells_and_measures_the_levels(monkeypatch, tmp_p
     print(calls)
 
     # Check what runs and what is read
-    assert calls == [("extract", [AND2B.name, NAND2_KIT, "sky130_fd_sc_hd__inv_2"]),
+    assert calls == [("extract", [AND2B.name, NAND2_KIT, "sky130_fd_sc_hd__inv_2",
+                                  "sky130_fd_sc_hd__a2111oi_0"]),
                      *[("reference", name, corner, ("code", f"{name} {corner}"))
                        for name in (AND2B.name, NAND2_KIT) for corner in ("tt", "ss")],
-                     ("char", ["gdi_f1_1"]),
+                     ("char", ["gdi_f1_1"], CHOSEN),
                      ("levels", ["gdi_f1_1"], ["tt", "ss"]), ("views", ["gdi_f1_1"])]
 
 
@@ -839,32 +978,6 @@ def test_views_without_levels_fail(tmp_path):
 
     with pytest.raises(run.CharError, match="values.csv is missing"):
         levels.read(levels.table(tmp_path / "build"), "gdi_f1_1", ["tt"])
-
-
-def test_gdi_energy_with_the_driver_of_p():
-    text = render_gdi()
-    own, kit = result("gdi_f1_1"), result(AND2B.name)
-
-    def energy(data, cell, pin, state):
-        item = [entry for entry in data["datasheet"]
-                if entry["group"] == 1 and entry["name"] == "5fF"][0]
-        entry = data["capacitance"][pin]
-        rise = entry["states"][state]["rise"] if state else entry["rise"]
-        return datasheet.input_energy(cell, item) + rise * data["vdd"] ** 2
-
-    value, base = energy(own, GDI, "P", "00"), energy(kit, AND2B, "B", None)
-    row = [line.split() for line in text.splitlines()
-           if line.split()[:2] == ["tt", "P"] and len(line.split()) == 7][-1]
-    print(row)
-    assert row[2] == datasheet.fj(value) and row[5] == datasheet.fj(base)
-    assert row[6] == datasheet.times(value / base)
-
-
-def test_gdi_energy_of_p_without_its_state_fails():
-    own = result("gdi_f1_1")
-    del own["capacitance"]["P"]["states"]["00"]["rise"]
-    with pytest.raises(DatasheetError, match="capacitance P states 00 has no 'rise'|no 'rise'"):
-        render_gdi(own=own)
 
 
 # Driven delay
@@ -876,49 +989,107 @@ def driven_delay(data, group, name, edge, side=None):
     return item["outputs"][next(iter(item["outputs"]))][edge]["delay"]
 
 
-def test_driven_rows_are_cell_over_kit():
+def table_rows(text, title):
+    """Filled cells of the rows of the table with a title."""
+    lines = text.splitlines()
+    start = lines.index(f".. table:: {title}")
+    rules = [index for index in range(start, len(lines)) if lines[index].strip().startswith("=")]
+    body = lines[rules[1] + 1:rules[2]]
+    return [[cell.strip() for cell in line.split("  ") if cell.strip()] for line in body]
+
+
+@pytest.mark.parametrize("role, driver", [("driven", "inv_2"), ("weakest", "a2111oi_0")])
+def test_driven_rows_are_cell_over_kit(role, driver):
     text = render("sg1_nand2_1", area=10.0096)
     own, kit = result("sg1_nand2_1"), result(NAND2_KIT)
-    for name, title in (("driven_5fF", "5 fF, 50 ps"), ("driven_block", "15 fF, 150 ps")):
+    found = table_rows(text, f"Driven delay behind {driver} at tt (ps)")
+    for name, title in ((f"{role}_5fF", "5 fF, 50 ps"), (f"{role}_block", "15 fF, 150 ps")):
         for edge in ("rise", "fall"):
             value, base = driven_delay(own, 0, name, edge), driven_delay(kit, 0, name, edge)
-            row = next(row for row in rows(text, "A") if row[1:3] == [title, edge])
+            row = next(row for row in found if row[:3] == ["A", title, edge])
             assert row[3:] == [datasheet.ps(value), datasheet.ps(base),
                                datasheet.times(value / base)]
 
 
-def test_driven_summary_takes_each_cells_slowest_state_and_edge(monkeypatch):
+def test_datasheet_names_the_second_driver_and_why():
+    flat = " ".join(render("sg1_nand2_1", area=10.0096).split())
+    weakest = result("sg1_nand2_1")["drivers"]["weakest"]
+    held = [f"{pin} = {level}" for pin, level in weakest["held"].items()]
+    held = ", ".join(held[:-1]) + " and " + held[-1]
+    assert (f"The second driver is {weakest['cell']}'s {weakest['pin']}, switched from "
+            f"{weakest['related']} with {held}.") in flat
+    assert "It is the weakest rising output that the flow may place." in flat
+    assert (f"{weakest['kohm']:.1f} kohm, of every kit cell outside the sky130hd platform's "
+            "DONT_USE_CELLS") in flat
+    assert "The first driver is sky130_fd_sc_hd__inv_2" in flat
+
+
+@pytest.mark.parametrize("role, driver", [("driven", "inv_2"), ("weakest", "a2111oi_0")])
+def test_driven_summary_takes_each_cells_slowest_state_and_edge(monkeypatch, role, driver):
     text = render_mux(monkeypatch)
     own, kit = result("tgmux2_1"), result(MUX_KIT.name)
-    for name, title in (("driven_5fF", "5 fF, 50 ps"), ("driven_block", "15 fF, 150 ps")):
+    for name, title in ((f"{role}_5fF", "5 fF, 50 ps"), (f"{role}_block", "15 fF, 150 ps")):
         value = max(driven_delay(own, 0, name, edge, side) for edge in ("rise", "fall")
                     for side in ((0, 0, 0), (0, 1, 0)))
         base = max(driven_delay(kit, 0, name, edge, side) for edge in ("rise", "fall")
                    for side in ((0, 0, 0), (0, 1, 0)))
-        row = next(row for row in rows(text, "tt") if row[1:3] == ["A0", title])
-        assert row[3:] == [datasheet.ps(value), datasheet.ps(base), datasheet.close(value / base)]
+        row = next(row for row in rows(text, "tt") if row[1:4] == [driver, "A0", title])
+        assert row[4:] == [datasheet.ps(value), datasheet.ps(base), datasheet.close(value / base)]
+
+
+def stuck_result(stuck=True):
+    """sg1_nand2_1's case with Y not rising behind the second driver at 5 fF from B."""
+    own = result("sg1_nand2_1")
+    item = next(item for item in own["datasheet"]
+                if item["name"] == "weakest_5fF" and item["group"] == 1)
+    item["outputs"]["Y"]["rise"] = {"delay": None, "slew": None, "energy": None}
+    if stuck:
+        item["stuck"] = {"fall": {"pin": [1.8, 1.05], "outputs": {"Y": [0.0, 0.02]}}}
+    return own
 
 
 def test_driven_point_where_the_cell_did_not_switch_says_so():
-    text = render_gdi()
+    text = render("sg1_nand2_1", results={"tt": stuck_result()}, area=10.0096)
     flat = " ".join(text.split())
-    assert "no edge" in text
-    levels = next(item for item in result("gdi_f1_1")["datasheet"]
-                  if item["name"] == "driven_5fF" and item["group"] == 1)["stuck"]["rise"]
-    row = next(row for row in rows(text, "tt") if row[1:3] == ["P rising (G = 0)", "5 fF, 50 ps"])
-    assert row[3:] == [f"{levels['pin'][0]:.2f} to {levels['pin'][1]:.2f}",
-                       f"Y at {levels['outputs']['Y'][1]:.2f}"]
-    assert "gdi_f1_1 must not be driven by a cell as weak as" in flat
-    summary = [row for row in rows(text, "tt") if row[1:3] == ["P", "5 fF, 50 ps"]]
-    assert summary[0][3] == "no edge" and summary[0][5] == "-"
+    row = next(row for row in rows(text, "tt") if row[1:4] == ["a2111oi_0", "B falling (A = 1)",
+                                                               "5 fF, 50 ps"])
+    assert row[4:] == ["1.80 to 1.05", "Y at 0.02"]
+    assert "sg1_nand2_1 must not be driven by a cell as weak as a2111oi_0." in flat
+    weak = table_rows(text, "Driven delay behind a2111oi_0 at tt (ps)")
+    assert next(row for row in weak if row[:3] == ["B", "5 fF, 50 ps", "rise"])[3] == "no edge"
+    summary = [row for row in rows(text, "tt") if row[1:4] == ["a2111oi_0", "B", "5 fF, 50 ps"]]
+    assert summary[0][4] == "no edge" and summary[0][6] == "-"
+    assert [row for row in rows(text, "tt") if row[1:4] == ["inv_2", "B", "5 fF, 50 ps"]][0][4] \
+        != "no edge"
 
 
 def test_driven_point_without_figures_or_a_reason_fails():
-    own = result("gdi_f1_1")
-    for item in own["datasheet"]:
-        item.pop("stuck", None)
     with pytest.raises(DatasheetError, match="does not say that the cell did not switch"):
-        render_gdi(own=own)
+        render("sg1_nand2_1", results={"tt": stuck_result(stuck=False)}, area=10.0096)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda data: data.pop("drivers"), "no 'drivers'"),
+    (lambda data: data["drivers"].pop("weakest"), "no 'weakest'"),
+    (lambda data: data["drivers"]["weakest"].pop("kohm"), "kohm is not a number"),
+    (lambda data: data["drivers"]["weakest"].update(held=[0, 0]), "held inputs are no table"),
+    (lambda data: data["drivers"]["weakest"].pop("related"), "no 'related'"),
+], ids=["drivers", "role", "kohm", "held", "related"])
+def test_missing_or_garbled_driver_fails(damage, message):
+    own, kit = result("sg1_nand2_1"), result(NAND2_KIT)
+    damage(own)
+    damage(kit)
+    with pytest.raises(DatasheetError, match=message):
+        render("sg1_nand2_1", results={"tt": own}, references={"tt": kit}, area=10.0096)
+
+
+@pytest.mark.parametrize("key, value", [("cell", "sky130_fd_sc_hd__o311ai_0"), ("related", "A1"),
+                                        ("held", {"A1": 1, "A2": 0, "C1": 0, "D1": 0})])
+def test_kit_cell_behind_another_driver_fails(key, value):
+    kit = result(NAND2_KIT)
+    kit["drivers"]["weakest"][key] = value
+    with pytest.raises(DatasheetError, match="as weakest, and the others by"):
+        render("sg1_nand2_1", references={"tt": kit}, area=10.0096)
 
 
 def test_missing_figures_at_an_ideal_point_fail():
@@ -929,11 +1100,12 @@ def test_missing_figures_at_an_ideal_point_fail():
         render("sg1_nand2_1", results={"tt": own}, area=10.0096)
 
 
+@pytest.mark.parametrize("name", ["driven_block", "weakest_block"])
 @pytest.mark.parametrize("key, value, message", [("slew", 0.05, "not 0.15 ns"),
                                                  ("load", 0.005, "not 0.015 pF")])
-def test_block_point_at_another_slew_or_load_fails(key, value, message):
+def test_block_point_at_another_slew_or_load_fails(name, key, value, message):
     own = result("sg1_nand2_1")
-    next(item for item in own["datasheet"] if item["name"] == "driven_block")[key] = value
+    next(item for item in own["datasheet"] if item["name"] == name)[key] = value
     with pytest.raises(DatasheetError, match=message):
         render("sg1_nand2_1", results={"tt": own}, area=10.0096)
 
@@ -951,3 +1123,112 @@ def test_datasheet_gives_the_slew_definition_and_cites_the_guide():
                                             ({"Y_F": 0.08, "Y_R": None}, None)])
 def test_slower_delay_in_both_orders_and_without_an_edge(figures, value):
     assert datasheet.slower_delay(figures) == value
+
+
+# GDI targets against and2b_1
+
+GDI_SIDES = {0: (0, 1), 1: (0, 0)}
+GDI_POINTS = (("5fF", 0.05, 0.005), ("block", 0.15, 0.015), ("driven_5fF", 0.05, 0.005),
+              ("driven_block", 0.15, 0.015))
+INV2_DRIVER = {"cell": "sky130_fd_sc_hd__inv_2", "pin": "Y", "related": "A", "held": {},
+               "inverting": True, "kohm": None}
+
+
+def gdi_result(name, delays, energy=0.01, leakage=None):
+    """Points of a two-input cell with delays {(group, point name): (rise, fall)}, 0.1 ns
+    wherever delays gives none, and None for an edge that did not happen."""
+    items = []
+    output = "Y" if name == "gdi_f1_1" else "X"
+    for group, side in GDI_SIDES.items():
+        for point_name, slew, load in GDI_POINTS:
+            rise, fall = delays.get((group, point_name), (0.1, 0.1))
+            outputs = {output: {edge: ({"delay": None, "slew": None, "energy": None}
+                                       if value is None else
+                                       {"delay": value, "slew": 0.05, "energy": energy})
+                                for edge, value in (("rise", rise), ("fall", fall))}}
+            item = {"group": group, "pins": [CELLS[name].groups[group][0]], "side": list(side),
+                    "name": point_name, "slew": slew, "load": load, "outputs": outputs}
+            if None in (rise, fall):
+                item["stuck"] = {"rise": {"pin": [0.0, 1.41], "outputs": {output: [0.0, 0.0]}}}
+            items.append(item)
+    states = leakage or {"00": 0.001, "01": 0.002, "10": 0.003, "11": 0.004}
+    return {"datasheet": items, "leakage": {"1e-15": states},
+            "drivers": {"driven": INV2_DRIVER}}
+
+
+def gdi_targets(own, and2b, nand2=None):
+    kits = [datasheet.Kit(CELLS[NAND2_KIT], {"tt": nand2 or gdi_result(NAND2_KIT, {})}, 3.75),
+            datasheet.Kit(AND2B, {"tt": and2b}, 7.5)]
+    text = "\n".join(datasheet.target_section(GDI, kits, {"tt": own}))
+    print(text)
+    return text
+
+
+@pytest.mark.parametrize("group, name, limit", [(0, "G", 0.85), (1, "P", 1.3)])
+@pytest.mark.parametrize("point_name, title", [
+    ("5fF", "5 fF, 50 ps"), ("block", "15 fF, 150 ps"),
+    ("driven_5fF", "5 fF, 50 ps, behind inv_2"), ("driven_block", "15 fF, 150 ps, behind inv_2")])
+@pytest.mark.parametrize("share, verdict", [(-0.0001, "met"), (0.0001, "missed")])
+def test_gdi_delay_targets_just_inside_and_past_each_limit(group, name, limit, point_name,
+                                                           title, share, verdict):
+    own = gdi_result("gdi_f1_1", {(group, point_name): (0.2 * (limit + share), 0.01)})
+    and2b = gdi_result(AND2B.name, {(group, point_name): (0.01, 0.2)})
+    row = target_row(gdi_targets(own, and2b), f"Slower delay from {name}", title)
+    assert row[2:4] == [f"{datasheet.ps(0.2 * (limit + share))} ps", "200.0 ps"]
+    assert row[5:] == [f"at most {datasheet.times(limit)}", verdict]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gdi_targets_take_and2b_not_nand2(order):
+    delays = [((0, "5fF"), (0.150, 0.100)), ((1, "5fF"), (0.100, 0.200))][::order]
+    own = gdi_result("gdi_f1_1", dict(delays))
+    and2b = gdi_result(AND2B.name, {(0, "5fF"): (0.100, 0.200), (1, "5fF"): (0.150, 0.160)})
+    nand2 = gdi_result(NAND2_KIT, {(0, "5fF"): (0.050, 0.050), (1, "5fF"): (0.050, 0.050)})
+    text = gdi_targets(own, and2b, nand2)
+    assert target_row(text, "Slower delay from G")[2:5] == ["150.0 ps", "200.0 ps", "0.750"]
+    assert target_row(text, "Slower delay from P")[2:5] == ["200.0 ps", "160.0 ps", "1.250"]
+    assert "held against sky130_fd_sc_hd__and2b_1, the kit cell of the same function" in " ".join(
+        text.split())
+    assert "Worst-state leakage against" not in text
+
+
+def test_gdi_target_behind_the_driver_without_an_edge_is_missed():
+    own = gdi_result("gdi_f1_1", {(1, "driven_5fF"): (None, 0.05)})
+    text = gdi_targets(own, gdi_result(AND2B.name, {}))
+    row = target_row(text, "Slower delay from P", "5 fF, 50 ps, behind inv_2")
+    assert row[2:] == ["no edge", "100.0 ps", "-", "at most 1.30", "missed"]
+    assert target_row(text, "Slower delay from P")[-1] == "met"
+
+
+def test_gdi_target_behind_another_driver_than_the_kit_cell_fails():
+    and2b = gdi_result(AND2B.name, {})
+    and2b["drivers"] = {"driven": {**INV2_DRIVER, "cell": "sky130_fd_sc_hd__inv_1"}}
+    with pytest.raises(DatasheetError, match="driven by sky130_fd_sc_hd__inv_1"):
+        gdi_targets(gdi_result("gdi_f1_1", {}), and2b)
+
+
+@pytest.mark.parametrize("share, verdict", [(1.2999, "met"), (1.3001, "missed")])
+def test_gdi_energy_target_just_inside_and_past_its_limit(share, verdict):
+    own = gdi_result("gdi_f1_1", {}, energy=0.01 * share)
+    text = gdi_targets(own, gdi_result(AND2B.name, {}), gdi_result(NAND2_KIT, {}, 0.001))
+    for name in ("G", "P"):
+        row = target_row(text, f"Energy of {name}")
+        assert row[2:] == [f"{datasheet.fj(0.02 * share)} fJ", "20.00 fJ",
+                           datasheet.close(share), "at most 1.30", verdict]
+
+
+@pytest.mark.parametrize("share, verdict", [(4.99, "met"), (5.01, "missed")])
+def test_gdi_leakage_target_just_inside_and_past_its_limit(share, verdict):
+    own = gdi_result("gdi_f1_1", {}, leakage={"00": 0.001, "01": 0.01 * share, "10": 0.002,
+                                              "11": 0.003})
+    and2b = gdi_result(AND2B.name, {}, leakage={"00": 0.001, "01": 0.002, "10": 0.01,
+                                                "11": 0.003})
+    row = target_row(gdi_targets(own, and2b), "Worst-state leakage")
+    assert row[2:4] == [f"{datasheet.pw(0.01 * share)} pW", "10.0 pW"]
+    assert row[-1] == verdict
+
+
+def test_target_kit_missing_fails(monkeypatch):
+    monkeypatch.setitem(datasheet.TARGET_KIT, "gdi_f1_1", "sky130_fd_sc_hd__and2b_2")
+    with pytest.raises(DatasheetError, match="held against sky130_fd_sc_hd__and2b_2"):
+        gdi_targets(gdi_result("gdi_f1_1", {}), gdi_result(AND2B.name, {}))

@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 from . import reference as kitdata
 from . import thresholds
-from .deck import BLOCK_LOAD, BLOCK_SLEW, DATASHEET_SLEW, DRIVER, statements
+from .deck import BLOCK_LOAD, BLOCK_SLEW, DATASHEET_SLEW, statements
 from .liberty import capacitance
 from .logic import evaluate, tag as state_tag
 from .measured import MeasureError, extremes
@@ -24,12 +24,23 @@ KINDS = ("delay", "slew", "energy")
 SLEW = DATASHEET_SLEW
 GMIN = "1e-15"
 
+# Drivers of the driven table, by the role under which the characteriser runs them
+ROLES = ("driven", "weakest")
+
 # Input slew of each datasheet point, ns
 SLEWS = {"1fF": SLEW, "5fF": SLEW, "20fF": SLEW, "fo4": SLEW, "block": BLOCK_SLEW,
-         "driven_5fF": SLEW, "driven_block": BLOCK_SLEW}
+         **{f"{role}_{name}": slew for role in ROLES
+            for name, slew in (("5fF", SLEW), ("block", BLOCK_SLEW))}}
 
-# The two points at which delays are compared: (ideal ramp, behind the driver, title)
-COMPARED = (("5fF", "driven_5fF", "5 fF, 50 ps"), ("block", "driven_block", "15 fF, 150 ps"))
+
+def compared(role):
+    """The two points at which delays are compared: (ideal ramp, behind the driver of a role,
+    title)."""
+    return ((("5fF", f"{role}_5fF", "5 fF, 50 ps"),
+             ("block", f"{role}_block", "15 fF, 150 ps")))
+
+
+COMPARED = compared(ROLES[0])
 
 CAPACITANCE_RULE = 1.10
 AREA_TARGET = 2.1
@@ -42,42 +53,104 @@ VT = {model: name.split()[-1].strip("()")
       for name, nfet, pfet in THRESHOLDS for model in (nfet, pfet)}
 
 
-def gdi_description(cell, schematic):
-    """gdi_f1_1's design, with its device counts read from the schematic."""
+def gdi_nodes(cell, schematic):
+    """gdi_f1_1's nodes and devices, read from the schematic by what gates what."""
     found = devices(cell, schematic)
-    gdi = [entry for entry in found if entry[2] == "G"]
-    node = {terminal for entry in gdi for terminal in (entry[1], entry[3])} - {"G", "P", "VGND"}
-    if len(node) != 1:
-        raise DatasheetError(f"{schematic}: the devices gated by G don't share one node")
-    node = node.pop()
-    first = [entry for entry in found if entry[2] == node]
+    rails = {"VGND", "VPWR"}
+
+    def gated(net):
+        return [entry for entry in found if entry[2] == net]
+
+    def output(net, before=()):
+        """The one net that the devices gated by net drive, other than the rails and the nets
+        before it."""
+        driven = ({terminal for entry in gated(net) for terminal in (entry[1], entry[3])}
+                  - rails - set(before))
+        if len(driven) != 1:
+            raise DatasheetError(f"{schematic}: the devices gated by {net} don't drive one net")
+        return driven.pop()
+
+    gdi = gated("G")
+    nfets = [entry for entry in gdi if "nfet" in entry[5]]
     pfets = [entry for entry in gdi if "pfet" in entry[5]]
-    stack = [entry for entry in first if "nfet" in entry[5]]
-    fingers = [entry for entry in first if "pfet" in entry[5]]
-    if not pfets or not stack or not fingers:
-        raise DatasheetError(f"{schematic}: can't find the GDI pfets and the first inverter")
-    gate = sum(entry[6] for entry in gdi)
-    widths = sorted({f"{entry[6]:.2f}" for entry in pfets + fingers})
+    if len(nfets) != 1 or not pfets:
+        raise DatasheetError(f"{schematic}: G does not gate one GDI nfet and its pfets")
+    node = {nfets[0][1], nfets[0][3]} - {"VGND"}
+    supply = {terminal for entry in pfets for terminal in (entry[1], entry[3])} - node
+    if len(node) != 1 or len(supply) != 1:
+        raise DatasheetError(f"{schematic}: the GDI devices don't share one node and one supply")
+    node, supply = node.pop(), supply.pop()
+
+    # Follow P through its buffer, and the node through the output inverters
+    inverted = output("P")
+    if supply not in {terminal for entry in gated(inverted) for terminal in (entry[1], entry[3])}:
+        raise DatasheetError(f"{schematic}: P's buffer does not drive the GDI pfets' sources")
+    restore = [entry for entry in gated(inverted) if node in (entry[1], entry[3])]
+    if len(restore) != 1 or "nfet" not in restore[0][5]:
+        raise DatasheetError(f"{schematic}: no one nfet gated by {inverted} restores {node}")
+    middle = output(node)
+    if output(middle, [node]) != "Y":
+        raise DatasheetError(f"{schematic}: {node} does not reach Y through two inverters")
+    keepers = [entry for entry in found if entry[2] in (middle, "Y")
+               and node in (entry[1], entry[3])]
+    return {"node": node, "supply": supply, "inverted": inverted, "middle": middle,
+            "pfets": pfets, "restore": restore[0], "keepers": keepers,
+            "g_gate": sum(entry[6] for entry in gdi),
+            "p_gate": sum(entry[6] for entry in gated("P"))}
+
+
+def gdi_description(cell, schematic):
+    """gdi_f1_1's design, with its nodes and device sizes read from the schematic."""
+    nodes = gdi_nodes(cell, schematic)
+    node, supply, inverted = nodes["node"], nodes["supply"], nodes["inverted"]
+    widths = sorted({f"{entry[6]:.2f}" for entry in nodes["pfets"]})
+    if nodes["keepers"]:
+        raise DatasheetError(f"{schematic}: {', '.join(entry[0] for entry in nodes['keepers'])} "
+                             f"gated after {node} holds {node}, and the description has no "
+                             "keeper")
     return (
         "gdi_f1_1 is an AND with one inverted input (``Y = !G & P``), built as a modified "
-        "gate-diffusion-input (GDI) F1 cell. G gates an nfet with its source on VGND and "
-        f"{words(len(pfets))} LVT pfet fingers with their sources on P, and every body is tied "
-        f"to its rail. While G is high the nfet pulls the node {node} to VGND, and while G is "
-        f"low the pfets pass P to {node}. A pfet passes a low only down to a degraded level "
-        "near its threshold, so the first inverter has a high switching point, with "
-        f"{words(len(stack))} stacked nfets against {words(len(fingers))} LVT pfet fingers. "
-        f"An nfet half-keeper, gated by the first inverter's output, then pulls {node} the rest "
-        "of the way to VGND, and a second inverter drives Y. G drives "
-        f"{gate:.2f} um of gate, and every GDI and first-inverter pfet finger is "
-        f"{' or '.join(widths)} um wide.")
+        "gate-diffusion-input (GDI) F1 cell. Two inverters buffer P, first to "
+        f"{inverted} and then to {supply}. G gates an nfet with its source on VGND and "
+        f"{words(len(nodes['pfets']))} LVT pfet fingers, {' or '.join(widths)} um wide, with "
+        f"their sources on {supply}, and every body is tied to its rail. While G is high the "
+        f"nfet pulls the node {node} to VGND, and while G is low the pfets pass {supply} to "
+        f"{node}. A pfet passes a low only down to a degraded level near its threshold, so an "
+        f"nfet gated by {inverted}, P's complement, pulls {node} the rest of the way to VGND "
+        f"while P is low. It is gated from the input's buffer, not from a node after {node}, "
+        f"so it is no keeper and fights no driver. Two inverters, {nodes['middle']} and then "
+        f"Y, buffer {node} onto Y. G drives {nodes['g_gate']:.2f} um of gate and P "
+        f"{nodes['p_gate']:.2f} um, the first inverter of its buffer.")
+
+
+def gdi_buffer_reason():
+    return (
+        "P is buffered because a P wired straight to the GDI pfets' sources is a diffusion "
+        "input. Before it was buffered, P fed those sources directly, and a half-keeper "
+        "gated by the first inverter's output held the node low. Behind the kit's inv_2 the "
+        "keeper held P at 1.41 V at tt, and Y never rose. Even without a keeper, an "
+        "unbuffered P supplies the node's charge through the pfets when G falls, which the "
+        "ideal source on P in the Liberty tables does not see, so a real driver on P would be "
+        "slower than STA takes it. With P buffered, every pin drives gates only, so the "
+        "Liberty tables, made behind an ideal ramp, hold behind a real driver as they do for "
+        "any gate input. The Driven delay section gives the cell behind inv_2 and behind the "
+        "weakest kit output.")
 
 
 def gdi_gate_reason(cell, schematic):
-    gate = sum(entry[6] for entry in devices(cell, schematic) if entry[2] == "G")
-    return (f"G drives the GDI nfet and every GDI pfet finger, {gate:.2f} um of gate against "
-            "the 1.65 um of nand2_1's A. The pfet width is set by the degraded-low margin of "
-            f"at least {LOW_MARGIN} V and by P pulling the node high against the half-keeper at "
-            "every corner, so G can't be lighter.")
+    nodes = gdi_nodes(cell, schematic)
+    return (f"G drives only the GDI nfet and {words(len(nodes['pfets']))} LVT pfet fingers, "
+            f"{nodes['g_gate']:.2f} um of gate against the 1.65 um of nand2_1's A, and its "
+            "line runs through both rows of the cell to reach them. The pfets are set by the "
+            f"degraded low of {nodes['node']} and by the rising delay from G, so G's load "
+            "follows from them.")
+
+
+def gdi_p_reason(cell, schematic):
+    nodes = gdi_nodes(cell, schematic)
+    return (f"P drives only the first inverter of its buffer, {nodes['p_gate']:.2f} um of "
+            "gate against the 1.65 um of nand2_1's B, and its figure is mostly that gate and "
+            "its line.")
 
 
 def words(count):
@@ -129,14 +202,7 @@ CAPACITANCE_REASONS = {
         "the 1.68 um of mux2_1's S, but through shorter wiring and without the Miller charge of "
         "mux2_1's stacked devices. Widening the S inverter or the gates to reach the figure "
         "would add energy, and the slower edge from S already meets its target."),
-    "gdi_f1_1": {
-        "G": gdi_gate_reason,
-        "P": ("P is a diffusion input, and the rule is written for gates. With G low its "
-              "driver charges the node and the first inverter's gates through the GDI pfets, "
-              "and on its rising edge it also carries the current that the half-keeper sinks "
-              "until the first inverter switches, which is most of the rising figure. "
-              "nand2_1's B drives two gates only."),
-    },
+    "gdi_f1_1": {"G": gdi_gate_reason, "P": gdi_p_reason},
 }
 
 # Delay targets at tt, at each compared point: (input, output edge or "slower", largest ratio)
@@ -145,24 +211,23 @@ TARGETS = {
     "sg2_nand2_1": (("A_F/A_R", "fall", 1.0), ("A_F/A_R", "rise", 1.0)),
     "ptl_xor2_1": (("A", "fall", 0.7), ("A", "rise", 0.7)),
     "tgmux2_1": (("A0", "slower", 0.55), ("S", "slower", 0.55)),
+    "gdi_f1_1": (("G", "slower", 0.85), ("P", "slower", 1.3)),
 }
+
+# Kit cell that a cell's targets are held against, where it is not the reference
+TARGET_KIT = {"gdi_f1_1": "sky130_fd_sc_hd__and2b_1"}
+
+# Cells whose delay targets also hold behind the first driver of the driven table
+DRIVEN_TARGETS = ("gdi_f1_1",)
 
 # Pass-transistor cells, whose worst-state leakage at tt is held against the kit cell's
 LEAKAGE_TARGETS = ("ptl_xor2_1", "tgmux2_1", "gdi_f1_1")
 
-# What a user of a diffusion input must know
-DIFFUSION = {
-    "gdi_f1_1": (
-        "P is a diffusion input. It feeds the sources of the GDI pfets, so while G is low "
-        "the driver of P charges the node and the first inverter's gates through them, and "
-        "pulls the node up against the half-keeper. The arcs from P are characterised behind "
-        "the same ideal ramp as every other pin. A real driver on P sees the node's charge and "
-        "the keeper's pull. Its edge slows, so the delay from P in a block is longer than the "
-        "Liberty table gives at the same input slew, and a weak driver cannot pull P high "
-        "enough to switch the cell at all. The Driven delay section shows what happens behind "
-        "the kit's inv_2. Drive P from a strong cell over a short net, and simulate the "
-        "driver and gdi_f1_1 together before you rely on it."),
-}
+# What a user of a diffusion input must know, for each cell that has one
+DIFFUSION = {}
+
+# Why a cell's inputs are as they are, after its description
+BUFFERS = {"gdi_f1_1": gdi_buffer_reason}
 
 # Cells whose datasheet gives the node levels of a bench, and the least margin
 LEVELS = {"gdi_f1_1": "gdi_levels"}
@@ -338,14 +403,14 @@ def point(cell, result, group, name, where, side=None):
     if abs(number(need(item, "slew", here), f"{here} slew") - SLEWS[name]) > 1e-9:
         raise DatasheetError(f"{here} is taken at {item['slew']} ns, not {SLEWS[name]} ns")
     load = number(need(item, "load", here), f"{here} load")
-    if name in ("block", "driven_block") and abs(load - BLOCK_LOAD) > 1e-9:
+    if name.endswith("block") and abs(load - BLOCK_LOAD) > 1e-9:
         raise DatasheetError(f"{here} is taken at {load} pF, not {BLOCK_LOAD} pF")
     outputs = need(item, "outputs", here)
     for output in cell.outputs:
         for edge in EDGES:
             figures = need(need(outputs, output, f"{here} outputs"), edge, f"{here} {output}")
             if no_edge(figures):
-                if "stuck" not in item or not name.startswith("driven"):
+                if "stuck" not in item or name.rsplit("_", 1)[0] not in ROLES:
                     raise DatasheetError(f"{here} {output} {edge} has no figures, and the "
                                          "point does not say that the cell did not switch")
                 continue
@@ -516,9 +581,10 @@ def diffusion_section(cell):
     return heading("Diffusion input") + paragraph(DIFFUSION[cell.name])
 
 
-def levels_section(cell, results, levels):
+def levels_section(cell, results, levels, schematic):
     if cell.name not in LEVELS:
         return []
+    keepers = [entry[0] for entry in gdi_nodes(cell, schematic)["keepers"]]
     lines = heading("Node levels")
     bench = LEVELS[cell.name]
     rows, kinds = [], set()
@@ -533,12 +599,17 @@ def levels_section(cell, results, levels):
     lines += paragraph(
         "With G low and P falling, the GDI pfets pull the node down only to a degraded low "
         "near their threshold, raised further by their bodies on VPWR. The bench "
-        f"benches/{bench}.py cuts the half-keeper, samples the node 1 ns after P crosses 50%, "
-        "and gives the margin between the first inverter's switching point and that level, "
-        f"which must be at least {LOW_MARGIN} V at every corner "
-        f"({citation('Sizing and comparison')}). It also gives the static supply current of "
-        "the complete cell in that state after 10 ns. ``ibsplitvt char`` runs the bench again "
-        f"with ``signoff sim`` on the {' and '.join(sorted(kinds))} netlist.")
+        f"benches/{bench}.py cuts every keeper, which is a device gated from a node after the "
+        "GDI node with the GDI node on one of its diffusion terminals. It samples the node "
+        "1 ns after P crosses 50%, and gives the margin between the first inverter's "
+        "switching point and that level, which must be at least "
+        f"{LOW_MARGIN} V at every corner ({citation('Sizing and comparison')}). "
+        + (f"{cell.name} has no keeper, so nothing is cut. " if not keepers else
+           f"In {cell.name} it cuts {' and '.join(keepers)}. ")
+        + "The restore gated by P's complement is no keeper and stays in. The bench also "
+        "gives the static supply current of the complete cell in that state after 10 ns. "
+        "``ibsplitvt char`` runs the bench again with ``signoff sim`` on the "
+        f"{' and '.join(sorted(kinds))} netlist.")
     return lines + table(["Corner", "Margin (V)", "Result", "Static current (nA)"], rows)
 
 
@@ -797,84 +868,132 @@ def timing_section(cell, kits, results):
     return lines
 
 
+def driver_of(cell, kits, results, role):
+    """The driver of a role, as every result of the cell and of its kit cells records it."""
+    found = None
+    for subject, by_corner in ((cell, results), *((kit.cell, kit.results) for kit in kits)):
+        for corner, result in by_corner.items():
+            where = f"{subject.name} at {corner}"
+            entry = need(need(result, "drivers", where), role, f"{where} drivers")
+            for key in ("cell", "pin", "related", "held"):
+                need(entry, key, f"{where} driver {role}")
+            if not isinstance(entry["held"], dict):
+                raise DatasheetError(f"{where} driver {role}: its held inputs are no table")
+            named = {key: entry[key] for key in ("cell", "pin", "related", "held", "kohm")
+                     if key in entry}
+            if found is None:
+                found = named
+            elif named != found:
+                raise DatasheetError(f"{where} was driven by {named['cell']} {named['related']} "
+                                     f"to {named['pin']} as {role}, and the others by "
+                                     f"{found['cell']} {found['related']} to {found['pin']}")
+    if role == "weakest":
+        number(found.get("kohm"), f"{cell.name} driver {role} kohm")
+    return found
+
+
+def driver_text(role, driver):
+    """Which driver a role is and why."""
+    held = [f"{pin} = {level}" for pin, level in driver["held"].items()]
+    held = " and ".join([", ".join(held[:-1]), held[-1]] if len(held) > 1 else held)
+    if role == "weakest":
+        return (f"The second driver is {driver['cell']}'s {driver['pin']}, switched from "
+                f"{driver['related']} with {held}. It is the weakest rising output that the "
+                "flow may place. Its tt Liberty gives it the greatest slope of a cell_rise "
+                f"table against load, {driver['kohm']:.1f} kohm, of every kit cell outside the "
+                "sky130hd platform's DONT_USE_CELLS, so a cell must switch behind it wherever "
+                "it is placed. Its other inputs are held on its own supply.")
+    return f"The first driver is {driver['cell']}, a small inverter of the kit."
+
+
 def driven_section(cell, kits, results):
     several = len(cell.outputs) > 1
     lines = heading("Driven delay")
     names = " and of ".join(kit.cell.name for kit in kits)
+    chosen = {role: driver_of(cell, kits, results, role) for role in ROLES}
     text = ("In the tables above an ideal ramp drives each input, so a heavier input costs its "
             f"driver nothing. Here each input of {cell.name} and of {names} is driven by the "
-            f"same {DRIVER}, which is fed by an ideal ramp, and the delay is taken from the "
+            "same kit cell, one driver at a time, which is fed by an ideal ramp, and the delay "
+            "is taken from the "
             "driver's input to the cell's output. A heavier input slows the driver's edge, "
             "and that time is part of the figure, so the cells are compared as a block sees "
             "them at equal drive. The points are 5 fF with a 50 ps ramp into the driver, and "
             "the block point, 15 fF with a 150 ps ramp. The other inputs sit behind drivers "
-            "of their own, held at the levels of each sensitising state.")
+            "of their own, held at the levels of each sensitising state. Each driver has a "
+            "supply of its own, so that the cell's figures stay its own. ")
+    text += " ".join(driver_text(role, chosen[role]) for role in ROLES)
     if several:
         text += (" Both members of a pair are on the one driver's output, and the Slower "
                  "column gives the later output.")
-    text += (" The last table gives, for each input, each cell's slowest state and output "
-             "edge at each point, which is the figure that setup timing depends on.")
+    text += (" The last table gives, for each input and driver, each cell's slowest state and "
+             "output edge at each point, which is the figure that setup timing depends on.")
     lines += paragraph(text)
 
-    summary, stuck = [], []
+    summary, stuck, stalled = [], [], []
     for corner, result in results.items():
         where = f"{cell.name} at {corner}"
         lines += heading(corner_name(corner, result), "-")
-        header = ["Input", "Point", "Edge"]
-        header += [*cell.outputs, "Slower"] if several else ["Cell"]
-        rows = []
-        for group, pins in enumerate(cell.groups):
-            states = sides(cell, result, group, where)
-            for _, driven, title in COMPARED:
-                own_items, kit_items = [], [[] for _ in kits]
-                for side in states:
-                    label = cell.label(pins)
-                    if len(states) > 1:
-                        label += f" ({side_label(cell, group, side)})"
-                    own = point(cell, result, group, driven, where, side)
-                    own_items.append(own)
-                    theirs = []
-                    for index, kit in enumerate(kits):
-                        item = kit_point(cell, kit, corner, group, driven, side, states)
-                        kit_items[index].append(item)
-                        theirs.append((kit.cell, item))
-                    load_label(own, theirs, driven, where)
-                    for edge in EDGES:
-                        figures = figure(cell, own, edge, "delay")
-                        value = slower_delay(figures)
-                        row = [label, title, edge]
-                        row += [shown(figures[output]) for output in cell.outputs]
-                        row += [shown(value)] if several else []
-                        for kit, item in theirs:
-                            delays = figure(kit, item, edge, "delay")
-                            base = slower_delay(delays)
-                            share = (None if value is None or base is None else
-                                     ratio(value, base, f"{where} driven delay at {title}"))
-                            row += [shown(base), "-" if share is None else times(share)]
-                        rows.append(row)
-                    stuck += stuck_rows(cell, corner, group, own, title)
-                value = None if stuck_anywhere(cell, own_items) else slowest(cell, own_items)[2]
-                row = [corner, cell.label(pins), title, shown(value)]
-                for kit, items in zip(kits, kit_items):
-                    base = (None if stuck_anywhere(kit.cell, items)
-                            else slowest(kit.cell, items)[2])
-                    share = (None if value is None or base is None else
-                             ratio(value, base, f"{where} slowest driven delay"))
-                    row += [shown(base), "-" if share is None else close(share)]
-                summary.append(row)
-        lines += table(header + kit_columns(kits), rows, f"Driven delay at {corner} (ps)")
+        for role in ROLES:
+            driver = short(chosen[role]["cell"])
+            header = ["Input", "Point", "Edge"]
+            header += [*cell.outputs, "Slower"] if several else ["Cell"]
+            rows = []
+            for group, pins in enumerate(cell.groups):
+                states = sides(cell, result, group, where)
+                for _, driven, title in compared(role):
+                    own_items, kit_items = [], [[] for _ in kits]
+                    for side in states:
+                        label = cell.label(pins)
+                        if len(states) > 1:
+                            label += f" ({side_label(cell, group, side)})"
+                        own = point(cell, result, group, driven, where, side)
+                        own_items.append(own)
+                        theirs = []
+                        for index, kit in enumerate(kits):
+                            item = kit_point(cell, kit, corner, group, driven, side, states)
+                            kit_items[index].append(item)
+                            theirs.append((kit.cell, item))
+                        load_label(own, theirs, driven, where)
+                        for edge in EDGES:
+                            figures = figure(cell, own, edge, "delay")
+                            value = slower_delay(figures)
+                            row = [label, title, edge]
+                            row += [shown(figures[output]) for output in cell.outputs]
+                            row += [shown(value)] if several else []
+                            for kit, item in theirs:
+                                base = slower_delay(figure(kit, item, edge, "delay"))
+                                share = (None if value is None or base is None else
+                                         ratio(value, base, f"{where} driven delay at {title}"))
+                                row += [shown(base), "-" if share is None else times(share)]
+                            rows.append(row)
+                        found = stuck_rows(cell, corner, group, own, title, driver)
+                        stuck += found
+                        if found and driver not in stalled:
+                            stalled.append(driver)
+                    value = (None if stuck_anywhere(cell, own_items)
+                             else slowest(cell, own_items)[2])
+                    row = [corner, driver, cell.label(pins), title, shown(value)]
+                    for kit, items in zip(kits, kit_items):
+                        base = (None if stuck_anywhere(kit.cell, items)
+                                else slowest(kit.cell, items)[2])
+                        share = (None if value is None or base is None else
+                                 ratio(value, base, f"{where} slowest driven delay"))
+                        row += [shown(base), "-" if share is None else close(share)]
+                    summary.append(row)
+            lines += table(header + kit_columns(kits), rows,
+                           f"Driven delay behind {driver} at {corner} (ps)")
     if stuck:
         lines += paragraph(
-            f"No edge means that the output did not switch behind {DRIVER}, because a driver "
-            "could not pull its pin far enough against the cell. The table below gives, for "
-            "each such run, the switching pin's level before and after its edge and where "
+            "No edge means that the output did not switch behind that driver, because the "
+            "driver could not pull its pin far enough against the cell. The table below gives, "
+            "for each such run, the switching pin's level before and after its edge and where "
             "the outputs stayed. A side input sits behind a driver too, so a side input that "
             f"its driver cannot hold at its level stops the cell as well. {cell.name} must not "
-            f"be driven by a cell as weak as {DRIVER}.")
-        lines += table(["Corner", "Input", "Point", "Pin (V)", "Outputs (V)"], stuck)
+            f"be driven by a cell as weak as {' or '.join(stalled)}.")
+        lines += table(["Corner", "Driver", "Input", "Point", "Pin (V)", "Outputs (V)"], stuck)
     lines += paragraph("Each cell's slowest state and output edge at each point are these.")
-    return lines + table(["Corner", "Input", "Point", "Cell (ps)", *kit_columns(kits, " (ps)")],
-                         summary)
+    return lines + table(["Corner", "Driver", "Input", "Point", "Cell (ps)",
+                          *kit_columns(kits, " (ps)")], summary)
 
 
 def slower_delay(figures):
@@ -887,7 +1006,7 @@ def shown(value):
     return "no edge" if value is None else ps(value)
 
 
-def stuck_rows(cell, corner, group, item, title):
+def stuck_rows(cell, corner, group, item, title, driver):
     """A row for each pin edge of a driven point after which the cell did not switch."""
     found = []
     for edge, levels in (item.get("stuck") or {}).items():
@@ -896,14 +1015,14 @@ def stuck_rows(cell, corner, group, item, title):
                             for output, values in levels["outputs"].items())
         state = side_label(cell, group, item["side"])
         label = f"{cell.label(cell.groups[group])} {'rising' if edge == 'rise' else 'falling'}"
-        found.append([corner, f"{label} ({state})" if state else label, title,
+        found.append([corner, driver, f"{label} ({state})" if state else label, title,
                       f"{start:.2f} to {end:.2f}", outputs])
     return found
 
 
 def energy_section(cell, kits, results):
     lines = heading("Switching energy")
-    whose = "the kit cell's" if len(kits) == 1 else "each kit cell's"
+    whose = "the kit cell's" if len(kits) == 1 else f"{target_kit(cell, kits).cell.name}'s"
     text = ("The switching energy of an input is the energy of one rising and one falling edge, "
             f"summed over the outputs, at 5 fF and {SLEW * 1000:g} ps. As in the Liberty tables it "
             "is the supply charge times VDD, less leakage and less the charge that the load "
@@ -1031,36 +1150,67 @@ def case(cell, group, item, edge, several):
     return text
 
 
-def delay_target(cell, reference, result, kit, name, edge, limit, compared=COMPARED[0]):
-    """One delay target at one compared point: (table row, case row or None)."""
+def delay_target(cell, reference, result, kit, name, edge, limit, compared=COMPARED[0],
+                 driven=False, driver=None):
+    """One delay target at one compared point, behind the ideal ramp or, with driven, behind
+    the driver named driver: (table row, case row or None)."""
     if edge not in (*EDGES, "slower"):
         raise DatasheetError(f"{cell.name}: a target names the edge {edge!r}")
     group = input_index(cell, name)
     where, kit_where = f"{cell.name} at tt", f"{reference.name} at tt"
     states = sides(cell, result, group, where)
     kit_states = sides(reference, kit, group, kit_where)
-    label, _, title = compared
+    ideal, behind, title = compared
+    label = behind if driven else ideal
     own = [point(cell, result, group, label, where, side) for side in states]
     theirs = [point(reference, kit, group, label, kit_where, side) for side in kit_states]
 
-    point_title = title
+    point_title = f"{title}, behind {driver}" if driven else title
     edges = EDGES if edge == "slower" else (edge,)
-    own_item, own_edge, value = slowest(cell, own, edges)
-    kit_item, kit_edge, base = slowest(reference, theirs, edges)
-    share = ratio(value, base, f"{where} delay target from {name}")
-
     if edge == "slower":
         title = f"Slower delay from {name}"
     elif len(cell.outputs) > 1:
         title = f"Slower-output {edge} delay from {name}"
     else:
         title = f"{edge.capitalize()} delay from {name}"
+
+    # A cell or kit cell that gave no edge behind the driver misses the target
+    if stuck_anywhere(cell, own) or stuck_anywhere(reference, theirs):
+        figures = ["no edge" if stuck_anywhere(subject, items)
+                   else f"{ps(slowest(subject, items, edges)[2])} ps"
+                   for subject, items in ((cell, own), (reference, theirs))]
+        return [title, point_title, *figures, "-", f"at most {times(limit)}", "missed"], None
+
+    own_item, own_edge, value = slowest(cell, own, edges)
+    kit_item, kit_edge, base = slowest(reference, theirs, edges)
+    share = ratio(value, base, f"{where} delay target from {name}")
     row = [title, point_title, f"{ps(value)} ps", f"{ps(base)} ps", close(share),
            f"at most {times(limit)}", "met" if share <= limit else "missed"]
     if len(edges) == 1 and len(states) == 1 and len(kit_states) == 1:
         return row, None
     return row, [title, point_title, case(cell, group, own_item, own_edge, len(states) > 1),
                  case(reference, group, kit_item, kit_edge, len(kit_states) > 1)]
+
+
+def energy_targets(cell, reference, result, kit):
+    """The energy target of each input in each of its states at 5 fF: [table row]."""
+    rows = []
+    for group, pins in enumerate(cell.groups):
+        where = f"{cell.name} at tt"
+        states = sides(cell, result, group, where)
+        for side in states:
+            label = cell.label(pins)
+            if len(states) > 1:
+                label += f" ({side_label(cell, group, side)})"
+            value = input_energy(cell, point(cell, result, group, "5fF", where, side))
+            theirs = point(reference, kit, group, "5fF", f"{reference.name} at tt",
+                           side if len(states) > 1 else None)
+            base = input_energy(reference, theirs)
+            share = ratio(value, base, f"{where} energy of {label}")
+            rows.append([f"Energy of {label}", COMPARED[0][2], f"{fj(value)} fJ",
+                         f"{fj(base)} fJ", close(share), f"at most {times(ENERGY_TARGET)}",
+                         "met" if share <= ENERGY_TARGET else "missed"])
+    return rows
 
 
 def leakage_target(cell, reference, result, kit):
@@ -1076,20 +1226,35 @@ def leakage_target(cell, reference, result, kit):
     return row, ["Worst-state leakage", "DC", *states]
 
 
+def target_kit(cell, kits):
+    """The kit cell that a cell's targets are held against."""
+    name = TARGET_KIT.get(cell.name, kits[0].cell.name)
+    found = [kit for kit in kits if kit.cell.name == name]
+    if not found:
+        raise DatasheetError(f"{cell.name}'s targets are held against {name}, whose results "
+                             "the datasheet was not given")
+    return found[0]
+
+
 def target_section(cell, kits, results):
-    reference = kits[0].cell
+    chosen = target_kit(cell, kits)
+    reference = chosen.cell
     delays = TARGETS.get(cell.name, ())
     held = cell.name in LEAKAGE_TARGETS
-    if not delays and not held:
-        return []
+    driven = cell.name in DRIVEN_TARGETS
     lines = heading("Targets")
     if "tt" not in results:
         return lines + paragraph("The targets are set at tt, which these results do not "
                                  "include.")
 
     # Describe the figures
-    result, kit = results["tt"], kits[0].results["tt"]
+    result, kit = results["tt"], chosen.results["tt"]
     text = f"The targets are set at tt ({citation('Sizing and comparison')})."
+    if len(kits) > 1:
+        text += f" They are held against {reference.name}"
+        text += (", the kit cell of the same function." if same_function(cell, reference)
+                 else ".")
+    driver = None
     if delays:
         inputs = list(dict.fromkeys(name for name, _, _ in delays))
         kit_inputs = [reference.label(reference.groups[input_index(cell, name)])
@@ -1103,36 +1268,41 @@ def target_section(cell, kits, results):
                  "is taken, as STA takes it for setup.")
         if any(edge == "slower" for _, edge, _ in delays):
             text += " A target on the slower delay also takes each cell's slower output edge."
+        if driven:
+            driver = short(driver_of(cell, [chosen], results, ROLES[0])["cell"])
+            text += (f" Each delay target of {cell.name} also holds behind {driver} at the "
+                     "same two points, from the Driven delay section, and a point at which "
+                     "either cell gives no edge misses it.")
     else:
         text += f" They set no delay target for {cell.name}."
+    text += (" The energy of each input is that of the Switching energy section, one rising "
+             f"and one falling edge at 5 fF, and must be at most {ENERGY_TARGET} times the "
+             "kit cell's.")
     if held:
         text += (" Leakage is each cell's worst state, because this is a pass-transistor "
                  "cell.")
-        if len(kits) > 1:
-            text += f" It is held against {' and against '.join(k.cell.name for k in kits)}."
     lines += paragraph(text)
 
     # Compare with the limits
     rows, cases = [], []
     for name, edge, limit in delays:
-        for compared in COMPARED:
-            row, picked = delay_target(cell, reference, result, kit, name, edge, limit, compared)
-            rows.append(row)
-            if picked:
-                cases.append(picked)
+        for place in COMPARED:
+            for behind in ((False, True) if driven else (False,)):
+                row, picked = delay_target(cell, reference, result, kit, name, edge, limit,
+                                           place, behind, driver)
+                rows.append(row)
+                if picked:
+                    cases.append(picked)
+    rows += energy_targets(cell, reference, result, kit)
     if held:
-        for other in kits:
-            row, picked = leakage_target(cell, other.cell, result, other.results["tt"])
-            if len(kits) > 1:
-                row[0] = picked[0] = f"Worst-state leakage against {short(other.cell.name)}"
-            rows.append(row)
-            cases.append(picked)
+        row, picked = leakage_target(cell, reference, result, kit)
+        rows.append(row)
+        cases.append(picked)
     lines += table(["Figure", "Point", "Cell", "Kit", "Ratio", "Target", "Result"], rows)
     if not cases:
         return lines
     lines += paragraph("Each figure above was taken in the case below.")
-    return lines + table(["Figure", "Point", cell.name,
-                          reference.name if len(kits) == 1 else "Kit"], cases)
+    return lines + table(["Figure", "Point", cell.name, reference.name], cases)
 
 
 def choice_section(cell, schematic, study=None):
@@ -1255,6 +1425,8 @@ def write(cell, results, reference, reference_results, area, reference_area, sch
     lines = [HEADER, "", "=" * len(cell.name), cell.name, "=" * len(cell.name), ""]
     description = DESCRIPTIONS[cell.name]
     lines += paragraph(description(cell, schematic) if callable(description) else description)
+    if cell.name in BUFFERS:
+        lines += paragraph(BUFFERS[cell.name]())
     corners = " and ".join(corner_name(corner, result) for corner, result in results.items())
     text = (f"Every figure of {cell.name} below was made by ``{command}`` at commit {commit}, "
             "on the netlist that ``signoff extract`` writes, with the continuous models of the "
@@ -1283,7 +1455,7 @@ def write(cell, results, reference, reference_results, area, reference_area, sch
     lines += schematic_section(cell, schematic)
     lines += choice_section(cell, schematic, study)
     lines += diffusion_section(cell)
-    lines += levels_section(cell, results, levels)
+    lines += levels_section(cell, results, levels, schematic)
     lines += area_section(cell, kits, area)
     lines += capacitance_section(cell, kits, results, schematic)
     lines += timing_section(cell, kits, results)

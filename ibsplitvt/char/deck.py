@@ -17,9 +17,10 @@ DATASHEET_LOADS = (0.001, 0.005, 0.02)
 BLOCK_SLEW = 0.15
 BLOCK_LOAD = 0.015
 
-# Kit cell that drives every input of a driven point, fed by the point's ramp
+# Kit cell of the first driven session; the second takes the weakest kit output (drivers.py)
 DRIVER = "sky130_fd_sc_hd__inv_2"
 DRIVER_SUPPLY = "vdrive"
+POWER = ("VGND", "VNB", "VPB", "VPWR")
 
 START = 20e-12
 STEP = 1e-12
@@ -61,6 +62,36 @@ def window(slew_ns, load_pf, process, stretch=1, ohms=None):
         ohms = DRIVE_OHMS.get(process, DRIVE_OHMS["ss"])
     settle = TIME_CONSTANTS * ohms * (load_pf * 1e-12 + SELF_LOAD)
     return stretch * max(LEAST_WINDOW, 2 * ramp + settle)
+
+
+@dataclass(frozen=True)
+class Driver:
+    """A kit cell that drives every input group of a driven point: the ramp feeds its input
+    related, its output drives the group, and its other inputs are held at the levels of
+    held, ((pin, 0 or 1), ...). role names its session and the prefix of its points, and
+    kohm is the slope by which the cell was chosen, where it was."""
+    name: str
+    related: str
+    output: str
+    held: tuple = ()
+    inverting: bool = True
+    netlist: str = None
+    role: str = "driven"
+    kohm: float = None
+
+    @property
+    def pins(self):
+        return {self.related, self.output, *(pin for pin, _ in self.held), *POWER}
+
+    def description(self):
+        """What a result records of its driver."""
+        return {"cell": self.name, "pin": self.output, "related": self.related,
+                "held": dict(self.held), "inverting": self.inverting, "kohm": self.kohm}
+
+
+def inv2(netlist=None):
+    """The kit's inv_2, the driver of every cell's driven table."""
+    return Driver(DRIVER, "A", "Y", netlist=netlist)
 
 
 @dataclass
@@ -115,11 +146,11 @@ class Session:
     points: list = field(default_factory=list)
     leakage: bool = False
     retried: int = 0
-    driver: str = None
+    driver: Driver = None
 
     @property
     def driven(self):
-        """True for a session whose inputs are driven through the driver cell; every one of
+        """True for a session whose inputs are driven through its driver cell; every one of
         its points must be driven, and no other session's may be."""
         return self.driver is not None
 
@@ -171,7 +202,7 @@ def header(session, port_order, driver_ports=None):
              f".lib \"{session.models}\" {corner['process']}",
              f".include \"{session.netlist}\""]
     if session.driven:
-        lines.append(f".include \"{session.driver}\"")
+        lines.append(f".include \"{session.driver.netlist}\"")
     lines += [f".temp {corner['temp']}",
               f".param vdd={vdd} slew=50p tr={{slew/0.6}} cload=1f",
               f".param t1={START}"]
@@ -186,27 +217,29 @@ def header(session, port_order, driver_ports=None):
     if not session.driven:
         lines.append(f"xdut {' '.join(port_order)} {cell.name}")
     else:
-        lines += driver_lines(cell, port_order, driver_ports, vdd)
+        lines += driver_lines(cell, port_order, session.driver, driver_ports, vdd)
     for output in cell.outputs:
         lines.append(f"cl_{output.lower()} {output} 0 {{cload}}")
     return lines
 
 
-def driver_lines(cell, port_order, driver_ports, vdd):
+def driver_lines(cell, port_order, driver, driver_ports, vdd):
     """One driver for each input group, on a supply of its own so that the cell's supply
-    charge stays its own, with both members of a pair on the driver's output."""
-    known = {"A", "Y", "VGND", "VNB", "VPB", "VPWR"}
-    if not driver_ports or set(driver_ports) != known:
-        raise ValueError(f"the driver {DRIVER} has ports {driver_ports}, not {sorted(known)}")
+    charge stays its own, with both members of a pair on the driver's output. The driver's
+    held inputs sit on that supply or on ground."""
+    if not driver_ports or set(driver_ports) != driver.pins:
+        raise ValueError(f"the driver {driver.name} has ports {driver_ports}, not "
+                         f"{sorted(driver.pins)}")
     supply = DRIVER_SUPPLY.upper()
     lines = [f"v{DRIVER_SUPPLY} {supply} 0 {vdd}"]
+    held = {pin: supply if level else "0" for pin, level in driver.held}
     net = {}
     for group in cell.groups:
         first = group[0]
-        nets = {"A": drive_node(first), "Y": first, "VGND": "0", "VNB": "0", "VPB": supply,
-                "VPWR": supply}
+        nets = {driver.related: drive_node(first), driver.output: first, "VGND": "0",
+                "VNB": "0", "VPB": supply, "VPWR": supply, **held}
         lines.append(f"xdrive_{first.lower()} {' '.join(nets[port] for port in driver_ports)} "
-                     f"{DRIVER}")
+                     f"{driver.name}")
         net.update({pin: first for pin in group})
     lines.append(f"xdut {' '.join(net.get(port, port) for port in port_order)} {cell.name}")
     return lines
@@ -248,9 +281,12 @@ def point_lines(session, point):
         # An inverting driver takes the opposite levels, and its input edge is the trigger
         edge_trigger, node = edge_in, trigger
         if point.driven:
-            values = {pin: (1 - values[pin][0], 1 - values[pin][1])
-                      for pin in driving(cell, True)}
-            edge_trigger, node = ("fall" if edge_in == "rise" else "rise"), drive_node(trigger)
+            inverting = session.driver.inverting
+            values = {pin: ((1 - values[pin][0], 1 - values[pin][1]) if inverting
+                            else values[pin]) for pin in driving(cell, True)}
+            node = drive_node(trigger)
+            if inverting:
+                edge_trigger = "fall" if edge_in == "rise" else "rise"
         lines += [f"alterparam slew = {point.slew * 1e-9:.6e}",
                   f"alterparam cload = {load:.6e}"]
         lines += levels(session, values)
@@ -393,7 +429,7 @@ def write(session, netlist_text, driver_text=None):
     if session.driven:
         if driver_text is None:
             raise ValueError(f"a driven session of {session.cell.name} has no driver netlist")
-        driver_ports = ports(driver_text, DRIVER)
+        driver_ports = ports(driver_text, session.driver.name)
         if session.leakage:
             raise ValueError(f"a driven session of {session.cell.name} can't take leakage")
     lines = header(session, port_order, driver_ports)

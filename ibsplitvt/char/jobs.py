@@ -1,5 +1,6 @@
 """Characterisation jobs, one cell at one corner each"""
 
+import dataclasses
 import hashlib
 import json
 import os
@@ -10,7 +11,7 @@ from dataclasses import dataclass, field
 from importlib import metadata
 from pathlib import Path
 
-from . import deck, models, run, spawn
+from . import deck, drivers, models, run, spawn
 from .logic import CELLS
 
 # Modules that decide a figure
@@ -69,13 +70,16 @@ def description(cell):
                      for group, side, sense in cell.arcs(output)]}
 
 
-def digest(cell, corner, netlist_text, model_digest, code, driver_text):
-    """The digest under which a finished result counts: netlist, driver netlist, models,
-    corner, the cell's description and the characteriser's code."""
+def digest(cell, corner, netlist_text, model_digest, code, driver_texts):
+    """The digest under which a finished result counts: netlist, models, corner, the cell's
+    description, the characteriser's code, and each driver with its netlist, of
+    driver_texts [(driver, netlist text)]."""
     settings = {"cell": description(cell), "corner": corner, "code": code,
                 "models": model_digest,
                 "netlist": hashlib.sha256(netlist_text.encode()).hexdigest(),
-                "driver": hashlib.sha256(driver_text.encode()).hexdigest()}
+                "drivers": [[one.role, one.description(),
+                             hashlib.sha256(text.encode()).hexdigest()]
+                            for one, text in driver_texts]}
     return hashlib.sha256(json.dumps(settings, sort_keys=True).encode()).hexdigest()
 
 
@@ -84,6 +88,10 @@ def digest(cell, corner, netlist_text, model_digest, code, driver_text):
 def check_netlist(cell, text, path):
     """Refuse an extracted netlist whose subcircuit lacks a port or a device, or has a
     statement that can't be read."""
+    check_subckt(cell.name, [*cell.inputs, *cell.outputs, *POWER], text, path)
+
+
+def check_subckt(name, pins, text, path):
     try:
         lines = deck.statements(text)
     except ValueError as error:
@@ -92,7 +100,7 @@ def check_netlist(cell, text, path):
     for line in lines:
         words = line.split()
         head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1] == cell.name:
+        if head == ".subckt" and len(words) > 1 and words[1] == name:
             inside, ports = True, words[2:]
         elif not inside:
             continue
@@ -103,17 +111,17 @@ def check_netlist(cell, text, path):
         elif head[0] in "cr" and len(words) == 4:
             continue
         else:
-            raise run.CharError(f"{path}: can't read {line[:60]!r} in {cell.name}")
+            raise run.CharError(f"{path}: can't read {line[:60]!r} in {name}")
     else:
         if ports is not None:
-            raise run.CharError(f"{path}: .subckt {cell.name} has no .ends")
+            raise run.CharError(f"{path}: .subckt {name} has no .ends")
     if ports is None:
-        raise run.CharError(f"{path} has no .subckt {cell.name}")
-    missing = [pin for pin in [*cell.inputs, *cell.outputs, *POWER] if pin not in ports]
+        raise run.CharError(f"{path} has no .subckt {name}")
+    missing = [pin for pin in pins if pin not in ports]
     if missing:
-        raise run.CharError(f"{path}: .subckt {cell.name} has no port {missing[0]}")
+        raise run.CharError(f"{path}: .subckt {name} has no port {missing[0]}")
     if not devices:
-        raise run.CharError(f"{path}: .subckt {cell.name} holds no device")
+        raise run.CharError(f"{path}: .subckt {name} holds no device")
 
 
 def sources(names, build, pdk_root, kit):
@@ -127,33 +135,50 @@ def sources(names, build, pdk_root, kit):
     return library, sources_of(names, build)
 
 
-def driver(build):
-    """The driver cell's extracted netlist, read and checked: (path, text)."""
-    return sources_of([deck.DRIVER], build)[deck.DRIVER]
+def driver(build, chosen=None):
+    """A driver with its extracted netlist, read and checked: (driver, text). The driver is
+    inv_2 unless chosen gives another."""
+    chosen = chosen or deck.inv2()
+    path, text = netlist_of(chosen.name, build)
+    check_subckt(chosen.name, sorted(chosen.pins), text, path)
+    return dataclasses.replace(chosen, netlist=str(path)), text
+
+
+def every_driver(build, pdk_root=None, kit="sky130A", chosen=None):
+    """Every driver of the driven points with its netlist: [(driver, text)]."""
+    if chosen is None:
+        chosen = drivers.every(pdk_root, kit)
+    return [driver(build, one) for one in chosen]
+
+
+def netlist_of(name, build):
+    path = Path(build) / "extracted" / f"{name}.spice"
+    if not path.is_file():
+        raise run.CharError(f"{path} is missing; run ibsplitvt build or signoff extract first")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise run.CharError(f"{path} can't be read: {error}") from None
+    return path.resolve(), text
 
 
 def sources_of(names, build):
     netlists = {}
     for name in names:
-        path = Path(build) / "extracted" / f"{name}.spice"
-        if not path.is_file():
-            raise run.CharError(f"{path} is missing; run ibsplitvt build or signoff extract first")
-        try:
-            text = path.read_text()
-        except (OSError, UnicodeDecodeError) as error:
-            raise run.CharError(f"{path} can't be read: {error}") from None
+        path, text = netlist_of(name, build)
         check_netlist(CELLS[name], text, path)
-        netlists[name] = (path.resolve(), text)
+        netlists[name] = (path, text)
     return netlists
 
 
-def expected(names, corner_names, build, pdk_root, kit, limits=run.LIMITS):
+def expected(names, corner_names, build, pdk_root, kit, limits=run.LIMITS, chosen=None):
     """The digest that each cell's result must carry at each corner: {(name, corner): hex}."""
     return digests(names, corner_names, run.corners(limits), *sources(names, build, pdk_root,
-                                                                       kit), driver(build)[1])
+                                                                       kit),
+                   every_driver(build, pdk_root, kit, chosen))
 
 
-def digests(names, corner_names, table, library, netlists, driver_text):
+def digests(names, corner_names, table, library, netlists, driver_texts):
     code = code_digest()
     found = {}
     for corner in corner_names:
@@ -163,7 +188,7 @@ def digests(names, corner_names, table, library, netlists, driver_text):
             raise run.CharError(str(error)) from None
         for name in names:
             found[(name, corner)] = digest(CELLS[name], table[corner], netlists[name][1],
-                                           model_digest, code, driver_text)
+                                           model_digest, code, driver_texts)
     return found
 
 
@@ -201,14 +226,15 @@ def finished(path, wanted):
 
 def characterise(names, corner_names, build="build", pdk_root=None, kit="sky130A",
                  limits=run.LIMITS, report=print, jobs=None, written_by="ibsplitvt char",
-                 commit=None):
+                 commit=None, chosen=None):
     """Characterise cells at corners into build/char/CORNER/CELL.json, keeping every result
-    that is finished under its digest; returns the paths."""
+    that is finished under its digest; returns the paths. chosen gives the drivers of the
+    driven points, by default inv_2 and the weakest kit output."""
     build = Path(build)
     table = run.corners(limits)
     library, netlists = sources(names, build, pdk_root, kit)
-    driver_path, driver_text = driver(build)
-    wanted = digests(names, corner_names, table, library, netlists, driver_text)
+    driver_texts = every_driver(build, pdk_root, kit, chosen)
+    wanted = digests(names, corner_names, table, library, netlists, driver_texts)
     code = code_digest()
 
     # Keep what an earlier run finished
@@ -243,11 +269,12 @@ def characterise(names, corner_names, build="build", pdk_root=None, kit="sky130A
         with spawn.accounting(used):
             result, transients, retried = run.measure(
                 cell, corner, netlist, library, build / "char" / "run" / job.name / job.corner,
-                driver_path, stage)
+                [one for one, _ in driver_texts], stage)
         header = {"written_by": f"{written_by} (ibsplitvt/char/run.py); generated, do not edit",
                   "kit": kit, "models": f"{models.CONTINUOUS} section {corner['process']}",
                   "netlist": f"build/extracted/{job.name}.spice from signoff extract",
-                  "driver": f"build/extracted/{deck.DRIVER}.spice from signoff extract",
+                  "drivers": [f"build/extracted/{one.name}.spice from signoff extract"
+                              for one, _ in driver_texts],
                   "characteriser": version(), "commit": commit or "not recorded",
                   "code_digest": code,
                   "digest": wanted[(job.name, job.corner)]}

@@ -185,8 +185,7 @@ CELLS = {
 
     # max_capacitance of X in the kit's tt Liberty of and2b_1 (0.169383 pF), the cell that
     # gdi_f1_1 takes the place of in a block
-    "gdi_f1_1": Cell("gdi_f1_1", (("G",), ("P",)), {"Y": "!G&P"}, max_capacitance=0.1694,
-                     diffusion=("P",)),
+    "gdi_f1_1": Cell("gdi_f1_1", (("G",), ("P",)), {"Y": "!G&P"}, max_capacitance=0.1694),
     AND2B_KIT: Cell(AND2B_KIT, (("A_N",), ("B",)), {"X": "(!A_N&B)"}, max_capacitance=0.1694,
                     reference=True),
 

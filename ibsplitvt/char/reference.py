@@ -121,7 +121,8 @@ def collect(rise, states, capacitance, driven, where):
 
 
 def resimulate(name, corner, result, netlist, models, folder, driver):
-    """The same figures from fresh ngspice runs of the committed result's points."""
+    """The same figures from fresh ngspice runs of the committed result's points, with the
+    driven point behind driver (deck.Driver of inv_2, with its netlist)."""
     cell = CELLS[name]
     where = f"{name} at {corner['name']}"
     arc, key, slew, load = table_point(result, where)
@@ -138,7 +139,7 @@ def resimulate(name, corner, result, netlist, models, folder, driver):
                    number(item.get("slew"), f"{where} driven slew"),
                    number(item.get("load"), f"{where} driven load"), driven=True)
     session_driven = Session(cell, corner, str(netlist), str(models), [driven],
-                             driver=str(driver))
+                             driver=driver)
     driven_values, _ = run.simulate(session_driven, Path(folder) / "driven", text)
 
     # Read the figures back

@@ -133,14 +133,14 @@ def datasheet_loads(own):
                     ("block", deck.BLOCK_SLEW, deck.BLOCK_LOAD)]
 
 
-# Driven points: name, slew of the ramp into the driver, and load
-DRIVEN = (("driven_5fF", deck.DATASHEET_SLEW, 0.005),
-          ("driven_block", deck.BLOCK_SLEW, deck.BLOCK_LOAD))
+# Driven points: name after the driver's role, slew of the ramp into the driver, and load
+DRIVEN = (("5fF", deck.DATASHEET_SLEW, 0.005), ("block", deck.BLOCK_SLEW, deck.BLOCK_LOAD))
 
 
-def driven_points(cell, ohms=None):
-    """Every group and sensitising state behind the driver, at 5 fF and at the block point."""
-    return [Point(f"d{group}_{tag(side)}_{name}", group, side, slew, load, ohms=ohms,
+def driven_points(cell, ohms=None, role="driven"):
+    """Every group and sensitising state behind a driver, at 5 fF and at the block point,
+    named after the driver's role."""
+    return [Point(f"d{group}_{tag(side)}_{role}_{name}", group, side, slew, load, ohms=ohms,
                   driven=True)
             for group in range(len(cell.groups)) for side in sides(cell, group)
             for name, slew, load in DRIVEN]
@@ -154,7 +154,7 @@ def group_capacitance(cell, group, capacitance):
 def run_ngspice(session, folder, netlist_text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    driver_text = Path(session.driver).read_text() if session.driven else None
+    driver_text = Path(session.driver.netlist).read_text() if session.driven else None
     (folder / "deck.sp").write_text(deck.write(session, netlist_text, driver_text))
     result_file = folder / "measured.txt"
     if result_file.exists():
@@ -372,15 +372,15 @@ def edges(cell, point, values, corner, leak_nw):
     return found
 
 
-def measure(cell, corner, netlist, models, folder, driver, stage=None):
+def measure(cell, corner, netlist, models, folder, drivers, stage=None):
     """Characterise one cell at one corner: (result, transients, points run again).
 
-    Three ngspice sessions run in turn. The first takes the pin capacitances, the leakage of
-    every state and a drive probe of each input, which sets how long a run may go on before
-    it gives up. The second runs every table and datasheet point, each of whose runs stops
-    once its outputs have settled. The third runs the driven points, with every input behind
-    the driver cell whose extracted netlist is driver. stage is told (name, folder, point
-    count) before each."""
+    ngspice sessions run in turn. The first takes the pin capacitances, the leakage of every
+    state and a drive probe of each input, which sets how long a run may go on before it
+    gives up. The second runs every table and datasheet point, each of whose runs stops once
+    its outputs have settled. Then each of drivers (deck.Driver, with its netlist) runs the
+    driven points in a session of its own, named after its role, with every input behind it.
+    stage is told (name, folder, point count) before each."""
     folder = Path(folder)
     text = Path(netlist).read_text()
 
@@ -392,21 +392,29 @@ def measure(cell, corner, netlist, models, folder, driver, stage=None):
         values, leaked = simulate(planned, folder / name, text)
         return planned, values, leaked
 
+    roles = [driver.role for driver in drivers]
+    if len(set(roles)) != len(roles) or {"static", "tables"} & set(roles):
+        raise CharError(f"{cell.name}: the drivers' roles {roles} are not each their own")
     static, points, leakage = session("static", static_points(cell), True)
     capacitance = capacitances(cell, points, corner["vdd"])
     leak = leakages(cell, leakage)
     ohms = drive(cell, points)
     tables, values, _ = session("tables", table_points(cell, capacitance, ohms))
-    driven, driven_values, _ = session("driven", driven_points(cell, ohms),
-                                       driven=str(driver))
-    values.update(driven_values)
-    result = assemble(cell, corner, capacitance, leak, tables.points + driven.points, values)
-    sessions = (static, tables, driven)
+    sessions = [static, tables]
+    ran = list(tables.points)
+    for driver in drivers:
+        driven, driven_values, _ = session(driver.role,
+                                           driven_points(cell, ohms, driver.role),
+                                           driven=driver)
+        values.update(driven_values)
+        sessions.append(driven)
+        ran += driven.points
+    result = assemble(cell, corner, capacitance, leak, ran, values, drivers)
     return (result, sum(len(one.points) for one in sessions),
             sum(one.retried for one in sessions))
 
 
-def assemble(cell, corner, capacitance, leak, points, values):
+def assemble(cell, corner, capacitance, leak, points, values, drivers=()):
     vdd = corner["vdd"]
     fine = leak[f"{deck.GMINS[0]:.0e}"]
     result = {"cell": cell.name, "corner": corner["name"], "process": corner["process"],
@@ -414,6 +422,7 @@ def assemble(cell, corner, capacitance, leak, points, values):
               "loads": list(deck.loads(cell.max_capacitance)),
               "max_capacitance": cell.max_capacitance, "capacitance": capacitance,
               "leakage": leak, "arcs": [], "datasheet": [],
+              "drivers": {driver.role: driver.description() for driver in drivers},
               "ends": {point.key: [values[point.key][f"e{half}"] for half in "12"]
                        for point in points}}
     by_key = {point.key: point for point in points}
@@ -441,6 +450,8 @@ def assemble(cell, corner, capacitance, leak, points, values):
                     "slew": point.slew, "load": point.load, "outputs": found}
             if point.driven:
                 where = f"{cell.name} at {corner['name']}, point {point.key}"
+                if item["name"].rsplit("_", 1)[0] not in result["drivers"]:
+                    raise CharError(f"{where}: no driver has the role of this point")
                 stuck = motionless(cell, point, values[point.key], vdd)
                 item["driver"] = driver_edges(point, values[point.key], stuck, where)
                 if stuck:

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import datasheet, deck, jobs, levels, liberty, reference, run, thresholds, verilog
+from . import datasheet, drivers, jobs, levels, liberty, reference, run, thresholds, verilog
 from .logic import CELLS, kits
 
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -55,11 +55,13 @@ def build(names, corners, build_dir, pdk_root, kit, config, report=print, worker
 
     # Refuse a missing model file or netlist before signoff writes anything
     jobs.sources(names, build_dir, pdk_root, kit)
+    chosen = drivers.every(pdk_root, kit)
+    report(driven_by(chosen))
     references = sorted({other for name in names for other in kits(name)})
-    extract([*references, deck.DRIVER], config, report)
+    extract([*references, *(one.name for one in chosen)], config, report)
 
     # Refuse stale reference data
-    wanted = jobs.expected(references, corners, build_dir, pdk_root, kit)
+    wanted = jobs.expected(references, corners, build_dir, pdk_root, kit, chosen=chosen)
     code = jobs.code_digest()
     for name in references:
         for corner in corners:
@@ -68,7 +70,7 @@ def build(names, corners, build_dir, pdk_root, kit, config, report=print, worker
            "matches the characteriser, models and netlists")
 
     jobs.characterise(names, corners, build_dir, pdk_root, kit, report=report, jobs=workers,
-                      commit=commit())
+                      commit=commit(), chosen=chosen)
 
     # Run each threshold study again, so that the datasheet follows the schematic
     for name in names:
@@ -88,13 +90,29 @@ def build(names, corners, build_dir, pdk_root, kit, config, report=print, worker
 def build_reference(corners, build_dir, pdk_root, kit, config, report=print, workers=None):
     """Characterise every kit cell that a library cell is compared with."""
     names = reference.kit_cells()
-    extract([*names, deck.DRIVER], config, report)
+    chosen = drivers.every(pdk_root, kit)
+    report(driven_by(chosen))
+    extract([*names, *(one.name for one in chosen)], config, report)
     paths = jobs.characterise(names, corners, build_dir, pdk_root, kit, report=report,
-                              jobs=workers, written_by=reference.COMMAND, commit=commit())
+                              jobs=workers, written_by=reference.COMMAND, commit=commit(),
+                              chosen=chosen)
     for path in paths:
         report(f"ibsplitvt: wrote {path}")
     report(f"ibsplitvt: make views copies them to {reference.FOLDER}/, where the datasheets "
            "read them")
+
+
+def driven_by(chosen):
+    """One line naming the drivers of the driven points."""
+    named = []
+    for one in chosen:
+        text = f"{one.name} ({one.related} to {one.output}"
+        if one.held:
+            text += ", " + ", ".join(f"{pin} = {level}" for pin, level in one.held)
+        if one.kohm is not None:
+            text += f", {one.kohm:.1f} kohm"
+        named.append(text + ")")
+    return f"ibsplitvt: driven points behind {' and behind '.join(named)}"
 
 
 def study_table(build_dir, name):

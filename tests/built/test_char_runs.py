@@ -33,11 +33,6 @@ MISSES = {
     ("sg1_nand2_1", "t0_01_0_0", "Y", "rise", "energy"):
         "the node between A's and B's nfets charges for nanoseconds after Y has settled",
     ("sg1_nand2_1", "t1_10_0_0", "Y", "fall", "energy"): SLOW_TAIL,
-    ("gdi_f1_1", "t0_01_0_0", "Y", "rise", "energy"): SLOW_TAIL,
-    ("gdi_f1_1", "t0_01_0_0", "Y", "fall", "energy"):
-        "G pulls the nodes between the first inverter's stacked nfets below VGND, and they "
-        "return for nanoseconds after Y has settled",
-    ("gdi_f1_1", "t1_00_0_0", "Y", "rise", "energy"): SLOW_TAIL,
 }
 
 
@@ -141,7 +136,8 @@ def reference_cases():
 def simulated_again(name, corner, folder):
     committed = reference.read(name, corner, root=ROOT)
     return committed, reference.resimulate(name, CORNERS[corner], committed, netlist(name),
-                                           library(), folder, netlist(deck.DRIVER))
+                                           library(), folder,
+                                           deck.inv2(str(netlist(deck.DRIVER))))
 
 
 @pytest.mark.parametrize("name, corner", reference_cases())

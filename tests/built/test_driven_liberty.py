@@ -16,21 +16,15 @@ NAMES = ("sg1_nand2_1", "sg2_nand2_1", "ptl_xor2_1", "tgmux2_1", "gdi_f1_1")
 POINT = "driven_5fF"
 SHARE = 0.10
 
-# Listed misses (signoff/pending, release:test:driven_liberty and
-# release:cell:gdi_f1_1_p_drive). Where the driver's output rises, the extracted inv_2 is
-# slower than the kit's Liberty gives and its edge is no straight ramp, so the cell's share
-# comes out 11% to 12% over its Liberty delay. Behind the driver, gdi_f1_1's P sits below its
-# high level against the half-keeper, so gdi_f1_1 gives no edge from G either.
+# Listed misses (signoff/pending, release:test:driven_liberty). Where the driver's output
+# rises, the extracted inv_2 is slower than the kit's Liberty gives and its edge is no
+# straight ramp, so the cell's share comes out 11% to 12% over its Liberty delay.
 SLOW_RISE = ("the driver's rising edge is slower than the kit's Liberty of inv_2 gives and is "
              "no straight ramp")
 MISSES = {
     ("sg1_nand2_1", "Y", "fall"): SLOW_RISE,
     ("sg2_nand2_1", "Y_R", "fall"): SLOW_RISE,
     ("ptl_xor2_1", "X", "rise"): SLOW_RISE,
-    ("gdi_f1_1", "Y", "rise"): "gdi_f1_1 does not switch behind the driver, whose P sits "
-                               "short of VPWR against the half-keeper",
-    ("gdi_f1_1", "Y", "fall"): "gdi_f1_1 does not switch behind the driver, whose P sits "
-                               "short of VPWR against the half-keeper",
 }
 
 

@@ -1,30 +1,27 @@
 * gdi_f1_1: modified GDI F1 gate, Y = !G & P
-* The GDI pair makes N = !G & P with a degraded low from the LVT pfet; a first inverter with a
-* high switching point (four stacked nfets) makes NB, an nfet half-keeper restores the low of N,
-* and a second inverter drives Y.
+* P is buffered by two inverters (PB, then PS), so that P drives gates only. The GDI pair
+* makes N = !G & P with PS on the LVT pfets' sources, an nfet gated by PB restores the low of
+* N, and two inverters (NB, then Y) buffer N onto Y.
 .SUBCKT gdi_f1_1 G P VGND VNB VPB VPWR Y
 *.PININFO G:I P:I VGND:I VNB:I VPB:I VPWR:I Y:O
-* GDI pair: nfet source on VGND, LVT pfet source on P, bodies on the rails
+* P buffer
+XMB PB P VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMBP PB P VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMS0 PS PB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMS1 PS PB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMSP0 PS PB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMSP1 PS PB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+* GDI pair: nfet source on VGND, LVT pfet source on PS, bodies on the rails
 XMN N G VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP0 N G P VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP1 N G P VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP2 N G P VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP3 N G P VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP4 N G P VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* first inverter N to NB, switching point well above the degraded low
-XMI0 NB N I1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMI1 I1 N I2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMI2 I2 N I3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMI3 I3 N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMIP0 NB N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMIP1 NB N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMIP2 NB N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMIP3 NB N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* half-keeper: restores the low of N
-XMK N NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* second inverter NB to Y
-XMO0 Y NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMO1 Y NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMOP0 Y NB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMOP1 Y NB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMP0 N G PS VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMP1 N G PS VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* restore of the low of N, gated by P's complement
+XMR N PB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* output buffer N to NB to Y
+XMI NB N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMIP NB N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMO0 Y NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMO1 Y NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMOP0 Y NB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMOP1 Y NB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ENDS

@@ -1,5 +1,6 @@
 """Datasheet cases from characterised results"""
 
+import argparse
 import json
 import subprocess
 import sys
@@ -14,17 +15,22 @@ KIT = ("sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__
 DROPPED = ("arcs", "slews", "loads", "ends", "written_by", "digest", "code_digest")
 
 
-def source(name):
+def source(name, kit_folder):
     if name in KIT:
-        return ROOT / "doc" / "cells" / "reference" / "tt" / f"{name}.json"
+        return ROOT / kit_folder / "tt" / f"{name}.json"
     return ROOT / "build" / "char" / "tt" / f"{name}.json"
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kit-from", default="doc/cells/reference",
+                        help="folder of the kit cells' results by corner, such as build/char "
+                             "before make views has copied them")
+    args = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
                             capture_output=True, check=True).stdout.strip()
     for name in (*LIBRARY, *KIT):
-        path = source(name)
+        path = source(name, args.kit_from)
         if not path.is_file():
             sys.exit(f"{path} is missing; run ibsplitvt char first")
         data = json.loads(path.read_text())
