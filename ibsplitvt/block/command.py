@@ -58,6 +58,14 @@ def run(design, root, build_dir, jobs=None):
         except area.AreaError as error:
             raise flow.FlowError(f"{build} build: {error}") from None
 
+    # Transistor-level stage check of the final library build
+    print("block: stage check of the library build", flush=True)
+    library = flow.Build("lib", work / "lib", True)
+    results["stagecheck"] = flow.stage_check(library, flow.library_views(root), variables, root,
+                                             Path(build_dir).resolve() / "extracted",
+                                             jobs or flow.workers())
+    results["lib"]["times"]["stagecheck"] = results["stagecheck"]["seconds"]
+
     results["command"] = f"ibsplitvt block {design}"
     results["commit"] = commit(root)
     (work / "results.json").write_text(json.dumps(results, indent=1) + "\n")

@@ -31,7 +31,7 @@ def constraints(sdc_text):
         found[key] = matches[0] if key == "driver" else float(matches[0])
     return found
 STAGES = ("synth", "swap", "floorplan", "place", "cts", "route", "finish", "report", "stage",
-          "gatesim")
+          "stagecheck", "gatesim")
 
 
 def ps(value_ns):
@@ -173,6 +173,57 @@ def coverage_sentence(judged, last):
         return "No coverage cell was placed."
     return ("Coverage cells and their cost: " + ", ".join(costs[:-1])
             + (" and " if len(costs) > 1 else "") + costs[-1] + ".")
+
+
+def stage_sim_rows(check):
+    rows = []
+    for item in check["rows"]:
+        simulated = ps(item["simulated_ns"]) if item["simulated_ns"] is not None else "-"
+        ratio_text = f"{item['ratio']:.3f}" if item["ratio"] is not None else "-"
+        swing = (f"{item['low'] * 100:.0f} / {item['high'] * 100:.0f}"
+                 if item["low"] is not None else "-")
+        edge = f"{item['input']} {item['edge']}, {item['output']} {item['output_edge']}"
+        if item["worst"]:
+            edge += " *"
+        driver = (f"port {item['driver']} ({short(item['driver_cell'])})" if item.get("port")
+                  else f"{item['driver']}/{item['driver_input']} ({short(item['driver_cell'])})")
+        rows.append([item["instance"], item["cell"], driver, item["corner"], edge,
+                     simulated, ps(item["sta_ns"]), ratio_text, swing, item["verdict"]])
+    return rows
+
+
+def stage_sim_lines(check):
+    if check is None:
+        return paragraph("These results hold no transistor-level stage check.")
+    limits = check["limits"]
+    lines = paragraph(
+        "Every library instance of the routed library build is simulated in ngspice behind "
+        "the real driver of each arc that its worst setup path takes at tt or ss "
+        "(ibsplitvt/block/stagecheck.py). Each arc runs at both corners, with a rising and a "
+        "falling edge at the instance's input. The deck holds the extracted netlist of the "
+        "instance and of its driver, and each of their output nets is a capacitor of the "
+        "net's total from 6_final.spef plus the Liberty pin capacitance of every other load "
+        "on it. The driver's input is an ideal ramp with OpenSTA's slew there, and a register "
+        "driver is clocked twice with its reset or set held inactive. The instance's other "
+        "inputs are held at the state of the slowest timing group that OpenSTA would take. "
+        "OpenSTA gives an input port only the part of its driving cell's delay that the load "
+        "adds, so the delay of an unloaded copy of the driving cell is taken off the "
+        "simulated stage of a port.")
+    lines += paragraph(
+        f"The instance's output must end within {limits['rail_share']:.0%} of VDD of each "
+        "rail, or ``ibsplitvt block`` stops. The stage runs from the driver's input (50%) to "
+        "the instance's output (50%), and a simulated stage more than "
+        f"{limits['delay_share']:.0%} away from OpenSTA's arrival difference is listed as a "
+        f"miss. The check ran {check['runs']} simulations on {check['jobs']} cores in "
+        f"{check['seconds']:.0f} s. The driver column names the driver's input on the path. "
+        "Swing gives the low and high ends of the output in percent of VDD, and an asterisk "
+        "marks the edge of the worst path at that corner.")
+    lines += table(["Instance", "Cell", "Driver", "Corner", "Edge", "Simulated (ps)",
+                    "OpenSTA (ps)", "Ratio", "Swing (%)", "Verdict"], stage_sim_rows(check))
+    misses = len(check["misses"])
+    lines += paragraph(f"{misses} of {check['runs']} stages are misses." if misses
+                       else "No stage is a miss.")
+    return lines
 
 
 def period_lines(periods):
@@ -402,6 +453,9 @@ def write(results, command, commit, sdc, periods=None):
         "library build with the kit's functional Verilog models and the library's own "
         f"(cells/*.v). It checked the catalogue value 0x29B1 and {simulation['messages']} "
         f"random messages, and passed. ``ibsplitvt block`` fails on any mismatch.")
+
+    lines += heading("Transistor-level stage check")
+    lines += stage_sim_lines(results.get("stagecheck"))
 
     lines += heading("Stage times")
     lines += paragraph(

@@ -12,8 +12,9 @@ from pathlib import Path
 
 from .. import cells
 from ..char.run import workers
-from ..char import libread
-from . import pathcheck
+from ..char import libread, models
+from ..char import run as char_run
+from . import pathcheck, stagecheck
 
 HERE = Path(__file__).parent
 PLATFORM = "sky130hd"
@@ -35,6 +36,7 @@ GDI_PINS = {
        for drive in (1, 2, 4)},
 }
 BUILDS = ("kit", "lib")
+KIT = "sky130A"
 TOOLS = ("make", "yosys", "openroad", "klayout", "iverilog", "vvp")
 VARIABLES = ("FLOW_HOME", "PDK_ROOT")
 MAKE_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
@@ -391,6 +393,34 @@ def flow(build, design_dir, views, variables, cores, kept=None, sdc=None):
     timing = report(build, views, variables["PDK_ROOT"])
     build.times["report"] = time.monotonic() - start
     return {"timing": timing, "times": dict(build.times), "pathcheck": check}
+
+
+def stage_check(build, views, variables, root, extracted, cores):
+    """Every library instance of the final library build simulated in ngspice behind the
+    driver of each arc that its worst paths take, against OpenSTA's stage delay."""
+    pdk_root = variables["PDK_ROOT"]
+    files = routed(build)
+    work = build.work / "stagecheck"
+    if work.exists():
+        shutil.rmtree(work)
+    (work / "paths").mkdir(parents=True)
+    settings = dict(common(views, pdk_root),
+                    IBS_ODB=str(files["odb"]), IBS_SDC=str(files["sdc"]),
+                    IBS_SPEF=str(files["spef"]), IBS_CELLS=" ".join(cells.CELLS),
+                    IBS_WORK=str(work / "paths"), IBS_RECORD=str(work / "paths.json"))
+    openroad("stagecheck.tcl", work, "stagecheck", settings)
+    try:
+        corners = char_run.corners(Path(root) / char_run.LIMITS)
+        model_files = {corner: (models.library(pdk_root, KIT), models.library(pdk_root, KIT,
+                                                                               whole=True))
+                       for corner in KIT_LIBS}
+        return stagecheck.check(
+            work / "paths.json", build.results / "6_final.v", files["spef"], files["sdc"],
+            {corner: [kit_lib(pdk_root, corner)] + views[corner] for corner in KIT_LIBS},
+            [corners[corner] for corner in KIT_LIBS], model_files, extracted, work / "runs",
+            cores, stagecheck.signoff_extract(root, work / "extract", extracted))
+    except (stagecheck.StageError, models.ModelError, char_run.CharError) as error:
+        raise FlowError(f"stage check: {error}") from None
 
 
 def removed(kept, final_netlist):
