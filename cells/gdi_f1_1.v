@@ -18,8 +18,8 @@ module gdi_f1_1 (
     assign Y = !G&P;
 
     specify
-        (G => Y) = (0.3889, 0.1404);
-        (P => Y) = (0.3909, 0.4162);
+        (G => Y) = (0.1564, 0.1444);
+        (P => Y) = (0.2247, 0.2390);
     endspecify
 endmodule
 `endcelldefine

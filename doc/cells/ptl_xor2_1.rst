@@ -11,11 +11,11 @@ beside it, and cross-coupled HVT keepers pull whichever node is high to VPWR. A 
 inverter (LVT nfet, HVT pfet) restores X from the XNOR node.
 
 Every figure of ptl_xor2_1 below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1
-ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit dd6d3a5, on the netlist
+ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit 5083af7, on the netlist
 that ``signoff extract`` writes, with the continuous models of the kit's combined library
 (libs.tech/combined/continuous/sky130.lib.spice, the combined library without its discrete
 devices). The kit cell sky130_fd_sc_hd__xor2_1 was characterised the same way by
-``ibsplitvt char --reference`` at commit 9f86f11, whose results are committed in
+``ibsplitvt char --reference`` at commit f473b02, whose results are committed in
 doc/cells/reference/. Its inputs stand beside the cell's inputs of the same names. The
 corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C). Input and
 output slews in every table are taken from 20% to 80% of the supply, as in the kit's
@@ -306,18 +306,25 @@ Driven delay
 
 In the tables above an ideal ramp drives each input, so a heavier input costs its driver
 nothing. Here each input of ptl_xor2_1 and of sky130_fd_sc_hd__xor2_1 is driven by the
-same sky130_fd_sc_hd__inv_2, which is fed by an ideal ramp, and the delay is taken from
-the driver's input to the cell's output. A heavier input slows the driver's edge, and that
-time is part of the figure, so the cells are compared as a block sees them at equal drive.
-The points are 5 fF with a 50 ps ramp into the driver, and the block point, 15 fF with a
-150 ps ramp. The other inputs sit behind drivers of their own, held at the levels of each
-sensitising state. The last table gives, for each input, each cell's slowest state and
-output edge at each point, which is the figure that setup timing depends on.
+same kit cell, one driver at a time, which is fed by an ideal ramp, and the delay is taken
+from the driver's input to the cell's output. A heavier input slows the driver's edge, and
+that time is part of the figure, so the cells are compared as a block sees them at equal
+drive. The points are 5 fF with a 50 ps ramp into the driver, and the block point, 15 fF
+with a 150 ps ramp. The other inputs sit behind drivers of their own, held at the levels
+of each sensitising state. Each driver has a supply of its own, so that the cell's figures
+stay its own. The first driver is sky130_fd_sc_hd__inv_2, a small inverter of the kit. The
+second driver is sky130_fd_sc_hd__a2111oi_0's Y, switched from B1 with A1 = 0, A2 = 0, C1
+= 0 and D1 = 0. It is the weakest rising output that the flow may place. Its tt Liberty
+gives it the greatest slope of a cell_rise table against load, 45.2 kohm, of every kit
+cell outside the sky130hd platform's DONT_USE_CELLS, so a cell must switch behind it
+wherever it is placed. Its other inputs are held on its own supply. The last table gives,
+for each input and driver, each cell's slowest state and output edge at each point, which
+is the figure that setup timing depends on.
 
 tt (tt models, 1.80 V, 25 C)
 ----------------------------
 
-.. table:: Driven delay at tt (ps)
+.. table:: Driven delay behind inv_2 at tt (ps)
 
    =========  =============  ====  =====  =====  =====
    Input      Point          Edge  Cell   Kit    Ratio
@@ -340,10 +347,33 @@ tt (tt models, 1.80 V, 25 C)
    B (A = 1)  15 fF, 150 ps  fall  275.2  219.6  1.25
    =========  =============  ====  =====  =====  =====
 
+.. table:: Driven delay behind a2111oi_0 at tt (ps)
+
+   =========  =============  ====  =====  =====  =====
+   Input      Point          Edge  Cell   Kit    Ratio
+   =========  =============  ====  =====  =====  =====
+   A (B = 0)  5 fF, 50 ps    rise  712.1  610.9  1.17
+   A (B = 0)  5 fF, 50 ps    fall  232.7  241.9  0.96
+   A (B = 1)  5 fF, 50 ps    rise  239.8  251.9  0.95
+   A (B = 1)  5 fF, 50 ps    fall  712.9  525.8  1.36
+   A (B = 0)  15 fF, 150 ps  rise  808.4  798.4  1.01
+   A (B = 0)  15 fF, 150 ps  fall  302.5  321.2  0.94
+   A (B = 1)  15 fF, 150 ps  rise  340.0  442.5  0.77
+   A (B = 1)  15 fF, 150 ps  fall  778.3  637.0  1.22
+   B (A = 0)  5 fF, 50 ps    rise  525.5  625.3  0.84
+   B (A = 0)  5 fF, 50 ps    fall  248.8  226.0  1.10
+   B (A = 1)  5 fF, 50 ps    rise  268.6  234.4  1.15
+   B (A = 1)  5 fF, 50 ps    fall  526.8  503.3  1.05
+   B (A = 0)  15 fF, 150 ps  rise  622.9  812.8  0.77
+   B (A = 0)  15 fF, 150 ps  fall  319.7  304.5  1.05
+   B (A = 1)  15 fF, 150 ps  rise  367.1  425.5  0.86
+   B (A = 1)  15 fF, 150 ps  fall  592.9  624.3  0.95
+   =========  =============  ====  =====  =====  =====
+
 ss (ss models, 1.60 V, 100 C)
 -----------------------------
 
-.. table:: Driven delay at ss (ps)
+.. table:: Driven delay behind inv_2 at ss (ps)
 
    =========  =============  ====  =====  =====  =====
    Input      Point          Edge  Cell   Kit    Ratio
@@ -366,20 +396,51 @@ ss (ss models, 1.60 V, 100 C)
    B (A = 1)  15 fF, 150 ps  fall  425.3  320.1  1.33
    =========  =============  ====  =====  =====  =====
 
+.. table:: Driven delay behind a2111oi_0 at ss (ps)
+
+   =========  =============  ====  ======  ======  =====
+   Input      Point          Edge  Cell    Kit     Ratio
+   =========  =============  ====  ======  ======  =====
+   A (B = 0)  5 fF, 50 ps    rise  1151.3  959.6   1.20
+   A (B = 0)  5 fF, 50 ps    fall  392.8   380.3   1.03
+   A (B = 1)  5 fF, 50 ps    rise  389.4   387.0   1.01
+   A (B = 1)  5 fF, 50 ps    fall  1162.4  835.2   1.39
+   A (B = 0)  15 fF, 150 ps  rise  1282.2  1220.3  1.05
+   A (B = 0)  15 fF, 150 ps  fall  484.9   486.0   1.00
+   A (B = 1)  15 fF, 150 ps  rise  524.8   653.0   0.80
+   A (B = 1)  15 fF, 150 ps  fall  1248.2  994.5   1.26
+   B (A = 0)  5 fF, 50 ps    rise  857.5   984.1   0.87
+   B (A = 0)  5 fF, 50 ps    fall  426.9   355.9   1.20
+   B (A = 1)  5 fF, 50 ps    rise  432.5   360.9   1.20
+   B (A = 1)  5 fF, 50 ps    fall  869.1   807.3   1.08
+   B (A = 0)  15 fF, 150 ps  rise  988.6   1245.0  0.79
+   B (A = 0)  15 fF, 150 ps  fall  519.8   461.3   1.13
+   B (A = 1)  15 fF, 150 ps  rise  567.5   627.8   0.90
+   B (A = 1)  15 fF, 150 ps  fall  955.3   981.8   0.97
+   =========  =============  ====  ======  ======  =====
+
 Each cell's slowest state and output edge at each point are these.
 
-======  =====  =============  =========  ========  =====
-Corner  Input  Point          Cell (ps)  Kit (ps)  Ratio
-======  =====  =============  =========  ========  =====
-tt      A      5 fF, 50 ps    185.2      222.8     0.831
-tt      A      15 fF, 150 ps  287.3      420.7     0.683
-tt      B      5 fF, 50 ps    227.0      234.9     0.967
-tt      B      15 fF, 150 ps  306.2      428.6     0.714
-ss      A      5 fF, 50 ps    294.9      325.7     0.905
-ss      A      15 fF, 150 ps  419.6      597.9     0.702
-ss      B      5 fF, 50 ps    358.8      343.2     1.045
-ss      B      15 fF, 150 ps  481.0      609.4     0.789
-======  =====  =============  =========  ========  =====
+======  =========  =====  =============  =========  ========  =====
+Corner  Driver     Input  Point          Cell (ps)  Kit (ps)  Ratio
+======  =========  =====  =============  =========  ========  =====
+tt      inv_2      A      5 fF, 50 ps    185.2      222.8     0.831
+tt      inv_2      A      15 fF, 150 ps  287.3      420.7     0.683
+tt      inv_2      B      5 fF, 50 ps    227.0      234.9     0.967
+tt      inv_2      B      15 fF, 150 ps  306.2      428.6     0.714
+tt      a2111oi_0  A      5 fF, 50 ps    712.9      610.9     1.167
+tt      a2111oi_0  A      15 fF, 150 ps  808.4      798.4     1.013
+tt      a2111oi_0  B      5 fF, 50 ps    526.8      625.3     0.843
+tt      a2111oi_0  B      15 fF, 150 ps  622.9      812.8     0.766
+ss      inv_2      A      5 fF, 50 ps    294.9      325.7     0.905
+ss      inv_2      A      15 fF, 150 ps  419.6      597.9     0.702
+ss      inv_2      B      5 fF, 50 ps    358.8      343.2     1.045
+ss      inv_2      B      15 fF, 150 ps  481.0      609.4     0.789
+ss      a2111oi_0  A      5 fF, 50 ps    1162.4     959.6     1.211
+ss      a2111oi_0  A      15 fF, 150 ps  1282.2     1220.3    1.051
+ss      a2111oi_0  B      5 fF, 50 ps    869.1      984.1     0.883
+ss      a2111oi_0  B      15 fF, 150 ps  988.6      1245.0    0.794
+======  =========  =====  =============  =========  ========  =====
 
 Switching energy
 ================
@@ -441,7 +502,9 @@ Delays are taken from A against sky130_fd_sc_hd__xor2_1 from A, with an ideal ra
 the Liberty tables, which is the figure that STA uses. Each delay target holds at both
 points, 5 fF with a 50 ps input slew and the block point, 15 fF with 150 ps. Where an
 input has more than one sensitising state, each cell's slower state is taken, as STA takes
-it for setup. Leakage is each cell's worst state, because this is a pass-transistor cell.
+it for setup. The energy of each input is that of the Switching energy section, one rising
+and one falling edge at 5 fF, and must be at most 1.3 times the kit cell's. Leakage is
+each cell's worst state, because this is a pass-transistor cell.
 
 ===================  =============  ========  ========  =====  ============  ======
 Figure               Point          Cell      Kit       Ratio  Target        Result
@@ -450,6 +513,10 @@ Fall delay from A    5 fF, 50 ps    157.1 ps  175.8 ps  0.894  at most 0.70  mis
 Fall delay from A    15 fF, 150 ps  232.6 ps  256.2 ps  0.908  at most 0.70  missed
 Rise delay from A    5 fF, 50 ps    164.9 ps  187.8 ps  0.878  at most 0.70  missed
 Rise delay from A    15 fF, 150 ps  269.9 ps  381.4 ps  0.708  at most 0.70  missed
+Energy of A (B = 0)  5 fF, 50 ps    51.78 fJ  29.06 fJ  1.782  at most 1.30  missed
+Energy of A (B = 1)  5 fF, 50 ps    50.99 fJ  16.93 fJ  3.012  at most 1.30  missed
+Energy of B (A = 0)  5 fF, 50 ps    75.28 fJ  28.04 fJ  2.685  at most 1.30  missed
+Energy of B (A = 1)  5 fF, 50 ps    77.44 fJ  15.20 fJ  5.093  at most 1.30  missed
 Worst-state leakage  DC             24.1 pW   3.13 pW   7.700  at most 5.00  missed
 ===================  =============  ========  ========  =====  ============  ======
 

@@ -9,11 +9,11 @@ NAND2 in the bottom row and an all-HVT NAND2 in the top row drive the one output
 together.
 
 Every figure of sg1_nand2_1 below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1
-ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit dd6d3a5, on the netlist
+ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit 5083af7, on the netlist
 that ``signoff extract`` writes, with the continuous models of the kit's combined library
 (libs.tech/combined/continuous/sky130.lib.spice, the combined library without its discrete
 devices). The kit cell sky130_fd_sc_hd__nand2_1 was characterised the same way by
-``ibsplitvt char --reference`` at commit 9f86f11, whose results are committed in
+``ibsplitvt char --reference`` at commit f473b02, whose results are committed in
 doc/cells/reference/. Its inputs stand beside the cell's inputs of the same names. The
 corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C). Input and
 output slews in every table are taken from 20% to 80% of the supply, as in the kit's
@@ -208,18 +208,25 @@ Driven delay
 
 In the tables above an ideal ramp drives each input, so a heavier input costs its driver
 nothing. Here each input of sg1_nand2_1 and of sky130_fd_sc_hd__nand2_1 is driven by the
-same sky130_fd_sc_hd__inv_2, which is fed by an ideal ramp, and the delay is taken from
-the driver's input to the cell's output. A heavier input slows the driver's edge, and that
-time is part of the figure, so the cells are compared as a block sees them at equal drive.
-The points are 5 fF with a 50 ps ramp into the driver, and the block point, 15 fF with a
-150 ps ramp. The other inputs sit behind drivers of their own, held at the levels of each
-sensitising state. The last table gives, for each input, each cell's slowest state and
-output edge at each point, which is the figure that setup timing depends on.
+same kit cell, one driver at a time, which is fed by an ideal ramp, and the delay is taken
+from the driver's input to the cell's output. A heavier input slows the driver's edge, and
+that time is part of the figure, so the cells are compared as a block sees them at equal
+drive. The points are 5 fF with a 50 ps ramp into the driver, and the block point, 15 fF
+with a 150 ps ramp. The other inputs sit behind drivers of their own, held at the levels
+of each sensitising state. Each driver has a supply of its own, so that the cell's figures
+stay its own. The first driver is sky130_fd_sc_hd__inv_2, a small inverter of the kit. The
+second driver is sky130_fd_sc_hd__a2111oi_0's Y, switched from B1 with A1 = 0, A2 = 0, C1
+= 0 and D1 = 0. It is the weakest rising output that the flow may place. Its tt Liberty
+gives it the greatest slope of a cell_rise table against load, 45.2 kohm, of every kit
+cell outside the sky130hd platform's DONT_USE_CELLS, so a cell must switch behind it
+wherever it is placed. Its other inputs are held on its own supply. The last table gives,
+for each input and driver, each cell's slowest state and output edge at each point, which
+is the figure that setup timing depends on.
 
 tt (tt models, 1.80 V, 25 C)
 ----------------------------
 
-.. table:: Driven delay at tt (ps)
+.. table:: Driven delay behind inv_2 at tt (ps)
 
    =====  =============  ====  =====  =====  =====
    Input  Point          Edge  Cell   Kit    Ratio
@@ -234,10 +241,25 @@ tt (tt models, 1.80 V, 25 C)
    B      15 fF, 150 ps  fall  170.1  196.0  0.87
    =====  =============  ====  =====  =====  =====
 
+.. table:: Driven delay behind a2111oi_0 at tt (ps)
+
+   =====  =============  ====  =====  =====  =====
+   Input  Point          Edge  Cell   Kit    Ratio
+   =====  =============  ====  =====  =====  =====
+   A      5 fF, 50 ps    rise  148.1  129.5  1.14
+   A      5 fF, 50 ps    fall  390.3  393.9  0.99
+   A      15 fF, 150 ps  rise  261.1  241.1  1.08
+   A      15 fF, 150 ps  fall  486.5  510.6  0.95
+   B      5 fF, 50 ps    rise  137.6  137.7  1.00
+   B      5 fF, 50 ps    fall  387.2  397.3  0.97
+   B      15 fF, 150 ps  rise  250.9  249.1  1.01
+   B      15 fF, 150 ps  fall  490.3  506.4  0.97
+   =====  =============  ====  =====  =====  =====
+
 ss (ss models, 1.60 V, 100 C)
 -----------------------------
 
-.. table:: Driven delay at ss (ps)
+.. table:: Driven delay behind inv_2 at ss (ps)
 
    =====  =============  ====  =====  =====  =====
    Input  Point          Edge  Cell   Kit    Ratio
@@ -252,20 +274,43 @@ ss (ss models, 1.60 V, 100 C)
    B      15 fF, 150 ps  fall  251.9  288.1  0.87
    =====  =============  ====  =====  =====  =====
 
+.. table:: Driven delay behind a2111oi_0 at ss (ps)
+
+   =====  =============  ====  =====  =====  =====
+   Input  Point          Edge  Cell   Kit    Ratio
+   =====  =============  ====  =====  =====  =====
+   A      5 fF, 50 ps    rise  229.3  196.1  1.17
+   A      5 fF, 50 ps    fall  643.2  630.1  1.02
+   A      15 fF, 150 ps  rise  386.2  344.9  1.12
+   A      15 fF, 150 ps  fall  782.7  798.1  0.98
+   B      5 fF, 50 ps    rise  213.4  207.8  1.03
+   B      5 fF, 50 ps    fall  635.3  634.1  1.00
+   B      15 fF, 150 ps  rise  370.9  356.2  1.04
+   B      15 fF, 150 ps  fall  785.9  790.7  0.99
+   =====  =============  ====  =====  =====  =====
+
 Each cell's slowest state and output edge at each point are these.
 
-======  =====  =============  =========  ========  =====
-Corner  Input  Point          Cell (ps)  Kit (ps)  Ratio
-======  =====  =============  =========  ========  =====
-tt      A      5 fF, 50 ps    108.0      98.1      1.101
-tt      A      15 fF, 150 ps  201.0      192.4     1.045
-tt      B      5 fF, 50 ps    97.7       102.1     0.957
-tt      B      15 fF, 150 ps  190.6      196.0     0.973
-ss      A      5 fF, 50 ps    158.2      143.8     1.100
-ss      A      15 fF, 150 ps  300.8      280.7     1.071
-ss      B      5 fF, 50 ps    143.3      151.1     0.949
-ss      B      15 fF, 150 ps  285.6      288.1     0.992
-======  =====  =============  =========  ========  =====
+======  =========  =====  =============  =========  ========  =====
+Corner  Driver     Input  Point          Cell (ps)  Kit (ps)  Ratio
+======  =========  =====  =============  =========  ========  =====
+tt      inv_2      A      5 fF, 50 ps    108.0      98.1      1.101
+tt      inv_2      A      15 fF, 150 ps  201.0      192.4     1.045
+tt      inv_2      B      5 fF, 50 ps    97.7       102.1     0.957
+tt      inv_2      B      15 fF, 150 ps  190.6      196.0     0.973
+tt      a2111oi_0  A      5 fF, 50 ps    390.3      393.9     0.991
+tt      a2111oi_0  A      15 fF, 150 ps  486.5      510.6     0.953
+tt      a2111oi_0  B      5 fF, 50 ps    387.2      397.3     0.975
+tt      a2111oi_0  B      15 fF, 150 ps  490.3      506.4     0.968
+ss      inv_2      A      5 fF, 50 ps    158.2      143.8     1.100
+ss      inv_2      A      15 fF, 150 ps  300.8      280.7     1.071
+ss      inv_2      B      5 fF, 50 ps    143.3      151.1     0.949
+ss      inv_2      B      15 fF, 150 ps  285.6      288.1     0.992
+ss      a2111oi_0  A      5 fF, 50 ps    643.2      630.1     1.021
+ss      a2111oi_0  A      15 fF, 150 ps  782.7      798.1     0.981
+ss      a2111oi_0  B      5 fF, 50 ps    635.3      634.1     1.002
+ss      a2111oi_0  B      15 fF, 150 ps  785.9      790.7     0.994
+======  =========  =====  =============  =========  ========  =====
 
 Switching energy
 ================
@@ -323,7 +368,8 @@ Delays are taken from A against sky130_fd_sc_hd__nand2_1 from A, with an ideal r
 the Liberty tables, which is the figure that STA uses. Each delay target holds at both
 points, 5 fF with a 50 ps input slew and the block point, 15 fF with 150 ps. Where an
 input has more than one sensitising state, each cell's slower state is taken, as STA takes
-it for setup.
+it for setup. The energy of each input is that of the Switching energy section, one rising
+and one falling edge at 5 fF, and must be at most 1.3 times the kit cell's.
 
 =================  =============  ========  ========  =====  ============  ======
 Figure             Point          Cell      Kit       Ratio  Target        Result
@@ -332,4 +378,6 @@ Fall delay from A  5 fF, 50 ps    51.1 ps   60.5 ps   0.844  at most 0.85  met
 Fall delay from A  15 fF, 150 ps  115.8 ps  149.7 ps  0.773  at most 0.85  met
 Rise delay from A  5 fF, 50 ps    95.1 ps   80.5 ps   1.181  at most 1.00  missed
 Rise delay from A  15 fF, 150 ps  214.9 ps  200.9 ps  1.070  at most 1.00  missed
+Energy of A        5 fF, 50 ps    12.19 fJ  7.61 fJ   1.601  at most 1.30  missed
+Energy of B        5 fF, 50 ps    8.89 fJ   10.19 fJ  0.873  at most 1.30  met
 =================  =============  ========  ========  =====  ============  ======

@@ -10,11 +10,11 @@ fast-rise NAND2 in the top row drives Y_R. A_F and B_F gate every pfet, and A_R 
 gate every nfet.
 
 Every figure of sg2_nand2_1 below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1
-ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit dd6d3a5, on the netlist
+ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit 5083af7, on the netlist
 that ``signoff extract`` writes, with the continuous models of the kit's combined library
 (libs.tech/combined/continuous/sky130.lib.spice, the combined library without its discrete
 devices). The kit cell sky130_fd_sc_hd__nand2_1 was characterised the same way by
-``ibsplitvt char --reference`` at commit 9f86f11, whose results are committed in
+``ibsplitvt char --reference`` at commit f473b02, whose results are committed in
 doc/cells/reference/. Its inputs A and B stand beside A_F/A_R and B_F/B_R, in that order.
 The corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C). Input and
 output slews in every table are taken from 20% to 80% of the supply, as in the kit's
@@ -223,19 +223,26 @@ Driven delay
 
 In the tables above an ideal ramp drives each input, so a heavier input costs its driver
 nothing. Here each input of sg2_nand2_1 and of sky130_fd_sc_hd__nand2_1 is driven by the
-same sky130_fd_sc_hd__inv_2, which is fed by an ideal ramp, and the delay is taken from
-the driver's input to the cell's output. A heavier input slows the driver's edge, and that
-time is part of the figure, so the cells are compared as a block sees them at equal drive.
-The points are 5 fF with a 50 ps ramp into the driver, and the block point, 15 fF with a
-150 ps ramp. The other inputs sit behind drivers of their own, held at the levels of each
-sensitising state. Both members of a pair are on the one driver's output, and the Slower
-column gives the later output. The last table gives, for each input, each cell's slowest
-state and output edge at each point, which is the figure that setup timing depends on.
+same kit cell, one driver at a time, which is fed by an ideal ramp, and the delay is taken
+from the driver's input to the cell's output. A heavier input slows the driver's edge, and
+that time is part of the figure, so the cells are compared as a block sees them at equal
+drive. The points are 5 fF with a 50 ps ramp into the driver, and the block point, 15 fF
+with a 150 ps ramp. The other inputs sit behind drivers of their own, held at the levels
+of each sensitising state. Each driver has a supply of its own, so that the cell's figures
+stay its own. The first driver is sky130_fd_sc_hd__inv_2, a small inverter of the kit. The
+second driver is sky130_fd_sc_hd__a2111oi_0's Y, switched from B1 with A1 = 0, A2 = 0, C1
+= 0 and D1 = 0. It is the weakest rising output that the flow may place. Its tt Liberty
+gives it the greatest slope of a cell_rise table against load, 45.2 kohm, of every kit
+cell outside the sky130hd platform's DONT_USE_CELLS, so a cell must switch behind it
+wherever it is placed. Its other inputs are held on its own supply. Both members of a pair
+are on the one driver's output, and the Slower column gives the later output. The last
+table gives, for each input and driver, each cell's slowest state and output edge at each
+point, which is the figure that setup timing depends on.
 
 tt (tt models, 1.80 V, 25 C)
 ----------------------------
 
-.. table:: Driven delay at tt (ps)
+.. table:: Driven delay behind inv_2 at tt (ps)
 
    =======  =============  ====  =====  =====  ======  =====  =====
    Input    Point          Edge  Y_F    Y_R    Slower  Kit    Ratio
@@ -250,10 +257,25 @@ tt (tt models, 1.80 V, 25 C)
    B_F/B_R  15 fF, 150 ps  fall  222.8  253.7  253.7   196.0  1.29
    =======  =============  ====  =====  =====  ======  =====  =====
 
+.. table:: Driven delay behind a2111oi_0 at tt (ps)
+
+   =======  =============  ====  =====  =====  ======  =====  =====
+   Input    Point          Edge  Y_F    Y_R    Slower  Kit    Ratio
+   =======  =============  ====  =====  =====  ======  =====  =====
+   A_F/A_R  5 fF, 50 ps    rise  214.6  171.5  214.6   129.5  1.66
+   A_F/A_R  5 fF, 50 ps    fall  431.3  488.0  488.0   393.9  1.24
+   A_F/A_R  15 fF, 150 ps  rise  428.5  340.4  428.5   241.1  1.78
+   A_F/A_R  15 fF, 150 ps  fall  561.0  645.9  645.9   510.6  1.27
+   B_F/B_R  5 fF, 50 ps    rise  204.5  180.4  204.5   137.7  1.48
+   B_F/B_R  5 fF, 50 ps    fall  443.1  478.2  478.2   397.3  1.20
+   B_F/B_R  15 fF, 150 ps  rise  419.1  348.9  419.1   249.1  1.68
+   B_F/B_R  15 fF, 150 ps  fall  587.2  619.8  619.8   506.4  1.22
+   =======  =============  ====  =====  =====  ======  =====  =====
+
 ss (ss models, 1.60 V, 100 C)
 -----------------------------
 
-.. table:: Driven delay at ss (ps)
+.. table:: Driven delay behind inv_2 at ss (ps)
 
    =======  =============  ====  =====  =====  ======  =====  =====
    Input    Point          Edge  Y_F    Y_R    Slower  Kit    Ratio
@@ -268,20 +290,43 @@ ss (ss models, 1.60 V, 100 C)
    B_F/B_R  15 fF, 150 ps  fall  340.5  404.7  404.7   288.1  1.40
    =======  =============  ====  =====  =====  ======  =====  =====
 
+.. table:: Driven delay behind a2111oi_0 at ss (ps)
+
+   =======  =============  ====  =====  ======  ======  =====  =====
+   Input    Point          Edge  Y_F    Y_R     Slower  Kit    Ratio
+   =======  =============  ====  =====  ======  ======  =====  =====
+   A_F/A_R  5 fF, 50 ps    rise  349.2  256.0   349.2   196.1  1.78
+   A_F/A_R  5 fF, 50 ps    fall  711.5  802.7   802.7   630.1  1.27
+   A_F/A_R  15 fF, 150 ps  rise  676.2  484.0   676.2   344.9  1.96
+   A_F/A_R  15 fF, 150 ps  fall  906.6  1049.0  1049.0  798.1  1.31
+   B_F/B_R  5 fF, 50 ps    rise  332.4  268.1   332.4   207.8  1.60
+   B_F/B_R  5 fF, 50 ps    fall  729.5  788.5   788.5   634.1  1.24
+   B_F/B_R  15 fF, 150 ps  rise  660.4  495.9   660.4   356.2  1.85
+   B_F/B_R  15 fF, 150 ps  fall  946.3  1012.2  1012.2  790.7  1.28
+   =======  =============  ====  =====  ======  ======  =====  =====
+
 Each cell's slowest state and output edge at each point are these.
 
-======  =======  =============  =========  ========  =====
-Corner  Input    Point          Cell (ps)  Kit (ps)  Ratio
-======  =======  =============  =========  ========  =====
-tt      A_F/A_R  5 fF, 50 ps    168.8      98.1      1.721
-tt      A_F/A_R  15 fF, 150 ps  364.2      192.4     1.893
-tt      B_F/B_R  5 fF, 50 ps    159.5      102.1     1.562
-tt      B_F/B_R  15 fF, 150 ps  355.0      196.0     1.811
-ss      A_F/A_R  5 fF, 50 ps    265.5      143.8     1.846
-ss      A_F/A_R  15 fF, 150 ps  580.8      280.7     2.069
-ss      B_F/B_R  5 fF, 50 ps    250.3      151.1     1.657
-ss      B_F/B_R  15 fF, 150 ps  565.6      288.1     1.963
-======  =======  =============  =========  ========  =====
+======  =========  =======  =============  =========  ========  =====
+Corner  Driver     Input    Point          Cell (ps)  Kit (ps)  Ratio
+======  =========  =======  =============  =========  ========  =====
+tt      inv_2      A_F/A_R  5 fF, 50 ps    168.8      98.1      1.721
+tt      inv_2      A_F/A_R  15 fF, 150 ps  364.2      192.4     1.893
+tt      inv_2      B_F/B_R  5 fF, 50 ps    159.5      102.1     1.562
+tt      inv_2      B_F/B_R  15 fF, 150 ps  355.0      196.0     1.811
+tt      a2111oi_0  A_F/A_R  5 fF, 50 ps    488.0      393.9     1.239
+tt      a2111oi_0  A_F/A_R  15 fF, 150 ps  645.9      510.6     1.265
+tt      a2111oi_0  B_F/B_R  5 fF, 50 ps    478.2      397.3     1.204
+tt      a2111oi_0  B_F/B_R  15 fF, 150 ps  619.8      506.4     1.224
+ss      inv_2      A_F/A_R  5 fF, 50 ps    265.5      143.8     1.846
+ss      inv_2      A_F/A_R  15 fF, 150 ps  580.8      280.7     2.069
+ss      inv_2      B_F/B_R  5 fF, 50 ps    250.3      151.1     1.657
+ss      inv_2      B_F/B_R  15 fF, 150 ps  565.6      288.1     1.963
+ss      a2111oi_0  A_F/A_R  5 fF, 50 ps    802.7      630.1     1.274
+ss      a2111oi_0  A_F/A_R  15 fF, 150 ps  1049.0     798.1     1.314
+ss      a2111oi_0  B_F/B_R  5 fF, 50 ps    788.5      634.1     1.243
+ss      a2111oi_0  B_F/B_R  15 fF, 150 ps  1012.2     790.7     1.280
+======  =========  =======  =============  =========  ========  =====
 
 Switching energy
 ================
@@ -339,7 +384,8 @@ Delays are taken from A_F/A_R against sky130_fd_sc_hd__nand2_1 from A, with an i
 as in the Liberty tables, which is the figure that STA uses. Each delay target holds at
 both points, 5 fF with a 50 ps input slew and the block point, 15 fF with 150 ps. Where an
 input has more than one sensitising state, each cell's slower state is taken, as STA takes
-it for setup.
+it for setup. The energy of each input is that of the Switching energy section, one rising
+and one falling edge at 5 fF, and must be at most 1.3 times the kit cell's.
 
 =====================================  =============  ========  ========  =====  ============  ======
 Figure                                 Point          Cell      Kit       Ratio  Target        Result
@@ -348,4 +394,6 @@ Slower-output fall delay from A_F/A_R  5 fF, 50 ps    78.7 ps   60.5 ps   1.301 
 Slower-output fall delay from A_F/A_R  15 fF, 150 ps  200.9 ps  149.7 ps  1.342  at most 1.00  missed
 Slower-output rise delay from A_F/A_R  5 fF, 50 ps    154.5 ps  80.5 ps   1.918  at most 1.00  missed
 Slower-output rise delay from A_F/A_R  15 fF, 150 ps  377.2 ps  200.9 ps  1.878  at most 1.00  missed
+Energy of A_F/A_R                      5 fF, 50 ps    12.15 fJ  7.61 fJ   1.596  at most 1.30  missed
+Energy of B_F/B_R                      5 fF, 50 ps    12.25 fJ  10.19 fJ  1.202  at most 1.30  met
 =====================================  =============  ========  ========  =====  ============  ======

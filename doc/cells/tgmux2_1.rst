@@ -11,11 +11,11 @@ while S is low and A1N while S is high. An output inverter of two LVT nfets and 
 pfets restores X from M.
 
 Every figure of tgmux2_1 below was made by ``ibsplitvt char sg1_nand2_1 sg2_nand2_1
-ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit dd6d3a5, on the netlist
+ptl_xor2_1 tgmux2_1 gdi_f1_1 --corner tt --corner ss`` at commit 5083af7, on the netlist
 that ``signoff extract`` writes, with the continuous models of the kit's combined library
 (libs.tech/combined/continuous/sky130.lib.spice, the combined library without its discrete
 devices). The kit cell sky130_fd_sc_hd__mux2_1 was characterised the same way by
-``ibsplitvt char --reference`` at commit 9f86f11, whose results are committed in
+``ibsplitvt char --reference`` at commit f473b02, whose results are committed in
 doc/cells/reference/. Its inputs stand beside the cell's inputs of the same names. The
 corners are tt (tt models, 1.80 V, 25 C) and ss (ss models, 1.60 V, 100 C). Input and
 output slews in every table are taken from 20% to 80% of the supply, as in the kit's
@@ -405,18 +405,25 @@ Driven delay
 
 In the tables above an ideal ramp drives each input, so a heavier input costs its driver
 nothing. Here each input of tgmux2_1 and of sky130_fd_sc_hd__mux2_1 is driven by the same
-sky130_fd_sc_hd__inv_2, which is fed by an ideal ramp, and the delay is taken from the
-driver's input to the cell's output. A heavier input slows the driver's edge, and that
+kit cell, one driver at a time, which is fed by an ideal ramp, and the delay is taken from
+the driver's input to the cell's output. A heavier input slows the driver's edge, and that
 time is part of the figure, so the cells are compared as a block sees them at equal drive.
 The points are 5 fF with a 50 ps ramp into the driver, and the block point, 15 fF with a
 150 ps ramp. The other inputs sit behind drivers of their own, held at the levels of each
-sensitising state. The last table gives, for each input, each cell's slowest state and
-output edge at each point, which is the figure that setup timing depends on.
+sensitising state. Each driver has a supply of its own, so that the cell's figures stay
+its own. The first driver is sky130_fd_sc_hd__inv_2, a small inverter of the kit. The
+second driver is sky130_fd_sc_hd__a2111oi_0's Y, switched from B1 with A1 = 0, A2 = 0, C1
+= 0 and D1 = 0. It is the weakest rising output that the flow may place. Its tt Liberty
+gives it the greatest slope of a cell_rise table against load, 45.2 kohm, of every kit
+cell outside the sky130hd platform's DONT_USE_CELLS, so a cell must switch behind it
+wherever it is placed. Its other inputs are held on its own supply. The last table gives,
+for each input and driver, each cell's slowest state and output edge at each point, which
+is the figure that setup timing depends on.
 
 tt (tt models, 1.80 V, 25 C)
 ----------------------------
 
-.. table:: Driven delay at tt (ps)
+.. table:: Driven delay behind inv_2 at tt (ps)
 
    ==================  =============  ====  =====  =====  =====
    Input               Point          Edge  Cell   Kit    Ratio
@@ -447,10 +454,41 @@ tt (tt models, 1.80 V, 25 C)
    S (A0 = 1, A1 = 0)  15 fF, 150 ps  fall  256.5  481.0  0.53
    ==================  =============  ====  =====  =====  =====
 
+.. table:: Driven delay behind a2111oi_0 at tt (ps)
+
+   ==================  =============  ====  =====  =====  =====
+   Input               Point          Edge  Cell   Kit    Ratio
+   ==================  =============  ====  =====  =====  =====
+   A0 (A1 = 0, S = 0)  5 fF, 50 ps    rise  468.9  463.7  1.01
+   A0 (A1 = 0, S = 0)  5 fF, 50 ps    fall  208.9  324.0  0.64
+   A0 (A1 = 1, S = 0)  5 fF, 50 ps    rise  468.9  463.5  1.01
+   A0 (A1 = 1, S = 0)  5 fF, 50 ps    fall  209.0  357.1  0.59
+   A0 (A1 = 0, S = 0)  15 fF, 150 ps  rise  593.8  574.9  1.03
+   A0 (A1 = 0, S = 0)  15 fF, 150 ps  fall  288.1  419.8  0.69
+   A0 (A1 = 1, S = 0)  15 fF, 150 ps  rise  593.8  576.1  1.03
+   A0 (A1 = 1, S = 0)  15 fF, 150 ps  fall  288.1  446.7  0.65
+   A1 (A0 = 0, S = 1)  5 fF, 50 ps    rise  470.8  483.5  0.97
+   A1 (A0 = 0, S = 1)  5 fF, 50 ps    fall  208.6  333.1  0.63
+   A1 (A0 = 1, S = 1)  5 fF, 50 ps    rise  470.9  483.8  0.97
+   A1 (A0 = 1, S = 1)  5 fF, 50 ps    fall  208.6  367.7  0.57
+   A1 (A0 = 0, S = 1)  15 fF, 150 ps  rise  595.8  594.9  1.00
+   A1 (A0 = 0, S = 1)  15 fF, 150 ps  fall  288.0  429.4  0.67
+   A1 (A0 = 1, S = 1)  15 fF, 150 ps  rise  595.9  596.5  1.00
+   A1 (A0 = 1, S = 1)  15 fF, 150 ps  fall  288.0  457.2  0.63
+   S (A0 = 0, A1 = 1)  5 fF, 50 ps    rise  489.7  582.5  0.84
+   S (A0 = 0, A1 = 1)  5 fF, 50 ps    fall  208.2  399.3  0.52
+   S (A0 = 1, A1 = 0)  5 fF, 50 ps    rise  235.3  294.4  0.80
+   S (A0 = 1, A1 = 0)  5 fF, 50 ps    fall  509.3  718.2  0.71
+   S (A0 = 0, A1 = 1)  15 fF, 150 ps  rise  614.4  694.0  0.89
+   S (A0 = 0, A1 = 1)  15 fF, 150 ps  fall  286.8  492.4  0.58
+   S (A0 = 1, A1 = 0)  15 fF, 150 ps  rise  362.0  408.1  0.89
+   S (A0 = 1, A1 = 0)  15 fF, 150 ps  fall  584.8  809.4  0.72
+   ==================  =============  ====  =====  =====  =====
+
 ss (ss models, 1.60 V, 100 C)
 -----------------------------
 
-.. table:: Driven delay at ss (ps)
+.. table:: Driven delay behind inv_2 at ss (ps)
 
    ==================  =============  ====  =====  =====  =====
    Input               Point          Edge  Cell   Kit    Ratio
@@ -481,24 +519,67 @@ ss (ss models, 1.60 V, 100 C)
    S (A0 = 1, A1 = 0)  15 fF, 150 ps  fall  408.5  776.6  0.53
    ==================  =============  ====  =====  =====  =====
 
+.. table:: Driven delay behind a2111oi_0 at ss (ps)
+
+   ==================  =============  ====  =====  ======  =====
+   Input               Point          Edge  Cell   Kit     Ratio
+   ==================  =============  ====  =====  ======  =====
+   A0 (A1 = 0, S = 0)  5 fF, 50 ps    rise  778.5  759.5   1.03
+   A0 (A1 = 0, S = 0)  5 fF, 50 ps    fall  367.1  557.3   0.66
+   A0 (A1 = 1, S = 0)  5 fF, 50 ps    rise  778.5  760.5   1.02
+   A0 (A1 = 1, S = 0)  5 fF, 50 ps    fall  367.0  612.9   0.60
+   A0 (A1 = 0, S = 0)  15 fF, 150 ps  rise  961.0  905.1   1.06
+   A0 (A1 = 0, S = 0)  15 fF, 150 ps  fall  476.2  699.5   0.68
+   A0 (A1 = 1, S = 0)  15 fF, 150 ps  rise  961.0  909.2   1.06
+   A0 (A1 = 1, S = 0)  15 fF, 150 ps  fall  476.1  743.7   0.64
+   A1 (A0 = 0, S = 1)  5 fF, 50 ps    rise  782.2  793.0   0.99
+   A1 (A0 = 0, S = 1)  5 fF, 50 ps    fall  366.9  573.6   0.64
+   A1 (A0 = 1, S = 1)  5 fF, 50 ps    rise  782.2  794.6   0.98
+   A1 (A0 = 1, S = 1)  5 fF, 50 ps    fall  366.9  631.6   0.58
+   A1 (A0 = 0, S = 1)  15 fF, 150 ps  rise  965.0  939.1   1.03
+   A1 (A0 = 0, S = 1)  15 fF, 150 ps  fall  476.4  716.2   0.67
+   A1 (A0 = 1, S = 1)  15 fF, 150 ps  rise  964.9  943.8   1.02
+   A1 (A0 = 1, S = 1)  15 fF, 150 ps  fall  476.4  761.9   0.63
+   S (A0 = 0, A1 = 1)  5 fF, 50 ps    rise  807.8  953.1   0.85
+   S (A0 = 0, A1 = 1)  5 fF, 50 ps    fall  366.2  688.3   0.53
+   S (A0 = 1, A1 = 0)  5 fF, 50 ps    rise  390.0  494.7   0.79
+   S (A0 = 1, A1 = 0)  5 fF, 50 ps    fall  847.8  1210.8  0.70
+   S (A0 = 0, A1 = 1)  15 fF, 150 ps  rise  991.2  1100.3  0.90
+   S (A0 = 0, A1 = 1)  15 fF, 150 ps  fall  474.1  820.0   0.58
+   S (A0 = 1, A1 = 0)  15 fF, 150 ps  rise  578.2  645.7   0.90
+   S (A0 = 1, A1 = 0)  15 fF, 150 ps  fall  949.0  1336.9  0.71
+   ==================  =============  ====  =====  ======  =====
+
 Each cell's slowest state and output edge at each point are these.
 
-======  =====  =============  =========  ========  =====
-Corner  Input  Point          Cell (ps)  Kit (ps)  Ratio
-======  =====  =============  =========  ========  =====
-tt      A0     5 fF, 50 ps    191.9      325.9     0.589
-tt      A0     15 fF, 150 ps  320.3      393.9     0.813
-tt      A1     5 fF, 50 ps    191.6      336.1     0.570
-tt      A1     15 fF, 150 ps  320.2      404.1     0.792
-tt      S      5 fF, 50 ps    195.1      381.1     0.512
-tt      S      15 fF, 150 ps  304.7      481.0     0.633
-ss      A0     5 fF, 50 ps    311.6      557.8     0.559
-ss      A0     15 fF, 150 ps  503.2      670.5     0.750
-ss      A1     5 fF, 50 ps    313.1      575.6     0.544
-ss      A1     15 fF, 150 ps  502.9      688.2     0.731
-ss      S      5 fF, 50 ps    319.3      638.1     0.500
-ss      S      15 fF, 150 ps  494.0      776.6     0.636
-======  =====  =============  =========  ========  =====
+======  =========  =====  =============  =========  ========  =====
+Corner  Driver     Input  Point          Cell (ps)  Kit (ps)  Ratio
+======  =========  =====  =============  =========  ========  =====
+tt      inv_2      A0     5 fF, 50 ps    191.9      325.9     0.589
+tt      inv_2      A0     15 fF, 150 ps  320.3      393.9     0.813
+tt      inv_2      A1     5 fF, 50 ps    191.6      336.1     0.570
+tt      inv_2      A1     15 fF, 150 ps  320.2      404.1     0.792
+tt      inv_2      S      5 fF, 50 ps    195.1      381.1     0.512
+tt      inv_2      S      15 fF, 150 ps  304.7      481.0     0.633
+tt      a2111oi_0  A0     5 fF, 50 ps    468.9      463.7     1.011
+tt      a2111oi_0  A0     15 fF, 150 ps  593.8      576.1     1.031
+tt      a2111oi_0  A1     5 fF, 50 ps    470.9      483.8     0.973
+tt      a2111oi_0  A1     15 fF, 150 ps  595.9      596.5     0.999
+tt      a2111oi_0  S      5 fF, 50 ps    509.3      718.2     0.709
+tt      a2111oi_0  S      15 fF, 150 ps  614.4      809.4     0.759
+ss      inv_2      A0     5 fF, 50 ps    311.6      557.8     0.559
+ss      inv_2      A0     15 fF, 150 ps  503.2      670.5     0.750
+ss      inv_2      A1     5 fF, 50 ps    313.1      575.6     0.544
+ss      inv_2      A1     15 fF, 150 ps  502.9      688.2     0.731
+ss      inv_2      S      5 fF, 50 ps    319.3      638.1     0.500
+ss      inv_2      S      15 fF, 150 ps  494.0      776.6     0.636
+ss      a2111oi_0  A0     5 fF, 50 ps    778.5      760.5     1.024
+ss      a2111oi_0  A0     15 fF, 150 ps  961.0      909.2     1.057
+ss      a2111oi_0  A1     5 fF, 50 ps    782.2      794.6     0.984
+ss      a2111oi_0  A1     15 fF, 150 ps  965.0      943.8     1.022
+ss      a2111oi_0  S      5 fF, 50 ps    847.8      1210.8    0.700
+ss      a2111oi_0  S      15 fF, 150 ps  991.2      1336.9    0.741
+======  =========  =====  =============  =========  ========  =====
 
 Switching energy
 ================
@@ -573,18 +654,25 @@ with an ideal ramp as in the Liberty tables, which is the figure that STA uses. 
 target holds at both points, 5 fF with a 50 ps input slew and the block point, 15 fF with
 150 ps. Where an input has more than one sensitising state, each cell's slower state is
 taken, as STA takes it for setup. A target on the slower delay also takes each cell's
-slower output edge. Leakage is each cell's worst state, because this is a pass-transistor
-cell.
+slower output edge. The energy of each input is that of the Switching energy section, one
+rising and one falling edge at 5 fF, and must be at most 1.3 times the kit cell's. Leakage
+is each cell's worst state, because this is a pass-transistor cell.
 
-====================  =============  ========  ========  =====  ============  ======
-Figure                Point          Cell      Kit       Ratio  Target        Result
-====================  =============  ========  ========  =====  ============  ======
-Slower delay from A0  5 fF, 50 ps    165.8 ps  311.9 ps  0.532  at most 0.55  met
-Slower delay from A0  15 fF, 150 ps  281.3 ps  406.7 ps  0.692  at most 0.55  missed
-Slower delay from S   5 fF, 50 ps    183.4 ps  339.7 ps  0.540  at most 0.55  met
-Slower delay from S   15 fF, 150 ps  319.1 ps  431.2 ps  0.740  at most 0.55  missed
-Worst-state leakage   DC             18.9 pW   12.4 pW   1.527  at most 5.00  met
-====================  =============  ========  ========  =====  ============  ======
+============================  =============  ========  ========  =====  ============  ======
+Figure                        Point          Cell      Kit       Ratio  Target        Result
+============================  =============  ========  ========  =====  ============  ======
+Slower delay from A0          5 fF, 50 ps    165.8 ps  311.9 ps  0.532  at most 0.55  met
+Slower delay from A0          15 fF, 150 ps  281.3 ps  406.7 ps  0.692  at most 0.55  missed
+Slower delay from S           5 fF, 50 ps    183.4 ps  339.7 ps  0.540  at most 0.55  met
+Slower delay from S           15 fF, 150 ps  319.1 ps  431.2 ps  0.740  at most 0.55  missed
+Energy of A0 (A1 = 0, S = 0)  5 fF, 50 ps    26.73 fJ  22.56 fJ  1.185  at most 1.30  met
+Energy of A0 (A1 = 1, S = 0)  5 fF, 50 ps    26.73 fJ  22.93 fJ  1.166  at most 1.30  met
+Energy of A1 (A0 = 0, S = 1)  5 fF, 50 ps    27.20 fJ  22.94 fJ  1.186  at most 1.30  met
+Energy of A1 (A0 = 1, S = 1)  5 fF, 50 ps    27.19 fJ  23.26 fJ  1.169  at most 1.30  met
+Energy of S (A0 = 0, A1 = 1)  5 fF, 50 ps    24.82 fJ  33.47 fJ  0.742  at most 1.30  met
+Energy of S (A0 = 1, A1 = 0)  5 fF, 50 ps    30.84 fJ  33.06 fJ  0.933  at most 1.30  met
+Worst-state leakage           DC             18.9 pW   12.4 pW   1.527  at most 5.00  met
+============================  =============  ========  ========  =====  ============  ======
 
 Each figure above was taken in the case below.
 

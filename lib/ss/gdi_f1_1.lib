@@ -50,23 +50,23 @@ library ("gdi_f1_1__ss") {
         index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
     }
     cell ("gdi_f1_1") {
-        area : 22.5216;
-        cell_leakage_power : 0.7284943;
+        area : 20.0192;
+        cell_leakage_power : 0.1227595;
         leakage_power () {
             when : "!G&!P";
-            value : 0.392764;
+            value : 0.0234895;
         }
         leakage_power () {
             when : "!G&P";
-            value : 0.771772;
+            value : 0.030053;
         }
         leakage_power () {
             when : "G&!P";
-            value : 0.401221;
+            value : 0.0268725;
         }
         leakage_power () {
             when : "G&P";
-            value : 1.34822;
+            value : 0.410623;
         }
         pg_pin ("VGND") {
             pg_type : primary_ground;
@@ -90,18 +90,18 @@ library ("gdi_f1_1__ss") {
         }
         pin ("G") {
             direction : input;
-            capacitance : 0.003675059;
-            rise_capacitance : 0.003674912;
-            fall_capacitance : 0.003675206;
+            capacitance : 0.0020175;
+            rise_capacitance : 0.002017294;
+            fall_capacitance : 0.002017706;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("P") {
             direction : input;
-            capacitance : 0.01953762;
-            rise_capacitance : 0.03232375;
-            fall_capacitance : 0.0067515;
+            capacitance : 0.002435559;
+            rise_capacitance : 0.002435675;
+            fall_capacitance : 0.002435444;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -110,7 +110,7 @@ library ("gdi_f1_1__ss") {
             direction : output;
             function : "!G&P";
             max_capacitance : 0.1694;
-            max_transition : 2.28014;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -120,46 +120,46 @@ library ("gdi_f1_1__ss") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.562206, 0.581218, 0.619972, 0.695484, 0.851351, 1.22026, 2.17708", \
-                        "0.567615, 0.586627, 0.625378, 0.700888, 0.856754, 1.22566, 2.18248", \
-                        "0.580059, 0.599071, 0.637822, 0.713326, 0.869184, 1.23808, 2.19489", \
-                        "0.610868, 0.629881, 0.668634, 0.744135, 0.899976, 1.26885, 2.22564", \
-                        "0.691901, 0.710914, 0.749665, 0.825162, 0.980986, 1.34982, 2.30658", \
-                        "0.895665, 0.914678, 0.953426, 1.02892, 1.18473, 1.55352, 2.51028", \
-                        "1.36069, 1.3797, 1.41845, 1.49393, 1.64968, 2.01841, 2.9752");
+                    values("0.193599, 0.199447, 0.213024, 0.244727, 0.323528, 0.527618, 1.06393", \
+                        "0.198094, 0.203943, 0.217519, 0.249223, 0.328023, 0.532113, 1.06842", \
+                        "0.209311, 0.215159, 0.228735, 0.260438, 0.339236, 0.543326, 1.07964", \
+                        "0.236759, 0.242608, 0.256184, 0.287883, 0.366672, 0.570765, 1.10708", \
+                        "0.297739, 0.303594, 0.317174, 0.348854, 0.427626, 0.631766, 1.16813", \
+                        "0.391566, 0.39753, 0.411264, 0.443044, 0.521832, 0.726081, 1.26255", \
+                        "0.514708, 0.520911, 0.534991, 0.567032, 0.645891, 0.850226, 1.38685");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.0647606, 0.0787554, 0.110017, 0.182342, 0.368406, 0.88327, 2.28014", \
-                        "0.0647586, 0.0787552, 0.11002, 0.182343, 0.368407, 0.883271, 2.28014", \
-                        "0.0647611, 0.0787561, 0.110018, 0.182343, 0.368406, 0.883271, 2.28014", \
-                        "0.064761, 0.0787559, 0.110018, 0.182343, 0.368407, 0.883272, 2.28014", \
-                        "0.0647588, 0.0787541, 0.110018, 0.182343, 0.368407, 0.883273, 2.28014", \
-                        "0.0647581, 0.0787549, 0.11002, 0.182343, 0.368409, 0.883275, 2.28014", \
-                        "0.0648086, 0.0787998, 0.110057, 0.182376, 0.368436, 0.883283, 2.28014");
+                    values("0.0251539, 0.0306838, 0.0451243, 0.0842034, 0.190998, 0.476172, 1.22992", \
+                        "0.0251621, 0.0306871, 0.0451196, 0.0842016, 0.190998, 0.476172, 1.22992", \
+                        "0.0251615, 0.0306869, 0.0451229, 0.0842029, 0.190998, 0.476172, 1.22992", \
+                        "0.0251666, 0.0306914, 0.0451243, 0.0842042, 0.190998, 0.476172, 1.22992", \
+                        "0.025297, 0.0308145, 0.0452238, 0.0842594, 0.191013, 0.476174, 1.22992", \
+                        "0.026175, 0.0316532, 0.0459445, 0.0847049, 0.191194, 0.476234, 1.22992", \
+                        "0.0280799, 0.033448, 0.0474499, 0.0856374, 0.19155, 0.476311, 1.22994");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.18583, 0.19204, 0.205267, 0.233292, 0.299142, 0.469419, 0.918628", \
-                        "0.189846, 0.196056, 0.209284, 0.23731, 0.303159, 0.473436, 0.922645", \
-                        "0.200666, 0.206876, 0.220104, 0.24813, 0.313978, 0.484254, 0.933464", \
-                        "0.228927, 0.235136, 0.248363, 0.276396, 0.342248, 0.51252, 0.961725", \
-                        "0.297623, 0.30383, 0.317068, 0.34515, 0.411039, 0.5813, 1.03048", \
-                        "0.424104, 0.430489, 0.444045, 0.472547, 0.538676, 0.708979, 1.15813", \
-                        "0.626927, 0.633764, 0.648058, 0.677448, 0.744114, 0.914479, 1.36359");
+                    values("0.185872, 0.190916, 0.201751, 0.223373, 0.267191, 0.367526, 0.624948", \
+                        "0.191187, 0.196231, 0.207064, 0.228686, 0.272503, 0.372839, 0.630261", \
+                        "0.20348, 0.208522, 0.219352, 0.240967, 0.284781, 0.385117, 0.642539", \
+                        "0.232641, 0.23768, 0.248502, 0.270104, 0.313912, 0.414248, 0.671672", \
+                        "0.294062, 0.299097, 0.309905, 0.331497, 0.375323, 0.47568, 0.733112", \
+                        "0.393667, 0.398738, 0.409603, 0.431285, 0.475257, 0.575723, 0.833186", \
+                        "0.550385, 0.555567, 0.566611, 0.588545, 0.632832, 0.733518, 0.99102");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.0173028, 0.0221969, 0.0341893, 0.0647571, 0.14781, 0.373631, 0.972909", \
-                        "0.0173028, 0.0221992, 0.0341874, 0.0647582, 0.14781, 0.373632, 0.972909", \
-                        "0.0172987, 0.0221926, 0.034187, 0.0647565, 0.14781, 0.373632, 0.97291", \
-                        "0.017304, 0.0222098, 0.0341887, 0.0647597, 0.147807, 0.373629, 0.972907", \
-                        "0.0173865, 0.0222892, 0.0342595, 0.0647861, 0.147799, 0.373604, 0.972875", \
-                        "0.0184149, 0.0233173, 0.0351978, 0.0654024, 0.147974, 0.373586, 0.972819", \
-                        "0.0208395, 0.0256795, 0.0373756, 0.0669792, 0.148542, 0.373563, 0.972746");
+                    values("0.0226263, 0.0259065, 0.0336324, 0.0519328, 0.0977414, 0.222125, 0.562426", \
+                        "0.0226273, 0.0259031, 0.0336371, 0.0519379, 0.0977399, 0.222124, 0.562426", \
+                        "0.0226304, 0.0258979, 0.0336358, 0.0519386, 0.0977409, 0.222124, 0.562426", \
+                        "0.0226287, 0.02591, 0.0336367, 0.0519393, 0.0977449, 0.222125, 0.562426", \
+                        "0.0226858, 0.0259542, 0.0336975, 0.0519923, 0.0977641, 0.222128, 0.562426", \
+                        "0.0231008, 0.0263751, 0.034105, 0.0523523, 0.0980158, 0.222241, 0.562445", \
+                        "0.0241616, 0.0274275, 0.035095, 0.0531935, 0.0985972, 0.22247, 0.562461");
                 }
             }
             timing () {
@@ -169,46 +169,46 @@ library ("gdi_f1_1__ss") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.560203, 0.579215, 0.617965, 0.693472, 0.849334, 1.21824, 2.17505", \
-                        "0.566785, 0.585797, 0.624547, 0.700053, 0.855914, 1.22482, 2.18163", \
-                        "0.58198, 0.600991, 0.639742, 0.715246, 0.871103, 1.24, 2.1968", \
-                        "0.617988, 0.637002, 0.675754, 0.751256, 0.9071, 1.27598, 2.23276", \
-                        "0.708747, 0.72776, 0.766512, 0.84201, 0.997837, 1.36668, 2.32344", \
-                        "0.941671, 0.960684, 0.999432, 1.07492, 1.23073, 1.59953, 2.55629", \
-                        "1.50507, 1.52408, 1.56283, 1.63831, 1.79407, 2.16278, 3.11955");
+                    values("0.299628, 0.305477, 0.319053, 0.350754, 0.429548, 0.633616, 1.16989", \
+                        "0.305003, 0.310852, 0.324428, 0.356129, 0.434923, 0.63899, 1.17526", \
+                        "0.317417, 0.323266, 0.336842, 0.368543, 0.447337, 0.651404, 1.18768", \
+                        "0.346163, 0.352012, 0.365588, 0.397289, 0.476082, 0.680149, 1.21642", \
+                        "0.404002, 0.409851, 0.423427, 0.455127, 0.533919, 0.737988, 1.27426", \
+                        "0.492315, 0.498166, 0.511746, 0.543451, 0.622244, 0.826317, 1.36259", \
+                        "0.613904, 0.61976, 0.633344, 0.665047, 0.743842, 0.947944, 1.48425");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.0647606, 0.0787555, 0.110017, 0.182342, 0.368406, 0.883271, 2.28014", \
-                        "0.0647606, 0.0787563, 0.11002, 0.182343, 0.368407, 0.883271, 2.28014", \
-                        "0.0647612, 0.0787564, 0.110019, 0.182343, 0.368407, 0.883271, 2.28014", \
-                        "0.0647601, 0.0787549, 0.110017, 0.182343, 0.368407, 0.883271, 2.28014", \
-                        "0.0647606, 0.0787554, 0.110017, 0.182342, 0.368407, 0.883272, 2.28014", \
-                        "0.0647582, 0.078755, 0.11002, 0.182343, 0.368408, 0.883274, 2.28014", \
-                        "0.0647584, 0.0787542, 0.110018, 0.182345, 0.368419, 0.88328, 2.28014");
+                    values("0.0251605, 0.0306909, 0.0451305, 0.084207, 0.190999, 0.476173, 1.22992", \
+                        "0.0251703, 0.0306948, 0.0451252, 0.0842049, 0.190999, 0.476172, 1.22992", \
+                        "0.0251666, 0.0306922, 0.0451301, 0.0842069, 0.190999, 0.476173, 1.22992", \
+                        "0.0251681, 0.0306935, 0.04513, 0.0842069, 0.190999, 0.476172, 1.22992", \
+                        "0.0251688, 0.0306942, 0.0451313, 0.0842076, 0.190999, 0.476172, 1.22992", \
+                        "0.0251867, 0.0307122, 0.0451476, 0.0842227, 0.191004, 0.476173, 1.22992", \
+                        "0.0252355, 0.0307574, 0.0451797, 0.0842405, 0.19102, 0.476203, 1.22994");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.662748, 0.677565, 0.703993, 0.743792, 0.814965, 0.985316, 1.43413", \
-                        "0.658054, 0.672873, 0.699302, 0.7391, 0.810275, 0.980625, 1.42944", \
-                        "0.648296, 0.663115, 0.689544, 0.729343, 0.80052, 0.970871, 1.41968", \
-                        "0.631278, 0.646094, 0.672523, 0.712321, 0.783497, 0.953851, 1.40267", \
-                        "0.609464, 0.624282, 0.650706, 0.690497, 0.761656, 0.93201, 1.38083", \
-                        "0.591571, 0.606412, 0.632882, 0.672695, 0.743811, 0.914149, 1.363", \
-                        "0.545282, 0.560992, 0.588795, 0.629618, 0.700791, 0.870952, 1.31978");
+                    values("0.320546, 0.325584, 0.336401, 0.358004, 0.401827, 0.502166, 0.759585", \
+                        "0.326286, 0.331325, 0.342142, 0.363745, 0.407568, 0.507907, 0.765326", \
+                        "0.340203, 0.345241, 0.356059, 0.377662, 0.421485, 0.521824, 0.779243", \
+                        "0.373812, 0.37885, 0.389668, 0.41127, 0.455093, 0.555432, 0.812851", \
+                        "0.453167, 0.458206, 0.469023, 0.490625, 0.534447, 0.634787, 0.892206", \
+                        "0.617956, 0.622993, 0.633807, 0.655403, 0.699229, 0.799575, 1.057", \
+                        "0.897757, 0.902797, 0.91361, 0.935209, 0.979064, 1.07944, 1.3369");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.0632113, 0.0680081, 0.0747587, 0.0907605, 0.157228, 0.374626, 0.972785", \
-                        "0.0632109, 0.0680061, 0.0747567, 0.090759, 0.157229, 0.374626, 0.972785", \
-                        "0.0632134, 0.0680102, 0.0747614, 0.0907605, 0.15723, 0.374626, 0.972785", \
-                        "0.0632264, 0.0680234, 0.074773, 0.0907686, 0.157232, 0.374626, 0.972785", \
-                        "0.0632606, 0.0680554, 0.0747998, 0.0907927, 0.157243, 0.374627, 0.972785", \
-                        "0.0636875, 0.0684556, 0.0751611, 0.091041, 0.157324, 0.374634, 0.972785", \
-                        "0.0696412, 0.0742549, 0.0801551, 0.0939011, 0.158079, 0.374715, 0.972803");
+                    values("0.0226817, 0.0259489, 0.0336903, 0.0519867, 0.0977671, 0.222131, 0.562427", \
+                        "0.0226809, 0.0259529, 0.0336919, 0.0519871, 0.0977665, 0.222132, 0.562427", \
+                        "0.0226775, 0.0259572, 0.0336922, 0.0519866, 0.097767, 0.222132, 0.562426", \
+                        "0.0226746, 0.0259598, 0.0336904, 0.0519848, 0.097768, 0.222132, 0.562426", \
+                        "0.0226818, 0.0259528, 0.0336898, 0.0519867, 0.097768, 0.222132, 0.562427", \
+                        "0.0226991, 0.025984, 0.0337131, 0.0520041, 0.097778, 0.222134, 0.562427", \
+                        "0.0227958, 0.0260833, 0.0338137, 0.0520895, 0.0978251, 0.222166, 0.562452");
                 }
             }
             internal_power () {
@@ -216,24 +216,24 @@ library ("gdi_f1_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.001909945, 0.001914395, 0.001938692, 0.002037005, 0.00221368, 0.002455771, 0.002624537", \
-                        "0.001906646, 0.001910986, 0.00193845, 0.002030082, 0.002206706, 0.002449343, 0.002618115", \
-                        "0.001880122, 0.001882066, 0.001909304, 0.001998485, 0.002174988, 0.002415404, 0.002584213", \
-                        "0.001774739, 0.001778955, 0.001805771, 0.00189133, 0.002067508, 0.002306149, 0.002473347", \
-                        "0.00156068, 0.001563911, 0.001588192, 0.001672288, 0.001848153, 0.002083886, 0.002247806", \
-                        "0.001316652, 0.001319895, 0.001344235, 0.001428286, 0.001603061, 0.001833861, 0.001999391", \
-                        "0.001128979, 0.001131729, 0.001154922, 0.001236123, 0.001402474, 0.001623729, 0.001794105");
+                    values("0.02088291, 0.02097746, 0.02117225, 0.02150225, 0.02189493, 0.02217059, 0.02229141", \
+                        "0.02080088, 0.02089669, 0.02109132, 0.02142061, 0.02181376, 0.0220893, 0.0222101", \
+                        "0.02066847, 0.02076376, 0.0209586, 0.02128763, 0.02168045, 0.02195659, 0.02207587", \
+                        "0.02048457, 0.02057918, 0.02077381, 0.02110135, 0.02149132, 0.02176741, 0.0218898", \
+                        "0.02032074, 0.02041279, 0.02060062, 0.02091725, 0.02130144, 0.02159088, 0.02172769", \
+                        "0.02036502, 0.02044889, 0.02061731, 0.02091233, 0.02128456, 0.02159939, 0.02176817", \
+                        "0.02093527, 0.02100466, 0.02114746, 0.02140226, 0.02175681, 0.02210447, 0.02232274");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.01910957, 0.01923776, 0.0194568, 0.01965152, 0.01974199, 0.01978448, 0.01981995", \
-                        "0.01911628, 0.01925199, 0.01947016, 0.01966137, 0.01975258, 0.01979512, 0.01983053", \
-                        "0.01912071, 0.01925567, 0.01947264, 0.01966442, 0.01975507, 0.01979717, 0.01983257", \
-                        "0.01905777, 0.0191923, 0.01940856, 0.01960352, 0.01969485, 0.01973593, 0.01977009", \
-                        "0.01887387, 0.01900425, 0.01921539, 0.01941736, 0.0195169, 0.01955241, 0.01957961", \
-                        "0.01865334, 0.01876528, 0.01896293, 0.01918382, 0.01931448, 0.01935652, 0.01937501", \
-                        "0.01845054, 0.01854232, 0.0187182, 0.01894555, 0.01911465, 0.01918457, 0.01920325");
+                    values("0.01535375, 0.01547918, 0.01574553, 0.01616154, 0.01653266, 0.01672096, 0.01679583", \
+                        "0.01527958, 0.01540628, 0.01567577, 0.01609115, 0.01645943, 0.01664876, 0.01672348", \
+                        "0.01511988, 0.0152424, 0.0155093, 0.01592681, 0.01629414, 0.01648263, 0.01655813", \
+                        "0.01483401, 0.01495847, 0.01522573, 0.01563512, 0.01600273, 0.0161943, 0.01627068", \
+                        "0.01458571, 0.01470571, 0.01496207, 0.01536384, 0.01573776, 0.01594118, 0.01602378", \
+                        "0.01460105, 0.01471077, 0.01494816, 0.01533287, 0.01571909, 0.01594892, 0.01604748", \
+                        "0.01521921, 0.01531575, 0.0155276, 0.01588291, 0.01627966, 0.01655459, 0.01668377");
                 }
             }
             internal_power () {
@@ -241,24 +241,24 @@ library ("gdi_f1_1__ss") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("-0.002919469, -0.002914699, -0.002891107, -0.002783237, -0.002606516, -0.002364616, -0.002197466", \
-                        "-0.002917818, -0.002913364, -0.002889059, -0.002790914, -0.00261437, -0.00237247, -0.002206887", \
-                        "-0.002935, -0.002930694, -0.00290591, -0.002814209, -0.002637697, -0.002396149, -0.002230599", \
-                        "-0.003010951, -0.003008541, -0.0029815, -0.002894362, -0.002718153, -0.002479028, -0.002313551", \
-                        "-0.003199843, -0.003195702, -0.00317135, -0.003087271, -0.00291135, -0.002675265, -0.00251134", \
-                        "-0.003471387, -0.003468183, -0.003443847, -0.003359895, -0.003184791, -0.002953026, -0.0027891", \
-                        "-0.003693392, -0.003690188, -0.003665916, -0.00358246, -0.00341342, -0.003194135, -0.003025377");
+                    values("0.03024209, 0.03033722, 0.03053146, 0.03085958, 0.03125102, 0.03152039, 0.03163167", \
+                        "0.03017469, 0.03027033, 0.03046431, 0.0307923, 0.03118342, 0.03145228, 0.03156345", \
+                        "0.03003545, 0.03013101, 0.03032498, 0.03065288, 0.03104413, 0.03131324, 0.03142449", \
+                        "0.0297354, 0.0298313, 0.03002463, 0.03035267, 0.03074375, 0.03101231, 0.03112349", \
+                        "0.02938392, 0.02947996, 0.02967312, 0.030001, 0.03039208, 0.03066138, 0.03077249", \
+                        "0.02921971, 0.02931458, 0.02950845, 0.02983524, 0.03022532, 0.0304957, 0.03060848", \
+                        "0.02945895, 0.02955365, 0.02974317, 0.03006435, 0.03045499, 0.03073056, 0.0308449");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.02400443, 0.02397257, 0.02396054, 0.02405031, 0.0242508, 0.02443476, 0.02452247", \
-                        "0.02400429, 0.02397091, 0.02395967, 0.0240461, 0.02424644, 0.02443039, 0.0245181", \
-                        "0.02398192, 0.02394638, 0.02393685, 0.02402125, 0.02422144, 0.02440557, 0.02449328", \
-                        "0.02389617, 0.02386078, 0.02384973, 0.02393358, 0.02413282, 0.02431726, 0.02440562", \
-                        "0.02373971, 0.02370432, 0.02369254, 0.02377474, 0.02396978, 0.02415532, 0.02424625", \
-                        "0.02365136, 0.02361283, 0.02359396, 0.02366184, 0.02384076, 0.02403212, 0.02413698", \
-                        "0.023918, 0.02386573, 0.02382131, 0.02385427, 0.02400011, 0.02418541, 0.02430953");
+                    values("0.03652555, 0.03664119, 0.03690269, 0.03730714, 0.03767808, 0.03786695, 0.03794089", \
+                        "0.03640839, 0.03653047, 0.03678839, 0.03719474, 0.03756349, 0.03775309, 0.0378267", \
+                        "0.03623219, 0.03635402, 0.03661237, 0.03701776, 0.03738646, 0.03757661, 0.03765006", \
+                        "0.03600553, 0.03612726, 0.03638691, 0.03679165, 0.03716062, 0.03735085, 0.03742462", \
+                        "0.03571575, 0.03583481, 0.03609182, 0.03649887, 0.03686735, 0.037057, 0.03713082", \
+                        "0.03550099, 0.03561886, 0.03587405, 0.03627603, 0.03664542, 0.03683885, 0.03691516", \
+                        "0.03565596, 0.03577232, 0.03601866, 0.03640893, 0.03678119, 0.03699085, 0.03707407");
                 }
             }
         }

@@ -50,23 +50,23 @@ library ("gdi_f1_1__tt") {
         index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
     }
     cell ("gdi_f1_1") {
-        area : 22.5216;
-        cell_leakage_power : 0.09047515;
+        area : 20.0192;
+        cell_leakage_power : 0.02284926;
         leakage_power () {
             when : "!G&!P";
-            value : 0.0454909;
+            value : 0.0112708;
         }
         leakage_power () {
             when : "!G&P";
-            value : 0.0911293;
+            value : 0.00636703;
         }
         leakage_power () {
             when : "G&!P";
-            value : 0.0662024;
+            value : 0.0195555;
         }
         leakage_power () {
             when : "G&P";
-            value : 0.159078;
+            value : 0.0542037;
         }
         pg_pin ("VGND") {
             pg_type : primary_ground;
@@ -90,18 +90,18 @@ library ("gdi_f1_1__tt") {
         }
         pin ("G") {
             direction : input;
-            capacitance : 0.003751947;
-            rise_capacitance : 0.003751628;
-            fall_capacitance : 0.003752267;
+            capacitance : 0.002064658;
+            rise_capacitance : 0.002064517;
+            fall_capacitance : 0.0020648;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("P") {
             direction : input;
-            capacitance : 0.01937275;
-            rise_capacitance : 0.032054;
-            fall_capacitance : 0.0066915;
+            capacitance : 0.002486806;
+            rise_capacitance : 0.002486856;
+            fall_capacitance : 0.002486756;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -110,7 +110,7 @@ library ("gdi_f1_1__tt") {
             direction : output;
             function : "!G&P";
             max_capacitance : 0.1694;
-            max_transition : 1.65136;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -120,46 +120,46 @@ library ("gdi_f1_1__tt") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.333137, 0.344976, 0.3695, 0.418899, 0.525795, 0.787989, 1.47308", \
-                        "0.338636, 0.350474, 0.374998, 0.424395, 0.53129, 0.793483, 1.47857", \
-                        "0.352511, 0.364349, 0.388874, 0.438272, 0.545163, 0.807347, 1.49243", \
-                        "0.388444, 0.400283, 0.424809, 0.474208, 0.581095, 0.843261, 1.52834", \
-                        "0.479287, 0.491125, 0.515651, 0.565048, 0.671929, 0.934074, 1.61914", \
-                        "0.694774, 0.706613, 0.731138, 0.780532, 0.887397, 1.1495, 1.83457", \
-                        "1.16869, 1.18055, 1.20511, 1.25452, 1.36139, 1.62345, 2.30854");
+                    values("0.127435, 0.131487, 0.140975, 0.163549, 0.220442, 0.368043, 0.755704", \
+                        "0.131735, 0.135787, 0.145276, 0.167849, 0.224741, 0.372342, 0.760003", \
+                        "0.142905, 0.146958, 0.156446, 0.179018, 0.235907, 0.383508, 0.771172", \
+                        "0.170217, 0.17427, 0.183757, 0.206325, 0.263202, 0.410811, 0.798486", \
+                        "0.22127, 0.225363, 0.234894, 0.257461, 0.314314, 0.461966, 0.849709", \
+                        "0.29663, 0.300818, 0.310461, 0.33305, 0.38986, 0.537564, 0.925418", \
+                        "0.407078, 0.411559, 0.421579, 0.444382, 0.501168, 0.64891, 1.03685");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.039086, 0.0486717, 0.0703708, 0.12217, 0.258949, 0.636467, 1.65136", \
-                        "0.0390938, 0.048674, 0.0703733, 0.122172, 0.258949, 0.636468, 1.65136", \
-                        "0.0390931, 0.0486721, 0.0703724, 0.122172, 0.25895, 0.636467, 1.65136", \
-                        "0.0390939, 0.0486738, 0.0703732, 0.122172, 0.25895, 0.636468, 1.65136", \
-                        "0.0390939, 0.048674, 0.0703733, 0.122172, 0.25895, 0.636468, 1.65136", \
-                        "0.0390935, 0.0486743, 0.0703735, 0.122172, 0.258952, 0.63647, 1.65136", \
-                        "0.0392614, 0.0488413, 0.07052, 0.122299, 0.259047, 0.636489, 1.65136");
+                    values("0.0170358, 0.0209595, 0.0314209, 0.0601521, 0.138618, 0.3475, 0.899384", \
+                        "0.0170151, 0.0209649, 0.0314212, 0.0601504, 0.138618, 0.3475, 0.899384", \
+                        "0.017025, 0.0209686, 0.031421, 0.0601498, 0.138619, 0.3475, 0.899384", \
+                        "0.0170472, 0.0209681, 0.0314296, 0.0601568, 0.138619, 0.3475, 0.899385", \
+                        "0.0174405, 0.0213386, 0.0317143, 0.060315, 0.138671, 0.347508, 0.899384", \
+                        "0.0183484, 0.0221583, 0.0323484, 0.0606418, 0.138781, 0.347548, 0.899398", \
+                        "0.0206261, 0.024249, 0.0339607, 0.0615001, 0.139073, 0.347626, 0.899395");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.114375, 0.118352, 0.126708, 0.144079, 0.184048, 0.286469, 0.55652", \
-                        "0.118083, 0.12206, 0.130416, 0.147788, 0.187755, 0.290176, 0.560227", \
-                        "0.128031, 0.132007, 0.140363, 0.157736, 0.197704, 0.300124, 0.570174", \
-                        "0.153352, 0.157326, 0.165684, 0.183074, 0.223048, 0.325458, 0.595497", \
-                        "0.201661, 0.205695, 0.214167, 0.231719, 0.271794, 0.374203, 0.644213", \
-                        "0.271183, 0.275424, 0.284231, 0.302197, 0.342514, 0.444939, 0.714916", \
-                        "0.369648, 0.374331, 0.383766, 0.402445, 0.443189, 0.545689, 0.815663");
+                    values("0.118045, 0.121602, 0.129136, 0.143918, 0.173386, 0.239781, 0.409088", \
+                        "0.122626, 0.126181, 0.133713, 0.148491, 0.177958, 0.244353, 0.41366", \
+                        "0.133325, 0.136881, 0.144406, 0.159175, 0.188637, 0.255031, 0.424339", \
+                        "0.156333, 0.159883, 0.167399, 0.182157, 0.211621, 0.27802, 0.44733", \
+                        "0.190569, 0.194133, 0.201666, 0.216454, 0.245973, 0.31242, 0.481737", \
+                        "0.235875, 0.239466, 0.247043, 0.26189, 0.291497, 0.358012, 0.527345", \
+                        "0.290358, 0.294103, 0.301939, 0.317109, 0.347046, 0.413773, 0.583151");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.010683, 0.0137126, 0.0210113, 0.039234, 0.0881758, 0.221929, 0.577876", \
-                        "0.0106896, 0.0137016, 0.0210043, 0.0392321, 0.0881767, 0.221928, 0.577876", \
-                        "0.0106936, 0.0137084, 0.0210051, 0.0392317, 0.0881764, 0.221927, 0.577875", \
-                        "0.0106954, 0.0137397, 0.0210315, 0.0392385, 0.0881687, 0.221918, 0.577863", \
-                        "0.0111197, 0.0141348, 0.0213767, 0.0394525, 0.0882287, 0.22189, 0.577818", \
-                        "0.0122684, 0.0152446, 0.0223676, 0.0401467, 0.0884666, 0.221856, 0.577767", \
-                        "0.0145149, 0.017402, 0.0242567, 0.0415087, 0.0890161, 0.221931, 0.577727");
+                    values("0.0158093, 0.0180251, 0.0231137, 0.0349968, 0.0645375, 0.144587, 0.364836", \
+                        "0.0158123, 0.018021, 0.0231146, 0.0350029, 0.0645391, 0.144587, 0.364837", \
+                        "0.0158026, 0.018031, 0.0231215, 0.0350042, 0.0645407, 0.144588, 0.364836", \
+                        "0.0158199, 0.0180385, 0.0231347, 0.0350203, 0.0645461, 0.144588, 0.364837", \
+                        "0.0159782, 0.0182063, 0.0232998, 0.0351625, 0.0646551, 0.144635, 0.364839", \
+                        "0.0163245, 0.0185472, 0.0236261, 0.0354368, 0.0648208, 0.1447, 0.364852", \
+                        "0.0176249, 0.0198469, 0.0248498, 0.03644, 0.065485, 0.144982, 0.364891");
                 }
             }
             timing () {
@@ -169,46 +169,46 @@ library ("gdi_f1_1__tt") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.332075, 0.343913, 0.368436, 0.417835, 0.524727, 0.78692, 1.47201", \
-                        "0.338689, 0.350526, 0.37505, 0.424447, 0.53134, 0.793532, 1.47862", \
-                        "0.35458, 0.366418, 0.390942, 0.440339, 0.54723, 0.809416, 1.4945", \
-                        "0.394201, 0.40604, 0.430566, 0.479965, 0.586852, 0.849023, 1.5341", \
-                        "0.493973, 0.505813, 0.530339, 0.579736, 0.686618, 0.948768, 1.63383", \
-                        "0.738178, 0.750017, 0.774541, 0.823937, 0.930807, 1.19292, 1.87798", \
-                        "1.30489, 1.31674, 1.34126, 1.39063, 1.49742, 1.75944, 2.44454");
+                    values("0.195338, 0.199392, 0.208879, 0.231451, 0.288338, 0.435924, 0.823559", \
+                        "0.200086, 0.20414, 0.213626, 0.236199, 0.293086, 0.440671, 0.828306", \
+                        "0.211115, 0.215168, 0.224655, 0.247228, 0.304114, 0.451699, 0.839335", \
+                        "0.23511, 0.239163, 0.24865, 0.271223, 0.328109, 0.475694, 0.863329", \
+                        "0.271252, 0.275306, 0.284795, 0.307365, 0.364251, 0.511838, 0.899474", \
+                        "0.314901, 0.318957, 0.328447, 0.351018, 0.407904, 0.555509, 0.94315", \
+                        "0.349497, 0.353558, 0.363056, 0.385622, 0.4425, 0.590114, 0.977784");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.0390881, 0.048672, 0.0703716, 0.12217, 0.258949, 0.636468, 1.65136", \
-                        "0.0390934, 0.0486741, 0.0703733, 0.122172, 0.258949, 0.636468, 1.65136", \
-                        "0.0390937, 0.048673, 0.0703729, 0.122172, 0.25895, 0.636467, 1.65136", \
-                        "0.0390916, 0.0486703, 0.0703721, 0.122172, 0.25895, 0.636467, 1.65136", \
-                        "0.0390908, 0.0486693, 0.0703721, 0.122172, 0.25895, 0.636468, 1.65136", \
-                        "0.0390851, 0.0486716, 0.0703715, 0.12217, 0.258951, 0.636469, 1.65136", \
-                        "0.0392168, 0.0487916, 0.0704767, 0.122251, 0.258997, 0.636478, 1.65136");
+                    values("0.017043, 0.0209692, 0.0314249, 0.060154, 0.138619, 0.3475, 0.899385", \
+                        "0.0170413, 0.0209725, 0.031423, 0.0601531, 0.138619, 0.3475, 0.899385", \
+                        "0.0170404, 0.0209733, 0.0314223, 0.0601527, 0.138619, 0.3475, 0.899385", \
+                        "0.0170437, 0.0209682, 0.0314257, 0.0601545, 0.138619, 0.3475, 0.899385", \
+                        "0.0170379, 0.020972, 0.0314314, 0.0601565, 0.138619, 0.3475, 0.899385", \
+                        "0.0170652, 0.0209837, 0.0314443, 0.0601673, 0.13863, 0.347512, 0.899384", \
+                        "0.0171249, 0.021062, 0.0314957, 0.0601902, 0.138633, 0.347512, 0.899406");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.402283, 0.411429, 0.428258, 0.453779, 0.497296, 0.599713, 0.869422", \
-                        "0.398098, 0.407244, 0.424073, 0.449595, 0.493113, 0.595529, 0.865238", \
-                        "0.390238, 0.399383, 0.416212, 0.441734, 0.485253, 0.58767, 0.857381", \
-                        "0.379511, 0.388655, 0.405482, 0.430999, 0.474515, 0.576932, 0.846643", \
-                        "0.372868, 0.382019, 0.398854, 0.424375, 0.467872, 0.570285, 0.840002", \
-                        "0.370515, 0.379938, 0.397202, 0.423092, 0.466578, 0.568905, 0.838597", \
-                        "0.337214, 0.347014, 0.364896, 0.391376, 0.434855, 0.537033, 0.806689");
+                    values("0.209617, 0.213168, 0.220686, 0.235447, 0.264912, 0.331307, 0.500612", \
+                        "0.214852, 0.218402, 0.22592, 0.240682, 0.270147, 0.336542, 0.505846", \
+                        "0.227932, 0.231483, 0.239, 0.253763, 0.283227, 0.349622, 0.518927", \
+                        "0.25974, 0.26329, 0.270808, 0.28557, 0.315034, 0.381429, 0.550734", \
+                        "0.331584, 0.335134, 0.34265, 0.35741, 0.386873, 0.453268, 0.622574", \
+                        "0.460682, 0.464234, 0.471745, 0.486502, 0.515977, 0.582387, 0.751694", \
+                        "0.671317, 0.674871, 0.682384, 0.697139, 0.726626, 0.793035, 0.962357");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.0396182, 0.0430325, 0.0480716, 0.0571878, 0.0947146, 0.222665, 0.577775", \
-                        "0.039619, 0.0430326, 0.0480716, 0.0571892, 0.0947148, 0.222665, 0.577775", \
-                        "0.0396224, 0.0430366, 0.0480754, 0.0571906, 0.0947159, 0.222665, 0.577775", \
-                        "0.0396321, 0.0430482, 0.048085, 0.0572016, 0.0947213, 0.222665, 0.577775", \
-                        "0.0397072, 0.0431186, 0.048154, 0.0572588, 0.0947433, 0.222667, 0.577775", \
-                        "0.0422889, 0.0455741, 0.0502716, 0.0585428, 0.0950973, 0.222703, 0.577774", \
-                        "0.0456916, 0.0488688, 0.0532114, 0.0603942, 0.0956015, 0.222755, 0.577794");
+                    values("0.0158415, 0.0180588, 0.0231535, 0.0350351, 0.0645553, 0.144591, 0.364837", \
+                        "0.0158424, 0.0180548, 0.0231473, 0.0350314, 0.0645543, 0.14459, 0.364837", \
+                        "0.0158422, 0.0180554, 0.0231475, 0.0350312, 0.0645542, 0.14459, 0.364837", \
+                        "0.0158417, 0.0180565, 0.0231478, 0.0350308, 0.064554, 0.14459, 0.364837", \
+                        "0.0158446, 0.0180615, 0.0231524, 0.035034, 0.0645554, 0.144591, 0.364837", \
+                        "0.0158766, 0.0181086, 0.023202, 0.035073, 0.0645824, 0.144599, 0.364835", \
+                        "0.0159974, 0.0182136, 0.0233047, 0.035153, 0.064597, 0.144583, 0.364857");
                 }
             }
             internal_power () {
@@ -216,24 +216,24 @@ library ("gdi_f1_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.002291003, 0.002282929, 0.002296376, 0.002390601, 0.002611765, 0.002944384, 0.003198591", \
-                        "0.002276966, 0.002269154, 0.00228279, 0.002376845, 0.002597716, 0.002931033, 0.003180093", \
-                        "0.002223173, 0.002215466, 0.002228816, 0.00231892, 0.0025399, 0.002872018, 0.003121096", \
-                        "0.002071375, 0.002063125, 0.002073851, 0.002161807, 0.002382385, 0.002711023, 0.00296006", \
-                        "0.001796039, 0.001786212, 0.001797097, 0.001884873, 0.002104835, 0.002429859, 0.002677191", \
-                        "0.001538099, 0.001528338, 0.001538963, 0.001626763, 0.001843157, 0.002159003, 0.002406306", \
-                        "0.001402318, 0.001390867, 0.001397721, 0.001477502, 0.001677941, 0.001976357, 0.002230929");
+                    values("0.02606039, 0.02617157, 0.02641104, 0.02683752, 0.02738512, 0.02780762, 0.0280093", \
+                        "0.02589028, 0.02600014, 0.02623902, 0.02666605, 0.02721372, 0.02763762, 0.02783751", \
+                        "0.02567776, 0.02578682, 0.02602559, 0.02645278, 0.02699868, 0.02742155, 0.0276251", \
+                        "0.02547504, 0.02558423, 0.0258217, 0.02624502, 0.02678528, 0.02721299, 0.02742007", \
+                        "0.02550915, 0.02560995, 0.02582865, 0.02622028, 0.0267427, 0.02719629, 0.02743941", \
+                        "0.0261746, 0.02626101, 0.02644818, 0.02679117, 0.02729032, 0.02777408, 0.02807456", \
+                        "0.02842942, 0.02849364, 0.02864247, 0.02892782, 0.02937963, 0.02989692, 0.03026064");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.02428577, 0.02444988, 0.02472097, 0.0249349, 0.02504169, 0.02510915, 0.02517709", \
-                        "0.02429314, 0.0244637, 0.02472755, 0.02494577, 0.02505175, 0.02511863, 0.02518664", \
-                        "0.02424576, 0.02441712, 0.02468001, 0.02490024, 0.02500605, 0.02507208, 0.02513918", \
-                        "0.02401051, 0.02418137, 0.02443956, 0.02467118, 0.02478036, 0.02483982, 0.02490087", \
-                        "0.02368922, 0.0238408, 0.02409186, 0.02434634, 0.02448044, 0.02453134, 0.02457506", \
-                        "0.02340623, 0.02352837, 0.02375569, 0.02402888, 0.02420505, 0.02426718, 0.0242948", \
-                        "0.02320961, 0.02330072, 0.02349235, 0.02376468, 0.02398366, 0.0240791, 0.02410926");
+                    values("0.01917391, 0.0193182, 0.01965004, 0.02017997, 0.02064853, 0.02089768, 0.02100046", \
+                        "0.01904297, 0.01918973, 0.01952167, 0.02004553, 0.02051495, 0.02076471, 0.0208675", \
+                        "0.01875973, 0.01890526, 0.01923334, 0.01975417, 0.02022434, 0.02047434, 0.02057842", \
+                        "0.01840506, 0.01855343, 0.01887018, 0.0193824, 0.01985526, 0.02011579, 0.02022362", \
+                        "0.01830847, 0.0184471, 0.01874591, 0.01924107, 0.01972423, 0.02000741, 0.02012779", \
+                        "0.01891673, 0.01902928, 0.01930411, 0.0197715, 0.02026982, 0.0205908, 0.02073689", \
+                        "0.02125192, 0.02134981, 0.02157611, 0.02199775, 0.02251317, 0.0228957, 0.02309049");
                 }
             }
             internal_power () {
@@ -241,24 +241,24 @@ library ("gdi_f1_1__tt") {
                 rise_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("-0.003769305, -0.003777199, -0.00376319, -0.003663805, -0.003443014, -0.003111181, -0.002859062", \
-                        "-0.003777003, -0.003784885, -0.003771281, -0.003677127, -0.003456443, -0.003124143, -0.002873661", \
-                        "-0.003816159, -0.003824627, -0.00381128, -0.003720727, -0.003499937, -0.003168096, -0.002920782", \
-                        "-0.003939254, -0.003947468, -0.003934607, -0.003846394, -0.00362591, -0.003295563, -0.003050103", \
-                        "-0.004194401, -0.004204213, -0.004193379, -0.004105417, -0.003885401, -0.003559824, -0.00331431", \
-                        "-0.004493396, -0.004503189, -0.004492535, -0.004404609, -0.004186519, -0.00386924, -0.003621908", \
-                        "-0.004612618, -0.004624859, -0.004619965, -0.004544891, -0.004353117, -0.004062425, -0.003804311");
+                    values("0.0373861, 0.03749528, 0.03773322, 0.03815965, 0.03870523, 0.03912146, 0.03930865", \
+                        "0.03726359, 0.03737297, 0.03761048, 0.03803666, 0.03858202, 0.03899744, 0.03918646", \
+                        "0.03700892, 0.03711865, 0.03735695, 0.03778266, 0.0383278, 0.03874423, 0.03893155", \
+                        "0.03657248, 0.03668116, 0.03691934, 0.03734511, 0.03788995, 0.03830579, 0.03849479", \
+                        "0.03629184, 0.03640257, 0.03663906, 0.03706422, 0.03760836, 0.03802479, 0.03821381", \
+                        "0.03645998, 0.03656848, 0.03680425, 0.03722012, 0.03776166, 0.03818202, 0.03837295", \
+                        "0.03765889, 0.03776665, 0.03799784, 0.03840803, 0.03894534, 0.0393732, 0.03957311");
                 }
                 fall_power ("energy_7x7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5");
                     index_2("0.0005, 0.001320162, 0.003485656, 0.00920326, 0.02429959, 0.06415879, 0.1694");
-                    values("0.03082519, 0.03071483, 0.03062468, 0.03066144, 0.03085965, 0.03104862, 0.03113952", \
-                        "0.0308162, 0.03070514, 0.03061072, 0.03064756, 0.03084548, 0.03103456, 0.0311255", \
-                        "0.03075254, 0.03064144, 0.03054676, 0.03058301, 0.03078034, 0.03096965, 0.0310609", \
-                        "0.03058884, 0.03047764, 0.03038242, 0.03041746, 0.03061247, 0.03080312, 0.03089532", \
-                        "0.0304909, 0.03037912, 0.03028187, 0.03030841, 0.03049085, 0.03068669, 0.03078753", \
-                        "0.0308625, 0.03072805, 0.03059345, 0.03056857, 0.0307094, 0.03090685, 0.03102738", \
-                        "0.03196551, 0.03180639, 0.03162824, 0.03154103, 0.03162398, 0.03180633, 0.03194781");
+                    values("0.04589962, 0.04604221, 0.04635664, 0.04686703, 0.04733641, 0.04758823, 0.04768979", \
+                        "0.04568554, 0.04582162, 0.04614105, 0.04665038, 0.0471194, 0.04736971, 0.047471", \
+                        "0.04540773, 0.04554714, 0.04586408, 0.04637348, 0.04684175, 0.04709402, 0.04719558", \
+                        "0.04510265, 0.04523839, 0.04555826, 0.04606732, 0.04653579, 0.04678658, 0.04688814", \
+                        "0.04483668, 0.04497587, 0.04529125, 0.04579826, 0.04626651, 0.04652045, 0.04662323", \
+                        "0.04499196, 0.04513059, 0.04543346, 0.04592718, 0.04640229, 0.04666747, 0.04677601", \
+                        "0.04628285, 0.04640619, 0.04669606, 0.04717149, 0.04765413, 0.04794085, 0.04806869");
                 }
             }
         }
