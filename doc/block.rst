@@ -12,7 +12,7 @@ cells only and is routed first. Library cells are then judged in place on its ro
 netlist and parasitics, and the library build is made with the swaps that made their own
 paths faster at both corners.
 
-Every figure below was made by ``ibsplitvt block crc16`` at commit 74ce91f. Timing is from
+Every figure below was made by ``ibsplitvt block crc16`` at commit f34851e. Timing is from
 OpenSTA on the routed database with the parasitics that the flow extracted (6_final.spef,
 read at both corners), with propagated clocks. The corners are tt (tt models, 1.80 V, 25
 C) and ss (ss models, 1.60 V, 100 C), each with the kit's Liberty of that corner and the
@@ -52,8 +52,8 @@ Build    Corner  Path delay (ps)  Slack (ps)  Start                  End
 =======  ======  ===============  ==========  =====================  =====================
 all-kit  tt      2789.2           2324.8      data[8]                crc[12]$_DFFE_PN1P_/D
 all-kit  ss      4997.4           269.7       crc[15]$_DFFE_PN1P_/Q  crc[12]$_DFFE_PN1P_/D
-library  tt      2754.4           2322.5      data[12]               crc[12]$_DFFE_PN1P_/D
-library  ss      4793.5           400.5       crc[15]$_DFFE_PN1P_/Q  crc[12]$_DFFE_PN1P_/D
+library  tt      2748.8           2323.6      data[12]               crc[12]$_DFFE_PN1P_/D
+library  ss      4812.0           374.9       crc[15]$_DFFE_PN1P_/Q  crc[12]$_DFFE_PN1P_/D
 =======  ======  ===============  ==========  =====================  =====================
 
 The ratio below is the library build's worst path delay over the all-kit build's, so a
@@ -62,8 +62,8 @@ figure under 1 means that the library build is faster.
 ======  ============  ============  =================
 Corner  All-kit (ps)  Library (ps)  Library / all-kit
 ======  ============  ============  =================
-tt      2789.2        2754.4        0.988
-ss      4997.4        4793.5        0.959
+tt      2789.2        2748.8        0.986
+ss      4997.4        4812.0        0.963
 ======  ============  ============  =================
 
 Each stage of a critical path below runs from a cell's input pin on the path to the next
@@ -106,13 +106,13 @@ network delay and clock-to-Q, so that the stages add up to the path delay.
    ===================  ========  ==========
    Instance             Cell      Stage (ps)
    ===================  ========  ==========
-   input4               buf_2     1131.8
-   _135_                xnor2_2   233.8
-   _138_                xnor3_2   508.1
-   _139_                xor2_2    213.6
-   _181_                xnor3_2   325.8
-   _228_                mux2i_1   152.8
-   _230_                a211oi_2  188.4
+   input4               buf_2     1130.5
+   _135_                xnor2_2   230.0
+   _138_                xnor3_2   507.0
+   _139_                xor2_2    211.1
+   _181_                xnor3_2   326.3
+   _228_                mux2i_1   149.7
+   _230_                a211oi_2  194.3
    crc[12]$_DFFE_PN1P_  dfstp_1   endpoint
    ===================  ========  ==========
 
@@ -121,13 +121,13 @@ network delay and clock-to-Q, so that the stages add up to the path delay.
    ===================  ========  ==========
    Instance             Cell      Stage (ps)
    ===================  ========  ==========
-   crc[15]$_DFFE_PN1P_  dfstp_1   1648.4
-   _137_                xnor3_1   898.0
-   _138_                xnor3_2   566.9
-   _139_                xor2_2    352.9
-   _181_                xnor3_2   687.1
-   _228_                mux2i_1   304.5
-   _230_                a211oi_2  335.7
+   crc[15]$_DFFE_PN1P_  dfstp_1   1656.1
+   _137_                xnor3_1   906.6
+   _138_                xnor3_2   568.4
+   _139_                xor2_2    349.3
+   _181_                xnor3_2   689.0
+   _228_                mux2i_1   298.3
+   _230_                a211oi_2  344.4
    crc[12]$_DFFE_PN1P_  dfstp_1   endpoint
    ===================  ========  ==========
 
@@ -152,14 +152,14 @@ Hold
 Hold is reported on the routed database, after clock-tree synthesis, with propagated
 clocks. The fast corner is not characterised yet, so hold at a fast corner is not checked.
 
-=======  ======  ============  ==========  =====================  ========================
+=======  ======  ============  ==========  =====================  =========================
 Build    Corner  Arrival (ps)  Slack (ps)  Start                  End
-=======  ======  ============  ==========  =====================  ========================
+=======  ======  ============  ==========  =====================  =========================
 all-kit  tt      861.2         477.6       crc[11]$_DFFE_PN1P_/Q  crc[11]$_DFFE_PN1P_/D
 all-kit  ss      1550.8        668.0       rst_n                  crc[3]$_DFFE_PN1P_/SET_B
-library  tt      818.0         473.8       crc[3]$_DFFE_PN1P_/Q   crc[3]$_DFFE_PN1P_/D
-library  ss      1564.8        764.2       rst_n                  crc[7]$_DFFE_PN1P_/SET_B
-=======  ======  ============  ==========  =====================  ========================
+library  tt      809.7         473.0       crc[2]$_DFFE_PN1P_/Q   crc[2]$_DFFE_PN1P_/D
+library  ss      1581.2        788.5       rst_n                  crc[11]$_DFFE_PN1P_/SET_B
+=======  ======  ============  ==========  =====================  =========================
 
 Swaps judged in place
 =====================
@@ -221,11 +221,11 @@ _168_         xor2_1    ptl_xor2_1    swap      2805.2 > 2837.0  1322.2 > 1437.8
 _213_         xor2_1    ptl_xor2_1    swap      2896.2 > 2858.6  1516.2 > 1548.4  2355.5 > 2355.5  269.7 > 269.7  refused  slower in either pin order
 _207_         xor2_1    ptl_xor2_1    swap      2903.3 > 2848.7  1508.7 > 1494.3  2355.5 > 2355.5  269.7 > 269.7  refused  slower in either pin order
 select10/_0_  mux2_4    tgmux2_1      swap      2622.5 > 2738.0  945.1 > 1163.1   2355.5 > 2355.5  269.7 > 269.7  kept     -
-mask3/_0_     nor2b_4   gdi_f1_1      swap      2933.5 > 2732.3  2033.0 > 1719.7  2355.5 > 2355.5  269.7 > 269.8  refused  A to G, B_N to P and Y to Y, slower in its own pin order
-_128_         nor2b_1   gdi_f1_1      swap      3412.3 > 3287.0  2932.3 > 2154.0  2355.5 > 2355.5  269.7 > 269.7  refused  A to G, B_N to P and Y to Y, slower in its own pin order
+mask3/_0_     nor2b_4   gdi_f1_1      swap      2933.5 > 2826.8  2033.0 > 1919.0  2355.5 > 2355.6  269.7 > 269.8  refused  A to G, B_N to P and Y to Y, slower in its own pin order
+_128_         nor2b_1   gdi_f1_1      swap      3412.3 > 3320.1  2932.3 > 2838.4  2355.5 > 2355.5  269.7 > 269.7  refused  A to G, B_N to P and Y to Y, slower in its own pin order
 _167_         nand2_1   sg1_nand2_1   coverage  3297.4 > 3334.3  2693.8 > 2813.8  2355.5 > 2355.5  269.7 > 269.7  kept     -
 _213_         xor2_1    ptl_xor2_1    coverage  2896.2 > 2858.6  1516.9 > 1548.3  2355.5 > 2355.5  269.7 > 269.7  spare    placed only if every swap to ptl_xor2_1 is undone
-_128_         nor2b_1   gdi_f1_1      coverage  3410.1 > 3284.5  2928.1 > 2154.0  2355.5 > 2355.5  269.7 > 269.7  kept     A to G, B_N to P and Y to Y
+_128_         nor2b_1   gdi_f1_1      coverage  3410.1 > 3317.8  2928.1 > 2834.7  2355.5 > 2355.5  269.7 > 269.7  kept     A to G, B_N to P and Y to Y
 ============  ========  ============  ========  ===============  ===============  ===============  =============  =======  ========================================================
 
 Judged and kept: _162_ (sg2_nand2_1, island), _157_ (ptl_xor2_1, swap), _142_ (ptl_xor2_1,
@@ -251,21 +251,21 @@ of that cell takes its place.
    ====  ============  ===========  ========  =============  =============  =====================
    Pass  Instance      Cell         Kit cell  tt stage (ps)  ss stage (ps)  Outcome
    ====  ============  ===========  ========  =============  =============  =====================
-   1     _157_         ptl_xor2_1   xor2_1    211.0 / 277.6  387.1 / 530.3  kept
-   1     _142_         ptl_xor2_1   xor2_1    223.0 / 254.9  394.3 / 493.6  kept
-   1     _134_         ptl_xor2_1   xor2_1    322.2 / 481.8  496.1 / 817.2  kept
-   1     _147_         ptl_xor2_1   xor2_1    278.3 / 387.2  464.0 / 688.2  kept
-   1     _168_         ptl_xor2_1   xor2_1    246.1 / 275.1  425.7 / 536.7  kept
-   1     select10/_0_  tgmux2_1     mux2_4    151.1 / 263.6  281.2 / 490.0  kept
-   1     _167_         sg1_nand2_1  nand2_1   156.0 / 202.0  336.0 / 486.3  kept
-   1     _128_         gdi_f1_1     nor2b_1   267.0 / 101.9  966.2 / 277.8  slower, coverage cell
+   1     _157_         ptl_xor2_1   xor2_1    210.2 / 276.8  385.3 / 527.9  kept
+   1     _142_         ptl_xor2_1   xor2_1    224.1 / 258.6  395.3 / 498.5  kept
+   1     _134_         ptl_xor2_1   xor2_1    321.7 / 479.2  540.0 / 863.3  kept
+   1     _147_         ptl_xor2_1   xor2_1    233.8 / 364.0  444.8 / 644.9  kept
+   1     _168_         ptl_xor2_1   xor2_1    227.2 / 257.6  427.3 / 512.9  kept
+   1     select10/_0_  tgmux2_1     mux2_4    157.3 / 266.5  289.5 / 494.3  kept
+   1     _167_         sg1_nand2_1  nand2_1   144.1 / 193.5  321.6 / 469.8  kept
+   1     _128_         gdi_f1_1     nor2b_1   241.0 / 102.6  468.3 / 315.8  slower, coverage cell
    ====  ============  ===========  ========  =============  =============  =====================
 
 No swap was undone.
 
 Coverage cells and their cost: the island at _162_ takes 271.6 ps of ss slack through it
-on the all-kit routes, _167_ (sg1_nand2_1) is 150.4 ps faster than nand2_1 at ss in the
-library build and _128_ (gdi_f1_1) is 688.4 ps slower than nor2b_1 at ss in the library
+on the all-kit routes, _167_ (sg1_nand2_1) is 148.2 ps faster than nand2_1 at ss in the
+library build and _128_ (gdi_f1_1) is 152.5 ps slower than nor2b_1 at ss in the library
 build.
 
 The flow removed none of them. Every kept instance is in the routed netlist.
@@ -281,7 +281,7 @@ each cell's LEF size and count by ibsplitvt/block/area.py, and the two agree wit
 Build    Cell area (um2)  Core area (um2)  Die area (um2)
 =======  ===============  ===============  ==============
 all-kit  1627.8           3153.0           3647.0
-library  1859.3           3716.1           4170.6
+library  1849.3           3716.1           4164.1
 =======  ===============  ===============  ==============
 
 Liberty cross-check
@@ -296,14 +296,14 @@ and output edges (the larger where several fit). The sums are compared below.
 ========  ===========  =======  ======  ===============  =========  ============  ============
 Instance  Cell         Arc      Output  Input slew (ps)  Load (fF)  OpenSTA (ps)  Liberty (ps)
 ========  ===========  =======  ======  ===============  =========  ============  ============
-_126_     clkbuf_1     A to X   rise    24.9             26.48      260.4         260.4
-_167_     sg1_nand2_1  B to Y   fall    316.3            4.64       83.0          82.9
-_184_     o22a_1       B1 to X  fall    86.0             2.21       181.5         181.5
+_126_     clkbuf_1     A to X   rise    24.9             24.79      247.1         247.1
+_167_     sg1_nand2_1  B to Y   fall    297.1            4.64       82.5          82.5
+_184_     o22a_1       B1 to X  fall    83.5             2.21       180.5         180.5
 _185_     nor2_1       B to Y   rise    39.0             2.48       75.2          75.2
 _186_     a21oi_1      B1 to Y  fall    76.9             2.23       41.8          41.8
 ========  ===========  =======  ======  ===============  =========  ============  ============
 
-The cell delays sum to 641.8 ps in OpenSTA and 641.8 ps from the tables, a difference of
+The cell delays sum to 627.1 ps in OpenSTA and 627.1 ps from the tables, a difference of
 +0.00% against a limit of 1%.
 
 Gate-level simulation
@@ -314,23 +314,129 @@ build with the kit's functional Verilog models and the library's own (cells/*.v)
 checked the catalogue value 0x29B1 and 1000 random messages, and passed. ``ibsplitvt
 block`` fails on any mismatch.
 
+Transistor-level stage check
+============================
+
+Every library instance of the routed library build is simulated in ngspice behind the real
+driver of each arc that its worst setup path takes at tt or ss
+(ibsplitvt/block/stagecheck.py). Each arc runs at both corners, with a rising and a
+falling edge at the instance's input. The deck holds the extracted netlist of the instance
+and of its driver, and each of their output nets is a capacitor of the net's total from
+6_final.spef plus the Liberty pin capacitance of every other load on it. The driver's
+input is an ideal ramp with OpenSTA's slew there, and a register driver is clocked twice
+with its reset or set held inactive. The instance's other inputs are held at the state of
+the slowest timing group that OpenSTA would take. OpenSTA gives an input port only the
+part of its driving cell's delay that the load adds, so the delay of an unloaded copy of
+the driving cell is taken off the simulated stage of a port.
+
+The instance's output must end within 10% of VDD of each rail, or ``ibsplitvt block``
+stops. The stage runs from the driver's input (50%) to the instance's output (50%), and a
+simulated stage more than 15% away from OpenSTA's arrival difference is listed as a miss.
+The check ran 76 simulations on 8 cores in 57 s. The driver column names the driver's
+input on the path. Swing gives the low and high ends of the output in percent of VDD, and
+an asterisk marks the edge of the worst path at that corner.
+
+============  ===========  ================================  ======  ====================  ==============  ============  =====  =========  =======
+Instance      Cell         Driver                            Corner  Edge                  Simulated (ps)  OpenSTA (ps)  Ratio  Swing (%)  Verdict
+============  ===========  ================================  ======  ====================  ==============  ============  =====  =========  =======
+_128_         gdi_f1_1     _126_/A (clkbuf_1)                tt      G rise, Y fall *      802.0           710.8         1.128  0 / 100    pass
+_128_         gdi_f1_1     _126_/A (clkbuf_1)                tt      G fall, Y rise        526.9           516.5         1.020  0 / 100    pass
+_134_         ptl_xor2_1   _122_/B (xnor2_1)                 tt      B rise, X rise *      562.4           551.7         1.019  0 / 100    pass
+_134_         ptl_xor2_1   _122_/B (xnor2_1)                 tt      B fall, X rise        511.8           506.4         1.011  0 / 100    pass
+_134_         ptl_xor2_1   _122_/A (xnor2_1)                 tt      B rise, X rise        483.7           500.5         0.966  0 / 100    pass
+_134_         ptl_xor2_1   _122_/A (xnor2_1)                 tt      B fall, X rise        484.1           478.8         1.011  0 / 100    pass
+_142_         ptl_xor2_1   _135_/B (xnor2_2)                 tt      B rise, X rise *      437.4           453.5         0.965  0 / 100    pass
+_142_         ptl_xor2_1   _135_/B (xnor2_2)                 tt      B fall, X rise        405.4           425.3         0.953  0 / 100    pass
+_142_         ptl_xor2_1   _135_/A (xnor2_2)                 tt      B rise, X rise        382.9           401.3         0.954  0 / 100    pass
+_142_         ptl_xor2_1   _135_/A (xnor2_2)                 tt      B fall, X rise        388.3           394.1         0.985  0 / 100    pass
+_147_         ptl_xor2_1   _136_/A (xnor2_1)                 tt      B rise, X fall *      485.7           478.2         1.016  0 / 100    pass
+_147_         ptl_xor2_1   _136_/A (xnor2_1)                 tt      B fall, X rise        462.5           456.6         1.013  0 / 100    pass
+_147_         ptl_xor2_1   _135_/A (xnor2_2)                 tt      A rise, X fall        364.2           402.2         0.905  0 / 100    pass
+_147_         ptl_xor2_1   _135_/A (xnor2_2)                 tt      A fall, X rise        380.5           391.9         0.971  0 / 100    pass
+_157_         ptl_xor2_1   _156_/A (xnor2_1)                 tt      B rise, X fall *      396.0           406.3         0.975  0 / 100    pass
+_157_         ptl_xor2_1   _156_/A (xnor2_1)                 tt      B fall, X rise        429.9           428.7         1.003  0 / 100    pass
+sg2_162_n1    sg2_nand2_1  port data[6] (buf_2)              tt      B_F rise, Y_R fall    140.6           133.6         1.052  0 / 100    pass
+sg2_162_n1    sg2_nand2_1  port data[6] (buf_2)              tt      B_F fall, Y_R rise *  173.9           169.5         1.026  0 / 100    pass
+sg2_162_n1    sg2_nand2_1  crc[6]$_DFFE_PN1P_/CLK (dfstp_1)  tt      A_F rise, Y_R fall    819.8           777.9         1.054  0 / 100    pass
+sg2_162_n1    sg2_nand2_1  crc[6]$_DFFE_PN1P_/CLK (dfstp_1)  tt      A_F fall, Y_R rise    617.4           590.9         1.045  0 / 100    pass
+_167_         sg1_nand2_1  _126_/A (clkbuf_1)                tt      B rise, Y fall *      699.0           616.0         1.135  0 / 100    pass
+_167_         sg1_nand2_1  _126_/A (clkbuf_1)                tt      B fall, Y rise        524.5           508.1         1.032  0 / 100    pass
+_168_         ptl_xor2_1   _121_/A (xnor2_2)                 tt      A rise, X fall *      569.4           592.8         0.961  0 / 100    pass
+_168_         ptl_xor2_1   _121_/A (xnor2_2)                 tt      A fall, X rise        416.4           429.5         0.969  0 / 100    pass
+select10/_0_  tgmux2_1     _125_/B (xnor2_1)                 tt      A0 rise, X rise       328.6           323.2         1.017  0 / 100    pass
+select10/_0_  tgmux2_1     _125_/B (xnor2_1)                 tt      A0 fall, X fall *     314.6           313.8         1.003  0 / 100    pass
+sg2_162_n2    sg2_nand2_1  sg2_162_n1/B_F (sg2_nand2_1)      tt      B_R rise, Y_R fall *  232.7           233.3         0.997  0 / 100    pass
+sg2_162_n2    sg2_nand2_1  sg2_162_n1/B_F (sg2_nand2_1)      tt      B_R fall, Y_R rise    168.4           223.8         0.752  0 / 100    miss
+sg2_162_n2    sg2_nand2_1  sg2_162_n1/A_F (sg2_nand2_1)      tt      B_R rise, Y_F fall    225.4           227.6         0.990  0 / 100    pass
+sg2_162_n2    sg2_nand2_1  sg2_162_n1/A_F (sg2_nand2_1)      tt      B_R fall, Y_F rise    212.1           275.5         0.770  0 / 100    miss
+sg2_162_n3    sg2_nand2_1  sg2_162_n1/B_F (sg2_nand2_1)      tt      B_R rise, Y_R fall *  238.1           237.9         1.001  0 / 100    pass
+sg2_162_n3    sg2_nand2_1  sg2_162_n1/B_F (sg2_nand2_1)      tt      B_R fall, Y_R rise    174.6           229.8         0.760  0 / 100    miss
+sg2_162_n3    sg2_nand2_1  sg2_162_n1/A_F (sg2_nand2_1)      tt      B_R rise, Y_R fall    259.8           260.4         0.998  0 / 100    pass
+sg2_162_n3    sg2_nand2_1  sg2_162_n1/A_F (sg2_nand2_1)      tt      B_R fall, Y_R rise    213.1           280.7         0.759  0 / 100    miss
+sg2_162_x     sg2_nand2_1  sg2_162_n2/B_R (sg2_nand2_1)      tt      A_R rise, Y_F fall    233.5           233.7         0.999  0 / 100    pass
+sg2_162_x     sg2_nand2_1  sg2_162_n2/B_R (sg2_nand2_1)      tt      A_R fall, Y_F rise *  315.0           348.8         0.903  0 / 100    pass
+sg2_162_x     sg2_nand2_1  sg2_162_n2/B_R (sg2_nand2_1)      tt      A_F rise, Y_F fall    233.5           235.3         0.992  0 / 100    pass
+sg2_162_x     sg2_nand2_1  sg2_162_n2/B_R (sg2_nand2_1)      tt      A_F fall, Y_F rise    315.0           310.2         1.015  0 / 100    pass
+_128_         gdi_f1_1     _126_/A (clkbuf_1)                ss      G rise, Y fall *      1262.2          1252.0        1.008  0 / 100    pass
+_128_         gdi_f1_1     _126_/A (clkbuf_1)                ss      G fall, Y rise        819.4           921.8         0.889  0 / 100    pass
+_134_         ptl_xor2_1   _122_/B (xnor2_1)                 ss      B rise, X rise        889.7           925.3         0.962  0 / 100    pass
+_134_         ptl_xor2_1   _122_/B (xnor2_1)                 ss      B fall, X rise        813.1           856.0         0.950  0 / 100    pass
+_134_         ptl_xor2_1   _122_/A (xnor2_1)                 ss      B rise, X rise *      769.9           857.4         0.898  0 / 100    pass
+_134_         ptl_xor2_1   _122_/A (xnor2_1)                 ss      B fall, X rise        781.7           840.3         0.930  0 / 100    pass
+_142_         ptl_xor2_1   _135_/B (xnor2_2)                 ss      B rise, X rise        706.9           768.9         0.919  0 / 100    pass
+_142_         ptl_xor2_1   _135_/B (xnor2_2)                 ss      B fall, X rise        658.8           753.4         0.874  0 / 100    pass
+_142_         ptl_xor2_1   _135_/A (xnor2_2)                 ss      B rise, X rise *      628.8           733.9         0.857  0 / 100    pass
+_142_         ptl_xor2_1   _135_/A (xnor2_2)                 ss      B fall, X rise        643.7           723.0         0.890  0 / 100    pass
+_147_         ptl_xor2_1   _136_/A (xnor2_1)                 ss      B rise, X fall        793.6           834.8         0.951  0 / 100    pass
+_147_         ptl_xor2_1   _136_/A (xnor2_1)                 ss      B fall, X rise        740.4           792.0         0.935  0 / 100    pass
+_147_         ptl_xor2_1   _135_/A (xnor2_2)                 ss      A rise, X rise *      649.3           783.4         0.829  0 / 100    miss
+_147_         ptl_xor2_1   _135_/A (xnor2_2)                 ss      A fall, X rise        623.6           710.1         0.878  0 / 100    pass
+_157_         ptl_xor2_1   _156_/A (xnor2_1)                 ss      B rise, X fall *      680.9           781.5         0.871  0 / 100    pass
+_157_         ptl_xor2_1   _156_/A (xnor2_1)                 ss      B fall, X fall        695.2           770.5         0.902  0 / 100    pass
+sg2_162_n1    sg2_nand2_1  port data[6] (buf_2)              ss      B_F rise, Y_R fall    237.5           238.3         0.997  0 / 100    pass
+sg2_162_n1    sg2_nand2_1  port data[6] (buf_2)              ss      B_F fall, Y_R rise    246.9           254.8         0.969  0 / 100    pass
+sg2_162_n1    sg2_nand2_1  crc[6]$_DFFE_PN1P_/CLK (dfstp_1)  ss      A_F rise, Y_R fall *  1396.5          1558.3        0.896  0 / 100    pass
+sg2_162_n1    sg2_nand2_1  crc[6]$_DFFE_PN1P_/CLK (dfstp_1)  ss      A_F fall, Y_R rise    988.9           1108.6        0.892  0 / 100    pass
+_167_         sg1_nand2_1  _126_/A (clkbuf_1)                ss      B rise, Y fall *      1113.1          1107.4        1.005  0 / 100    pass
+_167_         sg1_nand2_1  _126_/A (clkbuf_1)                ss      B fall, Y rise        827.8           935.0         0.885  0 / 100    pass
+_168_         ptl_xor2_1   _121_/A (xnor2_2)                 ss      A rise, X fall *      710.6           897.4         0.792  0 / 100    miss
+_168_         ptl_xor2_1   _121_/A (xnor2_2)                 ss      A fall, X fall        689.2           815.2         0.845  0 / 100    miss
+select10/_0_  tgmux2_1     _125_/B (xnor2_1)                 ss      A0 rise, X rise       557.0           569.2         0.978  0 / 100    pass
+select10/_0_  tgmux2_1     _125_/B (xnor2_1)                 ss      A0 fall, X fall *     557.1           569.9         0.978  0 / 100    pass
+sg2_162_n2    sg2_nand2_1  sg2_162_n1/B_F (sg2_nand2_1)      ss      B_R rise, Y_R fall    374.5           371.5         1.008  0 / 100    pass
+sg2_162_n2    sg2_nand2_1  sg2_162_n1/B_F (sg2_nand2_1)      ss      B_R fall, Y_R rise    271.2           370.3         0.732  0 / 100    miss
+sg2_162_n2    sg2_nand2_1  sg2_162_n1/A_F (sg2_nand2_1)      ss      B_R rise, Y_F fall    376.5           378.0         0.996  0 / 100    pass
+sg2_162_n2    sg2_nand2_1  sg2_162_n1/A_F (sg2_nand2_1)      ss      B_R fall, Y_F rise *  374.9           488.3         0.768  0 / 100    miss
+sg2_162_n3    sg2_nand2_1  sg2_162_n1/B_F (sg2_nand2_1)      ss      B_R rise, Y_R fall    383.6           379.2         1.012  0 / 100    pass
+sg2_162_n3    sg2_nand2_1  sg2_162_n1/B_F (sg2_nand2_1)      ss      B_R fall, Y_R rise    280.0           378.8         0.739  0 / 100    miss
+sg2_162_n3    sg2_nand2_1  sg2_162_n1/A_F (sg2_nand2_1)      ss      B_R rise, Y_R fall    434.5           431.3         1.007  0 / 100    pass
+sg2_162_n3    sg2_nand2_1  sg2_162_n1/A_F (sg2_nand2_1)      ss      B_R fall, Y_R rise *  357.5           472.8         0.756  0 / 100    miss
+sg2_162_x     sg2_nand2_1  sg2_162_n2/B_R (sg2_nand2_1)      ss      A_R rise, Y_F fall    386.1           385.3         1.002  0 / 100    pass
+sg2_162_x     sg2_nand2_1  sg2_162_n2/B_R (sg2_nand2_1)      ss      A_R fall, Y_F rise    532.1           589.3         0.903  0 / 100    pass
+sg2_162_x     sg2_nand2_1  sg2_162_n2/B_R (sg2_nand2_1)      ss      A_F rise, Y_F fall *  386.1           415.6         0.929  0 / 100    pass
+sg2_162_x     sg2_nand2_1  sg2_162_n2/B_R (sg2_nand2_1)      ss      A_F fall, Y_F rise    532.1           524.4         1.015  0 / 100    pass
+============  ===========  ================================  ======  ====================  ==============  ============  =====  =========  =======
+
+11 of 76 stages are misses.
+
 Stage times
 ===========
 
-Wall-clock seconds of each stage on 2 cores. The builds run in series, the library build
-after the judge (11 s), and the library column gives its last pass of 1.
+Wall-clock seconds of each stage on 8 cores. The builds run in series, the library build
+after the judge (8 s), and the library column gives its last pass of 1.
 
-=========  ===========  ===========
-Stage      All-kit (s)  Library (s)
-=========  ===========  ===========
-synth      12           13
-swap       -            4
-floorplan  19           19
-place      26           24
-cts        30           12
-route      97           87
-finish     26           19
-report     2            2
-stage      -            3
-gatesim    -            2
-=========  ===========  ===========
+==========  ===========  ===========
+Stage       All-kit (s)  Library (s)
+==========  ===========  ===========
+synth       10           9
+swap        -            3
+floorplan   14           14
+place       17           20
+cts         17           16
+route       41           57
+finish      16           18
+report      2            2
+stage       -            2
+stagecheck  -            57
+gatesim     -            2
+==========  ===========  ===========
