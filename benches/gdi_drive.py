@@ -1,54 +1,43 @@
 """GDI drive bench"""
 
-import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# Import the package from this tree, so that a fault copy reads its own sources
+# Put this tree first on the path, so that a fault copy imports its own sources
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ibsplitvt.char import weakest  # noqa: E402
-from ibsplitvt.char.deck import statements  # noqa: E402
-from ibsplitvt.char.measured import MeasureError, number  # noqa: E402
+from ibsplitvt.char.bench import (BenchError, corner_from_environment, environment,  # noqa: E402
+                                  simulate, subcircuit_span)
+
+# Reached by the tests only
+from ibsplitvt.char.bench import readings  # noqa: E402, F401
 
 CELL = "gdi_f1_1"
 KIT_SPICE = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-SPICEINIT = "set num_threads=1\n"
-TIMEOUT_S = 600
 LOAD_F = 5e-15
 
-# Ideal ramp at the driver's input, 50 ps from 20% to 80%
+# Driver input ramp (20% to 80%)
 SLEW_S = 50e-12
 START_S = 1e-9
 
-# Wait 20 ns after each edge. The driver's output settles within 2 ns, but a node that only
-# subthreshold current moves (N after P falls) keeps the supply current 30 pA above its
-# leakage 4 ns after the edge, and less than 1 pA above it after 19 ns. The current is
-# averaged over the last 2 ns.
+# Sample 20 ns after each edge, although the driver settles in 2 ns. A node moved only by
+# subthreshold current (N after P falls) holds the supply current 30 pA over leakage at 4 ns
+# and under 1 pA over it at 19 ns.
 SETTLE_S = 20e-9
 WINDOW_S = 2e-9
 PERIOD_S = SETTLE_S + 1e-9
 MAX_STEP_S = 20e-12
 
-# Edges in order, each as (input that switches, G and P after it), so that every state is
-# reached from an edge of either input, in both directions
+# Edge sequence (switched input, G, P), reaching each state from both inputs
 EDGES = (("P", 0, 1), ("G", 1, 1), ("P", 1, 0), ("G", 0, 0),
          ("G", 1, 0), ("P", 1, 1), ("G", 0, 1), ("P", 0, 0))
 
-# Top-level net of each cell pin, before the copy's suffix
+# Cell pin nets before the copy suffix
 CELL_NETS = {"g": "g", "p": "p", "vgnd": "vgnd", "vnb": "vgnd", "vpb": "vpwr", "vpwr": "vpwr",
              "y": "y"}
 DRIVER_SUPPLIES = {"vgnd": "0", "vnb": "0", "vpb": "vdrive", "vpwr": "vdrive"}
-
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-
-
-class BenchError(Exception):
-    """A netlist, run or reading that gives no figure."""
-
 
 @dataclass(frozen=True)
 class Sample:
@@ -76,55 +65,12 @@ class Driver:
     text: str
 
 
-# Environment
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    folder: Path
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def corner_from_environment():
-    name = environment("SIGNOFF_CORNER")
-    text = environment("SIGNOFF_VDD")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a number") from None
-    header = Path(environment("SIGNOFF_HEADER"))
-    if not header.is_file():
-        raise BenchError(f"no header {header}")
-    return Corner(name, vdd, header, Path(environment("SIGNOFF_DIR")))
-
-
 # Netlists
 
 def subcircuit(text, name, where):
     """The lines and ports of the one .subckt name in a netlist."""
-    try:
-        lines = statements(text)
-    except ValueError as error:
-        raise BenchError(f"{where} is garbled: {error}") from None
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
-              and line.split()[1] == name]
-    if len(starts) != 1:
-        raise BenchError(f"{where} holds {len(starts)} .subckt {name}, not one")
-    start = starts[0]
-    ends = [index for index in range(start + 1, len(lines))
-            if lines[index].split()[0].lower() == ".ends"]
-    if not ends:
-        raise BenchError(f".subckt {name} in {where} has no .ends")
-    return lines[start:ends[0] + 1], tuple(lines[start].split()[2:])
+    lines, start, end = subcircuit_span(text, name, where)
+    return lines[start:end + 1], tuple(lines[start].split()[2:])
 
 
 def cell_ports(text, where):
@@ -257,8 +203,8 @@ def drive_deck(corner, driver, driver_path, netlist, ports, invert):
                   driver_line(driver, f"xdrive_p_{copy}", state, "p_in", f"p_{copy}", f"vdrive_{copy}"),
                   cell_line(ports, copy), f"Cload_{copy} y_{copy} 0 {LOAD_F:g}"]
     stop = sample_times()[-1] + 0.1e-9
-    # Integrate with gear, because the trapezoidal rule leaves the supply current ringing by
-    # about a uA for tens of ns after an edge, far above the leakage being measured
+    # Use gear integration. The trapezoidal rule leaves the supply current ringing by about
+    # a uA for tens of ns after an edge, far above the leakage
     lines += [".option method=gear", ".control", f"tran 1p {stop:.6g} 0 {MAX_STEP_S:g}"]
     for edge, time in enumerate(sample_times()):
         window = f"from={time - WINDOW_S:.6g} to={time:.6g}"
@@ -271,52 +217,7 @@ def drive_deck(corner, driver, driver_path, netlist, ports, invert):
     return "\n".join(lines) + "\n"
 
 
-# Runs and readings
-
-def readings(text, names, where):
-    """The named 'name = number' values of an ngspice log."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match and match[1].lower() in names:
-            found.setdefault(match[1].lower(), set()).add(match[2])
-    values = {}
-    for name in names:
-        texts = found.get(name)
-        if not texts:
-            raise BenchError(f"{where}: ngspice printed no {name}")
-        if len(texts) > 1:
-            raise BenchError(f"{where}: {name} was printed with {len(texts)} different values")
-        try:
-            values[name] = number(texts.pop(), f"{where}: {name}")
-        except MeasureError as error:
-            raise BenchError(str(error)) from None
-    return values
-
-
-def simulate(folder, name, deck, names):
-    """Run one deck in its own folder, and read the named values."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT_S, stdin=subprocess.DEVNULL,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode} (see {log})")
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*error", line, re.I)]
-    if errors:
-        raise BenchError(f"{name}: ngspice reported {errors[0].strip()!r} (see {log})")
-    return readings(result.stdout, names, f"{name} (see {log})")
-
+# Readings
 
 def samples_of(values, copies):
     found = []
@@ -360,20 +261,20 @@ def read_netlist(netlist_path):
 
 def run(corner, path, ports, driver):
     """Every figure of the bench at one corner."""
-    # Write the driver's netlist
+    # Write driver netlist
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
     driver_path = folder / f"{driver.name}.spice"
     driver_path.write_text(f"* Written by benches/gdi_drive.py from the kit's {KIT_SPICE.name}\n"
                            + driver.text)
 
-    # Find the driver's polarity
+    # Find driver polarity
     copies = len(driver.states)
     names = [f"{level}_{copy}" for copy in range(copies) for level in ("low", "high")]
     invert = inverting(simulate(folder, "polarity", polarity_deck(corner, driver, driver_path), names),
                        corner.vdd, copies)
 
-    # Step the cell through its states
+    # Step through every state
     names = [f"{what}_{edge}_{copy}" for edge in range(len(EDGES)) for copy in range(copies)
              for what in ("p", "y", "pwr", "gnd")]
     deck = drive_deck(corner, driver, driver_path, path, ports, invert)

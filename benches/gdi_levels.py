@@ -1,29 +1,29 @@
 """GDI degraded low"""
 
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# Import the package from this tree, so that a fault copy reads its own sources
+# Put this tree first on the path, so that a fault copy imports its own sources
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ibsplitvt.char.deck import statements  # noqa: E402
-from ibsplitvt.char.measured import MeasureError, number  # noqa: E402
+from ibsplitvt.char.bench import (BenchError, corner_from_environment, environment,  # noqa: E402
+                                  simulate, subcircuit_span)
+
+# Reached by the tests only
+import subprocess  # noqa: E402, F401
+from ibsplitvt.char.bench import TIMEOUT_S, Corner, readings  # noqa: E402, F401
 
 CELL = "gdi_f1_1"
 SCHEMATIC = ROOT / "cells" / f"{CELL}.cdl"
-SPICEINIT = "set num_threads=1\n"
-TIMEOUT_S = 600
 
-# Let P fall in 50 ps (80% to 20%) at 0.5 ns, after the node has settled high
+# P falls at 0.5 ns, once the node is high
 SLEW_S = 50e-12
 EDGE_S = 0.5e-9
 
-# Samples after P crosses 50%
+# Sample times after P crosses 50%
 SAMPLE_S = 1e-9
 STATIC_S = 10e-9
 LOAD_F = 5e-15
@@ -39,12 +39,7 @@ PINS = {"g": "g", "p": "p", "vgnd": "vgnd", "vnb": "vgnd", "vpb": "vpwr", "vpwr"
 RAILS = {"vgnd", "vnb", "vpb", "vpwr"}
 INPUTS = {"g", "p"}
 
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 VALUE = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")
-
-
-class BenchError(Exception):
-    """A netlist, run or reading that gives no figure."""
 
 
 @dataclass
@@ -79,24 +74,9 @@ class Cell:
 
 def read_cell(text, cell=CELL):
     """The statements of a netlist, with the cell's ports and devices."""
-    try:
-        lines = statements(text)
-    except ValueError as error:
-        raise BenchError(f"the netlist is garbled: {error}") from None
+    lines, start, end = subcircuit_span(text, cell, "the netlist")
 
-    # Find the cell
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
-              and line.split()[1] == cell]
-    if len(starts) != 1:
-        raise BenchError(f"the netlist holds {len(starts)} .subckt {cell}, not one")
-    start = starts[0]
-    ends = [index for index in range(start + 1, len(lines)) if lines[index].split()[0].lower() == ".ends"]
-    if not ends:
-        raise BenchError(f".subckt {cell} has no .ends")
-    end = ends[0]
-
-    # Read the cell's body
+    # Read the devices
     devices = []
     for index in range(start + 1, end):
         words = lines[index].split()
@@ -223,34 +203,6 @@ def instance(cell, name, node, nb):
     return f"Xdut {' '.join(nets)} node nb {name}"
 
 
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    folder: Path
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def corner_from_environment():
-    name = environment("SIGNOFF_CORNER")
-    text = environment("SIGNOFF_VDD")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a number") from None
-    header = Path(environment("SIGNOFF_HEADER"))
-    if not header.is_file():
-        raise BenchError(f"no header {header}")
-    return Corner(name, vdd, header, Path(environment("SIGNOFF_DIR")))
-
-
 def stimulus(vdd):
     ramp = SLEW_S / 0.6
     return f"PWL(0 {vdd} {EDGE_S:.6g} {vdd} {EDGE_S + ramp:.6g} 0)"
@@ -276,8 +228,8 @@ Cload y 0 {LOAD_F:g}
 
 
 def switch_deck(corner, netlist, line):
-    # Drive the node from an ideal source, which overrides the GDI pair, the restore and any
-    # keeper, so nothing needs cutting and the first inverter keeps its extracted devices and load
+    # Drive the node from an ideal source. It overrides the GDI pair, the restore and any keeper,
+    # so nothing is cut and the first inverter keeps its extracted devices and load.
     vdd = corner.vdd
     return deck(corner, netlist, line, "first inverter switching point", "0",
                 f"dc Vnode 0 {vdd} 0.5m\n"
@@ -306,56 +258,11 @@ def complete_deck(corner, netlist, line):
 
 
 def static_deck(corner, netlist, line):
-    # Read the static current from an operating point, because the transient's supply
-    # current at 10 ns carries nA of integration error against a few pA of leakage
+    # Take the static current from an operating point. The transient's supply current at
+    # 10 ns carries nA of integration error against a few pA of leakage.
     return deck(corner, netlist, line, "static current with G and P low", "0",
                 "op\nlet op_node_v = v(node)\nlet op_nb_v = v(nb)\n"
                 "let op_supply_a = i(vpwr)\nprint op_node_v op_nb_v op_supply_a")
-
-
-def readings(text, names, where):
-    """The named 'name = number' values of an ngspice log."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match and match[1].lower() in names:
-            found.setdefault(match[1].lower(), set()).add(match[2])
-    values = {}
-    for name in names:
-        texts = found.get(name)
-        if not texts:
-            raise BenchError(f"{where}: ngspice printed no {name}")
-        if len(texts) > 1:
-            raise BenchError(f"{where}: {name} was printed with {len(texts)} different values")
-        try:
-            values[name] = number(texts.pop(), f"{where}: {name}")
-        except MeasureError as error:
-            raise BenchError(str(error)) from None
-    return values
-
-
-def simulate(folder, name, deck, names):
-    """Run one deck in its own folder, and read the named values."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT_S, stdin=subprocess.DEVNULL,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode} (see {log})")
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*error", line, re.I)]
-    if errors:
-        raise BenchError(f"{name}: ngspice reported {errors[0].strip()!r} (see {log})")
-    return readings(result.stdout, names, f"{name} (see {log})")
 
 
 def log(text):
@@ -423,7 +330,7 @@ def run(corner, netlist_path, schematic_path=SCHEMATIC):
                           + probed(cell, f"{CELL}_keeperless", node, nb, found.keepers))
     check_cut(keeperless.read_text(), cell, found, found.keepers)
 
-    # Simulate the four decks
+    # Run the four decks
     switch = simulate(folder, "switch", switch_deck(corner, complete,
                                                     instance(cell, f"{CELL}_probed", node, nb)),
                       ["switch_v"])
@@ -440,7 +347,7 @@ def run(corner, netlist_path, schematic_path=SCHEMATIC):
                                                     instance(cell, f"{CELL}_probed", node, nb)),
                       ["op_node_v", "op_nb_v", "op_supply_a"])
 
-    # Check op against transient
+    # Compare op with transient
     for level, settled in (("node", "node_low_v"), ("nb", "nb_high_v")):
         if abs(static[f"op_{level}_v"] - held[settled]) > SAME_STATE_V:
             raise BenchError(f"the operating point puts {level} at {static[f'op_{level}_v']:.4g} V, "

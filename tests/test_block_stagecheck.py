@@ -159,7 +159,7 @@ def test_state_without_when_is_the_first_that_sensitises():
     assert side == {}
 
 
-# Inputs that are missing
+# Missing inputs
 
 def test_missing_spef_stops_with_one_line(case, monkeypatch):
     (case / "routed.spef").unlink()

@@ -38,8 +38,8 @@ class Arc:
     table_ns: float = 0.0
 
 
-def arcs(report):
-    """Cell arcs of the first path of a report_checks text with slew and cap fields."""
+def pin_lines(report):
+    """PIN_LINE matches of the first path of a report_checks text, up to its data arrival time."""
     lines = report.splitlines()
     try:
         start = next(index for index, line in enumerate(lines) if line.startswith("-----"))
@@ -59,6 +59,12 @@ def arcs(report):
             raise PathError(f"can't read path line {line.strip()!r}")
     else:
         raise PathError("path has no data arrival time")
+    return pins
+
+
+def arcs(report):
+    """Cell arcs of the first path of a report_checks text with slew and cap fields."""
+    pins = pin_lines(report)
     found = []
     for before, after in zip(pins, pins[1:]):
         instance, _, from_pin = before["pin"].rpartition("/")

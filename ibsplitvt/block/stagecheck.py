@@ -16,26 +16,24 @@ from ..char import libread, measured
 from ..char.deck import ports
 from ..char.logic import CELLS, LogicError, evaluate
 from ..char.run import SPICEINIT
-from .pathcheck import OTHER_LINE, PIN_LINE, applies, cell_groups, table_value
+from .pathcheck import PathError, applies, cell_groups, pin_lines, table_value
 
-# Limits of the check: the output must end within RAIL_SHARE of VDD of each rail, and a
-# simulated stage must lie within DELAY_SHARE of OpenSTA's
+# Swing and delay limits (shares of VDD and of OpenSTA's stage)
 RAIL_SHARE = 0.1
 DELAY_SHARE = 0.15
 
 # Liberty slews are 20% to 80%, so a full ramp is the slew over 0.6
 RAMP_SHARE = 0.6
 
-# Times of a run. A register driver is clocked twice, the first time to load the other level,
-# with its data changed at DATA_SHARE of the cycle. Each run goes on for WINDOW after the
-# measured edge, one clock period of the CRC-16 block, in steps of at most STEP.
+# Run timing. A register driver is clocked twice, the first time to load the other level, and
+# WINDOW after the measured edge is one clock period of the CRC-16 block.
 EDGE_AT = 0.2e-9
 FLOP_CYCLE = 4e-9
 DATA_SHARE = 0.75
 WINDOW = 5e-9
 STEP = 1e-12
 
-# A hung ngspice is stopped by the kernel after this much CPU time, and its run fails
+# Let the kernel stop a hung ngspice after this much CPU time, so its run fails
 CPU_LIMIT = 600
 
 PROCESS_PINS = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "0", "VNB": "0"}
@@ -104,30 +102,14 @@ def report_points(text, where):
     """Every pin of the data path of a report_checks text, up to its data arrival time."""
     if "No paths found" in text:
         raise StageError(f"{where}: OpenSTA found no path")
-    lines = text.splitlines()
     try:
-        start = next(index for index, line in enumerate(lines) if line.startswith("-----"))
-    except StopIteration:
-        raise StageError(f"{where}: no path table in the report") from None
-    found = []
-    for line in lines[start + 1:]:
-        if "data arrival time" in line:
-            break
-        if not line.strip():
-            continue
-        match = PIN_LINE.match(line)
-        if match:
-            found.append(Point(match["pin"], match["cell"],
-                               "rise" if match["edge"] == "^" else "fall",
-                               float(match["slew"]), float(match["time"]),
-                               float(match["cap"]) if match["cap"] else None,
-                               float(match["delay"])))
-            continue
-        if not OTHER_LINE.match(line):
-            raise StageError(f"{where}: can't read path line {line.strip()!r}")
-    else:
-        raise StageError(f"{where}: the path has no data arrival time")
-    return found
+        pins = pin_lines(text)
+    except PathError as error:
+        raise StageError(f"{where}: {error}") from None
+    return [Point(match["pin"], match["cell"], "rise" if match["edge"] == "^" else "fall",
+                  float(match["slew"]), float(match["time"]),
+                  float(match["cap"]) if match["cap"] else None, float(match["delay"]))
+            for match in pins]
 
 
 def pin_point(points, pin, where):
@@ -518,7 +500,7 @@ def plan(record, corner, netlist, totals, liberty, port_loads, drivers=None, rea
         if entry.edge != edge:
             raise StageError(f"{where}: OpenSTA's path has {input_pin} {entry.edge}")
 
-        # A port's stage starts at the input of its driving cell, behind the input delay
+        # Start a port's stage at its driving cell's input, behind the input delay
         if driver not in netlist.instances:
             function = liberty.function(driver_cell, driver_output)
             edges = [item for item in ("rise", "fall") if sensitising(
@@ -528,7 +510,7 @@ def plan(record, corner, netlist, totals, liberty, port_loads, drivers=None, rea
             start = Point(driver_input, driver_cell, edges[0], port_slews[edges[0]],
                           driven.time - driven.delay)
 
-        # Loads: the driver's output nets without the instance, and the instance's outputs
+        # Lump driver and instance loads
         loads, items = {}, {}
         for pin in liberty.outputs(driver_cell):
             net = driver_pins.get(pin)
@@ -541,7 +523,7 @@ def plan(record, corner, netlist, totals, liberty, port_loads, drivers=None, rea
                 loads[f"o_{pin}"], items[f"o_{pin}"] = lumped(
                     net, end.edge, netlist, totals, liberty, None, port_loads)
 
-        # Side state of the instance, and the driver output on each switching pin
+        # Choose side state and wiring
         switching, side = choose_state(liberty, cell, input_pin, output_pin, edge, end.edge,
                                        entry.slew, end.cap or loads.get(f"o_{output_pin}", 0))
         sources = {net: pin for pin, net in driver_pins.items()
@@ -553,7 +535,7 @@ def plan(record, corner, netlist, totals, liberty, port_loads, drivers=None, rea
                 raise StageError(f"{instance}/{pin} is not driven by {driver} ({driver_cell})")
             wiring[pin] = sources[net]
 
-        # Driver state: clocked for a register, else its sensitising state
+        # Choose driver state
         flop, driver_side, driver_group = None, {}, (driver_input,)
         if liberty.flop(driver_cell) is not None:
             flop = flop_plan(liberty, driver_cell, driver_output, driven.edge)
@@ -600,7 +582,7 @@ def deck_text(run, corner, models, netlists):
     lines += [f".include \"{netlists[cell]}\"" for cell in sorted(texts)]
     lines += [f".temp {corner['temp']}", f"vvpwr VPWR 0 {vdd}", "vvgnd VGND 0 0"]
 
-    # Driver: its input ramp, held pins and output loads
+    # Place the driver
     driver_nodes = {}
     for pin in ports(texts[run.driver_cell], run.driver_cell):
         if pin in PROCESS_PINS:
@@ -633,7 +615,7 @@ def deck_text(run, corner, models, netlists):
     order = ports(texts[run.driver_cell], run.driver_cell)
     lines.append(f"xdriver {' '.join(driver_nodes[pin] for pin in order)} {run.driver_cell}")
 
-    # Instance: its switching pins on the driver, side pins held, outputs loaded
+    # Place the instance
     nodes = {}
     for pin in ports(texts[run.cell], run.cell):
         if pin in PROCESS_PINS:
@@ -650,8 +632,8 @@ def deck_text(run, corner, models, netlists):
     for node, value in sorted(run.loads.items()):
         lines.append(f"c{node.lower()} {node} 0 {value * 1e-12:.6e}")
 
-    # OpenSTA gives an input port only the part of its driving cell's delay that the load
-    # adds, so an unloaded copy of the driving cell gives the part to take off
+    # Add an unloaded copy of a port's driving cell. OpenSTA gives an input port only the part
+    # of the driving cell's delay that the load adds, so the copy's delay is taken off.
     output, driven = f"o_{run.output}", f"d_{run.switching[run.input]}"
     fields = ["delay", "before", "after", "pin_before", "pin_after"]
     measures = []
@@ -666,7 +648,7 @@ def deck_text(run, corner, models, netlists):
                         f"{run.driven_edge}=1 td={edge_at:.6e}")
         fields.append("idle")
 
-    # Measure the stage and the levels
+    # Measure stage and levels
     clock = driver_nodes[run.flop["clock"]] if run.flop else driver_nodes[run.driver_input]
     lines += [".control", "set noaskquit",
               f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}", *measures,

@@ -16,7 +16,7 @@ proc owner {name} {
     return [get_full_name $cells]
 }
 
-# Write one report of the worst path through a set of pins
+# Write one path report
 proc path_report {file corner args} {
     set handle [open $file w]
     puts $handle "# Written by ibsplitvt block (ibsplitvt/block/stagecheck.tcl)"
@@ -27,9 +27,8 @@ proc path_report {file corner args} {
     sta::redirect_file_end
 }
 
-# Find the stage of the worst path through an instance: its input, the driver's output and
-# the driver's input. A driver that starts the path is a register, and its clock pin is the
-# startpoint, which the path's points leave out.
+# Find the worst path's stage pins. A driver that starts the path is a register, and its
+# clock pin is the startpoint, which the path's points leave out.
 proc stage_pins {instance corner} {
     set outputs [get_pins -of_objects [get_cells $instance] -filter "direction==output"]
     set ends [find_timing_paths -corner $corner -path_delay max -through $outputs \
@@ -73,7 +72,7 @@ proc stage_pins {instance corner} {
     return [list $output_pin $input_pin $driver_output [lindex $clocks 0] from]
 }
 
-# Take a pin, or a port where the stage starts at one
+# Look up a pin or port
 proc terminal {name} {
     set pin [get_pins -quiet $name]
     if {[llength $pin]} { return $pin }
@@ -86,8 +85,7 @@ proc master_name {name} {
     return [get_property [get_cells $driver] ref_name]
 }
 
-# Report each arc that the worst path at either corner takes through an instance, at both
-# corners, with its worst path and its path with either edge at the instance's input
+# Report every worst arc at both corners
 set cells $::env(IBS_CELLS)
 set results {}
 foreach inst [$block getInsts] {

@@ -1,14 +1,4 @@
-"""Weakest kit output
-
-An output's strength is the slope of its slowest rising arc against load. Each cell_rise table
-gives the slope between its two largest loads, the greatest over its input slews, in kohm
-(ps/fF).
-
-Cells matched by DONT_USE_CELLS or marked dont_use are skipped, as are cells without a signal
-pin (decap, fill, tap) and cells whose one pin is an input (the antenna diode). Three-state
-enable and disable arcs are left out, so an output is skipped only when no other arc has a
-cell_rise table (the tie cell's HI and LO).
-"""
+"""Weakest kit output"""
 
 import fnmatch
 import itertools
@@ -23,6 +13,9 @@ LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.li
 PLATFORM_CONFIG = "platforms/sky130hd/config.mk"
 
 LOAD = "total_output_net_capacitance"
+
+# Three-state arcs are left out, so an output with no other cell_rise (the tie cell's HI and
+# LO) is skipped
 ENABLE_ARCS = {"three_state_enable", "three_state_disable"}
 
 TIME_UNIT = re.compile(r"^\s*([0-9.]+)\s*(ps|ns|us)\s*$", re.I)
@@ -32,6 +25,8 @@ LOAD_SCALE = {"ff": 1e-15, "pf": 1e-12}
 FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|([!'&*|+^()]))")
 
 
+# Strength in kohm (ps/fF), the cell_rise slope between the two largest loads of the slowest
+# rising arc, greatest over input slews
 @dataclass(frozen=True)
 class Output:
     cell: str
@@ -207,7 +202,7 @@ def slope(table, templates, where):
     others = [index for variable, (number, index) in found.items() if variable != LOAD]
     other = others[0] if others else [0.0]
 
-    # Check the table's size against its indexes
+    # Check table size
     if len(found) == 1:
         rows = [[value for row in rows for value in row]]
     by_slew = load_axis == 2 or len(found) == 1
@@ -247,7 +242,7 @@ def outputs_of(cell, templates, scale):
     directions = {pin.name: str(pin.attributes.get("direction", "")).lower() for pin in pins}
     driven = [pin for pin in pins if directions[pin.name] in ("output", "inout")]
 
-    # Skip physical cells and the antenna diode
+    # Skip decap, fill, tap and antenna cells
     lone_input = len(pins) == 1 and directions[pins[0].name] == "input" and not pins[0].find("timing")
     if not pins or lone_input:
         return []

@@ -18,7 +18,7 @@ INV = "sky130_fd_sc_hd__inv_2"
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
 NAND = "sg1_nand2_1"
 
-# A hand case: inv_2 behind a 100 ps ramp, 5 fF of wire to sg1_nand2_1's A, 10 fF on Y
+# Hand case (inv_2 behind a 100 ps ramp, 5 fF of wire to sg1_nand2_1's A, 10 fF on Y)
 SLEW = 0.1
 WIRE = 0.005
 LOAD = 0.010
