@@ -490,7 +490,9 @@ to a restore gated by P's complement.
        on them.
      - A stage deck with a kit sequential cell reads the whole combined
        library.
-     - The model test with dfrtp_1 in tests/built.
+     - The model test with dfrtp_1
+       (tests/built/test_stagecheck_runs.py,
+       test_flip_flop_needs_the_whole_library).
      - Built with the stage check.
 
 Rules for the timing models, the block and the template

@@ -13,7 +13,7 @@ make test     # the test command: pytest, a rebuild and characterisation from so
 
 Run both from the project's root. `make test` prints the time of each stage and ends with the list of open items in signoff/pending.
 
-On 2 cores (`taskset -c 0,1`) `make` takes about 14 minutes and `make test` about 27 (`bash .ci/run` on a clean clone of commit bca7054, with nothing else running, and 26 to 31 at earlier commits), and on 8 cores about 5 and 18 minutes (`make` at 0ad1334, `make test` at a0b3afc). Characterisation takes most of it, and the two builds of the CRC-16 block about 7 minutes on 2 cores. Both use every core that they may run on. To use fewer, run them under `taskset`, or give `--jobs N` to `ibsplitvt char` and `ibsplitvt block`.
+On 2 cores (`taskset -c 0,1`) `make` takes about 15 minutes and `make test` about 34 (`bash .ci/run` on a clean clone of commit 20f3b67, while a second run of it used the other six cores for its first 23 minutes), and on 6 cores about 23 minutes (the second run). Characterisation takes most of it, and the two builds of the CRC-16 block with the stage check about 10 minutes on 2 cores. Both use every core that they may run on. To use fewer, run them under `taskset`, or give `--jobs N` to `ibsplitvt char` and `ibsplitvt block`.
 
 ## Sign-off
 
