@@ -7,56 +7,11 @@ import pytest
 from ibsplitvt.char import deck, drivers
 from ibsplitvt.char.run import CharError
 
-Output = namedtuple("Output", "cell pin related kohm held")
+Output = namedtuple("Output", "cell pin related kohm held function")
+FUNCTION = "(!A1&!B1&!C1&!D1) | (!A2&!B1&!C1&!D1)"
 
-LIBERTY = """library ("made_up") {
-    cell ("sky130_fd_sc_hd__a2111oi_0") {
-        pin ("A1") {
-            direction : "input";
-        }
-        pin ("Y") {
-            direction : "output";
-            function : "(!A1&!B1&!C1&!D1) | (!A2&!B1&!C1&!D1)";
-        }
-    }
-    cell ("sky130_fd_sc_hd__buf_1") {
-        pin ("X") {
-            direction : "output";
-            function : "(A)";
-        }
-    }
-}
-"""
 A2111OI = "sky130_fd_sc_hd__a2111oi_0"
 HELD = {"A1": 0, "A2": 0, "C1": 0, "D1": 0}
-
-
-def kit(tmp_path, text=LIBERTY):
-    path = tmp_path / "sky130A" / drivers.KIT_LIBERTY
-    path.parent.mkdir(parents=True)
-    path.write_text(text)
-    return tmp_path
-
-
-def test_function_of_each_cell():
-    assert drivers.function(LIBERTY, A2111OI, "Y") == "(!A1&!B1&!C1&!D1) | (!A2&!B1&!C1&!D1)"
-    assert drivers.function(LIBERTY, "sky130_fd_sc_hd__buf_1", "X") == "(A)"
-
-
-@pytest.mark.parametrize("cell, pin, message", [
-    ("sky130_fd_sc_hd__a2111oi_1", "Y", "no cell sky130_fd_sc_hd__a2111oi_1"),
-    (A2111OI, "X", "has no pin X"),
-    (A2111OI, "A1", "pin A1 has no function"),
-])
-def test_function_missing_fails(cell, pin, message):
-    with pytest.raises(CharError, match=message):
-        drivers.function(LIBERTY, cell, pin)
-
-
-def test_function_of_a_cut_library_fails():
-    cut = LIBERTY[:LIBERTY.index('function : "(!A1')]
-    with pytest.raises(CharError, match="has no closing brace"):
-        drivers.function(cut, A2111OI, "Y")
 
 
 @pytest.mark.parametrize("function, related, held, found", [
@@ -93,29 +48,28 @@ def test_held_state_in_pin_order():
     assert drivers.levels({}, "case") == ()
 
 
-def test_weakest_driver_takes_the_first_held_state(tmp_path, monkeypatch):
+def test_weakest_driver_takes_the_first_held_state(monkeypatch):
     monkeypatch.setattr(drivers, "kit_output", lambda *args: Output(
-        A2111OI, "Y", "B1", 45.2, (HELD, {**HELD, "A1": 1})))
-    found = drivers.weakest_driver(kit(tmp_path), "sky130A")
+        A2111OI, "Y", "B1", 45.2, (HELD, {**HELD, "A1": 1}), FUNCTION))
+    found = drivers.weakest_driver()
     print(found)
     assert found == deck.Driver(A2111OI, "B1", "Y", tuple(sorted(HELD.items())), True,
                                 role="weakest", kohm=45.2)
-    assert [driver.role for driver in drivers.every(tmp_path, "sky130A")] == ["driven",
-                                                                               "weakest"]
+    assert [driver.role for driver in drivers.every()] == ["driven", "weakest"]
 
 
-def test_weakest_driver_without_a_held_state_fails(tmp_path, monkeypatch):
+def test_weakest_driver_without_a_held_state_fails(monkeypatch):
     monkeypatch.setattr(drivers, "kit_output", lambda *args: Output(A2111OI, "Y", "B1", 45.2,
-                                                                    ()))
+                                                                    (), FUNCTION))
     with pytest.raises(CharError, match="no held state"):
-        drivers.weakest_driver(kit(tmp_path), "sky130A")
+        drivers.weakest_driver()
 
 
-def test_weakest_driver_without_the_kit_liberty_fails(tmp_path, monkeypatch):
+def test_weakest_driver_with_a_garbled_function_fails(monkeypatch):
     monkeypatch.setattr(drivers, "kit_output", lambda *args: Output(A2111OI, "Y", "B1", 45.2,
-                                                                    (HELD,)))
-    with pytest.raises(CharError, match="sky130_fd_sc_hd__tt_025C_1v80.lib is missing"):
-        drivers.weakest_driver(tmp_path, "nokit")
+                                                                    (HELD,), FUNCTION[:-5]))
+    with pytest.raises(CharError, match="ends early"):
+        drivers.weakest_driver()
 
 
 def test_kit_output_failure_is_a_char_error(monkeypatch):

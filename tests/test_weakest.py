@@ -69,6 +69,7 @@ def test_reads_every_output_greatest_first():
     assert found[0].held == ({"B": 0},)
     assert found[1].kohm == pytest.approx(11.0)
     assert found[1].held == ({},)
+    assert [output.function for output in found] == ["(!A&!B)", "(!A)"]
 
 
 @pytest.mark.parametrize("order", [("weak", "strong"), ("strong", "weak")])

@@ -144,10 +144,10 @@ def driver(build, chosen=None):
     return dataclasses.replace(chosen, netlist=str(path)), text
 
 
-def every_driver(build, pdk_root=None, kit="sky130A", chosen=None):
+def every_driver(build, pdk_root=None, chosen=None):
     """Every driver of the driven points with its netlist: [(driver, text)]."""
     if chosen is None:
-        chosen = drivers.every(pdk_root, kit)
+        chosen = drivers.every(pdk_root)
     return [driver(build, one) for one in chosen]
 
 
@@ -175,7 +175,7 @@ def expected(names, corner_names, build, pdk_root, kit, limits=run.LIMITS, chose
     """The digest that each cell's result must carry at each corner: {(name, corner): hex}."""
     return digests(names, corner_names, run.corners(limits), *sources(names, build, pdk_root,
                                                                        kit),
-                   every_driver(build, pdk_root, kit, chosen))
+                   every_driver(build, pdk_root, chosen))
 
 
 def digests(names, corner_names, table, library, netlists, driver_texts):
@@ -233,7 +233,7 @@ def characterise(names, corner_names, build="build", pdk_root=None, kit="sky130A
     build = Path(build)
     table = run.corners(limits)
     library, netlists = sources(names, build, pdk_root, kit)
-    driver_texts = every_driver(build, pdk_root, kit, chosen)
+    driver_texts = every_driver(build, pdk_root, chosen)
     wanted = digests(names, corner_names, table, library, netlists, driver_texts)
     code = code_digest()
 

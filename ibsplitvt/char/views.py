@@ -55,7 +55,7 @@ def build(names, corners, build_dir, pdk_root, kit, config, report=print, worker
 
     # Refuse a missing model file or netlist before signoff writes anything
     jobs.sources(names, build_dir, pdk_root, kit)
-    chosen = drivers.every(pdk_root, kit)
+    chosen = drivers.every(pdk_root)
     report(driven_by(chosen))
     references = sorted({other for name in names for other in kits(name)})
     extract([*references, *(one.name for one in chosen)], config, report)
@@ -90,7 +90,7 @@ def build(names, corners, build_dir, pdk_root, kit, config, report=print, worker
 def build_reference(corners, build_dir, pdk_root, kit, config, report=print, workers=None):
     """Characterise every kit cell that a library cell is compared with."""
     names = reference.kit_cells()
-    chosen = drivers.every(pdk_root, kit)
+    chosen = drivers.every(pdk_root)
     report(driven_by(chosen))
     extract([*names, *(one.name for one in chosen)], config, report)
     paths = jobs.characterise(names, corners, build_dir, pdk_root, kit, report=report,

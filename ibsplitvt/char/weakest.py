@@ -34,6 +34,7 @@ class Output:
     related: str
     kohm: float
     held: tuple
+    function: str = ""
 
 
 class WeakestError(ValueError):
@@ -272,7 +273,8 @@ def outputs_of(cell, templates, scale):
         function = pin.attributes.get("function")
         when = timing.attributes.get("when")
         held = sensitising(function, related[0], inputs, when) if function else ()
-        found.append(Output(cell.name, pin.name, related[0], value * scale / 1e3, held))
+        found.append(Output(cell.name, pin.name, related[0], value * scale / 1e3, held,
+                            function or ""))
     return found
 
 
